@@ -1,0 +1,136 @@
+* DCO core
+
+.subckt dco_core tank_p tank_n inter0 inter1 inter2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 vdd vss
+
+* cross-coupled pairs
+XMN1 tank_p tank_n vss vss sg13_lv_nmos w=40u l=0.13u ng=20 $ start-up gain at ss, about 3 mW at tt
+XMN2 tank_n tank_p vss vss sg13_lv_nmos w=40u l=0.13u ng=20
+XMP1 tank_p tank_n vdd vdd sg13_lv_pmos w=60u l=0.13u ng=20 $ 1.5 times the NMOS width to centre the common mode
+XMP2 tank_n tank_p vdd vdd sg13_lv_pmos w=60u l=0.13u ng=20
+
+* fixed tank capacitance
+XCX1 tank_p tank_n cap_cmim w=18.25u l=18.25u $ sets the centre code at 4.000 GHz
+XCX2 tank_n tank_p cap_cmim w=18.25u l=18.25u
+Cplate_p tank_p vss 6f $ bottom plates to substrate
+Cplate_n tank_n vss 6f
+
+* intermediate bank, one switch to ground a side
+XCI0P tank_p inter_p0 cap_cmim w=2.1u l=2.1u $ 2.8 fF differential a unit with the switch off
+XCI0N tank_n inter_n0 cap_cmim w=2.1u l=2.1u
+XMI0P inter_p0 inter0 vss vss sg13_lv_nmos w=1.5u l=0.13u m=1 $ Q about 7 a branch, small off capacitance
+XMI0N inter_n0 inter0 vss vss sg13_lv_nmos w=1.5u l=0.13u m=1
+XCI1P tank_p inter_p1 cap_cmim w=3u l=3u
+XCI1N tank_n inter_n1 cap_cmim w=3u l=3u
+XMI1P inter_p1 inter1 vss vss sg13_lv_nmos w=1.5u l=0.13u m=2
+XMI1N inter_n1 inter1 vss vss sg13_lv_nmos w=1.5u l=0.13u m=2
+XCI2P tank_p inter_p2 cap_cmim w=4.25u l=4.25u
+XCI2N tank_n inter_n2 cap_cmim w=4.25u l=4.25u
+XMI2P inter_p2 inter2 vss vss sg13_lv_nmos w=1.5u l=0.13u m=4
+XMI2N inter_n2 inter2 vss vss sg13_lv_nmos w=1.5u l=0.13u m=4
+
+* fine bank, cells alternate between the sides
+XCF0 tank_p fine_cap0 cap_cmim w=1.14u l=1.14u $ smallest MIM, 0.40 fF differential with the switch off
+XMF0 fine_cap0 fine0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ narrow to keep the off capacitance low
+XCF1 tank_n fine_cap1 cap_cmim w=1.14u l=1.14u
+XMF1 fine_cap1 fine1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF2 tank_p fine_cap2 cap_cmim w=1.14u l=1.14u
+XMF2 fine_cap2 fine2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF3 tank_n fine_cap3 cap_cmim w=1.14u l=1.14u
+XMF3 fine_cap3 fine3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF4 tank_p fine_cap4 cap_cmim w=1.14u l=1.14u
+XMF4 fine_cap4 fine4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF5 tank_n fine_cap5 cap_cmim w=1.14u l=1.14u
+XMF5 fine_cap5 fine5 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF6 tank_p fine_cap6 cap_cmim w=1.14u l=1.14u
+XMF6 fine_cap6 fine6 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF7 tank_n fine_cap7 cap_cmim w=1.14u l=1.14u
+XMF7 fine_cap7 fine7 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF8 tank_p fine_cap8 cap_cmim w=1.14u l=1.14u
+XMF8 fine_cap8 fine8 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF9 tank_n fine_cap9 cap_cmim w=1.14u l=1.14u
+XMF9 fine_cap9 fine9 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF10 tank_p fine_cap10 cap_cmim w=1.14u l=1.14u
+XMF10 fine_cap10 fine10 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF11 tank_n fine_cap11 cap_cmim w=1.14u l=1.14u
+XMF11 fine_cap11 fine11 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF12 tank_p fine_cap12 cap_cmim w=1.14u l=1.14u
+XMF12 fine_cap12 fine12 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF13 tank_n fine_cap13 cap_cmim w=1.14u l=1.14u
+XMF13 fine_cap13 fine13 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF14 tank_p fine_cap14 cap_cmim w=1.14u l=1.14u
+XMF14 fine_cap14 fine14 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF15 tank_n fine_cap15 cap_cmim w=1.14u l=1.14u
+XMF15 fine_cap15 fine15 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF16 tank_p fine_cap16 cap_cmim w=1.14u l=1.14u
+XMF16 fine_cap16 fine16 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF17 tank_n fine_cap17 cap_cmim w=1.14u l=1.14u
+XMF17 fine_cap17 fine17 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF18 tank_p fine_cap18 cap_cmim w=1.14u l=1.14u
+XMF18 fine_cap18 fine18 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF19 tank_n fine_cap19 cap_cmim w=1.14u l=1.14u
+XMF19 fine_cap19 fine19 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF20 tank_p fine_cap20 cap_cmim w=1.14u l=1.14u
+XMF20 fine_cap20 fine20 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF21 tank_n fine_cap21 cap_cmim w=1.14u l=1.14u
+XMF21 fine_cap21 fine21 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF22 tank_p fine_cap22 cap_cmim w=1.14u l=1.14u
+XMF22 fine_cap22 fine22 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF23 tank_n fine_cap23 cap_cmim w=1.14u l=1.14u
+XMF23 fine_cap23 fine23 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF24 tank_p fine_cap24 cap_cmim w=1.14u l=1.14u
+XMF24 fine_cap24 fine24 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF25 tank_n fine_cap25 cap_cmim w=1.14u l=1.14u
+XMF25 fine_cap25 fine25 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF26 tank_p fine_cap26 cap_cmim w=1.14u l=1.14u
+XMF26 fine_cap26 fine26 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF27 tank_n fine_cap27 cap_cmim w=1.14u l=1.14u
+XMF27 fine_cap27 fine27 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF28 tank_p fine_cap28 cap_cmim w=1.14u l=1.14u
+XMF28 fine_cap28 fine28 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF29 tank_n fine_cap29 cap_cmim w=1.14u l=1.14u
+XMF29 fine_cap29 fine29 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCF30 tank_p fine_cap30 cap_cmim w=1.14u l=1.14u
+XMF30 fine_cap30 fine30 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* wire loads
+Cwire_p tank_p vss 20f
+Cwire_n tank_n vss 20f
+Cwire_ip0 inter_p0 vss 0.5f
+Cwire_in0 inter_n0 vss 0.5f
+Cwire_ip1 inter_p1 vss 0.8f
+Cwire_in1 inter_n1 vss 0.8f
+Cwire_ip2 inter_p2 vss 1.2f
+Cwire_in2 inter_n2 vss 1.2f
+Cwire_f0 fine_cap0 vss 0.2f
+Cwire_f1 fine_cap1 vss 0.2f
+Cwire_f2 fine_cap2 vss 0.2f
+Cwire_f3 fine_cap3 vss 0.2f
+Cwire_f4 fine_cap4 vss 0.2f
+Cwire_f5 fine_cap5 vss 0.2f
+Cwire_f6 fine_cap6 vss 0.2f
+Cwire_f7 fine_cap7 vss 0.2f
+Cwire_f8 fine_cap8 vss 0.2f
+Cwire_f9 fine_cap9 vss 0.2f
+Cwire_f10 fine_cap10 vss 0.2f
+Cwire_f11 fine_cap11 vss 0.2f
+Cwire_f12 fine_cap12 vss 0.2f
+Cwire_f13 fine_cap13 vss 0.2f
+Cwire_f14 fine_cap14 vss 0.2f
+Cwire_f15 fine_cap15 vss 0.2f
+Cwire_f16 fine_cap16 vss 0.2f
+Cwire_f17 fine_cap17 vss 0.2f
+Cwire_f18 fine_cap18 vss 0.2f
+Cwire_f19 fine_cap19 vss 0.2f
+Cwire_f20 fine_cap20 vss 0.2f
+Cwire_f21 fine_cap21 vss 0.2f
+Cwire_f22 fine_cap22 vss 0.2f
+Cwire_f23 fine_cap23 vss 0.2f
+Cwire_f24 fine_cap24 vss 0.2f
+Cwire_f25 fine_cap25 vss 0.2f
+Cwire_f26 fine_cap26 vss 0.2f
+Cwire_f27 fine_cap27 vss 0.2f
+Cwire_f28 fine_cap28 vss 0.2f
+Cwire_f29 fine_cap29 vss 0.2f
+Cwire_f30 fine_cap30 vss 0.2f
+
+.ends dco_core

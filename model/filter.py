@@ -1,0 +1,70 @@
+"""Fine-bank PI filter and modulator"""
+
+import numpy as np
+
+FRACTION = 14
+ONE = 1 << FRACTION
+INTEGRATOR_MAX = 31 * ONE
+LEVEL_MAX = 31 * ONE - 1
+INTEGRATOR_RESET = 16 * ONE
+PRESET_SHIFT = FRACTION - 3
+
+# Gear shifts as kp_major, kp_minor, ki; a shift of 15 drops the term
+GEARS = {
+    "acquisition": (0, 15, 3),
+    "middle": (2, 15, 6),
+    "tracking": (5, 6, 11),
+}
+GEAR_CODES = {"acquisition": 0, "middle": 1, "tracking": 2}
+
+
+def gains(gear):
+    """Return Kp and Ki of a gear in units of 2**-14 fine LSB."""
+    kp_major, kp_minor, ki = GEARS[gear]
+    return (ONE >> kp_major) + (ONE >> kp_minor), ONE >> ki
+
+
+def preset_level(preset):
+    """Widen a 5.3 preset to the integrator format, saturated at 31."""
+    return min(preset << PRESET_SHIFT, INTEGRATOR_MAX)
+
+
+def run(bb_up, load, hold, gear, preset):
+    """Run the filter and modulator one reference cycle per element.
+
+    Every argument is a sequence of equal length (gear by name). Returns the
+    integrator after each edge, the level the modulator took at that edge and
+    the fine code after it, as integer arrays in 2**-14 LSB and LSB.
+    """
+    cycles = len(bb_up)
+    integrator_trace = np.zeros(cycles, dtype=np.int64)
+    level_trace = np.zeros(cycles, dtype=np.int64)
+    code_trace = np.zeros(cycles, dtype=np.int64)
+    integrator = INTEGRATOR_RESET
+    residue = 0
+
+    for n in range(cycles):
+        kp, ki = gains(gear[n])
+        sign = 1 if bb_up[n] else -1
+
+        # Integrate or preset
+        if load[n] or hold[n]:
+            integrator = preset_level(preset[n])
+            level = integrator
+        else:
+            integrator = int(np.clip(integrator + sign * ki, 0, INTEGRATOR_MAX))
+            level = integrator + sign * kp
+
+        # Clamp modulator input
+        level = int(np.clip(level, 0, LEVEL_MAX))
+
+        # Accumulate fraction, carry into integer
+        total = residue + (level & (ONE - 1))
+        carry = total >> FRACTION
+        residue = total & (ONE - 1)
+
+        integrator_trace[n] = integrator
+        level_trace[n] = level
+        code_trace[n] = (level >> FRACTION) + carry
+
+    return integrator_trace, level_trace, code_trace
