@@ -12,10 +12,12 @@ Vdd vdd 0 {vdd}
 Vdd_divider vdd_divider 0 {vdd}
 
 * Clock from a sine through the source resistance and a kit inverter
+* The inv_4 stands in for the DCO buffer's last inverter. An inv_2 cannot pull clk4g to
+* the rail at ss and 5 GHz, and the first stage then miscounts.
 Vsine sine 0 sin(0.6 0.5 {fclk})
 Rsource sine clock_in 300
 Cwire_in clock_in 0 1f
-Xclock clk4g clock_in vdd 0 sg13g2_inv_2
+Xclock clk4g clock_in vdd 0 sg13g2_inv_4
 
 * Device under test
 Xdut clk4g div div_b div8 vdd_divider 0 divider
@@ -43,7 +45,22 @@ foreach f 3e9 4e9 5e9
   let tstop = 7*32*period + 2n
   let settle = 64*period
   tran 5p $&tstop 0 5p
-  echo "progress: $f Hz done"
+  echo "progress: $f Hz simulated"
+
+  * Clear the results, since a failed meas keeps its old value
+  let t_first = 0
+  let t_last = 0
+  let t_div8_first = 0
+  let t_div8_last = 0
+  let t_clock = 0
+  let t_b_fall = 0
+  let t_b_rise = 0
+  let t_a_fall = 0
+  let t_cross_rise = 0
+  let t_cross_fall = 0
+  let v_cross_rise = 0
+  let v_cross_fall = 0
+  let i_divider = 0
 
   * Time four div periods and count the clk4g edges inside them
   meas tran t_first when v(div)=0.6 rise=1 td=$&settle
@@ -95,6 +112,44 @@ foreach f 3e9 4e9 5e9
   echo "cross_level_rise_$f = $&v_cross_rise"
   echo "cross_level_fall_$f = $&v_cross_fall"
   echo "power_$f = $&power"
+end
+
+* Start from every counter state, legal or not, at 4 GHz
+* Each code packs the power-up levels of count1, div, div_b, q1, q2 and div8, MSB first.
+alterparam fclk=4e9
+foreach code 0 11 21 30 38 40 51 61
+  let code = $code
+  let s1 = floor(code/32) - 2*floor(code/64)
+  let s2 = floor(code/16) - 2*floor(code/32)
+  let s3 = floor(code/8) - 2*floor(code/16)
+  let s4 = floor(code/4) - 2*floor(code/8)
+  let s5 = floor(code/2) - 2*floor(code/4)
+  let s6 = code - 2*floor(code/2)
+  alterparam start1=$&s1
+  alterparam start2=$&s2
+  alterparam start3=$&s3
+  alterparam start4=$&s4
+  alterparam start5=$&s5
+  alterparam start6=$&s6
+  reset
+  tran 5p 36n 0 5p
+
+  * Count clk4g edges over the two div periods after 10 ns
+  let t_first = 0
+  let t_last = 0
+  let t_b_fall = 0
+  meas tran t_first when v(div)=0.6 rise=1 td=10n
+  meas tran t_last when v(div)=0.6 rise=3 td=10n
+  let n = length(time)
+  let high = v(clk4g) gt vmid
+  let rising = high[1,n-1] and not high[0,n-2]
+  let window = (time[1,n-1] gt t_first) and (time[1,n-1] le t_last)
+  let ratio = mean(rising and window)*(n-1)/2
+  let t_back = t_last - 1n
+  meas tran t_b_fall when v(div_b)=0.6 fall=1 td=$&t_back
+  let skew = t_last - t_b_fall
+  echo "startup_ratio_$code = $&ratio"
+  echo "startup_skew_$code = $&skew"
 end
 .endc
 

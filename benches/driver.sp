@@ -32,13 +32,15 @@ CLN out_n 0 0.3p
 set num_threads=1
 tran 1p 96.2n 0 2p
 
-* Window of 24 cycles after start-up
+* Window of 24 cycles after the bias has settled
+* The mirror gates on ibias add up to over 2 pF, so the bias takes some 20 ns to settle after the ramp.
 let cycles = 24
+let closing_edge = cycles + 1
 let vd = v(out_p) - v(out_n)
 let first = -1
 meas tran first when vd=0 rise=1 td=90n
 let last = -1
-meas tran last when vd=0 rise=25 td=90n
+meas tran last when vd=0 rise=$&closing_edge td=90n
 if (first < 0) or (last < 0)
   echo "error: no differential crossings"
   quit 1

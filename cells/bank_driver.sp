@@ -4,11 +4,11 @@
 + coarse0 coarse1 coarse2 coarse3 coarse4 inter0 inter1 inter2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 vdd vss
 
 * coarse, non-inverting
-XC0 coarse0 code_c0 vdd vss sg13g2_buf_1 $ drives the varactor source and drain, a virtual ground of the pair
+XC0 coarse0 code_c0 vdd vss sg13g2_buf_1 $ drive grows with the group so every group settles within 1 ns
 XC1 coarse1 code_c1 vdd vss sg13g2_buf_1
-XC2 coarse2 code_c2 vdd vss sg13g2_buf_1
-XC3 coarse3 code_c3 vdd vss sg13g2_buf_1
-XC4 coarse4 code_c4 vdd vss sg13g2_buf_1
+XC2 coarse2 code_c2 vdd vss sg13g2_buf_2
+XC3 coarse3 code_c3 vdd vss sg13g2_buf_4
+XC4 coarse4 code_c4 vdd vss sg13g2_buf_8 $ buf_1 took 8 ns to charge the 16-unit group
 
 * intermediate, inverting
 XI0 inter0 code_i0 vdd vss sg13g2_inv_1

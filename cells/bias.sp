@@ -20,10 +20,11 @@ XMNS start vdd vss vss sg13_lv_nmos w=0.3u l=8u ng=1 m=1      ; weak pull-down, 
 XMPI ngate start vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; injects into the NMOS diode at power-up
 
 * Estimated wire loads
+* Junction areas come from the kit's automatic calculation (as=0).
 CWPG pgate vss 5f
 CWNG ngate vss 3f
 CWSRC source vss 2f
 CWST start vss 1f
-CWIB ibias vss 20f
+CWIB ibias vss 20f   ; route to the driver
 
 .ends bias

@@ -2,6 +2,8 @@
 
 .subckt dco_buffer tank_p tank_n clk4g drv_p drv_n vdd vss
 
+* Junction areas are left to the kit's calculation from w and ng.
+
 * divider tap
 XMDN clk4g tank_p vss vss sg13_lv_nmos w=1u l=0.13u $ 15 ps into the divider input and wire
 XMDP clk4g tank_p vdd vdd sg13_lv_pmos w=1.5u l=0.13u

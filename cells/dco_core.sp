@@ -2,15 +2,17 @@
 
 .subckt dco_core tank_p tank_n inter0 inter1 inter2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 vdd vss
 
+* Junction areas are left to the kit's calculation from w and ng.
+
 * cross-coupled pairs
-XMN1 tank_p tank_n vss vss sg13_lv_nmos w=40u l=0.13u ng=20 $ start-up gain at ss, about 3 mW at tt
+XMN1 tank_p tank_n vss vss sg13_lv_nmos w=40u l=0.13u ng=20 $ (gmn + gmp) Rp of 2.6 at ss for start-up
 XMN2 tank_n tank_p vss vss sg13_lv_nmos w=40u l=0.13u ng=20
 XMP1 tank_p tank_n vdd vdd sg13_lv_pmos w=60u l=0.13u ng=20 $ 1.5 times the NMOS width to centre the common mode
 XMP2 tank_n tank_p vdd vdd sg13_lv_pmos w=60u l=0.13u ng=20
 
 * fixed tank capacitance
-XCX1 tank_p tank_n cap_cmim w=18.25u l=18.25u $ sets the centre code at 4.000 GHz
-XCX2 tank_n tank_p cap_cmim w=18.25u l=18.25u
+XCX1 tank_p tank_n cap_cmim w=18.22u l=18.22u $ sets the centre code at 4.000 GHz
+XCX2 tank_n tank_p cap_cmim w=18.22u l=18.22u
 Cplate_p tank_p vss 6f $ bottom plates to substrate
 Cplate_n tank_n vss 6f
 
@@ -28,7 +30,9 @@ XCI2N tank_n inter_n2 cap_cmim w=4.25u l=4.25u
 XMI2P inter_p2 inter2 vss vss sg13_lv_nmos w=1.5u l=0.13u m=4
 XMI2N inter_n2 inter2 vss vss sg13_lv_nmos w=1.5u l=0.13u m=4
 
-* fine bank, cells alternate between the sides
+* fine bank
+* Each cell switches one MIM on one side, a quarter of its capacitance differentially.
+* Cells alternate between the sides to keep the tank balanced.
 XCF0 tank_p fine_cap0 cap_cmim w=1.14u l=1.14u $ smallest MIM, 0.40 fF differential with the switch off
 XMF0 fine_cap0 fine0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ narrow to keep the off capacitance low
 XCF1 tank_n fine_cap1 cap_cmim w=1.14u l=1.14u

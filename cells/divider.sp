@@ -1,10 +1,12 @@
 * Divide-by-32 clock divider
 
 * TSPC flip-flop, output is the inverted sample of d
-.subckt divider_tspc ck d qb vdd vss wn=0.3u wp=0.4u won=0.3u wop=0.4u
+* Keep the data pull-down (wd) small. Once the new output feeds back to d it discharges
+* node a while b is still evaluating, and a strong one stalls the output near mid-rail.
+.subckt divider_tspc ck d qb vdd vss wn=0.3u wp=0.4u wd=0.15u won=0.3u wop=0.4u
 XM1 n1 d vdd vdd sg13_lv_pmos w={wp} l=0.13u
 XM2 a ck n1 vdd sg13_lv_pmos w={wp} l=0.13u
-XM3 a d vss vss sg13_lv_nmos w={wn/2} l=0.13u
+XM3 a d vss vss sg13_lv_nmos w={wd} l=0.13u
 XM4 b ck vdd vdd sg13_lv_pmos w={wp} l=0.13u
 XM5 b a n2 vss sg13_lv_nmos w={wn} l=0.13u
 XM6 n2 ck vss vss sg13_lv_nmos w={wn} l=0.13u
@@ -16,27 +18,27 @@ XM9 n3 b vss vss sg13_lv_nmos w={won} l=0.13u
 .subckt divider clk4g div div_b div8 vdd vss
 
 * Ripple stages to div8
-* Stage 1 is sized for 5 GHz at ss, the later stages for their own load
-Xstage1 clk4g q1 q1 vdd vss divider_tspc wn=0.8u wp=1.0u won=0.8u wop=1.0u
-Xstage2 q1 q2 q2 vdd vss divider_tspc wn=0.4u wp=0.5u won=0.4u wop=0.5u
-Xstage3 q2 div8 div8 vdd vss divider_tspc wn=0.4u wp=0.5u won=0.6u wop=0.8u
+Xstage1 clk4g q1 q1 vdd vss divider_tspc wn=2.0u wp=1.2u won=1.0u wop=2.0u $ full swing at 5.5 GHz, ss
+Xstage2 q1 q2 q2 vdd vss divider_tspc wn=0.8u wp=0.6u won=0.4u wop=1.0u $ light load on q1, full swing at 2.75 GHz, ss
+Xstage3 q2 div8 div8 vdd vss divider_tspc wn=0.4u wp=0.5u won=0.6u wop=0.8u $ three counter clocks and the logic input
 
 * Johnson counter on div8
 * Flops two and three sample opposite data on the same div8 edge, so div and div_b
 * switch together from matched output stages. Flop three has no state of its own.
-Xcount1 div8 div_b count1 vdd vss divider_tspc
-Xcount2 div8 count1 div vdd vss divider_tspc won=0.6u wop=1.0u
-Xcount3 div8 count1_b div_b vdd vss divider_tspc won=0.6u wop=1.0u
-XMinvp count1_b count1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMinvn count1_b count1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+Xcount1 div8 div_b count1 vdd vss divider_tspc $ minimum, one flop input
+Xcount2 div8 count1 div vdd vss divider_tspc won=0.6u wop=1.0u $ 8 fF detector load, matched to the keeper
+Xcount3 div8 count1_b div_b vdd vss divider_tspc won=0.6u wop=1.0u $ 8 fF detector load, matched to the keeper
+XMinvp count1_b count1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ one flop input
+XMinvn count1_b count1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ one flop input
 
 * Output keeper
-* The TSPC output falls one gate delay before it rises. The cross-coupled pair lets
-* the falling output pull the other one up, so div and div_b cross near mid-rail.
-XMkeep_div_p div div_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMkeep_div_n div div_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMkeep_div_b_p div_b div vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMkeep_div_b_n div_b div vss vss sg13_lv_nmos w=0.3u l=0.13u
+* The TSPC output falls one gate delay before it rises. The cross-coupled pair lets the
+* falling output pull the other one up, so div and div_b cross near mid-rail. A wider
+* keeper PMOS moves the crossing above mid-rail and reverses the skew.
+XMkeep_div_p div div_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ skew balance at tt
+XMkeep_div_n div div_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds div low while the flop output floats
+XMkeep_div_b_p div_b div vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ skew balance at tt
+XMkeep_div_b_n div_b div vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds div_b low while the flop output floats
 
 * Estimated wire loads
 * Junction areas come from the kit's automatic calculation.

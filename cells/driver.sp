@@ -3,7 +3,7 @@
 .subckt driver in_p in_n out_p out_n ibias vdd vss
 
 * Tail mirror
-XMND ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4         ; 100 uA reference diode
+XMND ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4         ; 100 uA mirror input, same unit as the tails
 XMTP ptail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=44        ; 1.1 mA pre-driver tail
 XMTO otail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=200       ; 5 mA output tail, low Vdsat for the slow corner
 
@@ -20,6 +20,7 @@ XRO1 vdd out_n vss rppd w=10u l=6.5u                               ; 175 ohm, sw
 XRO2 vdd out_p vss rppd w=10u l=6.5u
 
 * Estimated wire loads
+* Junction areas come from the kit's automatic calculation (as=0).
 CWPN pre_n vss 5f
 CWPP pre_p vss 5f
 CWPT ptail vss 3f

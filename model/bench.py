@@ -254,16 +254,46 @@ def closed_loop(env, top, presets, shift):
 
 
 def aligned_shift(env, top, presets):
-    """Reference shift that puts the divider PHASE_ERROR late at release, refined once."""
+    """Reference shift that puts the divider PHASE_ERROR late at release."""
     frequency, error = aligned_run(env, top, presets, 0.0)
-    shift = (error - PHASE_ERROR) % T_REF
-    frequency, error = aligned_run(env, top, presets, shift)
     print(f"aligned run: {error * 1e12:.2f} ps at release", flush=True)
-    return frequency, shift + error - PHASE_ERROR
+    return frequency, (error - PHASE_ERROR) % T_REF
+
+
+def mos_devices(paths, top="fuslo"):
+    """MOS instances under the top cell, each subcircuit expanded where it is used."""
+    cells, current = {}, None
+    paths = list(paths)
+    while paths:
+        text = pathlib.Path(paths.pop(0)).read_text().replace("\n+", " ")
+        for line in text.splitlines():
+            words = re.split(r"\s[;$]", line)[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".include":
+                paths.append(words[1].strip("'\""))
+            elif keyword == ".subckt":
+                current = cells[words[1].lower()] = []
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and keyword.startswith("x"):
+                names = [word.lower() for word in words[1:] if "=" not in word]
+                current.append(names[-1])
+
+    def count(cell):
+        if cell in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            return 1
+        return sum(count(child) for child in cells.get(cell, []))
+
+    if top not in cells:
+        raise BenchError(f"no subcircuit {top} in the netlist")
+    return count(top)
 
 
 def loop(top):
     env = environment()
+    print(f"mos_devices = {mos_devices([env['SIGNOFF_NETLIST'], top])}", flush=True)
     centre, steps = open_loop(env, top)
     presets = choose_presets(centre, steps)
     print(f"presets: coarse {presets[0]}, inter {presets[1]}, fine {presets[2] / 8:.3f}", flush=True)
