@@ -15,8 +15,8 @@ Vref_source ref_source 0 PULSE({vdd} 0 {2n-half} {2*half} {2*half} {4n-2*half} 8
 Xref_driver ref_clk ref_source vdd 0 sg13g2_inv_2
 
 * Divider output pair, one offset a cycle (ps)
-* Cycles 7 to 15 straddle the detector's own threshold, about 52 ps late at tt.
-* 60 -25 25 -5 5 -1 1 50 60 52 58 54 56 55 57 53
+* Cycles 7 to 15 straddle the detector's own threshold, about 25 ps late at tt with these edges.
+* 60 -25 25 -5 5 -1 1 8 28 12 24 14 20 16 18 17
 Vdiv_source div_source 0 PWL(0 {vdd}
 + {2.0600n-half+skew} {vdd} {2.0600n+half+skew} 0 {6.0600n-half+skew} 0 {6.0600n+half+skew} {vdd}
 + {9.9750n-half+skew} {vdd} {9.9750n+half+skew} 0 {13.9750n-half+skew} 0 {13.9750n+half+skew} {vdd}
@@ -25,15 +25,15 @@ Vdiv_source div_source 0 PWL(0 {vdd}
 + {34.0050n-half+skew} {vdd} {34.0050n+half+skew} 0 {38.0050n-half+skew} 0 {38.0050n+half+skew} {vdd}
 + {41.9990n-half+skew} {vdd} {41.9990n+half+skew} 0 {45.9990n-half+skew} 0 {45.9990n+half+skew} {vdd}
 + {50.0010n-half+skew} {vdd} {50.0010n+half+skew} 0 {54.0010n-half+skew} 0 {54.0010n+half+skew} {vdd}
-+ {58.0500n-half+skew} {vdd} {58.0500n+half+skew} 0 {62.0500n-half+skew} 0 {62.0500n+half+skew} {vdd}
-+ {66.0600n-half+skew} {vdd} {66.0600n+half+skew} 0 {70.0600n-half+skew} 0 {70.0600n+half+skew} {vdd}
-+ {74.0520n-half+skew} {vdd} {74.0520n+half+skew} 0 {78.0520n-half+skew} 0 {78.0520n+half+skew} {vdd}
-+ {82.0580n-half+skew} {vdd} {82.0580n+half+skew} 0 {86.0580n-half+skew} 0 {86.0580n+half+skew} {vdd}
-+ {90.0540n-half+skew} {vdd} {90.0540n+half+skew} 0 {94.0540n-half+skew} 0 {94.0540n+half+skew} {vdd}
-+ {98.0560n-half+skew} {vdd} {98.0560n+half+skew} 0 {102.0560n-half+skew} 0 {102.0560n+half+skew} {vdd}
-+ {106.0550n-half+skew} {vdd} {106.0550n+half+skew} 0 {110.0550n-half+skew} 0 {110.0550n+half+skew} {vdd}
-+ {114.0570n-half+skew} {vdd} {114.0570n+half+skew} 0 {118.0570n-half+skew} 0 {118.0570n+half+skew} {vdd}
-+ {122.0530n-half+skew} {vdd} {122.0530n+half+skew} 0 {126.0530n-half+skew} 0 {126.0530n+half+skew} {vdd})
++ {58.0080n-half+skew} {vdd} {58.0080n+half+skew} 0 {62.0080n-half+skew} 0 {62.0080n+half+skew} {vdd}
++ {66.0280n-half+skew} {vdd} {66.0280n+half+skew} 0 {70.0280n-half+skew} 0 {70.0280n+half+skew} {vdd}
++ {74.0120n-half+skew} {vdd} {74.0120n+half+skew} 0 {78.0120n-half+skew} 0 {78.0120n+half+skew} {vdd}
++ {82.0240n-half+skew} {vdd} {82.0240n+half+skew} 0 {86.0240n-half+skew} 0 {86.0240n+half+skew} {vdd}
++ {90.0140n-half+skew} {vdd} {90.0140n+half+skew} 0 {94.0140n-half+skew} 0 {94.0140n+half+skew} {vdd}
++ {98.0200n-half+skew} {vdd} {98.0200n+half+skew} 0 {102.0200n-half+skew} 0 {102.0200n+half+skew} {vdd}
++ {106.0160n-half+skew} {vdd} {106.0160n+half+skew} 0 {110.0160n-half+skew} 0 {110.0160n+half+skew} {vdd}
++ {114.0180n-half+skew} {vdd} {114.0180n+half+skew} 0 {118.0180n-half+skew} 0 {118.0180n+half+skew} {vdd}
++ {122.0170n-half+skew} {vdd} {122.0170n+half+skew} 0 {126.0170n-half+skew} 0 {126.0170n+half+skew} {vdd})
 Vdiv_b_source div_b_source 0 PWL(0 0
 + {2.0600n-half+skew} 0 {2.0600n+half+skew} {vdd} {6.0600n-half+skew} {vdd} {6.0600n+half+skew} 0
 + {9.9750n-half+skew} 0 {9.9750n+half+skew} {vdd} {13.9750n-half+skew} {vdd} {13.9750n+half+skew} 0
@@ -42,15 +42,15 @@ Vdiv_b_source div_b_source 0 PWL(0 0
 + {34.0050n-half+skew} 0 {34.0050n+half+skew} {vdd} {38.0050n-half+skew} {vdd} {38.0050n+half+skew} 0
 + {41.9990n-half+skew} 0 {41.9990n+half+skew} {vdd} {45.9990n-half+skew} {vdd} {45.9990n+half+skew} 0
 + {50.0010n-half+skew} 0 {50.0010n+half+skew} {vdd} {54.0010n-half+skew} {vdd} {54.0010n+half+skew} 0
-+ {58.0500n-half+skew} 0 {58.0500n+half+skew} {vdd} {62.0500n-half+skew} {vdd} {62.0500n+half+skew} 0
-+ {66.0600n-half+skew} 0 {66.0600n+half+skew} {vdd} {70.0600n-half+skew} {vdd} {70.0600n+half+skew} 0
-+ {74.0520n-half+skew} 0 {74.0520n+half+skew} {vdd} {78.0520n-half+skew} {vdd} {78.0520n+half+skew} 0
-+ {82.0580n-half+skew} 0 {82.0580n+half+skew} {vdd} {86.0580n-half+skew} {vdd} {86.0580n+half+skew} 0
-+ {90.0540n-half+skew} 0 {90.0540n+half+skew} {vdd} {94.0540n-half+skew} {vdd} {94.0540n+half+skew} 0
-+ {98.0560n-half+skew} 0 {98.0560n+half+skew} {vdd} {102.0560n-half+skew} {vdd} {102.0560n+half+skew} 0
-+ {106.0550n-half+skew} 0 {106.0550n+half+skew} {vdd} {110.0550n-half+skew} {vdd} {110.0550n+half+skew} 0
-+ {114.0570n-half+skew} 0 {114.0570n+half+skew} {vdd} {118.0570n-half+skew} {vdd} {118.0570n+half+skew} 0
-+ {122.0530n-half+skew} 0 {122.0530n+half+skew} {vdd} {126.0530n-half+skew} {vdd} {126.0530n+half+skew} 0)
++ {58.0080n-half+skew} 0 {58.0080n+half+skew} {vdd} {62.0080n-half+skew} {vdd} {62.0080n+half+skew} 0
++ {66.0280n-half+skew} 0 {66.0280n+half+skew} {vdd} {70.0280n-half+skew} {vdd} {70.0280n+half+skew} 0
++ {74.0120n-half+skew} 0 {74.0120n+half+skew} {vdd} {78.0120n-half+skew} {vdd} {78.0120n+half+skew} 0
++ {82.0240n-half+skew} 0 {82.0240n+half+skew} {vdd} {86.0240n-half+skew} {vdd} {86.0240n+half+skew} 0
++ {90.0140n-half+skew} 0 {90.0140n+half+skew} {vdd} {94.0140n-half+skew} {vdd} {94.0140n+half+skew} 0
++ {98.0200n-half+skew} 0 {98.0200n+half+skew} {vdd} {102.0200n-half+skew} {vdd} {102.0200n+half+skew} 0
++ {106.0160n-half+skew} 0 {106.0160n+half+skew} {vdd} {110.0160n-half+skew} {vdd} {110.0160n+half+skew} 0
++ {114.0180n-half+skew} 0 {114.0180n+half+skew} {vdd} {118.0180n-half+skew} {vdd} {118.0180n+half+skew} 0
++ {122.0170n-half+skew} 0 {122.0170n+half+skew} {vdd} {126.0170n-half+skew} {vdd} {126.0170n+half+skew} 0)
 Xdiv_driver div div_source vdd 0 sg13g2_inv_2
 Xdiv_b_driver div_b div_b_source vdd 0 sg13g2_inv_2
 

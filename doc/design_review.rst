@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - high
      - Inverting bank drivers on every bank give the coarse varactors (gate on the tank, driven at source and drain) the opposite direction from the switched cells, so the coarse search would run to the wrong end.
      - Codes are defined at the logic outputs. The bank driver is non-inverting on the coarse bank and inverting on the NMOS-switched cells, and the bank tables are measured through the bank driver.
-     - The dco bench steps every bank through the bank driver and checks its direction, and the ``loop`` bench stops when any bank lowers the frequency as its code rises.
+     - The dco bench drives every bank through the bank driver and prints each bank's step, positive when the frequency rises with the code. The ``loop`` bench measures each step in its open-loop run and stops when any bank lowers the frequency as its code rises.
    * - S4
      - medium
      - An offset of 0.43% in tracking makes bb_up a square wave of 235 cycles, whose one-sided runs stay under the loss-of-lock limit, and the monitor count stays under its threshold of 20, so lock stays asserted.

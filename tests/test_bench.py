@@ -83,13 +83,13 @@ def test_bench_outside_signoff_fails():
     assert "phase_error_pp_ps" not in done.stdout
 
 
-def test_garbled_waveform_fails(tmp_path):
-    print("running the loop bench on a simulator that writes a garbled waveform")
+def run_with_simulator(tmp_path, script):
+    """Run the loop bench with a stand-in ngspice made of a shell script."""
     fake = tmp_path / "bin"
     fake.mkdir()
-    script = fake / "ngspice"
-    script.write_text("#!/bin/sh\nname=$(basename \"$2\" .sp)\nprintf 'time v(xtop.tank_p)\\n0.0 0.6\\n1e-12 garbled\\n' > \"$name.dat\"\n")
-    script.chmod(0o755)
+    simulator = fake / "ngspice"
+    simulator.write_text("#!/bin/sh\n" + script)
+    simulator.chmod(0o755)
     run = tmp_path / "run"
     run.mkdir()
     (run / "header.spice").write_text("* header\n")
@@ -98,24 +98,20 @@ def test_garbled_waveform_fails(tmp_path):
                SIGNOFF_NETLIST=str(run / "cells.spice"), SIGNOFF_DIR=str(run), SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt")
     done = subprocess.run([sys.executable, str(ROOT / "model/bench.py"), "loop"], env=env, capture_output=True, text=True)
     print(done.stderr)
+    return done
+
+
+def test_garbled_waveform_fails(tmp_path):
+    print("running the loop bench on a simulator that writes a garbled waveform")
+    done = run_with_simulator(tmp_path, "name=$(basename \"$2\" .sp)\nprintf 'time v(xtop.tank_p)\\n0.0 0.6\\n1e-12 garbled\\n' > \"$name.dat\"\n")
     assert done.returncode != 0
     assert "phase_error_pp_ps" not in done.stdout
     assert "power_mw" not in done.stdout
+    assert "open.dat:3" in done.stderr
 
 
 def test_failed_simulation_fails(tmp_path):
     print("running the loop bench on a simulator that stops with an error")
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    script = fake / "ngspice"
-    script.write_text("#!/bin/sh\necho 'Error: timestep too small'\nexit 1\n")
-    script.chmod(0o755)
-    run = tmp_path / "run"
-    run.mkdir()
-    (run / "header.spice").write_text("* header\n")
-    (run / "cells.spice").write_text("* cells\n")
-    env = dict(os.environ, PATH=f"{fake}:{os.environ['PATH']}", SIGNOFF_HEADER=str(run / "header.spice"),
-               SIGNOFF_NETLIST=str(run / "cells.spice"), SIGNOFF_DIR=str(run), SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt")
-    done = subprocess.run([sys.executable, str(ROOT / "model/bench.py"), "loop"], env=env, capture_output=True, text=True)
+    done = run_with_simulator(tmp_path, "echo 'Error: timestep too small'\nexit 1\n")
     assert done.returncode != 0
     assert "timestep too small" in done.stderr

@@ -52,8 +52,8 @@ Bfine fine vss
 Bphase 0 phase I=(3.997e9+17e6*(v(coarse)-16)+3.5e6*(v(inter)-1)+0.5e6*(v(fine)-16)-4e9)*u(time-1e-12)
 Cphase phase 0 1
 Rphase phase 0 1e12
-Btank_p tank_p vss V=0.6+0.4*sin(2*pi*(4e9*time+v(phase)))
-Btank_n tank_n vss V=0.6-0.4*sin(2*pi*(4e9*time+v(phase)))
+Btank_p tank_p vss V=0.6+0.49*sin(2*pi*(4e9*time+v(phase)))
+Btank_n tank_n vss V=0.6-0.49*sin(2*pi*(4e9*time+v(phase)))
 .ends dco_stand_in
 
 * buffers with 10 ps edges

@@ -34,7 +34,9 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **Reference edge 64 ps.** The first input stage (1u/2u) was gain-limited on a 100 ps input edge. It is now 6u/12u with an 8u/16u gain stage, for 33 ps and 27 ps edges at tt.
 
-**Detector offset of 52 ps.** With rail-to-rail inputs the StrongARM decides on whichever input is high when its outputs start to fall, about 52 ps after the ref_clk crossing at tt and over 50 ps at ss. A larger tail and input pair hardly moved it. In the loop it is a static phase offset between ref_clk and the divider, which moves with the corner and does not add jitter. The loop bench sets its 25 ps start error at the detector pins.
+**Detector offset of 52 ps, and over 100 ps in the loop.** With rail-to-rail inputs the StrongARM decides on whichever input is high when its outputs start to fall, about 52 ps after the ref_clk crossing at tt with 30 ps input edges. Behind the divider's slower outputs (76 ps and 111 ps edges) and with the latch kickback on them, the loop settled with the divider about 100 ps late. The first whole transistor loop then started 75 ps from its lock point and was still ringing after 0.7 us (62 ps peak-to-peak). An inverter on each input, crossed to the opposite half of the latch, now offsets the sampling delay and isolates the divider. Two inverters a side overshot to -46 ps, and one a side (1.5u/2.25u) puts the threshold near 11 ps in the loop at tt (stand-in oscillator, transistor divider) and near 25 ps in the bbpd bench. The threshold still moves with the corner and the input edges, which is a static phase offset and adds no jitter.
+
+**Detector hysteresis of 4 ps.** The NAND latch loaded the sense amplifier's outputs directly, and a gate's input capacitance follows its state, so the threshold depended on the last decision (about 14 ps after an early decision and 10 ps after a late one). The loop then ran a 20-cycle limit cycle of 10 to 11 ps peak-to-peak. Equal small inverters now buffer both outputs into a NOR latch, and the limit cycle fell to 5.4 ps with the same presets.
 
 **Bench offsets off by 24 ps.** The divider-side drivers of the bbpd bench were faster than the loaded ref_clk driver. Every offset is now measured at the pins.
 
@@ -53,3 +55,11 @@ Each entry is a failure that cost a run, with its cause and its fix.
 **Wide ports corrupted.** The installed Verilator shim of d_cosim handles port bits with `1 << i` on an int, so a port over 32 bits gives wrong bits. The wrapper has two output vectors (13 and 31 bits), and the build checks their order.
 
 **Reset did not act at time zero.** A reset input that starts low gives no negative edge in Verilator or Icarus. Benches and the loop pulse rst_n low after time zero for two ref_clk edges.
+
+## Bring-up of the loop
+
+The loop was first closed on behavioural stand-ins for every analog block (`model/stand_in/fuslo.sp`), with the logic through d_cosim. The stand-ins were then swapped for transistor cells in this order: the reference buffer, the detector, the DCO buffer with the divider, the bias with the driver, and last the oscillator itself (coil, core, banks and bank driver), which gives the transistor loop that the loop bench runs.
+
+**Stand-in variants ran the transistor top.** The development netlist held `cells/fuslo.sp` as well as the leaf cells, and ngspice took the first definition of `fuslo`, so four variant runs simulated the whole transistor loop. Variant runs now get a netlist of leaf cells only, as the sign-off netlist is.
+
+**Real divider miscounted behind the stand-in oscillator.** The stand-in tank swung 0.4 V a side, and behind the transistor DCO buffer the divider lost counts (divided output periods of 7.7 to 10.5 ns). The transistor tank swings about 0.49 V a side at the centre code, and the stand-in now does the same. The margin of the buffer and divider at low swing (coarse code 0, where the swing falls, and at ss) must be shown at the corners.
