@@ -20,7 +20,8 @@ T_REF = 1 / F_REF
 RATIO = 32
 F_TARGET = RATIO * F_REF
 STEP = 5e-12
-PHASE_ERROR = 25e-12
+# Start the divider early, away from the detector's threshold, which sits about 11 ps late at tt
+PHASE_ERROR = -25e-12
 LOOP_TIME = 0.7e-6
 LAST_CYCLES = 32
 
@@ -254,7 +255,7 @@ def closed_loop(env, top, presets, shift):
 
 
 def aligned_shift(env, top, presets):
-    """Reference shift that puts the divider PHASE_ERROR late at release."""
+    """Reference shift that puts the divider PHASE_ERROR late (negative: early) at release."""
     frequency, error = aligned_run(env, top, presets, 0.0)
     print(f"aligned run: {error * 1e12:.2f} ps at release", flush=True)
     return frequency, (error - PHASE_ERROR) % T_REF

@@ -50,8 +50,20 @@ def clock(time, period, delays, high_fraction=0.5):
 
 # Waveform file reading
 
-def test_reads_committed_ngspice_output():
-    data = read_wrdata(CASES / "wrdata_sine.txt")
+@pytest.fixture(scope="module")
+def ngspice_output(tmp_path_factory):
+    """Run the sample deck once and return its wrdata file."""
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    folder = tmp_path_factory.mktemp("wrdata")
+    deck = shutil.copy(CASES / "wrdata_sine.sp", folder)
+    print(f"running ngspice on {deck}")
+    result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "wrdata_sine.txt"
+
+
+def test_reads_ngspice_output(ngspice_output):
+    data = read_wrdata(ngspice_output)
     assert set(data) == {"time", "v(sig)", "i(vsupply)"}
     assert len(data["time"]) > 200 and data["time"][-1] == pytest.approx(30e-9)
     expected = np.sin(2 * math.pi * 125e6 * data["time"])
@@ -62,21 +74,6 @@ def test_reads_committed_ngspice_output():
     assert frequency(data["time"], data["v(sig)"], 0.0, 0.0, 30e-9) == pytest.approx(
         125e6, rel=1e-6
     )
-
-
-def test_reads_live_ngspice_output(tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on the PATH"
-    deck = shutil.copy(CASES / "wrdata_sine.sp", tmp_path)
-    print(f"running ngspice on {deck}")
-    result = subprocess.run(
-        ["ngspice", "-b", Path(deck).name], cwd=tmp_path, capture_output=True, text=True
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
-    live = read_wrdata(tmp_path / "wrdata_sine.txt")
-    committed = read_wrdata(CASES / "wrdata_sine.txt")
-    assert set(live) == set(committed)
-    for name in committed:
-        np.testing.assert_allclose(live[name], committed[name], rtol=1e-6, atol=1e-12)
 
 
 def test_reads_synthetic_file(tmp_path):

@@ -21,7 +21,27 @@ ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
 
 Every figure below comes from the schematic (hand-written transistor netlists with estimated wire loads). Nothing is drawn or extracted yet.
 
-RESULTS_TABLE
+The sign-off rows of the whole loop come from `signoff run` (bench `loop`, corner tt, trap with a 5 ps maximum step). The loop bench finds its presets in a short open-loop run of the same deck, holds them, and releases the loop in the acquisition gear with the divider set 25 ps early at the detector pins, then runs 0.7 us.
+
+| row | limit | figure | run | from |
+|---|---|---|---|---|
+| lock_typical (peak-to-peak divider-to-reference time, last 32 cycles) | 10 ps at most | 7.29 ps | loop bench, tt | schematic |
+| power (every analog block, driver included) | 50 mW at most | 11.46 mW | loop bench, tt | schematic |
+
+The same run started from coarse 16, inter 1 and fine 18.625, -0.174 MHz (-0.34 fine LSB) from 4.000 GHz, with -19.7 ps at the first edge after release, and settled with the divider 10.8 ps late on average, which is the detector's own threshold, so the loop started about 30 ps from its lock point and settled within 55 reference cycles. The deck holds 257 MOS devices, and the bench takes about 58 minutes of CPU on one core. The power figure leaves out the logic, which runs as Verilator code in the simulation.
+
+The block testbenches below are not in the sign-off configuration yet. Each figure is from the schematic at tt (1.2 V, 27 C).
+
+| block | figure | value | run |
+|---|---|---|---|
+| DCO | range, coarse 0 inter 0 to coarse 31 inter 7, fine 16 | 3.729 to 4.311 GHz | `benches/dco.sp`, trap 1.25 ps |
+| DCO | coarse, intermediate and fine step (average) | 17.86, 3.60 and 0.520 MHz | `benches/dco.sp`, trap 1.25 ps |
+| DCO | centre code (16, 1, 16) at 1.25 ps and at 5 ps | 4.00099 and 3.99608 GHz | `benches/dco.sp` |
+| DCO | core power | 4.23 mW | `benches/dco.sp` |
+| divider | ratio at 3.0, 4.0 and 5.0 GHz | 32 | `benches/divider.sp`, trap 5 ps |
+| driver | swing and duty cycle into 100 ohm and 0.3 pF a side | 375 mVppd, 50.0% | `benches/driver.sp`, trap 2 ps |
+| refbuf | ref_clk rise and fall (10 to 90%) | 33 and 27 ps | `benches/refbuf.sp`, trap 2 ps |
+| bbpd | pin-referred threshold with 30 ps input edges | 24.7 +- 2.0 ps | `benches/bbpd.sp`, trap 1 ps |
 
 Rows of the specification that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints. The binding rows not in the table above (DCO range and fine bank, duty cycle and swing, lock time, jitter, bandwidth, monitor, the corner runs, the logic bench and the flow) are open.
 
