@@ -1,7 +1,6 @@
 Reference buffer testbench
 
-.include header.spice
-.include cells.spice
+* models and cells come from the sign-off netlist
 
 * Supplies
 Vbuffer vdd_buffer 0 {vdd}

@@ -15,7 +15,7 @@ XM8 qb ck n3 vss sg13_lv_nmos w={won} l=0.13u
 XM9 n3 b vss vss sg13_lv_nmos w={won} l=0.13u
 .ends divider_tspc
 
-.subckt divider clk4g div div_b div8 vdd vss
+.subckt divider clk4g div_rst div div_b div8 vdd vss
 
 * Ripple stages to div8
 Xstage1 clk4g q1 q1 vdd vss divider_tspc wn=2.0u wp=1.2u won=1.0u wop=2.0u $ full swing at 5.5 GHz, ss
