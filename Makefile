@@ -7,10 +7,10 @@ CONFIG = signoff/fuslo.toml
 
 .PHONY: all setup test loop signoff bench-% clean
 
-all: setup cosim
+all: setup cosim harness
 
 include rtl/rtl.mk
--include model/model.mk
+include model/model.mk
 
 # Install the Python packages
 setup: build/python.stamp

@@ -1,7 +1,5 @@
-* DCO range bench
+* DCO range, start-up and divide ratio
 
-.include header.spice
-.include cells.spice
 .option method=trap
 
 * supplies
@@ -11,245 +9,453 @@ Vlogic vdd_logic 0 {vdd}
 
 * oscillator under test
 Xcoil tank_p tank_n 0 coil
-Xcore tank_p tank_n inter0 inter1 inter2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 vdd_core 0 dco_core
+Xcore tank_p tank_n inter0 inter1 inter2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
++ fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23
++ fine24 fine25 fine26 fine27 fine28 fine29 fine30 code_i0 code_i1 code_i2 code_f0 code_f1 code_f2
++ code_f3 code_f4 code_f5 code_f6 code_f7 code_f8 code_f9 code_f10 code_f11 code_f12 code_f13
++ code_f14 code_f15 code_f16 code_f17 code_f18 code_f19 code_f20 code_f21 code_f22 code_f23 code_f24
++ code_f25 code_f26 code_f27 code_f28 code_f29 code_f30 vdd_core 0 dco_core
 Xcoarse tank_p tank_n coarse0 coarse1 coarse2 coarse3 coarse4 0 coarse_bank
-Xdrivers code_c0 code_c1 code_c2 code_c3 code_c4 code_i0 code_i1 code_i2
-+ code_f0 code_f1 code_f2 code_f3 code_f4 code_f5 code_f6 code_f7 code_f8 code_f9 code_f10 code_f11 code_f12 code_f13 code_f14 code_f15 code_f16 code_f17 code_f18 code_f19 code_f20 code_f21 code_f22 code_f23 code_f24 code_f25 code_f26 code_f27 code_f28 code_f29 code_f30
-+ coarse0 coarse1 coarse2 coarse3 coarse4 inter0 inter1 inter2
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 vdd_logic 0 bank_driver
+Xdrivers code_c0 code_c1 code_c2 code_c3 code_c4 code_i0 code_i1 code_i2 code_f0 code_f1 code_f2
++ code_f3 code_f4 code_f5 code_f6 code_f7 code_f8 code_f9 code_f10 code_f11 code_f12 code_f13
++ code_f14 code_f15 code_f16 code_f17 code_f18 code_f19 code_f20 code_f21 code_f22 code_f23 code_f24
++ code_f25 code_f26 code_f27 code_f28 code_f29 code_f30 coarse0 coarse1 coarse2 coarse3 coarse4
++ inter0 inter1 inter2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
++ fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25
++ fine26 fine27 fine28 fine29 fine30 vdd_logic 0 bank_driver
 Xbuffer tank_p tank_n clk4g drv_p drv_n vdd_buffer 0 dco_buffer
+Xdivider clk4g div_rst div div_b div8 vdd_logic 0 divider
+Rdiv_rst div_rst 0 1k
 
-* divider first stage and driver input pair
-Cload_clk clk4g 0 8f
-Cload_drv_p drv_p 0 12f
+* next stages
+Cload_div div 0 5f $ detector input inverter 1.5u/2.25u and wire
+Cload_div_b div_b 0 5f
+Cload_div8 div8 0 6f $ logic input flop and route
+Cload_drv_p drv_p 0 12f $ driver pre-driver pair 5u ng=2 and wire
 Cload_drv_n drv_n 0 12f
 
-* start-up kick
-Ikick tank_n tank_p pulse(0 200u 0.1n 20p 20p 100p 1)
+* start and impedance probes
+* The start pulse leaves about 1 mV across the tank, so the run shows growth from noise level.
+Istart tank_n tank_p pulse(0 10u 50p 10p 10p 40p 1)
+Iprobe tank_n tank_p dc 0 ac 1
 
-* bank codes from the logic, 500 Ohm output and 50 ps edges
-Vcode_c0 source_c0 0 pwl(0 0 90.5n 0 90.55n {vdd} 111.5n {vdd} 111.55n 0 132.5n 0 132.55n {vdd})
+* bank codes from the logic, 500 Ohm output; the control block writes each schedule
+Vcode_c0 source_c0 0 dc 0 pwl(0 0 1 0)
 Rcode_c0 source_c0 code_c0 500
-Vcode_c1 source_c1 0 pwl(0 0 90.5n 0 90.55n {vdd} 101.0n {vdd} 101.05n 0 132.5n 0 132.55n {vdd})
+Vcode_c1 source_c1 0 dc 0 pwl(0 0 1 0)
 Rcode_c1 source_c1 code_c1 500
-Vcode_c2 source_c2 0 pwl(0 0 90.5n 0 90.55n {vdd} 101.0n {vdd} 101.05n 0 132.5n 0 132.55n {vdd})
+Vcode_c2 source_c2 0 dc 0 pwl(0 0 1 0)
 Rcode_c2 source_c2 code_c2 500
-Vcode_c3 source_c3 0 pwl(0 0 90.5n 0 90.55n {vdd} 101.0n {vdd} 101.05n 0 132.5n 0 132.55n {vdd})
+Vcode_c3 source_c3 0 dc 0 pwl(0 0 1 0)
 Rcode_c3 source_c3 code_c3 500
-Vcode_c4 source_c4 0 pwl(0 {vdd} 90.5n {vdd} 90.55n 0 101.0n 0 101.05n {vdd} 111.5n {vdd} 111.55n 0 132.5n 0 132.55n {vdd})
+Vcode_c4 source_c4 0 dc 0 pwl(0 0 1 0)
 Rcode_c4 source_c4 code_c4 500
-Vcode_i0 source_i0 0 pwl(0 {vdd} 59.0n {vdd} 59.05n 0 80.0n 0 80.05n {vdd} 122.0n {vdd} 122.05n 0 132.5n 0 132.55n {vdd})
+Vcode_i0 source_i0 0 dc 0 pwl(0 0 1 0)
 Rcode_i0 source_i0 code_i0 500
-Vcode_i1 source_i1 0 pwl(0 0 69.5n 0 69.55n {vdd} 90.5n {vdd} 90.55n 0 143.0n 0 143.05n {vdd})
+Vcode_i1 source_i1 0 dc 0 pwl(0 0 1 0)
 Rcode_i1 source_i1 code_i1 500
-Vcode_i2 source_i2 0 pwl(0 0 80.0n 0 80.05n {vdd} 90.5n {vdd} 90.55n 0 143.0n 0 143.05n {vdd})
+Vcode_i2 source_i2 0 dc 0 pwl(0 0 1 0)
 Rcode_i2 source_i2 code_i2 500
-Vcode_f0 source_f0 0 pwl(0 {vdd} 38.0n {vdd} 38.05n 0 48.5n 0 48.55n {vdd})
+Vcode_f0 source_f0 0 dc 0 pwl(0 0 1 0)
 Rcode_f0 source_f0 code_f0 500
-Vcode_f1 source_f1 0 pwl(0 {vdd} 38.0n {vdd} 38.05n 0 48.5n 0 48.55n {vdd})
+Vcode_f1 source_f1 0 dc 0 pwl(0 0 1 0)
 Rcode_f1 source_f1 code_f1 500
-Vcode_f2 source_f2 0 pwl(0 {vdd} 38.0n {vdd} 38.05n 0 48.5n 0 48.55n {vdd})
+Vcode_f2 source_f2 0 dc 0 pwl(0 0 1 0)
 Rcode_f2 source_f2 code_f2 500
-Vcode_f3 source_f3 0 pwl(0 {vdd} 38.0n {vdd} 38.05n 0 48.5n 0 48.55n {vdd})
+Vcode_f3 source_f3 0 dc 0 pwl(0 0 1 0)
 Rcode_f3 source_f3 code_f3 500
-Vcode_f4 source_f4 0 pwl(0 {vdd} 38.0n {vdd} 38.05n 0 48.5n 0 48.55n {vdd})
+Vcode_f4 source_f4 0 dc 0 pwl(0 0 1 0)
 Rcode_f4 source_f4 code_f4 500
-Vcode_f5 source_f5 0 pwl(0 {vdd} 38.0n {vdd} 38.05n 0 48.5n 0 48.55n {vdd})
+Vcode_f5 source_f5 0 dc 0 pwl(0 0 1 0)
 Rcode_f5 source_f5 code_f5 500
-Vcode_f6 source_f6 0 pwl(0 {vdd} 38.0n {vdd} 38.05n 0 48.5n 0 48.55n {vdd})
+Vcode_f6 source_f6 0 dc 0 pwl(0 0 1 0)
 Rcode_f6 source_f6 code_f6 500
-Vcode_f7 source_f7 0 pwl(0 {vdd} 38.0n {vdd} 38.05n 0 48.5n 0 48.55n {vdd})
+Vcode_f7 source_f7 0 dc 0 pwl(0 0 1 0)
 Rcode_f7 source_f7 code_f7 500
-Vcode_f8 source_f8 0 pwl(0 {vdd} 38.0n {vdd} 38.05n 0 48.5n 0 48.55n {vdd})
+Vcode_f8 source_f8 0 dc 0 pwl(0 0 1 0)
 Rcode_f8 source_f8 code_f8 500
-Vcode_f9 source_f9 0 pwl(0 {vdd} 38.0n {vdd} 38.05n 0 48.5n 0 48.55n {vdd})
+Vcode_f9 source_f9 0 dc 0 pwl(0 0 1 0)
 Rcode_f9 source_f9 code_f9 500
-Vcode_f10 source_f10 0 pwl(0 {vdd} 38.0n {vdd} 38.05n 0 48.5n 0 48.55n {vdd})
+Vcode_f10 source_f10 0 dc 0 pwl(0 0 1 0)
 Rcode_f10 source_f10 code_f10 500
-Vcode_f11 source_f11 0 pwl(0 {vdd} 38.0n {vdd} 38.05n 0 48.5n 0 48.55n {vdd})
+Vcode_f11 source_f11 0 dc 0 pwl(0 0 1 0)
 Rcode_f11 source_f11 code_f11 500
-Vcode_f12 source_f12 0 pwl(0 {vdd} 38.0n {vdd} 38.05n 0 48.5n 0 48.55n {vdd})
+Vcode_f12 source_f12 0 dc 0 pwl(0 0 1 0)
 Rcode_f12 source_f12 code_f12 500
-Vcode_f13 source_f13 0 pwl(0 {vdd} 38.0n {vdd} 38.05n 0 48.5n 0 48.55n {vdd})
+Vcode_f13 source_f13 0 dc 0 pwl(0 0 1 0)
 Rcode_f13 source_f13 code_f13 500
-Vcode_f14 source_f14 0 pwl(0 {vdd} 38.0n {vdd} 38.05n 0 48.5n 0 48.55n {vdd})
+Vcode_f14 source_f14 0 dc 0 pwl(0 0 1 0)
 Rcode_f14 source_f14 code_f14 500
-Vcode_f15 source_f15 0 pwl(0 {vdd} 17.0n {vdd} 17.05n 0 27.5n 0 27.55n {vdd} 38.0n {vdd} 38.05n 0 48.5n 0 48.55n {vdd})
+Vcode_f15 source_f15 0 dc 0 pwl(0 0 1 0)
 Rcode_f15 source_f15 code_f15 500
-Vcode_f16 source_f16 0 pwl(0 0 27.5n 0 27.55n {vdd} 38.0n {vdd} 38.05n 0 48.5n 0 48.55n {vdd} 59.0n {vdd} 59.05n 0)
+Vcode_f16 source_f16 0 dc 0 pwl(0 0 1 0)
 Rcode_f16 source_f16 code_f16 500
-Vcode_f17 source_f17 0 pwl(0 0 48.5n 0 48.55n {vdd} 59.0n {vdd} 59.05n 0)
+Vcode_f17 source_f17 0 dc 0 pwl(0 0 1 0)
 Rcode_f17 source_f17 code_f17 500
-Vcode_f18 source_f18 0 pwl(0 0 48.5n 0 48.55n {vdd} 59.0n {vdd} 59.05n 0)
+Vcode_f18 source_f18 0 dc 0 pwl(0 0 1 0)
 Rcode_f18 source_f18 code_f18 500
-Vcode_f19 source_f19 0 pwl(0 0 48.5n 0 48.55n {vdd} 59.0n {vdd} 59.05n 0)
+Vcode_f19 source_f19 0 dc 0 pwl(0 0 1 0)
 Rcode_f19 source_f19 code_f19 500
-Vcode_f20 source_f20 0 pwl(0 0 48.5n 0 48.55n {vdd} 59.0n {vdd} 59.05n 0)
+Vcode_f20 source_f20 0 dc 0 pwl(0 0 1 0)
 Rcode_f20 source_f20 code_f20 500
-Vcode_f21 source_f21 0 pwl(0 0 48.5n 0 48.55n {vdd} 59.0n {vdd} 59.05n 0)
+Vcode_f21 source_f21 0 dc 0 pwl(0 0 1 0)
 Rcode_f21 source_f21 code_f21 500
-Vcode_f22 source_f22 0 pwl(0 0 48.5n 0 48.55n {vdd} 59.0n {vdd} 59.05n 0)
+Vcode_f22 source_f22 0 dc 0 pwl(0 0 1 0)
 Rcode_f22 source_f22 code_f22 500
-Vcode_f23 source_f23 0 pwl(0 0 48.5n 0 48.55n {vdd} 59.0n {vdd} 59.05n 0)
+Vcode_f23 source_f23 0 dc 0 pwl(0 0 1 0)
 Rcode_f23 source_f23 code_f23 500
-Vcode_f24 source_f24 0 pwl(0 0 48.5n 0 48.55n {vdd} 59.0n {vdd} 59.05n 0)
+Vcode_f24 source_f24 0 dc 0 pwl(0 0 1 0)
 Rcode_f24 source_f24 code_f24 500
-Vcode_f25 source_f25 0 pwl(0 0 48.5n 0 48.55n {vdd} 59.0n {vdd} 59.05n 0)
+Vcode_f25 source_f25 0 dc 0 pwl(0 0 1 0)
 Rcode_f25 source_f25 code_f25 500
-Vcode_f26 source_f26 0 pwl(0 0 48.5n 0 48.55n {vdd} 59.0n {vdd} 59.05n 0)
+Vcode_f26 source_f26 0 dc 0 pwl(0 0 1 0)
 Rcode_f26 source_f26 code_f26 500
-Vcode_f27 source_f27 0 pwl(0 0 48.5n 0 48.55n {vdd} 59.0n {vdd} 59.05n 0)
+Vcode_f27 source_f27 0 dc 0 pwl(0 0 1 0)
 Rcode_f27 source_f27 code_f27 500
-Vcode_f28 source_f28 0 pwl(0 0 48.5n 0 48.55n {vdd} 59.0n {vdd} 59.05n 0)
+Vcode_f28 source_f28 0 dc 0 pwl(0 0 1 0)
 Rcode_f28 source_f28 code_f28 500
-Vcode_f29 source_f29 0 pwl(0 0 48.5n 0 48.55n {vdd} 59.0n {vdd} 59.05n 0)
+Vcode_f29 source_f29 0 dc 0 pwl(0 0 1 0)
 Rcode_f29 source_f29 code_f29 500
-Vcode_f30 source_f30 0 pwl(0 0 48.5n 0 48.55n {vdd} 59.0n {vdd} 59.05n 0)
+Vcode_f30 source_f30 0 dc 0 pwl(0 0 1 0)
 Rcode_f30 source_f30 code_f30 500
 
 .control
 set num_threads=1
-save v(tank_p) v(tank_n) v(vdd_core) v(vdd_buffer) i(vcore) i(vbuffer) v(clk4g) v(drv_p) v(drv_n)
+set noaskquit
 
-* range run
-echo "range run: trap, max step 1.25 ps, 153.5n"
-tran 1.25p 153.5n 0 1.25p
-let tank = v(tank_p) - v(tank_n)
+* read the supply
+op
+let supply = v(vdd_core)
+set supply = $&supply
 
-* measure each code over 30 cycles after 2.25 ns of settling
-let period = 0
-meas tran period trig tank val=0 rise=1 td=9n targ tank val=0 rise=31 td=9n
-let f_c16_i1_f16 = 30 / period
+* impedance at resonance for the centre, largest and smallest capacitance
+* A negative real part at resonance means the pair overcomes every tank loss at that code.
+foreach code 160116 0 310731
+  let c = floor($code / 10000)
+  let i = floor($code / 100) - 100 * c
+  let f = $code - 10000 * c - 100 * i
+  let bit = 0
+  let weight = 1
+  while bit lt 5
+    let level = $supply * (floor(c / weight) - 2 * floor(c / weight / 2))
+    alter vcode_c$&bit dc = $&level
+    let weight = weight * 2
+    let bit = bit + 1
+  end
+  let bit = 0
+  let weight = 1
+  while bit lt 3
+    let level = $supply * (floor(i / weight) - 2 * floor(i / weight / 2))
+    alter vcode_i$&bit dc = $&level
+    let weight = weight * 2
+    let bit = bit + 1
+  end
+  let bit = 0
+  while bit lt 31
+    let level = $supply * (bit lt f)
+    alter vcode_f$&bit dc = $&level
+    let bit = bit + 1
+  end
+  ac lin 501 3.0g 5.5g
+  let z = v(tank_p) - v(tank_n)
+  let zi = imag(z)
+  let zr = real(z)
+  meas ac f_resonance when zi = 0 fall = 1
+  meas ac r_resonance find zr at = f_resonance
+  set r_$code = $&r_resonance
+  set f_$code = $&f_resonance
+end
+echo "startup_centre_ohm = $r_160116"
+echo "startup_largest_ohm = $r_0"
+echo "startup_smallest_ohm = $r_310731"
+echo "resonance_centre_ghz = $f_160116"
 
-let period = 0
-meas tran period trig tank val=0 rise=1 td=19.25n targ tank val=0 rise=31 td=19.25n
-let f_c16_i1_f15 = 30 / period
+* range run, then the run at the coarse code that holds 4.000 GHz
+* The range run takes 2.5 ps trap steps to stay within its time, and trap lowers a tank by
+* (wh)^2/12, so its frequencies read 1.0 MHz low at 3.7 GHz and 1.6 MHz low at 4.3 GHz. The
+* shift is nearly equal for adjacent codes and drops out of the steps and the overlap. The run
+* at the 4.000 GHz coarse code takes 1.25 ps steps (0.33 MHz).
+* Each code word is coarse * 10000 + inter * 100 + fine. The range run starts from 1 mV at
+* (16, 1, 16), steps every coarse code at (c, 1, 16), takes the span corners at both coarse ends,
+* and holds each range end long enough for one whole divider period. The second run starts from
+* 1 mV at the largest capacitance, then steps the intermediate and fine banks.
+set coarse_4g = 16
+foreach run 1 2
+  setplot new
+  set schedule = $curplot
+  if $run = 1
+    compose codes values 160116 116 10116 20116 30116 40116 50116 60116 70116 80116 90116 100116 110116 120116 130116 140116 150116 160116 170116 180116 190116 200116 210116 220116 230116 240116 250116 260116 270116 280116 290116 300116 310116 0 731 310000 310731 16 310716
+    compose lengths values 8n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 14n 14n
+    compose settles values 5n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 1n 1n
+    compose cycles values 10 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 5 5
+    let step = 2.5p
+  else
+    let base = $coarse_4g * 10000
+    compose codes values 0 16 116 216 316 416 516 616 716 100 131
+    let index = 1
+    while index lt 11
+      let codes[index] = codes[index] + base
+      let index = index + 1
+    end
+    compose lengths values 5n 2.5n 2.5n 2.5n 2.5n 2.5n 2.5n 2.5n 2.5n 2.5n 2.5n
+    compose settles values 3n 0.9n 0.9n 0.9n 0.9n 0.9n 0.9n 0.9n 0.9n 0.9n 0.9n
+    compose cycles values 5 5 5 5 5 5 5 5 5 5 5
+    let step = 1.25p
+  end
+  let slots = length(codes)
 
-let period = 0
-meas tran period trig tank val=0 rise=1 td=29.75n targ tank val=0 rise=31 td=29.75n
-let f_c16_i1_f17 = 30 / period
+  * slot start times
+  let starts = vector(slots)
+  let index = 1
+  while index lt slots
+    let starts[index] = starts[index - 1] + lengths[index - 1]
+    let index = index + 1
+  end
+  let stop = starts[slots - 1] + lengths[slots - 1]
 
-let period = 0
-meas tran period trig tank val=0 rise=1 td=40.25n targ tank val=0 rise=31 td=40.25n
-let f_c16_i1_f0 = 30 / period
+  * write each code line as a piecewise-linear schedule with 50 ps edges
+  compose weights values 1 2 4 8 16 1 2 4
+  let bit = 0
+  while bit lt 39
+    let schedule = vector(4 * slots)
+    let index = 0
+    while index lt slots
+      let c = floor(codes[index] / 10000)
+      let i = floor(codes[index] / 100) - 100 * c
+      let f = codes[index] - 10000 * c - 100 * i
+      if bit lt 5
+        let weight = weights[bit]
+        let level = $supply * (floor(c / weight) - 2 * floor(c / weight / 2))
+      end
+      if bit ge 5 and bit lt 8
+        let weight = weights[bit]
+        let level = $supply * (floor(i / weight) - 2 * floor(i / weight / 2))
+      end
+      if bit ge 8
+        let level = $supply * ((bit - 8) lt f)
+      end
+      if index = 0
+        let previous = level
+        let first_level = level
+      end
+      let schedule[4 * index] = starts[index]
+      let schedule[4 * index + 1] = previous
+      let schedule[4 * index + 2] = starts[index] + 50p
+      let schedule[4 * index + 3] = level
+      let previous = level
+      let index = index + 1
+    end
+    if bit lt 5
+      let line = bit
+      alter vcode_c$&line pwl = schedule
+      alter vcode_c$&line dc = $&first_level
+    end
+    if bit ge 5 and bit lt 8
+      let line = bit - 5
+      alter vcode_i$&line pwl = schedule
+      alter vcode_i$&line dc = $&first_level
+    end
+    if bit ge 8
+      let line = bit - 8
+      alter vcode_f$&line pwl = schedule
+      alter vcode_f$&line dc = $&first_level
+    end
+    let bit = bit + 1
+  end
 
-let period = 0
-meas tran period trig tank val=0 rise=1 td=50.75n targ tank val=0 rise=31 td=50.75n
-let f_c16_i1_f31 = 30 / period
+  echo "run $run: trap, step $&step s, $&stop s"
+  tran $&step $&stop 0 $&step
+  let codes = {$schedule}.codes
+  let lengths = {$schedule}.lengths
+  let settles = {$schedule}.settles
+  let cycles = {$schedule}.cycles
+  let starts = {$schedule}.starts
+  let slots = length(codes)
+  let tank = v(tank_p) - v(tank_n)
+  let tank_abs = abs(tank)
 
-let period = 0
-meas tran period trig tank val=0 rise=1 td=61.25n targ tank val=0 rise=31 td=61.25n
-let f_c16_i0_f16 = 30 / period
+  * frequency and swing in every slot
+  let frequency = vector(slots)
+  let swing = vector(slots)
+  let index = 0
+  while index lt slots
+    let from = starts[index] + settles[index]
+    let cycle_count = cycles[index]
+    let last = cycle_count + 1
+    let first_rise = 0
+    let last_rise = 0
+    meas tran first_rise when tank = 0 rise = 1 td = $&from
+    meas tran last_rise when tank = 0 rise = $&last td = $&from
+    let frequency[index] = cycle_count / (last_rise - first_rise)
+    meas tran top max tank from = $&first_rise to = $&last_rise
+    meas tran bottom min tank from = $&first_rise to = $&last_rise
+    let swing[index] = top - bottom
+    let index = index + 1
+  end
 
-let period = 0
-meas tran period trig tank val=0 rise=1 td=71.75n targ tank val=0 rise=31 td=71.75n
-let f_c16_i2_f16 = 30 / period
+  * growth from the 1 mV start
+  meas tran early max tank_abs from = 0.25n to = 0.5n
+  meas tran later max tank_abs from = 0.5n to = 0.75n
+  let growth = ln(later / early) / 0.25
+  let settled = swing[0]
+  let settle_end = settles[0]
+  let slot_end = lengths[0]
+  let middle = (settle_end + slot_end) / 2
+  meas tran first_half max tank from = $&settle_end to = $&middle
+  meas tran second_half max tank from = $&middle to = $&slot_end
+  let reach = 0.4 * settled
+  meas tran startup_time when tank = $&reach rise = 1
 
-let period = 0
-meas tran period trig tank val=0 rise=1 td=82.25n targ tank val=0 rise=31 td=82.25n
-let f_c16_i7_f16 = 30 / period
+  if $run = 1
+    * reference swing at the centre code
+    let reference = swing[0]
+    let reference_ok = (reference gt 0.2) and (abs(second_half / first_half - 1) lt 0.05)
+    set reference = $&reference
+    set reference_ok = $&reference_ok
+    let alive = (swing gt 0.8 * reference) * reference_ok
+    let weakest = minimum(swing) / reference
 
-let period = 0
-meas tran period trig tank val=0 rise=1 td=92.75n targ tank val=0 rise=31 td=92.75n
-let f_c15_i1_f16 = 30 / period
+    let value = frequency[0] / 1e9
+    echo "centre_ghz = $&value"
+    echo "swing_centre_v = $&reference"
+    echo "growth_centre_per_ns = $&growth"
+    let value = startup_time * 1e9
+    echo "startup_centre_ns = $&value"
+    echo "swing_weakest_ratio = $&weakest"
 
-let period = 0
-meas tran period trig tank val=0 rise=1 td=103.25n targ tank val=0 rise=31 td=103.25n
-let f_c17_i1_f16 = 30 / period
+    * core power at the centre code
+    let core_supply = -v(vdd_core) * i(vcore)
+    meas tran core_power avg core_supply from = $&settle_end to = $&slot_end
+    let value = core_power * 1e3
+    echo "core_power_mw = $&value"
 
-let period = 0
-meas tran period trig tank val=0 rise=1 td=113.75n targ tank val=0 rise=31 td=113.75n
-let f_c0_i1_f16 = 30 / period
+    * mark dead windows
+    * A window under 80% of the settled centre swing is not running, and its frequency reads 0.
+    let f_run = frequency * alive
+    let all_alive = minimum(alive)
 
-let period = 0
-meas tran period trig tank val=0 rise=1 td=124.25n targ tank val=0 rise=31 td=124.25n
-let f_c0_i0_f16 = 30 / period
+    * range ends
+    if alive[37] = 1
+      let value = f_run[37] / 1e9
+    else
+      let value = 99
+    end
+    echo "f_lowest_ghz = $&value"
+    let value = f_run[38] / 1e9
+    echo "f_highest_ghz = $&value"
+    let value = swing[37]
+    echo "swing_lowest_v = $&value"
+    let value = swing[38]
+    echo "swing_highest_v = $&value"
 
-let period = 0
-meas tran period trig tank val=0 rise=1 td=134.75n targ tank val=0 rise=31 td=134.75n
-let f_c31_i1_f16 = 30 / period
+    * coarse overlap
+    * The intermediate and fine span is measured at both coarse ends and taken as linear in the
+    * coarse code between them, since it grows smoothly as the cube of the frequency.
+    let low_0 = f_run[33] - f_run[1]
+    let high_0 = f_run[34] - f_run[1]
+    let low_31 = f_run[35] - f_run[32]
+    let high_31 = f_run[36] - f_run[32]
+    let overlap = 1e12
+    let step_min = 1e12
+    let c = 0
+    while c lt 31
+      let top_c = f_run[1 + c] + high_0 + (high_31 - high_0) * c / 31
+      let bottom_next = f_run[2 + c] + low_0 + (low_31 - low_0) * (c + 1) / 31
+      if top_c - bottom_next lt overlap
+        let overlap = top_c - bottom_next
+      end
+      if f_run[2 + c] - f_run[1 + c] lt step_min
+        let step_min = f_run[2 + c] - f_run[1 + c]
+      end
+      let c = c + 1
+    end
+    if all_alive = 0
+      let overlap = -1e9
+      let step_min = -1e9
+    end
+    let value = overlap / 1e6
+    echo "coarse_overlap_mhz = $&value"
+    let value = step_min / 1e6
+    echo "coarse_step_min_mhz = $&value"
+    let value = (f_run[32] - f_run[1]) / 31e6
+    echo "coarse_step_mean_mhz = $&value"
 
-let period = 0
-meas tran period trig tank val=0 rise=1 td=145.25n targ tank val=0 rise=31 td=145.25n
-let f_c31_i7_f16 = 30 / period
+    * divide ratio at both range ends
+    foreach slot 37 38
+      let from = starts[$slot] + settles[$slot]
+      let level = $supply / 2
+      meas tran div_first when v(div) = $&level cross = 1 td = $&from
+      meas tran div_next when v(div) = $&level cross = 3 td = $&from
+      let count = 0
+      let crossing = 0
+      while count lt 64
+        let next = count + 1
+        meas tran crossing when tank = 0 rise = $&next td = $&div_first
+        if crossing gt div_next
+          break
+        end
+        let count = count + 1
+      end
+      let count = count * alive[$slot]
+      set ratio_$slot = $&count
+    end
+    echo "divide_ratio_lowest = $ratio_37"
+    echo "divide_ratio_highest = $ratio_38"
 
-* tank swing and supply at the centre code
-meas tran tank_max max tank from=9n to=16.5n
-meas tran tank_min min tank from=9n to=16.5n
-let core_supply = -v(vdd_core) * i(vcore)
-let buffer_supply = -v(vdd_buffer) * i(vbuffer)
-meas tran core_current avg i(vcore) from=9n to=16.5n
-meas tran core_power avg core_supply from=9n to=16.5n
-meas tran buffer_power avg buffer_supply from=9n to=16.5n
-meas tran clk_max max v(clk4g) from=9n to=16.5n
-meas tran clk_min min v(clk4g) from=9n to=16.5n
-meas tran drv_max max v(drv_p) from=9n to=16.5n
-meas tran drv_min min v(drv_p) from=9n to=16.5n
-let tank_swing = tank_max - tank_min
-let core_current = -core_current
+    * coarse code nearest 4.000 GHz
+    let distance = abs(f_run[1] - 4e9)
+    let best = 0
+    let c = 1
+    while c lt 32
+      if abs(f_run[1 + c] - 4e9) lt distance
+        let distance = abs(f_run[1 + c] - 4e9)
+        let best = c
+      end
+      let c = c + 1
+    end
+    set coarse_4g = $&best
+    echo "coarse_4g_code = $&best"
+  else
+    let alive = (swing gt 0.8 * $reference) * $reference_ok
+    let all_alive = minimum(alive)
+    let value = swing[0]
+    echo "swing_largest_v = $&value"
+    echo "growth_largest_per_ns = $&growth"
+    let value = startup_time * 1e9
+    echo "startup_largest_ns = $&value"
 
-* derive the steps
-let coarse_step = (f_c31_i1_f16 - f_c0_i1_f16) / 31
-let coarse_step_centre = (f_c17_i1_f16 - f_c15_i1_f16) / 2
-let inter_step = (f_c16_i7_f16 - f_c16_i0_f16) / 7
-let inter_step_centre = (f_c16_i2_f16 - f_c16_i0_f16) / 2
-let fine_step = (f_c16_i1_f31 - f_c16_i1_f0) / 31
-let fine_step_centre = (f_c16_i1_f17 - f_c16_i1_f15) / 2
+    * largest intermediate step and the fine span at the coarse code that holds 4.000 GHz
+    let inter_max = 0
+    let inter_min = 1e12
+    let index = 1
+    while index lt 8
+      let step = frequency[index + 1] - frequency[index]
+      if step gt inter_max
+        let inter_max = step
+      end
+      if step lt inter_min
+        let inter_min = step
+      end
+      let index = index + 1
+    end
+    let fine_range = frequency[10] - frequency[9]
+    let value = (frequency[8] - frequency[1]) / 7e6
+    echo "inter_step_mean_mhz = $&value"
+    let span = fine_range / inter_max
+    if all_alive = 0
+      let span = 0
+    end
+    let value = inter_max / 1e6
+    echo "inter_step_max_mhz = $&value"
+    let value = inter_min / 1e6
+    echo "inter_step_min_mhz = $&value"
+    let value = fine_range / 1e6
+    echo "fine_range_mhz = $&value"
+    echo "fine_span_steps = $&span"
+  end
+end
+rusage time
 
-* predict the code nearest 4.000 GHz from the centre and the steps
-let error = 4e9 - f_c16_i1_f16
-let best_coarse = 16 + floor(error / coarse_step_centre + 0.5)
-let error = error - (best_coarse - 16) * coarse_step_centre
-let best_inter = 1 + floor(error / inter_step + 0.5)
-let error = error - (best_inter - 1) * inter_step
-let best_fine = 16 + floor(error / fine_step_centre + 0.5)
-let best_error = error - (best_fine - 16) * fine_step_centre
-
-* report
-echo "f_c16_i1_f16 = $&f_c16_i1_f16"
-echo "f_c16_i1_f15 = $&f_c16_i1_f15"
-echo "f_c16_i1_f17 = $&f_c16_i1_f17"
-echo "f_c16_i1_f0 = $&f_c16_i1_f0"
-echo "f_c16_i1_f31 = $&f_c16_i1_f31"
-echo "f_c16_i0_f16 = $&f_c16_i0_f16"
-echo "f_c16_i2_f16 = $&f_c16_i2_f16"
-echo "f_c16_i7_f16 = $&f_c16_i7_f16"
-echo "f_c15_i1_f16 = $&f_c15_i1_f16"
-echo "f_c17_i1_f16 = $&f_c17_i1_f16"
-echo "f_c0_i1_f16 = $&f_c0_i1_f16"
-echo "f_c0_i0_f16 = $&f_c0_i0_f16"
-echo "f_c31_i1_f16 = $&f_c31_i1_f16"
-echo "f_c31_i7_f16 = $&f_c31_i7_f16"
-echo "f_min = $&f_c0_i0_f16"
-echo "f_max = $&f_c31_i7_f16"
-echo "coarse_step = $&coarse_step"
-echo "coarse_step_centre = $&coarse_step_centre"
-echo "inter_step = $&inter_step"
-echo "inter_step_centre = $&inter_step_centre"
-echo "fine_step = $&fine_step"
-echo "fine_step_centre = $&fine_step_centre"
-echo "tank_swing = $&tank_swing"
-echo "core_current = $&core_current"
-echo "core_power = $&core_power"
-echo "buffer_power = $&buffer_power"
-echo "clk4g_high = $&clk_max"
-echo "clk4g_low = $&clk_min"
-echo "drv_p_high = $&drv_max"
-echo "drv_p_low = $&drv_min"
-echo "best_coarse = $&best_coarse"
-echo "best_inter = $&best_inter"
-echo "best_fine = $&best_fine"
-echo "best_error = $&best_error"
-
-* centre code at the loop time step
-echo "centre run: trap, max step 5 ps, 17n"
-tran 5p 17n 0 5p
-let tank = v(tank_p) - v(tank_n)
-let period = 0
-meas tran period trig tank val=0 rise=1 td=9n targ tank val=0 rise=31 td=9n
-let f_centre_5ps = 30 / period
-echo "f_centre_5ps = $&f_centre_5ps"
-rusage cputime
 .endc
 
 .end

@@ -1,102 +1,140 @@
-* Output driver bench
+* Output driver duty-cycle and swing bench
 
-.include header.spice
-.include cells.spice
 .options method=trap
 
-* Supplies ramped from zero
-VBIAS supply_bias 0 PWL(0 0 20n {vdd})
-VDRV supply_driver 0 PWL(0 0 20n {vdd})
+* Supplies
+Vcore vdd_core 0 {vdd}
+Vbuffer vdd_buffer 0 {vdd}
+Vbias vdd_bias 0 {vdd}
+Vdriver vdd_driver 0 {vdd}
+Vcode vdd_code 0 {vdd}
 
-* DCO buffer outputs
-* The buffer inverters swing rail to rail around mid-supply with about 100 ohm output resistance.
-VINP source_p 0 PULSE(0 {vdd} 0 25p 25p 100p 250p)
-VINN source_n 0 PULSE({vdd} 0 0 25p 25p 100p 250p)
-RSP source_p in_p 100
-RSN source_n in_n 100
-CWP in_p 0 5f
-CWN in_n 0 5f
+* Oscillator at coarse 16, inter 1, fine 16
+* Static bank levels replace bank_driver, one net a level, each behind the parallel output resistance of its drivers.
+Xcoil tank_p tank_n 0 coil
+Xcore tank_p tank_n switch_off switch_on switch_on
++ switch_off switch_off switch_off switch_off switch_off switch_off switch_off switch_off switch_off switch_off switch_off switch_off switch_off switch_off switch_off switch_off
++ switch_on switch_on switch_on switch_on switch_on switch_on switch_on switch_on switch_on switch_on switch_on switch_on switch_on switch_on switch_on
++ code_high code_low code_low
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ vdd_core 0 dco_core
+Xcoarse tank_p tank_n coarse_low coarse_low coarse_low coarse_low coarse_high 0 coarse_bank
+Rcoarse_low coarse_low 0 250
+Rcoarse_high vdd_code coarse_high 250
+Rswitch_off switch_off 0 120
+Rswitch_on vdd_code switch_on 120
+Rcode_high vdd_code code_high 120
+Rcode_low code_low 0 120
+
+* Start-up kick
+Ikick tank_n tank_p PULSE(0 200u 0.1n 20p 20p 100p 1)
+
+* DCO buffers, divider input
+Xbuffer tank_p tank_n clk4g drv_p drv_n vdd_buffer 0 dco_buffer
+Cdivider clk4g 0 8f
 
 * Bias and driver
-XBIAS ibias_bias supply_bias 0 bias
-VIB ibias_bias ibias 0
-XDRV in_p in_n out_p out_n ibias supply_driver 0 driver
+Xbias ibias vdd_bias 0 bias
+Xdriver drv_p drv_n out_p out_n ibias vdd_driver 0 driver
 
 * Receiver termination and pads
-RTP out_p load_cm 50
-RTN out_n load_cm 50
-CLP out_p 0 0.3p
-CLN out_n 0 0.3p
+Rterm_p out_p load_cm 50
+Rterm_n out_n load_cm 50
+Cpad_p out_p 0 0.3p
+Cpad_n out_n 0 0.3p
 
 .control
 set num_threads=1
-tran 1p 96.2n 0 2p
+tran 1p 24n 0 2.5p
 
-* Window of 24 cycles after the bias has settled
-* The mirror gates on ibias add up to over 2 pF, so the bias takes some 20 ns to settle after the ramp.
-let cycles = 24
-let closing_edge = cycles + 1
+* Settling windows
+* Window A (12 to 18 ns) must agree with window B (18 to 24 ns), where the duty cycle and swing are read.
+let vt = v(tank_p) - v(tank_n)
 let vd = v(out_p) - v(out_n)
-let first = -1
-meas tran first when vd=0 rise=1 td=90n
-let last = -1
-meas tran last when vd=0 rise=$&closing_edge td=90n
-if (first < 0) or (last < 0)
-  echo "error: no differential crossings"
-  quit 1
-end
-
-* Sum the high times
-let high = 0
-let k = 1
-while k <= cycles
-  let edge_rise = -1
-  let edge_fall = -1
-  meas tran edge_rise when vd=0 rise=$&k td=90n
-  meas tran edge_fall when vd=0 fall=$&k td=$&first
-  if (edge_rise < 0) or (edge_fall < 0)
-    echo "error: missing crossing in cycle $&k"
-    quit 1
-  end
-  let high = high + edge_fall - edge_rise
-  let k = k + 1
-end
-let duty = 100 * high / (last - first)
-let period_ps = 1e12 * (last - first) / cycles
-
-* Swing, power and bias current
-meas tran vd_max max vd from=$&first to=$&last
-meas tran vd_min min vd from=$&first to=$&last
+let idrv = -i(vdriver)
+let ibias_supply = -i(vbias)
+let ibuffer = -i(vbuffer)
+meas tran tank_max_a max vt from=12n to=18n
+meas tran tank_min_a min vt from=12n to=18n
+meas tran tank_max_b max vt from=18n to=24n
+meas tran tank_min_b min vt from=18n to=24n
+meas tran idrv_a avg idrv from=12n to=18n
+meas tran idrv_b avg idrv from=18n to=24n
+meas tran ibias_b avg ibias_supply from=18n to=24n
+meas tran ibuffer_b avg ibuffer from=18n to=24n
+meas tran vd_max max vd from=18n to=24n
+meas tran vd_min min vd from=18n to=24n
+let tank_a = tank_max_a - tank_min_a
+let tank_b = tank_max_b - tank_min_b
 let swing = 1000 * (vd_max - vd_min)
-let driver_power = -i(vdrv) * v(supply_driver)
-let bias_power = -i(vbias) * v(supply_bias)
-meas tran pdrv avg driver_power from=$&first to=$&last
-meas tran pbias avg bias_power from=$&first to=$&last
-meas tran ibias avg i(vib) from=$&first to=$&last
-meas tran out_cm avg v(load_cm) from=$&first to=$&last
+let tank_mvppd = 1000 * tank_b
+let driver_ma = 1000 * idrv_b
+let bias_ma = 1000 * ibias_b
+let buffer_ma = 1000 * ibuffer_b
 
-* Start-up time to 90% of the settled bias current
-let target = 0.9 * ibias
-let startup = -1
-meas tran startup when i(vib)=$&target rise=1
-if startup < 0
-  echo "error: bias did not start"
-  quit 1
+* Check the oscillator and the bias
+* A dying tank or a dead bias still gives crossings, so both are checked before any edge is timed.
+let alive = 1
+if tank_b < 0.2
+  echo "error: tank amplitude $&tank_mvppd mVppd, the oscillator did not start"
+  let alive = 0
+end
+if abs(tank_b - tank_a) > 0.02 * tank_b
+  echo "error: tank amplitude moved from $&tank_a to $&tank_b Vppd between the windows"
+  let alive = 0
+end
+if idrv_b < 1m
+  echo "error: driver draws $&driver_ma mA, the bias did not start"
+  let alive = 0
+end
+if abs(idrv_b - idrv_a) > 0.02 * idrv_b
+  echo "error: driver current moved from $&idrv_a to $&idrv_b A between the windows"
+  let alive = 0
+end
+
+* Sum the high times over 20 cycles
+let duty = 0
+let period_ps = 0
+if alive
+  let cycles = 20
+  let closing_edge = cycles + 1
+  let first = -1
+  let last = -1
+  meas tran first when vd=0 rise=1 td=18n
+  meas tran last when vd=0 rise=$&closing_edge td=18n
+  let high = 0
+  let missing = 0
+  let k = 1
+  while k <= cycles
+    let edge_rise = -1
+    let edge_fall = -1
+    meas tran edge_rise when vd=0 rise=$&k td=18n
+    meas tran edge_fall when vd=0 fall=$&k td=$&first
+    if (edge_rise < 0) or (edge_fall < 0)
+      let missing = 1
+    end
+    let high = high + edge_fall - edge_rise
+    let k = k + 1
+  end
+  if (first < 0) or (last < 0) or (missing > 0)
+    echo "error: fewer than $&closing_edge output cycles in window B"
+  else
+    let duty = 100 * high / (last - first)
+    let period_ps = 1e12 * (last - first) / cycles
+  end
+else
+  let swing = 0
 end
 
 * Report
-let driver_mw = 1000 * pdrv
-let bias_mw = 1000 * pbias
-let ibias_ua = 1e6 * ibias
-let startup_ns = 1e9 * startup
-echo "swing_mvppd = $&swing"
 echo "duty_pct = $&duty"
+echo "swing_mvppd = $&swing"
+echo "tank_mvppd = $&tank_mvppd"
 echo "period_ps = $&period_ps"
-echo "driver_power_mw = $&driver_mw"
-echo "bias_power_mw = $&bias_mw"
-echo "ibias_ua = $&ibias_ua"
-echo "output_cm_v = $&out_cm"
-echo "startup_ns = $&startup_ns"
+echo "driver_ma = $&driver_ma"
+echo "bias_ma = $&bias_ma"
+echo "buffer_ma = $&buffer_ma"
 quit 0
 .endc
 

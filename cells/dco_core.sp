@@ -10,96 +10,166 @@
 * Junction areas are left to the kit's calculation from w and ng.
 
 * cross-coupled pairs
-XMN1 tank_p tank_n vss vss sg13_lv_nmos w=40u l=0.13u ng=20 $ (gmn + gmp) Rp of 2.6 at ss for start-up
-XMN2 tank_n tank_p vss vss sg13_lv_nmos w=40u l=0.13u ng=20
-XMP1 tank_p tank_n vdd vdd sg13_lv_pmos w=60u l=0.13u ng=20 $ 1.5 times the NMOS width to centre the common mode
-XMP2 tank_n tank_p vdd vdd sg13_lv_pmos w=60u l=0.13u ng=20
+XMN1 tank_p tank_n vss vss sg13_lv_nmos w=48u l=0.13u ng=24 $ gmn + gmp of 12.5 mS at ss for a loop gain of 2.7 at code 0
+XMN2 tank_n tank_p vss vss sg13_lv_nmos w=48u l=0.13u ng=24
+XMP1 tank_p tank_n vdd vdd sg13_lv_pmos w=72u l=0.13u ng=24 $ 1.5 times the NMOS width to centre the common mode
+XMP2 tank_n tank_p vdd vdd sg13_lv_pmos w=72u l=0.13u ng=24
 
 * fixed tank capacitance
-XCX1 tank_p tank_n cap_cmim w=18.22u l=18.22u $ sets the centre code at 4.000 GHz
-XCX2 tank_n tank_p cap_cmim w=18.22u l=18.22u
-Cplate_p tank_p vss 6f $ bottom plates to substrate
-Cplate_n tank_n vss 6f
+XCX1 tank_p tank_n cap_cmim w=5.65u l=5.65u $ puts code (16, 1, 16) at 4.01 GHz in oscillation at tt
+XCX2 tank_n tank_p cap_cmim w=5.65u l=5.65u
+Cplate_p tank_p vss 1f $ bottom plates to substrate
+Cplate_n tank_n vss 1f
 
 * intermediate bank, one switch to ground a side
-XCI0P tank_p inter_p0 cap_cmim w=2.1u l=2.1u $ 2.8 fF differential a unit with the switch off
-XCI0N tank_n inter_n0 cap_cmim w=2.1u l=2.1u
-XMI0P inter_p0 inter0 vss vss sg13_lv_nmos w=1.5u l=0.13u m=1 $ Q about 7 a branch, small off capacitance
-XMI0N inter_n0 inter0 vss vss sg13_lv_nmos w=1.5u l=0.13u m=1
-XCI1P tank_p inter_p1 cap_cmim w=3u l=3u
-XCI1N tank_n inter_n1 cap_cmim w=3u l=3u
-XMI1P inter_p1 inter1 vss vss sg13_lv_nmos w=1.5u l=0.13u m=2
-XMI1N inter_n1 inter1 vss vss sg13_lv_nmos w=1.5u l=0.13u m=2
-XCI2P tank_p inter_p2 cap_cmim w=4.25u l=4.25u
-XCI2N tank_n inter_n2 cap_cmim w=4.25u l=4.25u
-XMI2P inter_p2 inter2 vss vss sg13_lv_nmos w=1.5u l=0.13u m=4
-XMI2N inter_n2 inter2 vss vss sg13_lv_nmos w=1.5u l=0.13u m=4
+* The off switch node has no DC path of its own. A resistor to the complement of the gate
+* holds it at vdd while the switch is off, so the junction never rectifies the tank swing.
+XCI0P tank_p inter_p0 cap_cmim w=1.34u l=1.34u $ 3.5 MHz a unit at 4.000 GHz, sides trimmed for equal binary steps
+XMI0P inter_p0 inter0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ one 0.5u finger a unit, Q above 10 on and small off capacitance
+XRI0P inter_p0 inter_b0 vss rhigh w=0.5u l=10u $ 30 kOhm, ten times the node's impedance at 4 GHz, a time constant under 0.4 ns
+XCI0N tank_n inter_n0 cap_cmim w=1.34u l=1.34u
+XMI0N inter_n0 inter0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRI0N inter_n0 inter_b0 vss rhigh w=0.5u l=10u
+XCI1P tank_p inter_p1 cap_cmim w=1.8u l=1.8u
+XMI1P inter_p1 inter1 vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+XRI1P inter_p1 inter_b1 vss rhigh w=0.5u l=10u
+XCI1N tank_n inter_n1 cap_cmim w=1.8u l=1.8u
+XMI1N inter_n1 inter1 vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+XRI1N inter_n1 inter_b1 vss rhigh w=0.5u l=10u
+XCI2P tank_p inter_p2 cap_cmim w=2.48u l=2.48u
+XMI2P inter_p2 inter2 vss vss sg13_lv_nmos w=2u l=0.13u ng=4
+XRI2P inter_p2 inter_b2 vss rhigh w=0.5u l=10u
+XCI2N tank_n inter_n2 cap_cmim w=2.48u l=2.48u
+XMI2N inter_n2 inter2 vss vss sg13_lv_nmos w=2u l=0.13u ng=4
+XRI2N inter_n2 inter_b2 vss rhigh w=0.5u l=10u
 
 * fine bank
-* Each cell switches one MIM on one side, a quarter of its capacitance differentially.
-* Cells alternate between the sides to keep the tank balanced.
-XCF0 tank_p fine_cap0 cap_cmim w=1.14u l=1.14u $ smallest MIM, 0.40 fF differential with the switch off
+* Each cell switches one MIM on one side, and the cells alternate between the sides.
+* The shunt MIM at the switch node divides the step down to 0.5 MHz for the 3 nH coil.
+XCF0 tank_p fine_cap0 cap_cmim w=1.14u l=1.14u $ smallest MIM
+XCG0 fine_cap0 vss cap_cmim w=1.48u l=1.48u $ 3.3 fF shunt, divides the cell to 0.5 MHz
 XMF0 fine_cap0 fine0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ narrow to keep the off capacitance low
+XRF0 fine_cap0 fine_b0 vss rhigh w=0.5u l=34u $ 100 kOhm, five times the MIM's impedance at 4 GHz, a 1 ns time constant on the node
 XCF1 tank_n fine_cap1 cap_cmim w=1.14u l=1.14u
+XCG1 fine_cap1 vss cap_cmim w=1.48u l=1.48u
 XMF1 fine_cap1 fine1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF1 fine_cap1 fine_b1 vss rhigh w=0.5u l=34u
 XCF2 tank_p fine_cap2 cap_cmim w=1.14u l=1.14u
+XCG2 fine_cap2 vss cap_cmim w=1.48u l=1.48u
 XMF2 fine_cap2 fine2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF2 fine_cap2 fine_b2 vss rhigh w=0.5u l=34u
 XCF3 tank_n fine_cap3 cap_cmim w=1.14u l=1.14u
+XCG3 fine_cap3 vss cap_cmim w=1.48u l=1.48u
 XMF3 fine_cap3 fine3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF3 fine_cap3 fine_b3 vss rhigh w=0.5u l=34u
 XCF4 tank_p fine_cap4 cap_cmim w=1.14u l=1.14u
+XCG4 fine_cap4 vss cap_cmim w=1.48u l=1.48u
 XMF4 fine_cap4 fine4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF4 fine_cap4 fine_b4 vss rhigh w=0.5u l=34u
 XCF5 tank_n fine_cap5 cap_cmim w=1.14u l=1.14u
+XCG5 fine_cap5 vss cap_cmim w=1.48u l=1.48u
 XMF5 fine_cap5 fine5 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF5 fine_cap5 fine_b5 vss rhigh w=0.5u l=34u
 XCF6 tank_p fine_cap6 cap_cmim w=1.14u l=1.14u
+XCG6 fine_cap6 vss cap_cmim w=1.48u l=1.48u
 XMF6 fine_cap6 fine6 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF6 fine_cap6 fine_b6 vss rhigh w=0.5u l=34u
 XCF7 tank_n fine_cap7 cap_cmim w=1.14u l=1.14u
+XCG7 fine_cap7 vss cap_cmim w=1.48u l=1.48u
 XMF7 fine_cap7 fine7 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF7 fine_cap7 fine_b7 vss rhigh w=0.5u l=34u
 XCF8 tank_p fine_cap8 cap_cmim w=1.14u l=1.14u
+XCG8 fine_cap8 vss cap_cmim w=1.48u l=1.48u
 XMF8 fine_cap8 fine8 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF8 fine_cap8 fine_b8 vss rhigh w=0.5u l=34u
 XCF9 tank_n fine_cap9 cap_cmim w=1.14u l=1.14u
+XCG9 fine_cap9 vss cap_cmim w=1.48u l=1.48u
 XMF9 fine_cap9 fine9 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF9 fine_cap9 fine_b9 vss rhigh w=0.5u l=34u
 XCF10 tank_p fine_cap10 cap_cmim w=1.14u l=1.14u
+XCG10 fine_cap10 vss cap_cmim w=1.48u l=1.48u
 XMF10 fine_cap10 fine10 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF10 fine_cap10 fine_b10 vss rhigh w=0.5u l=34u
 XCF11 tank_n fine_cap11 cap_cmim w=1.14u l=1.14u
+XCG11 fine_cap11 vss cap_cmim w=1.48u l=1.48u
 XMF11 fine_cap11 fine11 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF11 fine_cap11 fine_b11 vss rhigh w=0.5u l=34u
 XCF12 tank_p fine_cap12 cap_cmim w=1.14u l=1.14u
+XCG12 fine_cap12 vss cap_cmim w=1.48u l=1.48u
 XMF12 fine_cap12 fine12 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF12 fine_cap12 fine_b12 vss rhigh w=0.5u l=34u
 XCF13 tank_n fine_cap13 cap_cmim w=1.14u l=1.14u
+XCG13 fine_cap13 vss cap_cmim w=1.48u l=1.48u
 XMF13 fine_cap13 fine13 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF13 fine_cap13 fine_b13 vss rhigh w=0.5u l=34u
 XCF14 tank_p fine_cap14 cap_cmim w=1.14u l=1.14u
+XCG14 fine_cap14 vss cap_cmim w=1.48u l=1.48u
 XMF14 fine_cap14 fine14 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF14 fine_cap14 fine_b14 vss rhigh w=0.5u l=34u
 XCF15 tank_n fine_cap15 cap_cmim w=1.14u l=1.14u
+XCG15 fine_cap15 vss cap_cmim w=1.48u l=1.48u
 XMF15 fine_cap15 fine15 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF15 fine_cap15 fine_b15 vss rhigh w=0.5u l=34u
 XCF16 tank_p fine_cap16 cap_cmim w=1.14u l=1.14u
+XCG16 fine_cap16 vss cap_cmim w=1.48u l=1.48u
 XMF16 fine_cap16 fine16 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF16 fine_cap16 fine_b16 vss rhigh w=0.5u l=34u
 XCF17 tank_n fine_cap17 cap_cmim w=1.14u l=1.14u
+XCG17 fine_cap17 vss cap_cmim w=1.48u l=1.48u
 XMF17 fine_cap17 fine17 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF17 fine_cap17 fine_b17 vss rhigh w=0.5u l=34u
 XCF18 tank_p fine_cap18 cap_cmim w=1.14u l=1.14u
+XCG18 fine_cap18 vss cap_cmim w=1.48u l=1.48u
 XMF18 fine_cap18 fine18 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF18 fine_cap18 fine_b18 vss rhigh w=0.5u l=34u
 XCF19 tank_n fine_cap19 cap_cmim w=1.14u l=1.14u
+XCG19 fine_cap19 vss cap_cmim w=1.48u l=1.48u
 XMF19 fine_cap19 fine19 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF19 fine_cap19 fine_b19 vss rhigh w=0.5u l=34u
 XCF20 tank_p fine_cap20 cap_cmim w=1.14u l=1.14u
+XCG20 fine_cap20 vss cap_cmim w=1.48u l=1.48u
 XMF20 fine_cap20 fine20 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF20 fine_cap20 fine_b20 vss rhigh w=0.5u l=34u
 XCF21 tank_n fine_cap21 cap_cmim w=1.14u l=1.14u
+XCG21 fine_cap21 vss cap_cmim w=1.48u l=1.48u
 XMF21 fine_cap21 fine21 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF21 fine_cap21 fine_b21 vss rhigh w=0.5u l=34u
 XCF22 tank_p fine_cap22 cap_cmim w=1.14u l=1.14u
+XCG22 fine_cap22 vss cap_cmim w=1.48u l=1.48u
 XMF22 fine_cap22 fine22 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF22 fine_cap22 fine_b22 vss rhigh w=0.5u l=34u
 XCF23 tank_n fine_cap23 cap_cmim w=1.14u l=1.14u
+XCG23 fine_cap23 vss cap_cmim w=1.48u l=1.48u
 XMF23 fine_cap23 fine23 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF23 fine_cap23 fine_b23 vss rhigh w=0.5u l=34u
 XCF24 tank_p fine_cap24 cap_cmim w=1.14u l=1.14u
+XCG24 fine_cap24 vss cap_cmim w=1.48u l=1.48u
 XMF24 fine_cap24 fine24 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF24 fine_cap24 fine_b24 vss rhigh w=0.5u l=34u
 XCF25 tank_n fine_cap25 cap_cmim w=1.14u l=1.14u
+XCG25 fine_cap25 vss cap_cmim w=1.48u l=1.48u
 XMF25 fine_cap25 fine25 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF25 fine_cap25 fine_b25 vss rhigh w=0.5u l=34u
 XCF26 tank_p fine_cap26 cap_cmim w=1.14u l=1.14u
+XCG26 fine_cap26 vss cap_cmim w=1.48u l=1.48u
 XMF26 fine_cap26 fine26 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF26 fine_cap26 fine_b26 vss rhigh w=0.5u l=34u
 XCF27 tank_n fine_cap27 cap_cmim w=1.14u l=1.14u
+XCG27 fine_cap27 vss cap_cmim w=1.48u l=1.48u
 XMF27 fine_cap27 fine27 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF27 fine_cap27 fine_b27 vss rhigh w=0.5u l=34u
 XCF28 tank_p fine_cap28 cap_cmim w=1.14u l=1.14u
+XCG28 fine_cap28 vss cap_cmim w=1.48u l=1.48u
 XMF28 fine_cap28 fine28 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF28 fine_cap28 fine_b28 vss rhigh w=0.5u l=34u
 XCF29 tank_n fine_cap29 cap_cmim w=1.14u l=1.14u
+XCG29 fine_cap29 vss cap_cmim w=1.48u l=1.48u
 XMF29 fine_cap29 fine29 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF29 fine_cap29 fine_b29 vss rhigh w=0.5u l=34u
 XCF30 tank_p fine_cap30 cap_cmim w=1.14u l=1.14u
+XCG30 fine_cap30 vss cap_cmim w=1.48u l=1.48u
 XMF30 fine_cap30 fine30 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRF30 fine_cap30 fine_b30 vss rhigh w=0.5u l=34u
 
 * wire loads
 Cwire_p tank_p vss 20f

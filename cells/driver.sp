@@ -3,24 +3,36 @@
 .subckt driver in_p in_n out_p out_n ibias vdd vss
 
 * Tail mirror
-XMND ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4         ; 100 uA mirror input, same unit as the tails
-XMTP ptail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=44        ; 1.1 mA pre-driver tail
-XMTO otail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=200       ; 5 mA output tail, low Vdsat for the slow corner
+XMND ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4 $ 100 uA mirror input, same unit as the tails
+XMTP ptail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=44 $ 1.1 mA pre-driver tail
+XMTO otail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=220 $ 5.5 mA output tail, 300 mVppd at ss under mismatch
+
+* Input coupling
+* The buffer's inverters sit near 0.6 V, which starves the pair over its tail, so the pair gates are biased at three quarters of the supply.
+XRB1 vdd gate_bias vss rppd w=0.5u l=19u $ 10 kOhm, 30 uA divider
+XRB2 gate_bias vss vss rppd w=0.5u l=57u $ 30 kOhm
+XCIP in_p gate_p cap_cmim w=6u l=6u $ 55 fF, about three times the pair input
+XCIN in_n gate_n cap_cmim w=6u l=6u
+XRGP gate_bias gate_p vss rppd w=0.5u l=57u $ 30 kOhm, corner near 90 MHz
+XRGN gate_bias gate_n vss rppd w=0.5u l=57u
 
 * Pre-driver
-XMP1 pre_n in_p ptail vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1       ; input cap near 10 fF a side
-XMP2 pre_p in_n ptail vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1
-XRP1 vdd pre_n vss rppd w=2u l=3.3u                                ; 460 ohm, 0.5 V swing
-XRP2 vdd pre_p vss rppd w=2u l=3.3u
+XMP1 pre_n gate_p ptail vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1 $ 10 um for matching, leaves 0.15 V on the tail at ss
+XMP2 pre_p gate_n ptail vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
+XRP1 vdd pre_n vss rppd w=6u l=9.9u $ 460 ohm, 0.5 V swing
+XRP2 vdd pre_p vss rppd w=6u l=9.9u
 
 * Output stage
-XMO1 out_n pre_p otail vss sg13_lv_nmos w=48u l=0.13u ng=24 m=1    ; switches 5 mA fully, leaves the tail headroom
+XMO1 out_n pre_p otail vss sg13_lv_nmos w=48u l=0.13u ng=24 m=1 $ switches 5.5 mA fully, leaves the tail headroom
 XMO2 out_p pre_n otail vss sg13_lv_nmos w=48u l=0.13u ng=24 m=1
-XRO1 vdd out_n vss rppd w=10u l=6.5u                               ; 175 ohm, swing at 7 mW
-XRO2 vdd out_p vss rppd w=10u l=6.5u
+XRO1 vdd out_n vss rppd w=20u l=13u $ 175 ohm, large for matching
+XRO2 vdd out_p vss rppd w=20u l=13u
 
 * Estimated wire loads
 * Junction areas come from the kit's automatic calculation (as=0).
+CWGB gate_bias vss 2f
+CWGP gate_p vss 2f
+CWGN gate_n vss 2f
 CWPN pre_n vss 5f
 CWPP pre_p vss 5f
 CWPT ptail vss 3f

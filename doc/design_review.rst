@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it by reading and arithmetic: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Only faults shown by a failing case were kept. Rows R1 to R11 were fixed in the plan before any circuit was drawn, and no requirement was eased. Cases S1 to S4 came from a second reading of the plan and the specification. Where a fix or its test belongs to a part that is not built yet, the row says so and names its entry in ``signoff/pending``.
+Before design work the plan was checked against the requirements by working concrete cases through it by reading and arithmetic: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Only faults shown by a failing case were kept. Rows R1 to R11 were fixed in the plan before any circuit was drawn, and no requirement was eased. Cases S1 to S4 came from a second reading of the plan and the specification. Rows V1 to V6 came from a review of the first transistor loop, which read the cells, the benches and the loop bench and ran short single-block decks at tt, ss and ff. Row V7 was found by the model at the fast corner. Where a fix or its test belongs to a part that is not built yet, the row says so and names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Before design work the plan was checked against the requirements by working conc
      - high
      - Counting the 125 MHz divider output over 512 cycles resolves only 7.8 MHz, so the coarse search can stop one code low and leave 20 MHz that the intermediate and fine banks from their mid codes can't reach.
      - The search counts the divide-by-8 tap (four counts a reference cycle) in a Gray counter. Coarse takes 5 x 256 cycles with inter held at 1, inter takes 3 x 512 cycles, and a count equal to 4W reads as fast.
-     - Logic bench cases just above and below each coarse boundary, and the lock-time row at every corner. Not built yet (``fuslo:spec:logic_cases``, ``fuslo:spec:lock_time``). The divider already has its ``div8`` tap.
+     - Logic bench case 2 (a coarse boundary 0.2 MHz above and below the target), and the ``lock_time`` row at every corner (``model`` bench).
    * - R2
      - high
      - A tracking integrator step of 2^-11 LSB truncates to zero in a 5.10 integrator, so the tracking gear holds only 3.9 ppm.
@@ -26,22 +26,22 @@ Before design work the plan was checked against the requirements by working conc
      - high
      - A bank hand-off in tracking re-centres fine against one inter step of 4.4 to 11.7 LSB and leaves up to 6 LSB, which trips loss of lock.
      - The inter-to-fine ratio is measured once after first lock, each hand-off moves the integrator by it, and the acquisition and middle gears run again with loss of lock masked.
-     - Logic bench drift ramp through two hand-offs, and the same in the model. Not built yet (``hand_off``).
+     - Logic bench case 4, a drift ramp through three hand-offs with no loss of lock, closed around the model.
    * - R4
      - high
      - With the end coarse code 20 MHz short, acquire has no exit but lock, so neither lock nor cal_fail is ever asserted.
      - Acquire times out after 1024 cycles, and cal_fail is asserted on end-of-range saturation, on two timeouts at the same codes or on a second loss of lock at the same coarse code.
-     - Logic bench case with the range 20 MHz short. Not built yet (``fuslo:spec:logic_cases``).
+     - Logic bench case 3, the range 20 MHz short at the top and the bottom, cal_fail at 63.0 us against a bound of 64.1 us.
    * - R5
      - medium
      - At the stretch phase noise the DCO wanders more than the tracking Kp corrects in a cycle, so a 64-cycle window falsely trips loss of lock.
      - Loss of lock is a difference over 128 in 256 cycles.
-     - Model locked run at ss for 200 us, and a logic bench locked case. Not built yet (``lock_detect``).
+     - Logic bench case 9, a 200 us locked run at -110 dBc/Hz with no loss of lock (model).
    * - R6
      - high
      - The acquisition integrator can stop 0.1 LSB off, which the tracking Kp can't hold, so about one lock in five is lost at the gear shift.
      - A middle gear (Kp 1/4, Ki 1/64, 256 cycles) so that each gear's integrator step is below the next gear's Kp, with loss of lock masked for one window after each change.
-     - Lock-time row at every corner from reset, and the logic bench count of losses of lock over many seeds. Not built yet (``gear_sequence``). The filter already takes the three gears' gains.
+     - ``lock_time`` row at every corner from reset, and logic bench case 8, the gear sequence over 20 seeds with no loss of lock.
    * - R7
      - medium
      - During the hand-off wait the integrator climbs past 31 and a 5-bit value wraps to 0, a 15.5 MHz step the wrong way.
@@ -51,7 +51,7 @@ Before design work the plan was checked against the requirements by working conc
      - high
      - A whole transistor loop through lock, gear shift and 32 measured cycles takes about 90 minutes a corner.
      - The whole transistor loop runs at tt in the acquisition gear for 0.7 us from a 25 ps phase error, with presets from a short open-loop run of the same deck. Every corner uses the settling run and the ten-cycle run.
-     - ``loop`` bench (rows ``lock_typical`` and ``power``). The settling and ten-cycle runs are not built yet (``fuslo:spec:lock_corners``, ``fuslo:spec:cycles_count``, ``fuslo:spec:cycles_correction``, ``fuslo:spec:model_agreement``).
+     - ``loop`` bench at tt (rows ``lock_typical`` and ``power``), ``settle`` bench (row ``lock_corners``) and ``cycles`` bench (rows ``cycles_count``, ``cycles_correction`` and ``model_agreement``) at every corner.
    * - R9
      - medium
      - A 20 mV offset at a 300 mVppd swing moves the duty cycle by 4.2%, so 30 mismatch samples pass together with probability 1.4%.
@@ -61,7 +61,7 @@ Before design work the plan was checked against the requirements by working conc
      - medium
      - Linearised at the modulator residue alone, the detector gain gives 0.75 MHz at ss, under the 0.8 MHz limit.
      - The gain is linearised at the total jitter, and the tracking Kp is 3/64 LSB.
-     - Bandwidth row at every corner, and a model unit test of the bang-bang gain. Not built yet (``fuslo:spec:bandwidth``).
+     - ``bandwidth`` row at every corner (``model`` bench), and a unit test of the bang-bang gain against a simulated detector sequence (``tests/test_model_response.py``).
    * - R11
      - medium
      - Trapezoidal integration lowers a 4 GHz tank by (wh)^2/12, 5.3 MHz at a 5 ps step, so presets taken at another step start several LSB off.
@@ -71,12 +71,12 @@ Before design work the plan was checked against the requirements by working conc
      - high
      - Nothing aligns the divider to the reference before acquire. A divider edge 3 ns late makes every bit read late, fine passes 29 and hands off needlessly, and acquire rings past its 1024-cycle timeout.
      - The divider gets a reset released on a ref_clk edge at the entry to acquire, and hand-off is blocked until first lock. The worst lock time over every divider phase is reported.
-     - Not built yet (``divider_reset``). The transistor loop starts from presets with a set 25 ps error, so it does not exercise this case.
+     - Row V6. Logic bench case 7 sweeps 16 divider phases from reset, and the ``lock_time`` row is the worst of 8 phases. The transistor loop starts in preset mode, which never resets the divider.
    * - S2
      - high
      - A 30 mV supply step in tracking moves the DCO by 0.6 LSB, bb_up stays one-sided for about 2270 cycles, loss of lock sends the logic back to coarse, and a second such step at the same coarse code latches cal_fail.
      - A one-sided count returns to the acquisition gear at the present codes before any search, and the loss history is cleared after a sustained lock.
-     - Not built yet (``relock``). Logic bench case with a step of 0.1 LSB.
+     - Logic bench case 5, steps of 0.1 and 0.6 LSB in tracking with no search and no cal_fail.
    * - S3
      - high
      - Inverting bank drivers on every bank give the coarse varactors (gate on the tank, driven at source and drain) the opposite direction from the switched cells, so the coarse search would run to the wrong end.
@@ -86,4 +86,39 @@ Before design work the plan was checked against the requirements by working conc
      - medium
      - An offset of 0.43% in tracking makes bb_up a square wave of 235 cycles, whose one-sided runs stay under the loss-of-lock limit, and the monitor count stays under its threshold of 20, so lock stays asserted.
      - Loss of lock is also declared when the 1024-cycle count differs from 4096 by 3 or more after a full window in tracking. The monitor flag keeps its threshold of 20.
-     - Not built yet (``lock_detect``, ``fuslo:spec:monitor_flag``).
+     - Logic bench case 6, a 0.43% offset in tracking that declares loss of lock. The monitor flag is not built yet (``fuslo:spec:monitor_flag``).
+   * - V1
+     - high
+     - At ss and the start-up code (16, 1, 16) the first core sat at a 0.563 V common mode and 1.15 mA with gm of 5.50 mS (NMOS) and 4.89 mS (PMOS). The real part of the differential tank impedance at resonance was +1648 ohm, a net loss, and +583 ohm at code (0, 0, 0). Starts of 10 mV and 0.25 V a side both decayed within 35 ns, so the ss range read from the zero crossings of a dying ring.
+     - The coil is 3 nH differential at the same Q of 10 (Rp about 750 ohm), the pair is 48u/72u and the coarse varactor has a 0.3 um channel with a third of the series loss. Every bank was resized for the smaller tank capacitance, and the fixed MIM retrimmed. The small-signal loop gain at ss is 2.70 at (0, 0, 0), the largest-capacitance code, and 3.13 at (16, 1, 16).
+     - ``dco`` bench at tt, ss and ff: the real part of the differential tank impedance at resonance at the start-up and largest-capacitance codes, the growth from a 1 mV start, and the amplitude in every frequency window, where a window under 80% of the settled swing reads 0 Hz (-217 to -255 ohm at ss, schematic).
+   * - V2
+     - high
+     - The divider tap in the DCO buffer (1 um NMOS, 1.5 um PMOS) was about a third of an sg13g2_inv_4. Driven by a 0.49 V sine a side at the ss common mode it swung clk4g only 0.045 to 0.866 V at 4 GHz, and the divider gave no valid ratio at 4 and 5 GHz, while the divider bench clocked it from an inv_4.
+     - The tap is now a 3u/5.25u first inverter on tank_p into a 2.96u/4.48u stage of sg13g2_inv_4 strength. The dummy on tank_n has the same first stage and a MIM load sized from the tank side's fundamental admittance, so the two sides match within 1 fF.
+     - ``divider`` bench, clocked through dco_buffer from a 0.35 V sine a side at the tank's common mode: ratio 32 at 3, 4 and 5 GHz at tt, ss and ff. ``dco`` bench: divide ratio 32 at both range ends at every corner.
+   * - V3
+     - medium
+     - The driver bench drove the driver with ideal rail-to-rail pulses behind 100 ohm, so the AC coupling and the self-biased inverters of the DCO buffer, which the duty-cycle budget of 9.4 mV includes, were not in it.
+     - The driver bench runs the oscillator, dco_buffer, bias and driver into 100 ohm and 0.3 pF a side with mismatch on every device. The buffer's output inverters are now AC-coupled and self-biased, and the pre-driver pair is AC-coupled, biased at three quarters of the supply and widened to 10 um.
+     - ``driver`` bench, 10 mismatch samples at each of tt, ss and ff (rows ``duty_cycle`` and ``output_swing``): 49.05 to 50.37% over the 30 samples.
+   * - V4
+     - medium
+     - At ss every one of the bbpd bench's 15 fixed offsets read early up to +22.4 ps and the threshold was not bracketed. At ff it counted correct decisions below the threshold as wrong.
+     - The bbpd bench bisects the divider-to-reference offset from -100 to +200 ps at each corner, after a far-late and a far-early decision, and counts wrong signs only beyond the threshold plus the aperture.
+     - ``bbpd`` bench at tt, ss and ff: thresholds 25.0, 36.0 and 17.8 ps with 30 ps input edges, aperture 0.15 ps, no wrong sign.
+   * - V5
+     - medium
+     - The drain of an off intermediate or fine switch had no DC path. At tt it was kicked to -0.19 V (peaks of -0.59 V) when the switch opened, then pumped itself positive by rectification (+0.085 V after 24 ns). The frequency drifted 26 kHz in 8 ns at a fixed code, and one fine step read +0.517 MHz freshly switched and -0.514 MHz back after 32 ns off.
+     - An rhigh resistor from every intermediate and fine switch node to the complement of its gate (the logic's code bit) holds an off node at vdd, 30 kohm on the intermediate nodes and 100 kohm on the fine nodes.
+     - Switch deck at tt (fine cell 16 off at 8 ns, on at 40 ns): the node dips to -0.028 V, settles within a few ns, and the step reads +0.485 MHz fresh and -0.492 MHz after 32 ns off. The ``fine`` bench prints the same comparison at every corner (``history_khz``).
+   * - V6
+     - high
+     - From a divider phase error of several ns the acquisition gear needs several hundred cycles of integrator slew and rings past the 1024-cycle acquire timeout, so lock from reset depends on where the divider happens to start.
+     - The divider has a reset (div_rst) that holds a fixed state, and the logic raises it for two reference cycles before acquire and releases it on the ref_clk edge that enters acquire. div first rises on the 31st clk4g rise after the release, within about 0.5 ns of the next reference edge at every corner.
+     - ``divider`` bench: first-edge count 31 at every corner and eight release phases. Logic bench case 7, the divider phase sweep from reset over 16 phases (33.1 to 34.6 us, model), and the ``lock_time`` row over 8 divider phases at every corner.
+   * - V7
+     - high
+     - Found by the model at ff, where the intermediate step falls to 2.6 MHz against coarse steps near 20 MHz. With the coarse search at inter 1 and fine 16, a coarse code read as slow could not be tuned up to 4.000 GHz, and 4 of 8 divider phases never locked.
+     - The coarse search runs at inter 0 and fine 16, so the intermediate bank reaches 7 steps up from the search point. The tracking Kp is also lowered from 3/64 to 1/32 LSB, which moves the bandwidth from about 2.9 MHz to about 2 MHz, inside the target of 1.2 to 2.2 MHz.
+     - ``model`` bench at ff (lock time 35.6 us over 8 divider phases), logic bench cases 1 and 2.

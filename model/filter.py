@@ -13,7 +13,7 @@ PRESET_SHIFT = FRACTION - 3
 GEARS = {
     "acquisition": (0, 15, 3),
     "middle": (2, 15, 6),
-    "tracking": (5, 6, 11),
+    "tracking": (5, 15, 11),
 }
 GEAR_CODES = {"acquisition": 0, "middle": 1, "tracking": 2}
 
@@ -29,14 +29,20 @@ def preset_level(preset):
     return min(preset << PRESET_SHIFT, INTEGRATOR_MAX)
 
 
-def run(bb_up, load, hold, gear, preset):
+def run(bb_up, load, hold, gear, preset, freeze=None):
     """Run the filter and modulator one reference cycle per element.
 
-    Every argument is a sequence of equal length (gear by name). Returns the
-    integrator after each edge, the level the modulator took at that edge and
-    the fine code after it, as integer arrays in 2**-14 LSB and LSB.
+    Every argument is a sequence of equal length (gear by name). A cycle with
+    freeze set keeps the integrator and drops the proportional term. Returns
+    the integrator after each edge, the level the modulator took at that edge
+    and the fine code after it, as integer arrays in 2**-14 LSB and LSB.
     """
     cycles = len(bb_up)
+    if freeze is None:
+        freeze = np.zeros(cycles, dtype=int)
+    lengths = {len(load), len(hold), len(gear), len(preset), len(freeze)}
+    if lengths != {cycles}:
+        raise ValueError(f"sequences differ in length: {sorted(lengths | {cycles})}")
     integrator_trace = np.zeros(cycles, dtype=np.int64)
     level_trace = np.zeros(cycles, dtype=np.int64)
     code_trace = np.zeros(cycles, dtype=np.int64)
@@ -47,9 +53,11 @@ def run(bb_up, load, hold, gear, preset):
         kp, ki = gains(gear[n])
         sign = 1 if bb_up[n] else -1
 
-        # Integrate or preset
+        # Integrate, preset or freeze
         if load[n] or hold[n]:
             integrator = preset_level(preset[n])
+            level = integrator
+        elif freeze[n]:
             level = integrator
         else:
             integrator = int(np.clip(integrator + sign * ki, 0, INTEGRATOR_MAX))

@@ -5,27 +5,33 @@ module fuslo_logic
   input  logic        ref_clk,
   input  logic        rst_n,
   input  logic        bb_up,
-  input  logic        hold,
-  input  logic [4:0]  preset_coarse,
-  input  logic [2:0]  preset_inter,
-  input  logic [7:0]  preset_fine,
+  input  logic        div8,
+  input  logic [3:0]  addr,
+  input  logic [7:0]  wdata,
+  input  logic        wr,
+  output logic [7:0]  rdata,
   output logic [4:0]  coarse,
   output logic [2:0]  inter,
   output logic [30:0] fine_th,
+  output logic        div_rst,
+  output logic        lock,
+  output logic        cal_fail,
   output logic [4:0]  fine_integer
 );
 
   logic [1:0] reset_sync;
   logic reset_n;
+  logic [3:0] count_step;
+  logic enable, preset_mode, hold, clear_loss, loss_seen;
+  logic [1:0] gear_override;
+  logic [4:0] preset_coarse;
+  logic [2:0] preset_inter;
+  logic [7:0] preset_fine;
+  gain_t gain_acquisition, gain_middle, gain_tracking;
   state_t state;
   gear_t gear;
-  logic load;
-  gain_t gain_acquisition, gain_middle, gain_tracking;
-  logic [LEVEL_WIDTH-1:0] level;
-  // Only the integer part of the integrator leaves the logic, as a probe.
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [LEVEL_WIDTH-1:0] integrator;
-  /* verilator lint_on UNUSEDSIGNAL */
+  logic filter_load, filter_freeze;
+  logic [LEVEL_WIDTH-1:0] filter_value, integrator, level;
   logic [4:0] fine;
 
   // Synchronise reset release
@@ -37,35 +43,68 @@ module fuslo_logic
   end
   assign reset_n = reset_sync[1];
 
-  // Sequence states
-  always_ff @(posedge ref_clk or negedge reset_n) begin
-    if (!reset_n)
-      state <= STATE_PRESET;
-    else
-      case (state)
-        STATE_PRESET: state <= STATE_ACQUIRE;
-        default:      state <= state;
-      endcase
-  end
+  div8_counter counter (
+    .ref_clk    (ref_clk),
+    .reset_n    (reset_n),
+    .div8       (div8),
+    .rst_n      (rst_n),
+    .count_step (count_step)
+  );
 
-  assign load = state == STATE_PRESET;
-  assign gear = GEAR_ACQUISITION;
+  registers bus (
+    .clk              (ref_clk),
+    .rst_n            (reset_n),
+    .addr             (addr),
+    .wdata            (wdata),
+    .wr               (wr),
+    .rdata            (rdata),
+    .enable           (enable),
+    .preset_mode      (preset_mode),
+    .hold             (hold),
+    .gear_override    (gear_override),
+    .preset_coarse    (preset_coarse),
+    .preset_inter     (preset_inter),
+    .preset_fine      (preset_fine),
+    .gain_acquisition (gain_acquisition),
+    .gain_middle      (gain_middle),
+    .gain_tracking    (gain_tracking),
+    .clear_loss       (clear_loss),
+    .state            (state),
+    .lock             (lock),
+    .loss_seen        (loss_seen),
+    .cal_fail         (cal_fail),
+    .coarse           (coarse),
+    .inter            (inter),
+    .fine             (fine)
+  );
 
-  // Default gains
-  assign gain_acquisition = GAIN_ACQUISITION;
-  assign gain_middle      = GAIN_MIDDLE;
-  assign gain_tracking    = GAIN_TRACKING;
-
-  // Load coarse and intermediate presets
-  always_ff @(posedge ref_clk or negedge reset_n) begin
-    if (!reset_n) begin
-      coarse <= 5'd16;
-      inter  <= 3'd1;
-    end else if (load || hold) begin
-      coarse <= preset_coarse;
-      inter  <= preset_inter;
-    end
-  end
+  sequencer control (
+    .clk           (ref_clk),
+    .rst_n         (reset_n),
+    .bb_up         (bb_up),
+    .count_step    (count_step),
+    .enable        (enable),
+    .preset_mode   (preset_mode),
+    .hold          (hold),
+    .gear_override (gear_override),
+    .preset_coarse (preset_coarse),
+    .preset_inter  (preset_inter),
+    .preset_fine   (preset_fine),
+    .clear_loss    (clear_loss),
+    .fine          (fine),
+    .integrator    (integrator),
+    .state         (state),
+    .coarse        (coarse),
+    .inter         (inter),
+    .gear          (gear),
+    .filter_load   (filter_load),
+    .filter_freeze (filter_freeze),
+    .filter_value  (filter_value),
+    .div_rst       (div_rst),
+    .lock          (lock),
+    .loss_seen     (loss_seen),
+    .cal_fail      (cal_fail)
+  );
 
   // Fine path
   // bb_up is the detector's decision from edge k, held by its latch, and is
@@ -75,9 +114,9 @@ module fuslo_logic
     .clk              (ref_clk),
     .rst_n            (reset_n),
     .bb_up            (bb_up),
-    .load             (load),
-    .hold             (hold),
-    .preset           (preset_fine),
+    .load             (filter_load),
+    .freeze           (filter_freeze),
+    .load_value       (filter_value),
     .gear             (gear),
     .gain_acquisition (gain_acquisition),
     .gain_middle      (gain_middle),

@@ -6,8 +6,8 @@ module pi_filter
   input  logic                   rst_n,
   input  logic                   bb_up,
   input  logic                   load,
-  input  logic                   hold,
-  input  logic [7:0]             preset,
+  input  logic                   freeze,
+  input  logic [LEVEL_WIDTH-1:0] load_value,
   input  gear_t                  gear,
   input  gain_t                  gain_acquisition,
   input  gain_t                  gain_middle,
@@ -26,7 +26,7 @@ module pi_filter
   logic [FRACTION+1:0] kp;
   logic [FRACTION:0] ki;
   logic signed [WIDE-1:0] kp_term, ki_term, integrator_sum, level_sum;
-  logic [LEVEL_WIDTH-1:0] preset_level, integrator_next;
+  logic [LEVEL_WIDTH-1:0] integrator_next, integrator_narrow, level_narrow;
 
   // Select gear gains
   always_comb begin
@@ -43,35 +43,35 @@ module pi_filter
   assign kp_term = bb_up ? $signed(WIDE'(kp)) : -$signed(WIDE'(kp));
   assign ki_term = bb_up ? $signed(WIDE'(ki)) : -$signed(WIDE'(ki));
 
-  // Widen preset from 5.3 and saturate
-  assign preset_level = (preset > 8'd248) ? LEVEL_WIDTH'(INTEGRATOR_MAX) : {preset, 11'b0};
-
   // Saturate integrator at the rails
+  assign integrator_sum = $signed(WIDE'(integrator)) + ki_term;
+  assign integrator_narrow = integrator_sum[LEVEL_WIDTH-1:0];
   always_comb begin
-    integrator_sum = $signed(WIDE'(integrator)) + ki_term;
-    if (load || hold)
-      integrator_next = preset_level;
+    if (load)
+      integrator_next = load_value;
+    else if (freeze)
+      integrator_next = integrator;
     else if (integrator_sum < 0)
       integrator_next = '0;
     else if (integrator_sum > INTEGRATOR_MAX)
       integrator_next = LEVEL_WIDTH'(INTEGRATOR_MAX);
     else
-      integrator_next = integrator_sum[LEVEL_WIDTH-1:0];
+      integrator_next = integrator_narrow;
   end
 
   // Add proportional term and clamp
   // The level is combinational from bb_up, so the modulator registers its
   // code on the same edge as the integrator and the loop keeps one cycle of latency.
+  assign level_sum = (load || freeze) ? $signed(WIDE'(integrator_next))
+                                       : $signed(WIDE'(integrator_next)) + kp_term;
+  assign level_narrow = level_sum[LEVEL_WIDTH-1:0];
   always_comb begin
-    level_sum = $signed(WIDE'(integrator_next));
-    if (!(load || hold))
-      level_sum = level_sum + kp_term;
     if (level_sum < 0)
       level = '0;
     else if (level_sum > LEVEL_MAX)
       level = LEVEL_WIDTH'(LEVEL_MAX);
     else
-      level = level_sum[LEVEL_WIDTH-1:0];
+      level = level_narrow;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -10,15 +10,18 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "benches"))
 
-from model.measure import (  # noqa: E402
+from measure import (  # noqa: E402
     MeasureError,
+    amplitude,
     crossings,
+    cycle_counts,
     edge_errors,
     frequency,
+    last_values,
     mean_power,
-    peak_to_peak_last,
+    peak_to_peak,
     read_wrdata,
 )
 
@@ -195,21 +198,33 @@ def test_edge_errors_needs_two_reference_edges():
         edge_errors([0.0], [1e-12])
 
 
-# Peak-to-peak
+# Last values and peak-to-peak
 
 @pytest.mark.parametrize("values", [[1.0, 5.0, -2.0], [-2.0, 5.0, 1.0]])
 def test_peak_to_peak_both_orders(values):
-    assert peak_to_peak_last(values, 3) == 7.0
+    assert peak_to_peak(values) == 7.0
 
 
-def test_peak_to_peak_uses_only_the_last_values():
-    assert peak_to_peak_last([100.0, -50.0, 1.0, 5.0, -2.0], 3) == 7.0
-    assert peak_to_peak_last([1.0, 5.0, -2.0, 4.0], 2) == 6.0
+def test_last_values_keep_only_the_tail():
+    np.testing.assert_array_equal(last_values([100.0, -50.0, 1.0, 5.0, -2.0], 3), [1.0, 5.0, -2.0])
+    assert peak_to_peak(last_values([1.0, 5.0, -2.0, 4.0], 2)) == 6.0
 
 
-def test_peak_to_peak_too_few_values_raises():
+def test_last_values_too_few_raise():
     with pytest.raises(MeasureError):
-        peak_to_peak_last([1.0, 5.0, -2.0], 4)
+        last_values([1.0, 5.0, -2.0], 4)
+    with pytest.raises(MeasureError):
+        last_values([1.0, 5.0, -2.0], 1)
+
+
+def test_last_values_not_finite_raise():
+    with pytest.raises(MeasureError):
+        last_values([1.0, float("nan"), 2.0], 2)
+
+
+def test_peak_to_peak_needs_two_values():
+    with pytest.raises(MeasureError):
+        peak_to_peak([3.0])
 
 
 # Supply power
@@ -267,3 +282,37 @@ def test_frequency_with_one_edge_raises():
     value = clock(time, REF_PERIOD, [0.0] * 10)
     with pytest.raises(MeasureError):
         frequency(time, value, 0.6, 0.0, 6e-9)
+
+
+# Amplitude
+
+def test_amplitude_of_a_sine_window():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    value = np.where(time < 5e-9, 0.2, 0.5) * np.sin(2 * math.pi * 4e9 * time)
+    assert amplitude(time, value, 1e-9, 4.9e-9) == pytest.approx(0.2, rel=1e-3)
+    assert amplitude(time, value, 5.1e-9, 9.9e-9) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_amplitude_window_outside_data_raises():
+    time = np.linspace(0.0, 1e-9, 101)
+    with pytest.raises(MeasureError):
+        amplitude(time, np.sin(time * 1e10), 0.5e-9, 2e-9)
+
+
+# Cycle counts
+
+def test_cycle_counts_of_a_divided_clock():
+    fast = np.arange(200) * 0.25e-9
+    slow = fast[[3, 35, 67, 100, 132]] - 0.1e-9
+    print(f"slow edges at {slow * 1e9} ns")
+    np.testing.assert_array_equal(cycle_counts(fast, slow), [32, 32, 33, 32])
+
+
+def test_cycle_counts_needs_an_interval():
+    with pytest.raises(MeasureError):
+        cycle_counts(np.arange(10.0), [2.5])
+
+
+def test_cycle_counts_rejects_unordered_edges():
+    with pytest.raises(MeasureError):
+        cycle_counts(np.arange(10.0), [5.5, 2.5])

@@ -8,6 +8,7 @@ module filter_bench;
   logic bb_up = 1'b0;
   logic load = 1'b0;
   logic hold = 1'b0;
+  logic freeze = 1'b0;
   logic [7:0] preset = '0;
   logic [1:0] gear_select = '0;
   logic [LEVEL_WIDTH-1:0] integrator, level, level_sampled;
@@ -16,7 +17,7 @@ module filter_bench;
   gain_t gain_acquisition, gain_middle, gain_tracking;
 
   int stimulus, status, cycle;
-  int bb_value, load_value, hold_value, gear_value, preset_value;
+  int bb_value, load_value, hold_value, gear_value, preset_value, freeze_value;
   string stimulus_path;
 
   assign gain_acquisition = GAIN_ACQUISITION;
@@ -27,9 +28,9 @@ module filter_bench;
     .clk              (clk),
     .rst_n            (rst_n),
     .bb_up            (bb_up),
-    .load             (load),
-    .hold             (hold),
-    .preset           (preset),
+    .load             (load || hold),
+    .freeze           (freeze),
+    .load_value       (widen_preset(preset)),
     .gear             (gear_t'(gear_select)),
     .gain_acquisition (gain_acquisition),
     .gain_middle      (gain_middle),
@@ -65,15 +66,16 @@ module filter_bench;
     // Apply one line a cycle, sample the level just before the edge
     cycle = 0;
     while (!$feof(stimulus)) begin
-      status = $fscanf(stimulus, "%d %d %d %d %d\n",
-                       bb_value, load_value, hold_value, gear_value, preset_value);
-      if (status != 5)
+      status = $fscanf(stimulus, "%d %d %d %d %d %d\n", bb_value, load_value, hold_value,
+                       gear_value, preset_value, freeze_value);
+      if (status != 6)
         break;
       bb_up = bb_value[0];
       load = load_value[0];
       hold = hold_value[0];
       gear_select = gear_value[1:0];
       preset = preset_value[7:0];
+      freeze = freeze_value[0];
       #4 level_sampled = level;
       clk = 1'b1;
       #1 $display("%0d %0d %0d %0d %0d", cycle, integrator, level_sampled, code,

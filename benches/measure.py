@@ -156,17 +156,25 @@ def edge_errors(ref_edges, div_edges):
     return errors
 
 
-def peak_to_peak_last(errors, count):
-    """Peak-to-peak of the last count values."""
-    errors = np.asarray(errors, dtype=float)
+def last_values(values, count):
+    """The last count values, checked to exist and be finite."""
+    values = np.asarray(values, dtype=float)
     if count < 2:
-        raise MeasureError(f"peak-to-peak needs a count of at least 2, got {count}")
-    if len(errors) < count:
-        raise MeasureError(f"asked for the last {count} values, only {len(errors)} exist")
-    tail = errors[-count:]
+        raise MeasureError(f"a window needs a count of at least 2, got {count}")
+    if len(values) < count:
+        raise MeasureError(f"asked for the last {count} values, only {len(values)} exist")
+    tail = values[-count:]
     if not np.isfinite(tail).all():
         raise MeasureError("a value in the window is not finite")
-    return float(tail.max() - tail.min())
+    return tail
+
+
+def peak_to_peak(values):
+    """Largest minus smallest value."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2:
+        raise MeasureError("peak-to-peak needs at least two values")
+    return float(values.max() - values.min())
 
 
 def _window(time, start, stop):
@@ -211,3 +219,25 @@ def frequency(time, value, level, start, stop):
             f"{len(edges)} rising crossings of {level:.6g} in the window, need two"
         )
     return float((len(edges) - 1) / (edges[-1] - edges[0]))
+
+
+def amplitude(time, value, start, stop):
+    """Half the peak-to-peak value inside [start, stop]."""
+    time, value = _signal(time, value)
+    _window(time, start, stop)
+    inside = value[(time >= start) & (time <= stop)]
+    if len(inside) < 2:
+        raise MeasureError(f"fewer than two samples between {start:.6g} and {stop:.6g} s")
+    return 0.5 * float(inside.max() - inside.min())
+
+
+def cycle_counts(fast_edges, slow_edges):
+    """Fast edges in each interval [slow_edges[k], slow_edges[k + 1])."""
+    fast_edges = np.asarray(fast_edges, dtype=float)
+    slow_edges = np.asarray(slow_edges, dtype=float)
+    if len(slow_edges) < 2:
+        raise MeasureError("need at least two slow edges to form an interval")
+    if (np.diff(slow_edges) <= 0).any() or (np.diff(fast_edges) <= 0).any():
+        raise MeasureError("edge times must increase")
+    position = np.searchsorted(fast_edges, slow_edges, side="left")
+    return np.diff(position)

@@ -1,0 +1,432 @@
+#!/usr/bin/env python3
+"""Logic bench around the loop model"""
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import loop  # noqa: E402
+from model.dco import Dco  # noqa: E402
+from model.detector import Detector  # noqa: E402
+
+PACKAGE = ROOT / "rtl" / "fuslo_pkg.sv"
+RESET_COMMAND = ["make", "--no-print-directory", "reset-test"]
+TARGET_HZ = loop.RATIO * loop.F_REF
+LOCK_LIMIT_US = 60.0
+THRESHOLD_S = 11e-12
+NOISE_S = 1e-12
+STRETCH_DBC = -110.0
+OFFSET_PERCENT = 0.43
+LOCKED_RUN_US = 200.0
+GEAR_SEEDS = 20
+SWEEP_PHASES = 16
+RANGE_SEEDS = 3
+STATES = ["STATE_STARTUP", "STATE_COARSE", "STATE_INTER", "STATE_ACQUIRE", "STATE_TRACK", "STATE_CAL_FAIL"]
+
+# Stated bank tables spanning the corners
+NOMINAL = (17.86e6, 3.6e6, 0.52e6)
+TABLES = {
+    "nominal": (TARGET_HZ, *NOMINAL),
+    "narrow": (TARGET_HZ, 14e6, 2.1e6, 0.3e6),
+    "wide": (TARGET_HZ, 21e6, 5.6e6, 0.8e6),
+    "fine 0.3, coarse 21": (TARGET_HZ, 21e6, 3.5e6, 0.3e6),
+    "fine 0.8, coarse 14": (TARGET_HZ, 14e6, 3.5e6, 0.8e6),
+    "centre 60 MHz low": (TARGET_HZ - 60e6, *NOMINAL),
+    "centre 60 MHz high": (TARGET_HZ + 60e6, *NOMINAL),
+}
+
+
+def package_constants(path=PACKAGE):
+    """Integer localparams of the logic package."""
+    text = Path(path).read_text()
+    constants = {name: int(value) for name, value in
+                 re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text)}
+    needed = ["STARTUP_CYCLES", "SEARCH_SETTLE_CYCLES", "COARSE_WINDOW", "INTER_WINDOW",
+              "DIVIDER_RESET_CYCLES", "ACQUIRE_TIMEOUT", "MONITOR_WINDOW", "LOSS_WINDOW",
+              "START_COARSE", "START_INTER", "START_FINE", "COARSE_SEARCH_INTER", "COARSE_SEARCH_FINE"]
+    missing = [name for name in needed if name not in constants]
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(missing)}")
+
+    # Number the states in their enum order
+    states = re.search(r"typedef\s+enum\s+logic\s*\[2:0\]\s*\{([^}]*)\}\s*state_t\s*;", text)
+    if not states:
+        raise ValueError(f"{path} lacks the state_t enum")
+    for code, name in enumerate(re.findall(r"\w+", states.group(1))):
+        constants[name] = code
+    missing = [name for name in STATES if name not in constants]
+    if missing:
+        raise ValueError(f"{path} lacks the states {', '.join(missing)}")
+    return constants
+
+
+def graded_dco(centre_hz, first_step_hz, last_step_hz, inter_step_hz, fine_step_hz):
+    """Coarse steps growing evenly from first to last, centre at (16, 1, 16)."""
+    steps = np.linspace(first_step_hz, last_step_hz, 31)
+    coarse = np.concatenate(([0.0], np.cumsum(steps)))
+    coarse += centre_hz - coarse[16]
+    inter = inter_step_hz * (np.arange(8) - 1)
+    fine = fine_step_hz * (np.arange(32) - 16)
+    return Dco(coarse, inter, fine)
+
+
+def shifted(dco, coarse_shift_hz=0.0):
+    return Dco(dco.coarse_hz + coarse_shift_hz, dco.inter_hz, dco.fine_hz)
+
+
+class Bench:
+    """Cases, their checks and the printed result."""
+
+    def __init__(self, constants):
+        self.constants = constants
+        self.cases = 0
+        self.failures = 0
+        self.detector = Detector(THRESHOLD_S, NOISE_S)
+
+    def cycles_us(self, cycles):
+        return cycles * loop.T_REF * 1e6
+
+    def case(self, name, checks, figure):
+        """Print one case line from its (description, passed) checks."""
+        self.cases += 1
+        missed = [text for text, passed in checks if not passed]
+        self.failures += len(missed)
+        verdict = "MISS" if missed else "PASS"
+        print(f"case {self.cases} {name}: {verdict}, {figure}", flush=True)
+        for text in missed:
+            print(f"    missed: {text}", flush=True)
+
+    def run_tracking(self, running, cycles_limit=None):
+        """Step until the logic reports the track state and its tracking gear is running."""
+        limit = cycles_limit or self.constants["MONITOR_WINDOW"] * 4
+        for _ in range(limit):
+            running.step()
+            if self.state(running) == "STATE_TRACK":
+                break
+        running.run(self.constants["MONITOR_WINDOW"] + self.constants["LOSS_WINDOW"])
+        return self.state(running) == "STATE_TRACK"
+
+    def state(self, running):
+        code = running.read(loop.STATUS) & 0x7
+        return next((name for name in STATES if self.constants[name] == code), f"state {code}")
+
+    # Cases
+    def cold_start(self):
+        checks, figures = [], []
+        for name, table in TABLES.items():
+            dco = Dco.linear(*table)
+            worst, times = loop.lock_time(dco, self.detector, phases=8)
+            checks.append((f"{name}: lock within {LOCK_LIMIT_US:.0f} us (worst {worst:.1f} us)",
+                           worst <= LOCK_LIMIT_US))
+            figures.append(f"{name} {worst:.1f}")
+        graded = graded_dco(TARGET_HZ, 14e6, 21e6, 3.6e6, 0.52e6)
+        worst, _ = loop.lock_time(graded, self.detector, phases=8)
+        checks.append((f"coarse 14 to 21 MHz: lock within {LOCK_LIMIT_US:.0f} us", worst <= LOCK_LIMIT_US))
+        figures.append(f"coarse 14 to 21 MHz {worst:.1f}")
+        self.case("cold start over the stated tables", checks,
+                  "worst lock us: " + ", ".join(figures))
+
+    def coarse_boundary(self):
+        checks, figures = [], []
+        inter_codes = 1 - self.constants["COARSE_SEARCH_INTER"]
+        fine_codes = 16 - self.constants["COARSE_SEARCH_FINE"]
+        for name, steps in (("nominal", NOMINAL), ("coarse 21", (21e6, 3.6e6, 0.52e6))):
+            _, inter_step, fine_step = steps
+            for side, offset in (("above", 0.2e6), ("below", -0.2e6)):
+                # Put coarse 16's search point, not its centre code, next to the target
+                centre = TARGET_HZ + offset + inter_codes * inter_step + fine_codes * fine_step
+                dco = Dco.linear(centre, *steps)
+                worst, _ = loop.lock_time(dco, self.detector, phases=4, seed=11)
+                checks.append((f"{name}, boundary {side}: lock within {LOCK_LIMIT_US:.0f} us "
+                               f"(worst {worst:.1f} us)", worst <= LOCK_LIMIT_US))
+                figures.append(f"{name} {side} {worst:.1f}")
+        self.case("coarse boundary just above and below the target", checks,
+                  "worst lock us: " + ", ".join(figures))
+
+    def range_short(self):
+        constants = self.constants
+        calibration = (constants["STARTUP_CYCLES"]
+                       + 5 * (constants["SEARCH_SETTLE_CYCLES"] + constants["COARSE_WINDOW"])
+                       + 3 * (constants["SEARCH_SETTLE_CYCLES"] + constants["INTER_WINDOW"])
+                       + constants["DIVIDER_RESET_CYCLES"] + constants["ACQUIRE_TIMEOUT"])
+        bound_us = self.cycles_us(2 * calibration + loop.RESET_EDGES)
+        checks, figures = [], []
+        nominal = Dco.linear(TARGET_HZ, *NOMINAL)
+        top = nominal.frequency(31, 7, 31)
+        bottom = nominal.frequency(0, 0, 0)
+        for side, shift in (("top", TARGET_HZ - 20e6 - top), ("bottom", TARGET_HZ + 20e6 - bottom)):
+            for seed in range(RANGE_SEEDS):
+                running = loop.Loop(shifted(nominal, shift), self.detector, seed=5 + seed,
+                                    dco_phase=seed / RANGE_SEEDS, divider_phase=11.0 * seed)
+                release = running.reset_pulse()
+                while not running.outputs.cal_fail and (running.time - release) * 1e6 < 2 * bound_us:
+                    running.step()
+                elapsed = (running.time - release) * 1e6
+                status = running.read(loop.STATUS)
+                label = f"range 20 MHz short at the {side}, seed {seed}"
+                checks.append((f"{label}: cal_fail within {bound_us:.1f} us (at {elapsed:.1f} us)",
+                               running.outputs.cal_fail and elapsed <= bound_us))
+                checks.append((f"{label}: no lock with cal_fail",
+                               not running.outputs.lock and status & loop.CAL_FAIL_BIT))
+                ending = "" if running.outputs.cal_fail else " without cal_fail"
+                figures.append(f"{side} {elapsed:.1f}{ending}")
+        self.case("range 20 MHz short, calibration can't succeed", checks,
+                  "cal_fail at us: " + ", ".join(figures) + f" (bound {bound_us:.1f})")
+
+    def drift_ramp(self):
+        table = Dco.linear(TARGET_HZ, *NOMINAL)
+        slope = 0.3 * table.fine_step_hz * 2.0 ** -11 / loop.T_REF
+        span = 2.5 * table.inter_step_hz + 14 * table.fine_step_hz
+        ramp = []
+
+        def offset(time):
+            if not ramp:
+                return 0.0
+            start, sign = ramp
+            return sign * slope * max(0.0, time - start)
+
+        running = loop.Loop(table, self.detector, seed=3, offset_hz=offset)
+        figure = running.lock_from_reset(confirm_us=5.0)
+        tracking = figure <= LOCK_LIMIT_US and self.run_tracking(running)
+
+        # Drift toward the side with room for two inter steps
+        inter_start = running.outputs.inter
+        ramp.extend([running.time, 1 if inter_start > 3 else -1])
+        losses = running.lock_losses
+        phase, edge = running.phase, running.edge
+        handoffs = 0
+        while tracking and abs(offset(running.time)) < span and running.lock_losses == losses:
+            previous = running.outputs.inter
+            running.step()
+            handoffs += running.outputs.inter != previous
+        running.run(self.constants["MONITOR_WINDOW"])
+        held = tracking and running.frequency_held(phase, edge)
+        checks = [
+            ("locked and tracking before the ramp", tracking),
+            (f"two or more hand-offs ({handoffs})", handoffs >= 2),
+            ("no loss of lock through the ramp", running.lock_losses == losses),
+            ("loss flag clear", not running.read(loop.STATUS) & loop.LOSS_BIT),
+            ("no cycle slip through the ramp", held),
+            ("no cal_fail", not running.cal_fail_seen),
+        ]
+        self.case("drift ramp through two hand-offs", checks,
+                  f"inter {inter_start} to {running.outputs.inter}, {handoffs} hand-offs, "
+                  f"ramp {slope * 1e-12:+.4f} MHz/us to {offset(running.time) / 1e6:+.1f} MHz")
+
+    def supply_steps(self):
+        checks, figures = [], []
+        table = Dco.linear(TARGET_HZ, *NOMINAL)
+        for size in (0.1, 0.6):
+            step_at = []
+
+            def offset(time, size=size, step_at=step_at):
+                return -size * table.fine_step_hz if step_at and time >= step_at[0] else 0.0
+
+            running = loop.Loop(table, self.detector, seed=7, offset_hz=offset)
+            figure = running.lock_from_reset(confirm_us=5.0)
+            tracking = figure <= LOCK_LIMIT_US and self.run_tracking(running)
+            step_at.append(running.time)
+            coarse, states = running.outputs.coarse, set()
+            for _ in range(4 * self.constants["MONITOR_WINDOW"]):
+                running.step()
+                states.add(self.state(running))
+            searched = bool(states & {"STATE_STARTUP", "STATE_COARSE", "STATE_INTER"})
+            checks.append((f"{size} LSB step: tracking before the step", tracking))
+            checks.append((f"{size} LSB step: no search", not searched and running.outputs.coarse == coarse))
+            checks.append((f"{size} LSB step: no cal_fail", not running.cal_fail_seen))
+            checks.append((f"{size} LSB step: locked at the end", bool(running.outputs.lock)))
+            figures.append(f"{size} LSB {running.lock_losses} lock drops")
+        self.case("supply steps in tracking", checks, ", ".join(figures))
+
+    def frequency_offset(self):
+        constants = self.constants
+        bound_cycles = 2 * constants["MONITOR_WINDOW"] + constants["LOSS_WINDOW"]
+        checks, figures = [], []
+        table = Dco.linear(TARGET_HZ, *NOMINAL)
+        for sign in (1, -1):
+            step_at = []
+
+            def offset(time, sign=sign, step_at=step_at):
+                return sign * OFFSET_PERCENT / 100 * TARGET_HZ if step_at and time >= step_at[0] else 0.0
+
+            running = loop.Loop(table, self.detector, seed=9, offset_hz=offset)
+            figure = running.lock_from_reset(confirm_us=5.0)
+            tracking = figure <= LOCK_LIMIT_US and self.run_tracking(running)
+            step_at.append(running.time)
+            losses = running.lock_losses
+            cycles = 0
+            while running.lock_losses == losses and cycles < 2 * bound_cycles:
+                running.step()
+                cycles += 1
+            declared = running.lock_losses > losses
+            checks.append((f"{sign * OFFSET_PERCENT:+.2f}%: tracking before the offset", tracking))
+            checks.append((f"{sign * OFFSET_PERCENT:+.2f}%: loss of lock within {bound_cycles} cycles "
+                           f"({cycles})", declared and cycles <= bound_cycles))
+            figures.append(f"{sign * OFFSET_PERCENT:+.2f}% {self.cycles_us(cycles):.1f} us")
+        self.case("0.43% offset in tracking declares loss of lock", checks,
+                  "loss of lock after: " + ", ".join(figures))
+
+    def phase_sweep(self):
+        dco = Dco.linear(TARGET_HZ, *NOMINAL)
+        worst, times = loop.lock_time(dco, self.detector, phases=SWEEP_PHASES, seed=21)
+        checks = [(f"every phase locks within {LOCK_LIMIT_US:.0f} us", worst <= LOCK_LIMIT_US)]
+        self.case("divider phase sweep from reset", checks,
+                  f"{SWEEP_PHASES} phases, lock {min(times):.1f} to {worst:.1f} us")
+
+    def gear_shifts(self):
+        dco = Dco.linear(TARGET_HZ, 21e6, 3.5e6, 0.3e6)
+        walk = loop.walk_coefficient(STRETCH_DBC, 1e6)
+        losses, missed = 0, 0
+        for seed in range(GEAR_SEEDS):
+            running = loop.Loop(dco, self.detector, seed=100 + seed, walk_s=walk,
+                                dco_phase=seed / GEAR_SEEDS, divider_phase=seed % 32)
+            figure = running.lock_from_reset(confirm_us=5.0)
+            tracking = figure <= LOCK_LIMIT_US and self.run_tracking(running)
+            missed += not tracking
+            losses += running.lock_losses
+        checks = [(f"every seed reaches tracking ({GEAR_SEEDS - missed} of {GEAR_SEEDS})", missed == 0),
+                  (f"no loss of lock at a gear shift ({losses})", losses == 0)]
+        self.case("gear shifts over many seeds", checks,
+                  f"{losses} losses of lock over {GEAR_SEEDS} seeds")
+
+    def locked_run(self):
+        dco = Dco.linear(TARGET_HZ, 14e6, 2.1e6, 0.3e6)
+        walk = loop.walk_coefficient(STRETCH_DBC, 1e6)
+        running = loop.Loop(dco, self.detector, seed=31, walk_s=walk)
+        figure = running.lock_from_reset(confirm_us=5.0)
+        tracking = figure <= LOCK_LIMIT_US and self.run_tracking(running)
+        losses = running.lock_losses
+        phase, edge = running.phase, running.edge
+        running.run(round(LOCKED_RUN_US * 1e-6 / loop.T_REF))
+        checks = [("locked and tracking", tracking),
+                  (f"no loss of lock over {LOCKED_RUN_US:.0f} us", running.lock_losses == losses),
+                  ("no cycle slip", running.frequency_held(phase, edge)),
+                  ("lock asserted at the end", bool(running.outputs.lock))]
+        self.case("locked run at the stretch phase noise", checks,
+                  f"{running.lock_losses - losses} losses over {LOCKED_RUN_US:.0f} us at "
+                  f"{STRETCH_DBC:.0f} dBc/Hz, slip {running.slip_cycles:+.3f} cycles")
+
+    def registers(self):
+        constants = self.constants
+        dco = Dco.linear(TARGET_HZ, *NOMINAL)
+        running = loop.Loop(dco, self.detector, seed=41)
+        running.reset_pulse()
+        checks = []
+
+        # Read reset values
+        expected = {loop.CONTROL: loop.ENABLE, loop.PRESET_COARSE: constants["START_COARSE"],
+                    loop.PRESET_INTER: constants["START_INTER"],
+                    loop.PRESET_FINE: constants["START_FINE"] << 3,
+                    14: 0, 15: 0}
+        for addr, value in expected.items():
+            read = running.read(addr)
+            checks.append((f"register {addr} resets to {value} (read {read})", read == value))
+
+        # Write and read back
+        values = {loop.PRESET_COARSE: 0x15, loop.PRESET_INTER: 0x5, loop.PRESET_FINE: 0xA3,
+                  4: 0xF1, 5: 0x04, 6: 0xF3, 7: 0x07, 8: 0x65, 9: 0x0B}
+        for addr, value in values.items():
+            running.write(addr, value)
+            read = running.read(addr)
+            checks.append((f"register {addr} reads back {value:#04x} (read {read:#04x})", read == value))
+
+        # Hold codes at the presets, then follow a change
+        running.write(loop.CONTROL, loop.control_word("acquisition", hold=True))
+        running.run(4)
+        codes = (running.read(loop.COARSE), running.read(loop.INTER))
+        checks.append((f"hold puts the presets on the codes ({codes})",
+                       codes == (0x15, 0x5) and (running.outputs.coarse, running.outputs.inter) == codes))
+        running.write(loop.PRESET_COARSE, 9)
+        running.step()
+        checks.append((f"a preset written in hold reaches the code on the next edge "
+                       f"({running.outputs.coarse})", running.outputs.coarse == 9))
+        fine = running.read(loop.FINE)
+        checks.append((f"fine read-back follows the code ({fine}, {running.outputs.fine})",
+                       fine == running.outputs.fine))
+        state = self.state(running)
+        checks.append((f"status reads acquire in preset mode ({state})", state == "STATE_ACQUIRE"))
+        self.case("register writes and reads", checks, f"{len(checks)} checks")
+
+    def reset_in_search(self):
+        constants = self.constants
+        dco = Dco.linear(TARGET_HZ, *NOMINAL)
+        running = loop.Loop(dco, self.detector, seed=51)
+        running.reset_pulse()
+        running.run(constants["STARTUP_CYCLES"] + 2 * constants["COARSE_WINDOW"] + 40)
+        searching = self.state(running) == "STATE_COARSE"
+        running.write(loop.PRESET_COARSE, 3)
+        codes = (running.outputs.coarse, running.outputs.inter)
+        running.logic.reset(0)
+        reset_codes = running.logic.read()
+        control = running.read(loop.CONTROL)
+        preset = running.read(loop.PRESET_COARSE)
+        running.run(loop.RESET_EDGES - 1)
+        running.logic.reset(1)
+        release = running.time
+        start = (constants["START_COARSE"], constants["START_INTER"], constants["START_FINE"])
+        locked = None
+        while (running.time - release) * 1e6 < 2 * LOCK_LIMIT_US:
+            running.step()
+            if running.outputs.lock:
+                locked = (running.time - release) * 1e6
+                break
+        checks = [
+            ("in the coarse search when reset", searching),
+            (f"codes return to {start} in reset", (reset_codes.coarse, reset_codes.inter, reset_codes.fine) == start),
+            (f"control and presets reset ({control}, {preset})",
+             control == loop.ENABLE and preset == constants["START_COARSE"]),
+            (f"lock within {LOCK_LIMIT_US:.0f} us of the second release", locked is not None and locked <= LOCK_LIMIT_US),
+            ("no cal_fail", not running.cal_fail_seen),
+        ]
+        self.case("reset in the middle of the coarse search", checks,
+                  f"codes {codes} at reset, lock {locked if locked is None else round(locked, 1)} us after release")
+
+
+def reset_test():
+    """Run the Icarus reset test and return its unknown output count."""
+    result = subprocess.run(RESET_COMMAND, cwd=ROOT, capture_output=True, text=True)
+
+    # Echo the test without its figure lines, which this bench prints once itself
+    for line in result.stdout.splitlines():
+        print("reset test: " + line.replace(" = ", " "), flush=True)
+    found = re.findall(r"^unknown_outputs\s*=\s*(\d+)\s*$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or len(found) != 1:
+        sys.stderr.write(result.stderr)
+        raise RuntimeError(f"{' '.join(RESET_COMMAND)} failed or printed no unknown_outputs line")
+    return int(found[0])
+
+
+def main():
+    started = time.process_time()
+    try:
+        bench = Bench(package_constants())
+        loop.load_harness()
+    except (loop.HarnessMissing, OSError, ValueError) as error:
+        print(f"logic bench cannot run: {error}", file=sys.stderr)
+        return 1
+
+    for run in (bench.cold_start, bench.coarse_boundary, bench.range_short, bench.drift_ramp,
+                bench.supply_steps, bench.frequency_offset, bench.phase_sweep, bench.gear_shifts,
+                bench.locked_run, bench.registers, bench.reset_in_search):
+        run()
+
+    try:
+        unknown = reset_test()
+    except RuntimeError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+    print(f"cpu {time.process_time() - started:.1f} s", flush=True)
+    print(f"failures = {bench.failures}")
+    print(f"cases = {bench.cases}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,676 @@
+#!/usr/bin/env python3
+"""Loop model bench"""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import resource
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+BENCHES = pathlib.Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+# Put the project root ahead of this folder, whose model.py would hide the model package.
+sys.path.insert(0, str(ROOT))
+sys.path.append(str(BENCHES))
+
+import measure  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError, wrap  # noqa: E402
+from model import filter as loop_filter  # noqa: E402
+from model import noise, response  # noqa: E402
+from model.dco import CENTRE, COARSE_CODES, FINE_CODES, INTER_CODES, Dco  # noqa: E402
+
+REFERENCE_HZ = response.REFERENCE_HZ
+T_REF = 1 / REFERENCE_HZ
+OUTPUT_HZ = response.OUTPUT_HZ
+
+# DCO tables
+TABLE_STEP = 2.5e-12
+START_WINDOW = 10e-9
+SETTLE = 1.5e-9
+MEASURE = 4e-9
+FINE_POINTS = [0, 8, 24, 31]
+INTER_POINTS = [0, 2, 4, 7]
+COARSE_POINTS = [0, 1, 2, 4, 8, 31]
+MIN_AMPLITUDE = 0.2
+AMPLITUDE_DRIFT = 0.05
+
+# Impulse sensitivity
+ISF_STEP = 1.25e-12
+KICKS = 24
+KICK_SPACING = 8
+KICK_CURRENT = 4e-3
+KICK_EDGE = 2.5e-12
+KICK_CHARGE = KICK_CURRENT * 2 * KICK_EDGE
+RECOVERY_CYCLES = 3
+WINDOW_CYCLES = 4
+BIAS_POINTS = 16
+OFFSETS = [100e3, 1e6, 10e6]
+
+# Locked check on the loop around the logic
+TRACK_CYCLES = 24000
+TRACK_SETTLE = 6000
+
+# Reference path
+REF_STEP = 1e-12
+REF_AMPLITUDE = 0.8
+REF_EDGE = 100e-12
+DIV_EDGE = 30e-12
+COARSE_SWEEP = np.arange(-60e-12, 181e-12, 20e-12)
+FINE_SPAN = 24e-12
+FINE_CYCLES = 17
+# A StrongARM of this size integrates on about 2 fF a side, so kT/C over an integration gain
+# of about 3 gives 0.5 mV at its input. The figure is stated, because ngspice cannot run .noise
+# on a clocked latch.
+DETECTOR_INPUT_NOISE_V = 0.5e-3
+
+CODES = [f"code_c{i}" for i in range(5)] + [f"code_i{i}" for i in range(3)] + [f"code_f{i}" for i in range(31)]
+
+
+class DeadOscillator(BenchError):
+    pass
+
+
+def environment():
+    env = spice.environment()
+
+    # copy the kit's ngspice start-up file beside the decks
+    spiceinit = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not spiceinit.exists():
+        raise BenchError(f"{spiceinit} is missing: set PDK_ROOT to the kit's installation")
+    shutil.copy(spiceinit, pathlib.Path(env["SIGNOFF_DIR"]) / ".spiceinit")
+    return env
+
+
+def code_bits(codes):
+    """Logic code bits of (coarse, inter, fine), fine as a thermometer."""
+    coarse, inter, fine = codes
+    bits = [(coarse >> i) & 1 for i in range(5)] + [(inter >> i) & 1 for i in range(3)]
+    return bits + [int(i < fine) for i in range(31)]
+
+
+def simulate(env, name, text, outputs=()):
+    """Run one deck in the run folder and return its log; any error or missing output fails."""
+    run = pathlib.Path(env["SIGNOFF_DIR"])
+    path = run / f"{name}.sp"
+    path.write_text(text)
+    log = run / f"{name}.log"
+    print(f"simulating {path.name}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=run, stdout=handle, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, PDK="ihp-sg13g2"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{name} took {cpu:.1f} s of CPU", flush=True)
+    text = log.read_text()
+    fatal = re.search(r"^(Error|.*fatal|.*Timestep too small|.*simulation aborted|.*doAnalyses|.*not available).*$",
+                      text, re.M | re.I)
+    if done.returncode != 0 or fatal:
+        tail = "\n".join(text.splitlines()[-20:])
+        raise BenchError(f"{path.name} failed (exit {done.returncode}): {fatal.group(0) if fatal else ''}\n{tail}")
+    for output in outputs:
+        if not (run / output).exists():
+            raise BenchError(f"{path.name} wrote no {output}")
+    return text
+
+
+def logged_values(text, key):
+    """Values of `key index = value` lines from a log, in index order."""
+    found = {int(index): float(value) for index, value in re.findall(rf"^{key} (\d+) = (\S+)$", text, re.M)}
+    if not found or sorted(found) != list(range(len(found))):
+        raise BenchError(f"the log holds no complete {key} list")
+    return np.array([found[index] for index in range(len(found))])
+
+
+def oscillator(env, sources, start_kick=True):
+    """Coil, core, banks, drivers and buffer, with the code inputs and the buffer loads."""
+    vdd = float(env["SIGNOFF_VDD"])
+    core_ports = "tank_p tank_n " + " ".join(f"inter{i}" for i in range(3)) + " "
+    core_ports += " ".join(f"fine{i}" for i in range(31)) + " "
+    core_ports += " ".join(f"code_i{i}" for i in range(3)) + " " + " ".join(f"code_f{i}" for i in range(31))
+    driven = " ".join(f"coarse{i}" for i in range(5)) + " " + " ".join(f"inter{i}" for i in range(3)) + " "
+    driven += " ".join(f"fine{i}" for i in range(31))
+    lines = [
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        ".option method=trap",
+        "",
+        "* supply",
+        "Vdd vdd 0 {vdd}",
+        "",
+        "* oscillator",
+        "Xcoil tank_p tank_n 0 coil",
+        wrap(f"Xcore {core_ports} vdd 0 dco_core"),
+        "Xcoarse tank_p tank_n coarse0 coarse1 coarse2 coarse3 coarse4 0 coarse_bank",
+        wrap(f"Xdrivers {' '.join(CODES)} {driven} vdd 0 bank_driver"),
+        "Xbuffer tank_p tank_n clk4g drv_p drv_n vdd 0 dco_buffer",
+        "",
+        "* divider clock input and driver input pair",
+        "Cload_clk clk4g 0 8f",
+        "Cload_drv_p drv_p 0 12f",
+        "Cload_drv_n drv_n 0 12f",
+        "",
+        "* bank codes from the logic, 500 ohm output and 50 ps edges",
+    ]
+    for name, source in zip(CODES, sources):
+        lines += [wrap(f"Vsource_{name} source_{name} 0 {source}"), f"Rsource_{name} source_{name} {name} 500"]
+    if start_kick:
+        lines += ["", "* start-up kick", "Istart tank_n tank_p pulse(0 200u 0.1n 20p 20p 100p 1)"]
+    return "\n".join(lines).replace("{vdd}", f"{vdd:.4f}")
+
+
+def table_windows():
+    """Start-up at the centre code, every measured code with fine last, then the centre again."""
+    centre = CENTRE
+    windows = [centre]
+    windows += [(coarse, centre[1], centre[2]) for coarse in COARSE_POINTS]
+    windows += [(centre[0], inter, centre[2]) for inter in INTER_POINTS]
+    windows += [(centre[0], centre[1], fine) for fine in FINE_POINTS]
+    windows += [centre]
+    starts = [0.0] + [START_WINDOW + index * (SETTLE + MEASURE) for index in range(len(windows) - 1)]
+    return windows, starts
+
+
+def code_sources(vdd, windows, starts, edge=50e-12):
+    """One PWL source a code bit, stepping at each window start."""
+    bits = [code_bits(codes) for codes in windows]
+    sources = []
+    for column in range(len(CODES)):
+        level = bits[0][column]
+        points = [f"0 {level * vdd:.4f}"]
+        for start, row in zip(starts[1:], bits[1:]):
+            if row[column] != level:
+                points += [f"{start:.4e} {level * vdd:.4f}", f"{start + edge:.4e} {row[column] * vdd:.4f}"]
+                level = row[column]
+        sources.append("pwl(" + " ".join(points) + ")" if len(points) > 1 else f"dc {level * vdd:.4f}")
+    return sources
+
+
+def trap_corrected(frequency_hz, step_s):
+    """Undo trap's warping of an LC tank, f = tan(pi f' h) / (pi h) (architecture, "Budgets", simulation step)."""
+    return math.tan(math.pi * frequency_hz * step_s) / (math.pi * step_s)
+
+
+def window_frequency(waves, start, stop, label):
+    """Frequency and amplitude of the tank in a window; a tank that is small or still moving fails."""
+    time = waves["time"]
+    tank = waves["v(tank_p)"] - waves["v(tank_n)"]
+    middle = 0.5 * (start + stop)
+    first = measure.amplitude(time, tank, start, middle)
+    second = measure.amplitude(time, tank, middle, stop)
+    if second < MIN_AMPLITUDE or abs(second - first) > AMPLITUDE_DRIFT * second:
+        raise DeadOscillator(f"{label}: tank amplitude {first:.3f} then {second:.3f} V is not a settled oscillation")
+    frequency = measure.frequency(time, tank, 0.0, start, stop)
+    print(f"{label}: {frequency / 1e9:.6f} GHz, amplitude {first:.3f} then {second:.3f} V", flush=True)
+    return frequency, second
+
+
+def binary_table(points, bits, name):
+    """Frequency of every code of a binary bank from its single-bit codes, adding capacitance as 1 / f^2.
+
+    The full code checks the sum and is returned as its error.
+    """
+    full = (1 << bits) - 1
+    needed = [0, full] + [1 << bit for bit in range(bits)]
+    missing = [code for code in needed if code not in points]
+    if missing:
+        raise BenchError(f"the {name} bank needs codes {missing} measured")
+    if any(not value > 0 for value in points.values()):
+        raise BenchError(f"the {name} bank has a frequency that is not positive")
+    base = points[0] ** -2
+    weights = [points[1 << bit] ** -2 - base for bit in range(bits)]
+    if any(weight >= 0 for weight in weights):
+        raise BenchError(f"a {name} bit does not raise the frequency")
+    table = np.array([(base + sum(weights[bit] for bit in range(bits) if code >> bit & 1)) ** -0.5
+                      for code in range(full + 1)])
+    return table, float(table[full] - points[full])
+
+
+def fill(points, length, name):
+    """Table by linear interpolation between measured codes."""
+    codes = np.array(sorted(points))
+    if codes[0] != 0 or codes[-1] != length - 1:
+        raise BenchError(f"the {name} codes measured must include both ends")
+    values = np.array([points[code] for code in codes])
+    if (np.diff(values) <= 0).any():
+        raise BenchError(f"the {name} bank does not raise the frequency at every measured code: "
+                         + ", ".join(f"{code}: {value / 1e6:.2f} MHz" for code, value in zip(codes, values)))
+    return np.interp(np.arange(length), codes, values)
+
+
+def measure_tables(env):
+    """Bank tables from one transient stepping the codes through bank_driver."""
+    vdd = float(env["SIGNOFF_VDD"])
+    windows, starts = table_windows()
+    stop = starts[-1] + SETTLE + MEASURE
+    text = "\n".join([
+        "* Fuslo model DCO tables",
+        oscillator(env, code_sources(vdd, windows, starts)),
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(tank_p) v(tank_n)",
+        f"tran {TABLE_STEP:.3e} {stop:.4e} 0 {TABLE_STEP:.3e}",
+        "wrdata tables.dat v(tank_p) v(tank_n)",
+        "quit 0",
+        ".endc",
+        ".end",
+        "",
+    ])
+    simulate(env, "tables", text, ["tables.dat"])
+    waves = measure.read_wrdata(pathlib.Path(env["SIGNOFF_DIR"]) / "tables.dat")
+
+    # measure each window after its settling time
+    # The centre is taken from the last window, since the floating bank nodes are still moving
+    # just after start-up.
+    measured = []
+    for index, (codes, start) in enumerate(zip(windows, starts)):
+        begin = START_WINDOW - MEASURE if index == 0 else start + SETTLE
+        frequency, _ = window_frequency(waves, begin, begin + MEASURE, f"codes {codes}")
+        measured.append(trap_corrected(frequency, TABLE_STEP))
+    found = dict(zip(windows, measured))
+    print(f"centre moved {(measured[-1] - measured[0]) / 1e6:.3f} MHz after start-up", flush=True)
+
+    # build the tables around the centre, binary banks from their bits
+    centre = found[CENTRE]
+    coarse = {CENTRE[0]: centre, **{code: found[(code, CENTRE[1], CENTRE[2])] for code in COARSE_POINTS}}
+    inter = {CENTRE[1]: centre, **{code: found[(CENTRE[0], code, CENTRE[2])] for code in INTER_POINTS}}
+    fine = {CENTRE[2]: 0.0, **{code: found[(CENTRE[0], CENTRE[1], code)] - centre for code in FINE_POINTS}}
+    coarse_hz, coarse_error = binary_table(coarse, 5, "coarse")
+    inter_hz, inter_error = binary_table(inter, 3, "inter")
+    print(f"bit sums miss the full codes by {coarse_error / 1e6:.3f} MHz (coarse) and "
+          f"{inter_error / 1e6:.3f} MHz (inter)", flush=True)
+    dco = Dco(coarse_hz + centre - coarse_hz[CENTRE[0]], inter_hz - inter_hz[CENTRE[1]], fill(fine, FINE_CODES, "fine"))
+    return dco, found
+
+
+def measure_isf(env, centre_hz):
+    """Impulse sensitivity from small charge kicks at the centre code, and the cycle's bias points."""
+    vdd = float(env["SIGNOFF_VDD"])
+    sources = [f"dc {bit * vdd:.4f}" for bit in code_bits(CENTRE)]
+    period = 1 / centre_hz
+    kicks = [START_WINDOW + MEASURE + (KICK_SPACING * number + number / KICKS) * period for number in range(KICKS)]
+    points = ["0 0"]
+    for kick in kicks:
+        points += [f"{kick - 1.5 * KICK_EDGE:.6e} 0", f"{kick - 0.5 * KICK_EDGE:.6e} {KICK_CURRENT:.4e}",
+                   f"{kick + 0.5 * KICK_EDGE:.6e} {KICK_CURRENT:.4e}", f"{kick + 1.5 * KICK_EDGE:.6e} 0"]
+    stop = kicks[-1] + (KICK_SPACING + 1) * period
+    text = "\n".join([
+        "* Fuslo model impulse sensitivity",
+        oscillator(env, sources),
+        "",
+        "* charge kicks, into tank_p and out of tank_n",
+        wrap(f"Ikick tank_n tank_p pwl({' '.join(points)})"),
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(tank_p) v(tank_n)",
+        f"tran {ISF_STEP:.3e} {stop:.4e} 0 {ISF_STEP:.3e}",
+        "wrdata isf.dat v(tank_p) v(tank_n)",
+        "quit 0",
+        ".endc",
+        ".end",
+        "",
+    ])
+    simulate(env, "isf", text, ["isf.dat"])
+    waves = measure.read_wrdata(pathlib.Path(env["SIGNOFF_DIR"]) / "isf.dat")
+    time = waves["time"]
+    tank = waves["v(tank_p)"] - waves["v(tank_n)"]
+    quiet_hz, amplitude = window_frequency(waves, kicks[0] - MEASURE, kicks[0] - period, "before the kicks")
+    rising = measure.crossings(time, tank, 0.0, "rise")
+    rising = rising[rising > START_WINDOW / 2]
+    phases, sensitivity, period = noise.isf_from_crossings(rising, kicks, KICK_CHARGE, RECOVERY_CYCLES, WINDOW_CYCLES)
+    window_frequency(waves, kicks[-1] + RECOVERY_CYCLES * period, stop, "after the kicks")
+
+    # bias points along the last quiet cycle
+    quiet = rising[rising < kicks[0]]
+    start = quiet[-2]
+    samples = start + np.arange(BIAS_POINTS) / BIAS_POINTS * (quiet[-1] - start)
+    bias = np.column_stack([np.interp(samples, time, waves["v(tank_p)"]), np.interp(samples, time, waves["v(tank_n)"])])
+    bias_phases = 2 * math.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
+    return {"phases": phases, "sensitivity": sensitivity, "period": period, "amplitude": amplitude,
+            "centre_hz": trap_corrected(quiet_hz, ISF_STEP),
+            "bias": bias, "bias_phases": bias_phases}
+
+
+def measure_tank_noise(env, bias, frequency_hz):
+    """Differential noise current into the tank nodes held at each bias point (.noise)."""
+    vdd = float(env["SIGNOFF_VDD"])
+    sources = [f"dc {bit * vdd:.4f}" for bit in code_bits(CENTRE)]
+    lines = [
+        "* Fuslo model tank noise",
+        oscillator(env, sources, start_kick=False),
+        "",
+        "* tank nodes held at a bias point of the cycle",
+        f"Vhold_p tank_p 0 dc {bias[0][0]:.5f} ac 1",
+        f"Vhold_n tank_n 0 dc {bias[0][1]:.5f}",
+        "* differential current, (i_p - i_n) / 2, as 1 V/A",
+        "Hsense_p sense middle vhold_p 0.5",
+        "Hsense_n middle 0 vhold_n -0.5",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    for index, (tank_p, tank_n) in enumerate(bias):
+        lines += [
+            f"alter vhold_p dc = {tank_p:.5f}",
+            f"alter vhold_n dc = {tank_n:.5f}",
+            f"noise v(sense) vhold_p lin 2 {frequency_hz:.6e} {frequency_hz * 1.001:.6e}",
+            f"setplot noise{2 * index + 1}",
+            "let density = onoise_spectrum[0]",
+            f'echo "tank_noise {index} = $&density"',
+        ]
+    lines += ["quit 0", ".endc", ".end", ""]
+    text = simulate(env, "tank_noise", "\n".join(lines))
+    density = logged_values(text, "tank_noise")
+    if len(density) != len(bias) or (density <= 0).any():
+        raise BenchError("the tank noise run gave no positive density at every bias point")
+    return density ** 2
+
+
+def reference_deck(env, name, offsets, with_noise):
+    """Reference buffer and detector, with the divider edges offset cycle by cycle."""
+    vdd = float(env["SIGNOFF_VDD"])
+    low, high = vdd / 2 - REF_AMPLITUDE / 2, vdd / 2 + REF_AMPLITUDE / 2
+    cycles = len(offsets) + 2
+    reference = [f"0 {low:.4f}"]
+    div = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        edge = (cycle + 1) * T_REF
+        reference += [f"{edge:.6e} {low:.4f}", f"{edge + REF_EDGE:.6e} {high:.4f}",
+                      f"{edge + T_REF / 2:.6e} {high:.4f}", f"{edge + T_REF / 2 + REF_EDGE:.6e} {low:.4f}"]
+        offset = offsets[cycle - 2] if cycle >= 2 else 0.0
+        rise = edge + offset
+        div += [(rise - DIV_EDGE / 2, 0.0), (rise + DIV_EDGE / 2, vdd),
+                (rise + T_REF / 2 - DIV_EDGE / 2, vdd), (rise + T_REF / 2 + DIV_EDGE / 2, 0.0)]
+    div_b = " ".join(f"{time:.6e} {vdd - level:.4f}" for time, level in div)
+    div = " ".join(f"{time:.6e} {level:.4f}" for time, level in div)
+    stop = (cycles + 1) * T_REF
+    lines = [
+        f"* Fuslo model reference path {name}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        ".option method=trap",
+        "",
+        "* supply",
+        f"Vdd vdd 0 {vdd:.4f}",
+        "",
+        "* reference through 50 ohm with 100 ps edges",
+        wrap(f"Vref ref_source 0 dc {vdd / 2:.4f} ac 1 pwl({' '.join(reference)})"),
+        "Rref ref_source ref_in 50",
+        "Xrefbuf ref_in ref_clk vdd 0 refbuf",
+        "",
+        "* divider outputs through kit buffers with 30 ps source edges",
+        wrap(f"Vdiv div_source 0 pwl({div})"),
+        wrap(f"Vdiv_b div_b_source 0 pwl({div_b})"),
+        "Xdiv_driver div div_source vdd 0 sg13g2_buf_2",
+        "Xdiv_b_driver div_b div_b_source vdd 0 sg13g2_buf_2",
+        "",
+        "* detector with the logic pins and wires",
+        "Xbbpd ref_clk div div_b bb_up vdd 0 bbpd",
+        "Cref_wire ref_clk 0 15f",
+        "Cref_pin ref_clk 0 4f",
+        "Cdiv_wire div 0 5f",
+        "Cdiv_b_wire div_b 0 5f",
+        "Cup_pin bb_up 0 4f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    if with_noise:
+        lines += [
+            "noise v(xrefbuf.stage1) vref dec 20 1e4 1e11",
+            "setplot noise2",
+            "let total = onoise_total",
+            'echo "stage_noise 0 = $&total"',
+            "setplot const",
+        ]
+    probes = "v(ref_clk) v(div) v(div_b) v(bb_up) v(xrefbuf.stage1) v(xbbpd.div_inv) v(xbbpd.div_b_inv)"
+    lines += [
+        f"save {probes}",
+        f"tran {REF_STEP:.3e} {stop:.4e} 0 {REF_STEP:.3e}",
+        f"wrdata {name}.dat {probes}",
+        "quit 0",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def detector_decisions(env, name, offsets, with_noise=False):
+    """Divider-to-reference error and bb_up at every swept cycle."""
+    vdd = float(env["SIGNOFF_VDD"])
+    text = simulate(env, name, reference_deck(env, name, offsets, with_noise), [f"{name}.dat"])
+    waves = measure.read_wrdata(pathlib.Path(env["SIGNOFF_DIR"]) / f"{name}.dat")
+    time = waves["time"]
+    reference = measure.crossings(time, waves["v(ref_clk)"], vdd / 2, "rise")
+    divider = measure.crossings(time, waves["v(div)"] - waves["v(div_b)"], 0.0, "rise")
+    reference = reference[reference > 2.5 * T_REF]
+    if len(reference) != len(offsets):
+        raise BenchError(f"{name}: {len(reference)} reference edges for {len(offsets)} swept cycles")
+    errors = measure.edge_errors(reference, divider)
+    decisions = np.interp(reference + T_REF / 2, time, waves["v(bb_up)"]) > vdd / 2
+    return errors, decisions, waves, reference, text
+
+
+def threshold_from(errors, decisions):
+    """Midpoint between the latest early call and the earliest late call; overlapping calls fail."""
+    late = errors[decisions]
+    early = errors[~decisions]
+    if not len(late) or not len(early):
+        raise BenchError("the sweep did not reach both detector decisions")
+    if early.max() >= late.min():
+        raise BenchError(f"detector calls overlap: early up to {early.max() * 1e12:.2f} ps, "
+                         f"late from {late.min() * 1e12:.2f} ps")
+    return 0.5 * (early.max() + late.min()), late.min() - early.max()
+
+
+def measure_reference(env):
+    """Detector threshold and the reference path's edge noise at the corner."""
+    errors, decisions, _, _, _ = detector_decisions(env, "sweep", list(COARSE_SWEEP))
+    rough, _ = threshold_from(errors, decisions)
+    print(f"rough threshold {rough * 1e12:.2f} ps", flush=True)
+
+    # refine around the rough threshold, alternating sides
+    skew = float(np.mean(COARSE_SWEEP - errors))
+    steps = np.linspace(-FINE_SPAN / 2, FINE_SPAN / 2, FINE_CYCLES)
+    order = np.ravel(np.column_stack([np.arange(FINE_CYCLES), np.arange(FINE_CYCLES)[::-1]]))[:FINE_CYCLES]
+    offsets = list(rough + skew + steps[order])
+    errors, decisions, waves, reference, text = detector_decisions(env, "refine", offsets, with_noise=True)
+    threshold, resolution = threshold_from(errors, decisions)
+    for error, decision in sorted(zip(errors, decisions)):
+        print(f"divider {error * 1e12:8.2f} ps late: bb_up {int(decision)}")
+
+    # reference buffer: input stage noise over its slope
+    stage_noise = logged_values(text, "stage_noise")[0]
+    time = waves["time"]
+    stage = waves["v(xrefbuf.stage1)"]
+    level = 0.5 * (stage.max() + stage.min())
+    stage_edges = measure.crossings(time, stage, level, "fall")
+    stage_edges = stage_edges[stage_edges > reference[0] - T_REF / 4]
+    stage_slope = noise.crossing_slope(time, stage, stage_edges[0], 10e-12)
+    buffer_jitter = noise.slope_jitter_s(stage_noise, stage_slope)
+
+    # detector: stated input noise over the slope at its input pair
+    pair = waves["v(xbbpd.div_b_inv)"] - waves["v(xbbpd.div_inv)"]
+    pair_edges = measure.crossings(time, pair, 0.0, "fall")
+    pair_edges = pair_edges[pair_edges > reference[0] - T_REF / 4]
+    pair_slope = noise.crossing_slope(time, pair, pair_edges[0], 10e-12)
+    detector_jitter = noise.slope_jitter_s(DETECTOR_INPUT_NOISE_V, pair_slope)
+    print(f"reference buffer input stage: {stage_noise * 1e3:.3f} mV rms over {abs(stage_slope) * 1e-9:.2f} V/ns, "
+          f"{buffer_jitter * 1e15:.1f} fs", flush=True)
+    print(f"detector: {DETECTOR_INPUT_NOISE_V * 1e3:.2f} mV rms stated, over {abs(pair_slope) * 1e-9:.2f} V/ns, "
+          f"{detector_jitter * 1e15:.1f} fs", flush=True)
+    return {"threshold_s": threshold, "resolution_s": resolution,
+            "buffer_jitter_s": buffer_jitter, "detector_jitter_s": detector_jitter}
+
+
+def measure_blocks(env):
+    """Measure every block the model needs at the signoff corner."""
+    dco, found = measure_tables(env)
+    isf = measure_isf(env, dco.frequency(*CENTRE))
+    density = measure_tank_noise(env, isf["bias"], 1 / isf["period"])
+    reference = measure_reference(env)
+    current = noise.periodic_interp(isf["phases"], isf["bias_phases"], density)
+    diffusion = noise.phase_diffusion(isf["phases"], isf["sensitivity"], current)
+    return {
+        "dco": dco,
+        "fine_step_hz": dco.fine_step_hz,
+        "centre_hz": dco.frequency(*CENTRE),
+        "amplitude_v": isf["amplitude"],
+        "kick_run_centre_hz": isf["centre_hz"],
+        "isf_phases": isf["phases"],
+        "isf_sensitivity": isf["sensitivity"],
+        "tank_noise_a2_hz": density,
+        "diffusion": diffusion,
+        "detector_threshold_s": reference["threshold_s"],
+        "detector_resolution_s": reference["resolution_s"],
+        "detector_noise_rms_s": math.hypot(reference["buffer_jitter_s"], reference["detector_jitter_s"]),
+        "buffer_jitter_s": reference["buffer_jitter_s"],
+        "detector_jitter_s": reference["detector_jitter_s"],
+    }
+
+
+def tracking_gains():
+    kp, ki = loop_filter.gains("tracking")
+    return kp / loop_filter.ONE, ki / loop_filter.ONE
+
+
+def fit_model(blocks):
+    """Loop response and jitter at the measured blocks, tracking gear (architecture, "Frequency plan and loop")."""
+    kp, ki = tracking_gains()
+    lsb = response.lsb_shift_s(blocks["fine_step_hz"])
+    wander = noise.wander_step_rms_s(blocks["diffusion"], OUTPUT_HZ, REFERENCE_HZ)
+    budget = response.noise_budget(lsb, kp, ki, blocks["detector_noise_rms_s"], wander)
+    pn = {offset: float(noise.phase_noise_dbc(blocks["diffusion"], offset)) for offset in OFFSETS}
+    return {"kp": kp, "ki": ki, "lsb_s": lsb, "wander_s": wander, "pn": pn, **budget}
+
+
+def report(blocks, fitted):
+    dco = blocks["dco"]
+    print("figures below are from the model fitted to schematic block runs at this corner", flush=True)
+    print(f"trap steps: tables {TABLE_STEP * 1e12:g} ps, kicks {ISF_STEP * 1e12:g} ps, both corrected for trap's warping")
+    print(f"centre_ghz = {blocks['centre_hz'] / 1e9:.6f}")
+    print(f"kick_run_centre_ghz = {blocks['kick_run_centre_hz'] / 1e9:.6f}")
+    print(f"coarse_step_mhz = {dco.coarse_step_hz / 1e6:.4f}")
+    print(f"inter_step_mhz = {dco.inter_step_hz / 1e6:.4f}")
+    print(f"fine_step_mhz = {blocks['fine_step_hz'] / 1e6:.4f}")
+    print(f"tank_amplitude_v = {blocks['amplitude_v']:.4f}")
+    print(f"isf_kicks = {len(blocks['isf_phases'])}")
+    print(f"isf_rms_rad_per_fc = {math.sqrt(np.mean(blocks['isf_sensitivity'] ** 2)) * 1e-15:.5f}")
+    print(f"detector_threshold_ps = {blocks['detector_threshold_s'] * 1e12:.2f}")
+    print(f"detector_resolution_ps = {blocks['detector_resolution_s'] * 1e12:.2f}")
+    print(f"reference_buffer_jitter_fs = {blocks['buffer_jitter_s'] * 1e15:.1f}")
+    print(f"detector_jitter_fs = {blocks['detector_jitter_s'] * 1e15:.1f}")
+    print(f"kp_lsb = {fitted['kp']:.6f}")
+    print(f"ki_lsb = {fitted['ki']:.8f}")
+    print(f"lsb_shift_ps = {fitted['lsb_s'] * 1e12:.4f}")
+    print(f"dco_wander_fs = {fitted['wander_s'] * 1e15:.2f}")
+    print(f"sigma_ps = {fitted['sigma_s'] * 1e12:.4f}")
+    print(f"kbb = {fitted['kbb'] * 1e-12:.4f}")
+    print("phase noise is an estimate from the impulse sensitivity and .noise, 1/f^2 region only")
+    for offset, value in fitted["pn"].items():
+        print(f"pn_{offset / 1e6:g}mhz_dbc = {value:.2f}".replace("pn_0.1mhz", "pn_100khz"))
+    print("jitter shares are estimates from simulated sensitivities and device noise")
+    for name, value in fitted["shares_s"].items():
+        print(f"jitter_{name}_ps = {value * 1e12:.4f}")
+    print(f"bandwidth_mhz = {fitted['bandwidth_hz'] / 1e6:.4f}")
+    print("integrated jitter, 10 kHz to 62.5 MHz, is an estimate from the model")
+    print(f"jitter_ps = {fitted['jitter_s'] * 1e12:.4f}", flush=True)
+
+
+def nearest_presets(dco, target_hz=OUTPUT_HZ):
+    """Codes nearest the target, fine in 5.3 between 4 and 28."""
+    candidates = ((abs(dco.frequency(coarse, inter, fine / 8) - target_hz), (coarse, inter, fine))
+                  for coarse in range(COARSE_CODES) for inter in range(INTER_CODES) for fine in range(32, 225))
+    return min(candidates)[1]
+
+
+def time_domain(blocks, fitted):
+    """Lock time from reset and the locked slicer error, both from the loop around the logic."""
+    from model import loop
+    from model.detector import Detector
+
+    if not loop.HARNESS.exists():
+        raise BenchError(f"{loop.HARNESS} is missing: run make first")
+    detector = Detector(blocks["detector_threshold_s"], blocks["detector_noise_rms_s"])
+    walk = loop.walk_coefficient(fitted["pn"][1e6], 1e6)
+
+    # track at 4 GHz with the fine code settled at each eighth of a step, dropping the first cycles
+    # The slicer error depends on where the fine code settles between two codes. On a whole code
+    # the modulator stops dithering, so the detector's gain falls and the error grows.
+    # Each run offsets the DCO so that its preset is exactly on frequency.
+    coarse, inter, fine = nearest_presets(blocks["dco"])
+    print(f"tracking runs at coarse {coarse}, inter {inter}, fine {fine // 8} and its eighths, "
+          f"{TRACK_CYCLES} cycles each in the logic's tracking gear", flush=True)
+    sigmas = []
+    for eighth in range(8):
+        presets = (coarse, inter, fine // 8 * 8 + eighth)
+        offset = OUTPUT_HZ - blocks["dco"].frequency(coarse, inter, presets[2] / 8)
+        errors = loop.phase_step_response(blocks["dco"], detector, presets, 0.0, TRACK_CYCLES, gear="tracking",
+                                          freq_error_hz=offset, walk_s=walk)
+        errors = errors[TRACK_SETTLE:] - blocks["detector_threshold_s"]
+        sigmas.append(math.sqrt(np.mean(errors ** 2) + blocks["detector_noise_rms_s"] ** 2))
+        print(f"fine {presets[2] / 8:.3f}: slicer error {sigmas[-1] * 1e12:.3f} ps rms", flush=True)
+    bandwidths = [response.bandwidth_hz(response.bang_bang_gain(sigma), fitted["lsb_s"], fitted["kp"], fitted["ki"])
+                  for sigma in sigmas]
+    print(f"sigma_loop_min_ps = {min(sigmas) * 1e12:.4f}")
+    print(f"sigma_loop_max_ps = {max(sigmas) * 1e12:.4f}")
+    print(f"bandwidth_loop_min_mhz = {min(bandwidths) / 1e6:.4f}")
+    print(f"bandwidth_loop_max_mhz = {max(bandwidths) / 1e6:.4f}", flush=True)
+
+    worst, times = loop.lock_time(blocks["dco"], detector, phases=8, walk_s=walk)
+    print("lock times by divider phase: " + ", ".join(f"{value:.2f}" for value in times) + " us")
+    print(f"lock_time_us = {worst:.3f}", flush=True)
+
+
+def failing_figures(reason):
+    """Figures that fail every row when the oscillator does not run."""
+    print(f"no model: {reason}", flush=True)
+    print("bandwidth_mhz = 0")
+    print("jitter_ps = 1000")
+    print("pn_1mhz_dbc = 0")
+    print("lock_time_us = 1000", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["model", "cycles"])
+    args = parser.parse_args()
+    try:
+        env = environment()
+        print(f"corner {env['SIGNOFF_CORNER']}", flush=True)
+        blocks = measure_blocks(env)
+        fitted = fit_model(blocks)
+        report(blocks, fitted)
+        time_domain(blocks, fitted)
+        if args.bench == "cycles":
+            import cycles
+            try:
+                cycles.run(env, blocks)
+            except cycles.BenchError as error:
+                raise BenchError(f"ten-cycle run: {error}") from error
+    except DeadOscillator as error:
+        failing_figures(error)
+        sys.exit(1)
+    except (BenchError, measure.MeasureError, ValueError, RuntimeError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,170 @@
+"""Linearised loop response"""
+
+import math
+
+import numpy as np
+
+REFERENCE_HZ = 125e6
+RATIO = 32
+OUTPUT_HZ = RATIO * REFERENCE_HZ
+# integration band of the jitter row (specification, "Binding rows")
+JITTER_BAND_HZ = (10e3, 62.5e6)
+GRID_POINTS = 4000
+GRID_LOW_HZ = 1.0
+
+
+def _positive(value, name):
+    value = float(value)
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be positive and finite, got {value!r}")
+    return value
+
+
+def _not_negative(value, name):
+    value = float(value)
+    if not (math.isfinite(value) and value >= 0):
+        raise ValueError(f"{name} must be zero or positive and finite, got {value!r}")
+    return value
+
+
+def lsb_shift_s(fine_step_hz, output_hz=OUTPUT_HZ, reference_hz=REFERENCE_HZ):
+    """Edge shift of one fine LSB held one reference cycle, T * df / f0 (architecture, "Frequency plan and loop")."""
+    return _positive(fine_step_hz, "fine_step_hz") / (_positive(output_hz, "output_hz") * _positive(reference_hz, "reference_hz"))
+
+
+def bang_bang_gain(sigma_s):
+    """Kbb = sqrt(2/pi) / sigma for a Gaussian error at the slicer (Da Dalt, TCAS-I 2008, linearised detector)."""
+    return math.sqrt(2 / math.pi) / _positive(sigma_s, "sigma_s")
+
+
+def bang_bang_noise_variance_s2(sigma_s):
+    """Slicer residue referred to its input, (1 - 2/pi) / Kbb^2 = (pi/2 - 1) sigma^2 (Da Dalt, TCAS-I 2008)."""
+    return (math.pi / 2 - 1) * _positive(sigma_s, "sigma_s") ** 2
+
+
+def frequency_grid(reference_hz=REFERENCE_HZ, low_hz=GRID_LOW_HZ, points=GRID_POINTS):
+    """Logarithmic grid up to the Nyquist rate of the loop."""
+    return np.logspace(math.log10(low_hz), math.log10(reference_hz / 2), points)
+
+
+def loop_gain(frequency_hz, kbb, lsb_s, kp, ki, reference_hz=REFERENCE_HZ):
+    """L(z) = Kbb g (Kp + Ki / (1 - 1/z)) z^-1 / (z - 1), one reference cycle of latency (architecture, "Frequency plan and loop")."""
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    if (frequency_hz <= 0).any() or (frequency_hz > reference_hz / 2).any():
+        raise ValueError("loop frequencies must lie in (0, reference/2]")
+    _positive(kbb, "kbb")
+    _positive(lsb_s, "lsb_s")
+    _positive(kp, "kp")
+    _not_negative(ki, "ki")
+    z = np.exp(2j * np.pi * frequency_hz / reference_hz)
+    proportional_integral = kp + ki / (1 - 1 / z)
+    return kbb * lsb_s * proportional_integral / (z * (z - 1))
+
+
+def closed_loop(gain):
+    """Reference to output H = L / (1 + L) and DCO to output E = 1 / (1 + L)."""
+    gain = np.asarray(gain)
+    return gain / (1 + gain), 1 / (1 + gain)
+
+
+def bandwidth_hz(kbb, lsb_s, kp, ki, reference_hz=REFERENCE_HZ):
+    """Highest frequency where |H| still reaches -3 dB."""
+    grid = frequency_grid(reference_hz)
+    low_pass, _ = closed_loop(loop_gain(grid, kbb, lsb_s, kp, ki, reference_hz))
+    above = np.abs(low_pass) ** 2 >= 0.5
+    if not above[0]:
+        raise ValueError("the loop gain is too low to reach -3 dB at the bottom of the grid")
+    if above[-1]:
+        raise ValueError("the closed loop stays above -3 dB up to half the reference rate")
+    last = int(np.flatnonzero(above)[-1])
+
+    # bisect the crossing
+    low, high = grid[last], grid[last + 1]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        value = abs(closed_loop(loop_gain(middle, kbb, lsb_s, kp, ki, reference_hz))[0]) ** 2
+        low, high = (middle, high) if value >= 0.5 else (low, middle)
+    return math.sqrt(low * high)
+
+
+def white_psd(variance_s2, frequency_hz, reference_hz=REFERENCE_HZ):
+    """One-sided density of a white sequence at the reference rate, 2 sigma^2 / fref."""
+    _not_negative(variance_s2, "variance_s2")
+    return np.full(np.shape(frequency_hz), 2 * variance_s2 / reference_hz)
+
+
+def wander_psd(step_variance_s2, frequency_hz, reference_hz=REFERENCE_HZ):
+    """Free-running DCO time error as a random walk of one step a reference cycle, 2 s^2 / fref / |1 - 1/z|^2."""
+    _not_negative(step_variance_s2, "step_variance_s2")
+    z = np.exp(2j * np.pi * np.asarray(frequency_hz, dtype=float) / reference_hz)
+    return 2 * step_variance_s2 / reference_hz / np.abs(1 - 1 / z) ** 2
+
+
+def integrate(frequency_hz, psd, low_hz, high_hz):
+    """Integral of a one-sided density between low_hz and high_hz, trapezoids on log-interpolated points."""
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if frequency_hz.ndim != 1 or frequency_hz.shape != psd.shape or len(frequency_hz) < 2:
+        raise ValueError("frequency and density must be 1-D arrays of one length, two points at least")
+    if not (np.isfinite(frequency_hz).all() and np.isfinite(psd).all()):
+        raise ValueError("frequency or density holds a value that is not finite")
+    if (np.diff(frequency_hz) <= 0).any() or (psd < 0).any():
+        raise ValueError("frequency must increase and density must not be negative")
+    if not frequency_hz[0] <= low_hz < high_hz <= frequency_hz[-1] * (1 + 1e-12):
+        raise ValueError(f"band {low_hz:g} to {high_hz:g} Hz lies outside the data")
+    inner = (frequency_hz > low_hz) & (frequency_hz < high_hz)
+    grid = np.concatenate(([low_hz], frequency_hz[inner], [high_hz]))
+    values = np.interp(grid, frequency_hz, psd)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+
+def noise_budget(lsb_s, kp, ki, reference_rms_s, wander_step_rms_s, reference_hz=REFERENCE_HZ,
+                 band_hz=JITTER_BAND_HZ):
+    """Solve sigma = rms slicer error at Kbb(sigma) and integrate the output jitter by source.
+
+    The modulator residue is white with g^2/12 a cycle (Staszewski and Balsara, "All-Digital
+    Frequency Synthesizer in Deep-Submicron CMOS", DCO quantization and dithering noise).
+    """
+    _positive(lsb_s, "lsb_s")
+    _not_negative(reference_rms_s, "reference_rms_s")
+    _not_negative(wander_step_rms_s, "wander_step_rms_s")
+    grid = frequency_grid(reference_hz)
+    sources = {
+        "modulator": white_psd(lsb_s ** 2 / 12, grid, reference_hz),
+        "reference": white_psd(reference_rms_s ** 2, grid, reference_hz),
+        "dco": wander_psd(wander_step_rms_s ** 2, grid, reference_hz),
+    }
+
+    def slicer_variance(sigma):
+        low_pass, high_pass = closed_loop(loop_gain(grid, bang_bang_gain(sigma), lsb_s, kp, ki, reference_hz))
+        error = sum(sources.values()) * np.abs(high_pass) ** 2
+        error = error + white_psd(bang_bang_noise_variance_s2(sigma), grid, reference_hz) * np.abs(low_pass) ** 2
+        return integrate(grid, error, grid[0], grid[-1])
+
+    # bisect sigma^2 = variance(sigma) on a log scale
+    low, high = 1e-16, 1e-9
+    if slicer_variance(low) < low ** 2 or slicer_variance(high) > high ** 2:
+        raise ValueError("no self-consistent slicer error between 1e-16 and 1e-9 s")
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if slicer_variance(middle) > middle ** 2 else (low, middle)
+    sigma = math.sqrt(low * high)
+    kbb = bang_bang_gain(sigma)
+
+    # output jitter by source
+    low_pass, high_pass = closed_loop(loop_gain(grid, kbb, lsb_s, kp, ki, reference_hz))
+    output = {
+        "modulator": sources["modulator"] * np.abs(high_pass) ** 2,
+        "dco": sources["dco"] * np.abs(high_pass) ** 2,
+        "reference": sources["reference"] * np.abs(low_pass) ** 2,
+        "bang_bang": white_psd(bang_bang_noise_variance_s2(sigma), grid, reference_hz) * np.abs(low_pass) ** 2,
+    }
+    shares = {name: math.sqrt(integrate(grid, psd, *band_hz)) for name, psd in output.items()}
+    jitter = math.sqrt(sum(value ** 2 for value in shares.values()))
+    return {
+        "sigma_s": sigma,
+        "kbb": kbb,
+        "bandwidth_hz": bandwidth_hz(kbb, lsb_s, kp, ki, reference_hz),
+        "jitter_s": jitter,
+        "shares_s": shares,
+    }

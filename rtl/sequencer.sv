@@ -1,0 +1,530 @@
+// Start-up sequencer, search and gears
+module sequencer
+  import fuslo_pkg::*;
+(
+  input  logic                   clk,
+  input  logic                   rst_n,
+  input  logic                   bb_up,
+  input  logic [3:0]             count_step,
+  input  logic                   enable,
+  input  logic                   preset_mode,
+  input  logic                   hold,
+  input  logic [1:0]             gear_override,
+  input  logic [4:0]             preset_coarse,
+  input  logic [2:0]             preset_inter,
+  input  logic [7:0]             preset_fine,
+  input  logic                   clear_loss,
+  input  logic [4:0]             fine,
+  input  logic [LEVEL_WIDTH-1:0] integrator,
+  output state_t                 state,
+  output logic [4:0]             coarse,
+  output logic [2:0]             inter,
+  output gear_t                  gear,
+  output logic                   filter_load,
+  output logic                   filter_freeze,
+  output logic [LEVEL_WIDTH-1:0] filter_value,
+  output logic                   div_rst,
+  output logic                   lock,
+  output logic                   loss_seen,
+  output logic                   cal_fail
+);
+
+  typedef enum logic [1:0] {
+    PHASE_PULL,
+    PHASE_MIDDLE,
+    PHASE_TRACKING
+  } phase_t;
+
+  typedef enum logic [1:0] {
+    RATIO_NONE,
+    RATIO_MEASURING,
+    RATIO_MEASURED
+  } ratio_state_t;
+
+  localparam logic [LEVEL_WIDTH-1:0] FINE_START = LEVEL_WIDTH'(START_FINE << FRACTION);
+  localparam logic [LEVEL_WIDTH-1:0] FINE_MAX = LEVEL_WIDTH'(31 << FRACTION);
+  localparam logic [LEVEL_WIDTH-1:0] RATIO_FIRST = LEVEL_WIDTH'(RATIO_NOMINAL << FRACTION);
+
+  // Registers
+  phase_t phase, phase_next;
+  ratio_state_t ratio_state, ratio_state_next;
+  state_t state_next;
+  logic [4:0] coarse_next;
+  logic [2:0] inter_next;
+  logic [2:0] search_bit, search_bit_next;
+  logic [1:0] inter_bit;
+  logic [9:0] cycles, cycles_next;
+  logic [13:0] count_sum, count_sum_next;
+  logic [10:0] gear_cycles, gear_cycles_next;
+  logic [8:0] ups, ups_next;
+  logic [1:0] good_windows, good_windows_next;
+  logic [9:0] lock_count, lock_count_next, last_lock_count, last_lock_count_next;
+  logic loss_armed, loss_armed_next;
+  logic restart, restart_next;
+  logic [1:0] restart_cycles, restart_cycles_next;
+  logic [4:0] saturated_cycles, saturated_cycles_next;
+  logic saturated_side, saturated_side_next;
+  logic [LEVEL_WIDTH-1:0] ratio, ratio_next;
+  logic [LEVEL_WIDTH-1:0] ratio_origin, ratio_origin_next;
+  logic ratio_up, ratio_up_next;
+  logic [LEVEL_WIDTH-1:0] measured_ratio;
+  logic loss_valid, loss_valid_next;
+  logic [4:0] loss_coarse, loss_coarse_next;
+  logic timeout_valid, timeout_valid_next;
+  logic [4:0] timeout_coarse, timeout_coarse_next;
+  logic [2:0] timeout_inter, timeout_inter_next;
+  logic [11:0] sustain_cycles, sustain_cycles_next;
+  logic preset_mode_last;
+  logic loss_seen_next;
+
+  // Events
+  logic automatic_gears, searching, running, pull;
+  logic [9:0] search_last;
+  logic [13:0] count_total, search_target;
+  logic search_fast;
+  logic window_end, lock_window_start, lock_window_end, balanced, lock_detected, timeout, middle_done;
+  logic loss_window_end, one_sided, monitor_end, off_frequency;
+  logic high, low, saturated, step_possible, range_exhausted, handoff;
+  logic loss_relock, loss_search, repeat_loss, repeat_timeout;
+  int ups_total, imbalance, frequency_error, lock_count_error;
+
+  // Decode common conditions
+  assign automatic_gears = gear_override == 2'd0;
+  assign searching = state == STATE_COARSE || state == STATE_INTER;
+  assign running = (state == STATE_ACQUIRE || state == STATE_TRACK) && !restart;
+  assign pull = running && phase == PHASE_PULL;
+
+  // Judge a search window
+  // A count equal to the target reads as fast, so the search keeps the
+  // highest code that is certainly slow.
+  assign search_last = state == STATE_COARSE ? 10'(SEARCH_SETTLE_CYCLES + COARSE_WINDOW - 1)
+                                             : 10'(SEARCH_SETTLE_CYCLES + INTER_WINDOW - 1);
+  assign search_target = state == STATE_COARSE ? 14'(COUNTS_PER_CYCLE * COARSE_WINDOW)
+                                               : 14'(COUNTS_PER_CYCLE * INTER_WINDOW);
+  assign count_total = count_sum + 14'(count_step);
+  assign window_end = searching && !restart && cycles == search_last;
+  assign search_fast = count_total >= search_target;
+  assign inter_bit = search_bit[1:0];
+
+  // Judge bb_up windows
+  assign ups_total = int'(ups) + int'(bb_up);
+  assign lock_window_end = pull && gear_cycles[5:0] == 6'(LOCK_WINDOW - 1);
+  assign loss_window_end = running && phase == PHASE_TRACKING && gear_cycles[7:0] == 8'(LOSS_WINDOW - 1);
+  always_comb begin
+    imbalance = 2 * ups_total - (lock_window_end ? LOCK_WINDOW : LOSS_WINDOW);
+    if (imbalance < 0)
+      imbalance = -imbalance;
+  end
+  assign balanced = imbalance <= LOCK_LIMIT;
+
+  // Check the div8 count over the two lock windows
+  // A loop slipping cycles 20 MHz off can give two balanced windows in a row,
+  // but it is at least three counts off 512 over them, and a locked loop at
+  // most one.
+  always_comb begin
+    lock_count_error = int'(last_lock_count) + int'(lock_count) + int'(count_step)
+                       - 2 * COUNTS_PER_CYCLE * LOCK_WINDOW;
+    if (lock_count_error < 0)
+      lock_count_error = -lock_count_error;
+  end
+  assign lock_detected = lock_window_end && balanced && int'(good_windows) == LOCK_WINDOWS - 1
+                         && lock_count_error <= LOCK_COUNT_LIMIT;
+  assign timeout = pull && automatic_gears && !lock_detected
+                   && gear_cycles == 11'(ACQUIRE_TIMEOUT - 1);
+  assign middle_done = running && phase == PHASE_MIDDLE && gear_cycles == 11'(MIDDLE_CYCLES - 1);
+  assign one_sided = loss_window_end && loss_armed && imbalance > LOSS_LIMIT;
+
+  // Judge the 1024-cycle div8 count in track
+  always_comb begin
+    frequency_error = int'(count_total) - COUNTS_PER_CYCLE * MONITOR_WINDOW;
+    if (frequency_error < 0)
+      frequency_error = -frequency_error;
+  end
+  assign monitor_end = state == STATE_TRACK && !restart && cycles == 10'(MONITOR_WINDOW - 1);
+  assign off_frequency = monitor_end && frequency_error >= MONITOR_LIMIT;
+
+  // Judge fine saturation
+  assign high = fine > 5'(HANDOFF_HIGH);
+  assign low = fine < 5'(HANDOFF_LOW);
+  assign saturated = running && (high || low) && saturated_side == high
+                     && saturated_cycles == 5'(HANDOFF_CYCLES - 1);
+  assign step_possible = high ? inter != 3'd7 : inter != 3'd0;
+  assign range_exhausted = saturated && !step_possible && (high ? coarse == 5'd31 : coarse == 5'd0);
+  assign handoff = saturated && state == STATE_TRACK && phase == PHASE_TRACKING
+                   && ratio_state == RATIO_MEASURED && automatic_gears && step_possible;
+
+  // Classify loss of lock
+  assign loss_relock = state == STATE_TRACK && (one_sided || timeout);
+  assign loss_search = state == STATE_TRACK && (off_frequency || (saturated && phase == PHASE_TRACKING
+                       && ratio_state == RATIO_MEASURED && automatic_gears && !step_possible));
+  assign repeat_loss = loss_valid && loss_coarse == coarse;
+  assign repeat_timeout = timeout_valid && timeout_coarse == coarse && timeout_inter == inter;
+
+  // Move the integrator against an inter step, within the rails
+  function automatic logic [LEVEL_WIDTH-1:0] move(input logic [LEVEL_WIDTH-1:0] level,
+                                                  input logic [LEVEL_WIDTH-1:0] amount,
+                                                  input logic down);
+    if (down)
+      return level > amount ? level - amount : '0;
+    return FINE_MAX - level > amount ? level + amount : FINE_MAX;
+  endfunction
+
+  // Take the ratio from the integrator's move
+  // A move against the step's sign means the measurement failed, and the
+  // nominal ratio is kept instead.
+  always_comb begin
+    if (ratio_up)
+      measured_ratio = integrator < ratio_origin ? ratio_origin - integrator : RATIO_FIRST;
+    else
+      measured_ratio = integrator > ratio_origin ? integrator - ratio_origin : RATIO_FIRST;
+  end
+
+  // Select gear
+  always_comb begin
+    if (!automatic_gears)
+      gear = gear_t'(gear_override - 2'd1);
+    else if (phase == PHASE_MIDDLE)
+      gear = GEAR_MIDDLE;
+    else if (phase == PHASE_TRACKING)
+      gear = GEAR_TRACKING;
+    else
+      gear = GEAR_ACQUISITION;
+  end
+
+  // Next state
+  always_comb begin
+    state_next = state;
+    phase_next = phase;
+    coarse_next = coarse;
+    inter_next = inter;
+    search_bit_next = search_bit;
+    cycles_next = cycles + 10'd1;
+    count_sum_next = count_total;
+    gear_cycles_next = gear_cycles + 11'd1;
+    ups_next = 9'(ups_total);
+    good_windows_next = good_windows;
+    loss_armed_next = loss_armed;
+    restart_next = restart;
+    restart_cycles_next = restart_cycles;
+    saturated_cycles_next = (high || low) ? ((saturated_side == high) ? saturated_cycles + 5'd1 : 5'd1) : 5'd0;
+    saturated_side_next = high;
+    ratio_state_next = ratio_state;
+    ratio_next = ratio;
+    ratio_origin_next = ratio_origin;
+    ratio_up_next = ratio_up;
+    loss_valid_next = loss_valid;
+    loss_coarse_next = loss_coarse;
+    timeout_valid_next = timeout_valid;
+    timeout_coarse_next = timeout_coarse;
+    timeout_inter_next = timeout_inter;
+    sustain_cycles_next = sustain_cycles;
+    loss_seen_next = loss_seen && !clear_loss;
+    filter_load = 1'b0;
+    filter_freeze = 1'b0;
+    filter_value = FINE_START;
+
+    case (state)
+
+      // Hold start-up codes
+      STATE_STARTUP: begin
+        filter_load = 1'b1;
+        if (cycles == 10'(STARTUP_CYCLES - 1)) begin
+          state_next = STATE_COARSE;
+          coarse_next = 5'(START_COARSE);
+          inter_next = 3'(COARSE_SEARCH_INTER);
+          search_bit_next = 3'd4;
+          cycles_next = '0;
+          count_sum_next = '0;
+        end
+      end
+
+      // Search coarse then inter, most significant bit first
+      STATE_COARSE, STATE_INTER: begin
+        filter_load = 1'b1;
+        if (state == STATE_COARSE)
+          filter_value = LEVEL_WIDTH'(COARSE_SEARCH_FINE << FRACTION);
+        if (cycles < 10'(SEARCH_SETTLE_CYCLES))
+          count_sum_next = '0;
+        if (restart) begin
+          cycles_next = cycles;
+          restart_cycles_next = restart_cycles + 2'd1;
+          if (restart_cycles == 2'(DIVIDER_RESET_CYCLES - 1)) begin
+            restart_next = 1'b0;
+            state_next = STATE_ACQUIRE;
+            phase_next = PHASE_PULL;
+            gear_cycles_next = '0;
+            ups_next = '0;
+            good_windows_next = '0;
+          end
+        end else if (window_end) begin
+          cycles_next = '0;
+          count_sum_next = '0;
+          if (state == STATE_COARSE) begin
+            if (search_fast)
+              coarse_next[search_bit] = 1'b0;
+            if (search_bit == 3'd0) begin
+              state_next = STATE_INTER;
+              inter_next = 3'd4;
+              search_bit_next = 3'd2;
+            end else begin
+              coarse_next[search_bit - 3'd1] = 1'b1;
+              search_bit_next = search_bit - 3'd1;
+            end
+          end else begin
+            if (search_fast)
+              inter_next[inter_bit] = 1'b0;
+            if (search_bit == 3'd0) begin
+              restart_next = 1'b1;
+              restart_cycles_next = '0;
+            end else begin
+              inter_next[inter_bit - 2'd1] = 1'b1;
+              search_bit_next = search_bit - 3'd1;
+            end
+          end
+        end
+      end
+
+      // Acquire, measure the bank ratio once, then track
+      STATE_ACQUIRE, STATE_TRACK: begin
+
+        // Restart the div8 window and count lock time in track
+        if (state == STATE_TRACK) begin
+          if (cycles == 10'(MONITOR_WINDOW - 1)) begin
+            cycles_next = '0;
+            count_sum_next = '0;
+          end
+          if (restart) begin
+            sustain_cycles_next = '0;
+          end else if (sustain_cycles == 12'(HISTORY_CLEAR_CYCLES - 1)) begin
+            loss_valid_next = 1'b0;
+            timeout_valid_next = 1'b0;
+          end else begin
+            sustain_cycles_next = sustain_cycles + 12'd1;
+          end
+        end
+
+        // Close bb_up windows
+        if (lock_window_end || loss_window_end)
+          ups_next = '0;
+        if (lock_window_end)
+          good_windows_next = balanced ? good_windows + 2'd1 : 2'd0;
+        if (loss_window_end)
+          loss_armed_next = 1'b1;
+
+        // Take the first event that applies
+        if (restart) begin
+          filter_freeze = 1'b1;
+          cycles_next = cycles;
+          count_sum_next = count_sum;
+          restart_cycles_next = restart_cycles + 2'd1;
+          if (restart_cycles == 2'(DIVIDER_RESET_CYCLES - 1)) begin
+            restart_next = 1'b0;
+            state_next = STATE_ACQUIRE;
+            phase_next = PHASE_PULL;
+            gear_cycles_next = '0;
+            ups_next = '0;
+            good_windows_next = '0;
+          end
+        end else if (range_exhausted) begin
+          state_next = STATE_CAL_FAIL;
+        end else if (state == STATE_ACQUIRE && timeout) begin
+          if (repeat_timeout) begin
+            state_next = STATE_CAL_FAIL;
+          end else begin
+            timeout_valid_next = 1'b1;
+            timeout_coarse_next = coarse;
+            timeout_inter_next = inter;
+            state_next = STATE_STARTUP;
+            cycles_next = 10'(STARTUP_CYCLES - 1);
+          end
+        end else if (loss_relock || loss_search) begin
+          sustain_cycles_next = '0;
+          loss_seen_next = 1'b1;
+          loss_valid_next = 1'b1;
+          loss_coarse_next = coarse;
+          if (repeat_loss) begin
+            state_next = STATE_CAL_FAIL;
+          end else if (loss_search) begin
+            state_next = STATE_STARTUP;
+            cycles_next = 10'(STARTUP_CYCLES - 1);
+          end else if (preset_mode) begin
+            state_next = STATE_ACQUIRE;
+            phase_next = PHASE_PULL;
+            gear_cycles_next = '0;
+            ups_next = '0;
+            good_windows_next = '0;
+          end else begin
+            restart_next = 1'b1;
+            restart_cycles_next = '0;
+          end
+        end else if (lock_detected) begin
+          phase_next = PHASE_MIDDLE;
+          gear_cycles_next = '0;
+        end else if (middle_done && state == STATE_TRACK) begin
+          phase_next = PHASE_TRACKING;
+          gear_cycles_next = '0;
+          ups_next = '0;
+          loss_armed_next = 1'b0;
+        end else if (middle_done && automatic_gears && ratio_state == RATIO_NONE) begin
+          ratio_state_next = RATIO_MEASURING;
+          ratio_origin_next = integrator;
+          ratio_up_next = inter == 3'd0 || (inter != 3'd7 && integrator >= FINE_START);
+          inter_next = ratio_up_next ? inter + 3'd1 : inter - 3'd1;
+          filter_load = 1'b1;
+          filter_value = move(integrator, RATIO_FIRST, ratio_up_next);
+          phase_next = PHASE_PULL;
+          gear_cycles_next = '0;
+          ups_next = '0;
+          good_windows_next = '0;
+        end else if (middle_done) begin
+          if (ratio_state == RATIO_MEASURING) begin
+            ratio_state_next = RATIO_MEASURED;
+            ratio_next = measured_ratio;
+          end
+          state_next = STATE_TRACK;
+          phase_next = PHASE_TRACKING;
+          gear_cycles_next = '0;
+          ups_next = '0;
+          loss_armed_next = 1'b0;
+          cycles_next = '0;
+          count_sum_next = '0;
+          sustain_cycles_next = '0;
+        end else if (handoff) begin
+          inter_next = high ? inter + 3'd1 : inter - 3'd1;
+          filter_load = 1'b1;
+          filter_value = move(integrator, ratio, high);
+          phase_next = PHASE_PULL;
+          gear_cycles_next = '0;
+          ups_next = '0;
+          good_windows_next = '0;
+          saturated_cycles_next = '0;
+        end
+      end
+
+      // Hold codes after a failed calibration
+      default: begin
+        filter_freeze = 1'b1;
+        cycles_next = cycles;
+        count_sum_next = count_sum;
+      end
+
+    endcase
+
+    // Enter a search through one start-up cycle, or reload presets in preset mode
+    if (state_next == STATE_STARTUP && state != STATE_STARTUP) begin
+      ratio_state_next = RATIO_NONE;
+      coarse_next = 5'(START_COARSE);
+      inter_next = 3'(START_INTER);
+      restart_next = 1'b0;
+    end
+
+    // Load presets
+    if (preset_mode && (hold || !preset_mode_last || state == STATE_STARTUP || searching
+                        || state_next == STATE_STARTUP)) begin
+      state_next = STATE_ACQUIRE;
+      phase_next = PHASE_PULL;
+      coarse_next = preset_coarse;
+      inter_next = preset_inter;
+      filter_load = 1'b1;
+      filter_freeze = 1'b0;
+      filter_value = widen_preset(preset_fine);
+      gear_cycles_next = '0;
+      ups_next = '0;
+      good_windows_next = '0;
+      restart_next = 1'b0;
+      saturated_cycles_next = '0;
+    end
+
+    // Return to start-up while disabled
+    if (!enable) begin
+      state_next = STATE_STARTUP;
+      phase_next = PHASE_PULL;
+      coarse_next = 5'(START_COARSE);
+      inter_next = 3'(START_INTER);
+      cycles_next = '0;
+      count_sum_next = '0;
+      restart_next = 1'b0;
+      ratio_state_next = RATIO_NONE;
+      loss_valid_next = 1'b0;
+      timeout_valid_next = 1'b0;
+      loss_seen_next = 1'b0;
+      filter_load = 1'b1;
+      filter_freeze = 1'b0;
+      filter_value = FINE_START;
+    end
+  end
+
+  // Count div8 in each lock window
+  assign lock_window_start = gear_cycles_next[5:0] == 6'd0;
+  assign lock_count_next = lock_window_start ? 10'd0 : lock_count + 10'(count_step);
+  assign last_lock_count_next = lock_window_end ? lock_count + 10'(count_step) : last_lock_count;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state            <= STATE_STARTUP;
+      phase            <= PHASE_PULL;
+      coarse           <= 5'(START_COARSE);
+      inter            <= 3'(START_INTER);
+      search_bit       <= 3'd4;
+      cycles           <= '0;
+      count_sum        <= '0;
+      gear_cycles      <= '0;
+      ups              <= '0;
+      good_windows     <= '0;
+      lock_count       <= '0;
+      last_lock_count  <= '0;
+      loss_armed       <= 1'b0;
+      restart          <= 1'b0;
+      restart_cycles   <= '0;
+      saturated_cycles <= '0;
+      saturated_side   <= 1'b0;
+      ratio_state      <= RATIO_NONE;
+      ratio            <= RATIO_FIRST;
+      ratio_origin     <= FINE_START;
+      ratio_up         <= 1'b0;
+      loss_valid       <= 1'b0;
+      loss_coarse      <= '0;
+      timeout_valid    <= 1'b0;
+      timeout_coarse   <= '0;
+      timeout_inter    <= '0;
+      sustain_cycles   <= '0;
+      preset_mode_last <= 1'b0;
+      loss_seen        <= 1'b0;
+    end else begin
+      state            <= state_next;
+      phase            <= phase_next;
+      coarse           <= coarse_next;
+      inter            <= inter_next;
+      search_bit       <= search_bit_next;
+      cycles           <= cycles_next;
+      count_sum        <= count_sum_next;
+      gear_cycles      <= gear_cycles_next;
+      ups              <= ups_next;
+      good_windows     <= good_windows_next;
+      lock_count       <= lock_count_next;
+      last_lock_count  <= last_lock_count_next;
+      loss_armed       <= loss_armed_next;
+      restart          <= restart_next;
+      restart_cycles   <= restart_cycles_next;
+      saturated_cycles <= saturated_cycles_next;
+      saturated_side   <= saturated_side_next;
+      ratio_state      <= ratio_state_next;
+      ratio            <= ratio_next;
+      ratio_origin     <= ratio_origin_next;
+      ratio_up         <= ratio_up_next;
+      loss_valid       <= loss_valid_next;
+      loss_coarse      <= loss_coarse_next;
+      timeout_valid    <= timeout_valid_next;
+      timeout_coarse   <= timeout_coarse_next;
+      timeout_inter    <= timeout_inter_next;
+      sustain_cycles   <= sustain_cycles_next;
+      preset_mode_last <= preset_mode;
+      loss_seen        <= loss_seen_next;
+    end
+  end
+
+  assign div_rst = restart;
+  assign lock = state == STATE_TRACK && !restart;
+  assign cal_fail = state == STATE_CAL_FAIL;
+
+endmodule

@@ -1,0 +1,215 @@
+"""Time-domain loop and detector tests"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import filter as fine_filter  # noqa: E402
+from model import loop  # noqa: E402
+from model.dco import Dco  # noqa: E402
+from model.detector import Detector  # noqa: E402
+
+CENTRE = 4.0e9
+FINE_STEP = 0.52e6
+PRESETS = (16, 1, 16 * 8)
+
+
+def report(message):
+    """Print progress past pytest's capture."""
+    sys.__stderr__.write(f"  [loop] {message}\n")
+    sys.__stderr__.flush()
+
+
+@pytest.fixture(scope="session")
+def harness(tmp_path_factory):
+    build = tmp_path_factory.mktemp("harness_build")
+    report(f"building the logic harness in {build}")
+    command = ["make", "--no-print-directory", "-f", "rtl/rtl.mk", "-f", "model/model.mk",
+               f"HARNESS_BUILD={build}", "harness"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    library = build / "harness" / "libfuslo_harness.so"
+    assert result.returncode == 0 and library.is_file(), result.stdout + result.stderr
+    return library
+
+
+def linear_dco():
+    return Dco.linear(CENTRE, 17.86e6, 3.6e6, FINE_STEP)
+
+
+# Detector
+def test_detector_sign():
+    detector = Detector(10e-12, 0.0)
+    assert detector.decide(10.5e-12) == 1
+    assert detector.decide(9.5e-12) == 0
+    assert detector.decide(-30e-12) == 0
+    assert Detector(-10e-12, 0.0).decide(-9.5e-12) == 1
+
+
+def test_detector_noise():
+    detector = Detector(0.0, 2e-12, seed=3)
+    late = np.mean([detector.decide(2e-12) for _ in range(4000)])
+    report(f"late fraction one sigma past the threshold: {late:.3f}")
+    assert abs(late - 0.841) < 0.03
+    first = [Detector(0.0, 2e-12, seed=5).decide(0.0) for _ in range(3)]
+    assert first == [first[0]] * 3
+
+
+def test_detector_rejects_bad_input():
+    with pytest.raises(ValueError):
+        Detector(0.0, -1e-12)
+    with pytest.raises(ValueError):
+        Detector(0.0, 1e-12).decide(float("nan"))
+
+
+# Phase noise
+def test_walk_per_reference_cycle():
+    walk = loop.walk_coefficient(-110.0, 1e6)
+    per_cycle = np.sqrt(walk * loop.T_REF)
+    report(f"-110 dBc/Hz at 1 MHz walks {per_cycle * 1e12:.4f} ps a reference cycle")
+    assert per_cycle == pytest.approx(0.0707e-12, rel=0.01)
+
+
+# Harness
+def test_missing_harness_fails(tmp_path):
+    missing = tmp_path / "libfuslo_harness.so"
+    with pytest.raises(loop.HarnessMissing):
+        loop.Logic(missing)
+    with pytest.raises(loop.HarnessMissing):
+        loop.phase_step_response(linear_dco(), Detector(0.0, 0.0), PRESETS, 10e-12, 4,
+                                 harness=missing)
+
+
+def test_garbled_harness_fails(tmp_path):
+    garbled = tmp_path / "libfuslo_harness.so"
+    garbled.write_text("not a library\n")
+    with pytest.raises(OSError):
+        loop.Logic(garbled)
+
+
+# Open-loop drift
+@pytest.mark.parametrize("error_hz", [2e6, -0.7e6])
+def test_open_loop_drift(harness, error_hz):
+    held = loop.preset_loop(linear_dco(), Detector(0.0, 0.0), PRESETS,
+                            freq_error_hz=error_hz, harness=harness)
+    errors = [held.step(align_error_s=0.0)] + [held.step() for _ in range(40)]
+    drift = np.diff(errors)
+    expected = loop.RATIO / (CENTRE + error_hz) - loop.T_REF
+    report(f"{error_hz / 1e6:+.1f} MHz drifts {drift.mean() * 1e12:+.4f} ps a cycle, "
+           f"expected {expected * 1e12:+.4f}")
+    assert np.allclose(drift, expected, rtol=0, atol=1e-16)
+    assert np.sign(drift[0]) == -np.sign(error_hz)
+
+
+# Divider release
+@pytest.mark.parametrize("dco_phase, release_cycles", [(0.3, 32), (0.9, 30)])
+def test_divider_release(harness, dco_phase, release_cycles):
+    running = loop.Loop(linear_dco(), Detector(0.0, 0.0), dco_phase=dco_phase,
+                        release_cycles=release_cycles, harness=harness)
+    running.update(running.outputs._replace(div_rst=1))
+    assert running.divider() == -release_cycles and running.div8_level == 1
+    running.update(running.outputs._replace(div_rst=0))
+
+    # Find the DCO rise that makes the first div edge
+    first_rise = running.phase_anchor - running.divider_anchor
+    rises = first_rise - np.ceil(dco_phase) + 1
+    report(f"release at DCO phase {dco_phase}: div first rises on DCO rise {rises:.0f}")
+    assert rises == release_cycles
+    assert running.divider(first_rise - 0.01) % loop.RATIO > loop.RATIO / 2
+
+
+# Cycle slips under a lock output
+@pytest.mark.parametrize("error_hz, held", [(0.5e6, True), (5e6, False), (-5e6, False)])
+def test_slip_check(harness, error_hz, held):
+    running = loop.preset_loop(linear_dco(), Detector(0.0, 0.0), PRESETS,
+                               freq_error_hz=error_hz, harness=harness)
+    phase, edge = running.phase, running.edge
+    running.run(100)
+    assert running.frequency_held(phase, edge) == held
+    report(f"{error_hz / 1e6:+.1f} MHz held for 100 cycles slips {running.slip_cycles:+.2f} cycles")
+    assert running.slip_cycles == pytest.approx(error_hz * 100 * loop.T_REF, rel=0.05)
+
+
+# Closed-loop step against the filter equations
+@pytest.mark.parametrize("gear, presets, start_error_s", [
+    ("acquisition", PRESETS, 25e-12),
+    ("acquisition", (15, 6, 16 * 8), -18e-12),
+    ("middle", (16, 2, 9 * 8), 12e-12),
+    ("tracking", (16, 0, 23 * 8), -9e-12),
+])
+def test_step_follows_filter(harness, gear, presets, start_error_s):
+    cycles = 40
+    threshold = 3e-12
+    dco = linear_dco()
+    errors = loop.phase_step_response(dco, Detector(threshold, 0.0), presets, start_error_s,
+                                      cycles, gear=gear, harness=harness)
+    decisions = (errors > threshold).astype(int)
+
+    # Replay the decisions through the filter from the release edge
+    bb_up = np.concatenate(([0], decisions[:-1]))
+    hold = np.zeros(cycles, int)
+    hold[0] = 1
+    _, _, codes = fine_filter.run(bb_up, np.zeros(cycles, int), hold, [gear] * cycles,
+                                  np.full(cycles, presets[2]))
+
+    # Integrate the divider edge against the reference
+    expected = [start_error_s]
+    for code in codes[:-1]:
+        frequency = dco.frequency(presets[0], presets[1], int(code))
+        expected.append(expected[-1] + loop.RATIO / frequency - loop.T_REF)
+    report(f"{gear} step from {start_error_s * 1e12:+.0f} ps at {presets}: model "
+           f"{errors[-1] * 1e12:+.2f} ps, equations {expected[-1] * 1e12:+.2f} ps after {cycles} cycles")
+    assert np.allclose(errors, expected, rtol=0, atol=0.05e-12)
+    assert np.ptp(codes) > 0
+
+
+@pytest.mark.parametrize("offset_hz, limit_us, outcomes", [
+    (0.0, 5.0, {"no lock"}),
+    (400e6, 40.0, {"cal_fail", "false lock", "no lock"}),
+])
+def test_lock_time_fails(harness, offset_hz, limit_us, outcomes):
+    dco = Dco.linear(CENTRE + offset_hz, 17.86e6, 3.6e6, FINE_STEP)
+    held = loop.Loop(dco, Detector(0.0, 0.0), harness=harness)
+    figure = held.lock_from_reset(limit_us=limit_us, confirm_us=5.0)
+    report(f"{offset_hz / 1e6:.0f} MHz off, {limit_us} us limit: {figure} us, {held.outcome}")
+    assert figure == limit_us and held.outcome in outcomes
+    worst, times = loop.lock_time(dco, Detector(0.0, 0.0), phases=2, limit_us=limit_us,
+                                  confirm_us=5.0, harness=harness)
+    assert worst == limit_us and times == [limit_us, limit_us]
+
+
+@pytest.mark.parametrize("figures", [[12.5, 47.0, 30.0], [47.0, 30.0, 12.5]])
+def test_lock_time_picks_worst(monkeypatch, figures):
+    remaining = list(figures)
+
+    class StubLoop:
+        def __init__(self, dco, detector, **options):
+            pass
+
+        def lock_from_reset(self, limit_us, confirm_us):
+            return remaining.pop(0)
+
+    monkeypatch.setattr(loop, "Loop", StubLoop)
+    worst, times = loop.lock_time(linear_dco(), Detector(0.0, 0.0), phases=3)
+    assert worst == 47.0 and times == figures
+
+
+def test_lock_time_locks(harness):
+    worst, times = loop.lock_time(linear_dco(), Detector(8e-12, 1e-12), phases=2,
+                                  confirm_us=5.0, harness=harness)
+    report(f"lock from reset at the centre: {', '.join(f'{t:.2f}' for t in times)} us")
+    assert worst == max(times) and len(times) == 2
+    assert 5.0 < worst < 60.0
+
+
+def test_bad_presets_fail(harness):
+    with pytest.raises(ValueError):
+        loop.preset_loop(linear_dco(), Detector(0.0, 0.0), (32, 1, 128), harness=harness)
+    with pytest.raises(ValueError):
+        loop.phase_step_response(linear_dco(), Detector(0.0, 0.0), PRESETS, 0.0, 10,
+                                 gear="automatic", harness=harness)

@@ -1,0 +1,131 @@
+"""Model bench helper tests"""
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+# Load the bench under its own name, since "model" is the package.
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def test_logged_values_read_in_index_order():
+    print("noise densities from a log")
+    values = bench.logged_values((CASES / "model_tank_noise.log").read_text(), "tank_noise")
+    assert list(values) == [2e-11, 3e-11, 5e-11]
+
+
+def test_garbled_log_fails():
+    print("log with a missing index")
+    with pytest.raises(bench.BenchError):
+        bench.logged_values((CASES / "model_tank_noise_garbled.log").read_text(), "tank_noise")
+    with pytest.raises(bench.BenchError):
+        bench.logged_values("", "tank_noise")
+
+
+def test_threshold_sits_between_the_calls():
+    print("detector threshold from calls in both orders")
+    errors = np.array([30e-12, 5e-12, 14e-12, 10e-12, -4e-12])
+    decisions = errors > 12e-12
+    threshold, resolution = bench.threshold_from(errors, decisions)
+    assert threshold == pytest.approx(12e-12)
+    assert resolution == pytest.approx(4e-12)
+    threshold, _ = bench.threshold_from(errors[::-1], decisions[::-1])
+    assert threshold == pytest.approx(12e-12)
+
+
+def test_overlapping_or_one_sided_calls_fail():
+    print("overlapping and one-sided calls")
+    errors = np.array([0.0, 10e-12, 20e-12])
+    with pytest.raises(bench.BenchError):
+        bench.threshold_from(errors, np.array([False, True, False]))
+    with pytest.raises(bench.BenchError):
+        bench.threshold_from(errors, np.array([True, True, True]))
+
+
+def test_fill_interpolates_and_refuses_a_falling_bank():
+    print("tables filled between measured codes")
+    table = bench.fill({0: -8e6, 16: 0.0, 31: 7.5e6}, 32, "fine")
+    assert table[8] == pytest.approx(-4e6)
+    assert table[31] == pytest.approx(7.5e6)
+    with pytest.raises(bench.BenchError):
+        bench.fill({0: 0.0, 16: -1e6, 31: 7.5e6}, 32, "fine")
+    with pytest.raises(bench.BenchError):
+        bench.fill({2: 0.0, 31: 7.5e6}, 32, "fine")
+
+
+def test_code_bits_follow_the_word_and_the_thermometer():
+    print("code bits of coarse 5, inter 6, fine 3")
+    bits = bench.code_bits((5, 6, 3))
+    assert bits[:5] == [1, 0, 1, 0, 0]
+    assert bits[5:8] == [0, 1, 1]
+    assert bits[8:] == [1, 1, 1] + [0] * 28
+
+
+def test_code_sources_step_only_the_bits_that_change():
+    print("code sources")
+    sources = bench.code_sources(1.2, [(16, 1, 16), (17, 1, 16)], [0.0, 6e-9])
+    assert sources[0].startswith("pwl(0 0.0000 6.0000e-09 0.0000 6.0500e-09 1.2000")
+    assert sources[4] == "dc 1.2000"
+
+
+def tank_waves(amplitudes, frequency=4e9, stop=4e-9, step=1e-12):
+    time = np.arange(0.0, stop, step)
+    envelope = np.interp(time, np.linspace(0.0, stop, len(amplitudes)), amplitudes)
+    tank = envelope * np.sin(2 * np.pi * frequency * time)
+    return {"time": time, "v(tank_p)": 0.6 + tank / 2, "v(tank_n)": 0.6 - tank / 2}
+
+
+def test_settled_tank_gives_its_frequency():
+    print("settled tank window")
+    frequency, amplitude = bench.window_frequency(tank_waves([1.0, 1.0]), 0.0, 4e-9, "settled")
+    assert frequency == pytest.approx(4e9, rel=1e-5)
+    assert amplitude == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("amplitudes", [[1e-5, 1e-5], [0.5, 1.0], [1.0, 0.5]])
+def test_dying_or_growing_tank_fails(amplitudes):
+    # A decaying tank still crosses zero at its own frequency, so amplitude decides.
+    print(f"tank amplitude from {amplitudes[0]} to {amplitudes[1]} V")
+    with pytest.raises(bench.DeadOscillator):
+        bench.window_frequency(tank_waves(amplitudes), 0.0, 4e-9, "moving")
+
+
+def test_trap_correction_matches_the_warping():
+    # Trap at 5 ps lowers a 4 GHz tank by about (wh)^2 / 12, 5.3 MHz.
+    print("trap warping correction")
+    assert bench.trap_corrected(4e9 - 5.26e6, 5e-12) == pytest.approx(4e9, abs=0.2e6)
+
+
+def test_binary_table_adds_bit_capacitances():
+    # A tank of 1 nH with 1.5 pF fixed and bits of 14, 29, 55, 112 and 230 fF that raise f when set.
+    print("binary bank from its single-bit codes")
+    weights = np.array([14e-15, 29e-15, 55e-15, 112e-15, 230e-15])
+
+    def frequency(code):
+        capacitance = 1.5e-12 + weights.sum() - sum(weights[bit] for bit in range(5) if code >> bit & 1)
+        return 1 / (2 * np.pi * np.sqrt(1e-9 * capacitance))
+
+    points = {code: frequency(code) for code in [0, 1, 2, 4, 8, 16, 31]}
+    table, error = bench.binary_table(points, 5, "coarse")
+    assert np.allclose(table, [frequency(code) for code in range(32)], rtol=1e-12)
+    assert abs(error) < 1e-3
+
+
+def test_binary_table_refuses_missing_or_falling_bits():
+    print("binary bank with a missing or falling bit")
+    points = {0: 3.9e9, 1: 3.91e9, 2: 3.92e9, 4: 3.94e9, 7: 3.97e9}
+    table, _ = bench.binary_table(points, 3, "inter")
+    assert table[3] > table[2]
+    with pytest.raises(bench.BenchError):
+        bench.binary_table({0: 3.9e9, 1: 3.91e9, 4: 3.94e9, 7: 3.97e9}, 3, "inter")
+    with pytest.raises(bench.BenchError):
+        bench.binary_table({**points, 2: 3.89e9}, 3, "inter")

@@ -1,0 +1,127 @@
+"""Oscillator noise tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from model import noise  # noqa: E402
+
+F0 = 4e9
+PERIOD = 1 / F0
+
+
+def kicked_waveform(sensitivity, charge, kicks, stop, step=0.5e-12, ramp_hz_per_s=0.0):
+    """Sine whose phase jumps by h(x) q at each kick, x the phase after a rising crossing."""
+    time = np.arange(0.0, stop, step)
+    phase = 2 * math.pi * (F0 * time + 0.5 * ramp_hz_per_s * time ** 2)
+    jump = np.zeros_like(time)
+    total = 0.0
+    for kick in kicks:
+        x = (2 * math.pi * (F0 * kick + 0.5 * ramp_hz_per_s * kick ** 2) + total) % (2 * math.pi)
+        total += sensitivity(x) * charge
+        jump[time >= kick] = total
+    return time, np.sin(phase + jump)
+
+
+def test_isf_extraction_recovers_a_known_sensitivity():
+    print("impulse sensitivity of a synthetic kicked sine")
+    h0 = 2e11
+    sensitivity = lambda x: h0 * np.cos(x + 0.4)  # noqa: E731
+    charge = 20e-15
+    kicks = [3e-9 + (8 * number + number / 24) * PERIOD for number in range(24)]
+    time, wave = kicked_waveform(sensitivity, charge, kicks, kicks[-1] + 10 * PERIOD)
+    rising = measure.crossings(time, wave, 0.0, "rise")
+    phases, found, period = noise.isf_from_crossings(rising, kicks, charge)
+    assert period == pytest.approx(PERIOD, rel=1e-6)
+    assert len(found) == 24
+    assert np.abs(found - sensitivity(phases)).max() < 0.02 * h0
+
+
+def test_isf_extraction_ignores_a_slow_drift():
+    # The tank drifts 5 MHz in 50 ns while the floating bank nodes settle after start-up.
+    print("impulse sensitivity on a drifting sine")
+    h0 = 2e11
+    sensitivity = lambda x: h0 * np.sin(x - 1.0)  # noqa: E731
+    kicks = [3e-9 + (8 * number + number / 24) * PERIOD for number in range(24)]
+    time, wave = kicked_waveform(sensitivity, 20e-15, kicks, kicks[-1] + 10 * PERIOD, ramp_hz_per_s=1e14)
+    rising = measure.crossings(time, wave, 0.0, "rise")
+    phases, found, _ = noise.isf_from_crossings(rising, kicks, 20e-15)
+    assert np.abs(found - sensitivity(phases)).max() < 0.03 * h0
+
+
+def test_isf_sign_follows_the_charge():
+    print("negative charge gives the same sensitivity")
+    sensitivity = lambda x: 1e11 * np.sin(x)  # noqa: E731
+    kicks = [3e-9 + (8 * number + number / 20) * PERIOD for number in range(20)]
+    time, wave = kicked_waveform(sensitivity, -10e-15, kicks, kicks[-1] + 10 * PERIOD)
+    rising = measure.crossings(time, wave, 0.0, "rise")
+    phases, found, _ = noise.isf_from_crossings(rising, kicks, -10e-15)
+    assert np.abs(found - sensitivity(phases)).max() < 0.02 * 1e11
+
+
+def test_kicks_too_close_fail():
+    print("kicks closer than their windows")
+    kicks = [3e-9 + 3 * number * PERIOD for number in range(5)]
+    time, wave = kicked_waveform(lambda x: 1e11 * np.sin(x), 10e-15, kicks, kicks[-1] + 10 * PERIOD)
+    rising = measure.crossings(time, wave, 0.0, "rise")
+    with pytest.raises(ValueError):
+        noise.isf_from_crossings(rising, kicks, 10e-15)
+
+
+def test_garbled_crossings_fail():
+    print("garbled crossings")
+    rising = np.arange(40) * PERIOD
+    with pytest.raises(ValueError):
+        noise.isf_from_crossings(np.append(rising, np.nan), [5e-9], 1e-15)
+    with pytest.raises(ValueError):
+        noise.isf_from_crossings(rising[::-1], [5e-9], 1e-15)
+    with pytest.raises(ValueError):
+        noise.isf_from_crossings(rising, [5e-9], 0.0)
+    with pytest.raises(ValueError):
+        noise.isf_from_crossings(rising, [0.5e-9], 1e-15)
+
+
+def test_cycle_mean_of_a_squared_sine_is_one_half():
+    print("cycle mean on uneven phases")
+    phases = np.sort(np.random.default_rng(5).uniform(0, 2 * math.pi, 400))
+    assert noise.cycle_mean(phases, np.sin(phases) ** 2) == pytest.approx(0.5, abs=0.01)
+    with pytest.raises(ValueError):
+        noise.cycle_mean([0.0, 7.0], [1.0, 1.0])
+
+
+def test_phase_noise_of_a_known_diffusion():
+    # A constant h0 and white S give D = h0^2 S / 2 and L = D / (4 pi^2 df^2).
+    print("phase noise from a constant sensitivity")
+    phases = np.linspace(0, 2 * math.pi, 32, endpoint=False)
+    diffusion = noise.phase_diffusion(phases, np.full(32, 1e11), np.full(32, 4e-24))
+    assert diffusion == pytest.approx(1e22 * 4e-24 / 2)
+    level = noise.phase_noise_dbc(diffusion, [1e6, 1e7])
+    assert level[0] == pytest.approx(10 * math.log10(0.02 / (4 * math.pi ** 2 * 1e12)), abs=1e-9)
+    assert level[0] - level[1] == pytest.approx(20.0)
+
+
+def test_wander_at_the_stretch_phase_noise():
+    # -110 dBc/Hz at 1 MHz from 4 GHz walks 0.071 ps a reference cycle (design review, R5).
+    print("DCO wander at -110 dBc/Hz")
+    diffusion = 4 * math.pi ** 2 * 1e12 * 10 ** (-11)
+    assert float(noise.phase_noise_dbc(diffusion, 1e6)) == pytest.approx(-110.0)
+    assert noise.wander_step_rms_s(diffusion, F0, 125e6) == pytest.approx(0.0707e-12, rel=0.01)
+
+
+def test_slope_jitter():
+    print("jitter from noise and slope")
+    assert noise.slope_jitter_s(1e-3, -10e9) == pytest.approx(0.1e-12)
+    with pytest.raises(ValueError):
+        noise.slope_jitter_s(1e-3, 0.0)
+    time = np.linspace(0, 1e-9, 1001)
+    assert noise.crossing_slope(time, 3e9 * time, 0.5e-9, 20e-12) == pytest.approx(3e9)
+    with pytest.raises(ValueError):
+        noise.crossing_slope(time, 3e9 * time, 0.999e-9, 20e-12)

@@ -1,0 +1,135 @@
+"""Loop response tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import response  # noqa: E402
+
+F_REF = 125e6
+
+
+def test_one_fine_lsb_moves_the_edge_one_picosecond():
+    print("lsb shift at 0.5 and 0.25 MHz")
+    assert response.lsb_shift_s(0.5e6) == pytest.approx(1e-12, rel=1e-9)
+    assert response.lsb_shift_s(0.25e6) == pytest.approx(0.5e-12, rel=1e-9)
+
+
+def test_first_order_loop_has_its_known_bandwidth():
+    # With Ki = 0 and a small gain a the loop is a/s, so f3dB = a fref / (2 pi).
+    print("first-order loop bandwidth")
+    a = 0.01
+    kbb, lsb, kp = 1e12, 1e-12, a
+    found = response.bandwidth_hz(kbb, lsb, kp, 0.0)
+    assert found == pytest.approx(a * F_REF / (2 * math.pi), rel=0.02)
+
+
+def test_type_two_loop_has_its_known_bandwidth():
+    # For K (s + wz) / s^2 with zeta = 1, wn = K / 2 and w3dB = wn sqrt(3 + sqrt(10)).
+    print("type-II loop bandwidth at zeta = 1")
+    kp = 0.01
+    gain = kp * F_REF
+    ki = kp * gain / (4 * F_REF)
+    expected = gain / 2 * math.sqrt(3 + math.sqrt(10)) / (2 * math.pi)
+    assert response.bandwidth_hz(1e12, 1e-12, kp, ki) == pytest.approx(expected, rel=0.03)
+
+
+def test_bandwidth_follows_the_bang_bang_gain():
+    print("bandwidth halves with twice the jitter")
+    narrow = response.bandwidth_hz(response.bang_bang_gain(0.8e-12), 1e-12, 3 / 64, 1 / 2048)
+    wide = response.bandwidth_hz(response.bang_bang_gain(0.4e-12), 1e-12, 3 / 64, 1 / 2048)
+    assert 1.8 < wide / narrow < 2.2
+
+
+def test_bang_bang_gain_matches_a_simulated_detector():
+    # The mean decision slope of sign(e + n) near e = 0 for Gaussian n is sqrt(2/pi) / sigma.
+    print("bang-bang gain against a simulated detector sequence")
+    sigma = 0.4e-12
+    rng = np.random.default_rng(7)
+    offsets = np.array([-0.1, 0.1]) * sigma
+    noise = rng.normal(0.0, sigma, 400_000)
+    means = [np.mean(np.sign(offset + noise)) for offset in offsets]
+    slope = (means[1] - means[0]) / (offsets[1] - offsets[0])
+    assert slope == pytest.approx(response.bang_bang_gain(sigma), rel=0.03)
+    assert response.bang_bang_gain(2 * sigma) == pytest.approx(response.bang_bang_gain(sigma) / 2)
+
+
+def simulate_loop(lsb, kp, ki, reference_rms, wander_rms, cycles, seed):
+    """Sampled bang-bang loop with the modulator, one cycle of latency, returning the slicer input."""
+    rng = np.random.default_rng(seed)
+    reference = rng.normal(0.0, reference_rms, cycles)
+    wander = rng.normal(0.0, wander_rms, cycles)
+    error, integrator, residue, applied = 0.0, 16.0, 0.0, 16
+    seen = np.empty(cycles)
+    for n in range(cycles):
+        seen[n] = error + reference[n]
+        sign = 1.0 if seen[n] > 0 else -1.0
+        error += -lsb * (applied - 16) + wander[n]
+        integrator += ki * sign
+        level = integrator + kp * sign
+        whole = math.floor(level)
+        residue += level - whole
+        carry = int(residue >= 1.0)
+        residue -= carry
+        applied = whole + carry
+    return seen
+
+
+def test_self_consistent_sigma_matches_a_simulated_loop():
+    # R10: the detector gain comes from the loop's total jitter, not the modulator residue alone.
+    print("self-consistent sigma against a simulated loop, 60k cycles")
+    lsb, kp, ki = 0.6e-12, 3 / 64, 1 / 2048
+    reference_rms, wander_rms = 0.25e-12, 0.07e-12
+    seen = simulate_loop(lsb, kp, ki, reference_rms, wander_rms, 60_000, seed=3)
+    simulated = float(np.std(seen[5000:]))
+    budget = response.noise_budget(lsb, kp, ki, reference_rms, wander_rms)
+    assert budget["sigma_s"] == pytest.approx(simulated, rel=0.12)
+    assert budget["sigma_s"] > math.hypot(lsb / math.sqrt(12), reference_rms)
+
+
+def test_jitter_integral_of_known_spectra():
+    print("integrals of a flat and a 1/f^2 density")
+    grid = np.logspace(3, 8, 3000)
+    assert response.integrate(grid, np.full_like(grid, 2e-30), 1e4, 1e7) == pytest.approx(2e-30 * (1e7 - 1e4), rel=1e-6)
+    value = response.integrate(grid, 1e-20 / grid ** 2, 1e4, 1e6)
+    assert value == pytest.approx(1e-20 * (1e-4 - 1e-6), rel=0.01)
+
+
+def test_white_and_wander_densities_integrate_to_their_variance():
+    print("densities integrate back to their variance")
+    grid = response.frequency_grid(low_hz=1.0)
+    white = response.white_psd(1e-24, grid)
+    assert response.integrate(grid, white, grid[0], grid[-1]) == pytest.approx(1e-24, rel=1e-3)
+    wander = response.wander_psd(1e-26, grid)
+    low = wander[np.searchsorted(grid, 1e4)]
+    assert low == pytest.approx(1e-26 * F_REF / (2 * math.pi ** 2 * 1e4 ** 2), rel=0.01)
+
+
+@pytest.mark.parametrize("frequency, psd", [
+    ([1e3, 1e4, float("nan")], [1.0, 1.0, 1.0]),
+    ([1e4, 1e3, 1e5], [1.0, 1.0, 1.0]),
+    ([1e3, 1e4, 1e5], [1.0, -1.0, 1.0]),
+    ([1e3, 1e4], [1.0, 1.0, 1.0]),
+])
+def test_garbled_spectrum_fails(frequency, psd):
+    print("garbled spectrum")
+    with pytest.raises(ValueError):
+        response.integrate(frequency, psd, 1e3, 1e4)
+
+
+def test_band_outside_the_data_fails():
+    print("band outside the data")
+    with pytest.raises(ValueError):
+        response.integrate([1e3, 1e4, 1e5], [1.0, 1.0, 1.0], 1e2, 1e4)
+
+
+@pytest.mark.parametrize("sigma", [0.0, -1e-12, float("inf"), float("nan")])
+def test_bang_bang_gain_refuses_a_bad_sigma(sigma):
+    with pytest.raises(ValueError):
+        response.bang_bang_gain(sigma)

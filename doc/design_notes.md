@@ -10,6 +10,14 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **Preset frequency read 1.7 MHz low.** The frequency window of the aligned run began before the fine path (filter, modulator and thermometer registers) had taken the preset. The window now starts one reference cycle after the first open-loop window.
 
+**Reference buffer delay drifted through short runs.** The reference source started at its low level, so the refbuf's 0.49 pF coupling into 100 kohm charged for hundreds of nanoseconds, and the ref_clk delay rose from 79 to 118 ps over 20 edges. The long cycle that shifts the reference moved it by another 7 ps. The source now starts at its mean level, the stretched cycle keeps a 50% duty cycle, and the delay holds within 0.3 ps a cycle.
+
+**A bus write was lost.** The idle row after one write and the set-up row of the next differed by a rounding error, and the idle row cancelled the write. Stimulus row times are now rounded to 1 fs.
+
+**Operating point failed at ss with an .ic on the tank.** Even 20 mV across the tank made gmin and source stepping fail at ss, and the transient operating point ran 12 minutes of CPU without a result. A 200 uA, 100 ps current pulse across the tank now starts the oscillator.
+
+**wrdata merged time points.** At 2.4 us, wrdata's default 9 significant digits wrote two time points 10 fs apart as equal, and the waveform reader rightly refused the file. The benches set `numdgt=12`.
+
 ## DCO
 
 **Intermediate switch never turned on.** One NMOS switch between the two MIM plates had no DC path at its source and drain, which floated up through junction rectification. The bank moved only 3.6 MHz over codes 0 to 7, and code 0 read above code 1. Each side now has its own switch to ground, so the plate is held at 0 V while the switch is on.
@@ -19,6 +27,20 @@ Each entry is a failure that cost a run, with its cause and its fix.
 **Coarse range too wide.** A unit of w=8u l=0.5u ng=4 gave 21.5 MHz a unit, and w=7u gave 19.2 MHz, which widens the residual that the coarse search leaves. The unit is now w=6.2u (17.9 MHz on average), and the fixed MIM was trimmed again for the centre.
 
 **Coarse code 15 read as 16.** Every coarse group was driven by sg13g2_buf_1, and the 16-unit group took about 8 ns to settle after a falling edge. The drive now grows with the group (buf_1, buf_1, buf_2, buf_4, buf_8), and the groups settle in about 1 ns.
+
+**DCO did not start at ss.** The 1 nH coil gave an Rp near 200 ohm at the low end of the range, and the pair at a 0.56 V common mode left a small-signal loop gain of 0.75 at ss at the largest-capacitance code (0, 0, 0). The coil is now 3 nH differential at the same Q of 10, the pair is 48u/72u and the coarse varactor has a 0.3 um channel with a third of the series loss. The loop gain at ss is now 2.70 at (0, 0, 0), and every bank capacitance is a third of the old one.
+
+**Coarse step 12 MHz in oscillation against 18 MHz small-signal.** The tank swing sweeps each varactor across its C-V curve, and the running frequency sits about 2.3% below the .ac resonance. The varactor unit and the fixed MIM are sized from the transient, not from .ac.
+
+**Intermediate steps of 2.9 to 5.0 MHz.** With binary MIM areas, the parasitics at each switch node (resistor, junction, wire) shrank the small unit's step the most. The MIM sides were retrimmed from an .ac sweep to 1.34, 1.80 and 2.48 um, and the steps now lie within 3.46 to 3.54 MHz at tt.
+
+**Off switch nodes floated.** The drain of an off switch had no DC path, so it was kicked negative when the switch opened and then pumped itself up by rectification, and a fine step read differently freshly switched and after a long off time. An rhigh resistor from each switch node to the complement of its gate now holds an off node at vdd, with no negative excursion and 8 kHz of drift in 24 ns.
+
+**Divide ratio at the highest code read 0.** Waiting for two rising div edges could need two periods beyond the window. The count now runs from the first div crossing of either kind to the third.
+
+**Coarse node stopped the transient at a 10 ps step.** With rfmode=1 the varactor's control node gave "time step too small" at a 10 ps maximum step. Runs at 2.5 ps and 1.25 ps are clean, so the dco bench stays at 2.5 ps or finer.
+
+**Vectors lost in the control block.** `alter @vcode[pwl]` reads `[pwl]` as a vector index, so `alter vcode pwl = vector` is used. Vectors made with `let` leave the current plot after `tran`, so the code schedule is built in a plot of its own and read back by its plot name. `rusage cputime` prints nothing in this ngspice, and the benches print `rusage time`.
 
 ## Divider
 
@@ -30,6 +52,14 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **Ratio read 30 at 3 GHz.** The count began inside the start-up of a forced power-up state. It now begins 64 clock periods into the run.
 
+**Divider tap stuck near one rail.** At ss with 0.35 V a side, a 1u/1.5u first inverter into an inv_4-strength stage left clk4g between 0.92 and 1.17 V, because the first stage's large-signal output sat below the second stage's threshold. A third DC-coupled stage made it worse, and AC-coupled self-biased stages lost swing at 5 GHz. A 3u/5.25u first stage centres its output at ss and ff and gives full swing.
+
+**Miscount at 5 GHz and ss with full-swing clk4g.** Behind a 2u/3.5u first stage, q1 did not settle within a cycle and div8 came every 12 cycles instead of 8. The 3u/5.25u stage gives sharper clk4g edges, and the divider counts at 5 GHz at every corner down to 0.35 V a side at ss.
+
+**A larger dummy load made tank_n lighter.** A heavier load on the dummy tap's output cuts its swing and with it the Miller part of its input capacitance. The dummy's MIM load was sized from the fundamental admittance of each tank side (2.6 x 2.6 um).
+
+**A divider reset to all zeros would start about 0.4 ns late.** div would rise on the first clk4g rise, one clk4g-to-div delay after the next reference edge. The reset state now puts the first div rise on the 31st clk4g rise after release.
+
 ## Reference buffer and detector
 
 **Reference edge 64 ps.** The first input stage (1u/2u) was gain-limited on a 100 ps input edge. It is now 6u/12u with an 8u/16u gain stage, for 33 ps and 27 ps edges at tt.
@@ -40,6 +70,8 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **Bench offsets off by 24 ps.** The divider-side drivers of the bbpd bench were faster than the loaded ref_clk driver. Every offset is now measured at the pins.
 
+**Detector threshold not bracketed at ss.** The threshold at ss is 36.0 ps, above the old fixed offsets, which stopped at 22.4 ps. The bbpd bench now bisects from -100 to +200 ps. Its first decision after the operating point read early 1.2 ps beyond the threshold at tt, so the sign check now opens with a far-early decision.
+
 ## Bias and driver
 
 **Bias start-up held on.** An NMOS sense gated by the core NMOS gate could not clear the start node once the core NMOS were near weak inversion, so the bias ran at three times its current at ss. The sense is now a PMOS copy of the core current against a weak long NMOS, and the injector is fully off once the core runs.
@@ -48,18 +80,61 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **Bias current rises with temperature.** The rppd-referenced beta multiplier is PTAT, about +40% from 27 to 125 C, so the slow corner runs at 113 uA and the output common mode falls to 0.67 V. The swing still holds at ss.
 
+
+**Duty bench hid the buffer.** The first driver bench drove the driver with ideal rail-to-rail pulses behind 100 ohm, so neither the buffer's AC coupling nor its inverters were in the duty figure. The bench now runs the oscillator, dco_buffer, bias and driver together, and times edges only after the tank amplitude and the driver current have settled.
+
+**Inverter threshold offset.** The buffer's output inverter was DC-coupled to the self-biased first inverter, so the difference of their thresholds against a first-stage edge of 7 to 9 mV/ps gave 1.5% duty sigma at tt. The output inverter is now AC-coupled and self-biased, so each inverter switches on its own threshold.
+
+**Starved pre-driver.** The NMOS pre-driver pair at the buffer's 0.6 V common mode left 14 mV on its tail and a gain below 1 at the crossing, so the output pair's offset set the edges. The pair gates are now AC-coupled and biased at three quarters of the supply, and the pair is 10 um wide.
+
+**Swing at ss.** With a 5 mA tail the ss swing was 329 mVppd, and the bias moves the tail about 4% under mismatch. The tail is now 5.5 mA, and the first buffer inverter stays at 1.5u/2.25u because 1u/1.5u left only 277 mVppd.
+
+**Bias temperature slope.** The rppd beta multiplier gives a driver current of 3.6 mA at ss and -40 C against 8.3 mA at ff, 125 C and 1.14 V, so the cold crossing misses the swing (210 mVppd). An rsil reference flattens the slope but widens the process spread and costs about 2 mW at tt, so it was not kept. A bias that barely moves with temperature is still needed.
+
 ## Logic
 
 **Co-simulation library missing.** vlnggen names its library after a `.v` source only, so with `.sv` sources it wrote `.so`, and it exits 0 after a failed build. The build renames the library and checks that it exists.
 
-**Wide ports corrupted.** The installed Verilator shim of d_cosim handles port bits with `1 << i` on an int, so a port over 32 bits gives wrong bits. The wrapper has two output vectors (13 and 31 bits), and the build checks their order.
+**Wide ports corrupted.** The installed Verilator shim of d_cosim handles port bits with `1 << i` on an int, so a port over 32 bits gives wrong bits. The wrapper has two output vectors (15 and 31 bits), and the build checks their order.
 
 **Reset did not act at time zero.** A reset input that starts low gives no negative edge in Verilator or Icarus. Benches and the loop pulse rst_n low after time zero for two ref_clk edges.
 
+**False lock while slipping cycles.** With the range 20 MHz short at the bottom, the loop slipped about 28 MHz off and still gave two balanced 64-cycle windows in a row, so lock was asserted and cal_fail came only at 128 us. Lock detection now also requires the div8 count over those two windows to be within 2 of 512.
+
+**Loss history cleared in the same relock.** The counter that clears the history had reached its end and cleared the loss just recorded, so a second loss never asserted cal_fail. The counter now restarts on every loss and during the divider reset.
+
+**Preset writes dropped after reset.** The register block stays in reset for two ref_clk edges after rst_n rises, behind its synchroniser, and presets equal to the reset values hid this in the first tests. Benches and the model now wait for those two edges, and the model checks that the codes follow the presets before it releases the loop.
+
+**Icarus warnings on part-selects.** Part-selects inside combinational processes gave "constant selects" warnings, so they now sit in continuous assignments.
+
+## Loop model
+
+**Divider release one cycle late in the model.** The model's divider first rose 33 DCO cycles after div_rst fell, while the cell rises on the 31st clk4g rise. The first counted edge now steps the held count, and a test checks the rise number for two release counts.
+
+**Drift ramp ran out of intermediate codes.** A count equal to 4W reads as fast, so a table centred exactly on 4.000 GHz settles at coarse 15 and inter 6, and a downward drift allowed only one hand-off before the logic searched again. The logic bench's ramp now drifts toward the side with room for two steps.
+
+**Lock asserted while cycles slip.** Far out of range, bb_up becomes a square wave of cycle slips and balances the lock windows. The model's lock time now also requires the DCO to keep 32 cycles a reference cycle, within 2, over the confirmation window, and reports its time limit otherwise.
+
+**Model decisions flipped near the threshold.** In the ten-cycle comparison, detector noise in the model and a sub-picosecond offset from the loop's own threshold flipped single decisions, and the gap grew by about 2 ps a cycle (53% and 34% of the step). The model's detector in that comparison is noiseless and takes the threshold that the transistor run's own decisions bracket.
+
+**A script hid the model package.** Python puts a script's own folder first on the path, so benches/model.py hid the model package. The package has an `__init__.py`, and the benches put the project root first.
+
+**Linear coarse tables hid the carries.** A coarse table interpolated between a few measured codes hid the binary bank's steps at its carries. The model's table is now built from each bit's capacitance (as 1/f^2), which changed the ff lock time from 65 us to no lock in 4 of 8 phases and exposed row V7 of the design review.
+
+**A kick on a zero crossing skewed the ISF.** A charge kick that lands on a zero crossing moves that crossing only partly, which skewed the period and every later kick. The extraction keeps a tenth of a period clear of each kick and fits one local period and a step across each kick.
+
+**The modulator stops dithering at a whole code.** At a whole fine code the first-order modulator holds still, so the detector's gain falls and the total jitter at the detector rises from 0.32 to 0.51 ps at tt. The model bench prints the bandwidth over eight fine fractions beside the linearised figure.
+
+**Behavioural edges at long time steps.** In the settling run, B-source divider edges at a 50 ps maximum step landed 1 to 13 ps off, because the default charge tolerance is larger than a femtofarad node's charge, so truncation error never cut the step. The stand-in uses d_osc and d_tff with a dac_bridge, whose events fix the edge times.
+
+**Vanishing time step with digital stand-ins.** A deterministic "timestep too small" stopped the settling run at 2.534 us with a 100 ps maximum step, and minbreak did not help. The run repeats once at 90 ps and says so in its log. The cause is not known.
+
+**Fresh against aged fine steps.** A cell switched off waits for its 100 kohm bias resistor. An early fine bench read -50 kHz of history, half of it from a start-up window 3 ns after the kick. The sweep now runs downwards, and the fresh and aged steps share one reference window late in the run.
+
 ## Bring-up of the loop
 
-The loop was first closed on behavioural stand-ins for every analog block (`model/stand_in/fuslo.sp`), with the logic through d_cosim. The stand-ins were then swapped for transistor cells in this order: the reference buffer, the detector, the DCO buffer with the divider, the bias with the driver, and last the oscillator itself (coil, core, banks and bank driver), which gives the transistor loop that the loop bench runs.
+The loop was first closed on behavioural stand-ins for every analog block, with the logic through d_cosim. The stand-ins were then swapped for transistor cells in this order: the reference buffer, the detector, the DCO buffer with the divider, the bias with the driver, and last the oscillator itself (coil, core, banks and bank driver), which gives the transistor loop that the loop bench runs.
 
 **Stand-in variants ran the transistor top.** The development netlist held `cells/fuslo.sp` as well as the leaf cells, and ngspice took the first definition of `fuslo`, so four variant runs simulated the whole transistor loop. Variant runs now get a netlist of leaf cells only, as the sign-off netlist is.
 
-**Real divider miscounted behind the stand-in oscillator.** The stand-in tank swung 0.4 V a side, and behind the transistor DCO buffer the divider lost counts (divided output periods of 7.7 to 10.5 ns). The transistor tank swings about 0.49 V a side at the centre code, and the stand-in now does the same. The margin of the buffer and divider at low swing (coarse code 0, where the swing falls, and at ss) must be shown at the corners.
+**Real divider miscounted behind the stand-in oscillator.** The stand-in tank swung 0.4 V a side, and behind the transistor DCO buffer the divider lost counts (divided output periods of 7.7 to 10.5 ns). The margin of the buffer and divider at low swing is now shown by the divider bench, clocked through dco_buffer at 0.35 V a side at every corner.

@@ -1,17 +1,133 @@
 # Loop logic
 
-The loop logic runs on ref_clk. It holds the coarse and intermediate codes at their presets and closes a proportional-integral loop on the fine bank. The filter integrates bb_up into a 5.14 fixed-point integrator, adds the proportional term and passes the clamped sum to a first-order delta-sigma modulator, whose integer output drives the fine bank as a 31-bit thermometer code. The sequencer, the searches, gear shifting, bank hand-off, lock detection, the monitor and the register bus are not part of this release. Their place is kept by a state register, a gear select and gain inputs on the filter.
+The loop logic runs on ref_clk, apart from a 4-bit Gray counter on div8. After reset it holds the start-up codes, searches the coarse and intermediate codes by counting div8, resets the divider, and closes a proportional-integral loop on the fine bank in three gears. Once locked it measures the ratio of one intermediate step to the fine LSB, and from then on it hands the fine code over to the intermediate bank when the fine code runs to either end. The filter integrates bb_up into a 5.14 fixed-point integrator, adds the proportional term and passes the clamped sum to a first-order delta-sigma modulator, whose integer output drives the fine bank as a 31-bit thermometer code. A register block on a parallel bus sets the presets, the gains and the test modes and reads back the status and the codes.
+
+Every count and limit below is a localparam in rtl/fuslo_pkg.sv, and the model reads them from there.
 
 ## Sources
 
 | file | module | content |
 |---|---|---|
-| rtl/fuslo_pkg.sv | fuslo_pkg | fixed-point widths, gear and state codes, gain shifts |
+| rtl/fuslo_pkg.sv | fuslo_pkg | counts and limits, fixed-point widths, state and gear codes, gain shifts, register addresses |
+| rtl/div8_counter.sv | div8_counter | Gray counter on div8, its reset synchroniser, crossing into ref_clk, counts a cycle |
+| rtl/registers.sv | registers | register block on the parallel bus |
+| rtl/sequencer.sv | sequencer | states, searches, gears, lock and loss of lock, ratio, hand-off, divider reset |
 | rtl/pi_filter.sv | pi_filter | integrator, proportional term, clamp |
 | rtl/dsm.sv | dsm | first-order modulator |
 | rtl/thermometer.sv | thermometer | 5-bit code to 31-bit thermometer |
-| rtl/fuslo_logic.sv | fuslo_logic | reset synchroniser, states, preset and hold, fine path |
+| rtl/fuslo_logic.sv | fuslo_logic | top: reset synchroniser and the blocks above |
 | rtl/fuslo_cosim.sv | fuslo_cosim | vector wrapper for d_cosim |
+
+## Ports
+
+| port | direction | width | function |
+|---|---|---|---|
+| ref_clk | in | 1 | reference clock, 125 MHz |
+| rst_n | in | 1 | reset, asserted low asynchronously, released through two flip-flops in each clock domain |
+| bb_up | in | 1 | detector decision, 1 when the divider edge is late |
+| div8 | in | 1 | divide-by-8 tap of the divider, 500 MHz at lock |
+| addr, wdata, wr | in | 4, 8, 1 | register bus, written on a rising ref_clk edge with wr high |
+| rdata | out | 8 | register read-back, combinational from addr |
+| coarse, inter | out | 5, 3 | binary bank codes |
+| fine_th | out | 31 | fine thermometer code, bit i drives fine cell i |
+| div_rst | out | 1 | divider reset, active high |
+| lock | out | 1 | high in the track state |
+| cal_fail | out | 1 | high in the cal_fail state |
+| fine_integer | out | 5 | integer part of the integrator, a probe |
+
+## Registers
+
+A register is written on the rising ref_clk edge with wr high and takes effect from that edge. Unused bits read 0. Every register is reset by rst_n.
+
+| addr | name | bits | reset | access |
+|---|---|---|---|---|
+| 0 | control | [0] enable, [1] preset_mode, [2] hold, [4:3] gear override (0 automatic, 1 acquisition, 2 middle, 3 tracking) | 0x01 | read, write |
+| 1 | preset_coarse | [4:0] | 16 | read, write |
+| 2 | preset_inter | [2:0] | 1 | read, write |
+| 3 | preset_fine | [7:0], 5 integer and 3 fraction bits, values above 31.0 load as 31.0 | 128 (16.0) | read, write |
+| 4 | acquisition Kp | [3:0] kp_major, [7:4] kp_minor | 0xF0 | read, write |
+| 5 | acquisition Ki | [3:0] ki | 3 | read, write |
+| 6 | middle Kp | [3:0] kp_major, [7:4] kp_minor | 0xF2 | read, write |
+| 7 | middle Ki | [3:0] ki | 6 | read, write |
+| 8 | tracking Kp | [3:0] kp_major, [7:4] kp_minor | 0xF5 | read, write |
+| 9 | tracking Ki | [3:0] ki | 11 | read, write |
+| 10 | status | [2:0] state, [3] lock, [4] loss of lock seen, [5] cal_fail, [6] monitor flag (0) | 0 | read; writing 1 to bit 4 clears it |
+| 11 | coarse | [4:0] present coarse code | 16 | read |
+| 12 | inter | [2:0] present intermediate code | 1 | read |
+| 13 | fine | [4:0] present fine code (modulator output) | 16 | read |
+| 14, 15 | monitor count | reads 0 until the monitor is built | 0 | read |
+
+The gains are right shifts of one fine LSB. Kp is the sum of two shifted terms, and a shift of 15 drops a term.
+
+## Sequence
+
+The sequencer starts by itself when reset is released, since enable resets to 1. Clearing enable returns it to startup with the start-up codes and clears the ratio, the loss history, the loss flag and cal_fail. Setting enable again starts 128 cycles of startup from the write edge.
+
+| state | code | codes | action | exit |
+|---|---|---|---|---|
+| startup | 0 | coarse 16, inter 1, fine 16 | wait 128 cycles | coarse |
+| coarse | 1 | inter 1, fine 16 | successive approximation from the MSB, one 256-cycle count a bit | 5 bits decided |
+| inter | 2 | fine 16 | successive approximation from the MSB, one 512-cycle count a bit, then 2 cycles of div_rst | acquire, as div_rst falls |
+| acquire | 3 | fine from the filter | acquisition gear until lock is detected, then the middle gear for 256 cycles, with the ratio measurement after the first lock | track, or startup after a timeout |
+| track | 4 | all from the filter | tracking gear, lock high, loss-of-lock checks, bank hand-off | acquire or startup on loss of lock |
+| cal_fail | 5 | held | cal_fail high, filter frozen | clearing enable, or reset |
+
+A search bit is decided by one window. The window starts 4 cycles after the code changes, so that the DCO and the crossing have settled, and then counts div8 for W cycles. A count of 4W or more reads as fast and clears the bit on trial, so the search keeps the highest code that is certainly slow. The coarse search runs with inter at 0 and fine at 16, and the intermediate search with fine at 16. The residual after the coarse search is one-sided (the target lies above the chosen code's search point by at most one coarse step plus one count), so the search point sits low in each coarse code's range. From it the intermediate bank reaches 7 steps up. At the fast corner (2.6 MHz intermediate steps against coarse steps near 20 MHz) a search point at inter 1 left the code that the search picked short of 4.000 GHz.
+
+Every entry into a search passes through one cycle of startup, which sets coarse 16 and inter 1 and clears the measured ratio. The coarse search then starts from coarse 16 and inter 0.
+
+### Divider reset
+
+div_rst is high for 2 reference cycles before the sequencer enters acquire from the intermediate search, and before a relock at the present codes. It falls on the ref_clk edge that enters acquire, so the divider restarts in a known phase against the reference, and the filter starts integrating on the next edge. While div_rst is high the filter is frozen. div_rst is never raised in preset mode.
+
+### Gears
+
+| gear | Kp (fine LSB) | Ki (fine LSB) | held for |
+|---|---|---|---|
+| acquisition | 1 | 1/8 | until lock is detected, at most 1024 cycles |
+| middle | 1/4 | 1/64 | 256 cycles |
+| tracking | 1/32 | 1/2048 | while locked |
+
+### Lock and loss of lock
+
+Lock is detected when the counts of bb_up high and low in a 64-cycle window differ by at most 16, in two windows in a row, and the div8 count over those two windows is within 2 of 512. The windows are aligned with the start of the acquisition gear. The count check is needed because a loop that slips cycles about 20 MHz off can give two balanced windows in a row, while its div8 count is then at least 3 off. A locked loop is at most one count off. The first pair of windows after a divider reset reads a few counts short, since the stopped divider is still in the crossing, so lock is detected at the earliest 192 cycles after a divider reset.
+
+In track, loss of lock is declared on any of these:
+
+| cause | check | action |
+|---|---|---|
+| one-sided count | up and down counts of a 256-cycle window differ by more than 128 | relock at the present codes |
+| saturated inter | fine code under 2 or over 29 for 16 cycles with inter already at that end | search |
+| frequency | a 1024-cycle count of div8 differs from 4096 by 3 or more | search |
+| hand-off failed | the acquisition gear of a hand-off times out | relock at the present codes |
+
+The one-sided count ignores the first 256-cycle window after the tracking gear starts, which masks one window after each gear change and hand-off. The frequency windows run back to back from the entry to track, so the first check comes after one full window. A loop locked 0.4% off frequency (16 counts) is caught there, although its bang-bang counts look balanced.
+
+A relock returns to the acquisition gear at the present codes, with the integrator kept, after a divider reset. It searches only if that acquire times out.
+
+Every loss of lock sets status bit 4 and records the coarse code. A second loss at the same coarse code asserts cal_fail. After 4096 cycles in track without a loss, the loss and timeout history is cleared, so that an occasional supply step in a long track relocks instead of asserting cal_fail.
+
+The tracking gear's integrator moves at most 1/2048 LSB a cycle, so a one-sided count over 128 in 256 also fires when the DCO drifts faster than about half that rate (0.015 MHz/us at a 0.5 MHz fine step), or after a frequency step of about half an LSB or more. The loop then relocks at the present codes.
+
+### Ratio measurement
+
+After the first lock (acquisition and middle gears), the sequencer records the integrator, steps inter by one and moves the integrator by the nominal 7 LSB the other way, then runs the acquisition and middle gears again. The measured ratio is the difference of the two settled integrator values. Inter steps up when the integrator is at 16 or above, and down otherwise, and always away from an end code. A difference of the wrong sign keeps the nominal 7 LSB. The ratio is measured again after every search.
+
+### Bank hand-off
+
+In the tracking gear, a fine code under 2 or over 29 for 16 cycles steps inter by one toward the saturated side and moves the integrator by the measured ratio the other way, in the same edge. The acquisition and middle gears then run again with loss of lock masked, and lock stays high. Hand-off is blocked until the ratio has been measured and while a gear override is set.
+
+### Acquire timeout and cal_fail
+
+An acquisition gear that has not detected lock after 1024 cycles times out. A timeout in acquire records the coarse and intermediate codes and starts a search. cal_fail is asserted on any of these:
+
+| cause | check |
+|---|---|
+| range exhausted | fine saturated (as for the hand-off) with inter at the same end and coarse at the same end (31 on the high side, 0 on the low side), in acquire or track |
+| repeated timeout | a second timeout at the same coarse and intermediate codes |
+| repeated loss | a second loss of lock at the same coarse code |
+
+In cal_fail the codes are held and the filter is frozen.
 
 ## Filter
 
@@ -24,15 +140,7 @@ Every value is in units of one fine LSB with 14 fraction bits. On each rising ed
 | level | y = min(max(I + s Kp, 0), 31 - 2^-14) |
 | modulator | A + frac(y) = carry 2^14 + A', code = floor(y) + carry |
 
-The integrator never wraps. The level is clamped to 0 to 30.99994, so the code stays within 0 to 31. The proportional term uses the integrator after its update.
-
-The gains are right shifts of one LSB. Kp is the sum of two shifted terms, and a shift of 15 drops a term.
-
-| gear | gear code | Kp shifts | Kp | Ki shift | Ki |
-|---|---|---|---|---|---|
-| acquisition | 0 | 0, 15 | 1 | 3 | 1/8 |
-| middle | 1 | 2, 15 | 1/4 | 6 | 1/64 |
-| tracking | 2 | 5, 6 | 3/64 | 11 | 1/2048 |
+The integrator never wraps. The level is clamped to 0 to 30.99994, so the code stays within 0 to 31. The proportional term uses the integrator after its update. A load sets the integrator and the level to the loaded value, and a freeze keeps the integrator and drops the proportional term. The modulator keeps running in both.
 
 The tracking Ki of 2^-11 LSB is 8 units of the 14-bit fraction, so it is never lost to truncation.
 
@@ -40,67 +148,92 @@ The tracking Ki of 2^-11 LSB is 8 units of the 14-bit fraction, so it is never l
 
 The detector decides at edge k and its latch holds bb_up for the cycle. The logic takes bb_up at edge k+1 straight into the integrator and the modulator's code register, so the codes move one reference cycle after the decision and change only on register outputs.
 
-## Reset, preset and hold
+The div8 count crosses into ref_clk through two flip-flops on the Gray word, and the difference of successive samples, modulo 16, is the count of that cycle. A count therefore reaches the sequencer about three cycles after its div8 edges, which the 4 settling cycles of each search window cover.
 
-rst_n is asserted asynchronously and released through two flip-flops on ref_clk. While reset is asserted and for the two edges of the synchroniser, the codes are coarse 16, inter 1 and fine 16. The first edge after that is the preset state. It loads the coarse, intermediate and fine presets and enters the acquire state in the acquisition gear. With rst_n released before edge n, the presets appear after edge n+2 and the first bb_up decision acts at edge n+3.
+| event | edge |
+|---|---|
+| rst_n released before edge n | internal reset released, after edge n+1 |
+| first bus write | edge n+2 |
+| state coarse, after 128 edges of startup | after edge n+129 |
+| coarse search, 5 bits | 5 x 260 cycles |
+| inter search, 3 bits, then div_rst | 3 x 516 + 2 cycles |
+| lock detected | 128 cycles at the earliest after the acquisition gear starts (192 after a divider reset) |
+| ratio measured, lock asserted | 832 cycles at the earliest after acquire is entered from the search (192 + 256 for the first lock, 128 + 256 after the inter step), 768 in preset mode |
 
-The fine preset is 8 bits in 5.3 format, and a value above 31.0 loads as 31.0. While hold is 1 the integrator is loaded with the preset on every edge and the proportional term is off, so coarse and inter equal their presets and the fine code is the modulator output of the fine preset. A fractional preset therefore dithers (16.5 alternates 16 and 17). Every preset change is followed on the next edge. Use hold for open-loop runs.
+## Preset mode
+
+Preset mode is how transistor runs start near lock. Setting preset_mode loads the preset codes and enters acquire without a search and without a divider reset, on the edge after the write (or at once, if preset_mode is already set when the sequencer reaches startup). While hold is also set, coarse and inter follow their preset registers, the integrator is loaded with the fine preset on every edge, the proportional term is off and the sequence is frozen at the start of acquire. A written preset therefore reaches the codes on the edge after its write. A fractional fine preset dithers (16.5 alternates 16 and 17). Clearing hold starts the PI loop from the preset fine value in the gear that the override or the sequence selects, with the first bb_up decision taken on the edge after the write.
+
+In preset mode every path that would start a search loads the presets and enters acquire again, and a relock goes to acquire without a divider reset.
+
+A transistor run starts like this, with rst_n released before edge n:
+
+| edge | wr, addr, wdata | effect |
+|---|---|---|
+| n+2 | 1, 1, coarse | preset_coarse |
+| n+3 | 1, 2, inter | preset_inter |
+| n+4 | 1, 3, fine in 5.3 | preset_fine |
+| n+5 | 1, 0, 0x07 | enable, preset_mode, hold |
+| n+6 | | codes at the presets, filter held |
+| m | 1, 0, 0x03 (or 0x0B to stay in the acquisition gear) | hold cleared |
+| m+1 | | first bb_up decision acts |
+
+With a gear override set, the filter runs that gear, lock detection still runs, the acquire timeout is off, and neither the ratio measurement nor the hand-off takes place. Use override 1 (0x0B) when a run must stay in the acquisition gear.
 
 ## Co-simulation wrapper
 
-fuslo_cosim has one input vector and two output vectors. The installed d_cosim shim for Verilator reads output bits with a 32-bit shift, so no port may be wider than 32 bits and the outputs are split. Verilator orders the ports by storage size, so the 13-bit vector comes before the 31-bit one. The cosim target checks this order in the generated port list and fails if it changes. Within a vector the first d_cosim node is the MSB.
+fuslo_cosim has one input vector and two output vectors. The installed d_cosim shim for Verilator reads output bits with a 32-bit shift, so no port may be wider than 32 bits and the outputs are split. Verilator orders the ports by storage size, so the 15-bit vector comes before the 31-bit one. The cosim target checks this order in the generated port list and fails if it changes. Within a vector the first d_cosim node is the MSB. rdata and cal_fail are not brought out.
 
 | node | input | node | input |
 |---|---|---|---|
-| 0 | rst_n | 10-12 | preset_inter[2:0], bit 2 first |
-| 1 | ref_clk | 13-20 | preset_fine[7:0] (5.3), bit 7 first |
-| 2 | bb_up | | |
-| 3 | div8 (not used yet) | | |
-| 4 | hold | | |
-| 5-9 | preset_coarse[4:0], bit 4 first | | |
+| 0 | rst_n | 4 | wr |
+| 1 | ref_clk | 5-8 | addr[3:0], bit 3 first |
+| 2 | bb_up | 9-16 | wdata[7:0], bit 7 first |
+| 3 | div8 | | |
 
 | node | output | node | output |
 |---|---|---|---|
-| 0-4 | code_c[4:0], bit 4 first | 13-43 | code_f[30:0] thermometer, bit 30 first |
-| 5-7 | code_i[2:0], bit 2 first | | |
-| 8-12 | integer part of the integrator, bit 4 first | | |
+| 0-4 | coarse[4:0], bit 4 first | 13 | div_rst |
+| 5-7 | inter[2:0], bit 2 first | 14 | lock |
+| 8-12 | fine_integer[4:0], bit 4 first | 15-45 | fine_th[30:0], bit 30 first |
 
 ## Building
 
-The makefile fragment rtl/rtl.mk provides three targets, run from the repository root.
+The makefile fragment rtl/rtl.mk provides these targets, run from the repository root.
 
 | target | result |
 |---|---|
 | lint | `verilator --lint-only -Wall` on every source |
 | cosim | build/cosim/fuslo_cosim.so through `ngspice vlnggen`, run inside build/cosim |
-| bench | Icarus benches build/bench/filter_bench.vvp and logic_bench.vvp |
+| bench | Icarus benches build/bench/filter_bench.vvp, logic_bench.vvp and loop_bench.vvp |
+| reset-test | Icarus reset test, printing `unknown_outputs = N` as its last figure |
 
-vlnggen names its library after a .v source. With only .sv sources it writes `.so` and `_obj_dir`, and the target renames the library. vlnggen exits with status 0 after a failed build, so the target checks that the library exists.
+vlnggen names its library after a .v source. With only .sv sources it writes `.so` and `_obj_dir`, and the target renames the library. vlnggen exits with status 0 after a failed build, so the target checks that the library exists and that the port lists match the vectors above.
+
+The reset test holds rst_n low across four ref_clk edges with div8 running, releases it, waits eight edges and then checks every output of fuslo_logic, both wrapper vectors and rdata at all 16 addresses for x or z. It counts each output with an unknown bit once, and exits with an error only when the bench does not build or run.
 
 ## Use in a deck
 
-d_cosim opens a library name without a slash through the dynamic loader, so put build/cosim on LD_LIBRARY_PATH (or give the full path in `simulation`). Set the model's own delay and every bridge delay, because XSPICE defaults to 1 ns. The lines below are those of tests/cases/cosim_smoke.sp.
+d_cosim opens a library name without a slash through the dynamic loader, so put build/cosim on LD_LIBRARY_PATH (or give the full path in `simulation`). Set the model's own delay and every bridge delay, because XSPICE defaults to 1 ns. The bus, rst_n and the presets are easiest to drive from a d_source file whose rows change midway between ref_clk edges.
 
 ```
 .model logic_model d_cosim simulation="fuslo_cosim.so" delay=100p
 .model to_logic adc_bridge in_low=0.48 in_high=0.72 rise_delay=10p fall_delay=10p
-.model to_bank dac_bridge out_low=0 out_high={vdd} out_undef=0.6 input_load=1f t_rise=20p t_fall=20p
+.model bus d_source input_file="bus.stim"
 
-abridge_in [rst_n ref_clk bb_up] [rst_n_d ref_clk_d bb_up_d] to_logic
-alogic [rst_n_d ref_clk_d bb_up_d div8_d hold_d pc4 pc3 pc2 pc1 pc0 pi2 pi1 pi0
-+ pf7 pf6 pf5 pf4 pf3 pf2 pf1 pf0]
-+ [c4 c3 c2 c1 c0 i2 i1 i0 n4 n3 n2 n1 n0
-+ FINE_NODES] logic_model
-abridge_out [c4 c3 c2 c1 c0 i2 i1 i0 ...] [code_c4 code_c3 code_c2 code_c1 code_c0 ...] to_bank
+abridge_in [ref_clk bb_up div8] [ref_d bb_d div8_d] to_logic
+abus [rst_d wr_d a3 a2 a1 a0 w7 w6 w5 w4 w3 w2 w1 w0] bus
+alogic [rst_d ref_d bb_d div8_d wr_d a3 a2 a1 a0 w7 w6 w5 w4 w3 w2 w1 w0]
++ [c4 c3 c2 c1 c0 i2 i1 i0 n4 n3 n2 n1 n0 dr lk FINE_NODES] logic_model
 ```
 
-Here FINE_NODES stands for `f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0`. The presets in the smoke deck come from d_pullup and d_pulldown instances. An adc_bridge adds up to one time step of jitter to ref_clk and bb_up. bb_up must therefore settle well before the next ref_clk edge, which the detector's latch ensures.
+Here FINE_NODES stands for `f30 f29 ... f1 f0`, bit 30 first. An adc_bridge adds up to one time step of jitter to ref_clk and bb_up. bb_up must therefore settle well before the next ref_clk edge, which the detector's latch ensures.
 
-Note that Verilator starts every register at 0 and an input that starts low gives no negedge, so the asynchronous reset does not act at time 0. Keep rst_n low for at least two ref_clk edges, so that the synchroniser and every register are reset through the clock.
+Note that Verilator starts every register at 0 and an input that starts low gives no negedge, so the asynchronous reset does not act at time 0. Keep rst_n low for at least two ref_clk edges, so that the synchroniser and every register are reset through the clock. div8 must toggle for the div8 counter's own reset to release.
 
 ## Tests
 
-`python3 -m pytest tests/test_filter.py` builds the benches with the bench target and compares every cycle of the RTL with the equations in model/filter.py (integrator, level and fine code).
+`python3 -m pytest tests/test_filter.py` builds the benches with the bench target. The filter tests compare every cycle of the RTL with the equations in model/filter.py (integrator, level and fine code). The logic tests drive fuslo_logic and the wrapper together on the bus bench, which also checks that both wrapper vectors match the logic's outputs on every cycle, and run the loop bench below.
 
 | test | case |
 |---|---|
@@ -108,13 +241,27 @@ Note that Verilator starts every register at 0 and an input that starts low give
 | tracking Ki | 2048 cycles of bb_up high in the tracking gear move the integrator by exactly 1 LSB, and the first cycle by 2^-11 LSB |
 | rails | 100 one-sided cycles each way from 30.875 and 0.25 (tracking from the rails) saturate at 31 and 0 without wrapping, with the level within 0 to 30.99994 |
 | modulator average | a held 16.25 preset gives a code sum of 1040 +-1 over 64 cycles |
+| freeze | a frozen integrator holds through 30 cycles of random bb_up |
 | broken RTL | a garbled or missing source fails the build |
-| reset and latency | the wrapper holds start-up codes, loads presets two edges after reset release and then matches the model cycle by cycle |
-| hold | codes follow preset changes while hold is 1 |
+| reset and latency | bus writes after reset enter preset mode, load the presets on the edge after the control write and then match the model cycle by cycle |
+| hold | codes follow preset writes on the next edge while hold is 1 |
+| registers | every writable register reads back, and the read-only ones read their reset values |
+| lock and ratio | alternating bb_up detects lock after two windows, steps inter after the middle gear, and asserts lock after the second pass |
+| enable | clearing enable in the coarse search holds startup and its codes, and setting it again restarts the search 128 cycles later |
+| reset test | no unknown output after reset, at least three with inter left out of reset, and a build failure on a garbled source |
+| search and lock | the loop bench locks from reset with the DCO centre at -8.6, -8.4, 0, 8.4, 8.6 and 150 MHz, within 1 MHz of 4.000 GHz and with a ratio of 6 to 8 LSB |
+| short range | the range 20 MHz short at either end asserts cal_fail without lock |
+| offset in track | a 17.2 MHz (0.43%) step in track is declared by the div8 count within 2304 cycles and starts a search |
+| step in track | a 2 MHz step in track relocks at the same coarse and intermediate codes without a search |
 
-The smoke deck tests/cases/cosim_smoke.sp runs the library in ngspice with a 125 MHz ref_clk, bb_up high three cycles in four and presets coarse 21, inter 5 and fine 16.5. It prints the codes midway through each cycle and exits with status 1 if the presets do not reach the outputs.
+The loop bench (rtl/bench/loop_bench.sv) closes the logic around a behavioural DCO with linear banks, a divide-by-8 and divide-by-32 from the integrated DCO phase, and a detector with Gaussian noise. Its plusargs set the centre offset, the three steps, a drift, a step, the noise and a preset. It prints every change of state or inter code and the cause of every loss of lock. It is a development bench only. The loop model in model/ carries the signed-off logic cases.
 
-```
-make -f rtl/rtl.mk cosim
-cd build/cosim && LD_LIBRARY_PATH=. ngspice -b ../../tests/cases/cosim_smoke.sp
-```
+The runs below use coarse, intermediate and fine steps of 17, 3.5 and 0.5 MHz, with 1 ps of detector noise in the sweep and 0.5 ps in the other runs.
+
+| run | result |
+|---|---|
+| centre offsets from -272 to +270 MHz | lock in 3814 to 4006 cycles (30.5 to 32.0 us) |
+| drift +0.012 MHz/us, 120000 cycles | two hand-offs (inter 6 to 4), no loss of lock |
+| drift -0.012 MHz/us, 120000 cycles | one hand-off (inter 6 to 7), then inter saturated at 7, one search to coarse 16, lock again |
+| centre -277 MHz, drift -0.012 MHz/us | tracks at coarse 31 and inter 7 until the fine code saturates, then cal_fail |
+| preset (15, 6, 16.0) with the divider 3 ns early | the first acquire times out, the presets are loaded again, then lock at cycle 1933 |
