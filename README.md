@@ -1,13 +1,13 @@
 # Fuslo
 
-Fuslo is a 4.000 GHz LC bang-bang digital PLL for the forwarded clock of a die-to-die link, on IHP SG13G2 at 1.2 V (plus or minus 5%, -40 to 125 C). A 125 MHz reference is multiplied by a fixed 32. The oscillator is a tail-less complementary cross-coupled LC DCO tuned by a segmented capacitor bank: a coarse bank of 31 MOS varactors on a 5-bit binary word, an intermediate bank of 7 MIM cells with NMOS switches on a 3-bit binary word, and a fine bank of 31 switched MIM cells on a thermometer code. A StrongARM phase detector gives one early or late bit a reference cycle. The logic runs a proportional-integral filter on the fine bank, whose fractional bits a first-order delta-sigma modulator dithers at the reference rate. A CML driver sends the clock off the block into 100 ohm differential.
+Fuslo is a 4.000 GHz LC bang-bang digital PLL for the forwarded clock of a die-to-die link, on IHP SG13G2 at 1.2 V (plus or minus 5%, -40 to 125 C). A 125 MHz reference is multiplied by a fixed 32. The oscillator is a tail-less complementary cross-coupled LC DCO on a 3 nH coil (pi model, Q of 10), tuned by a segmented capacitor bank: a coarse bank of 31 MOS varactors on a 5-bit binary word, an intermediate bank of 7 MIM cells with NMOS switches on a 3-bit binary word, and a fine bank of 31 switched MIM cells on a thermometer code. A StrongARM phase detector gives one early or late bit a reference cycle. After reset the logic searches the coarse and intermediate codes by counting the divider's div8 tap, resets the divider on a reference edge, and closes a gear-shifted proportional-integral loop on the fine bank, whose fractional bits a first-order delta-sigma modulator dithers at the reference rate. It detects lock and loss of lock, hands the fine code over to the intermediate bank when it runs to either end, and relocks at the present codes before it searches again. A CML driver sends the clock off the block into 100 ohm differential.
 
 ```
 ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
-                             |     |                        |                   |
-                             |   bb_up                    div8                  |
-                             v     v                        v                   |
-                     logic: PI filter, modulator, presets (rtl/)                |
+                             |     |                     ^    |                 |
+                             |   bb_up          div_rst  |  div8                |
+                             v     v                     |    v                 |
+              logic: search, PI filter, modulator, lock, hand-off, registers    |
                              | coarse[4:0], inter[2:0], fine[30:0]              |
                              v                                                  |
                         bank_driver -> coarse_bank + dco_core + coil -> dco_buffer
@@ -19,62 +19,98 @@ ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
 
 ## Results
 
-Every figure below comes from the schematic (hand-written transistor netlists with estimated wire loads). Nothing is drawn or extracted yet.
+Nothing is drawn or extracted yet. The circuit figures come from the schematic (hand-written transistor netlists with estimated wire loads), and the loop figures from the phase-domain model fitted to schematic block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not from a noisy transient. Each row names the bench that made it. The figures were printed by `signoff sim signoff/fuslo.toml BENCH --corner C` runs of the committed cells and logic, except where a note says otherwise.
 
-The sign-off rows of the whole loop come from `signoff run` (bench `loop`, corner tt, trap with a 5 ps maximum step). The loop bench finds its presets in a short open-loop run of the same deck, holds them, and releases the loop in the acquisition gear with the divider set 25 ps early at the detector pins, then runs 0.7 us.
+| row | limit | tt | ss | ff | bench | from |
+|---|---|---|---|---|---|---|
+| range_low (GHz) | 3.92 at most | 3.752 | 3.875 | 3.548 | dco | schematic |
+| range_high (GHz) | 4.08 at least | 4.333 | 4.447 | 4.119 | dco | schematic |
+| coarse_overlap (MHz) | 0 at least | 17.4 | 21.5 | 9.8 | dco | schematic |
+| fine_span (intermediate steps) | 1 at least | 4.21 | 3.79 | 4.23 | dco | schematic |
+| fine_step (MHz) | 0.3 to 0.8 | 0.487 | 0.485 | 0.442 | fine | schematic |
+| fine_monotonic (smallest step, MHz) | above 0 | 0.441 | 0.458 | 0.376 | fine | schematic |
+| fine_dnl (LSB) | 0.5 at most | 0.094 | 0.055 | 0.166 | fine | schematic |
+| fine_dnl_mismatch (LSB, worst of 10 samples at tt) | 0.5 at most | 0.128 (samples 0.084 to 0.128) | | | fine | schematic |
+| duty_cycle (%, 10 samples a corner) | 48 to 52 | 49.60 to 50.30 | 49.05 to 50.37 | 49.70 to 50.20 | driver | schematic |
+| output_swing (mVppd) | 300 at least | 403 | 347 | 402 | driver | schematic |
+| lock_time (us, worst of 8 divider phases) | 60 at most | 34.6 | 34.6 | 35.6 | model | model |
+| jitter (ps rms, 10 kHz to 62.5 MHz, estimate) | 2.0 at most | 0.335 | 0.356 | 0.282 | model | model |
+| bandwidth (MHz) | 0.8 to 3.2 | 1.98 | 1.98 | 1.86 | model | model |
+| phase_noise (dBc/Hz at 1 MHz, estimate, stretch) | -110 at most at ss | -112.0 | -111.6 | -112.2 | model | model |
+| lock_typical (ps peak-to-peak, last 32 cycles) | 10 at most | see below | | | loop | schematic and logic |
+| power (mW, every analog block) | 50 at most | see below | | | loop | schematic |
+| lock_corners (ps peak-to-peak, last 32 cycles) | 10 at most | 0.873 | 1.143 | 0.839 | settle | behavioural oscillator and dividers, other blocks schematic |
+| cycles_count (cycles) | 0 | see below | stops | see below | cycles | schematic |
+| cycles_correction (ps) | 1 at least | see below | stops | see below | cycles | schematic |
+| model_agreement (% of step) | 20 at most | see below | stops | see below | cycles | model against schematic |
+| logic_failures, logic_cases | 0 failures, 6 cases at least | 0 of 11 | | | logic | model |
+| logic_reset (unknown outputs) | 0 | 0 | | | logic | RTL in Icarus |
 
-| row | limit | figure | run | from |
-|---|---|---|---|---|
-| lock_typical (peak-to-peak divider-to-reference time, last 32 cycles) | 10 ps at most | 7.29 ps | loop bench, tt | schematic |
-| power (every analog block, driver included) | 50 mW at most | 11.46 mW | loop bench, tt | schematic |
+The circuit rows of the dco, fine and driver benches hold at every corner with margin, the tightest being the range ends (3.875 GHz at ss against 3.92, and 4.119 GHz at ff against 4.08). The model rows come from `model` bench runs at each corner, which measure the bank tables, the impulse sensitivity function, the tank's noise and the detector in short transistor runs and then run the logic itself (through Verilator) around the fitted model. Lock from reset takes about 35 us at every corner, of which the searches take 23 us. The tracking bandwidth sits near 2 MHz with a Kp of 1/32 LSB, and falls to about 1.4 MHz at a whole fine code, where the modulator stops dithering. The settling run starts 25 ps early with the automatic gear sequence and reaches the tracking gear at every corner.
 
-The same run started from coarse 16, inter 1 and fine 18.625, -0.174 MHz (-0.34 fine LSB) from 4.000 GHz, with -19.7 ps at the first edge after release, and settled with the divider 10.8 ps late on average, which is the detector's own threshold, so the loop started about 30 ps from its lock point and settled within 55 reference cycles. The deck holds 257 MOS devices, and the bench takes about 58 minutes of CPU on one core. The power figure leaves out the logic, which runs as Verilator code in the simulation.
+The whole transistor loop at tt and the ten-cycle runs at tt and ff had not finished on the present core when this table was written. The sign-off run prints their figures (`signoff run signoff/fuslo.toml`, or `make loop` for the loop alone). On the first core the loop settled to 7.29 ps peak-to-peak at 11.46 mW.
 
-The block testbenches below are not in the sign-off configuration yet. Each figure is from the schematic at tt (1.2 V, 27 C).
+The ten-cycle run stops at ss, because it aims its 8 ps start at the detector threshold that the model measures with kit-buffer divider edges, and that threshold lies 7 ps later than the loop's own. Its three rows therefore stand in `signoff/pending` with that reason.
 
-| block | figure | value | run |
-|---|---|---|---|
-| DCO | range, coarse 0 inter 0 to coarse 31 inter 7, fine 16 | 3.729 to 4.311 GHz | `benches/dco.sp`, trap 1.25 ps |
-| DCO | coarse, intermediate and fine step (average) | 17.86, 3.60 and 0.520 MHz | `benches/dco.sp`, trap 1.25 ps |
-| DCO | centre code (16, 1, 16) at 1.25 ps and at 5 ps | 4.00099 and 3.99608 GHz | `benches/dco.sp` |
-| DCO | core power | 4.23 mW | `benches/dco.sp` |
-| divider | ratio at 3.0, 4.0 and 5.0 GHz | 32 | `benches/divider.sp`, trap 5 ps |
-| driver | swing and duty cycle into 100 ohm and 0.3 pF a side | 375 mVppd, 50.0% | `benches/driver.sp`, trap 2 ps |
-| refbuf | ref_clk rise and fall (10 to 90%) | 33 and 27 ps | `benches/refbuf.sp`, trap 2 ps |
-| bbpd | pin-referred threshold with 30 ps input edges | 24.7 +- 2.0 ps | `benches/bbpd.sp`, trap 1 ps |
+| bench | CPU on one core, a run |
+|---|---|
+| loop (tt only) | about 86 minutes: open-loop run 8, aligned run 9, closed run about 69 |
+| cycles | about 20 minutes a corner, of which the model's block runs take 9 |
+| settle | about 14 minutes a corner |
+| model | about 9 minutes a corner |
+| dco | about 7 minutes a corner |
+| fine | about 4 minutes a run (13 runs with the mismatch samples) |
+| driver | about 25 s a run (33 runs) |
+| logic | about 35 s |
 
-Rows of the specification that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints. The binding rows not in the table above (DCO range and fine bank, duty cycle and swing, lock time, jitter, bandwidth, monitor, the corner runs, the logic bench and the flow) are open.
+The rows of the frequency monitor and the logic's OpenROAD flow are not built yet, and neither is the drawn core. They are listed with their reasons in `signoff/pending`, which CI prints.
+
+## Block figures
+
+These figures come from the block testbenches, on the schematic, and are not rows of the specification.
+
+| block | figure | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| DCO | start-up: real part of the tank impedance at resonance at (0, 0, 0), ohm | -146 | -255 | -85 | dco (.op and .ac) |
+| DCO | small-signal loop gain at (0, 0, 0) | 3.73 | 2.70 | 5.07 | .op and .ac deck |
+| DCO | centre code (16, 1, 16), GHz | 4.013 | 4.132 | 3.805 | dco |
+| DCO | coarse, intermediate and fine step (mean), MHz | 17.8, 3.50, 0.48 | 17.4, 3.82, 0.47 | 17.7, 3.05, 0.44 | dco |
+| DCO | core power at the centre code, mW | 2.81 | 2.03 | 4.11 | dco |
+| DCO | divide ratio at both range ends | 32, 32 | 32, 32 | 32, 32 | dco |
+| divider | ratio at 3, 4 and 5 GHz, clocked through dco_buffer at 0.35 V a side | 32 | 32 | 32 | divider |
+| divider | clk4g rises from the release of div_rst to the first div rise | 31 | 31 | 31 | divider |
+| bbpd | threshold with 30 ps input edges, ps | 25.0 | 36.0 | 17.8 | bbpd |
+| bbpd | aperture, ps, and wrong signs beyond it | 0.15, 0 | 0.15, 0 | 0.15, 0 | bbpd |
+| refbuf | ref_clk rise and fall (10 to 90%), ps | 33, 27 | 44, 36 | 26, 21 | refbuf |
 
 ## Quick start
 
-On a fresh machine with the tools below, run the locked loop at typical and print its figures:
+On a fresh machine with the tools below, run the locked transistor loop at typical and print its figures (about 80 minutes on one core):
 
 ```
 make loop
 ```
 
-Run the tests (measurement code, the filter against its equations, the logic build):
+Run the tests (measurement code, the model, the filter against its equations, the logic and its builds):
 
 ```
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `make bench-NAME CORNER=tt` runs one block testbench (`benches/NAME.sp`) at one corner in `build/runs/`.
+Both commands install the Python packages of `requirements.txt` first. `make signoff` runs the whole sign-off. `make bench-NAME CORNER=ss` runs one bench of `signoff/fuslo.toml` at one corner through `signoff sim`, with its runs in `build/runs/`. The benches are dco, fine, driver, model, cycles, settle, logic, loop, divider, refbuf and bbpd. `make reset-test` runs the Icarus reset test of the logic.
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE `d_cosim`, Verilator, Icarus Verilog, GNU make, a C++ compiler, Python 3 with numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`. `signoff` is the sign-off of the project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
-
-Every package that the specification names is served. scipy is not imported yet, so it is not installed.
+The project needs these tools on the PATH: ngspice 45 with XSPICE `d_cosim`, Verilator, Icarus Verilog, GNU make, a C++ compiler, Python 3 with pip, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`. `signoff` is the sign-off of the project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. The Python packages (numpy, scipy and pytest) are installed from `requirements.txt` by make.
 
 ## Layout
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top netlist `fuslo.sp` |
-| benches/ | block testbenches (plain ngspice decks) and `devrun.py`, which runs one at a corner |
-| rtl/ | loop logic in SystemVerilog, its d_cosim wrapper and its build (`rtl.mk`) |
-| model/ | the loop bench (`bench.py`), measurement code, the filter equations and the behavioural stand-in used while the loop was brought up |
+| benches/ | the testbenches: plain ngspice decks (dco, driver, divider, refbuf, bbpd) and command benches in Python (loop, cycles, settle, fine, model, logic), with the waveform measurements in `measure.py` |
+| rtl/ | loop logic in SystemVerilog, its d_cosim wrapper, its Icarus benches and its build (`rtl.mk`) |
+| model/ | the phase-domain model: bank tables, detector, filter equations, noise and loop response, the time-domain loop around the logic (with its Verilator harness), and the behavioural oscillator and divider of the settling run |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| tests/ | pytest tests, with their inputs in `tests/cases/` |
-| doc/ | design review, design notes, logic interface |
+| tests/ | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| doc/ | design review, design notes, logic |
