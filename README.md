@@ -40,17 +40,17 @@ Nothing is drawn or extracted yet. The circuit figures come from the schematic (
 | lock_typical (ps peak-to-peak, last 32 cycles) | 10 at most | see below | | | loop | schematic and logic |
 | power (mW, every analog block) | 50 at most | see below | | | loop | schematic |
 | lock_corners (ps peak-to-peak, last 32 cycles) | 10 at most | 0.873 | 1.143 | 0.839 | settle | behavioural oscillator and dividers, other blocks schematic |
-| cycles_count (cycles) | 0 | see below | stops | see below | cycles | schematic |
-| cycles_correction (ps) | 1 at least | see below | stops | see below | cycles | schematic |
-| model_agreement (% of step) | 20 at most | see below | stops | see below | cycles | model against schematic |
+| cycles_count (cycles) | 0 | stops | stops | 0 | cycles | schematic |
+| cycles_correction (ps) | 1 at least | stops | stops | 5.15 | cycles | schematic |
+| model_agreement (% of step) | 20 at most | stops | stops | 11.8 | cycles | model against schematic |
 | logic_failures, logic_cases | 0 failures, 6 cases at least | 0 of 11 | | | logic | model |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic | RTL in Icarus |
 
 The circuit rows of the dco, fine and driver benches hold at every corner with margin, the tightest being the range ends (3.875 GHz at ss against 3.92, and 4.119 GHz at ff against 4.08). The model rows come from `model` bench runs at each corner, which measure the bank tables, the impulse sensitivity function, the tank's noise and the detector in short transistor runs and then run the logic itself (through Verilator) around the fitted model. Lock from reset takes about 35 us at every corner, of which the searches take 23 us. The tracking bandwidth sits near 2 MHz with a Kp of 1/32 LSB, and falls to about 1.4 MHz at a whole fine code, where the modulator stops dithering. The settling run starts 25 ps early with the automatic gear sequence and reaches the tracking gear at every corner.
 
-The whole transistor loop at tt and the ten-cycle runs at tt and ff had not finished on the present core when this table was written. The sign-off run prints their figures (`signoff run signoff/fuslo.toml`, or `make loop` for the loop alone). On the first core the loop settled to 7.29 ps peak-to-peak at 11.46 mW.
+The whole transistor loop at tt had not finished on the present core when this table was written. The sign-off run prints their figures (`signoff run signoff/fuslo.toml`, or `make loop` for the loop alone). On the first core the loop settled to 7.29 ps peak-to-peak at 11.46 mW.
 
-The ten-cycle run stops at ss, because it aims its 8 ps start at the detector threshold that the model measures with kit-buffer divider edges, and that threshold lies 7 ps later than the loop's own. Its three rows therefore stand in `signoff/pending` with that reason.
+The ten-cycle run meets its three rows at ff but stops at tt and ss, because it aims its 8 ps start at the detector threshold that the model measures with kit-buffer divider edges, and that threshold lies 7 to 8 ps later than the loop's own. It then starts within 2 ps of the loop's threshold, too close to show a step. Its three rows therefore stand in `signoff/pending` with that reason.
 
 | bench | CPU on one core, a run |
 |---|---|
