@@ -203,6 +203,7 @@ def deck(env, name, rows, shift, shift_from, stop, probes, top):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "set numdgt=12",
         wrap(f"save {' '.join(saved)}"),
         f"tran 1p {stop:.6e} 0 {STEP:.3e}",
         "rusage totcputime",
@@ -310,6 +311,18 @@ def choose_presets(centre, steps):
     return coarse, inter, int(round(fine * 8))
 
 
+def retuned_presets(presets, frequency, fine_step):
+    """Presets with the fine code moved by the measured frequency error, or None within half an LSB."""
+    offset = (frequency - F_TARGET) / fine_step
+    if abs(offset) <= 0.5:
+        return None
+    coarse, inter, fine = presets
+    fine = fine / 8 - offset
+    if not 2 <= fine <= 29:
+        raise BenchError(f"the fine preset would move to {fine:.2f} to remove {offset:.2f} LSB")
+    return coarse, inter, int(round(fine * 8))
+
+
 class Schedule:
     """Edges of a run that holds the presets and then releases the loop.
 
@@ -413,6 +426,17 @@ def loop(top):
     schedule = Schedule(presets)
     frequency, error = aligned_run(env, top, schedule)
     print(f"aligned run: {error * 1e12:.2f} ps at the release edge", flush=True)
+
+    # retune the fine preset once
+    # A coarse step taken across a carry differs from the one measured above the centre, and a
+    # preset left a few LSB off makes the acquisition gear ring for longer than the run.
+    retuned = retuned_presets(presets, frequency, steps["fine"])
+    if retuned:
+        print(f"preset frequency {frequency / 1e9:.6f} GHz, fine preset moved to {retuned[2] / 8:.3f}", flush=True)
+        presets = retuned
+        schedule = Schedule(presets)
+        frequency, error = aligned_run(env, top, schedule)
+        print(f"aligned run: {error * 1e12:.2f} ps at the release edge", flush=True)
     shift = (error - PHASE_ERROR) % T_REF
     preset_error = frequency - F_TARGET
     print(f"open-loop frequency at the presets {frequency / 1e9:.6f} GHz", flush=True)

@@ -34,6 +34,25 @@ def test_presets_move_the_right_way():
     assert low[1:] > high[1:]
 
 
+def test_retune_moves_fine_against_the_error():
+    print("retuning presets 1.3 MHz fast and 1.3 MHz slow")
+    fast = loop.retuned_presets((15, 2, 149), 4.0e9 + 1.3e6, 0.5e6)
+    slow = loop.retuned_presets((15, 2, 149), 4.0e9 - 1.3e6, 0.5e6)
+    assert fast == (15, 2, 128)
+    assert slow == (15, 2, 170)
+
+
+def test_retune_leaves_a_close_preset():
+    print("retuning a preset 0.2 MHz off")
+    assert loop.retuned_presets((15, 2, 149), 4.0e9 + 0.2e6, 0.5e6) is None
+
+
+def test_retune_past_the_fine_range_fails():
+    print("retuning a preset 10 MHz off")
+    with pytest.raises(loop.BenchError):
+        loop.retuned_presets((15, 2, 149), 4.0e9 + 10e6, 0.5e6)
+
+
 def test_presets_out_of_range_fail():
     print("asking for a preset past the coarse bank")
     with pytest.raises(loop.BenchError):

@@ -18,6 +18,8 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **wrdata merged time points.** At 2.4 us, wrdata's default 9 significant digits wrote two time points 10 fs apart as equal, and the waveform reader rightly refused the file. The benches set `numdgt=12`.
 
+**Ten-cycle run aimed at the wrong threshold.** The ten-cycle run places its start 8 ps from the detector threshold that the model bench measures, and that measurement drives the detector from kit buffers whose edges differ from the divider's. The measured threshold sits 7 to 8 ps later than the loop's own (18.9 against 10.8 ps at tt, 22.8 against 16.2 ps at ss), so the run started within 2 ps of the loop's threshold and stopped at tt and ss. At ff it met its rows (no count error, 5.15 ps of correction, 11.8% from the model). The threshold must come from the real divider's edges. This is open.
+
 ## DCO
 
 **Intermediate switch never turned on.** One NMOS switch between the two MIM plates had no DC path at its source and drain, which floated up through junction rectification. The bank moved only 3.6 MHz over codes 0 to 7, and code 0 read above code 1. Each side now has its own switch to ground, so the plate is held at 0 V while the switch is on.
