@@ -26,7 +26,7 @@ CENTRE = (16, 1, 16)
 
 # Start the divider early, away from the detector's threshold, which sits about 11 ps late at tt
 PHASE_ERROR = -25e-12
-LOOP_TIME = 0.7e-6
+LOOP_TIME = 0.8e-6
 LAST_CYCLES = 32
 
 # Reference edges and reset

@@ -37,9 +37,9 @@ Nothing is drawn or extracted yet. The circuit figures come from the schematic (
 | jitter (ps rms, 10 kHz to 62.5 MHz, estimate) | 2.0 at most | 0.335 | 0.356 | 0.282 | model | model |
 | bandwidth (MHz) | 0.8 to 3.2 | 1.98 | 1.98 | 1.86 | model | model |
 | phase_noise (dBc/Hz at 1 MHz, estimate, stretch) | -110 at most at ss | -112.0 | -111.6 | -112.2 | model | model |
-| lock_typical (ps peak-to-peak, last 32 cycles) | 10 at most | see below | | | loop | schematic and logic |
-| power (mW, every analog block) | 50 at most | see below | | | loop | schematic |
-| lock_corners (ps peak-to-peak, last 32 cycles) | 10 at most | 0.873 | 1.143 | 0.839 | settle | behavioural oscillator and dividers, other blocks schematic |
+| lock_typical (ps peak-to-peak, last 32 cycles) | 10 at most | 26.8 on the previous revision, see below | | | loop | schematic and logic |
+| power (mW, every analog block) | 50 at most | 11.29 | | | loop | schematic |
+| lock_corners (ps peak-to-peak, last 32 cycles) | 10 at most | 1.040 | 1.143 | 0.839 | settle | behavioural oscillator and dividers, other blocks schematic |
 | cycles_count (cycles) | 0 | stops | stops | 0 | cycles | schematic |
 | cycles_correction (ps) | 1 at least | stops | stops | 5.15 | cycles | schematic |
 | model_agreement (% of step) | 20 at most | stops | stops | 11.8 | cycles | model against schematic |
@@ -48,13 +48,13 @@ Nothing is drawn or extracted yet. The circuit figures come from the schematic (
 
 The circuit rows of the dco, fine and driver benches hold at every corner with margin, the tightest being the range ends (3.875 GHz at ss against 3.92, and 4.119 GHz at ff against 4.08). The model rows come from `model` bench runs at each corner, which measure the bank tables, the impulse sensitivity function, the tank's noise and the detector in short transistor runs and then run the logic itself (through Verilator) around the fitted model. Lock from reset takes about 35 us at every corner, of which the searches take 23 us. The tracking bandwidth sits near 2 MHz with a Kp of 1/32 LSB, and falls to about 1.4 MHz at a whole fine code, where the modulator stops dithering. The settling run starts 25 ps early with the automatic gear sequence and reaches the tracking gear at every corner.
 
-The whole transistor loop at tt had not finished on the present core when this table was written. The sign-off run prints their figures (`signoff run signoff/fuslo.toml`, or `make loop` for the loop alone). On the first core the loop settled to 7.29 ps peak-to-peak at 11.46 mW.
+The whole transistor loop at tt is not met on record for the present core. In a sign-off run from a clean clone of the previous revision, its closed run started 26.6 ps early with presets 1.3 MHz (2.6 fine LSB) fast, because the coarse step was measured above the centre and used across the carry below it. The acquisition gear then rang for the whole 0.7 us, and the last 32 cycles spanned 26.8 ps at 11.29 mW (read from that run's waveform after dropping one time row that wrdata's 9 digits had repeated, which had stopped the bench). The bench now retunes the fine preset once from the frequency measured at the presets, writes 12 digits and runs 0.8 us. That revision has not been run through the loop yet, and `make loop` or the sign-off run prints its figures. On the first core the loop settled to 7.29 ps peak-to-peak at 11.46 mW.
 
 The ten-cycle run meets its three rows at ff but stops at tt and ss, because it aims its 8 ps start at the detector threshold that the model measures with kit-buffer divider edges, and that threshold lies 7 to 8 ps later than the loop's own. It then starts within 2 ps of the loop's threshold, too close to show a step. Its three rows therefore stand in `signoff/pending` with that reason.
 
 | bench | CPU on one core, a run |
 |---|---|
-| loop (tt only) | about 86 minutes: open-loop run 8, aligned run 9, closed run about 69 |
+| loop (tt only) | about 85 minutes: open-loop run 7, aligned run 9 (run twice when the preset is retuned), closed run about 61 |
 | cycles | about 20 minutes a corner, of which the model's block runs take 9 |
 | settle | about 14 minutes a corner |
 | model | about 9 minutes a corner |
@@ -85,7 +85,7 @@ These figures come from the block testbenches, on the schematic, and are not row
 
 ## Quick start
 
-On a fresh machine with the tools below, run the locked transistor loop at typical and print its figures (about 80 minutes on one core):
+On a fresh machine with the tools below, run the locked transistor loop at typical and print its figures (about 85 minutes on one core):
 
 ```
 make loop

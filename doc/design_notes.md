@@ -20,6 +20,8 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **Ten-cycle run aimed at the wrong threshold.** The ten-cycle run places its start 8 ps from the detector threshold that the model bench measures, and that measurement drives the detector from kit buffers whose edges differ from the divider's. The measured threshold sits 7 to 8 ps later than the loop's own (18.9 against 10.8 ps at tt, 22.8 against 16.2 ps at ss), so the run started within 2 ps of the loop's threshold and stopped at tt and ss. At ff it met its rows (no count error, 5.15 ps of correction, 11.8% from the model). The threshold must come from the real divider's edges. This is open.
 
+**Loop rang past its window on the 3 nH core.** The open-loop run measures the coarse step above the centre, and the presets at tt needed one coarse step down, across the bank's carry, so they started 1.3 MHz (2.6 fine LSB) fast. The acquisition gear then rang for the whole 0.7 us run, from -43 ps through +32 ps, and the last 32 cycles spanned 26.8 ps (the clean-clone sign-off run, read after its waveform file had also tripped on wrdata's 9 digits). The bench now retunes the fine preset once from the frequency that the aligned run measures at the presets, writes its waveforms with 12 digits, and runs the closed loop for 0.8 us. The model, given the same presets and start, rang the same way (20.5 ps over the last 32 cycles) and settles to 4.6 ps with the retuned preset.
+
 ## DCO
 
 **Intermediate switch never turned on.** One NMOS switch between the two MIM plates had no DC path at its source and drain, which floated up through junction rectification. The bank moved only 3.6 MHz over codes 0 to 7, and code 0 read above code 1. Each side now has its own switch to ground, so the plate is held at 0 V while the switch is on.
