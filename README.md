@@ -19,7 +19,7 @@ ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
 
 ## Results
 
-Nothing is drawn or extracted yet. The circuit figures come from the schematic (hand-written transistor netlists with estimated wire loads), and the loop figures from the phase-domain model fitted to schematic block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not from a noisy transient. Each row names the bench that made it. The figures were printed by `signoff sim signoff/fuslo.toml BENCH --corner C` runs of the committed cells and logic, except where a note says otherwise.
+Nothing is drawn or extracted yet. The circuit figures come from the schematic (hand-written transistor netlists with estimated wire loads), and the loop figures from the phase-domain model fitted to schematic block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not from a noisy transient. Each row names the bench that made it. The figures were printed by a `signoff run signoff/fuslo.toml` from a clean clone of the previous revision, whose cells, logic and benches are those committed here except the loop bench, which changed after that run as the note below it says.
 
 | row | limit | tt | ss | ff | bench | from |
 |---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Nothing is drawn or extracted yet. The circuit figures come from the schematic (
 | bandwidth (MHz) | 0.8 to 3.2 | 1.98 | 1.98 | 1.86 | model | model |
 | phase_noise (dBc/Hz at 1 MHz, estimate, stretch) | -110 at most at ss | -112.0 | -111.6 | -112.2 | model | model |
 | lock_typical (ps peak-to-peak, last 32 cycles) | 10 at most | 26.8 on the previous revision, see below | | | loop | schematic and logic |
-| power (mW, every analog block) | 50 at most | 11.29 | | | loop | schematic |
+| power (mW, every analog block) | 50 at most | 11.29 on the previous revision | | | loop | schematic |
 | lock_corners (ps peak-to-peak, last 32 cycles) | 10 at most | 1.040 | 1.143 | 0.839 | settle | behavioural oscillator and dividers, other blocks schematic |
 | cycles_count (cycles) | 0 | stops | stops | 0 | cycles | schematic |
 | cycles_correction (ps) | 1 at least | stops | stops | 5.15 | cycles | schematic |
