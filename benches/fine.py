@@ -1,19 +1,14 @@
 #!/usr/bin/env python3
 """Fine bank bench."""
 import math
-import os
 import pathlib
-import re
-import resource
-import shutil
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from spice import BenchError, environment, wrap  # noqa: E402
+from spice import BenchError, environment, run_ngspice, wrap  # noqa: E402
 
 F_TARGET = 4.0e9
 FINE_CODES = 32
@@ -226,26 +221,10 @@ def deck(env, name, schedule, stop):
 
 def simulate(path, stop):
     """Run one deck and return its time and differential tank voltage."""
-    run = path.parent
-    spiceinit = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not spiceinit.exists():
-        raise BenchError(f"{spiceinit} is missing: set PDK_ROOT to the kit's installation")
-    shutil.copy(spiceinit, run / ".spiceinit")
-    log = run / f"{path.stem}.log"
     print(f"simulating {path.name} to {stop * 1e9:.1f} ns", flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=run, stdout=handle, stderr=subprocess.STDOUT,
-                              env=dict(os.environ, PDK="ihp-sg13g2"))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    _, seconds = run_ngspice(path)
     print(f"{path.stem} took {seconds:.1f} s of CPU", flush=True)
-    text = log.read_text()
-    fatal = re.search(r"^(Error|.*fatal|.*Timestep too small|.*simulation aborted|.*doAnalyses).*$", text, re.M | re.I)
-    if done.returncode != 0 or fatal:
-        tail = "\n".join(text.splitlines()[-20:])
-        raise BenchError(f"{path.name} failed (exit {done.returncode}): {fatal.group(0) if fatal else ''}\n{tail}")
-    time, tank = read_tank(run / f"{path.stem}.dat", stop)
+    time, tank = read_tank(path.parent / f"{path.stem}.dat", stop)
     return time, tank, seconds
 
 

@@ -1,18 +1,14 @@
 #!/usr/bin/env python3
 """Fuslo loop bench"""
 import argparse
-import os
 import pathlib
 import re
-import resource
-import shutil
-import subprocess
 import sys
 
 import numpy as np
 
 import measure
-from spice import BenchError, environment, wrap
+from spice import BenchError, environment, run_ngspice, wrap
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build/cosim/fuslo_cosim.so"
@@ -24,9 +20,9 @@ F_TARGET = RATIO * F_REF
 STEP = 5e-12
 CENTRE = (16, 1, 16)
 
-# Start the divider early, away from the detector's threshold, which sits about 11 ps late at tt
-PHASE_ERROR = -25e-12
-LOOP_TIME = 0.8e-6
+# Start the divider on the reference edge, early of the detector's threshold (about 11 ps late at tt)
+PHASE_ERROR = 0.0
+LOOP_TIME = 0.5e-6
 LAST_CYCLES = 32
 
 # Reference edges and reset
@@ -46,14 +42,21 @@ GEAR_ACQUISITION = 1 << 3
 # The edge after the one that takes a preset or control write moves the codes
 CODE_LATENCY = 1
 
-# Open-loop settings in order, one register write a cycle apart: centre, one coarse, four inter and eight fine steps
-SETTINGS = [CENTRE, (17, 1, 16), (17, 5, 16), (17, 5, 24)]
+# The tank's phase follows a code step as if the step came this long after the reference source edge.
+# It covers the logic, the bridges, the bank driver and the bank's own settling.
+CODE_DELAY = 0.5e-9
+
+# Open-loop settings in order, one register write a cycle apart: centre, a coarse step down and up, four inter
+# and eight fine steps. The binary coarse bank steps unevenly across a carry (16 to 15), so the presets take
+# the coarse step measured on the target's side.
+SETTINGS = [CENTRE, (15, 1, 16), (17, 1, 16), (17, 5, 16), (17, 5, 24)]
 START_UP = 20e-9
 WINDOW_MARGIN = 2e-9
 SETTLED_AMPLITUDE = 0.2
 
 CODES = [f"code_c{i}" for i in range(5)] + [f"code_i{i}" for i in range(3)] + [f"code_f{i}" for i in range(31)]
 TANK = ["v(xtop.tank_p)", "v(xtop.tank_n)"]
+DIVIDER = ["v(ref_clk)", "v(xtop.div)", "v(xtop.div_b)"]
 READOUTS = ["coarse", "inter", "fine"]
 
 
@@ -220,26 +223,10 @@ def deck(env, name, rows, shift, shift_from, stop, probes, top):
 
 
 def simulate(env, path):
-    run = path.parent
-    log = run / f"{path.stem}.log"
-    spiceinit = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not spiceinit.exists():
-        raise BenchError(f"{spiceinit} is missing: set PDK_ROOT to the kit's installation")
-    shutil.copy(spiceinit, run / ".spiceinit")
     print(f"simulating {path.name}", flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=run, stdout=handle, stderr=subprocess.STDOUT,
-                              env=dict(os.environ, PDK="ihp-sg13g2"))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    print(f"{path.name} took {cpu:.0f} s of CPU", flush=True)
-    text = log.read_text()
-    fatal = re.search(r"^(Error|.*fatal|.*Timestep too small|.*simulation aborted|.*doAnalyses).*$", text, re.M | re.I)
-    if done.returncode != 0 or fatal:
-        tail = "\n".join(text.splitlines()[-20:])
-        raise BenchError(f"{path.name} failed (exit {done.returncode}): {fatal.group(0) if fatal else ''}\n{tail}")
-    return measure.read_wrdata(run / f"{path.stem}.dat")
+    _, seconds = run_ngspice(path)
+    print(f"{path.name} took {seconds:.0f} s of CPU", flush=True)
+    return measure.read_wrdata(path.parent / f"{path.stem}.dat")
 
 
 def tank(waves):
@@ -276,13 +263,17 @@ def open_loop(env, top):
     """Measure the oscillator at the centre codes and one step of each bank."""
     writes = preset_writes((CENTRE[0], CENTRE[1], CENTRE[2] * 8))
     windows = [(START_UP, edge_time(writes[-1][0] + 1 + CODE_LATENCY))]
-    for index, (coarse, inter, fine) in enumerate(SETTINGS[1:]):
+    for before, after in zip(SETTINGS, SETTINGS[1:]):
+        changed = [index for index in range(3) if before[index] != after[index]]
+        if len(changed) != 1:
+            raise BenchError(f"open-loop settings {before} and {after} must differ in one bank")
+        address = [PRESET_COARSE, PRESET_INTER, PRESET_FINE][changed[0]]
+        value = after[changed[0]] * (8 if address == PRESET_FINE else 1)
         edge = writes[-1][0] + 1
-        address, value = [(PRESET_COARSE, coarse), (PRESET_INTER, inter), (PRESET_FINE, fine * 8)][index]
         writes.append((edge, address, value))
         windows.append((edge_time(edge + CODE_LATENCY) + WINDOW_MARGIN, edge_time(edge + CODE_LATENCY + 1)))
     stop = windows[-1][1] + 0.2e-9
-    path = deck(env, "open", bus_rows(writes), 0.0, None, stop, TANK + READOUTS, top)
+    path = deck(env, "open", bus_rows(writes), 0.0, None, stop, DIVIDER + TANK + READOUTS, top)
     waves = simulate(env, path)
     found = []
     for (start, stop), setting in zip(windows, SETTINGS):
@@ -290,36 +281,26 @@ def open_loop(env, top):
         found.append(settled_frequency(waves, start, stop))
         print(f"codes {setting}: {found[-1] / 1e9:.6f} GHz", flush=True)
     centre = found[0]
-    steps = {"coarse": found[1] - found[0], "inter": (found[2] - found[1]) / 4, "fine": (found[3] - found[2]) / 8}
+    steps = {"coarse down": found[0] - found[1], "coarse up": found[2] - found[0],
+             "inter": (found[3] - found[2]) / 4, "fine": (found[4] - found[3]) / 8}
     for name, value in steps.items():
         print(f"{name} step {value / 1e6:.3f} MHz", flush=True)
         if value <= 0:
-            raise BenchError(f"the {name} bank lowers the frequency as its code rises")
-    return centre, steps
+            raise BenchError(f"the {name} step lowers the frequency as its code rises")
+    return centre, steps, waves
 
 
 def choose_presets(centre, steps):
     """Codes nearest the target with the fine bank near mid-code."""
     error = F_TARGET - centre
-    coarse = 16 + int(round(error / steps["coarse"]))
-    error -= (coarse - 16) * steps["coarse"]
+    coarse_step = steps["coarse up"] if error > 0 else steps["coarse down"]
+    coarse = 16 + int(round(error / coarse_step))
+    error -= (coarse - 16) * coarse_step
     inter = min(7, max(0, 1 + int(round(error / steps["inter"]))))
     error -= (inter - 1) * steps["inter"]
     fine = 16 + error / steps["fine"]
     if not (0 <= coarse <= 31 and 2 <= fine <= 29):
         raise BenchError(f"no preset reaches {F_TARGET / 1e9} GHz (coarse {coarse}, fine {fine:.2f})")
-    return coarse, inter, int(round(fine * 8))
-
-
-def retuned_presets(presets, frequency, fine_step):
-    """Presets with the fine code moved by the measured frequency error, or None within half an LSB."""
-    offset = (frequency - F_TARGET) / fine_step
-    if abs(offset) <= 0.5:
-        return None
-    coarse, inter, fine = presets
-    fine = fine / 8 - offset
-    if not 2 <= fine <= 29:
-        raise BenchError(f"the fine preset would move to {fine:.2f} to remove {offset:.2f} LSB")
     return coarse, inter, int(round(fine * 8))
 
 
@@ -363,22 +344,46 @@ def divider_errors(waves, start, vdd):
     return measure.edge_errors(reference, divider)
 
 
-def aligned_run(env, top, schedule):
-    """Hold the presets and find the divider-to-reference time at the release edge."""
-    stop = schedule.release_edge(0.0) + 2.2 * T_REF
-    probes = ["v(ref_clk)", "v(xtop.div)", "v(xtop.div_b)", *TANK, *READOUTS]
-    path = deck(env, "aligned", schedule.rows(0.0, released=False), 0.0, schedule.shift_from, stop, probes, top)
-    waves = simulate(env, path)
-    check_codes(waves, *schedule.hold_window(0.0), schedule.codes())
-    frequency = settled_frequency(waves, *schedule.hold_window(0.0))
-    start = schedule.release_edge(0.0) - T_REF / 2
-    return frequency, divider_errors(waves, start, float(env["SIGNOFF_VDD"]))[0]
+def preset_frequency(centre, steps, presets):
+    """Frequency at the presets from the open-loop steps."""
+    coarse, inter, fine = presets
+    coarse_step = steps["coarse up"] if coarse > 16 else steps["coarse down"]
+    return centre + (coarse - 16) * coarse_step + (inter - 1) * steps["inter"] + (fine / 8 - 16) * steps["fine"]
+
+
+def release_error(waves, schedule, centre, predicted, vdd):
+    """Divider-to-ref_clk time at the release edge of an unshifted run, from the open run's divider phase.
+
+    The open run holds the centre codes up to the edge where the closed run's codes move to the
+    presets, so both runs share the tank's phase up to that change. From there the divider's next
+    edge comes the same number of oscillator cycles later, at the preset frequency. The tank's phase
+    also steps while the banks switch (about 6 ps across the coarse carry at tt), which this leaves out.
+    """
+    time = waves["time"]
+    change = edge_time(schedule.codes_from) + CODE_DELAY
+    divider = measure.crossings(time, waves["v(xtop.div)"] - waves["v(xtop.div_b)"], 0.0, "rise")
+    after = divider[divider > change]
+    if len(after) == 0 or after[0] > change + T_REF:
+        raise BenchError(f"the open run has no divider edge within a cycle after {change * 1e9:.2f} ns")
+
+    # find ref_clk's delay behind its source
+    reference = measure.crossings(time, waves["v(ref_clk)"], vdd / 2, "rise")
+    delays = reference - np.array([edge_time(index) for index in range(len(reference))])
+    if len(reference) < 3 or (np.abs(delays) > T_REF / 4).any():
+        raise BenchError("ref_clk does not follow the reference source")
+
+    # carry the divider phase to the release edge
+    release = edge_time(schedule.release) + delays[-1]
+    edge = change + centre * (after[0] - change) / predicted
+    while edge < release - T_REF / 2:
+        edge += RATIO / predicted
+    return edge - release
 
 
 def closed_loop(env, top, schedule, shift):
     """Release the loop from the presets with the reference edges shifted."""
     release = schedule.release_edge(shift)
-    probes = ["v(ref_clk)", "v(xtop.div)", "v(xtop.div_b)", "i(vdd)"]
+    probes = [*DIVIDER, *TANK, *READOUTS, "i(vdd)"]
     path = deck(env, "closed", schedule.rows(shift), shift, schedule.shift_from, release + LOOP_TIME, probes, top)
     return simulate(env, path), release - T_REF / 2
 
@@ -418,31 +423,22 @@ def loop(top):
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
     print(f"mos_devices = {mos_devices([env['SIGNOFF_NETLIST'], top])}", flush=True)
-    centre, steps = open_loop(env, top)
+    centre, steps, waves = open_loop(env, top)
     presets = choose_presets(centre, steps)
-    print(f"presets: coarse {presets[0]}, inter {presets[1]}, fine {presets[2] / 8:.3f}", flush=True)
+    predicted = preset_frequency(centre, steps, presets)
+    print(f"presets: coarse {presets[0]}, inter {presets[1]}, fine {presets[2] / 8:.3f}, "
+          f"predicted {predicted / 1e9:.6f} GHz", flush=True)
 
-    # align the divider
+    # shift the reference to start the divider at the phase error
     schedule = Schedule(presets)
-    frequency, error = aligned_run(env, top, schedule)
-    print(f"aligned run: {error * 1e12:.2f} ps at the release edge", flush=True)
-
-    # retune the fine preset once
-    # A coarse step taken across a carry differs from the one measured above the centre, and a
-    # preset left a few LSB off makes the acquisition gear ring for longer than the run.
-    retuned = retuned_presets(presets, frequency, steps["fine"])
-    if retuned:
-        print(f"preset frequency {frequency / 1e9:.6f} GHz, fine preset moved to {retuned[2] / 8:.3f}", flush=True)
-        presets = retuned
-        schedule = Schedule(presets)
-        frequency, error = aligned_run(env, top, schedule)
-        print(f"aligned run: {error * 1e12:.2f} ps at the release edge", flush=True)
+    error = release_error(waves, schedule, centre, predicted, vdd)
     shift = (error - PHASE_ERROR) % T_REF
-    preset_error = frequency - F_TARGET
-    print(f"open-loop frequency at the presets {frequency / 1e9:.6f} GHz", flush=True)
+    print(f"predicted {error * 1e12:.2f} ps at the release edge, reference shift {shift * 1e12:.1f} ps", flush=True)
 
     # release the loop
     waves, start = closed_loop(env, top, schedule, shift)
+    check_codes(waves, *schedule.hold_window(shift), schedule.codes())
+    preset_error = settled_frequency(waves, *schedule.hold_window(shift)) - F_TARGET
     errors = divider_errors(waves, start, vdd)
     window = measure.last_values(errors, LAST_CYCLES)
     time = waves["time"]

@@ -3,12 +3,8 @@
 
 import argparse
 import math
-import os
 import pathlib
 import re
-import resource
-import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -21,7 +17,7 @@ sys.path.append(str(BENCHES))
 
 import measure  # noqa: E402
 import spice  # noqa: E402
-from spice import BenchError, wrap  # noqa: E402
+from spice import BenchError, run_ngspice, wrap  # noqa: E402
 from model import filter as loop_filter  # noqa: E402
 from model import noise, response  # noqa: E402
 from model.dco import CENTRE, COARSE_CODES, FINE_CODES, INTER_CODES, Dco  # noqa: E402
@@ -58,13 +54,23 @@ TRACK_CYCLES = 24000
 TRACK_SETTLE = 6000
 
 # Reference path
-REF_STEP = 1e-12
+# Step at most 5 ps as the loop decks do, so the detector sees the edges that the loop gives it.
+REF_STEP = 5e-12
 REF_AMPLITUDE = 0.8
 REF_EDGE = 100e-12
-DIV_EDGE = 30e-12
-COARSE_SWEEP = np.arange(-60e-12, 181e-12, 20e-12)
-FINE_SPAN = 24e-12
-FINE_CYCLES = 17
+T_CLOCK = T_REF / response.RATIO
+CLOCK_EDGE = 30e-12
+RESET_EDGE = 50e-12
+RAMP_RISES = 16
+# Clock the divider ahead of the reference source by about its delay less the reference buffer's
+# at tt (480 and 85 ps), so the coarse sweep straddles the threshold from ss to ff.
+DIVIDER_LEAD = 400e-12
+COARSE_SWEEP = np.arange(-280e-12, 281e-12, 40e-12)
+FINE_SPAN = 40e-12
+FINE_CYCLES = 21
+# Split the refine's 2 ps bracket in 0.4 ps steps, reaching 1.2 ps past it on each side.
+NARROW_SPAN = 4.4e-12
+NARROW_CYCLES = 12
 # A StrongARM of this size integrates on about 2 fF a side, so kT/C over an integration gain
 # of about 3 gives 0.5 mV at its input. The figure is stated, because ngspice cannot run .noise
 # on a clocked latch.
@@ -75,17 +81,6 @@ CODES = [f"code_c{i}" for i in range(5)] + [f"code_i{i}" for i in range(3)] + [f
 
 class DeadOscillator(BenchError):
     pass
-
-
-def environment():
-    env = spice.environment()
-
-    # copy the kit's ngspice start-up file beside the decks
-    spiceinit = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not spiceinit.exists():
-        raise BenchError(f"{spiceinit} is missing: set PDK_ROOT to the kit's installation")
-    shutil.copy(spiceinit, pathlib.Path(env["SIGNOFF_DIR"]) / ".spiceinit")
-    return env
 
 
 def code_bits(codes):
@@ -100,21 +95,9 @@ def simulate(env, name, text, outputs=()):
     run = pathlib.Path(env["SIGNOFF_DIR"])
     path = run / f"{name}.sp"
     path.write_text(text)
-    log = run / f"{name}.log"
     print(f"simulating {path.name}", flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=run, stdout=handle, stderr=subprocess.STDOUT,
-                              env=dict(os.environ, PDK="ihp-sg13g2"))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"{name} took {cpu:.1f} s of CPU", flush=True)
-    text = log.read_text()
-    fatal = re.search(r"^(Error|.*fatal|.*Timestep too small|.*simulation aborted|.*doAnalyses|.*not available).*$",
-                      text, re.M | re.I)
-    if done.returncode != 0 or fatal:
-        tail = "\n".join(text.splitlines()[-20:])
-        raise BenchError(f"{path.name} failed (exit {done.returncode}): {fatal.group(0) if fatal else ''}\n{tail}")
+    text, seconds = run_ngspice(path)
+    print(f"{name} took {seconds:.1f} s of CPU", flush=True)
     for output in outputs:
         if not (run / output).exists():
             raise BenchError(f"{path.name} wrote no {output}")
@@ -379,23 +362,50 @@ def measure_tank_noise(env, bias, frequency_hz):
     return density ** 2
 
 
+def clock_points(vdd, offsets):
+    """Divider clock points, with rise 32 (c + 1), which makes the divider edge of cycle c, moved by offsets[c].
+
+    Each offset comes in over the 16 rises between two such rises, since a jump of a whole clock
+    period makes the divider skip a count.
+    """
+    ratio = response.RATIO
+    hold = (ratio - RAMP_RISES) // 2
+    knots = [ratio * (cycle + 1) + side for cycle in range(len(offsets)) for side in (-hold, hold)]
+    values = [offset for offset in offsets for _ in range(2)]
+    points = [(0.0, 0.0)]
+    for rise in range(1, ratio * (len(offsets) + 1)):
+        start = rise * T_CLOCK - DIVIDER_LEAD + float(np.interp(rise, knots, values))
+        if start < CLOCK_EDGE:
+            continue
+        points += [(start - CLOCK_EDGE / 2, 0.0), (start + CLOCK_EDGE / 2, vdd),
+                   (start + T_CLOCK / 2 - CLOCK_EDGE / 2, vdd), (start + T_CLOCK / 2 + CLOCK_EDGE / 2, 0.0)]
+    return points
+
+
 def reference_deck(env, name, offsets, with_noise):
-    """Reference buffer and detector, with the divider edges offset cycle by cycle."""
+    """Reference buffer, divider and detector, with the divider clock offset cycle by cycle.
+
+    The first two cycles hold the first offset while the divider leaves its reset and the reference
+    buffer settles.
+    """
     vdd = float(env["SIGNOFF_VDD"])
     low, high = vdd / 2 - REF_AMPLITUDE / 2, vdd / 2 + REF_AMPLITUDE / 2
     cycles = len(offsets) + 2
-    reference = [f"0 {low:.4f}"]
-    div = [(0.0, 0.0)]
+
+    # start the reference at its mean level, so its input coupling starts charged
+    reference = [f"0 {vdd / 2:.4f}"]
+    level = vdd / 2
     for cycle in range(cycles):
         edge = (cycle + 1) * T_REF
-        reference += [f"{edge:.6e} {low:.4f}", f"{edge + REF_EDGE:.6e} {high:.4f}",
+        reference += [f"{edge:.6e} {level:.4f}", f"{edge + REF_EDGE:.6e} {high:.4f}",
                       f"{edge + T_REF / 2:.6e} {high:.4f}", f"{edge + T_REF / 2 + REF_EDGE:.6e} {low:.4f}"]
-        offset = offsets[cycle - 2] if cycle >= 2 else 0.0
-        rise = edge + offset
-        div += [(rise - DIV_EDGE / 2, 0.0), (rise + DIV_EDGE / 2, vdd),
-                (rise + T_REF / 2 - DIV_EDGE / 2, vdd), (rise + T_REF / 2 + DIV_EDGE / 2, 0.0)]
-    div_b = " ".join(f"{time:.6e} {vdd - level:.4f}" for time, level in div)
-    div = " ".join(f"{time:.6e} {level:.4f}" for time, level in div)
+        level = low
+
+    # release the divider reset while the clock is low, 31 rises before the edge of cycle 1
+    swept = [offsets[0]] * 2 + list(offsets)
+    clock = " ".join(f"{time:.6e} {value:.4f}" for time, value in clock_points(vdd, swept))
+    release = (response.RATIO + 1.75) * T_CLOCK - DIVIDER_LEAD + offsets[0]
+    reset = f"pwl(0 {vdd:.4f} {release - RESET_EDGE / 2:.6e} {vdd:.4f} {release + RESET_EDGE / 2:.6e} 0)"
     stop = (cycles + 1) * T_REF
     lines = [
         f"* Fuslo model reference path {name}",
@@ -411,18 +421,15 @@ def reference_deck(env, name, offsets, with_noise):
         "Rref ref_source ref_in 50",
         "Xrefbuf ref_in ref_clk vdd 0 refbuf",
         "",
-        "* divider outputs through kit buffers with 30 ps source edges",
-        wrap(f"Vdiv div_source 0 pwl({div})"),
-        wrap(f"Vdiv_b div_b_source 0 pwl({div_b})"),
-        "Xdiv_driver div div_source vdd 0 sg13g2_buf_2",
-        "Xdiv_b_driver div_b div_b_source vdd 0 sg13g2_buf_2",
+        "* divider clock with 30 ps edges, and its reset",
+        wrap(f"Vclock clk4g 0 pwl({clock})"),
+        f"Vreset div_rst 0 {reset}",
+        "Xdivider clk4g div_rst div div_b div8 vdd 0 divider",
+        "Cdiv8_pin div8 0 4f",
         "",
-        "* detector with the logic pins and wires",
+        "* detector with the logic pins",
         "Xbbpd ref_clk div div_b bb_up vdd 0 bbpd",
-        "Cref_wire ref_clk 0 15f",
         "Cref_pin ref_clk 0 4f",
-        "Cdiv_wire div 0 5f",
-        "Cdiv_b_wire div_b 0 5f",
         "Cup_pin bb_up 0 4f",
         "",
         ".control",
@@ -441,7 +448,7 @@ def reference_deck(env, name, offsets, with_noise):
     probes = "v(ref_clk) v(div) v(div_b) v(bb_up) v(xrefbuf.stage1) v(xbbpd.div_inv) v(xbbpd.div_b_inv)"
     lines += [
         f"save {probes}",
-        f"tran {REF_STEP:.3e} {stop:.4e} 0 {REF_STEP:.3e}",
+        f"tran 1p {stop:.4e} 0 {REF_STEP:.3e}",
         f"wrdata {name}.dat {probes}",
         "quit 0",
         ".endc",
@@ -467,6 +474,34 @@ def detector_decisions(env, name, offsets, with_noise=False):
     return errors, decisions, waves, reference, text
 
 
+def alternating_offsets(centre, span, cycles):
+    """Offsets evenly spread over span around centre, taken from both ends inward in turn."""
+    steps = np.linspace(-span / 2, span / 2, cycles)
+    order = np.ravel(np.column_stack([np.arange(cycles), np.arange(cycles)[::-1]]))[:cycles]
+    return list(centre + steps[order])
+
+
+def narrow_offsets(offsets, errors, decisions, delays):
+    """Offsets of the narrow pass around the refine's bracketing calls, each moved by its cycle's ref_clk delay.
+
+    The reference buffer's delay settles by about 3 ps over a deck, 0.5 ps a cycle at first, which would
+    stretch the pass's errors to nearly twice its spacing. Every reference deck starts the same
+    reference source the same way, so the refine's delays, cycle by cycle, stand for the pass's.
+    """
+    if len(delays) < NARROW_CYCLES or len(delays) != len(offsets):
+        raise BenchError(f"{len(delays)} ref_clk delays for {len(offsets)} offsets and {NARROW_CYCLES} narrow cycles")
+    aimed = np.asarray(offsets) - np.asarray(delays)
+    early = aimed[~decisions][np.argmax(errors[~decisions])]
+    late = aimed[decisions][np.argmin(errors[decisions])]
+    centred = alternating_offsets(0.5 * (early + late), NARROW_SPAN, NARROW_CYCLES)
+    return list(np.array(centred) + np.asarray(delays[:NARROW_CYCLES]))
+
+
+def print_calls(errors, decisions):
+    for error, decision in sorted(zip(errors, decisions)):
+        print(f"divider {error * 1e12:8.2f} ps late: bb_up {int(decision)}")
+
+
 def threshold_from(errors, decisions):
     """Midpoint between the latest early call and the earliest late call; overlapping calls fail."""
     late = errors[decisions]
@@ -487,13 +522,20 @@ def measure_reference(env):
 
     # refine around the rough threshold, alternating sides
     skew = float(np.mean(COARSE_SWEEP - errors))
-    steps = np.linspace(-FINE_SPAN / 2, FINE_SPAN / 2, FINE_CYCLES)
-    order = np.ravel(np.column_stack([np.arange(FINE_CYCLES), np.arange(FINE_CYCLES)[::-1]]))[:FINE_CYCLES]
-    offsets = list(rough + skew + steps[order])
-    errors, decisions, waves, reference, text = detector_decisions(env, "refine", offsets, with_noise=True)
-    threshold, resolution = threshold_from(errors, decisions)
-    for error, decision in sorted(zip(errors, decisions)):
-        print(f"divider {error * 1e12:8.2f} ps late: bb_up {int(decision)}")
+    offsets = np.array(alternating_offsets(rough + skew, FINE_SPAN, FINE_CYCLES))
+    errors, decisions, waves, reference, text = detector_decisions(env, "refine", list(offsets), with_noise=True)
+    refined, _ = threshold_from(errors, decisions)
+    print_calls(errors, decisions)
+    print(f"refined threshold {refined * 1e12:.2f} ps", flush=True)
+
+    # narrow around the two calls that bracket it
+    # Swept cycle k follows the two held cycles, so its source edge is at (k + 3) T_REF.
+    delays = reference - (np.arange(len(reference)) + 3) * T_REF
+    print("ref_clk delays " + " ".join(f"{delay * 1e12:.2f}" for delay in delays) + " ps", flush=True)
+    aimed = narrow_offsets(offsets, errors, decisions, delays)
+    narrow_errors, narrow_decisions, _, _, _ = detector_decisions(env, "narrow", aimed)
+    threshold, resolution = threshold_from(narrow_errors, narrow_decisions)
+    print_calls(narrow_errors, narrow_decisions)
 
     # reference buffer: input stage noise over its slope
     stage_noise = logged_values(text, "stage_noise")[0]
@@ -652,7 +694,7 @@ def main():
     parser.add_argument("bench", choices=["model", "cycles"])
     args = parser.parse_args()
     try:
-        env = environment()
+        env = spice.environment()
         print(f"corner {env['SIGNOFF_CORNER']}", flush=True)
         blocks = measure_blocks(env)
         fitted = fit_model(blocks)

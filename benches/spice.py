@@ -1,5 +1,13 @@
 """Deck helpers shared by the command benches"""
 import os
+import pathlib
+import re
+import resource
+import shutil
+import subprocess
+
+FATAL = re.compile(r"^(Error|.*fatal|.*Timestep too small|.*simulation aborted|.*doAnalyses|.*not available).*$",
+                   re.M | re.I)
 
 
 class BenchError(Exception):
@@ -26,3 +34,33 @@ def wrap(words, width=100):
             line = f"{line} {word}" if line else word
     lines.append(line)
     return "\n".join(lines)
+
+
+def run_ngspice(path):
+    """Run one deck in its folder with the kit's .spiceinit, and return its log and CPU seconds.
+
+    A non-zero exit or any fatal line in the log fails, since ngspice can stop a run and still exit 0.
+    """
+    path = pathlib.Path(path)
+    run = path.parent
+    spiceinit = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not spiceinit.exists():
+        raise BenchError(f"{spiceinit} is missing: set PDK_ROOT to the kit's installation")
+    shutil.copy(spiceinit, run / ".spiceinit")
+
+    # run and count the child's CPU
+    log = run / f"{path.stem}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=run, stdout=handle, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, PDK="ihp-sg13g2"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    # refuse a failed run
+    text = log.read_text()
+    fatal = FATAL.search(text)
+    if done.returncode != 0 or fatal:
+        tail = "\n".join(text.splitlines()[-20:])
+        raise BenchError(f"{path.name} failed (exit {done.returncode}): {fatal.group(0) if fatal else ''}\n{tail}")
+    return text, seconds

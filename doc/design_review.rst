@@ -50,7 +50,7 @@ Before design work the plan was checked against the requirements by working conc
    * - R8
      - high
      - A whole transistor loop through lock, gear shift and 32 measured cycles takes about 90 minutes a corner.
-     - The whole transistor loop runs at tt in the acquisition gear from a 25 ps phase error, with presets from a short open-loop run of the same deck, retuned once from the frequency that the aligned run measures at them. The closed run is 0.8 us on the 3 nH core (0.7 us on the first core). Every corner uses the settling run and the ten-cycle run.
+     - The whole transistor loop runs at tt in the acquisition gear, with presets from a short open-loop run of the same deck, which also gives the divider's phase. The closed run starts about 10 ps early of the detector's threshold and lasts 0.5 us on the 3 nH core (0.7 us on the first core). Every corner uses the settling run and the ten-cycle run.
      - ``loop`` bench at tt (rows ``lock_typical`` and ``power``), ``settle`` bench (row ``lock_corners``) and ``cycles`` bench (rows ``cycles_count``, ``cycles_correction`` and ``model_agreement``) at every corner.
    * - R9
      - medium

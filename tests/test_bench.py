@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.append(str(ROOT / "benches"))
 import loop  # noqa: E402
 
-STEPS = {"coarse": 18e6, "inter": 3.6e6, "fine": 0.5e6}
+STEPS = {"coarse down": 18e6, "coarse up": 18e6, "inter": 3.6e6, "fine": 0.5e6}
 
 
 # Presets
@@ -21,7 +21,7 @@ STEPS = {"coarse": 18e6, "inter": 3.6e6, "fine": 0.5e6}
 def test_presets_land_on_target():
     print("choosing presets 25 MHz below target")
     coarse, inter, fine = loop.choose_presets(4.0e9 - 25e6, STEPS)
-    reached = 4.0e9 - 25e6 + (coarse - 16) * STEPS["coarse"] + (inter - 1) * STEPS["inter"] + (fine / 8 - 16) * STEPS["fine"]
+    reached = loop.preset_frequency(4.0e9 - 25e6, STEPS, (coarse, inter, fine))
     assert coarse == 17 and inter == 3
     assert abs(reached - 4.0e9) <= STEPS["fine"] / 16
 
@@ -34,23 +34,37 @@ def test_presets_move_the_right_way():
     assert low[1:] > high[1:]
 
 
-def test_retune_moves_fine_against_the_error():
-    print("retuning presets 1.3 MHz fast and 1.3 MHz slow")
-    fast = loop.retuned_presets((15, 2, 149), 4.0e9 + 1.3e6, 0.5e6)
-    slow = loop.retuned_presets((15, 2, 149), 4.0e9 - 1.3e6, 0.5e6)
-    assert fast == (15, 2, 128)
-    assert slow == (15, 2, 170)
+def test_presets_take_the_coarse_step_below():
+    print("choosing presets 13.5 MHz above target with uneven coarse steps")
+    steps = dict(STEPS, **{"coarse down": 20e6})
+    coarse, inter, fine = loop.choose_presets(4.0e9 + 13.5e6, steps)
+    reached = loop.preset_frequency(4.0e9 + 13.5e6, steps, (coarse, inter, fine))
+    assert coarse == 15
+    assert abs(reached - 4.0e9) <= steps["fine"] / 16
 
 
-def test_retune_leaves_a_close_preset():
-    print("retuning a preset 0.2 MHz off")
-    assert loop.retuned_presets((15, 2, 149), 4.0e9 + 0.2e6, 0.5e6) is None
+def divider_waves(centre, preset, change, stop, buffer_delay=40e-12, phase=11.3):
+    """ref_clk and divider outputs of a tank at centre that moves to preset at change."""
+    time = np.arange(0.0, stop, 1e-12)
+    cycles = phase + np.where(time < change, centre * time, centre * change + preset * (time - change))
+    divider = np.where((cycles % loop.RATIO) < loop.RATIO / 2, 1.0, -1.0)
+    since = time - loop.REF_DELAY - buffer_delay
+    reference = np.where((since % loop.T_REF) < loop.T_REF / 2, 1.2, 0.0) * (since >= 0)
+    return {"time": time, "v(ref_clk)": reference, "v(xtop.div)": divider / 2, "v(xtop.div_b)": -divider / 2}
 
 
-def test_retune_past_the_fine_range_fails():
-    print("retuning a preset 10 MHz off")
-    with pytest.raises(loop.BenchError):
-        loop.retuned_presets((15, 2, 149), 4.0e9 + 10e6, 0.5e6)
+def test_release_error_carries_the_divider_phase():
+    print("predicting the divider phase at the release edge from an open run at the centre codes")
+    schedule = loop.Schedule((15, 2, 124))
+    change = loop.edge_time(schedule.codes_from) + loop.CODE_DELAY
+    stop = loop.edge_time(schedule.release) + 2.2 * loop.T_REF
+    centre, preset = 4.0135e9, 4.0002e9
+    open_waves = divider_waves(centre, centre, change, stop)
+    closed_waves = divider_waves(centre, preset, change, stop)
+    predicted = loop.release_error(open_waves, schedule, centre, preset, 1.2)
+    actual = loop.divider_errors(closed_waves, loop.edge_time(schedule.release) - loop.T_REF / 2, 1.2)[0]
+    print(f"predicted {predicted * 1e12:.2f} ps, waveform {actual * 1e12:.2f} ps")
+    assert predicted == pytest.approx(actual, abs=0.5e-12)
 
 
 def test_presets_out_of_range_fail():
@@ -293,15 +307,15 @@ def fake_open_run(tmp_path, columns):
 
 def test_bank_that_lowers_the_frequency_fails(tmp_path):
     print("running the loop bench on an oscillator whose inter bank steps down")
-    done = fake_open_run(tmp_path, open_loop_waves([3.98e9, 3.998e9, 3.99e9, 3.994e9]))
+    done = fake_open_run(tmp_path, open_loop_waves([3.98e9, 3.962e9, 3.998e9, 3.99e9, 3.994e9]))
     assert_no_figures(done)
-    coarse = re.search(r"coarse step ([-0-9.]+) MHz", done.stdout)
+    coarse = re.search(r"coarse up step ([-0-9.]+) MHz", done.stdout)
     assert coarse and float(coarse.group(1)) == pytest.approx(18.0, abs=0.01)
-    assert "the inter bank lowers the frequency" in done.stderr
+    assert "the inter step lowers the frequency" in done.stderr
 
 
 def test_dying_tank_fails(tmp_path):
     print("running the loop bench on a tank that decays in the last window")
-    done = fake_open_run(tmp_path, open_loop_waves([3.98e9, 3.998e9, 4.012e9, 4.016e9], [0.5, 0.5, 0.5, 0.02]))
+    done = fake_open_run(tmp_path, open_loop_waves([3.98e9, 3.962e9, 3.998e9, 4.012e9, 4.016e9], [0.5, 0.5, 0.5, 0.5, 0.02]))
     assert_no_figures(done)
     assert "not running steadily" in done.stderr

@@ -42,6 +42,61 @@ def test_threshold_sits_between_the_calls():
     assert threshold == pytest.approx(12e-12)
 
 
+def test_narrow_offsets_alternate_inward_around_the_centre():
+    print("narrow pass offsets around -9 ps")
+    offsets = np.array(bench.alternating_offsets(-9e-12, bench.NARROW_SPAN, bench.NARROW_CYCLES))
+    spacing = bench.NARROW_SPAN / (bench.NARROW_CYCLES - 1)
+    assert len(offsets) == bench.NARROW_CYCLES
+    assert spacing == pytest.approx(0.4e-12)
+    assert np.allclose(np.diff(np.sort(offsets)), spacing, rtol=0, atol=1e-18)
+    assert np.mean(offsets) == pytest.approx(-9e-12, abs=1e-18)
+
+    # check the ends first, then alternate sides, moving inward
+    distances = offsets + 9e-12
+    assert distances[0] == pytest.approx(-bench.NARROW_SPAN / 2)
+    assert distances[1] == pytest.approx(bench.NARROW_SPAN / 2)
+    assert (np.sign(distances[::2]) < 0).all() and (np.sign(distances[1::2]) > 0).all()
+    assert (np.diff(np.abs(distances[::2])) < 0).all() and (np.diff(np.abs(distances[1::2])) < 0).all()
+
+
+def settling_refine(threshold=10e-12):
+    """Refine calls of a detector at threshold, with ref_clk settling by 3 ps over the deck."""
+    offsets = np.array(bench.alternating_offsets(-130e-12, bench.FINE_SPAN, bench.FINE_CYCLES))
+    delays = 121e-12 + 3e-12 * np.exp(-np.arange(bench.FINE_CYCLES) / 6)
+    errors = offsets - delays + 260e-12
+    return offsets, errors, errors > threshold, delays
+
+
+def test_narrow_pass_cancels_the_reference_settling():
+    print("narrow pass through a settling reference buffer")
+    offsets, errors, decisions, delays = settling_refine()
+    aimed = np.array(bench.narrow_offsets(offsets, errors, decisions, delays))
+    assert len(aimed) == bench.NARROW_CYCLES
+
+    # check the errors it gives for order, spacing and centre
+    narrow = aimed - delays[:bench.NARROW_CYCLES] + 260e-12
+    early = errors[~decisions].max()
+    late = errors[decisions].min()
+    assert late - early > 1.5e-12
+    assert np.allclose(narrow, bench.alternating_offsets(0.5 * (early + late), bench.NARROW_SPAN,
+                                                         bench.NARROW_CYCLES), rtol=0, atol=1e-18)
+    assert narrow.min() < early - 1e-12 and narrow.max() > late + 1e-12
+
+    # check that the pass splits the refine's bracket
+    threshold, resolution = bench.threshold_from(narrow, narrow > 10e-12)
+    assert resolution == pytest.approx(0.4e-12)
+    assert threshold == pytest.approx(10e-12, abs=0.2e-12)
+
+
+def test_narrow_pass_needs_a_delay_a_cycle():
+    print("narrow pass with too few ref_clk delays")
+    offsets, errors, decisions, delays = settling_refine()
+    with pytest.raises(bench.BenchError):
+        bench.narrow_offsets(offsets, errors, decisions, delays[:-1])
+    with pytest.raises(bench.BenchError):
+        bench.narrow_offsets(offsets[:8], errors[:8], decisions[:8], delays[:8])
+
+
 def test_overlapping_or_one_sided_calls_fail():
     print("overlapping and one-sided calls")
     errors = np.array([0.0, 10e-12, 20e-12])
@@ -129,3 +184,29 @@ def test_binary_table_refuses_missing_or_falling_bits():
         bench.binary_table({0: 3.9e9, 1: 3.91e9, 4: 3.94e9, 7: 3.97e9}, 3, "inter")
     with pytest.raises(bench.BenchError):
         bench.binary_table({**points, 2: 3.89e9}, 3, "inter")
+
+
+def clock_rises(points):
+    times = np.array([time for time, _ in points])
+    levels = np.array([level for _, level in points])
+    return times[1:][(levels[1:] > 0) & (levels[:-1] == 0)] - bench.CLOCK_EDGE / 2
+
+
+def test_clock_moves_each_divider_rise_by_its_offset():
+    print("divider clock with offsets of 0, 40 and -20 ps")
+    offsets = [0.0, 40e-12, -20e-12]
+    rises = clock_rises(bench.clock_points(1.2, offsets))
+    times = [time for time, _ in bench.clock_points(1.2, offsets)]
+    assert (np.diff(times) > 0).all()
+    for cycle, offset in enumerate(offsets):
+        rise = bench.response.RATIO * (cycle + 1)
+        expected = rise * bench.T_CLOCK - bench.DIVIDER_LEAD + offset
+        assert np.min(np.abs(rises - expected)) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_clock_period_moves_gently():
+    print("divider clock period through a 280 ps offset change")
+    rises = clock_rises(bench.clock_points(1.2, [-280e-12, 280e-12]))
+    periods = np.diff(rises)
+    assert periods.max() - bench.T_CLOCK == pytest.approx(560e-12 / bench.RAMP_RISES)
+    assert periods.min() == pytest.approx(bench.T_CLOCK)

@@ -18,9 +18,11 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **wrdata merged time points.** At 2.4 us, wrdata's default 9 significant digits wrote two time points 10 fs apart as equal, and the waveform reader rightly refused the file. The benches set `numdgt=12`.
 
-**Ten-cycle run aimed at the wrong threshold.** The ten-cycle run places its start 8 ps from the detector threshold that the model bench measures, and that measurement drives the detector from kit buffers whose edges differ from the divider's. The measured threshold sits 7 to 8 ps later than the loop's own (18.9 against 10.8 ps at tt, 22.8 against 16.2 ps at ss), so the run started within 2 ps of the loop's threshold and stopped at tt and ss. At ff it met its rows (no count error, 5.15 ps of correction, 11.8% from the model). The threshold must come from the real divider's edges. This is open.
+**Ten-cycle run aimed at the wrong threshold.** The ten-cycle run places its start 8 ps from the detector threshold that the model bench measures, and that measurement drives the detector from kit buffers whose edges differ from the divider's. The measured threshold sits 7 to 8 ps later than the loop's own (18.9 against 10.8 ps at tt, 22.8 against 16.2 ps at ss), so the run started within 2 ps of the loop's threshold and stopped at tt and ss. At ff it met its rows (no count error, 5.15 ps of correction, 11.8% from the model). The model bench now drives the detector from the divider cell itself, through a test clock on clk4g whose rises set each cycle's divider edge, and finds the threshold in three passes (40 ps, 2 ps and 0.4 ps apart). The last pass moves each offset by the reference buffer's delay in the same cycle of the second pass, because that delay settles by about 3 ps over a deck and otherwise spreads the calls to twice their spacing. The measured threshold is now 10.41, 16.30 and 10.34 ps (tt, ss, ff), inside the brackets that the ten-cycle runs' own decisions give at tt and ss, and the run meets its three rows at every corner (`cycles` bench runs at tt, ss and ff).
 
-**Loop rang past its window on the 3 nH core.** The open-loop run measures the coarse step above the centre, and the presets at tt needed one coarse step down, across the bank's carry, so they started 1.3 MHz (2.6 fine LSB) fast. The acquisition gear then rang for the whole 0.7 us run, from -43 ps through +32 ps, and the last 32 cycles spanned 26.8 ps (the clean-clone sign-off run, read after its waveform file had also tripped on wrdata's 9 digits). The bench now retunes the fine preset once from the frequency that the aligned run measures at the presets, writes its waveforms with 12 digits, and runs the closed loop for 0.8 us. The model, given the same presets and start, rang the same way (20.5 ps over the last 32 cycles) and settles to 4.6 ps with the retuned preset.
+**Loop rang past its window on the 3 nH core.** The open-loop run measured the coarse step above the centre, and the presets at tt needed one coarse step down, across the bank's carry, so they started 1.3 MHz (2.6 fine LSB) fast. The acquisition gear then rang for the whole 0.7 us run, from -43 ps through +32 ps, and the last 32 cycles spanned 26.8 ps (the clean-clone sign-off run, read after its waveform file had also tripped on wrdata's 9 digits). The model, given the same presets and start, rang the same way (20.5 ps over the last 32 cycles). The open-loop run now measures the coarse step on both sides of the centre (16.85 MHz down and 18.42 MHz up at tt) and the presets take the one on the target's side. In the `loop` bench runs at tt this put the presets 0.18 to 0.19 MHz (0.35 to 0.38 LSB) slow.
+
+**Loop bench took CI past its time.** On the 3 nH core the bench took about 86 minutes of CPU (open-loop run 7, an aligned run of 9 that ran twice when the fine preset was retuned, and a closed run of 55 to 61), and CI took 104 minutes on 8 cores. The aligned run only found the divider's phase at the release edge. The bench now carries that phase from the open-loop run, which shares the tank's history up to the edge where the closed run's codes move, to the release edge at the frequency that the open-loop steps predict. At tt this came out 6.2 ps early of the aligned run of the same presets (-3841.9 against -3848.1 ps). Most of it is a phase step of the tank while the coarse bank switches across its carry (the first divider period after the change was 6.5 ps shorter than the two frequencies give), and the start only needs to be early of the detector's threshold. The closed run now starts with the divider aimed at the reference edge, about 10 ps early of the threshold, and runs 0.5 us. From -5.07 ps it settled within 25 cycles, and the last 32 of the first 62 cycles spanned 6.17 ps (4.58 ps over cycles 43 to 74 of a 0.6 us run).
 
 ## DCO
 
