@@ -299,7 +299,7 @@ def measure_isf(env, centre_hz):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(tank_p) v(tank_n)",
-        f"tran {ISF_STEP:.3e} {stop:.4e} 0 {ISF_STEP:.3e}",
+        f"tran {ISF_STEP:.3e} {stop + period:.6e} 0 {ISF_STEP:.3e}",
         "wrdata isf.dat v(tank_p) v(tank_n)",
         "quit 0",
         ".endc",

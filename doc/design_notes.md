@@ -115,6 +115,8 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 ## Loop model
 
+**Impulse-sensitivity run ended short of its last window.** The deck printed its stop time to five digits, so at some frequencies ngspice stopped a fraction of a femtosecond before the end of the window that checks the tank after the kicks. The model bench then stopped at tt under the fixed-MIM fault (centre 3.735 GHz) in the clean-clone CI run, and the fault was not counted as caught. The deck now runs one period past that window.
+
 **Divider release one cycle late in the model.** The model's divider first rose 33 DCO cycles after div_rst fell, while the cell rises on the 31st clk4g rise. The first counted edge now steps the held count, and a test checks the rise number for two release counts.
 
 **Drift ramp ran out of intermediate codes.** A count equal to 4W reads as fast, so a table centred exactly on 4.000 GHz settles at coarse 15 and inter 6, and a downward drift allowed only one hand-off before the logic searched again. The logic bench's ramp now drifts toward the side with room for two steps.
