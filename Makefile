@@ -5,9 +5,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/fuslo.toml
 
-.PHONY: all setup test loop signoff bench-% clean
+.PHONY: all setup test loop signoff layout layout-picture bench-% clean
 
-all: setup cosim harness
+all: setup cosim harness layout
 
 include rtl/rtl.mk
 include model/model.mk
@@ -20,6 +20,22 @@ build/python.stamp: requirements.txt
 	mkdir -p build
 	touch $@
 
+# Drawn core and its extraction, fingers merged
+layout: build/layout/dco_core.extracted.spice
+
+build/layout/dco_core.gds: layout/dco_core.py build/python.stamp
+	$(PYTHON) layout/dco_core.py $@
+
+build/layout/dco_core.extracted.spice: build/layout/dco_core.gds cells/dco_core.sp layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/dco_core.toml dco_core -D extracted= --out build/extract
+	$(PYTHON) layout/merge_fingers.py build/extracted/dco_core.spice $@
+
+# Picture of the drawn core, through the klayout module of the kit's Python
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout-picture: build/layout/dco_core.gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/dco_core.gds doc/dco_core_layout.png --width 700
+
 # Unit tests of the measurement code, the model, the filter and the logic build
 test: all
 	$(PYTHON) -m pytest -v tests
@@ -28,8 +44,9 @@ test: all
 loop: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/runs/loop_tt
 
-# Whole sign-off run
+# Whole sign-off run, the drawn core first
 signoff: all
+	$(SIGNOFF) run signoff/dco_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # One bench at one corner, e.g. make bench-divider CORNER=ss

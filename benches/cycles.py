@@ -112,7 +112,7 @@ def count_errors(waves, reference_edges, errors):
 
 
 def loop_threshold(errors, decisions):
-    """Midpoint between the latest early call and the earliest late call, or None where they do not bracket it."""
+    """Latest early call and earliest late call, or None where they do not bracket a threshold."""
     errors = np.asarray(errors, dtype=float)
     decisions = np.asarray(decisions, dtype=bool)
     if errors.shape != decisions.shape:
@@ -120,7 +120,34 @@ def loop_threshold(errors, decisions):
     early, late = errors[~decisions], errors[decisions]
     if not len(early) or not len(late) or early.max() >= late.min():
         return None
-    return 0.5 * (early.max() + late.min())
+    return early.max(), late.min()
+
+
+class BracketDetector(Detector):
+    """Noiseless detector whose threshold is known only between the transistors' latest early call and
+    earliest late call. Inside that interval the call is not set by the threshold, so from the release
+    edge on it repeats the transistors' call of the same cycle.
+    """
+
+    def __init__(self, low_s, high_s, calls):
+        super().__init__(0.5 * (low_s + high_s), 0.0)
+        self.low_s, self.high_s = low_s, high_s
+        self.calls = [int(call) for call in calls]
+        self.cycle = None
+
+    def release(self):
+        self.cycle = 0
+
+    def decide(self, error_s):
+        call = super().decide(error_s)
+        if self.cycle is None:
+            return call
+        index, self.cycle = self.cycle, self.cycle + 1
+        if index < len(self.calls) and self.low_s <= error_s <= self.high_s and call != self.calls[index]:
+            print(f"cycle {index}: model error {error_s * 1e12:.2f} ps lies inside the transistors' bracket, "
+                  f"so it takes their call", flush=True)
+            return self.calls[index]
+        return call
 
 
 def figures(errors, response, threshold):
@@ -187,17 +214,20 @@ def run(env, blocks, top=loop.ROOT / "cells/fuslo.sp"):
     # A decision flips on a fraction of a picosecond near the threshold, and the gap then grows by two
     # fine steps a cycle. The model's detector therefore takes the threshold that the transistors'
     # own calls bracket, and the corner's measured threshold stands where they do not bracket one.
-    bracketed = loop_threshold(errors, decisions)
-    if bracketed is None:
+    bracket = loop_threshold(errors, decisions)
+    if bracket is None:
         print("the decisions do not bracket a threshold, so the measured one stands", flush=True)
+        detector = Detector(threshold, 0.0)
     else:
-        print(f"loop_threshold_ps = {bracketed * 1e12:.2f}")
-        threshold = bracketed
+        detector = BracketDetector(*bracket, decisions)
+        threshold = detector.threshold_s
+        print(f"the calls bracket the threshold between {bracket[0] * 1e12:.2f} and {bracket[1] * 1e12:.2f} ps",
+              flush=True)
+        print(f"loop_threshold_ps = {threshold * 1e12:.2f}")
 
     # run the model on the same step
     # The model's detector is noiseless here, since transistors are silent in a transient. A noisy
     # one would flip its own decisions near the threshold and measure its noise, not its dynamics.
-    detector = Detector(threshold, 0.0)
     freq_error = frequency - dco.frequency(presets[0], presets[1], presets[2] / 8)
     response = phase_step_response(dco, detector, presets, start_error_s=float(errors[0]), cycles=CYCLES + 1,
                                    gear="acquisition", freq_error_hz=freq_error)

@@ -42,6 +42,17 @@ FAILED = {"step_mhz": 0.0, "min_step_mhz": -1.0, "dnl_lsb": 99.0}
 CODES = [f"code_c{i}" for i in range(5)] + [f"code_i{i}" for i in range(3)] + [f"code_f{i}" for i in range(31)]
 GATES = [f"coarse{i}" for i in range(5)] + [f"inter{i}" for i in range(3)] + [f"fine{i}" for i in range(31)]
 
+# The code bits that dco_core takes, intermediate then fine
+CORE_BITS = range(5, len(CODES))
+# All three intermediate cells on, the largest capacitance, so the core alone runs nearest 4 GHz
+CORE_INTER = 0
+# Without the coarse bank the core runs near 4.85 GHz, a period of 82.1 to 82.5 steps of 2.5 ps, so
+# the crossings' sampling error beats over 2 to 10 periods, up to 2 ns, against 1.4 ns windows. At
+# 2.5 ps the tt schematic run of this bench read 0.098 LSB of DNL, most of it that scatter, and its
+# deck read 0.013 LSB at 1.25 ps and 0.015 LSB at 0.625 ps. Trap's own shift, 0.59 MHz at 1.25 ps,
+# is nearly the same for adjacent codes, and the bench prints what it leaves in a step.
+CORE_STEP = 1.25e-12
+
 
 def trap_shift(frequency, step):
     """Frequency lost to the trapezoidal rule on an LC tank, (w h)^2 / 12 of it."""
@@ -155,11 +166,15 @@ def code_levels(coarse, inter, fine):
     return levels
 
 
-def code_sources(schedule, vdd):
-    """One source a code bit, with its own output resistance and edges, from (time, coarse, inter, fine) rows."""
+def code_sources(schedule, vdd, bits=range(len(CODES)), names=CODES, invert=False):
+    """One source a code bit, with its own output resistance and edges, from (time, coarse, inter, fine) rows.
+
+    Each bit feeds the net of its place in names, its complement where invert is set.
+    """
     lines = []
-    for bit, name in enumerate(CODES):
-        levels = [(time, code_levels(coarse, inter, fine)[bit]) for time, coarse, inter, fine in schedule]
+    for bit in bits:
+        name = names[bit]
+        levels = [(time, code_levels(coarse, inter, fine)[bit] ^ invert) for time, coarse, inter, fine in schedule]
         points = [(0.0, levels[0][1])]
         for time, level in levels[1:]:
             if level != points[-1][1]:
@@ -173,16 +188,9 @@ def code_sources(schedule, vdd):
     return lines
 
 
-def deck(env, name, schedule, stop):
-    vdd = float(env["SIGNOFF_VDD"])
-    text = "\n".join([
-        f"* Fine bank {name}",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        "",
-        "* supply",
-        "Vdd vdd 0 {vdd}",
-        "",
+def product_circuit(schedule, vdd):
+    """The whole oscillator: coil, core, coarse bank, bank drivers and buffer, with the loads past the buffer."""
+    return [
         "* oscillator",
         "Xcoil tank_p tank_n 0 coil",
         wrap(f"Xcore tank_p tank_n {' '.join(GATES[5:])} {' '.join(CODES[5:])} vdd 0 dco_core"),
@@ -197,6 +205,42 @@ def deck(env, name, schedule, stop):
         "",
         "* bank codes from the logic",
         *code_sources(schedule, vdd),
+    ]
+
+
+def core_circuit(schedule, vdd):
+    """dco_core alone on the coil, each switch gate and each bias fed from its own source.
+
+    The bank driver's inverters are left out: a gate is the complement of its code bit, and
+    the bias is the bit itself, high while the switch is off, as the driver's input gives it.
+    """
+    return [
+        "* oscillator",
+        "Xcoil tank_p tank_n 0 coil",
+        wrap(f"Xcore tank_p tank_n {' '.join(GATES[5:])} {' '.join(CODES[5:])} vdd 0 dco_core"),
+        "",
+        "* dco_buffer's input a side, by its own comments: the divider tap inverter, about 15 fF on the",
+        "* tank, and the driver inverter, a third of its 20 fF MIM, in series with that MIM, 5 fF",
+        "Cbuffer_p tank_p 0 20f",
+        "Cbuffer_n tank_n 0 20f",
+        "",
+        "* switch gates, then biases, the complement of each gate",
+        *code_sources(schedule, vdd, CORE_BITS, GATES, invert=True),
+        *code_sources(schedule, vdd, CORE_BITS),
+    ]
+
+
+def deck(env, name, schedule, stop, circuit=product_circuit, step=STEP):
+    vdd = float(env["SIGNOFF_VDD"])
+    text = "\n".join([
+        f"* Fine bank {name}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        "",
+        "* supply",
+        "Vdd vdd 0 {vdd}",
+        "",
+        *circuit(schedule, vdd),
         "",
         "* kick the tank off its balanced point",
         f".ic v(tank_p)={vdd / 2 + KICK:.3f} v(tank_n)={vdd / 2 - KICK:.3f}",
@@ -207,7 +251,7 @@ def deck(env, name, schedule, stop):
         "set wr_vecnames",
         "set numdgt=12",
         "save v(tank_p) v(tank_n)",
-        f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
+        f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         f"wrdata {name}.dat v(tank_p) v(tank_n)",
         "quit 0",
         ".endc",
@@ -294,12 +338,12 @@ def sweep_schedule(coarse, inter):
     return rows, time + SWEEP_HOLD
 
 
-def sweep(env, coarse, inter):
+def sweep(env, coarse, inter, circuit=product_circuit, step=STEP):
     """Fine code table from 0 to 31, the frequency at code 1 taken fresh, and the settling of every window."""
     schedule, stop = sweep_schedule(coarse, inter)
     if schedule[-3][0] < LONG_OFF:
         raise BenchError("cell 0 is not off long enough before the sweep reaches code 1")
-    time, tank, seconds = simulate(deck(env, "sweep", schedule, stop), stop)
+    time, tank, seconds = simulate(deck(env, "sweep", schedule, stop, circuit, step), stop)
     changes = [row[0] for row in schedule]
     starts = [SWEEP_START_UP] + changes[1:]
     stops = changes[1:] + [stop]
@@ -369,9 +413,43 @@ def main():
     print(f"cpu_s = {search_seconds + sweep_seconds:.1f}")
 
 
+def core_main():
+    """Fine code table of dco_core alone on the coil, at one intermediate code."""
+    env = environment()
+    print(f"core fine bench at {env['SIGNOFF_CORNER']}, {env['SIGNOFF_VDD']} V, inter {CORE_INTER}, "
+          f"trap step {CORE_STEP * 1e12:.2f} ps", flush=True)
+
+    # step the fine codes, with no coarse bank to set
+    table, fresh, fine_settled, fresh_settled, swing, seconds = sweep(env, 0, CORE_INTER, core_circuit, CORE_STEP)
+
+    print(f"swing_v = {swing:.4f}")
+    if fine_settled:
+        print(f"f_code0_ghz = {table[0] / 1e9:.6f}")
+        print(f"f_code31_ghz = {table[-1] / 1e9:.6f}")
+        # trap lowers each code by its own shift; what differs between adjacent codes is what could reach the steps
+        shifts = [trap_shift(frequency, CORE_STEP) for frequency in table]
+        print(f"trap shift {shifts[0] / 1e6:.3f} MHz at code 0 and {shifts[-1] / 1e6:.3f} MHz at code 31, "
+              f"{(shifts[-1] - shifts[0]) / (table[-1] - table[0]) * 100:.3f}% of every step", flush=True)
+        figures = step_figures(table)
+        print(f"worst step {figures.pop('worst_code')}", flush=True)
+    else:
+        print("a fine code window is not settled", flush=True)
+        figures = dict(FAILED)
+    if fine_settled and fresh_settled:
+        print(f"cell 0 step {(table[1] - table[0]) / 1e6:.4f} MHz after the long time off, "
+              f"{(fresh - table[0]) / 1e6:.4f} MHz fresh", flush=True)
+    figures["fine_dnl_lsb"] = figures.pop("dnl_lsb")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {seconds:.1f}")
+
+
 if __name__ == "__main__":
+    modes = {(): main, ("core",): core_main}
+    if tuple(sys.argv[1:]) not in modes:
+        sys.exit(f"usage: {sys.argv[0]} [core]")
     try:
-        main()
+        modes[tuple(sys.argv[1:])]()
     except (BenchError, measure.MeasureError) as error:
         print(f"fine bench failed: {error}", file=sys.stderr)
         sys.exit(1)

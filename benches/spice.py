@@ -20,7 +20,17 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"missing {', '.join(missing)}: run this bench through signoff")
-    return {name: os.environ[name] for name in names}
+    env = {name: os.environ[name] for name in names}
+    print(f"dco_core netlist: {core_source(env['SIGNOFF_NETLIST'])}", flush=True)
+    return env
+
+
+def core_source(netlist):
+    """Whether the netlist holds the drawn core's extraction or its schematic."""
+    text = pathlib.Path(netlist).read_text()
+    if ".subckt dco_core" not in text.lower():
+        return "none"
+    return "extracted layout" if "dco_core, extracted by" in text else "schematic"
 
 
 def wrap(words, width=100):

@@ -7,7 +7,8 @@
 + fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 fine_b5 fine_b6 fine_b7 fine_b8 fine_b9 fine_b10 fine_b11 fine_b12 fine_b13 fine_b14 fine_b15 fine_b16 fine_b17 fine_b18 fine_b19 fine_b20 fine_b21 fine_b22 fine_b23 fine_b24 fine_b25 fine_b26 fine_b27 fine_b28 fine_b29 fine_b30
 + vdd vss
 
-* Junction areas are left to the kit's calculation from w and ng.
+* Junction areas are left to the kit's calculation from w and ng. The cell is drawn
+* (layout/dco_core.py), and the benches simulate its extraction, so it holds no wiring.
 
 * cross-coupled pairs
 XMN1 tank_p tank_n vss vss sg13_lv_nmos w=48u l=0.13u ng=24 $ gmn + gmp of 12.5 mS at ss for a loop gain of 2.7 at code 0
@@ -16,10 +17,8 @@ XMP1 tank_p tank_n vdd vdd sg13_lv_pmos w=72u l=0.13u ng=24 $ 1.5 times the NMOS
 XMP2 tank_n tank_p vdd vdd sg13_lv_pmos w=72u l=0.13u ng=24
 
 * fixed tank capacitance
-XCX1 tank_p tank_n cap_cmim w=5.65u l=5.65u $ puts code (16, 1, 16) at 4.01 GHz in oscillation at tt
-XCX2 tank_n tank_p cap_cmim w=5.65u l=5.65u
-Cplate_p tank_p vss 1f $ bottom plates to substrate
-Cplate_n tank_n vss 1f
+XCX1 tank_p tank_n cap_cmim w=4.85u l=4.85u $ centres the range on the extracted core, ff top and ss bottom about 32 MHz inside their limits
+XCX2 tank_n tank_p cap_cmim w=4.85u l=4.85u
 
 * intermediate bank, one switch to ground a side
 * The off switch node has no DC path of its own. A resistor to the complement of the gate
@@ -46,170 +45,129 @@ XRI2N inter_n2 inter_b2 vss rhigh w=0.5u l=10u
 * fine bank
 * Each cell switches one MIM on one side, and the cells alternate between the sides.
 * The shunt MIM at the switch node divides the step down to 0.5 MHz for the 3 nH coil.
-XCF0 tank_p fine_cap0 cap_cmim w=1.14u l=1.14u $ smallest MIM
-XCG0 fine_cap0 vss cap_cmim w=1.48u l=1.48u $ 3.3 fF shunt, divides the cell to 0.5 MHz
+XCF0 tank_p fine_cap0 cap_cmim w=1.14u l=1.15u $ least MIM area (MIM.f) on the least width
+XCG0 vss fine_cap0 cap_cmim w=1.48u l=1.48u $ 3.3 fF shunt, divides the cell to 0.5 MHz; top plate on the ground shield
 XMF0 fine_cap0 fine0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ narrow to keep the off capacitance low
 XRF0 fine_cap0 fine_b0 vss rhigh w=0.5u l=34u $ 100 kOhm, five times the MIM's impedance at 4 GHz, a 1 ns time constant on the node
-XCF1 tank_n fine_cap1 cap_cmim w=1.14u l=1.14u
-XCG1 fine_cap1 vss cap_cmim w=1.48u l=1.48u
+XCF1 tank_n fine_cap1 cap_cmim w=1.14u l=1.15u
+XCG1 vss fine_cap1 cap_cmim w=1.48u l=1.48u
 XMF1 fine_cap1 fine1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF1 fine_cap1 fine_b1 vss rhigh w=0.5u l=34u
-XCF2 tank_p fine_cap2 cap_cmim w=1.14u l=1.14u
-XCG2 fine_cap2 vss cap_cmim w=1.48u l=1.48u
+XCF2 tank_p fine_cap2 cap_cmim w=1.14u l=1.15u
+XCG2 vss fine_cap2 cap_cmim w=1.48u l=1.48u
 XMF2 fine_cap2 fine2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF2 fine_cap2 fine_b2 vss rhigh w=0.5u l=34u
-XCF3 tank_n fine_cap3 cap_cmim w=1.14u l=1.14u
-XCG3 fine_cap3 vss cap_cmim w=1.48u l=1.48u
+XCF3 tank_n fine_cap3 cap_cmim w=1.14u l=1.15u
+XCG3 vss fine_cap3 cap_cmim w=1.48u l=1.48u
 XMF3 fine_cap3 fine3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF3 fine_cap3 fine_b3 vss rhigh w=0.5u l=34u
-XCF4 tank_p fine_cap4 cap_cmim w=1.14u l=1.14u
-XCG4 fine_cap4 vss cap_cmim w=1.48u l=1.48u
+XCF4 tank_p fine_cap4 cap_cmim w=1.14u l=1.15u
+XCG4 vss fine_cap4 cap_cmim w=1.48u l=1.48u
 XMF4 fine_cap4 fine4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF4 fine_cap4 fine_b4 vss rhigh w=0.5u l=34u
-XCF5 tank_n fine_cap5 cap_cmim w=1.14u l=1.14u
-XCG5 fine_cap5 vss cap_cmim w=1.48u l=1.48u
+XCF5 tank_n fine_cap5 cap_cmim w=1.14u l=1.15u
+XCG5 vss fine_cap5 cap_cmim w=1.48u l=1.48u
 XMF5 fine_cap5 fine5 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF5 fine_cap5 fine_b5 vss rhigh w=0.5u l=34u
-XCF6 tank_p fine_cap6 cap_cmim w=1.14u l=1.14u
-XCG6 fine_cap6 vss cap_cmim w=1.48u l=1.48u
+XCF6 tank_p fine_cap6 cap_cmim w=1.14u l=1.15u
+XCG6 vss fine_cap6 cap_cmim w=1.48u l=1.48u
 XMF6 fine_cap6 fine6 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF6 fine_cap6 fine_b6 vss rhigh w=0.5u l=34u
-XCF7 tank_n fine_cap7 cap_cmim w=1.14u l=1.14u
-XCG7 fine_cap7 vss cap_cmim w=1.48u l=1.48u
+XCF7 tank_n fine_cap7 cap_cmim w=1.14u l=1.15u
+XCG7 vss fine_cap7 cap_cmim w=1.48u l=1.48u
 XMF7 fine_cap7 fine7 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF7 fine_cap7 fine_b7 vss rhigh w=0.5u l=34u
-XCF8 tank_p fine_cap8 cap_cmim w=1.14u l=1.14u
-XCG8 fine_cap8 vss cap_cmim w=1.48u l=1.48u
+XCF8 tank_p fine_cap8 cap_cmim w=1.14u l=1.15u
+XCG8 vss fine_cap8 cap_cmim w=1.48u l=1.48u
 XMF8 fine_cap8 fine8 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF8 fine_cap8 fine_b8 vss rhigh w=0.5u l=34u
-XCF9 tank_n fine_cap9 cap_cmim w=1.14u l=1.14u
-XCG9 fine_cap9 vss cap_cmim w=1.48u l=1.48u
+XCF9 tank_n fine_cap9 cap_cmim w=1.14u l=1.15u
+XCG9 vss fine_cap9 cap_cmim w=1.48u l=1.48u
 XMF9 fine_cap9 fine9 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF9 fine_cap9 fine_b9 vss rhigh w=0.5u l=34u
-XCF10 tank_p fine_cap10 cap_cmim w=1.14u l=1.14u
-XCG10 fine_cap10 vss cap_cmim w=1.48u l=1.48u
+XCF10 tank_p fine_cap10 cap_cmim w=1.14u l=1.15u
+XCG10 vss fine_cap10 cap_cmim w=1.48u l=1.48u
 XMF10 fine_cap10 fine10 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF10 fine_cap10 fine_b10 vss rhigh w=0.5u l=34u
-XCF11 tank_n fine_cap11 cap_cmim w=1.14u l=1.14u
-XCG11 fine_cap11 vss cap_cmim w=1.48u l=1.48u
+XCF11 tank_n fine_cap11 cap_cmim w=1.14u l=1.15u
+XCG11 vss fine_cap11 cap_cmim w=1.48u l=1.48u
 XMF11 fine_cap11 fine11 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF11 fine_cap11 fine_b11 vss rhigh w=0.5u l=34u
-XCF12 tank_p fine_cap12 cap_cmim w=1.14u l=1.14u
-XCG12 fine_cap12 vss cap_cmim w=1.48u l=1.48u
+XCF12 tank_p fine_cap12 cap_cmim w=1.14u l=1.15u
+XCG12 vss fine_cap12 cap_cmim w=1.48u l=1.48u
 XMF12 fine_cap12 fine12 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF12 fine_cap12 fine_b12 vss rhigh w=0.5u l=34u
-XCF13 tank_n fine_cap13 cap_cmim w=1.14u l=1.14u
-XCG13 fine_cap13 vss cap_cmim w=1.48u l=1.48u
+XCF13 tank_n fine_cap13 cap_cmim w=1.14u l=1.15u
+XCG13 vss fine_cap13 cap_cmim w=1.48u l=1.48u
 XMF13 fine_cap13 fine13 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF13 fine_cap13 fine_b13 vss rhigh w=0.5u l=34u
-XCF14 tank_p fine_cap14 cap_cmim w=1.14u l=1.14u
-XCG14 fine_cap14 vss cap_cmim w=1.48u l=1.48u
+XCF14 tank_p fine_cap14 cap_cmim w=1.14u l=1.15u
+XCG14 vss fine_cap14 cap_cmim w=1.48u l=1.48u
 XMF14 fine_cap14 fine14 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF14 fine_cap14 fine_b14 vss rhigh w=0.5u l=34u
-XCF15 tank_n fine_cap15 cap_cmim w=1.14u l=1.14u
-XCG15 fine_cap15 vss cap_cmim w=1.48u l=1.48u
+XCF15 tank_n fine_cap15 cap_cmim w=1.14u l=1.15u
+XCG15 vss fine_cap15 cap_cmim w=1.48u l=1.48u
 XMF15 fine_cap15 fine15 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF15 fine_cap15 fine_b15 vss rhigh w=0.5u l=34u
-XCF16 tank_p fine_cap16 cap_cmim w=1.14u l=1.14u
-XCG16 fine_cap16 vss cap_cmim w=1.48u l=1.48u
+XCF16 tank_p fine_cap16 cap_cmim w=1.14u l=1.15u
+XCG16 vss fine_cap16 cap_cmim w=1.48u l=1.48u
 XMF16 fine_cap16 fine16 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF16 fine_cap16 fine_b16 vss rhigh w=0.5u l=34u
-XCF17 tank_n fine_cap17 cap_cmim w=1.14u l=1.14u
-XCG17 fine_cap17 vss cap_cmim w=1.48u l=1.48u
+XCF17 tank_n fine_cap17 cap_cmim w=1.14u l=1.15u
+XCG17 vss fine_cap17 cap_cmim w=1.48u l=1.48u
 XMF17 fine_cap17 fine17 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF17 fine_cap17 fine_b17 vss rhigh w=0.5u l=34u
-XCF18 tank_p fine_cap18 cap_cmim w=1.14u l=1.14u
-XCG18 fine_cap18 vss cap_cmim w=1.48u l=1.48u
+XCF18 tank_p fine_cap18 cap_cmim w=1.14u l=1.15u
+XCG18 vss fine_cap18 cap_cmim w=1.48u l=1.48u
 XMF18 fine_cap18 fine18 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF18 fine_cap18 fine_b18 vss rhigh w=0.5u l=34u
-XCF19 tank_n fine_cap19 cap_cmim w=1.14u l=1.14u
-XCG19 fine_cap19 vss cap_cmim w=1.48u l=1.48u
+XCF19 tank_n fine_cap19 cap_cmim w=1.14u l=1.15u
+XCG19 vss fine_cap19 cap_cmim w=1.48u l=1.48u
 XMF19 fine_cap19 fine19 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF19 fine_cap19 fine_b19 vss rhigh w=0.5u l=34u
-XCF20 tank_p fine_cap20 cap_cmim w=1.14u l=1.14u
-XCG20 fine_cap20 vss cap_cmim w=1.48u l=1.48u
+XCF20 tank_p fine_cap20 cap_cmim w=1.14u l=1.15u
+XCG20 vss fine_cap20 cap_cmim w=1.48u l=1.48u
 XMF20 fine_cap20 fine20 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF20 fine_cap20 fine_b20 vss rhigh w=0.5u l=34u
-XCF21 tank_n fine_cap21 cap_cmim w=1.14u l=1.14u
-XCG21 fine_cap21 vss cap_cmim w=1.48u l=1.48u
+XCF21 tank_n fine_cap21 cap_cmim w=1.14u l=1.15u
+XCG21 vss fine_cap21 cap_cmim w=1.48u l=1.48u
 XMF21 fine_cap21 fine21 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF21 fine_cap21 fine_b21 vss rhigh w=0.5u l=34u
-XCF22 tank_p fine_cap22 cap_cmim w=1.14u l=1.14u
-XCG22 fine_cap22 vss cap_cmim w=1.48u l=1.48u
+XCF22 tank_p fine_cap22 cap_cmim w=1.14u l=1.15u
+XCG22 vss fine_cap22 cap_cmim w=1.48u l=1.48u
 XMF22 fine_cap22 fine22 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF22 fine_cap22 fine_b22 vss rhigh w=0.5u l=34u
-XCF23 tank_n fine_cap23 cap_cmim w=1.14u l=1.14u
-XCG23 fine_cap23 vss cap_cmim w=1.48u l=1.48u
+XCF23 tank_n fine_cap23 cap_cmim w=1.14u l=1.15u
+XCG23 vss fine_cap23 cap_cmim w=1.48u l=1.48u
 XMF23 fine_cap23 fine23 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF23 fine_cap23 fine_b23 vss rhigh w=0.5u l=34u
-XCF24 tank_p fine_cap24 cap_cmim w=1.14u l=1.14u
-XCG24 fine_cap24 vss cap_cmim w=1.48u l=1.48u
+XCF24 tank_p fine_cap24 cap_cmim w=1.14u l=1.15u
+XCG24 vss fine_cap24 cap_cmim w=1.48u l=1.48u
 XMF24 fine_cap24 fine24 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF24 fine_cap24 fine_b24 vss rhigh w=0.5u l=34u
-XCF25 tank_n fine_cap25 cap_cmim w=1.14u l=1.14u
-XCG25 fine_cap25 vss cap_cmim w=1.48u l=1.48u
+XCF25 tank_n fine_cap25 cap_cmim w=1.14u l=1.15u
+XCG25 vss fine_cap25 cap_cmim w=1.48u l=1.48u
 XMF25 fine_cap25 fine25 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF25 fine_cap25 fine_b25 vss rhigh w=0.5u l=34u
-XCF26 tank_p fine_cap26 cap_cmim w=1.14u l=1.14u
-XCG26 fine_cap26 vss cap_cmim w=1.48u l=1.48u
+XCF26 tank_p fine_cap26 cap_cmim w=1.14u l=1.15u
+XCG26 vss fine_cap26 cap_cmim w=1.48u l=1.48u
 XMF26 fine_cap26 fine26 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF26 fine_cap26 fine_b26 vss rhigh w=0.5u l=34u
-XCF27 tank_n fine_cap27 cap_cmim w=1.14u l=1.14u
-XCG27 fine_cap27 vss cap_cmim w=1.48u l=1.48u
+XCF27 tank_n fine_cap27 cap_cmim w=1.14u l=1.15u
+XCG27 vss fine_cap27 cap_cmim w=1.48u l=1.48u
 XMF27 fine_cap27 fine27 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF27 fine_cap27 fine_b27 vss rhigh w=0.5u l=34u
-XCF28 tank_p fine_cap28 cap_cmim w=1.14u l=1.14u
-XCG28 fine_cap28 vss cap_cmim w=1.48u l=1.48u
+XCF28 tank_p fine_cap28 cap_cmim w=1.14u l=1.15u
+XCG28 vss fine_cap28 cap_cmim w=1.48u l=1.48u
 XMF28 fine_cap28 fine28 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF28 fine_cap28 fine_b28 vss rhigh w=0.5u l=34u
-XCF29 tank_n fine_cap29 cap_cmim w=1.14u l=1.14u
-XCG29 fine_cap29 vss cap_cmim w=1.48u l=1.48u
+XCF29 tank_n fine_cap29 cap_cmim w=1.14u l=1.15u
+XCG29 vss fine_cap29 cap_cmim w=1.48u l=1.48u
 XMF29 fine_cap29 fine29 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF29 fine_cap29 fine_b29 vss rhigh w=0.5u l=34u
-XCF30 tank_p fine_cap30 cap_cmim w=1.14u l=1.14u
-XCG30 fine_cap30 vss cap_cmim w=1.48u l=1.48u
+XCF30 tank_p fine_cap30 cap_cmim w=1.14u l=1.15u
+XCG30 vss fine_cap30 cap_cmim w=1.48u l=1.48u
 XMF30 fine_cap30 fine30 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRF30 fine_cap30 fine_b30 vss rhigh w=0.5u l=34u
-
-* wire loads
-Cwire_p tank_p vss 20f
-Cwire_n tank_n vss 20f
-Cwire_ip0 inter_p0 vss 0.5f
-Cwire_in0 inter_n0 vss 0.5f
-Cwire_ip1 inter_p1 vss 0.8f
-Cwire_in1 inter_n1 vss 0.8f
-Cwire_ip2 inter_p2 vss 1.2f
-Cwire_in2 inter_n2 vss 1.2f
-Cwire_f0 fine_cap0 vss 0.2f
-Cwire_f1 fine_cap1 vss 0.2f
-Cwire_f2 fine_cap2 vss 0.2f
-Cwire_f3 fine_cap3 vss 0.2f
-Cwire_f4 fine_cap4 vss 0.2f
-Cwire_f5 fine_cap5 vss 0.2f
-Cwire_f6 fine_cap6 vss 0.2f
-Cwire_f7 fine_cap7 vss 0.2f
-Cwire_f8 fine_cap8 vss 0.2f
-Cwire_f9 fine_cap9 vss 0.2f
-Cwire_f10 fine_cap10 vss 0.2f
-Cwire_f11 fine_cap11 vss 0.2f
-Cwire_f12 fine_cap12 vss 0.2f
-Cwire_f13 fine_cap13 vss 0.2f
-Cwire_f14 fine_cap14 vss 0.2f
-Cwire_f15 fine_cap15 vss 0.2f
-Cwire_f16 fine_cap16 vss 0.2f
-Cwire_f17 fine_cap17 vss 0.2f
-Cwire_f18 fine_cap18 vss 0.2f
-Cwire_f19 fine_cap19 vss 0.2f
-Cwire_f20 fine_cap20 vss 0.2f
-Cwire_f21 fine_cap21 vss 0.2f
-Cwire_f22 fine_cap22 vss 0.2f
-Cwire_f23 fine_cap23 vss 0.2f
-Cwire_f24 fine_cap24 vss 0.2f
-Cwire_f25 fine_cap25 vss 0.2f
-Cwire_f26 fine_cap26 vss 0.2f
-Cwire_f27 fine_cap27 vss 0.2f
-Cwire_f28 fine_cap28 vss 0.2f
-Cwire_f29 fine_cap29 vss 0.2f
-Cwire_f30 fine_cap30 vss 0.2f
 
 .ends dco_core

@@ -194,10 +194,24 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
 # Threshold from the run's own decisions
 
 @pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 1, 0, 2]])
-def test_loop_threshold_is_the_middle_of_the_bracket(order):
+def test_loop_threshold_is_the_bracket(order):
     errors = np.array([5.0, 9.9, 11.3, 12.5])[order] * 1e-12
     decisions = (errors > 10.5e-12)
-    assert cycles.loop_threshold(errors, decisions) == pytest.approx(10.6e-12)
+    assert cycles.loop_threshold(errors, decisions) == pytest.approx((9.9e-12, 11.3e-12))
+
+
+def test_bracket_detector_takes_the_transistors_call_inside_the_bracket():
+    print("a model error between the latest early call and the earliest late call repeats the transistors' call")
+    detector = cycles.BracketDetector(10.44e-12, 10.46e-12, [0, 1, 1, 0])
+    assert detector.threshold_s == pytest.approx(10.45e-12)
+    assert detector.decide(10.445e-12) == 0
+    detector.release()
+    assert detector.decide(3.0e-12) == 0
+    assert detector.decide(10.44e-12) == 1
+    assert detector.decide(10.46e-12) == 1
+    assert detector.decide(10.45e-12) == 0
+    assert detector.decide(10.445e-12) == 0
+    assert detector.decide(12.0e-12) == 1
 
 
 @pytest.mark.parametrize("decisions", [[0, 0, 0, 0], [1, 1, 1, 1], [0, 1, 0, 1]])

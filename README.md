@@ -19,27 +19,27 @@ ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
 
 ## Results
 
-Nothing is drawn or extracted yet. The circuit figures come from the schematic (hand-written transistor netlists with estimated wire loads), and the loop figures from the phase-domain model fitted to schematic block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by one `signoff run signoff/fuslo.toml` from a clean clone of this revision with an empty HOME (CI, 8 cores).
+The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by one `signoff run signoff/fuslo.toml` of this revision (8 cores), and the drawn core's own row by `signoff run signoff/dco_core.toml`.
 
 | row | limit | tt | ss | ff | bench | from |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | 3.92 at most | 3.752 | 3.875 | 3.548 | dco | schematic |
-| range_high (GHz) | 4.08 at least | 4.333 | 4.447 | 4.119 | dco | schematic |
-| coarse_overlap (MHz) | 0 at least | 17.4 | 21.5 | 9.8 | dco | schematic |
-| fine_span (intermediate steps) | 1 at least | 4.21 | 3.79 | 4.23 | dco | schematic |
-| fine_step (MHz) | 0.3 to 0.8 | 0.487 | 0.484 | 0.442 | fine | schematic |
-| fine_monotonic (smallest step, MHz) | above 0 | 0.441 | 0.458 | 0.376 | fine | schematic |
-| fine_dnl (LSB) | 0.5 at most | 0.094 | 0.055 | 0.166 | fine | schematic |
-| fine_dnl_mismatch (LSB, worst of 10 samples at tt) | 0.5 at most | 0.128 (samples 0.084 to 0.128) |  |  | fine | schematic |
-| duty_cycle (%, 10 samples a corner) | 48 to 52 | 49.60 to 50.30 | 49.05 to 50.37 | 49.70 to 50.20 | driver | schematic |
-| output_swing (mVppd) | 300 at least | 403 | 347 | 402 | driver | schematic |
+| range_low (GHz) | 3.92 at most | 3.756 | 3.888 | 3.544 | dco | extracted core |
+| range_high (GHz) | 4.08 at least | 4.338 | 4.466 | 4.113 | dco | extracted core |
+| coarse_overlap (MHz) | 0 at least | 19.0 | 21.5 | 11.6 | dco | extracted core |
+| fine_span (intermediate steps) | 1 at least | 4.57 | 3.94 | 4.93 | dco | extracted core |
+| fine_step (MHz) | 0.3 to 0.8 | 0.558 | 0.525 | 0.521 | fine | extracted core |
+| fine_monotonic (smallest step, MHz) | above 0 | 0.480 | 0.484 | 0.413 | fine | extracted core |
+| fine_dnl (LSB) | 0.5 at most | 0.152 | 0.079 | 0.207 | fine | extracted core |
+| fine_dnl_mismatch (LSB, worst of 10 samples at tt) | 0.5 at most | 0.167 (samples 0.126 to 0.167) |  |  | fine | extracted core |
+| duty_cycle (%, 10 samples a corner) | 48 to 52 | 49.60 to 50.31 | 49.05 to 50.40 | 49.70 to 50.21 | driver | extracted core |
+| output_swing (mVppd) | 300 at least | 403 | 346 | 402 | driver | extracted core |
 | lock_time (us, worst of 8 divider phases) | 60 at most | 34.6 | 34.6 | 35.1 | model | model |
-| jitter (ps rms, 10 kHz to 62.5 MHz, estimate) | 2.0 at most at tt | 0.335 | 0.356 (printed) | 0.282 (printed) | model | model |
-| bandwidth (MHz) | 0.8 to 3.2 | 1.98 | 1.98 | 1.86 | model | model |
+| jitter (ps rms, 10 kHz to 62.5 MHz, estimate) | 2.0 at most at tt | 0.374 | 0.381 (printed) | 0.317 (printed) | model | model |
+| bandwidth (MHz) | 0.8 to 3.2 | 2.04 | 2.01 | 1.96 | model | model |
 | phase_noise (dBc/Hz at 1 MHz, estimate, stretch) | -110 at most at ss | -112.0 (printed) | -111.6 | -112.2 (printed) | model | model |
 | lock_typical (ps peak-to-peak, last 32 cycles) | 10 at most at tt | 6.17 |  |  | loop | schematic and logic |
 | power (mW, every analog block) | 50 at most at tt | 11.30 |  |  | loop | schematic |
-| lock_corners (ps peak-to-peak, last 32 cycles) | 10 at most | 1.040 | 1.143 | 0.839 | settle | behavioural oscillator and dividers, other blocks schematic |
+| lock_corners (ps peak-to-peak, last 32 cycles) | 10 at most | 0.998 | 1.011 | 0.993 | settle | behavioural oscillator and dividers fitted to the extracted core, other blocks schematic |
 | cycles_count (cycles) | 0 | 0 | 0 | 0 | cycles | schematic and logic |
 | cycles_correction (ps) | 1 at least | 5.21 | 4.44 | 4.75 | cycles | schematic and logic |
 | model_agreement (% of step) | 20 at most | 9.99 | 16.71 | 7.16 | cycles | model against schematic |
@@ -64,6 +64,37 @@ The whole transistor loop at tt starts from presets that a short open-loop run o
 The clean-clone CI run took 76 minutes on 8 cores (4559 s, for the code of this revision before the impulse-sensitivity run was given one more period). The sign-off starts the loop bench about 12 minutes in, after the rows ahead of it in the specification have taken their runs, and runs the planted faults after every row, the longest being the model bench under the fixed-MIM fault.
 
 The rows of the frequency monitor and the logic's OpenROAD flow are not built yet, and neither is the drawn core. They are listed with their reasons in `signoff/pending`, which CI prints.
+
+## Drawn core
+
+![dco_core](doc/dco_core_layout.png)
+
+dco_core (the cross-coupled pairs, the fixed MIMs and the intermediate and fine banks) is drawn by `layout/dco_core.py`, a gdstk script that places the kit's own sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rhigh devices and draws every wire for this block. The coil stays a pi model outside the cell, and the coarse bank and every other block stay schematic. The picture is drawn by `layout/plot.py` (`make layout-picture`) from the script's GDS.
+
+The tank lines run on TopMetal1, 3 um wide and of equal length, 5 um either side of the axis, from the top edge where the coil joins down over the pairs and both banks. The fixed MIMs sit between the lines at the top, each with its top plate on one line and its bottom plate reaching under the other. The PMOS and NMOS pairs sit below them, mirrored about the axis, with their drains dropping straight up into their own line and their gates crossing to the other line, on Metal3 from the left and Metal4 from the right. Each bank cell hangs on its line with its series MIM under the line, its switch beside it and its bias resistor running out to the port edge. The fine cells alternate between the two lines in thermometer order and fill each column from its middle outward, so consecutive codes sit on both sides of the column's centre and a linear gradient cancels over pairs of codes. A ground shield on TopMetal1 beside each line is the top plate of the fine cells' shunt MIMs. A substrate ring closes the block, with tie strips beside the switches and under the NMOS pair, and an NWell tie above the PMOS pair. The tank ports are labelled at the top edge, the code and bias ports at the side edges, vdd at the left end of the PMOS source strap and vss on the ring.
+
+`make layout` draws the GDS, has `signoff extract` run Magic on it (capacitance only), and merges the extracted fingers of each device into one device with their widths and junction areas added (`layout/merge_fingers.py`), so the 96 fingers of the pairs simulate as 4 devices. Every bench of `signoff/fuslo.toml` simulates that netlist. `signoff/dco_core.toml` checks it with the kit's KLayout deck, Magic and netgen, and holds the drawn core's own row.
+
+| check | result | run |
+|---|---|---|
+| DRC, kit's KLayout deck | 0 errors | `signoff run signoff/dco_core.toml` |
+| LVS, Magic and netgen | matched: 41 MOS devices (fingers merged), 70 MIMs and 37 resistors | `signoff run signoff/dco_core.toml` |
+| area (dco_core.area_um2) | 8537 um2 (98.1 by 87.1 um) | `signoff run signoff/dco_core.toml` |
+| fine_dnl_drawn (LSB, 0.5 at most) | 0.119 / 0.049 / 0.165 at tt / ss / ff | `core` bench: the extracted core alone on the coil, near 4.8 GHz without the coarse bank |
+
+The extraction against the schematic, at each corner:
+
+| figure | corner | schematic, estimated wiring | extracted, 5.65 um fixed MIMs | extracted, 4.85 um fixed MIMs |
+|---|---|---|---|---|
+| centre frequency at codes (16, 1, 16), GHz | tt / ss / ff | 4.013 / 4.132 / 3.805 | not run / 4.030 / 3.725 | 4.017 / 4.148 / 3.801 |
+| range_low, GHz (3.92 at most) | tt / ss / ff | 3.752 / 3.875 / 3.548 | not run / 3.790 / 3.483 | 3.756 / 3.888 / 3.544 |
+| range_high, GHz (4.08 at least) | tt / ss / ff | 4.333 / 4.447 / 4.119 | not run / 4.320 / 4.017 | 4.338 / 4.466 / 4.113 |
+| fine_step, MHz (mean at 4.000 GHz) | tt / ss / ff | 0.487 / 0.484 / 0.442 | not run | 0.558 / 0.525 / 0.521 |
+| fine_dnl, LSB | tt / ss / ff | 0.094 / 0.055 / 0.166 | not run | 0.152 / 0.079 / 0.207 |
+| start-up, real part of the tank impedance at (0, 0, 0), ohm | tt / ss / ff | -146 / -255 / -85 | not run / -259 / -85 | -146 / -256 / -85 |
+| core power at (16, 1, 16), mW | tt / ss / ff | 2.81 / 2.03 / 4.11 | not run / 2.08 / 4.17 | 2.82 / 2.04 / 4.08 |
+
+The schematic column is the clean-clone CI run of the previous revision (commit b034293), with 20 fF a side of estimated tank wiring. The middle column is the `dco` bench at ss and ff on the first extraction, before the fixed MIMs were resized. The last column is the sign-off run of this revision (`signoff run signoff/fuslo.toml`, `dco` and `fine` benches). The extraction moved the range down by 65 to 130 MHz, and the smaller fixed MIMs moved it back, so the range ends now sit about 32 MHz inside their limits at ff (top) and ss (bottom). The fine step rose by 9 to 18%, because each fine cell's bottom plate lies partly under its tank line and couples to it (0.41 fF) in parallel with the series MIM. The start-up figure and the core power did not move by more than 2%.
 
 ## Block figures
 
@@ -91,26 +122,27 @@ On a fresh machine with the tools below, run the locked transistor loop at typic
 make loop
 ```
 
-Run the tests (measurement code, the model, the filter against its equations, the logic and its builds):
+Run the tests (measurement code, the model, the filter against its equations, the logic and its builds, the layout script and the finger merge):
 
 ```
 make test
 ```
 
-Both commands install the Python packages of `requirements.txt` first. `make signoff` runs the whole sign-off. `make bench-NAME CORNER=ss` runs one bench of `signoff/fuslo.toml` at one corner through `signoff sim`, with its runs in `build/runs/`. The benches are dco, fine, driver, model, cycles, settle, logic, loop, divider, refbuf and bbpd. `make reset-test` runs the Icarus reset test of the logic.
+Both commands install the Python packages of `requirements.txt` first and build the drawn core (`make layout`), since every bench simulates its extraction. `make signoff` runs the whole sign-off, the drawn core first. `make bench-NAME CORNER=ss` runs one bench of `signoff/fuslo.toml` at one corner through `signoff sim`, with its runs in `build/runs/`. The benches are dco, fine, driver, model, cycles, settle, logic, loop, divider, refbuf and bbpd. `make reset-test` runs the Icarus reset test of the logic.
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE `d_cosim`, Verilator, Icarus Verilog, GNU make, a C++ compiler, Python 3 with pip, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`. `signoff` is the sign-off of the project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. The Python packages (numpy, scipy and pytest) are installed from `requirements.txt` by make.
+The project needs these tools on the PATH: ngspice 45 with XSPICE `d_cosim`, Verilator, Icarus Verilog, GNU make, a C++ compiler, Python 3 with pip, the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, netgen and KLayout (which `signoff` runs on the layout), and `signoff`. `signoff` is the sign-off of the project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. The Python packages (numpy, scipy, pytest and gdstk) are installed from `requirements.txt` by make. The picture of the layout needs a Python with KLayout's `klayout` module (`$PYTHON_EXE`).
 
 ## Layout
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top netlist `fuslo.sp` |
+| layout/ | the gdstk script that draws dco_core, the merge of its extracted fingers, and the script that draws its picture |
 | benches/ | the testbenches: plain ngspice decks (dco, driver, divider, refbuf, bbpd) and command benches in Python (loop, cycles, settle, fine, model, logic), with the waveform measurements in `measure.py` |
 | rtl/ | loop logic in SystemVerilog, its d_cosim wrapper, its Icarus benches and its build (`rtl.mk`) |
 | model/ | the phase-domain model: bank tables, detector, filter equations, noise and loop response, the time-domain loop around the logic (with its Verilator harness), and the behavioural oscillator and divider of the settling run |
-| signoff/ | the sign-off configuration, the specification's limits and the pending list |
+| signoff/ | the sign-off configurations (`fuslo.toml` for the IP, `dco_core.toml` for the drawn core), the specification's limits and the pending list |
 | tests/ | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | doc/ | design review, design notes, logic |

@@ -24,6 +24,8 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **Loop bench took CI past its time.** On the 3 nH core the bench took about 86 minutes of CPU (open-loop run 7, an aligned run of 9 that ran twice when the fine preset was retuned, and a closed run of 55 to 61), and CI took 104 minutes on 8 cores. The aligned run only found the divider's phase at the release edge. The bench now carries that phase from the open-loop run, which shares the tank's history up to the edge where the closed run's codes move, to the release edge at the frequency that the open-loop steps predict. At tt this came out 6.2 ps early of the aligned run of the same presets (-3841.9 against -3848.1 ps). Most of it is a phase step of the tank while the coarse bank switches across its carry (the first divider period after the change was 6.5 ps shorter than the two frequencies give), and the start only needs to be early of the detector's threshold. The closed run now starts with the divider aimed at the reference edge, about 10 ps early of the threshold, and runs 0.5 us. From -5.07 ps it settled within 25 cycles, and the last 32 of the first 62 cycles spanned 6.17 ps (4.58 ps over cycles 43 to 74 of a 0.6 us run).
 
+**Model missed the agreement row on a call at the threshold.** In the first sign-off run on the extracted core the ten-cycle run at tt called late at 10.46 ps (cycle 7) and early at 10.44 ps (cycle 10), so its own calls bracket the threshold within 0.02 ps. The model's detector took the bracket's middle (10.45 ps), the model came to 10.44 ps at cycle 7 and called early, and from then on it ran one cycle behind the transistors, 45% of the step apart, although it had followed them within 0.3 ps for seven cycles. Inside the bracket the call is not set by any threshold that the transistors show, so the model's detector now repeats the transistors' call of the same cycle there and takes the bracket's middle outside it (`cycles` bench).
+
 ## DCO
 
 **Intermediate switch never turned on.** One NMOS switch between the two MIM plates had no DC path at its source and drain, which floated up through junction rectification. The bank moved only 3.6 MHz over codes 0 to 7, and code 0 read above code 1. Each side now has its own switch to ground, so the plate is held at 0 V while the switch is on.
@@ -47,6 +49,34 @@ Each entry is a failure that cost a run, with its cause and its fix.
 **Coarse node stopped the transient at a 10 ps step.** With rfmode=1 the varactor's control node gave "time step too small" at a 10 ps maximum step. Runs at 2.5 ps and 1.25 ps are clean, so the dco bench stays at 2.5 ps or finer.
 
 **Vectors lost in the control block.** `alter @vcode[pwl]` reads `[pwl]` as a vector index, so `alter vcode pwl = vector` is used. Vectors made with `let` leave the current plot after `tran`, so the code schedule is built in a plot of its own and read back by its plot name. `rusage cputime` prints nothing in this ngspice, and the benches print `rusage time`.
+
+## Drawn core
+
+The figures of the drawn core against its schematic, at each corner:
+
+| figure | corner | schematic, estimated wiring | extracted, 5.65 um fixed MIMs | extracted, 4.85 um fixed MIMs |
+|---|---|---|---|---|
+| centre frequency at codes (16, 1, 16), GHz | tt / ss / ff | 4.013 / 4.132 / 3.805 | not run / 4.030 / 3.725 | 4.017 / 4.148 / 3.801 |
+| range_low, GHz (3.92 at most) | tt / ss / ff | 3.752 / 3.875 / 3.548 | not run / 3.790 / 3.483 | 3.756 / 3.888 / 3.544 |
+| range_high, GHz (4.08 at least) | tt / ss / ff | 4.333 / 4.447 / 4.119 | not run / 4.320 / 4.017 | 4.338 / 4.466 / 4.113 |
+| fine_step, MHz (mean at 4.000 GHz) | tt / ss / ff | 0.487 / 0.484 / 0.442 | not run | 0.558 / 0.525 / 0.521 |
+| fine_dnl, LSB | tt / ss / ff | 0.094 / 0.055 / 0.166 | not run | 0.152 / 0.079 / 0.207 |
+| start-up, real part of the tank impedance at (0, 0, 0), ohm | tt / ss / ff | -146 / -255 / -85 | not run / -259 / -85 | -146 / -256 / -85 |
+| core power at (16, 1, 16), mW | tt / ss / ff | 2.81 / 2.03 / 4.11 | not run / 2.08 / 4.17 | 2.82 / 2.04 / 4.08 |
+
+The schematic column is the clean-clone CI run of the previous revision (commit b034293), with 20 fF a side of estimated tank wiring. The middle column is the `dco` bench at ss and ff on the first extraction, before the fixed MIMs were resized. The last column is the sign-off run of this revision (`signoff run signoff/fuslo.toml`, `dco` and `fine` benches). The extraction moved the range down by 65 to 130 MHz, and the smaller fixed MIMs moved it back, so the range ends now sit about 32 MHz inside their limits at ff (top) and ss (bottom). The fine step rose by 9 to 18%, because each fine cell's bottom plate lies partly under its tank line and couples to it (0.41 fF) in parallel with the series MIM. The start-up figure and the core power did not move by more than 2%.
+
+**Finger MIM below the least area.** A 1.14 um square MIM is 1.2996 um2, under the deck's least MIM area of 1.30 um2 (MIM.f), although 1.14 um is the least side (MIM.a). Each fine cell's series MIM is now 1.14 by 1.15 um, in the schematic too, which raises the fine step by about 1%.
+
+**Via pads too close to their neighbours.** Square 0.4 um pads on every Via1 came within 0.13 um of the switch's source and drain strips on Metal1, and within 0.18 um of the gate wire on Metal2. Via1 pads now take the least enclosure (0.21 by 0.29 um) where they sit on a wider wire, and only the pads that stand alone in a stack are 0.4 um square.
+
+**Supply straps 0.2 um from the drain straps.** The Metal2 strap of the pair's sources and the strap of its drains ran 0.2 um apart over the whole device (M2.b is 0.21 um). The drain and source straps are now 0.25 um apart.
+
+**Tank carried three times the estimated wiring.** The schematic held 21 fF a side for the tank's wiring. Magic's extraction of the drawn core gives about 60 fF from each tank node, of which 25 fF goes to vss, 17 fF to vdd (mostly the pair's own strips and straps beside their drains) and 11 fF to the other tank node. With the 5.65 um fixed MIMs the range fell by 100 to 130 MHz: at ff the top came to 4.017 GHz against a limit of 4.08, and at ss the bottom came to 3.790 GHz (`dco` bench on the extracted core at ff and ss). The fixed MIMs are now 4.85 um square, which puts the ff top and the ss bottom 32 MHz inside their limits.
+
+**Each finger extracted as its own device.** Magic gives one device a finger, so the pair came out as 96 transistors in place of 4 and would have made the whole transistor loop about a third slower. layout/merge_fingers.py merges the fingers of each device (same model, length, gate, bulk and pair of diffusion nets) into one with their widths, junction areas and perimeters added and ng set to their count, and signoff simulates that netlist after checking that it matches the schematic and keeps Magic's capacitance.
+
+**Resistor length was not a slip that LVS misses.** The first layout fault drew the intermediate bias resistors 1 um long in place of 10 um, and LVS refused it on the resistor lengths. The layout fault is now a line width, which changes only parasitics.
 
 ## Divider
 
