@@ -13,6 +13,7 @@ sys.path.append(str(BENCHES))
 import loop  # noqa: E402
 import measure  # noqa: E402
 from loop import BenchError, F_TARGET, RATIO, T_REF  # noqa: E402
+from model.dco import Dco  # noqa: E402
 from model.detector import Detector  # noqa: E402
 from model.loop import phase_step_response  # noqa: E402
 
@@ -165,11 +166,25 @@ def figures(errors, response, threshold):
     return correction, 100 * float(np.max(np.abs(response - errors))) / abs(step)
 
 
+def at_target(dco, target_hz=F_TARGET):
+    """Bank tables moved from the centre code to the target.
+
+    The model bench measures the intermediate and fine tables at the centre code, and a switched
+    capacitance moves the frequency by the cube of the frequency it sits at, so both tables are
+    scaled by (target / centre)^3. At ff the centre code runs near 3.80 GHz, 15% under the 4 GHz
+    fine step.
+    """
+    scale = (target_hz / dco.frequency(*loop.CENTRE)) ** 3
+    return Dco(dco.coarse_hz, dco.inter_hz * scale, dco.fine_hz * scale)
+
+
 def run(env, blocks, top=loop.ROOT / "cells/fuslo.sp"):
     check_blocks(blocks)
     if not loop.COSIM.exists():
         raise BenchError(f"{loop.COSIM} is missing: run make cosim first")
-    dco = blocks["dco"]
+    dco = at_target(blocks["dco"])
+    print(f"fine step at the target {dco.fine_step_hz / 1e6:.4f} MHz, "
+          f"{blocks['dco'].fine_step_hz / 1e6:.4f} MHz at the centre code", flush=True)
     threshold = measured_threshold = blocks["detector_threshold_s"]
     vdd = float(env["SIGNOFF_VDD"])
     print(f"mos_devices = {loop.mos_devices([env['SIGNOFF_NETLIST'], top])}", flush=True)
@@ -177,13 +192,13 @@ def run(env, blocks, top=loop.ROOT / "cells/fuslo.sp"):
     # measure the tables' own presets and the divider phase
     # The tables may come from another time step than this deck's, so the presets are corrected by
     # the frequency that this deck gives at the tables' choice.
-    guess, _ = choose_presets(dco.frequency(*loop.CENTRE), loop.CENTRE, dco, blocks["fine_step_hz"])
+    guess, _ = choose_presets(dco.frequency(*loop.CENTRE), loop.CENTRE, dco, dco.fine_step_hz)
     first, change, divider_edge, buffer_delay = first_run(env, top, loop.Schedule(guess, HOLD_CYCLES))
     print(f"codes {guess[0]}, {guess[1]}, {guess[2] / 8:.0f}: {first / 1e9:.6f} GHz, "
           f"ref_clk {buffer_delay * 1e12:.1f} ps after its source", flush=True)
 
     # choose presets and the reference shift
-    presets, predicted = choose_presets(first, (guess[0], guess[1], guess[2] / 8), dco, blocks["fine_step_hz"])
+    presets, predicted = choose_presets(first, (guess[0], guess[1], guess[2] / 8), dco, dco.fine_step_hz)
     schedule = loop.Schedule(presets, HOLD_CYCLES)
     target = threshold + PHASE_STEP
     shift = reference_shift(schedule, change, divider_edge, first, predicted, buffer_delay, target)

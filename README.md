@@ -37,8 +37,8 @@ The core (dco_core) is drawn, and every circuit figure comes from transistor run
 | jitter (ps rms, 10 kHz to 62.5 MHz, estimate) | 2.0 at most at tt | 0.374 | 0.381 (printed) | 0.317 (printed) | model | model |
 | bandwidth (MHz) | 0.8 to 3.2 | 2.04 | 2.01 | 1.96 | model | model |
 | phase_noise (dBc/Hz at 1 MHz, estimate, stretch) | -110 at most at ss | -112.0 (printed) | -111.6 | -112.2 (printed) | model | model |
-| lock_typical (ps peak-to-peak, last 32 cycles) | 10 at most at tt | 6.17 |  |  | loop | schematic and logic |
-| power (mW, every analog block) | 50 at most at tt | 11.30 |  |  | loop | schematic |
+| lock_typical (ps peak-to-peak, last 32 cycles) | 10 at most at tt | 6.01 |  |  | loop | extracted core, other blocks schematic, and logic |
+| power (mW, every analog block) | 50 at most at tt | 11.31 |  |  | loop | extracted core, other blocks schematic |
 | lock_corners (ps peak-to-peak, last 32 cycles) | 10 at most | 0.998 | 1.011 | 0.993 | settle | behavioural oscillator and dividers fitted to the extracted core, other blocks schematic |
 | cycles_count (cycles) | 0 | 0 | 0 | 0 | cycles | schematic and logic |
 | cycles_correction (ps) | 1 at least | 5.21 | 4.44 | 4.75 | cycles | schematic and logic |
@@ -46,9 +46,9 @@ The core (dco_core) is drawn, and every circuit figure comes from transistor run
 | logic_failures, logic_cases | 0 failures, 6 cases at least | 0 of 11 |  |  | logic | model |
 | logic_reset (unknown outputs) | 0 | 0 |  |  | logic | RTL in Icarus |
 
-Every row that is built holds at every corner. The tightest circuit rows are the range ends (3.875 GHz at ss against 3.92, and 4.119 GHz at ff against 4.08). The model rows come from `model` bench runs at each corner, which measure the bank tables, the impulse sensitivity function, the tank's noise and the detector in short transistor runs and then run the logic itself (through Verilator) around the fitted model. The detector is measured behind the divider cell itself, so its threshold (10.41, 16.30 and 10.34 ps at tt, ss and ff) is the one the loop sees. Lock from reset takes about 35 us at every corner, of which the searches take 23 us. The tracking bandwidth sits near 2 MHz with a Kp of 1/32 LSB, and falls to about 1.4 MHz at a whole fine code, where the modulator stops dithering. The settling run starts 25 ps early with the automatic gear sequence and reaches the tracking gear at every corner.
+Every row that is built holds at every corner. The tightest circuit rows are the range ends (3.888 GHz at ss against 3.92, and 4.113 GHz at ff against 4.08), which the fixed MIMs were sized for on the extracted core. The model rows come from `model` bench runs at each corner, which measure the bank tables, the impulse sensitivity function, the tank's noise and the detector in short transistor runs and then run the logic itself (through Verilator) around the fitted model. The detector is measured behind the divider cell itself, so its threshold (10.41, 16.30 and 10.34 ps at tt, ss and ff) is the one the loop sees. Lock from reset takes about 35 us at every corner, of which the searches take 23 us. The tracking bandwidth sits near 2 MHz with a Kp of 1/32 LSB, and falls to about 1.4 MHz at a whole fine code, where the modulator stops dithering. The settling run starts 25 ps early with the automatic gear sequence and reaches the tracking gear at every corner.
 
-The whole transistor loop at tt starts from presets that a short open-loop run of the same deck chooses (coarse 15, inter 2, fine 15.5), 0.19 MHz (0.38 LSB) below 4.000 GHz. The open-loop run also gives the divider's phase, and the bench aims the divider at the reference edge. It started 5.07 ps ahead of ref_clk, about 15 ps early of the detector's threshold, because the tank's phase steps by a few picoseconds while the coarse bank switches across its carry. The acquisition gear settles within about 25 cycles into a limit cycle of about 8 cycles, and the last 32 of 62 cycles span 6.17 ps at 11.30 mW. The ten-cycle run starts the whole transistor loop 7 to 9 ps early of the threshold at each corner, corrects it by 4.4 to 5.2 ps in ten cycles with no count error, and follows the model within 17% of its step.
+The whole transistor loop at tt runs on the extracted core. It starts from presets that a short open-loop run of the same deck chooses (coarse 15, inter 1, fine 14.625), 0.15 MHz (0.27 LSB) below 4.000 GHz. The open-loop run also gives the divider's phase, and the bench aims the divider at the reference edge. It started 4.70 ps ahead of ref_clk, about 15 ps early of the detector's threshold. The acquisition gear settles within about 11 cycles into a limit cycle of about 8 cycles, and the last 32 of 62 cycles span 6.01 ps at 11.31 mW. The ten-cycle run starts the whole transistor loop 7 to 9 ps early of the threshold at each corner, corrects it by 4.4 to 5.2 ps in ten cycles with no count error, and follows the model within 17% of its step.
 
 | bench | CPU on one core, a run |
 |---|---|

@@ -26,6 +26,8 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **Model missed the agreement row on a call at the threshold.** In the first sign-off run on the extracted core the ten-cycle run at tt called late at 10.46 ps (cycle 7) and early at 10.44 ps (cycle 10), so its own calls bracket the threshold within 0.02 ps. The model's detector took the bracket's middle (10.45 ps), the model came to 10.44 ps at cycle 7 and called early, and from then on it ran one cycle behind the transistors, 45% of the step apart, although it had followed them within 0.3 ps for seven cycles. Inside the bracket the call is not set by any threshold that the transistors show, so the model's detector now repeats the transistors' call of the same cycle there and takes the bracket's middle outside it (`cycles` bench).
 
+**Model fell behind the transistors at ff.** In the same run the ten-cycle comparison at ff reached 22% of its 6.1 ps step. The model bench measures the intermediate and fine tables at the centre code, which runs at 3.80 GHz at ff, and its fine step there was 0.459 MHz, against 0.52 MHz at the codes that hold 4.000 GHz (`fine` bench at ff). While the codes sat two steps under the presets, the model's phase ran about 0.4 ps a cycle short. A switched capacitance moves the frequency by the cube of the frequency it sits at, so the ten-cycle bench now scales both tables by (4.000 GHz over the centre frequency) cubed before it picks its presets and runs the model (0.535 MHz at ff). The model bench's own rows still take the tables at the centre code.
+
 ## DCO
 
 **Intermediate switch never turned on.** One NMOS switch between the two MIM plates had no DC path at its source and drain, which floated up through junction rectification. The bank moved only 3.6 MHz over codes 0 to 7, and code 0 read above code 1. Each side now has its own switch to ground, so the plate is held at 0 V while the switch is on.
