@@ -19,7 +19,7 @@ ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
 
 ## Results
 
-The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by one `signoff run signoff/fuslo.toml` of this revision (8 cores), and the drawn core's own row by `signoff run signoff/dco_core.toml`.
+The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not from a noisy transient. Each row names the bench that made it. The figures were printed by one `signoff run signoff/fuslo.toml` of the previous commit (37baced, the same cells, layout and benches but for the ten-cycle bench), the three cycles rows by `signoff sim signoff/fuslo.toml cycles` at each corner on this revision's ten-cycle bench, and the drawn core's own row by `signoff run signoff/dco_core.toml`.
 
 | row | limit | tt | ss | ff | bench | from |
 |---|---|---|---|---|---|---|
@@ -40,30 +40,31 @@ The core (dco_core) is drawn, and every circuit figure comes from transistor run
 | lock_typical (ps peak-to-peak, last 32 cycles) | 10 at most at tt | 6.01 |  |  | loop | extracted core, other blocks schematic, and logic |
 | power (mW, every analog block) | 50 at most at tt | 11.31 |  |  | loop | extracted core, other blocks schematic |
 | lock_corners (ps peak-to-peak, last 32 cycles) | 10 at most | 0.998 | 1.011 | 0.993 | settle | behavioural oscillator and dividers fitted to the extracted core, other blocks schematic |
-| cycles_count (cycles) | 0 | 0 | 0 | 0 | cycles | schematic and logic |
-| cycles_correction (ps) | 1 at least | 5.21 | 4.44 | 4.75 | cycles | schematic and logic |
-| model_agreement (% of step) | 20 at most | 9.99 | 16.71 | 7.16 | cycles | model against schematic |
+| cycles_count (cycles) | 0 | 0 | 0 | 0 | cycles | extracted core, other blocks schematic, and logic |
+| cycles_correction (ps) | 1 at least | 4.87 | 19.55 | 2.82 | cycles | extracted core, other blocks schematic, and logic |
+| model_agreement (% of step) | 20 at most | 11.66 | 2.69 | 18.84 | cycles | model against extracted core and schematic blocks |
 | logic_failures, logic_cases | 0 failures, 6 cases at least | 0 of 11 |  |  | logic | model |
 | logic_reset (unknown outputs) | 0 | 0 |  |  | logic | RTL in Icarus |
 
 Every row that is built holds at every corner. The tightest circuit rows are the range ends (3.888 GHz at ss against 3.92, and 4.113 GHz at ff against 4.08), which the fixed MIMs were sized for on the extracted core. The model rows come from `model` bench runs at each corner, which measure the bank tables, the impulse sensitivity function, the tank's noise and the detector in short transistor runs and then run the logic itself (through Verilator) around the fitted model. The detector is measured behind the divider cell itself, so its threshold (10.41, 16.30 and 10.34 ps at tt, ss and ff) is the one the loop sees. Lock from reset takes about 35 us at every corner, of which the searches take 23 us. The tracking bandwidth sits near 2 MHz with a Kp of 1/32 LSB, and falls to about 1.4 MHz at a whole fine code, where the modulator stops dithering. The settling run starts 25 ps early with the automatic gear sequence and reaches the tracking gear at every corner.
 
-The whole transistor loop at tt runs on the extracted core. It starts from presets that a short open-loop run of the same deck chooses (coarse 15, inter 1, fine 14.625), 0.15 MHz (0.27 LSB) below 4.000 GHz. The open-loop run also gives the divider's phase, and the bench aims the divider at the reference edge. It started 4.70 ps ahead of ref_clk, about 15 ps early of the detector's threshold. The acquisition gear settles within about 11 cycles into a limit cycle of about 8 cycles, and the last 32 of 62 cycles span 6.01 ps at 11.31 mW. The ten-cycle run starts the whole transistor loop 7 to 9 ps early of the threshold at each corner, corrects it by 4.4 to 5.2 ps in ten cycles with no count error, and follows the model within 17% of its step.
+The whole transistor loop at tt runs on the extracted core. It starts from presets that a short open-loop run of the same deck chooses (coarse 15, inter 1, fine 14.625), 0.15 MHz (0.27 LSB) below 4.000 GHz. The open-loop run also gives the divider's phase, and the bench aims the divider at the reference edge. It started 4.70 ps ahead of ref_clk, about 15 ps early of the detector's threshold. The acquisition gear settles within about 11 cycles into a limit cycle of about 8 cycles, and the last 32 of 62 cycles span 6.01 ps at 11.31 mW. The ten-cycle run starts the whole transistor loop early of the threshold at each corner (7.7 ps at tt, 4.3 ps at ff, and 35.7 ps at ss, where the bench lands 27 ps early of its aim), corrects it in ten cycles with no count error, and follows the model within 0.9 ps, 19% of the smallest step. The model's bank tables are moved from the centre code to 4 GHz by the cube law for that comparison, and the model's detector takes the transistors' call where its phase lies between their latest early and earliest late call.
 
 | bench | CPU on one core, a run |
 |---|---|
-| loop (tt only) | about 49 minutes: open-loop run 8, closed run 41 |
-| cycles | 24 to 31 minutes a corner, of which the model's block runs take 9 to 10 |
-| settle | about 10 minutes a corner |
-| model | about 10 minutes a corner |
-| dco | about 8 minutes a corner |
-| fine | about 4 minutes a run (13 runs with the mismatch samples) |
+| loop (tt only) | about 63 minutes: open-loop run 9, closed run 54 |
+| cycles | 25 to 32 minutes a corner, of which the model's block runs take 11 |
+| settle | about 11 minutes a corner |
+| model | about 11 minutes a corner |
+| dco | about 9 minutes a corner |
+| fine | about 5.4 minutes a run (13 runs with the mismatch samples) |
 | driver | about 25 s a run (33 runs) |
 | logic | about 30 s |
+| core (`signoff/dco_core.toml`) | about 2.5 minutes a corner |
 
-The clean-clone CI run took 76 minutes on 8 cores (4559 s, for the code of this revision before the impulse-sensitivity run was given one more period). The sign-off starts the loop bench about 12 minutes in, after the rows ahead of it in the specification have taken their runs, and runs the planted faults after every row, the longest being the model bench under the fixed-MIM fault.
+The extracted core made the whole transistor loop about 20% slower than the schematic with estimated wiring (the closed run took 3268 s of CPU against 2775 s).
 
-The rows of the frequency monitor and the logic's OpenROAD flow are not built yet, and neither is the drawn core. They are listed with their reasons in `signoff/pending`, which CI prints.
+The rows of the frequency monitor and the logic's OpenROAD flow are not built yet. They are listed with their reasons in `signoff/pending`, which CI prints, with the crossings of the corner ranges and the datasheet.
 
 ## Drawn core
 
