@@ -19,7 +19,7 @@ ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
 
 ## Results
 
-The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not from a noisy transient. Each row names the bench that made it. The figures were printed by one `signoff run signoff/fuslo.toml` of the previous commit (37baced, the same cells, layout and benches but for the ten-cycle bench), the three cycles rows by `signoff sim signoff/fuslo.toml cycles` at each corner on this revision's ten-cycle bench, and the drawn core's own row by `signoff run signoff/dco_core.toml`.
+The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by a clean-clone CI run of commit 6134422 with an empty HOME (8 cores): `signoff run signoff/fuslo.toml` for the rows and `signoff run signoff/dco_core.toml` for the drawn core's own row. Only this README and the design notes changed after that commit.
 
 | row | limit | tt | ss | ff | bench | from |
 |---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The whole transistor loop at tt runs on the extracted core. It starts from prese
 | logic | about 30 s |
 | core (`signoff/dco_core.toml`) | about 2.5 minutes a corner |
 
-The extracted core made the whole transistor loop about 20% slower than the schematic with estimated wiring (the closed run took 3268 s of CPU against 2775 s).
+The extracted core made the whole transistor loop about 20% slower than the schematic with estimated wiring (the closed run took 3268 s of CPU against 2775 s). That clean-clone CI run took 105 minutes (6323 s): the drawn core's sign-off about 4 minutes, the rows 80 minutes with the loop bench on the critical path (the sign-off starts it after the rows ahead of it in the specification), and the planted faults 21 minutes, the longest being the model bench under the fixed-MIM fault.
 
 The rows of the frequency monitor and the logic's OpenROAD flow are not built yet. They are listed with their reasons in `signoff/pending`, which CI prints, with the crossings of the corner ranges and the datasheet.
 
@@ -72,7 +72,7 @@ The rows of the frequency monitor and the logic's OpenROAD flow are not built ye
 
 dco_core (the cross-coupled pairs, the fixed MIMs and the intermediate and fine banks) is drawn by `layout/dco_core.py`, a gdstk script that places the kit's own sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rhigh devices and draws every wire for this block. The coil stays a pi model outside the cell, and the coarse bank and every other block stay schematic. The picture is drawn by `layout/plot.py` (`make layout-picture`) from the script's GDS.
 
-The tank lines run on TopMetal1, 3 um wide and of equal length, 5 um either side of the axis, from the top edge where the coil joins down over the pairs and both banks. The fixed MIMs sit between the lines at the top, each with its top plate on one line and its bottom plate reaching under the other. The PMOS and NMOS pairs sit below them, mirrored about the axis, with their drains dropping straight up into their own line and their gates crossing to the other line, on Metal3 from the left and Metal4 from the right. Each bank cell hangs on its line with its series MIM under the line, its switch beside it and its bias resistor running out to the port edge. The fine cells alternate between the two lines in thermometer order and fill each column from its middle outward, so consecutive codes sit on both sides of the column's centre and a linear gradient cancels over pairs of codes. A ground shield on TopMetal1 beside each line is the top plate of the fine cells' shunt MIMs. A substrate ring closes the block, with tie strips beside the switches and under the NMOS pair, and an NWell tie above the PMOS pair. The tank ports are labelled at the top edge, the code and bias ports at the side edges, vdd at the left end of the PMOS source strap and vss on the ring.
+The tank lines run on TopMetal1, 3 um wide and of equal length, 5 um either side of the axis, from the top edge where the coil joins down over the pairs and both banks. The fixed MIMs sit between the lines at the top, each with its top plate on one line and its bottom plate reaching under the other. The PMOS and NMOS pairs sit below them, mirrored about the axis, with their drains dropping straight up into their own line and their gates crossing to the other line, on Metal3 from the left and Metal4 from the right. Each bank cell hangs on its line with its series MIM under the line, its switch beside it and its bias resistor running out to the port edge. The fine cells alternate between the two lines in thermometer order, and each line's cells turn on alternately either side of its column's middle, so a linear gradient along the column cancels after every second cell of that line. A ground shield on TopMetal1 beside each line is the top plate of the fine cells' shunt MIMs. A substrate ring closes the block, with tie strips beside the switches and under the NMOS pair, and an NWell tie above the PMOS pair. The tank ports are labelled at the top edge, the code and bias ports at the side edges, vdd at the left end of the PMOS source strap and vss on the ring.
 
 `make layout` draws the GDS, has `signoff extract` run Magic on it (capacitance only), and merges the extracted fingers of each device into one device with their widths and junction areas added (`layout/merge_fingers.py`), so the 96 fingers of the pairs simulate as 4 devices. Every bench of `signoff/fuslo.toml` simulates that netlist. `signoff/dco_core.toml` checks it with the kit's KLayout deck, Magic and netgen, and holds the drawn core's own row.
 
@@ -95,19 +95,19 @@ The extraction against the schematic, at each corner:
 | start-up, real part of the tank impedance at (0, 0, 0), ohm | tt / ss / ff | -146 / -255 / -85 | not run / -259 / -85 | -146 / -256 / -85 |
 | core power at (16, 1, 16), mW | tt / ss / ff | 2.81 / 2.03 / 4.11 | not run / 2.08 / 4.17 | 2.82 / 2.04 / 4.08 |
 
-The schematic column is the clean-clone CI run of the previous revision (commit b034293), with 20 fF a side of estimated tank wiring. The middle column is the `dco` bench at ss and ff on the first extraction, before the fixed MIMs were resized. The last column is the sign-off run of this revision (`signoff run signoff/fuslo.toml`, `dco` and `fine` benches). The extraction moved the range down by 65 to 130 MHz, and the smaller fixed MIMs moved it back, so the range ends now sit about 32 MHz inside their limits at ff (top) and ss (bottom). The fine step rose by 9 to 18%, because each fine cell's bottom plate lies partly under its tank line and couples to it (0.41 fF) in parallel with the series MIM. The start-up figure and the core power did not move by more than 2%.
+The schematic column is the clean-clone CI run of commit b034293, with 20 fF a side of estimated tank wiring. The middle column is the `dco` bench at ss and ff on the first extraction, before the fixed MIMs were resized. The last column is the clean-clone CI run of commit 6134422 (`signoff run signoff/fuslo.toml`, `dco` and `fine` benches). The extraction moved the range down by 65 to 130 MHz, and the smaller fixed MIMs moved it back, so the range ends now sit about 32 MHz inside their limits at ff (top) and ss (bottom). The fine step rose by 9 to 18%, because each fine cell's bottom plate lies partly under its tank line and couples to it (0.41 fF) in parallel with the series MIM. The start-up figure and the core power did not move by more than 2%.
 
 ## Block figures
 
-These figures come from the block testbenches, on the schematic, and are not rows of the specification.
+These figures come from the block testbenches and are not rows of the specification. The DCO rows from the `dco` bench are on the extracted core, in the same sign-off run as the results above. The loop gain and the other blocks' rows are on the schematic, from the runs of the previous revisions, since none of those blocks changed.
 
 | block | figure | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| DCO | start-up: real part of the tank impedance at resonance at (0, 0, 0), ohm | -146 | -255 | -85 | dco (.op and .ac) |
-| DCO | small-signal loop gain at (0, 0, 0) | 3.73 | 2.70 | 5.07 | .op and .ac deck |
-| DCO | centre code (16, 1, 16), GHz | 4.013 | 4.132 | 3.805 | dco |
-| DCO | coarse, intermediate and fine step (mean), MHz | 17.8, 3.50, 0.48 | 17.4, 3.82, 0.47 | 17.7, 3.05, 0.44 | dco |
-| DCO | core power at the centre code, mW | 2.81 | 2.03 | 4.11 | dco |
+| DCO | start-up: real part of the tank impedance at resonance at (0, 0, 0), ohm | -146 | -256 | -85 | dco (.op and .ac) |
+| DCO | small-signal loop gain at (0, 0, 0), schematic with estimated wiring | 3.73 | 2.70 | 5.07 | .op and .ac deck |
+| DCO | centre code (16, 1, 16), GHz | 4.017 | 4.148 | 3.801 | dco |
+| DCO | coarse, intermediate and fine step (mean), MHz | 17.8, 3.47, 0.55 | 17.6, 3.74, 0.51 | 17.6, 3.07, 0.52 | dco |
+| DCO | core power at the centre code, mW | 2.82 | 2.04 | 4.08 | dco |
 | DCO | divide ratio at both range ends | 32, 32 | 32, 32 | 32, 32 | dco |
 | divider | ratio at 3, 4 and 5 GHz, clocked through dco_buffer at 0.35 V a side | 32 | 32 | 32 | divider |
 | divider | clk4g rises from the release of div_rst to the first div rise | 31 | 31 | 31 | divider |
@@ -117,7 +117,7 @@ These figures come from the block testbenches, on the schematic, and are not row
 
 ## Quick start
 
-On a fresh machine with the tools below, run the locked transistor loop at typical and print its figures (about 50 minutes on one core):
+On a fresh machine with the tools below, run the locked transistor loop at typical and print its figures (about 65 minutes on one core):
 
 ```
 make loop

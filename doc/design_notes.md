@@ -66,11 +66,11 @@ The figures of the drawn core against its schematic, at each corner:
 | start-up, real part of the tank impedance at (0, 0, 0), ohm | tt / ss / ff | -146 / -255 / -85 | not run / -259 / -85 | -146 / -256 / -85 |
 | core power at (16, 1, 16), mW | tt / ss / ff | 2.81 / 2.03 / 4.11 | not run / 2.08 / 4.17 | 2.82 / 2.04 / 4.08 |
 
-The schematic column is the clean-clone CI run of the previous revision (commit b034293), with 20 fF a side of estimated tank wiring. The middle column is the `dco` bench at ss and ff on the first extraction, before the fixed MIMs were resized. The last column is the sign-off run of this revision (`signoff run signoff/fuslo.toml`, `dco` and `fine` benches). The extraction moved the range down by 65 to 130 MHz, and the smaller fixed MIMs moved it back, so the range ends now sit about 32 MHz inside their limits at ff (top) and ss (bottom). The fine step rose by 9 to 18%, because each fine cell's bottom plate lies partly under its tank line and couples to it (0.41 fF) in parallel with the series MIM. The start-up figure and the core power did not move by more than 2%.
+The schematic column is the clean-clone CI run of commit b034293, with 20 fF a side of estimated tank wiring. The middle column is the `dco` bench at ss and ff on the first extraction, before the fixed MIMs were resized. The last column is the clean-clone CI run of commit 6134422 (`signoff run signoff/fuslo.toml`, `dco` and `fine` benches). The extraction moved the range down by 65 to 130 MHz, and the smaller fixed MIMs moved it back, so the range ends now sit about 32 MHz inside their limits at ff (top) and ss (bottom). The fine step rose by 9 to 18%, because each fine cell's bottom plate lies partly under its tank line and couples to it (0.41 fF) in parallel with the series MIM. The start-up figure and the core power did not move by more than 2%.
 
 **Finger MIM below the least area.** A 1.14 um square MIM is 1.2996 um2, under the deck's least MIM area of 1.30 um2 (MIM.f), although 1.14 um is the least side (MIM.a). Each fine cell's series MIM is now 1.14 by 1.15 um, in the schematic too, which raises the fine step by about 1%.
 
-**Via pads too close to their neighbours.** Square 0.4 um pads on every Via1 came within 0.13 um of the switch's source and drain strips on Metal1, and within 0.18 um of the gate wire on Metal2. Via1 pads now take the least enclosure (0.21 by 0.29 um) where they sit on a wider wire, and only the pads that stand alone in a stack are 0.4 um square.
+**Via pads too close to their neighbours.** Square 0.4 um pads on every Via1 came within 0.13 um of the switch's source and drain strips on Metal1, and within 0.18 um of the gate wire on Metal2. Via1 pads on Metal1 and Metal2 are now 0.29 um square (the via with its end-cap enclosure) where they sit on a wider wire, and only the pads that stand alone in a stack are 0.4 um square.
 
 **Supply straps 0.2 um from the drain straps.** The Metal2 strap of the pair's sources and the strap of its drains ran 0.2 um apart over the whole device (M2.b is 0.21 um). The drain and source straps are now 0.25 um apart.
 
