@@ -196,7 +196,7 @@ def mos(block, name, u, y, finger_width, fingers, pmos=False):
 
 
 def gate_bar(block, gates, y, height=0.3):
-    """Poly bar joining the gate ends from y, contacted along its length, under Metal1; returns its u span."""
+    """Poly bar joining the gate ends from y, contacted along its length, under Metal1."""
     u0, u1 = gates[0] - 0.065, gates[-1] + 0.065
     if u1 - u0 < 0.3:
         middle = (u0 + u1) / 2
@@ -205,7 +205,6 @@ def gate_bar(block, gates, y, height=0.3):
     block.box(GATPOLY, u0, low, u1, high)
     contacts(block, u0 + 0.07, low + 0.07, u1 - 0.07, high - 0.07)
     block.box(METAL1, u0 - 0.05, low, u1 + 0.05, high)
-    return u0 - 0.05, u1 + 0.05
 
 
 def rhigh(block, name, u, y, length, ends):
@@ -251,7 +250,7 @@ def bank_cell(block, y, pitch, name, nets, mim_size, fingers, res_length, shunt)
     resistor, which runs out to the port edge.
     """
     centre = y + pitch / 2
-    tank, node, gate, bias = nets
+    tank, node, _, bias = nets
 
     # capacitors on one bottom plate
     mim(block, f"C{name}", LINE_MID, centre, mim_size, tank, node)
@@ -285,7 +284,7 @@ def bank_cell(block, y, pitch, name, nets, mim_size, fingers, res_length, shunt)
     via_stack(block, stack, stack_y, 1, 5)
 
     # gate wire out to the port edge
-    low, high = gate_bar(block, gates, top + 0.18)
+    gate_bar(block, gates, top + 0.18)
     via_array(block, "Via1", gates[0], top + 0.33)
     gate_y = top + 0.33
     block.box(METAL2, gates[0] - 0.2, gate_y - 0.15, EDGE, gate_y + 0.15)
@@ -322,6 +321,11 @@ def pair_device(block, name, bottom, finger_width, nets, straps, bar_y):
     return end
 
 
+def edge_port(block, name, y):
+    """Port label on a bank cell's Metal2 wire where it meets the port edge."""
+    block.label(METAL2, name, EDGE - RING, y - 0.15, EDGE, y + 0.15)
+
+
 def ring(block, x0, y0, x1, y1):
     """Substrate ring on the block's edge, with its Metal1."""
     block.side = 1
@@ -338,17 +342,15 @@ def draw():
     # fine bank, two columns along the tank lines
     fine_base = 1.5
     fine_top = fine_base + 16 * FINE_PITCH
-    fine_gates, fine_biases = {}, {}
     for code in range(31):
         side = -1 if code % 2 == 0 else 1
         slot = (LEFT_SLOTS if side < 0 else RIGHT_SLOTS)[code // 2]
         block.side = side
         y = fine_base + (15 - slot) * FINE_PITCH
         nets = (f"tank_{sides[side]}", f"fine_cap{code}", f"fine{code}", f"fine_b{code}")
-        fine_gates[code], fine_biases[code] = bank_cell(block, y, FINE_PITCH, f"F{code}", nets, (1.14, 1.15), 1, 34, True)
-        block.label(METAL2, f"fine{code}", EDGE - RING, fine_gates[code][1] - 0.15, EDGE, fine_gates[code][1] + 0.15)
-        block.label(METAL2, f"fine_b{code}", EDGE - RING, fine_biases[code][1] - 0.15, EDGE,
-                    fine_biases[code][1] + 0.15)
+        (_, gate_y), (_, bias_y) = bank_cell(block, y, FINE_PITCH, f"F{code}", nets, (1.14, 1.15), 1, 34, True)
+        edge_port(block, f"fine{code}", gate_y)
+        edge_port(block, f"fine_b{code}", bias_y)
 
     # ground shields over the shunt MIMs, tied down to the ring
     for side in (-1, 1):
@@ -377,8 +379,8 @@ def draw():
         block.box(METAL3, -3.7, gate_y - 0.2, 3.7, gate_y + 0.2)
         block.box(METAL3, -bias_u - 0.2, bias_y - 0.2, bias_u + 0.2, bias_y + 0.2)
         block.side = -1
-        block.label(METAL2, f"inter{bit}", EDGE - RING, gate_y - 0.15, EDGE, gate_y + 0.15)
-        block.label(METAL2, f"inter_b{bit}", EDGE - RING, bias_y - 0.15, EDGE, bias_y + 0.15)
+        edge_port(block, f"inter{bit}", gate_y)
+        edge_port(block, f"inter_b{bit}", bias_y)
     inter_top = inter_base + 3 * INTER_PITCH
 
     # ground buses beside the switches, and the tie strip under the pair
