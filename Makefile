@@ -5,7 +5,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/fuslo.toml
 
-.PHONY: all setup test loop signoff layout layout-picture bench-% clean
+.PHONY: all setup test model loop signoff layout layout-picture bench-% clean
 
 all: setup cosim harness layout
 
@@ -40,9 +40,26 @@ layout-picture: build/layout/dco_core.gds
 test: all
 	$(PYTHON) -m pytest -v tests
 
+# Run one bench at one corner through signoff, following its output as it goes
+# signoff prints its summary only at the end, so the bench's own log is shown while it runs.
+define follow
+	rm -rf build/runs/$(1)_$(2)
+	mkdir -p build/runs
+	@$(SIGNOFF) sim $(CONFIG) $(1) --corner $(2) --out build/runs/$(1)_$(2) > build/runs/$(1)_$(2).summary 2>&1 & \
+	pid=$$!; \
+	tail --pid=$$pid -n +1 -F build/runs/$(1)_$(2)/spec/$(1)/$(2)/command.log 2>/dev/null; \
+	wait $$pid; status=$$?; \
+	cat build/runs/$(1)_$(2).summary; \
+	exit $$status
+endef
+
+# Calibration and lock from reset on the model fitted at typical, with its figures
+model: all
+	$(call follow,model,tt)
+
 # Whole transistor loop at typical, with its figures
 loop: all
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/runs/loop_tt
+	$(call follow,loop,tt)
 
 # Whole sign-off run, the drawn core first
 signoff: all
@@ -51,7 +68,7 @@ signoff: all
 
 # One bench at one corner, e.g. make bench-divider CORNER=ss
 bench-%: all
-	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER) --out build/runs/$*_$(CORNER)
+	$(call follow,$*,$(CORNER))
 
 clean:
 	rm -rf build

@@ -27,6 +27,9 @@ PHASE_STEP = -8e-12
 # It covers the logic, the bridges, the bank driver and the bank's own settling (0.5 ns seen at tt).
 CODE_DELAY = 0.5e-9
 
+# Keep the fine presets this close to mid-code, less than an intermediate step either side
+FINE_SPREAD = 4
+
 BLOCKS = ["dco", "detector_threshold_s", "fine_step_hz"]
 
 
@@ -42,12 +45,14 @@ def check_blocks(blocks):
 
 
 def choose_presets(measured, codes, dco, fine_step):
-    """Codes nearest the target on the corner's bank tables, with a whole fine code in the middle half.
+    """Codes nearest the target on the corner's bank tables, with a whole fine code near mid-code.
 
     The tables are moved to pass through the frequency measured at codes, and the coarse and inter
-    codes move as little as they can, so the choice leans on the tables no further than it must. A
-    whole fine code keeps the modulator's residue at zero through the hold, as it is after reset, so
-    the model starts from the same residue.
+    codes move as little as they can, so the choice leans on the tables no further than it must. The
+    fine code stays within FINE_SPREAD of mid-code, a measured point of the model's fine table, since
+    the table is interpolated between codes 8 apart and at ff its error near code 23 put the model
+    44% of the step off the transistors. A whole fine code keeps the modulator's residue at zero
+    through the hold, as it is after reset, so the model starts from the same residue.
     """
     offset = measured - dco.frequency(*codes)
     best = None
@@ -55,7 +60,7 @@ def choose_presets(measured, codes, dco, fine_step):
         for inter in range(8):
             for fine in range(4, 28):
                 error = offset + dco.frequency(coarse, inter, fine) - F_TARGET
-                rank = (abs(error) > fine_step / 2, not 8 <= fine <= 24, abs(coarse - codes[0]),
+                rank = (abs(error) > fine_step / 2, abs(fine - 16) > FINE_SPREAD, abs(coarse - codes[0]),
                         abs(inter - codes[1]), abs(fine - 16), abs(error))
                 if best is None or rank < best[0]:
                     best = (rank, (coarse, inter, fine * 8), offset + dco.frequency(coarse, inter, fine))
@@ -63,6 +68,11 @@ def choose_presets(measured, codes, dco, fine_step):
     if abs(predicted - F_TARGET) > fine_step:
         raise BenchError(f"no preset reaches {F_TARGET / 1e9} GHz, nearest {predicted / 1e9:.6f} GHz")
     return presets, predicted
+
+
+def trap_warped(frequency_hz, step_s):
+    """Frequency that trap gives a tank of this frequency at a fixed step, f' = atan(pi f h) / (pi h)."""
+    return math.atan(math.pi * frequency_hz * step_s) / (math.pi * step_s)
 
 
 def first_run(env, top, schedule):
@@ -190,9 +200,11 @@ def run(env, blocks, top=loop.ROOT / "cells/fuslo.sp"):
     print(f"mos_devices = {loop.mos_devices([env['SIGNOFF_NETLIST'], top])}", flush=True)
 
     # measure the tables' own presets and the divider phase
-    # The tables may come from another time step than this deck's, so the presets are corrected by
-    # the frequency that this deck gives at the tables' choice.
-    guess, _ = choose_presets(dco.frequency(*loop.CENTRE), loop.CENTRE, dco, dco.fine_step_hz)
+    # The tables are corrected for trap's warping, and this deck's tank runs near its 5 ps cap, so the
+    # first codes aim at the frequency that such a step gives. The presets are then corrected by the
+    # frequency that this deck gives at those codes.
+    centre = trap_warped(dco.frequency(*loop.CENTRE), loop.STEP)
+    guess, _ = choose_presets(centre, loop.CENTRE, dco, dco.fine_step_hz)
     first, change, divider_edge, buffer_delay = first_run(env, top, loop.Schedule(guess, HOLD_CYCLES))
     print(f"codes {guess[0]}, {guess[1]}, {guess[2] / 8:.0f}: {first / 1e9:.6f} GHz, "
           f"ref_clk {buffer_delay * 1e12:.1f} ps after its source", flush=True)

@@ -2,6 +2,12 @@
 
 .option method=trap
 
+* solver
+* KLU factors this deck in a third of SPARSE's time. The divider's operating point is no logic
+* state, so the solver picks its starting phase, and a window that a divider edge reaches moved
+* by up to 17 kHz between the two.
+.option klu
+
 * supplies
 Vcore vdd_core 0 {vdd}
 Vbuffer vdd_buffer 0 {vdd}
@@ -122,6 +128,10 @@ Rcode_f30 source_f30 code_f30 500
 .control
 set num_threads=1
 set noaskquit
+
+* keep only the vectors the measures read
+* Every node of both runs took about 1 GB.
+save v(tank_p) v(tank_n) v(div) v(vdd_core) i(vcore)
 
 * read the supply
 op

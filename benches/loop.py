@@ -54,6 +54,10 @@ START_UP = 20e-9
 WINDOW_MARGIN = 2e-9
 SETTLED_AMPLITUDE = 0.2
 
+# Keep the truncation tolerance at its default of 7, since ngspice lowers it to 1 for any XSPICE device, and
+# the step then falls to about 1.9 ps against the 5 ps cap with 2.3 times the Newton iterations.
+XSPICE_TOLERANCE = ["set xtrtol=7"]
+
 CODES = [f"code_c{i}" for i in range(5)] + [f"code_i{i}" for i in range(3)] + [f"code_f{i}" for i in range(31)]
 TANK = ["v(xtop.tank_p)", "v(xtop.tank_n)"]
 DIVIDER = ["v(ref_clk)", "v(xtop.div)", "v(xtop.div_b)"]
@@ -204,12 +208,13 @@ def deck(env, name, rows, shift, shift_from, stop, probes, top):
         "",
         ".control",
         "set num_threads=1",
+        *XSPICE_TOLERANCE,
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
         wrap(f"save {' '.join(saved)}"),
         f"tran 1p {stop:.6e} 0 {STEP:.3e}",
-        "rusage totcputime",
+        "rusage all",
         *readout_lines(vdd, probes),
         wrap(f"wrdata {name}.dat {' '.join(probes)}"),
         "quit 0",

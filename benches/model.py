@@ -49,6 +49,10 @@ WINDOW_CYCLES = 4
 BIAS_POINTS = 16
 OFFSETS = [100e3, 1e6, 10e6]
 
+# The oscillator decks' 1400 equations factor about three times faster with KLU than with the
+# default solver. The .noise decks keep the default, since KLU breaks .noise.
+OSCILLATOR_SOLVER = "option klu"
+
 # Locked check on the loop around the logic
 TRACK_CYCLES = 24000
 TRACK_SETTLE = 6000
@@ -62,6 +66,9 @@ T_CLOCK = T_REF / response.RATIO
 CLOCK_EDGE = 30e-12
 RESET_EDGE = 50e-12
 RAMP_RISES = 16
+# Stop a reference deck three quarters of a period after its last edge, where the last call
+# has been read for a quarter period.
+REF_TAIL = 0.75
 # Clock the divider ahead of the reference source by about its delay less the reference buffer's
 # at tt (480 and 85 ps), so the coarse sweep straddles the threshold from ss to ff.
 DIVIDER_LEAD = 400e-12
@@ -241,9 +248,11 @@ def measure_tables(env):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        OSCILLATOR_SOLVER,
         "save v(tank_p) v(tank_n)",
         f"tran {TABLE_STEP:.3e} {stop:.4e} 0 {TABLE_STEP:.3e}",
         "wrdata tables.dat v(tank_p) v(tank_n)",
+        "rusage all",
         "quit 0",
         ".endc",
         ".end",
@@ -287,6 +296,8 @@ def measure_isf(env, centre_hz):
         points += [f"{kick - 1.5 * KICK_EDGE:.6e} 0", f"{kick - 0.5 * KICK_EDGE:.6e} {KICK_CURRENT:.4e}",
                    f"{kick + 0.5 * KICK_EDGE:.6e} {KICK_CURRENT:.4e}", f"{kick + 1.5 * KICK_EDGE:.6e} 0"]
     stop = kicks[-1] + (KICK_SPACING + 1) * period
+
+    # Run one step past the last window, so that the stop time rounded in the deck still covers it.
     text = "\n".join([
         "* Fuslo model impulse sensitivity",
         oscillator(env, sources),
@@ -298,9 +309,11 @@ def measure_isf(env, centre_hz):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        OSCILLATOR_SOLVER,
         "save v(tank_p) v(tank_n)",
-        f"tran {ISF_STEP:.3e} {stop + period:.6e} 0 {ISF_STEP:.3e}",
+        f"tran {ISF_STEP:.3e} {stop + ISF_STEP:.6e} 0 {ISF_STEP:.3e}",
         "wrdata isf.dat v(tank_p) v(tank_n)",
+        "rusage all",
         "quit 0",
         ".endc",
         ".end",
@@ -406,7 +419,7 @@ def reference_deck(env, name, offsets, with_noise):
     clock = " ".join(f"{time:.6e} {value:.4f}" for time, value in clock_points(vdd, swept))
     release = (response.RATIO + 1.75) * T_CLOCK - DIVIDER_LEAD + offsets[0]
     reset = f"pwl(0 {vdd:.4f} {release - RESET_EDGE / 2:.6e} {vdd:.4f} {release + RESET_EDGE / 2:.6e} 0)"
-    stop = (cycles + 1) * T_REF
+    stop = (cycles + REF_TAIL) * T_REF
     lines = [
         f"* Fuslo model reference path {name}",
         f".include {env['SIGNOFF_HEADER']}",
@@ -450,6 +463,7 @@ def reference_deck(env, name, offsets, with_noise):
         f"save {probes}",
         f"tran 1p {stop:.4e} 0 {REF_STEP:.3e}",
         f"wrdata {name}.dat {probes}",
+        "rusage all",
         "quit 0",
         ".endc",
         ".end",
@@ -587,6 +601,13 @@ def measure_blocks(env):
     }
 
 
+def ten_cycle_blocks(env):
+    """Bank tables and detector threshold, the only block figures that the ten-cycle run takes."""
+    dco, _ = measure_tables(env)
+    reference = measure_reference(env)
+    return {"dco": dco, "fine_step_hz": dco.fine_step_hz, "detector_threshold_s": reference["threshold_s"]}
+
+
 def tracking_gains():
     kp, ki = loop_filter.gains("tracking")
     return kp / loop_filter.ONE, ki / loop_filter.ONE
@@ -696,16 +717,17 @@ def main():
     try:
         env = spice.environment()
         print(f"corner {env['SIGNOFF_CORNER']}", flush=True)
-        blocks = measure_blocks(env)
-        fitted = fit_model(blocks)
-        report(blocks, fitted)
-        time_domain(blocks, fitted)
         if args.bench == "cycles":
             import cycles
             try:
-                cycles.run(env, blocks)
+                cycles.run(env, ten_cycle_blocks(env))
             except cycles.BenchError as error:
                 raise BenchError(f"ten-cycle run: {error}") from error
+        else:
+            blocks = measure_blocks(env)
+            fitted = fit_model(blocks)
+            report(blocks, fitted)
+            time_domain(blocks, fitted)
     except DeadOscillator as error:
         failing_figures(error)
         sys.exit(1)

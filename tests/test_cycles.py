@@ -94,7 +94,7 @@ def test_presets_reach_the_target_on_uneven_tables(centre):
     presets, predicted = cycles.choose_presets(centre, (16, 1, 16), dco, dco.fine_step_hz)
     coarse, inter, fine = presets
     print(f"centre {centre / 1e9:.4f} GHz: presets {presets}, predicted {predicted / 1e9:.6f} GHz")
-    assert fine % 8 == 0 and 8 <= fine // 8 <= 24
+    assert fine % 8 == 0 and abs(fine // 8 - 16) <= cycles.FINE_SPREAD
     reached = centre - dco.frequency(16, 1, 16) + dco.frequency(coarse, inter, fine // 8)
     assert predicted == pytest.approx(reached)
     assert abs(reached - loop.F_TARGET) <= dco.fine_step_hz / 2
@@ -115,7 +115,7 @@ def test_presets_move_the_coarse_code_last():
     measured = 4.0e9 - 3.5e6
     presets, predicted = cycles.choose_presets(measured, (8, 0, 18), dco, 0.44e6)
     print(presets)
-    assert presets[:2] == (8, 1) and 8 <= presets[2] // 8 <= 24
+    assert presets[:2] == (8, 1) and abs(presets[2] // 8 - 16) <= cycles.FINE_SPREAD
     assert abs(predicted - loop.F_TARGET) <= 0.22e6
 
 
@@ -234,3 +234,14 @@ def test_tables_move_to_the_target_by_the_cube_law():
     assert moved.inter_step_hz == pytest.approx(3.0e6 * scale)
     assert moved.frequency(*loop.CENTRE) == pytest.approx(3.8e9)
     assert list(moved.coarse_hz) == list(dco.coarse_hz)
+
+
+def test_trap_warping_undoes_the_model_correction():
+    step = 5e-12
+    for frequency in (3.6e9, 4.0e9, 4.4e9):
+        corrected = math.tan(math.pi * frequency * step) / (math.pi * step)
+        assert cycles.trap_warped(corrected, step) == pytest.approx(frequency, rel=1e-12)
+
+
+def test_trap_warping_lowers_the_frequency():
+    assert cycles.trap_warped(4.0e9, 5e-12) == pytest.approx(4.0e9 * (1 - (math.pi * 4.0e9 * 5e-12) ** 2 / 3), rel=1e-5)

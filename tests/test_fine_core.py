@@ -65,6 +65,15 @@ def test_product_deck_keeps_its_step_and_circuit(tmp_path):
     assert re.findall(r"^X\w+", default, re.M) == ["Xcoil", "Xcore", "Xcoarse", "Xdrivers", "Xbuffer"]
 
 
+def test_decks_select_klu(tmp_path):
+    print("solver of the product and core sweep decks")
+    schedule, stop = fine.sweep_schedule(15, 2)
+    env = dict(ENV, SIGNOFF_DIR=str(tmp_path))
+    for circuit in (fine.product_circuit, fine.core_circuit):
+        text = fine.deck(env, "sweep", schedule, stop, circuit).read_text()
+        assert re.findall(r"^\.option .*$", text, re.M) == [".option klu"]
+
+
 def core_output(monkeypatch, capsys, table, settled):
     monkeypatch.setattr(fine, "environment", lambda: dict(ENV, SIGNOFF_DIR="."))
     monkeypatch.setattr(fine, "sweep", lambda *args: (table, table[1], settled, settled, 1.3, 12.5))

@@ -1,6 +1,7 @@
 """Model bench helper tests"""
 
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -210,3 +211,13 @@ def test_clock_period_moves_gently():
     periods = np.diff(rises)
     assert periods.max() - bench.T_CLOCK == pytest.approx(560e-12 / bench.RAMP_RISES)
     assert periods.min() == pytest.approx(bench.T_CLOCK)
+
+
+def test_reference_deck_runs_past_the_last_call():
+    print("reference deck stop against its last read")
+    env = {"SIGNOFF_VDD": "1.2", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    offsets = [0.0] * 5
+    deck = bench.reference_deck(env, "sweep", offsets, with_noise=False)
+    stop = float(re.search(r"^tran \S+ (\S+) ", deck, re.M).group(1))
+    last_edge = (len(offsets) + 2) * bench.T_REF
+    assert stop >= last_edge + 0.7 * bench.T_REF

@@ -115,3 +115,16 @@ def test_shift_moves_the_release_edge_only_after_shift_from():
     assert schedule.release_edge(3e-9) - schedule.release_edge(0.0) == pytest.approx(3e-9)
     before = [row[0] for row in schedule.rows(3e-9, True) if row[2]][:3]
     assert before == [row[0] for row in schedule.rows(0.0, True) if row[2]][:3]
+
+
+def test_deck_sets_the_options_before_the_transient(tmp_path):
+    print("loop deck options and statistics around the transient")
+    env = {"SIGNOFF_VDD": f"{VDD}", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
+           "SIGNOFF_NETLIST": "cells.spice"}
+    rows = settle.Schedule((16, 1, 130)).rows(0.0, False)
+    path = settle.deck(env, "aligned", rows, 0.0, None, fitted_parameters(), 50e-9, ["v(ref_clk)"], 100e-12)
+    lines = path.read_text().splitlines()
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert "set xtrtol=7" in settle.TRAN_OPTIONS
+    assert all(option in lines[:tran] for option in settle.TRAN_OPTIONS)
+    assert lines[tran + 1] == "rusage all"

@@ -117,19 +117,27 @@ These figures come from the block testbenches and are not rows of the specificat
 
 ## Quick start
 
-On a fresh machine with the tools below, run the locked transistor loop at typical and print its figures (about 65 minutes on one core):
+On a fresh machine with the tools below, measure the blocks at typical, fit the model to them and run calibration and lock from reset, with every figure of the model rows (about 10 minutes on one core):
+
+```
+make model
+```
+
+Then run the locked transistor loop at typical and print its figures (about 25 minutes on one core):
 
 ```
 make loop
 ```
 
-Run the tests (measurement code, the model, the filter against its equations, the logic and its builds, the layout script and the finger merge):
+Both print the bench's log as it runs, with the simulated time against the stop time of the long decks every three minutes, and end with the rows that signoff judges.
+
+Run the tests (measurement code, the deck runner, the model, the filter against its equations, the logic and its builds, the layout script and the finger merge):
 
 ```
 make test
 ```
 
-Both commands install the Python packages of `requirements.txt` first and build the drawn core (`make layout`), since every bench simulates its extraction. `make signoff` runs the whole sign-off, the drawn core first. `make bench-NAME CORNER=ss` runs one bench of `signoff/fuslo.toml` at one corner through `signoff sim`, with its runs in `build/runs/`. The benches are dco, fine, driver, model, cycles, settle, logic, loop, divider, refbuf and bbpd. `make reset-test` runs the Icarus reset test of the logic.
+Every command installs the Python packages of `requirements.txt` first and builds the drawn core (`make layout`), since every bench simulates its extraction. `make signoff` runs the whole sign-off, the drawn core first. `make bench-NAME CORNER=ss` runs one bench of `signoff/fuslo.toml` at one corner through `signoff sim`, with its runs in `build/runs/`. The benches are dco, fine, driver, model, cycles, settle, logic, loop, divider, refbuf and bbpd, and the corners tt, ss, ff, ss_cold and ff_hot. `make reset-test` runs the Icarus reset test of the logic.
 
 ## Tools
 

@@ -178,3 +178,44 @@ The loop was first closed on behavioural stand-ins for every analog block, with 
 **Stand-in variants ran the transistor top.** The development netlist held `cells/fuslo.sp` as well as the leaf cells, and ngspice took the first definition of `fuslo`, so four variant runs simulated the whole transistor loop. Variant runs now get a netlist of leaf cells only, as the sign-off netlist is.
 
 **Real divider miscounted behind the stand-in oscillator.** The stand-in tank swung 0.4 V a side, and behind the transistor DCO buffer the divider lost counts (divided output periods of 7.7 to 10.5 ns). The margin of the buffer and divider at low swing is now shown by the divider bench, clocked through dco_buffer at 0.35 V a side at every corner.
+
+## Sign-off time
+
+The sign-off took 105 of CI's 120 minutes on the drawn core, and the whole transistor loop alone took 63 minutes of one core. Every deck was profiled with ngspice's own statistics (`rusage all`, which the benches now print after each run as accepted and rejected time points and Newton iterations).
+
+| deck, at tt | simulated | points at the step cap | accepted | rejected | iterations a point | CPU, s |
+|---|---|---|---|---|---|---|
+| loop open-loop run, first 30 ns, trtol 1 | 30 ns | 6000 | 16049 | 2661 | 3.6 | 114 |
+| the same with trtol 7 | 30 ns | 6000 | 6354 | 256 | 3.9 | 72 |
+| loop closed run, trtol 1 (KLU) | 593 ns | 118600 | 327394 | 55172 | 3.6 | 1598 |
+| loop closed run, trtol 7 | 593 ns | 118600 | 126347 | 6877 | 3.9 | 1135 |
+| ten-cycle run at ff, trtol 1 | 173 ns | 34600 | 106978 | 22157 | 3.8 | 612 |
+| ten-cycle run at ff, trtol 7 | 173 ns | 34600 | 37787 | 1663 | 4.0 | 224 |
+| model tables (2.5 ps) | 93 ns | 37000 | 37122 | 3 | 3.1 | 173 |
+| model impulse sensitivity (1.25 ps) | 63 ns | 50010 | 50330 | 4 | 3.0 | 225 |
+| model detector sweep (5 ps) | 144 ns | 28800 | 35767 | 0 | 3.2 | 90 |
+| fine sweep (2.5 ps) | 114 ns | 45440 | 45666 | 1 | 3.1 | 240 |
+| dco run 1 (2.5 ps) | 108 ns | 43200 | 43467 | 3 | 3.1 | 273 |
+| settling run (100 ps) | 6.8 us | 68200 | 180822 | 39055 | 2.9 | 467 to 523 |
+
+What the profile shows:
+
+- Device evaluation is the cost. In the loop deck (268 MOS devices, 1839 equations) loading the matrix took 79% of the time, factoring 11%, solving 3% and the truncation check 2%. About three Newton iterations a point is the floor here: reltol, vntol and abstol loosened by up to ten times removed 1 to 11% of them.
+- Every deck without logic sits at its step cap. The detector decks run 24% over it, from the breakpoints of the divider clock's PWL corners.
+- Every deck with the logic ran far under its cap. Any XSPICE device makes ngspice lower trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices" in each log), so the loop decks averaged 1.9 ps against their 5 ps cap and rejected 14% of their points. The bridges, the d_cosim events, the reference edges and the divider and detector edges add only about 6% over the cap once trtol is 7, because with trtol 7 the loop deck took 6354 points where the cap gives 6000.
+- The oscillator decks spent 18% of their time factoring with the default solver.
+- The CPU of the same deck moved by up to 1.7 times with the machine's load: the loop's closed run took 2648 s while eight other runs shared the cores and 1598 s (with KLU) at about half that load. Time points and iterations do not move, so the changes below were judged by them and by side-by-side runs.
+
+**The logic made every loop deck take its smallest steps.** As above, ngspice sets trtol to 1 wherever an XSPICE device sits. The loop, ten-cycle and settling decks now `set xtrtol=7` before `tran`. This took the loop's closed run from 1171443 to 497491 iterations and the settling run from 646945 to 418937. The same tolerance also moves the simulated tank: at trtol 7 the step sits at the 5 ps cap, and trap's warping lowers an LC tank's frequency by about (pi f h)^2 / 3. The open-loop run read 4.015479 GHz at codes (16, 1, 16) against 4.017691 GHz, 2.2 MHz lower, and every step within 0.5%. The loop bench picks its presets from its own open-loop run, so it chose fine 18.25 in place of 14.625, and the closed run started 0.45 ps from the earlier start (-4.25 against -4.70 ps). Through acquisition the two runs stayed 0.1 to 1.9 ps apart, the limit cycles then differed by up to 5.1 ps cycle by cycle, and phase_error_pp_ps came to 5.161 against 6.005 ps (power 11.307 against 11.312 mW). The loop bench therefore misses the 0.2 ps a cycle comparison that this change was to meet. A control run of the earlier closed deck with KLU, the same presets and trtol 1 stayed within 0.10 ps of it at every one of its 62 cycles (6.070 ps), so the deck itself is repeatable, and the move comes from the tank's 2.2 MHz. The settling bench kept its fit and presets but missed the same comparison from cycle 3 on (largest gap 5.6 ps), and phase_error_pp_ps went from 0.998 to 1.114 ps at tt and from 1.011 to 0.801 ps at ss. Its stand-in oscillator is behavioural, so the move there is in the transistor reference buffer: against a run at reltol 1e-4 and a 20 ps step, its ref_clk edges were 0.38 ps rms off at trtol 7 against 0.09 ps at trtol 1, and a decision near the threshold flips on less. The bench's own retry at a 90 ps step and trtol 1 also misses the comparison (largest gap 5.3 ps).
+
+**The model missed the ten-cycle run at ff at trtol 7.** With the ten-cycle decks at trtol 7, the model agreement at ff rose from 18.84% to 23.5%, and to 44.2% once the first codes aimed at the warped frequency. The presets had landed at fine 22 and 23, where the model's fine table is interpolated between codes 16 and 24 and the ff bank has its largest DNL (0.2 LSB), so the model ran about 0.1 ps a cycle ahead. At trtol 1 and 3 the presets landed at fine 19 and 20 and the same corner gave 9.7% and 8.5%. The ten-cycle bench now keeps its fine presets within 4 codes of mid-code, a measured point of the table, and aims its first codes at the frequency that trap gives at the 5 ps cap. At trtol 7 it then gave no count error, 5.09, 19.88 and 4.76 ps of correction and 5.85, 3.04 and 8.89% of the step at tt, ss and ff (`cycles` bench, one corner each), against 4.87, 19.55 and 2.82 ps and 11.66, 2.69 and 18.84% before.
+
+**The ten-cycle bench measured blocks it never used.** It ran the whole model bench first, impulse sensitivity, tank noise and the model's tracking and lock runs included, although its rows take only the bank tables and the detector threshold. It now measures those two.
+
+**Factoring the oscillator decks.** KLU factors the 1400 equations of the model's tables and kick decks, the fine bench and the dco bench in about a third of the time. Every table window moved by less than 6 kHz, and the DNL by 0.0015 LSB, except one window of a mismatch sample (code 24, 23 kHz), whose crossings moved by 7 to 8 fs with the new time grid. The .noise decks keep the default solver, since KLU breaks .noise.
+
+**Decks ran past their last window.** The impulse-sensitivity deck ran a whole period past its last window and the detector decks a whole reference period past their last edge. They now stop one step and three quarters of a period later, which changes no figure.
+
+**The dco bench held every node.** It saved every node of both its runs, about 970 MB. It now saves the five vectors that its measures read (45 MB).
+
+**The quick start printed nothing for 110 minutes.** `signoff sim` prints its summary only when a bench ends. The benches now print the simulated time against the stop time every three minutes from ngspice's own progress, and `make model`, `make loop` and `make bench-NAME` follow the bench's log while it runs.
