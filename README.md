@@ -19,52 +19,58 @@ ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
 
 ## Results
 
-The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by a clean-clone CI run of commit 6134422 with an empty HOME (8 cores): `signoff run signoff/fuslo.toml` for the rows and `signoff run signoff/dco_core.toml` for the drawn core's own row. Only this README and the design notes changed after that commit.
+The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by the clean-clone CI run of commit 1160915 with an empty HOME (8 cores): `signoff run signoff/fuslo.toml` for the rows and `signoff run signoff/dco_core.toml` for the drawn core's own row. Only this README, the design notes and the pending list changed after that commit.
 
-| row | limit | tt | ss | ff | bench | from |
-|---|---|---|---|---|---|---|
-| range_low (GHz) | 3.92 at most | 3.756 | 3.888 | 3.544 | dco | extracted core |
-| range_high (GHz) | 4.08 at least | 4.338 | 4.466 | 4.113 | dco | extracted core |
-| coarse_overlap (MHz) | 0 at least | 19.0 | 21.5 | 11.6 | dco | extracted core |
-| fine_span (intermediate steps) | 1 at least | 4.57 | 3.94 | 4.93 | dco | extracted core |
-| fine_step (MHz) | 0.3 to 0.8 | 0.558 | 0.525 | 0.521 | fine | extracted core |
-| fine_monotonic (smallest step, MHz) | above 0 | 0.480 | 0.484 | 0.413 | fine | extracted core |
-| fine_dnl (LSB) | 0.5 at most | 0.152 | 0.079 | 0.207 | fine | extracted core |
-| fine_dnl_mismatch (LSB, worst of 10 samples at tt) | 0.5 at most | 0.167 (samples 0.126 to 0.167) |  |  | fine | extracted core |
-| duty_cycle (%, 10 samples a corner) | 48 to 52 | 49.60 to 50.31 | 49.05 to 50.40 | 49.70 to 50.21 | driver | extracted core |
-| output_swing (mVppd) | 300 at least | 403 | 346 | 402 | driver | extracted core |
-| lock_time (us, worst of 8 divider phases) | 60 at most | 34.6 | 34.6 | 35.1 | model | model |
-| jitter (ps rms, 10 kHz to 62.5 MHz, estimate) | 2.0 at most at tt | 0.374 | 0.381 (printed) | 0.317 (printed) | model | model |
-| bandwidth (MHz) | 0.8 to 3.2 | 2.04 | 2.01 | 1.96 | model | model |
-| phase_noise (dBc/Hz at 1 MHz, estimate, stretch) | -110 at most at ss | -112.0 (printed) | -111.6 | -112.2 (printed) | model | model |
-| lock_typical (ps peak-to-peak, last 32 cycles) | 10 at most at tt | 6.01 |  |  | loop | extracted core, other blocks schematic, and logic |
-| power (mW, every analog block) | 50 at most at tt | 11.31 |  |  | loop | extracted core, other blocks schematic |
-| lock_corners (ps peak-to-peak, last 32 cycles) | 10 at most | 0.998 | 1.011 | 0.993 | settle | behavioural oscillator and dividers fitted to the extracted core, other blocks schematic |
-| cycles_count (cycles) | 0 | 0 | 0 | 0 | cycles | extracted core, other blocks schematic, and logic |
-| cycles_correction (ps) | 1 at least | 4.87 | 19.55 | 2.82 | cycles | extracted core, other blocks schematic, and logic |
-| model_agreement (% of step) | 20 at most | 11.66 | 2.69 | 18.84 | cycles | model against extracted core and schematic blocks |
-| logic_failures, logic_cases | 0 failures, 6 cases at least | 0 of 11 |  |  | logic | model |
-| logic_reset (unknown outputs) | 0 | 0 |  |  | logic | RTL in Icarus |
+The rows run at five corners: tt, ss (1.14 V, 125 C), ff (1.26 V, -40 C), and the crossings ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 125 C). Rows with fewer corners say so in the limit column.
 
-Every row that is built holds at every corner. The tightest circuit rows are the range ends (3.888 GHz at ss against 3.92, and 4.113 GHz at ff against 4.08), which the fixed MIMs were sized for on the extracted core. The model rows come from `model` bench runs at each corner, which measure the bank tables, the impulse sensitivity function, the tank's noise and the detector in short transistor runs and then run the logic itself (through Verilator) around the fitted model. The detector is measured behind the divider cell itself, so its threshold (10.41, 16.30 and 10.34 ps at tt, ss and ff) is the one the loop sees. Lock from reset takes about 35 us at every corner, of which the searches take 23 us. The tracking bandwidth sits near 2 MHz with a Kp of 1/32 LSB, and falls to about 1.4 MHz at a whole fine code, where the modulator stops dithering. The settling run starts 25 ps early with the automatic gear sequence and reaches the tracking gear at every corner.
+| row | limit | tt | ss | ff | ss_cold | ff_hot | bench | from |
+|---|---|---|---|---|---|---|---|---|
+| range_low (GHz) | 3.92 at most | 3.756 | 3.888 | 3.544 | not measured | 3.577 | dco | extracted core |
+| range_high (GHz) | 4.08 at least | 4.338 | 4.466 | 4.113 | not measured | 4.193 | dco | extracted core |
+| coarse_overlap (MHz) | 0 at least | 19.0 | 21.5 | 11.6 | not measured | 10.9 | dco | extracted core |
+| fine_span (intermediate steps) | 1 at least | 4.57 | 3.94 | 4.94 | not measured | 4.76 | dco | extracted core |
+| fine_step (MHz) | 0.3 to 0.8 | 0.558 | 0.525 | 0.521 | 0.565 | 0.510 | fine | extracted core |
+| fine_monotonic (smallest step, MHz) | above 0 | 0.480 | 0.484 | 0.412 | 0.503 | 0.408 | fine | extracted core |
+| fine_dnl (LSB) | 0.5 at most | 0.151 | 0.079 | 0.209 | 0.110 | 0.199 | fine | extracted core |
+| fine_dnl_mismatch (LSB, worst of 10 samples at tt) | 0.5 at most | 0.182 (samples 0.126 to 0.182) |  |  |  |  | fine | extracted core |
+| duty_cycle (%, 10 samples a corner) | 48 to 52 | 49.60 to 50.31 | 49.05 to 50.40 | 49.70 to 50.21 | 48.62 to 50.59 | 49.74 to 50.14 | driver | extracted core |
+| output_swing (mVppd) | 300 at least | 403 | 346 | 402 | 209 (missed) | 583 | driver | extracted core |
+| lock_time (us, worst of 8 divider phases) | 60 at most | 34.6 | 34.6 | 35.1 | 33.6 | 35.6 | model | model |
+| jitter (ps rms, 10 kHz to 62.5 MHz, estimate) | 2.0 at most at tt | 0.374 | 0.381 (printed) | 0.317 (printed) | 0.399 (printed) | 0.343 (printed) | model | model |
+| bandwidth (MHz) | 0.8 to 3.2 | 2.04 | 2.01 | 1.96 | 2.13 | 1.82 | model | model |
+| phase_noise (dBc/Hz at 1 MHz, estimate, stretch) | -110 at most at ss | -112.0 (printed) | -111.6 | -112.2 (printed) | -113.9 (printed) | -110.3 (printed) | model | model |
+| lock_typical (ps peak-to-peak, last 32 cycles) | 10 at most at tt | 5.16 |  |  |  |  | loop | extracted core, other blocks schematic, and logic |
+| power (mW, every analog block) | 50 at most at tt | 11.31 |  |  |  |  | loop | extracted core, other blocks schematic |
+| lock_corners (ps peak-to-peak, last 32 cycles) | 10 at most at tt, ss, ff | 1.083 | 0.801 | 0.922 |  |  | settle | behavioural oscillator and dividers fitted to the extracted core, other blocks schematic |
+| cycles_count (cycles) | 0 at tt, ss, ff | 0 | 0 | 0 |  |  | cycles | extracted core, other blocks schematic, and logic |
+| cycles_correction (ps) | 1 at least at tt, ss, ff | 5.09 | 19.88 | 4.76 |  |  | cycles | extracted core, other blocks schematic, and logic |
+| model_agreement (% of step) | 20 at most at tt, ss, ff | 5.85 | 3.04 | 8.89 |  |  | cycles | model against extracted core and schematic blocks |
+| logic_failures, logic_cases | 0 failures, 6 cases at least | 0 of 11 |  |  |  |  | logic | model |
+| logic_reset (unknown outputs) | 0 | 0 |  |  |  |  | logic | RTL in Icarus |
 
-The whole transistor loop at tt runs on the extracted core. It starts from presets that a short open-loop run of the same deck chooses (coarse 15, inter 1, fine 14.625), 0.15 MHz (0.27 LSB) below 4.000 GHz. The open-loop run also gives the divider's phase, and the bench aims the divider at the reference edge. It started 4.70 ps ahead of ref_clk, about 15 ps early of the detector's threshold. The acquisition gear settles within about 11 cycles into a limit cycle of about 8 cycles, and the last 32 of 62 cycles span 6.01 ps at 11.31 mW. The ten-cycle run starts the whole transistor loop early of the threshold at each corner (7.7 ps at tt, 4.3 ps at ff, and 35.7 ps at ss, where the bench lands 27 ps early of its aim), corrects it in ten cycles with no count error, and follows the model within 0.9 ps, 19% of the smallest step. The model's bank tables are moved from the centre code to 4 GHz by the cube law for that comparison, and the model's detector takes the transistors' call where its phase lies between their latest early and earliest late call.
+Every row that is built holds at tt, ss and ff. At the crossings two rows do not. At ss_cold the dco bench's operating point fails (a singular matrix at the bias resistor of an intermediate cell, then "timestep too small" at the tank), so the range rows are not measured there, and the driver's swing is 209 mVppd, because the rppd-referenced bias current falls with temperature. Both stand in `signoff/pending`. The start-up gain, supply pushing and supply jitter rows, the frequency monitor and the logic's OpenROAD flow are not built yet and stand there too.
 
-| bench | CPU on one core, a run |
-|---|---|
-| loop (tt only) | about 63 minutes: open-loop run 9, closed run 54 |
-| cycles | 25 to 32 minutes a corner, of which the model's block runs take 11 |
-| settle | about 11 minutes a corner |
-| model | about 11 minutes a corner |
-| dco | about 9 minutes a corner |
-| fine | about 5.4 minutes a run (13 runs with the mismatch samples) |
-| driver | about 25 s a run (33 runs) |
-| logic | about 30 s |
-| core (`signoff/dco_core.toml`) | about 2.5 minutes a corner |
+The tightest circuit rows are the range ends (3.888 GHz at ss against 3.92, and 4.113 GHz at ff against 4.08), which the fixed MIMs were sized for on the extracted core. The model rows come from `model` bench runs at each corner, which measure the bank tables, the impulse sensitivity function, the tank's noise and the detector in short transistor runs and then run the logic itself (through Verilator) around the fitted model. The detector is measured behind the divider cell itself, so its threshold (10.41, 16.30, 10.34, 9.21 and 19.21 ps at tt, ss, ff, ss_cold and ff_hot) is the one the loop sees. Lock from reset takes 34 to 36 us at every corner, of which the searches take 23 us. The tracking bandwidth sits near 2 MHz with a Kp of 1/32 LSB, and falls to about 1.4 MHz at a whole fine code, where the modulator stops dithering. The settling run starts 25 ps early with the automatic gear sequence and reaches the tracking gear at tt, ss and ff.
 
-The extracted core made the whole transistor loop about 20% slower than the schematic with estimated wiring (the closed run took 3268 s of CPU against 2775 s). That clean-clone CI run took 105 minutes (6323 s): the drawn core's sign-off about 4 minutes, the rows 80 minutes with the loop bench on the critical path (the sign-off starts it after the rows ahead of it in the specification), and the planted faults 21 minutes, the longest being the model bench under the fixed-MIM fault.
+The whole transistor loop at tt runs on the extracted core. It starts from presets that a short open-loop run of the same deck chooses (coarse 15, inter 1, fine 18.25), 0.16 MHz (0.27 LSB) below 4.000 GHz. The open-loop run also gives the divider's phase, and the bench aims the divider at the reference edge. It started 4.25 ps ahead of ref_clk, about 15 ps early of the detector's threshold. The acquisition gear crosses the threshold at about cycle 10 and settles by cycle 22 into a limit cycle of 7 to 8 cycles, and the last 32 of 62 cycles span 5.16 ps at 11.31 mW. The ten-cycle run starts the whole transistor loop early of the threshold at each corner (8.0 ps at tt, 6.7 ps at ff, and 33.5 ps at ss, where the bench lands 26 ps early of its aim), corrects it in ten cycles with no count error, and follows the model within 1.02 ps (3.0 to 8.9% of the step). The model's bank tables are moved from the centre code to 4 GHz by the cube law for that comparison, the fine presets stay within 4 codes of mid-code, and the model's detector takes the transistors' call where its phase lies between their latest early and earliest late call.
 
-The rows of the frequency monitor and the logic's OpenROAD flow are not built yet. They are listed with their reasons in `signoff/pending`, which CI prints, with the crossings of the corner ranges and the datasheet.
+The decks that hold the logic set ngspice's truncation tolerance back to 7, which ngspice lowers to 1 wherever an XSPICE device sits. Their steps then sit at their caps, and trap's warping at the loop's 5 ps step lowers the simulated tank by about 2.2 MHz (0.055%) against the earlier runs. The loop picks its presets in the same deck, so this moved its presets and its limit cycle, not its lock (design notes, "Sign-off time").
+
+| bench | CPU a run before (clean-clone CI of 6134422) | CPU a run now (clean-clone CI of 1160915) |
+|---|---|---|
+| loop (tt only) | about 63 minutes: open-loop run 9, closed run 54 | 14.5 minutes: open-loop run 2.3, closed run 12.2 |
+| cycles | 25 to 32 minutes a corner, of which the model's block runs took 11 | 8.6 to 9.7 minutes a corner, of which the tables and the detector take 4 |
+| settle | about 11 minutes a corner | about 4.5 minutes a corner |
+| model | about 11 minutes a corner | about 6 minutes a corner |
+| dco | about 9 minutes a corner | about 4.3 minutes a corner |
+| fine | about 5.4 minutes a run (13 runs with the mismatch samples) | about 2.3 minutes a run (15 runs) |
+| driver | about 25 s a run (33 runs) | about 20 s a run (55 runs) |
+| logic | about 30 s | about 20 s |
+| core (`signoff/dco_core.toml`) | about 2.5 minutes a corner | about 1.25 minutes a corner |
+
+The two columns come from two machines of the same kind, and the CPU of one deck moves by up to 1.7 times with the load on the machine, so the Newton iterations are the steadier measure: the loop's closed run took 1171443 of them before and 497491 now, the same deck at trtol 1 and 7. On the machine of the second column, the loop bench at the earlier code took 52 minutes (open 8, closed 44) while other runs shared its cores, and 23 minutes at the present code under about the same load. Each bench's time-out in `signoff/fuslo.toml` is at least twice the highest CPU measured for it.
+
+That clean-clone CI run took 39 minutes (2343 s): build and tests 42 s, the drawn core's sign-off 107 s beside the whole IP's, whose spec check took 20 minutes with the loop bench started first and its planted faults 18 minutes. Its fault check failed on driver_bias_divider, because its row (output_swing) already misses at ss_cold without the fault, so that fault now stands in `signoff/pending` until the bias holds over temperature. The other three faults were caught.
 
 ## Drawn core
 
