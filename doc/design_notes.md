@@ -219,3 +219,22 @@ What the profile shows:
 **The dco bench held every node.** It saved every node of both its runs, about 970 MB. It now saves the five vectors that its measures read (45 MB).
 
 **The quick start printed nothing for 110 minutes.** `signoff sim` prints its summary only when a bench ends. The benches now print the simulated time against the stop time every three minutes from ngspice's own progress, and `make model`, `make loop` and `make bench-NAME` follow the bench's log while it runs.
+
+The figures of the clean-clone CI run of commit 1160915 against those of commit 6134422, at tt / ss / ff:
+
+| figure | before | now | moved by |
+|---|---|---|---|
+| range_low, range_high (GHz) | 3.756 / 3.888 / 3.544, 4.338 / 4.466 / 4.113 | the same | under 0.1 MHz |
+| coarse_overlap (MHz), fine_span (steps) | 19.0 / 21.5 / 11.6, 4.57 / 3.94 / 4.93 | 19.0 / 21.5 / 11.6, 4.57 / 3.94 / 4.94 | under rounding |
+| fine_step (MHz) | 0.558 / 0.525 / 0.521 | the same | 0.02 kHz at tt |
+| fine_monotonic (MHz) | 0.480 / 0.484 / 0.413 | 0.480 / 0.484 / 0.412 | 1 kHz at ff |
+| fine_dnl (LSB) | 0.152 / 0.079 / 0.207 | 0.151 / 0.079 / 0.209 | 0.002 LSB |
+| fine_dnl_mismatch, worst of 10 samples (LSB) | 0.167 | 0.182 | 0.015 LSB, from single windows that moved with KLU's time grid |
+| fine_dnl_drawn (LSB) | 0.119 / 0.049 / 0.165 | the same | none |
+| duty_cycle, output_swing | 49.05 to 50.40%, 403 / 346 / 402 mVppd | the same | none |
+| lock_time (us), bandwidth (MHz) | 34.6 / 34.6 / 35.1, 2.04 / 2.01 / 1.96 | the same | none |
+| jitter at tt (ps), phase_noise at ss (dBc/Hz) | 0.374, -111.6 | the same | none |
+| lock_typical (ps), power (mW) | 6.005, 11.312 | 5.161, 11.307 | -0.84 ps from the presets that trtol 7 chose |
+| lock_corners (ps) | 0.998 / 1.011 / 0.993 | 1.083 / 0.801 / 0.922 | up to 0.21 ps |
+| cycles_correction (ps) | 4.87 / 19.55 / 2.82 | 5.09 / 19.88 / 4.76 | new presets and trtol 7 |
+| model_agreement (% of step) | 11.66 / 2.69 / 18.84 | 5.85 / 3.04 / 8.89 | new presets and trtol 7 |
