@@ -114,7 +114,14 @@ def progress(name, log, stop):
     found = REFERENCE.findall(log.read_text(errors="replace")[-4000:])
     if not found or not stop:
         return f"{name}: running"
-    return f"{name}: {float(found[-1]) * 1e9:.1f} of {stop * 1e9:.1f} ns simulated"
+
+    # take the last whole value, since ngspice may be writing the newest one
+    for word in reversed(found):
+        try:
+            return f"{name}: {float(word) * 1e9:.1f} of {stop * 1e9:.1f} ns simulated"
+        except ValueError:
+            continue
+    return f"{name}: running"
 
 
 def time_points(text):

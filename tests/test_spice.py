@@ -71,3 +71,9 @@ def test_stop_time_with_a_scale_suffix():
     assert stop_time("tran 1p 20n 0 10p\n") == pytest.approx(20e-9)
     assert stop_time("tran 1p 1.5u\n") == pytest.approx(1.5e-6)
     assert stop_time("tran 1p 2ns\n") == pytest.approx(2e-9)
+
+
+def test_progress_skips_a_value_still_being_written(tmp_path):
+    log = tmp_path / "loop.log"
+    log.write_text("Reference value :  1.20000e-08\rReference value :  1.5e-")
+    assert progress("loop.sp", log, 3.2e-8) == "loop.sp: 12.0 of 32.0 ns simulated"

@@ -19,7 +19,7 @@ ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
 
 ## Results
 
-The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by the clean-clone CI run of commit 1160915 with an empty HOME (8 cores): `signoff run signoff/fuslo.toml` for the rows and `signoff run signoff/dco_core.toml` for the drawn core's own row. Only this README, the design notes and the pending list changed after that commit.
+The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by the clean-clone CI run of commit 1160915 with an empty HOME (8 cores): `signoff run signoff/fuslo.toml` for the rows and `signoff run signoff/dco_core.toml` for the drawn core's own row. Only this README, the design notes, the pending list and the progress print of `benches/spice.py` (which now skips a value that ngspice is still writing) changed after that commit.
 
 The rows run at five corners: tt, ss (1.14 V, 125 C), ff (1.26 V, -40 C), and the crossings ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 125 C). Rows with fewer corners say so in the limit column.
 
