@@ -70,7 +70,7 @@ The decks that hold the logic set ngspice's truncation tolerance back to 7, whic
 
 The two columns come from two machines of the same kind, and the CPU of one deck moves by up to 1.7 times with the load on the machine, so the Newton iterations are the steadier measure: the loop's closed run took 1171443 of them before and 497491 now, the same deck at trtol 1 and 7. On the machine of the second column, the loop bench at the earlier code took 52 minutes (open 8, closed 44) while other runs shared its cores, and 23 minutes at the present code under about the same load. Each bench's time-out in `signoff/fuslo.toml` is at least twice the highest CPU measured for it.
 
-That clean-clone CI run took 39 minutes (2343 s): build and tests 42 s, the drawn core's sign-off 107 s beside the whole IP's, whose spec check took 20 minutes with the loop bench started first and its planted faults 18 minutes. Its fault check failed on driver_bias_divider, because its row (output_swing) already misses at ss_cold without the fault, so that fault now stands in `signoff/pending` until the bias holds over temperature. The other three faults were caught.
+That clean-clone CI run took 39 minutes (2343 s): build and tests 42 s, the drawn core's sign-off 107 s beside the whole IP's, whose spec check took 20 minutes with the loop bench started first and its planted faults 18 minutes. Its fault check failed on driver_bias_divider, because its row (output_swing) already misses at ss_cold without the fault, so that fault now stands in `signoff/pending` until the bias holds over temperature. The other three faults were caught. The clean-clone CI run of commit 4836ec1, which added that line to the pending list, ended SIGNOFF OPEN with every failure on the pending list, with the same figures, in 40 minutes (2386 s).
 
 ## Drawn core
 
@@ -123,19 +123,19 @@ These figures come from the block testbenches and are not rows of the specificat
 
 ## Quick start
 
-On a fresh machine with the tools below, measure the blocks at typical, fit the model to them and run calibration and lock from reset, with every figure of the model rows (about 10 minutes on one core):
+On a fresh machine with the tools below, measure the blocks at typical, fit the model to them and run calibration and lock from reset, with every figure of the model rows (about 6 minutes on one core):
 
 ```
 make model
 ```
 
-Then run the locked transistor loop at typical and print its figures (about 25 minutes on one core):
+Then run the locked transistor loop at typical and print its figures (15 to 25 minutes on one core, with the machine's load):
 
 ```
 make loop
 ```
 
-Both print the bench's log as it runs, with the simulated time against the stop time of the long decks every three minutes, and end with the rows that signoff judges.
+Both print the bench's log as it runs, with the simulated time against the stop time of the long decks every three minutes, and end with the rows that signoff judges. `make model` exits with an error while its monitor and supply-jitter rows are not measured, as `signoff/pending` lists.
 
 Run the tests (measurement code, the deck runner, the model, the filter against its equations, the logic and its builds, the layout script and the finger merge):
 
