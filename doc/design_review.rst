@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it by reading and arithmetic: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Only faults shown by a failing case were kept. Rows R1 to R11 were fixed in the plan before any circuit was drawn, and no requirement was eased. Cases S1 to S4 came from a second reading of the plan and the specification. Rows V1 to V6 came from a review of the first transistor loop, which read the cells, the benches and the loop bench and ran short single-block decks at tt, ss and ff. Row V7 was found by the model at the fast corner. Where a fix or its test belongs to a part that is not built yet, the row says so and names its entry in ``signoff/pending``.
+Before design work the plan was checked against the requirements by working concrete cases through it by reading and arithmetic: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Only faults shown by a failing case were kept. Rows R1 to R11 were fixed in the plan before any circuit was drawn, and no requirement was eased. Cases S1 to S4 came from a second reading of the plan and the specification. Rows V1 to V6 came from a review of the first transistor loop, which read the cells, the benches and the loop bench and ran short single-block decks at tt, ss and ff. Row V7 was found by the model at the fast corner. Row W8 came from a clean-clone CI run on a machine whose cores other runs shared. Where a fix or its test belongs to a part that is not built yet, the row says so and names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,8 @@ Before design work the plan was checked against the requirements by working conc
      - Found by the model at ff, where the intermediate step falls to 2.6 MHz against coarse steps near 20 MHz. With the coarse search at inter 1 and fine 16, a coarse code read as slow could not be tuned up to 4.000 GHz, and 4 of 8 divider phases never locked.
      - The coarse search runs at inter 0 and fine 16, so the intermediate bank reaches 7 steps up from the search point. The tracking Kp is also lowered from 3/64 to 1/32 LSB, which moves the bandwidth from about 2.9 MHz to about 2 MHz, inside the target of 1.2 to 2.2 MHz.
      - ``model`` bench at ff (lock time 35.6 us over 8 divider phases), logic bench cases 1 and 2.
+   * - W8
+     - high
+     - The clean-clone CI of the drawn core took 105 of its 120 minutes, and on a machine of the same kind that ran every bench at 1.7 to 2 times the CPU, the loop bench passed its 110-minute time-out and the ten-cycle bench its 60-minute one. ``make loop`` printed nothing for 110 minutes.
+     - Any XSPICE device made ngspice lower trtol to 1, so the decks with the logic ran at a third of their step. They now set it back to 7, the oscillator decks factor with KLU, and the ten-cycle bench measures only the tables and the detector. The drawn core's sign-off runs beside the IP's, each bench's time-out is at least twice its highest measured CPU, and the long decks print their simulated time every three minutes.
+     - CI's printed wall time: 39 and 40 minutes in two clean-clone runs (loop bench 14.5 minutes of CPU, ten-cycle bench 8.6 to 9.7 minutes a corner). The design notes, "Sign-off time", give the profile and how far each figure moved.
