@@ -42,11 +42,6 @@ LOOP_STEPS = (100e-12, 90e-12)
 STAGES = 5
 FAILED_PP_PS = 999.0
 
-# Loop deck options
-# Set trtol back to 7, since ngspice drops it to 1 for XSPICE devices and the decks then take 1.6 times
-# the Newton iterations. At 7 ref_clk edges land up to 1 ps from a tight run's, against 0.25 ps at 1.
-TRAN_OPTIONS = ["set xtrtol=7"]
-
 CONTROL = loop.CONTROL
 HOLD_CONTROL = loop.ENABLE | loop.PRESET_MODE | loop.HOLD
 RUN_CONTROL = loop.ENABLE | loop.PRESET_MODE
@@ -240,7 +235,7 @@ def deck(env, name, rows, shift, shift_from, parameters, stop, probes, step):
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        *TRAN_OPTIONS,
+        *loop.XSPICE_TOLERANCE,
         loop.wrap(f"save {' '.join(probes)}"),
         f"tran 1p {stop:.6e} 0 {step:.3e}",
         "rusage all",

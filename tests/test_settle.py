@@ -125,6 +125,6 @@ def test_deck_sets_the_options_before_the_transient(tmp_path):
     path = settle.deck(env, "aligned", rows, 0.0, None, fitted_parameters(), 50e-9, ["v(ref_clk)"], 100e-12)
     lines = path.read_text().splitlines()
     tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
-    assert "set xtrtol=7" in settle.TRAN_OPTIONS
-    assert all(option in lines[:tran] for option in settle.TRAN_OPTIONS)
+    assert "set xtrtol=7" in settle.loop.XSPICE_TOLERANCE
+    assert all(option in lines[:tran] for option in settle.loop.XSPICE_TOLERANCE)
     assert lines[tran + 1] == "rusage all"
