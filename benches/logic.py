@@ -27,6 +27,14 @@ LOCKED_RUN_US = 200.0
 GEAR_SEEDS = 20
 SWEEP_PHASES = 16
 RANGE_SEEDS = 3
+MONITOR_ERRORS = (0.005, -0.005, 0.01, -0.01, 0.05, -0.05)
+MONITOR_QUIET_ERRORS = (0.0045, -0.0045)
+MONITOR_PHASES = 32
+MONITOR_QUIET_PHASES = 4
+MONITOR_QUIET_SUBWINDOWS = 12
+MONITOR_FLAG_LIMIT_US = 20.0
+# Two synchroniser flops and the flag register lie between a div8 edge and the flag
+MONITOR_LATENCY_CYCLES = 3
 STATES = ["STATE_STARTUP", "STATE_COARSE", "STATE_INTER", "STATE_ACQUIRE", "STATE_TRACK", "STATE_CAL_FAIL"]
 
 # Stated bank tables spanning the corners
@@ -48,8 +56,9 @@ def package_constants(path=PACKAGE):
     constants = {name: int(value) for name, value in
                  re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text)}
     needed = ["STARTUP_CYCLES", "SEARCH_SETTLE_CYCLES", "COARSE_WINDOW", "INTER_WINDOW",
-              "DIVIDER_RESET_CYCLES", "ACQUIRE_TIMEOUT", "MONITOR_WINDOW", "LOSS_WINDOW",
-              "START_COARSE", "START_INTER", "START_FINE", "COARSE_SEARCH_INTER", "COARSE_SEARCH_FINE"]
+              "DIVIDER_RESET_CYCLES", "ACQUIRE_TIMEOUT", "FREQUENCY_WINDOW", "LOSS_WINDOW",
+              "START_COARSE", "START_INTER", "START_FINE", "COARSE_SEARCH_INTER", "COARSE_SEARCH_FINE",
+              "COUNTS_PER_CYCLE", "MONITOR_SUBWINDOW", "MONITOR_SUBWINDOWS", "MONITOR_LIMIT"]
     missing = [name for name in needed if name not in constants]
     if missing:
         raise ValueError(f"{path} lacks {', '.join(missing)}")
@@ -80,6 +89,115 @@ def shifted(dco, coarse_shift_hz=0.0):
     return Dco(dco.coarse_hz + coarse_shift_hz, dco.inter_hz, dco.fine_hz)
 
 
+def whole_code_presets(dco, target_hz=TARGET_HZ):
+    """Codes nearest the target with a whole fine code between 4 and 27, fine in 5.3."""
+    candidates = ((abs(dco.frequency(coarse, inter, fine) - target_hz), (coarse, inter, fine))
+                  for coarse in range(32) for inter in range(8) for fine in range(4, 28))
+    coarse, inter, fine = min(candidates)[1]
+    return coarse, inter, fine << 3
+
+
+def monitor_span_cycles(constants):
+    """Cycles from an error's start to the last sub-window end that a 1024-cycle sum can need."""
+    return ((constants["MONITOR_SUBWINDOWS"] + 1) * constants["MONITOR_SUBWINDOW"]
+            + MONITOR_LATENCY_CYCLES)
+
+
+def held_error_run(dco, detector, constants, error, delay_cycles, watch_cycles, seed=1, walk_s=0.0):
+    """Hold the codes on frequency, then put the DCO error fractions off and watch the monitor.
+
+    The codes are held in preset mode, so the loop is open and the DCO runs exactly at its
+    frequency. The error starts delay_cycles after the monitor's first full sum. Returns the
+    cycles from the error's start to the flag (None if it never rose within watch_cycles), and
+    whether the flag was already up before the error.
+    """
+    presets = whole_code_presets(dco)
+    base_hz = TARGET_HZ - dco.frequency(presets[0], presets[1], presets[2] / 8)
+    start = []
+
+    def offset(time):
+        return base_hz + (error * TARGET_HZ if start and time >= start[0] else 0.0)
+
+    running = loop.preset_loop(dco, detector, presets, gear="tracking", offset_hz=offset, seed=seed,
+                               walk_s=walk_s)
+    running.run(monitor_span_cycles(constants) + delay_cycles)
+    valid, early_flag, _ = running.monitor()
+    start.append(running.time)
+    for cycle in range(1, watch_cycles + 1):
+        running.step()
+        if running.monitor()[1]:
+            return cycle, early_flag or not valid
+    return None, early_flag or not valid
+
+
+def monitor_flag_time(dco, detector, constants, errors=MONITOR_ERRORS, phases=MONITOR_PHASES, walk_s=0.0):
+    """Worst time (us) from an error's start to the flag, over errors and sub-window phases.
+
+    A run whose flag never rises counts as its whole watch time, twice the monitor's span, so a
+    dead monitor gives a failing figure. Returns the worst, the worst for each error, and the
+    number of runs flagged before their error.
+    """
+    watch = 2 * monitor_span_cycles(constants)
+    step = constants["MONITOR_SUBWINDOW"] // phases
+    worst_by_error, early = {}, 0
+    for error in errors:
+        times = []
+        for phase in range(phases):
+            cycles, flagged_early = held_error_run(dco, detector, constants, error, phase * step, watch,
+                                                   seed=61 + phase, walk_s=walk_s)
+            early += flagged_early
+            times.append(watch if cycles is None else cycles)
+        worst_by_error[error] = max(times) * loop.T_REF * 1e6
+        print(f"monitor: {error * 100:+.2f}% error flags after {min(times) * loop.T_REF * 1e6:.2f} to "
+              f"{worst_by_error[error]:.2f} us over {phases} phases", flush=True)
+    return max(worst_by_error.values()), worst_by_error, early
+
+
+def monitor_quiet_flags(dco, detector, constants, errors=MONITOR_QUIET_ERRORS, phases=MONITOR_QUIET_PHASES):
+    """Runs in which an error inside the monitor's limit raised the flag, and the runs made."""
+    watch = MONITOR_QUIET_SUBWINDOWS * constants["MONITOR_SUBWINDOW"]
+    step = constants["MONITOR_SUBWINDOW"] // phases
+    flagged, runs = 0, 0
+    for error in errors:
+        for phase in range(phases):
+            cycles, flagged_early = held_error_run(dco, detector, constants, error, phase * step, watch,
+                                                   seed=81 + phase)
+            flagged += cycles is not None or flagged_early
+            runs += 1
+    return flagged, runs
+
+
+def monitor_false_flags(dco, detector, constants, walk_s, locked_us, seed=31):
+    """Lock from reset, let the monitor's sum lie wholly in track, then count flags while locked.
+
+    Every rise of the flag counts, and a flag already up when counting starts counts as one.
+    """
+    running = loop.Loop(dco, detector, seed=seed, walk_s=walk_s)
+    lock_us = running.lock_from_reset(confirm_us=5.0)
+    for _ in range(4 * constants["FREQUENCY_WINDOW"]):
+        running.step()
+        if running.read(loop.STATUS) & 0x7 == constants["STATE_TRACK"]:
+            break
+    running.run(monitor_span_cycles(constants) + constants["MONITOR_SUBWINDOW"])
+    tracking = bool(running.outputs.lock)
+    losses = running.lock_losses
+    flags, last_flag, counts = 0, False, []
+    for _ in range(round(locked_us * 1e-6 / loop.T_REF)):
+        running.step()
+        valid, flag, count = running.monitor()
+        flags += flag and not last_flag
+        last_flag = flag
+        if valid:
+            counts.append(count)
+    return {
+        "flags": flags,
+        "count_low": min(counts, default=0),
+        "count_high": max(counts, default=0),
+        "lock_us": lock_us,
+        "held": tracking and running.lock_losses == losses and bool(running.outputs.lock),
+    }
+
+
 class Bench:
     """Cases, their checks and the printed result."""
 
@@ -104,12 +222,12 @@ class Bench:
 
     def run_tracking(self, running, cycles_limit=None):
         """Step until the logic reports the track state and its tracking gear is running."""
-        limit = cycles_limit or self.constants["MONITOR_WINDOW"] * 4
+        limit = cycles_limit or self.constants["FREQUENCY_WINDOW"] * 4
         for _ in range(limit):
             running.step()
             if self.state(running) == "STATE_TRACK":
                 break
-        running.run(self.constants["MONITOR_WINDOW"] + self.constants["LOSS_WINDOW"])
+        running.run(self.constants["FREQUENCY_WINDOW"] + self.constants["LOSS_WINDOW"])
         return self.state(running) == "STATE_TRACK"
 
     def state(self, running):
@@ -205,7 +323,7 @@ class Bench:
             previous = running.outputs.inter
             running.step()
             handoffs += running.outputs.inter != previous
-        running.run(self.constants["MONITOR_WINDOW"])
+        running.run(self.constants["FREQUENCY_WINDOW"])
         held = tracking and running.frequency_held(phase, edge)
         checks = [
             ("locked and tracking before the ramp", tracking),
@@ -233,7 +351,7 @@ class Bench:
             tracking = figure <= LOCK_LIMIT_US and self.run_tracking(running)
             step_at.append(running.time)
             coarse, states = running.outputs.coarse, set()
-            for _ in range(4 * self.constants["MONITOR_WINDOW"]):
+            for _ in range(4 * self.constants["FREQUENCY_WINDOW"]):
                 running.step()
                 states.add(self.state(running))
             searched = bool(states & {"STATE_STARTUP", "STATE_COARSE", "STATE_INTER"})
@@ -246,7 +364,7 @@ class Bench:
 
     def frequency_offset(self):
         constants = self.constants
-        bound_cycles = 2 * constants["MONITOR_WINDOW"] + constants["LOSS_WINDOW"]
+        bound_cycles = 2 * constants["FREQUENCY_WINDOW"] + constants["LOSS_WINDOW"]
         checks, figures = [], []
         table = Dco.linear(TARGET_HZ, *NOMINAL)
         for sign in (1, -1):
@@ -303,14 +421,46 @@ class Bench:
         tracking = figure <= LOCK_LIMIT_US and self.run_tracking(running)
         losses = running.lock_losses
         phase, edge = running.phase, running.edge
-        running.run(round(LOCKED_RUN_US * 1e-6 / loop.T_REF))
+        flagged, counts = False, set()
+        for _ in range(round(LOCKED_RUN_US * 1e-6 / loop.T_REF)):
+            running.step()
+            valid, flag, count = running.monitor()
+            flagged |= flag
+            if valid:
+                counts.add(count)
+        target = self.constants["COUNTS_PER_CYCLE"] * self.constants["MONITOR_SUBWINDOW"] \
+            * self.constants["MONITOR_SUBWINDOWS"]
+        spread = sorted(counts) or [0]
         checks = [("locked and tracking", tracking),
                   (f"no loss of lock over {LOCKED_RUN_US:.0f} us", running.lock_losses == losses),
                   ("no cycle slip", running.frequency_held(phase, edge)),
-                  ("lock asserted at the end", bool(running.outputs.lock))]
+                  ("lock asserted at the end", bool(running.outputs.lock)),
+                  ("no monitor flag", not flagged),
+                  (f"monitor count within {target} plus or minus 1 ({spread[0]} to {spread[-1]})",
+                   bool(counts) and spread[0] >= target - 1 and spread[-1] <= target + 1)]
         self.case("locked run at the stretch phase noise", checks,
                   f"{running.lock_losses - losses} losses over {LOCKED_RUN_US:.0f} us at "
-                  f"{STRETCH_DBC:.0f} dBc/Hz, slip {running.slip_cycles:+.3f} cycles")
+                  f"{STRETCH_DBC:.0f} dBc/Hz, slip {running.slip_cycles:+.3f} cycles, "
+                  f"monitor count {spread[0]} to {spread[-1]}")
+
+    def monitor_flag(self):
+        dco = Dco.linear(TARGET_HZ, *NOMINAL)
+        bound_us = monitor_span_cycles(self.constants) * loop.T_REF * 1e6
+        worst, by_error, early = monitor_flag_time(dco, self.detector, self.constants)
+        checks = [(f"{error * 100:+.1f}%: flag within {bound_us:.2f} us ({time:.2f} us)", time <= bound_us)
+                  for error, time in by_error.items()]
+        checks.append((f"no flag before the error ({early} runs flagged early)", early == 0))
+        self.case("monitor flag over errors and sub-window phases", checks,
+                  f"worst {worst:.2f} us against {bound_us:.2f} us, " + ", ".join(
+                      f"{error * 100:+.1f}% {time:.2f}" for error, time in by_error.items()))
+
+    def monitor_quiet(self):
+        dco = Dco.linear(TARGET_HZ, *NOMINAL)
+        flagged, runs = monitor_quiet_flags(dco, self.detector, self.constants)
+        limits = " and ".join(f"{error * 100:+.2f}%" for error in MONITOR_QUIET_ERRORS)
+        checks = [(f"no flag at {limits} ({flagged} of {runs} runs flagged)", flagged == 0)]
+        self.case("monitor quiet inside its limit", checks,
+                  f"{runs} runs of {MONITOR_QUIET_SUBWINDOWS} sub-windows, {flagged} flagged")
 
     def registers(self):
         constants = self.constants
@@ -413,7 +563,8 @@ def main():
 
     for run in (bench.cold_start, bench.coarse_boundary, bench.range_short, bench.drift_ramp,
                 bench.supply_steps, bench.frequency_offset, bench.phase_sweep, bench.gear_shifts,
-                bench.locked_run, bench.registers, bench.reset_in_search):
+                bench.locked_run, bench.monitor_flag, bench.monitor_quiet, bench.registers,
+                bench.reset_in_search):
         run()
 
     try:

@@ -632,6 +632,8 @@ def report(blocks, fitted):
     print(f"coarse_step_mhz = {dco.coarse_step_hz / 1e6:.4f}")
     print(f"inter_step_mhz = {dco.inter_step_hz / 1e6:.4f}")
     print(f"fine_step_mhz = {blocks['fine_step_hz'] / 1e6:.4f}")
+    for name, table in (("coarse", dco.coarse_hz), ("inter", dco.inter_hz), ("fine", dco.fine_hz)):
+        print(f"{name} table MHz: " + " ".join(f"{value / 1e6:.4f}" for value in table))
     print(f"tank_amplitude_v = {blocks['amplitude_v']:.4f}")
     print(f"isf_kicks = {len(blocks['isf_phases'])}")
     print(f"isf_rms_rad_per_fc = {math.sqrt(np.mean(blocks['isf_sensitivity'] ** 2)) * 1e-15:.5f}")
@@ -701,13 +703,39 @@ def time_domain(blocks, fitted):
     print(f"lock_time_us = {worst:.3f}", flush=True)
 
 
+def monitor_runs(blocks, fitted):
+    """Frequency monitor's flag time and false flags, the logic bench's runs on this corner's model."""
+    import logic
+    from model import loop
+    from model.detector import Detector
+
+    constants = logic.package_constants()
+    detector = Detector(blocks["detector_threshold_s"], blocks["detector_noise_rms_s"])
+    walk = loop.walk_coefficient(fitted["pn"][1e6], 1e6)
+    print("monitor runs: codes held open loop, errors "
+          + ", ".join(f"{error * 100:+g}%" for error in logic.MONITOR_ERRORS)
+          + f" from {logic.MONITOR_PHASES} phases of the sub-window", flush=True)
+    worst, _, early = logic.monitor_flag_time(blocks["dco"], detector, constants, walk_s=walk)
+    if early:
+        raise BenchError(f"the monitor flagged before the error in {early} runs on frequency")
+    locked = logic.monitor_false_flags(blocks["dco"], detector, constants, walk, logic.LOCKED_RUN_US)
+    print(f"false-flag run: lock at {locked['lock_us']:.2f} us, then {logic.LOCKED_RUN_US:.0f} us in track, "
+          f"monitor count {locked['count_low']} to {locked['count_high']}", flush=True)
+    if not locked["held"]:
+        raise BenchError("the false-flag run did not hold lock, so its flags can't be counted")
+    print(f"monitor_flag_us = {worst:.3f}")
+    print(f"monitor_false_flags = {locked['flags']}", flush=True)
+
+
 def failing_figures(reason):
     """Figures that fail every row when the oscillator does not run."""
     print(f"no model: {reason}", flush=True)
     print("bandwidth_mhz = 0")
     print("jitter_ps = 1000")
     print("pn_1mhz_dbc = 0")
-    print("lock_time_us = 1000", flush=True)
+    print("lock_time_us = 1000")
+    print("monitor_flag_us = 1000")
+    print("monitor_false_flags = 1000", flush=True)
 
 
 def main():
@@ -728,6 +756,7 @@ def main():
             fitted = fit_model(blocks)
             report(blocks, fitted)
             time_domain(blocks, fitted)
+            monitor_runs(blocks, fitted)
     except DeadOscillator as error:
         failing_figures(error)
         sys.exit(1)

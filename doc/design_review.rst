@@ -86,7 +86,7 @@ Before design work the plan was checked against the requirements by working conc
      - medium
      - An offset of 0.43% in tracking makes bb_up a square wave of 235 cycles, whose one-sided runs stay under the loss-of-lock limit, and the monitor count stays under its threshold of 20, so lock stays asserted.
      - Loss of lock is also declared when the 1024-cycle count differs from 4096 by 3 or more after a full window in tracking. The monitor flag keeps its threshold of 20.
-     - Logic bench case 6, a 0.43% offset in tracking that declares loss of lock. The monitor flag is not built yet (``fuslo:spec:monitor_flag``).
+     - Logic bench case 6, a 0.43% offset in tracking that declares loss of lock, and case 11, where errors of plus and minus 0.45% held for 12 sub-windows raise no monitor flag. The planted fault ``logic_monitor_limit`` gives the 1024-cycle check the monitor's threshold of 20 and must fail case 6.
    * - V1
      - high
      - At ss and the start-up code (16, 1, 16) the first core sat at a 0.563 V common mode and 1.15 mA with gm of 5.50 mS (NMOS) and 4.89 mS (PMOS). The real part of the differential tank impedance at resonance was +1648 ohm, a net loss, and +583 ohm at code (0, 0, 0). Starts of 10 mV and 0.25 V a side both decayed within 35 ns, so the ss range read from the zero crossings of a dying ring.

@@ -32,6 +32,8 @@ STATUS = 10
 COARSE = 11
 INTER = 12
 FINE = 13
+MONITOR_LOW = 14
+MONITOR_HIGH = 15
 ENABLE = 0x01
 PRESET_MODE = 0x02
 HOLD = 0x04
@@ -39,6 +41,8 @@ GEAR_SHIFT = 3
 GEAR_OVERRIDE = {"automatic": 0, "acquisition": 1, "middle": 2, "tracking": 3}
 LOSS_BIT = 0x10
 CAL_FAIL_BIT = 0x20
+MONITOR_FLAG_BIT = 0x40
+MONITOR_VALID_BIT = 0x80
 
 Outputs = namedtuple("Outputs", "coarse inter fine fine_integer div_rst lock cal_fail rdata fine_th")
 
@@ -215,6 +219,12 @@ class Loop:
     def read(self, addr):
         self.logic.bus(0, addr, 0)
         return self.logic.read().rdata
+
+    def monitor(self):
+        """Frequency monitor's valid bit, flag and last 1024-cycle count, read over the bus."""
+        status = self.read(STATUS)
+        count = self.read(MONITOR_LOW) | self.read(MONITOR_HIGH) << 8
+        return bool(status & MONITOR_VALID_BIT), bool(status & MONITOR_FLAG_BIT), count
 
     # Stepping
     def run(self, edges):

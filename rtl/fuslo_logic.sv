@@ -33,6 +33,8 @@ module fuslo_logic
   logic filter_load, filter_freeze;
   logic [LEVEL_WIDTH-1:0] filter_value, integrator, level;
   logic [4:0] fine;
+  logic [MONITOR_WIDTH-1:0] monitor_count;
+  logic monitor_valid, monitor_flag, monitor_window_end;
 
   // Synchronise reset release
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -49,6 +51,16 @@ module fuslo_logic
     .div8       (div8),
     .rst_n      (rst_n),
     .count_step (count_step)
+  );
+
+  frequency_monitor monitor (
+    .clk        (ref_clk),
+    .rst_n      (reset_n),
+    .count_step (count_step),
+    .count      (monitor_count),
+    .valid      (monitor_valid),
+    .flag       (monitor_flag),
+    .window_end (monitor_window_end)
   );
 
   registers bus (
@@ -75,7 +87,10 @@ module fuslo_logic
     .cal_fail         (cal_fail),
     .coarse           (coarse),
     .inter            (inter),
-    .fine             (fine)
+    .fine             (fine),
+    .monitor_count    (monitor_count),
+    .monitor_valid    (monitor_valid),
+    .monitor_flag     (monitor_flag)
   );
 
   sequencer control (
@@ -83,6 +98,8 @@ module fuslo_logic
     .rst_n         (reset_n),
     .bb_up         (bb_up),
     .count_step    (count_step),
+    .monitor_flag  (monitor_flag),
+    .monitor_end   (monitor_window_end),
     .enable        (enable),
     .preset_mode   (preset_mode),
     .hold          (hold),

@@ -23,8 +23,8 @@ package fuslo_pkg;
   localparam int SEARCH_SETTLE_CYCLES = 4;
   localparam int COARSE_WINDOW = 256;
   localparam int INTER_WINDOW = 512;
-  localparam int MONITOR_WINDOW = 1024;
-  localparam int MONITOR_LIMIT = 3;
+  localparam int FREQUENCY_WINDOW = 1024;
+  localparam int FREQUENCY_LIMIT = 3;
 
   // Divider reset ahead of acquire
   localparam int DIVIDER_RESET_CYCLES = 2;
@@ -41,6 +41,12 @@ package fuslo_pkg;
   localparam int LOSS_WINDOW = 256;
   localparam int LOSS_LIMIT = 128;
   localparam int HISTORY_CLEAR_CYCLES = 4096;
+
+  // Frequency monitor, a sliding sum of four 256-cycle counts
+  localparam int MONITOR_SUBWINDOW = 256;
+  localparam int MONITOR_SUBWINDOWS = 4;
+  localparam int MONITOR_LIMIT = 20;
+  localparam int MONITOR_WIDTH = 14;
 
   // Bank hand-off and the inter-to-fine ratio, in fine LSB
   localparam int HANDOFF_LOW = 2;

@@ -27,7 +27,10 @@ module registers
   input  logic       cal_fail,
   input  logic [4:0] coarse,
   input  logic [2:0] inter,
-  input  logic [4:0] fine
+  input  logic [4:0] fine,
+  input  logic [MONITOR_WIDTH-1:0] monitor_count,
+  input  logic       monitor_valid,
+  input  logic       monitor_flag
 );
 
   // Write on ref_clk
@@ -73,6 +76,9 @@ module registers
   assign middle_ki = {4'b0, gain_middle.ki};
   assign tracking_kp = {gain_tracking.kp_minor, gain_tracking.kp_major};
   assign tracking_ki = {4'b0, gain_tracking.ki};
+  logic [7:0] monitor_low, monitor_high;
+  assign monitor_low = monitor_count[7:0];
+  assign monitor_high = 8'(monitor_count[MONITOR_WIDTH-1:8]);
 
   // Read back
   always_comb begin
@@ -87,12 +93,12 @@ module registers
       ADDR_MIDDLE_KI:      rdata = middle_ki;
       ADDR_TRACKING_KP:    rdata = tracking_kp;
       ADDR_TRACKING_KI:    rdata = tracking_ki;
-      ADDR_STATUS:         rdata = {2'b0, cal_fail, loss_seen, lock, state};
+      ADDR_STATUS:         rdata = {monitor_valid, monitor_flag, cal_fail, loss_seen, lock, state};
       ADDR_COARSE:         rdata = {3'b0, coarse};
       ADDR_INTER:          rdata = {5'b0, inter};
       ADDR_FINE:           rdata = {3'b0, fine};
-      ADDR_MONITOR_LOW:    rdata = 8'd0;
-      ADDR_MONITOR_HIGH:   rdata = 8'd0;
+      ADDR_MONITOR_LOW:    rdata = monitor_low;
+      ADDR_MONITOR_HIGH:   rdata = monitor_high;
       default:             rdata = 8'd0;
     endcase
   end

@@ -6,6 +6,8 @@ module sequencer
   input  logic                   rst_n,
   input  logic                   bb_up,
   input  logic [3:0]             count_step,
+  input  logic                   monitor_flag,
+  input  logic                   monitor_end,
   input  logic                   enable,
   input  logic                   preset_mode,
   input  logic                   hold,
@@ -74,6 +76,7 @@ module sequencer
   logic [4:0] timeout_coarse, timeout_coarse_next;
   logic [2:0] timeout_inter, timeout_inter_next;
   logic [11:0] sustain_cycles, sustain_cycles_next;
+  logic [2:0] monitor_windows, monitor_windows_next;
   logic preset_mode_last;
   logic loss_seen_next;
 
@@ -83,9 +86,9 @@ module sequencer
   logic [13:0] count_total, search_target;
   logic search_fast;
   logic window_end, lock_window_start, lock_window_end, balanced, lock_detected, timeout, middle_done;
-  logic loss_window_end, one_sided, monitor_end, off_frequency;
+  logic loss_window_end, one_sided, frequency_end, off_frequency;
   logic high, low, saturated, step_possible, range_exhausted, handoff;
-  logic loss_relock, loss_search, repeat_loss, repeat_timeout;
+  logic monitor_loss, loss_relock, loss_search, repeat_loss, repeat_timeout;
   int ups_total, imbalance, frequency_error, lock_count_error;
 
   // Decode common conditions
@@ -136,12 +139,24 @@ module sequencer
 
   // Judge the 1024-cycle div8 count in track
   always_comb begin
-    frequency_error = int'(count_total) - COUNTS_PER_CYCLE * MONITOR_WINDOW;
+    frequency_error = int'(count_total) - COUNTS_PER_CYCLE * FREQUENCY_WINDOW;
     if (frequency_error < 0)
       frequency_error = -frequency_error;
   end
-  assign monitor_end = state == STATE_TRACK && !restart && cycles == 10'(MONITOR_WINDOW - 1);
-  assign off_frequency = monitor_end && frequency_error >= MONITOR_LIMIT;
+  assign frequency_end = state == STATE_TRACK && !restart && cycles == 10'(FREQUENCY_WINDOW - 1);
+  assign off_frequency = frequency_end && frequency_error >= FREQUENCY_LIMIT;
+
+  // Take the monitor flag once its four sub-windows all lie in track
+  // The first sub-window end after entering track closes a sub-window that began before it.
+  assign monitor_loss = state == STATE_TRACK && !restart && monitor_flag
+                        && int'(monitor_windows) == MONITOR_SUBWINDOWS + 1;
+  always_comb begin
+    monitor_windows_next = monitor_windows;
+    if (state != STATE_TRACK)
+      monitor_windows_next = '0;
+    else if (monitor_end && int'(monitor_windows) <= MONITOR_SUBWINDOWS)
+      monitor_windows_next = monitor_windows + 3'd1;
+  end
 
   // Judge fine saturation
   assign high = fine > 5'(HANDOFF_HIGH);
@@ -155,8 +170,9 @@ module sequencer
 
   // Classify loss of lock
   assign loss_relock = state == STATE_TRACK && (one_sided || timeout);
-  assign loss_search = state == STATE_TRACK && (off_frequency || (saturated && phase == PHASE_TRACKING
-                       && ratio_state == RATIO_MEASURED && automatic_gears && !step_possible));
+  assign loss_search = state == STATE_TRACK && (off_frequency || monitor_loss
+                       || (saturated && phase == PHASE_TRACKING && ratio_state == RATIO_MEASURED
+                           && automatic_gears && !step_possible));
   assign repeat_loss = loss_valid && loss_coarse == coarse;
   assign repeat_timeout = timeout_valid && timeout_coarse == coarse && timeout_inter == inter;
 
@@ -289,7 +305,7 @@ module sequencer
 
         // Restart the div8 window and count lock time in track
         if (state == STATE_TRACK) begin
-          if (cycles == 10'(MONITOR_WINDOW - 1)) begin
+          if (cycles == 10'(FREQUENCY_WINDOW - 1)) begin
             cycles_next = '0;
             count_sum_next = '0;
           end
@@ -488,6 +504,7 @@ module sequencer
       timeout_coarse   <= '0;
       timeout_inter    <= '0;
       sustain_cycles   <= '0;
+      monitor_windows  <= '0;
       preset_mode_last <= 1'b0;
       loss_seen        <= 1'b0;
     end else begin
@@ -518,6 +535,7 @@ module sequencer
       timeout_coarse   <= timeout_coarse_next;
       timeout_inter    <= timeout_inter_next;
       sustain_cycles   <= sustain_cycles_next;
+      monitor_windows  <= monitor_windows_next;
       preset_mode_last <= preset_mode;
       loss_seen        <= loss_seen_next;
     end

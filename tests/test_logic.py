@@ -85,3 +85,67 @@ def test_reset_test_fails_without_count(monkeypatch, script):
 def test_missing_harness_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "HARNESS", tmp_path / "libfuslo_harness.so")
     assert logic.main() == 1
+
+
+# Frequency monitor runs
+def nominal_dco(centre_hz=logic.TARGET_HZ):
+    return logic.Dco.linear(centre_hz, *logic.NOMINAL)
+
+
+def test_monitor_span_counts_five_sub_windows_and_latency():
+    constants = logic.package_constants()
+    assert logic.monitor_span_cycles(constants) == 5 * 256 + logic.MONITOR_LATENCY_CYCLES
+
+
+@pytest.mark.parametrize("shift_lsb", [0.0, -2.2, 7.4])
+def test_whole_code_presets_land_nearest_the_target(shift_lsb):
+    dco = nominal_dco(logic.TARGET_HZ + shift_lsb * logic.NOMINAL[2])
+    coarse, inter, fine = logic.whole_code_presets(dco)
+    assert fine % 8 == 0 and 4 <= fine // 8 <= 27
+    miss = dco.frequency(coarse, inter, fine // 8) - logic.TARGET_HZ
+    assert abs(miss) <= 0.5 * logic.NOMINAL[2] + 1.0
+
+
+def test_monitor_reads_nothing_until_its_sum_is_whole():
+    running = loop.preset_loop(nominal_dco(), logic.Detector(11e-12, 0.0), (16, 1, 16 << 3), gear="tracking")
+    assert running.monitor() == (False, False, 0)
+    running.run(logic.monitor_span_cycles(logic.package_constants()))
+    valid, flag, count = running.monitor()
+    report(f"monitor on frequency: valid {valid}, flag {flag}, count {count}")
+    assert valid and not flag and abs(count - 4096) <= 1
+
+
+@pytest.mark.parametrize("error, flags", [(0.05, True), (-0.01, True), (0.0, False), (0.0045, False)])
+def test_held_error_flags_beyond_the_limit_only(error, flags):
+    constants = logic.package_constants()
+    span = logic.monitor_span_cycles(constants)
+    cycles, early = logic.held_error_run(nominal_dco(), logic.Detector(11e-12, 0.0), constants, error, 0, span)
+    report(f"held error {error:+.4f}: flag after {cycles} cycles")
+    assert not early
+    assert (cycles is not None) == flags
+    if error == 0.05:
+        assert cycles <= 256 + logic.MONITOR_LATENCY_CYCLES
+
+
+def test_flag_time_takes_the_worst_in_either_order():
+    constants = logic.package_constants()
+    detector = logic.Detector(11e-12, 0.0)
+    first, by_error, early = logic.monitor_flag_time(nominal_dco(), detector, constants, (0.05, 0.005), 2)
+    second, _, _ = logic.monitor_flag_time(nominal_dco(), detector, constants, (0.005, 0.05), 2)
+    assert first == second == by_error[0.005] > by_error[0.05]
+    assert early == 0
+
+
+def test_dead_monitor_gives_a_failing_flag_time(monkeypatch):
+    monkeypatch.setattr(logic, "held_error_run", lambda *args, **options: (None, False))
+    worst, _, _ = logic.monitor_flag_time(nominal_dco(), logic.Detector(11e-12, 0.0), logic.package_constants(),
+                                          (0.005,), 2)
+    assert worst > logic.MONITOR_FLAG_LIMIT_US
+
+
+def test_false_flag_run_counts_none_while_locked():
+    result = logic.monitor_false_flags(nominal_dco(), logic.Detector(11e-12, 1e-12), logic.package_constants(),
+                                       0.0, 20.0)
+    report(f"false-flag run: {result}")
+    assert result["held"] and result["flags"] == 0
+    assert 4095 <= result["count_low"] <= result["count_high"] <= 4097

@@ -10,6 +10,7 @@ Every count and limit below is a localparam in rtl/fuslo_pkg.sv, and the model r
 |---|---|---|
 | rtl/fuslo_pkg.sv | fuslo_pkg | counts and limits, fixed-point widths, state and gear codes, gain shifts, register addresses |
 | rtl/div8_counter.sv | div8_counter | Gray counter on div8, its reset synchroniser, crossing into ref_clk, counts a cycle |
+| rtl/frequency_monitor.sv | frequency_monitor | sliding 1024-cycle sum of the div8 counts and the monitor flag |
 | rtl/registers.sv | registers | register block on the parallel bus |
 | rtl/sequencer.sv | sequencer | states, searches, gears, lock and loss of lock, ratio, hand-off, divider reset |
 | rtl/pi_filter.sv | pi_filter | integrator, proportional term, clamp |
@@ -51,11 +52,12 @@ A register is written on the rising ref_clk edge with wr high and takes effect f
 | 7 | middle Ki | [3:0] ki | 6 | read, write |
 | 8 | tracking Kp | [3:0] kp_major, [7:4] kp_minor | 0xF5 | read, write |
 | 9 | tracking Ki | [3:0] ki | 11 | read, write |
-| 10 | status | [2:0] state, [3] lock, [4] loss of lock seen, [5] cal_fail, [6] monitor flag (0) | 0 | read; writing 1 to bit 4 clears it |
+| 10 | status | [2:0] state, [3] lock, [4] loss of lock seen, [5] cal_fail, [6] monitor flag, [7] monitor count valid | 0 | read; writing 1 to bit 4 clears it |
 | 11 | coarse | [4:0] present coarse code | 16 | read |
 | 12 | inter | [2:0] present intermediate code | 1 | read |
 | 13 | fine | [4:0] present fine code (modulator output) | 16 | read |
-| 14, 15 | monitor count | reads 0 until the monitor is built | 0 | read |
+| 14 | monitor count low | [7:0] of the last 1024-cycle div8 count | 0 | read |
+| 15 | monitor count high | [5:0] count bits [13:8] | 0 | read |
 
 The gains are right shifts of one fine LSB. Kp is the sum of two shifted terms, and a shift of 15 drops a term.
 
@@ -99,6 +101,7 @@ In track, loss of lock is declared on any of these:
 | one-sided count | up and down counts of a 256-cycle window differ by more than 128 | relock at the present codes |
 | saturated inter | fine code under 2 or over 29 for 16 cycles with inter already at that end | search |
 | frequency | a 1024-cycle count of div8 differs from 4096 by 3 or more | search |
+| monitor flag | the frequency monitor's flag, once its four sub-windows all lie in track | search |
 | hand-off failed | the acquisition gear of a hand-off times out | relock at the present codes |
 
 The one-sided count ignores the first 256-cycle window after the tracking gear starts, which masks one window after each gear change and hand-off. The frequency windows run back to back from the entry to track, so the first check comes after one full window. A loop locked 0.4% off frequency (16 counts) is caught there, although its bang-bang counts look balanced.
@@ -128,6 +131,16 @@ An acquisition gear that has not detected lock after 1024 cycles times out. A ti
 | repeated loss | a second loss of lock at the same coarse code |
 
 In cal_fail the codes are held and the filter is frozen.
+
+### Frequency monitor
+
+The frequency monitor counts div8 in 256-cycle sub-windows from the release of reset, in every state. At each sub-window end it adds the last four counts and compares the sum with 4096 (4 counts a cycle over 1024 cycles). The flag is raised when the sum differs from 4096 by 20 or more, an error beyond 0.49%, and falls at the first sub-window end whose sum is within 19 again. The flag and the valid bit wait for four whole sub-windows after reset, and the count register holds the last whole sum. While locked the sum varies by at most one count.
+
+An error that starts just after a sub-window end is first summed whole four sub-windows later, so the flag rises at most 1024 + 256 cycles and the crossing's three cycles (10.26 us) after the error starts. A larger error flags sooner, since fewer whole sub-windows carry it past the limit.
+
+In track the flag is a cause of loss of lock once the sum that raised it lies wholly in track, which is from the fifth sub-window end after entering track. The 3-count frequency check above usually declares such an error first, so the flag acts there as a second check.
+
+The count changes only at a sub-window end, every 2.048 us. To read a consistent count, read the high byte, the low byte and the high byte again, and repeat if the two high bytes differ.
 
 ## Filter
 
