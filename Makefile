@@ -61,6 +61,11 @@ model: all
 loop: all
 	$(call follow,loop,tt)
 
+# Logic through the stock OpenROAD flow to the final report, with its figures
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py
+
 # Whole sign-off run, the drawn core first
 signoff: all
 	$(SIGNOFF) run signoff/dco_core.toml
@@ -69,6 +74,47 @@ signoff: all
 # One bench at one corner, e.g. make bench-divider CORNER=ss
 bench-%: all
 	$(call follow,$*,$(CORNER))
+
+# Shortest bench of each analog block at the crossings of the ranges, outside CI
+# Each corner is one signoff sim on one core, two at a time. Each prints its figures and rows
+# only when it ends, so the summaries follow once every corner is done.
+.PHONY: crossings
+crossings: layout
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	@printf '%s\n' ss_cold ff_hot_low_supply ss_fast_passives ff_slow_passives | \
+	xargs -P 2 -n 1 sh -c 'echo "crossings: $$1 started"; \
+		$(SIGNOFF) sim benches/crossings.toml dco driver divider refbuf bbpd --corner $$1 -j 1 \
+			--out build/crossings/$$1 > build/crossings/$$1.log 2>&1; \
+		code=$$?; echo $$code > build/crossings/$$1.status; \
+		echo "crossings: $$1 finished, exit $$code"' crossings
+	@status=0; \
+	for corner in ss_cold ff_hot_low_supply ss_fast_passives ff_slow_passives; do \
+		echo; echo "== $$corner"; \
+		cat build/crossings/$$corner.log || status=1; \
+		cat build/crossings/$$corner/spec/table.md || status=1; \
+		test "$$(cat build/crossings/$$corner.status)" = 0 || status=1; \
+	done; \
+	exit $$status
+
+# Datasheet plots from fresh runs, at most PLOT_JOBS at once, then the plot scripts
+# signoff sim exits non-zero while a bench has rows pending, and the dco deck fails at ss_cold, so
+# each run's status is printed and left to the scripts, which judge the logs themselves.
+PLOT_JOBS ?= 2
+PLOT_RUNS = loop:tt model:tt model:ss dco:tt dco:ss dco:ff dco:ss_cold dco:ff_hot fine:tt fine:ss fine:ff fine:ss_cold fine:ff_hot
+
+.PHONY: plots
+plots: all
+	rm -rf build/plots
+	$(PYTHON) doc/plots/runs.py stamp build/plots
+	printf '%s\n' $(PLOT_RUNS) | xargs -P $(PLOT_JOBS) -n 1 bash -c 'bench=$${0%%:*}; corner=$${0##*:}; \
+		run=build/plots/$${bench}_$$corner; echo "starting $$bench at $$corner"; \
+		TIMEFORMAT="$$bench at $$corner: %U s user, %S s system, %R s wall"; \
+		time $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner -j 1 --samples 0 --out $$run > $$run.summary 2>&1; \
+		echo "$$bench at $$corner ended with status $$?, summary in $$run.summary"; true'
+	$(PYTHON) doc/plots/tuning_curves.py
+	$(PYTHON) doc/plots/lock_transient.py
+	$(PYTHON) doc/plots/phase_noise.py
 
 clean:
 	rm -rf build

@@ -122,6 +122,9 @@ def noise_budget(lsb_s, kp, ki, reference_rms_s, wander_step_rms_s, reference_hz
                  band_hz=JITTER_BAND_HZ):
     """Solve sigma = rms slicer error at Kbb(sigma) and integrate the output jitter by source.
 
+    The grid and each source's one-sided output time-error density (s^2/Hz) on it are returned
+    beside their integrals over the band.
+
     The modulator residue is white with g^2/12 a cycle (Staszewski and Balsara, "All-Digital
     Frequency Synthesizer in Deep-Submicron CMOS", DCO quantization and dithering noise).
     """
@@ -167,4 +170,6 @@ def noise_budget(lsb_s, kp, ki, reference_rms_s, wander_step_rms_s, reference_hz
         "bandwidth_hz": bandwidth_hz(kbb, lsb_s, kp, ki, reference_hz),
         "jitter_s": jitter,
         "shares_s": shares,
+        "frequency_hz": grid,
+        "output_psd_s2_hz": output,
     }

@@ -133,3 +133,19 @@ def test_band_outside_the_data_fails():
 def test_bang_bang_gain_refuses_a_bad_sigma(sigma):
     with pytest.raises(ValueError):
         response.bang_bang_gain(sigma)
+
+
+def test_budget_spectra_integrate_to_their_shares():
+    print("returned output densities integrate to the returned shares")
+    budget = response.noise_budget(1.129e-12, 1 / 32, 1 / 2048, 37.9e-15, 56.5e-15)
+    grid = budget["frequency_hz"]
+    assert set(budget["output_psd_s2_hz"]) == set(budget["shares_s"])
+    for name, psd in budget["output_psd_s2_hz"].items():
+        assert psd.shape == grid.shape
+        share = math.sqrt(response.integrate(grid, psd, *response.JITTER_BAND_HZ))
+        assert share == pytest.approx(budget["shares_s"][name], rel=1e-9)
+    total = sum(budget["output_psd_s2_hz"].values())
+    assert math.sqrt(response.integrate(grid, total, *response.JITTER_BAND_HZ)) == pytest.approx(budget["jitter_s"], rel=1e-9)
+
+    # the modulator share is its high-passed white level, near lsb / sqrt(12) over the band
+    assert 0.5 < budget["shares_s"]["modulator"] / (1.129e-12 / math.sqrt(12)) < 1.1
