@@ -238,3 +238,96 @@ The figures of the clean-clone CI run of commit 1160915 against those of commit 
 | lock_corners (ps) | 0.998 / 1.011 / 0.993 | 1.083 / 0.801 / 0.922 | up to 0.21 ps |
 | cycles_correction (ps) | 4.87 / 19.55 / 2.82 | 5.09 / 19.88 / 4.76 | new presets and trtol 7 |
 | model_agreement (% of step) | 11.66 / 2.69 / 18.84 | 5.85 / 3.04 / 8.89 | new presets and trtol 7 |
+
+## Crossings
+
+Each analog block's shortest bench was run once, outside CI, at the four crossings of the ranges:
+
+| corner | process | vdd (V) | temp (C) | res, cap | hbt | stands for |
+|---|---|---|---|---|---|---|
+| ss_cold | ss | 1.14 | -40 | wcs | wcs | slow process cold (the locked corner) |
+| ff_hot_low_supply | ff | 1.14 | 125 | bcs | bcs | fast process hot at the lowest supply |
+| ss_fast_passives | ss | 1.14 | 125 | bcs | wcs | fast passives on slow transistors |
+| ff_slow_passives | ff | 1.26 | -40 | wcs | bcs | slow passives on fast transistors |
+
+The configuration `benches/crossings.toml` includes the IP's sign-off configuration, so its cells, its extracted core, its benches and every row of the specification are the sign-off's own, and it adds the three corners that the locked limits do not hold. It lies outside `signoff/` so that CI does not run it. `make crossings` runs it through `signoff sim`, one corner a process on one core and two at a time, under `build/crossings/`, and prints each corner's figures, its rows and its table. It exits non-zero when any corner does.
+
+### Benches
+
+| block | bench | why this one |
+|---|---|---|
+| coil, dco_core, coarse_bank, bank_driver, dco_buffer | dco (about 4 minutes a corner) | It is the only short bench that steps bank_driver and all three banks over the whole code range, and it holds the start-up impedance and the range rows. The driver bench holds the oscillator at one code with static levels in place of bank_driver, and the fine bench covers the fine codes at one coarse code. |
+| bias, driver | driver (about 20 s a run) | No other bench short of the whole loop holds these blocks. It is run at the nominal point and at the 10 mismatch samples that the duty-cycle row asks for. |
+| divider | divider | The divider behind dco_buffer at 3, 4 and 5 GHz and released at eight clock phases. |
+| refbuf | refbuf | The reference buffer into the detector's clock input. |
+| bbpd | bbpd | The detector's threshold search and sign check. |
+
+The loop, cycles, settle and model benches are not run at the crossings.
+
+### Rows of the specification
+
+The dco and driver figures are from the extracted core (the deck's netlist holds Magic's extraction of dco_core) with every other block schematic. `signoff sim` words every row "on the schematic", since it is not a sign-off.
+
+| row | limit | ss_cold | ff_hot_low_supply | ss_fast_passives | ff_slow_passives | bench |
+|---|---|---|---|---|---|---|
+| range_low (GHz) | 3.92 at most | not measured | 3.668 met | 3.954 missed | 3.497 met | dco |
+| range_high (GHz) | 4.08 at least | not measured | 4.294 met | 4.557 met | 4.044 missed | dco |
+| coarse_overlap (MHz) | 0 at least | not measured | 11.99 met | 16.32 met | 17.11 met | dco |
+| fine_span (intermediate steps) | 1 at least | not measured | 4.62 met | 4.28 met | 4.63 met | dco |
+| startup_gain, startup_gain_crossings | 2.5 and 2.0 at least | not measured | not measured | not measured | not measured | dco |
+| supply_pushing (MHz/V, stretch) | 200 at most | not measured | not measured | not measured | not measured | dco |
+| duty_cycle (%, 10 samples) | 48 to 52 | 48.62 to 50.60 met | 49.64 to 50.19 met | 48.95 to 50.54 met | 49.65 to 50.22 met | driver |
+| duty at the nominal point (%) | no row | 50.00 | 50.00 | 50.00 | 50.00 | driver |
+| output_swing (mVppd) | 300 at least | 209.1 missed | 510.9 met | 331.8 met | 347.1 met | driver |
+
+The start-up and pushing rows are not measured at any corner, because the dco bench does not print a loop gain or step the supply yet, as the pending list says. Every corner's `signoff sim` therefore exits with an error.
+
+### Block figures
+
+These figures have no row. The DCO figures are from the extracted core, and the divider, refbuf and bbpd figures are from the schematics alone.
+
+| block | figure | ss_cold | ff_hot_low_supply | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|---|
+| DCO | real part of the tank impedance at resonance at (0, 0, 0), ohm | not measured | -102.1 | -252.1 | -85.3 |
+| DCO | centre code (16, 1, 16), GHz | not measured | 3.948 | 4.226 | 3.743 |
+| DCO | coarse code that holds 4.000 GHz | not measured | 19 | 3 | 30 |
+| DCO | coarse and intermediate step (mean), fine range, MHz | not measured | 19.43, 2.98, 15.23 | 18.55, 2.96, 14.08 | 16.84, 3.83, 19.17 |
+| DCO | core power at the centre code, mW | not measured | 3.12 | 2.02 | 4.17 |
+| DCO | divide ratio at both range ends | not measured | 32, 32 | 32, 32 | 32, 32 |
+| driver | bias current (bias_ma), mA | 0.101 | 0.240 | 0.222 | 0.121 |
+| divider | ratio at 3, 4 and 5 GHz | 32, 32, run void (see below) | 32, 32, 32 | 32, 32, 32 | 32, 32, 32 |
+| divider | clk4g rises from the release to the first div rise, eight phases | 31 (32 at phase 2), run void | 31 | 31 (32 at phase 2) | 31 |
+| divider | div rises while reset | 0, run void | 0 | 0 | 0 |
+| refbuf | ref_clk rise and fall (10 to 90%), ps | 39.4, 32.1 | 32.0, 27.8 | 43.4, 36.0 | 25.9, 21.4 |
+| refbuf | duty cycle, % | 49.94 | 49.95 | 49.97 | 49.96 |
+| bbpd | threshold with 30 ps input edges, ps | 40.47 | 22.59 | 36.00 | 17.83 |
+| bbpd | aperture, ps, and wrong signs beyond it | 2.24, 0 | 0.15, 0 | 0.15, 0 | 0.15, 0 |
+| bbpd | hysteresis (after late less after early), ps | -4.19 | 0 | 0.001 | 0 |
+
+### Failures
+
+**dco at ss_cold.** The operating point fails as in the sign-off. Dynamic gmin stepping, true gmin stepping and source stepping fail, and the transient operating point reports "singular matrix: check node n.xcore.x18.nr1#i1" six times, then "Transient op failed, timestep too small" and "Timestep too small; trouble with node tank_p". X18 of the extracted core is the rhigh resistor (10 by 0.5 um) between inter_n2 and inter_b2, the bias resistor of intermediate cell 2. Every later analysis of the deck then fails for want of the supply vector, so the deck's own prints (such as f_lowest_ghz = 99) are meaningless. signoff voids the run and gives no range, overlap or span.
+
+**output_swing at ss_cold.** 209.1 mVppd at the nominal point and 195.0 to 227.7 mVppd over the samples, against 300. The driver's bias current is 0.101 mA against 0.222 to 0.240 mA at the hot crossings, as in the sign-off, where the rppd-referenced bias current falls with temperature. At ff_slow_passives, which is cold with the resistors at wcs, it is 0.121 mA, and the swing holds at 347 mVppd (330 mVppd in the worst sample).
+
+**range_low at ss_fast_passives.** 3.954 GHz against 3.92. The run itself is sound (the swing at the lowest code is 2.33 V, every window settled and the divide ratio is 32). The range is 3.954 to 4.557 GHz, 66 MHz above the ss corner at its low end (3.888 GHz) and 91 MHz at its top (4.466 GHz), and the only difference from ss is res and cap at bcs. 4.000 GHz still lies inside the range, at coarse code 3.
+
+**range_high at ff_slow_passives.** 4.044 GHz against 4.08. The run is sound as well (2.81 V swing at the highest code, ratio 32). The range is 3.497 to 4.044 GHz, 69 MHz below the ff corner's top (4.113 GHz), with res and cap at wcs the only difference from ff. 4.000 GHz lies inside the range, at coarse code 30 of 31.
+
+**divider at ss_cold, 5 GHz.** signoff voids the divider run because "the measure t_last, t_div8_last found nothing". At 5 GHz the first div rise comes 10.35 ns after the release, against 8.27 ns at 4 GHz, and the second comes 9.6 ns after the first, which is 48 periods of 5 GHz instead of 32. The sixth div rise does not come within the run, so no ratio is measured (the deck prints ratio_5ghz = 0, and its count of 63 rises to the first edge rests on the failed measure). clk4g reaches -0.04 V and 1.22 V. The 3 and 4 GHz runs and the release at eight phases in the same deck divide by 32, but they count for nothing while the run is void. The DCO's range at ss_cold is not measured, so it is not known whether the divider keeps up at the top of the range there. It divides by 32 at 5 GHz at the other three crossings.
+
+The bbpd run at ss_cold is valid, but its threshold depends on the previous decision there by 4.2 ps (38.38 ps after a late decision, 42.57 ps after an early one), and its aperture is 2.24 ps against 0.15 ps at the other crossings. No row judges it.
+
+### Run
+
+The command was `make crossings` in the work tree at commit 804cb79. The tree had uncommitted changes in rtl/, benches/logic.py, benches/model.py, model/loop.py and tests/faults/, none of which the five benches read, besides the crossings configuration and its make target. The cells, the block decks and the sign-off configurations were as committed.
+
+| measure | value |
+|---|---|
+| wall time | 20 minutes 3 s, two corners at a time |
+| CPU time | 2175 s user and 17 s system (36.5 minutes) |
+| dco analysis time a corner | 233 to 240 s (37 s at ss_cold, up to its failure) |
+| refbuf and bbpd analysis time a corner | 14 to 15 s and 13 to 14 s |
+| exit status | 1 from every corner's `signoff sim`, 2 from make |
+
+Other runs shared the machine's 8 cores during the run (a load average near 7 when it was read), so the times are upper bounds. The driver runs are 11 a corner (the nominal point and 10 samples).
