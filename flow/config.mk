@@ -1,0 +1,50 @@
+# Logic flow on ihp-sg13g2
+
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+
+export DESIGN_NAME = fuslo_logic
+export PLATFORM = ihp-sg13g2
+
+# Take the sources from the logic build, less the d_cosim wrapper
+# A make of its own reads rtl.mk, so that the logic build's targets stay out of the flow's make.
+RTL_SOURCES := $(shell cd $(PROJECT_DIR) && MAKEFLAGS= make -s --no-print-directory -f rtl/rtl.mk \
+  --eval 'flow-sources: ; @echo $$(RTL_SOURCES)' flow-sources)
+export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/,$(filter-out %/fuslo_cosim.sv,$(RTL_SOURCES)))
+ifeq ($(strip $(VERILOG_FILES)),)
+  $(error rtl/rtl.mk gave no RTL_SOURCES)
+endif
+export SYNTH_HDL_FRONTEND = slang
+
+# Constraints
+# The flow drops SDC_FILE before clock tree synthesis, so the hook reads FUSLO_SDC.
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+export FUSLO_SDC = $(FLOW_DIR)/constraint.sdc
+
+# Repair at both Liberty corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.1
+
+# Floorplan and placement
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
+
+# Clock tree
+# Liberty's fanout limit of 8 binds the tree, so leaf clusters stay at 8 sinks and the root gets buffers.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Port budgets follow the built tree, so timing is repaired in the hook once the SDC is read again.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+
+# Routing
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Final report
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_report.tcl
