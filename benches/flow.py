@@ -138,8 +138,8 @@ def summary(route, final, corners, activity):
     lines.append(f"route_violations = {drc + antenna}")
     lines.append(f"power_mw = {corners[power_corner]['power_w'] * 1e3:.3f}")
     lines.append(f"power at the {power_corner} corner ({CORNERS[power_corner]}), the higher of the two, "
-                 f"with OpenSTA's default activity: {activity['rate']:.3g} transitions/s at duty "
-                 f"{activity['duty']:.2f} on each data input ({activity['port']}, origin {activity['origin']}), "
+                 f"with a locked loop's activity: {activity['port']} at {activity['rate']:.3g} transitions/s "
+                 f"and duty {activity['duty']:.2f} (origin {activity['origin']}), every other input still, "
                  f"clocks at their own rate, propagated through the logic")
     lines.append(f"worst setup at the {setup_corner} corner, worst hold at the {hold_corner} corner")
     lines.append(f"cells {int(final['finish__design__instance__count__stdcell'])}, "

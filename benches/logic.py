@@ -33,8 +33,8 @@ MONITOR_PHASES = 32
 MONITOR_QUIET_PHASES = 4
 MONITOR_QUIET_SUBWINDOWS = 12
 MONITOR_FLAG_LIMIT_US = 20.0
-# Two synchroniser flops and the flag register lie between a div8 edge and the flag
-MONITOR_LATENCY_CYCLES = 3
+# Two synchroniser flops, the count register and the flag register lie between a div8 edge and the flag
+MONITOR_LATENCY_CYCLES = 4
 STATES = ["STATE_STARTUP", "STATE_COARSE", "STATE_INTER", "STATE_ACQUIRE", "STATE_TRACK", "STATE_CAL_FAIL"]
 
 # Stated bank tables spanning the corners

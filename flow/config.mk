@@ -28,6 +28,11 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
 
+# Repair setup without the buffer move
+# On the filter's high-fanout hold select the buffer move built chains of 20 or more buf_1 in
+# series, 2.5 ns on the worst path, while sizing and cloning alone reach the same nets.
+export SETUP_MOVE_SEQUENCE = unbuffer,sizedown,sizeup,swap,clone,split
+
 # Floorplan and placement
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6

@@ -20,23 +20,23 @@ set_load 0.010 [all_outputs]
 
 # Budget the inputs against ref_clk
 # The detector's latch sets bb_up within a quarter period and holds it for at least 100 ps.
-# The bus comes from registers elsewhere on ref_clk, whose wiring takes up to 40% of the period.
+# The bus comes from registers elsewhere on ref_clk, with the same quarter period as every other port.
 set detector_inputs [get_ports bb_up]
 set bus_inputs [get_ports {addr[*] wdata[*] wr}]
 set outside [at_mean_arrival ref_clk]
 set_input_delay {*}$outside -max 2.0 $detector_inputs
 set_input_delay {*}$outside -min 0.1 $detector_inputs
-set_input_delay {*}$outside -max 3.2 $bus_inputs
+set_input_delay {*}$outside -max 2.0 $bus_inputs
 set_input_delay {*}$outside -min 0.1 $bus_inputs
 
 # Budget the outputs against ref_clk
 # The bank drivers and the divider take a quarter period after the codes, div_rst and status.
-# The bus master takes 40% of the period after rdata.
+# The bus master takes a quarter period after rdata, which is combinational from addr.
 set analog_outputs [get_ports {coarse[*] inter[*] fine_th[*] fine_integer[*] div_rst lock cal_fail}]
 set bus_outputs [get_ports {rdata[*]}]
 set_output_delay {*}$outside -max 2.0 $analog_outputs
 set_output_delay {*}$outside -min 0.0 $analog_outputs
-set_output_delay {*}$outside -max 3.2 $bus_outputs
+set_output_delay {*}$outside -max 2.0 $bus_outputs
 set_output_delay {*}$outside -min 0.0 $bus_outputs
 
 # Time the asynchronous reset

@@ -1,5 +1,13 @@
 # Corner figures of the routed logic
 
+# Set the activity of a locked loop
+# The bus and the reset hold still while the loop runs, and bb_up changes on about half of the
+# reference edges. OpenSTA's default would toggle every input at a tenth of the fastest clock.
+# The density is in transitions per library time unit (ns), since -activity with -clock still
+# scaled by the fastest clock (div8) here.
+set_power_activity -input -activity 0.0
+set_power_activity -input_ports [get_ports bb_up] -density [expr {0.5 / 8.0}] -duty 0.5
+
 # Write the worst slack and the power at each Liberty corner
 # The flow's metrics keep one worst slack over both corners and one power figure, so each corner is written here.
 set entries [list {"generated": "by flow/final_report.tcl in the final report of the OpenROAD flow"}]
@@ -13,7 +21,7 @@ foreach corner $::env(CORNERS) {
 }
 
 # Record the activity that the power assumes
-set port [lindex [all_inputs -no_clocks] 0]
+set port [get_ports bb_up]
 lassign [get_property $port activity] rate duty origin
 lappend entries [format {"activity": {"port": "%s", "transitions_per_s": %.6e, "duty": %.3f, "origin": "%s"}} \
   [get_full_name $port] $rate $duty $origin]

@@ -36,22 +36,23 @@ module div8_counter (
   end
 
   // Bring into ref_clk through two flip-flops
+  // The difference of successive samples, modulo 16, is registered once more, so that the
+  // conversion and the subtraction stay off the sequencer's paths into the filter.
   always_ff @(posedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
       gray_meta    <= '0;
       gray_sampled <= '0;
       sampled_last <= '0;
+      count_step   <= '0;
     end else begin
       gray_meta    <= gray;
       gray_sampled <= gray_meta;
       sampled_last <= sampled;
+      count_step   <= sampled - sampled_last;
     end
   end
 
   // Convert to binary
   assign sampled = gray_sampled ^ (gray_sampled >> 1) ^ (gray_sampled >> 2) ^ (gray_sampled >> 3);
-
-  // Difference of successive samples, modulo 16
-  assign count_step = sampled - sampled_last;
 
 endmodule

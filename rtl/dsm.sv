@@ -4,25 +4,37 @@ module dsm
 (
   input  logic                   clk,
   input  logic                   rst_n,
-  input  logic [LEVEL_WIDTH-1:0] level,
+  input  logic                   bb_up,
+  input  logic                   hold,
+  input  logic [LEVEL_WIDTH-1:0] up_level,
+  input  logic [LEVEL_WIDTH-1:0] down_level,
+  input  logic [LEVEL_WIDTH-1:0] held_value,
   output logic [4:0]             code
 );
 
+  localparam logic [LEVEL_WIDTH-1:0] LEVEL_MAX = (31 << FRACTION) - 1;
+
   logic [FRACTION-1:0] residue;
-  logic [FRACTION:0] sum;
+  logic [LEVEL_WIDTH-1:0] up_sum, down_sum, held_sum, sum;
 
-  // Add fraction to residue
-  assign sum = {1'b0, residue} + {1'b0, level[FRACTION-1:0]};
+  // Add the residue to each level
+  // The integer part of level plus residue is the integer part plus the fraction's carry. The
+  // level never exceeds 30.99, so it fits in five bits. Each level gets its own adder, so that
+  // bb_up and the sequencer's load select only after the adders. A held value is clamped to the
+  // level's range here, beside its adder.
+  assign up_sum = up_level + LEVEL_WIDTH'(residue);
+  assign down_sum = down_level + LEVEL_WIDTH'(residue);
+  assign held_sum = held_value > LEVEL_MAX ? LEVEL_MAX + LEVEL_WIDTH'(residue)
+                                           : held_value + LEVEL_WIDTH'(residue);
+  assign sum = hold ? held_sum : bb_up ? up_sum : down_sum;
 
-  // Carry into integer part
-  // The level never exceeds 30.99, so the integer part plus the carry fits in five bits.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       residue <= '0;
       code    <= 5'd16;
     end else begin
       residue <= sum[FRACTION-1:0];
-      code    <= level[LEVEL_WIDTH-1:FRACTION] + 5'(sum[FRACTION]);
+      code    <= sum[LEVEL_WIDTH-1:FRACTION];
     end
   end
 

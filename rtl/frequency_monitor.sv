@@ -19,7 +19,6 @@ module frequency_monitor
   logic [MONITOR_SUBWINDOWS-2:0][SUB_WIDTH-1:0] history;
   logic [1:0] filled;
   logic [MONITOR_WIDTH-1:0] total;
-  int error;
 
   // Sum the open sub-window with the three before it
   assign window_end = cycles == 8'(MONITOR_SUBWINDOW - 1);
@@ -28,9 +27,6 @@ module frequency_monitor
     total = MONITOR_WIDTH'(sub_total);
     for (int index = 0; index < MONITOR_SUBWINDOWS - 1; index++)
       total += MONITOR_WIDTH'(history[index]);
-    error = int'(total) - TARGET;
-    if (error < 0)
-      error = -error;
   end
 
   // Judge the sum at each sub-window end
@@ -52,7 +48,8 @@ module frequency_monitor
         if (int'(filled) == MONITOR_SUBWINDOWS - 1) begin
           count <= total;
           valid <= 1'b1;
-          flag  <= error >= MONITOR_LIMIT;
+          flag  <= total >= MONITOR_WIDTH'(TARGET + MONITOR_LIMIT)
+                   || total <= MONITOR_WIDTH'(TARGET - MONITOR_LIMIT);
         end else begin
           filled <= filled + 2'd1;
         end

@@ -31,7 +31,8 @@ module fuslo_logic
   state_t state;
   gear_t gear;
   logic filter_load, filter_freeze;
-  logic [LEVEL_WIDTH-1:0] filter_value, integrator, level;
+  logic [LEVEL_WIDTH-1:0] filter_value, integrator, up_level, down_level, held_value;
+  logic filter_hold;
   logic [4:0] fine;
   logic [MONITOR_WIDTH-1:0] monitor_count;
   logic monitor_valid, monitor_flag, monitor_window_end;
@@ -139,14 +140,21 @@ module fuslo_logic
     .gain_middle      (gain_middle),
     .gain_tracking    (gain_tracking),
     .integrator       (integrator),
-    .level            (level)
+    .up_level         (up_level),
+    .down_level       (down_level),
+    .held_value       (held_value),
+    .hold             (filter_hold)
   );
 
   dsm modulator (
-    .clk   (ref_clk),
-    .rst_n (reset_n),
-    .level (level),
-    .code  (fine)
+    .clk        (ref_clk),
+    .rst_n      (reset_n),
+    .bb_up      (bb_up),
+    .hold       (filter_hold),
+    .up_level   (up_level),
+    .down_level (down_level),
+    .held_value (held_value),
+    .code       (fine)
   );
 
   thermometer encoder (

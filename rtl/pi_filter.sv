@@ -13,66 +13,92 @@ module pi_filter
   input  gain_t                  gain_middle,
   input  gain_t                  gain_tracking,
   output logic [LEVEL_WIDTH-1:0] integrator,
-  output logic [LEVEL_WIDTH-1:0] level
+  output logic [LEVEL_WIDTH-1:0] up_level,
+  output logic [LEVEL_WIDTH-1:0] down_level,
+  output logic [LEVEL_WIDTH-1:0] held_value,
+  output logic                   hold
 );
 
-  localparam int WIDE = LEVEL_WIDTH + 2;
+  localparam int WIDE = LEVEL_WIDTH + 1;
   localparam logic [FRACTION:0] ONE = 1 << FRACTION;
-  localparam logic signed [WIDE-1:0] INTEGRATOR_MAX = 31 << FRACTION;
-  localparam logic signed [WIDE-1:0] LEVEL_MAX = (31 << FRACTION) - 1;
+  localparam logic [WIDE-1:0] INTEGRATOR_MAX = 31 << FRACTION;
+  localparam logic [WIDE-1:0] LEVEL_MAX = (31 << FRACTION) - 1;
   localparam logic [LEVEL_WIDTH-1:0] INTEGRATOR_RESET = 16 << FRACTION;
 
-  gain_t gain;
-  logic [FRACTION+1:0] kp;
-  logic [FRACTION:0] ki;
-  logic signed [WIDE-1:0] kp_term, ki_term, integrator_sum, level_sum;
-  logic [LEVEL_WIDTH-1:0] integrator_next, integrator_narrow, level_narrow;
+  // Integral step and the sum of both steps of one gear
+  typedef struct packed {
+    logic [FRACTION:0]   ki;
+    logic [FRACTION+2:0] both;
+  } steps_t;
 
-  // Select gear gains
+  function automatic steps_t steps_of(input gain_t gain);
+    logic [FRACTION+1:0] kp;
+    kp = (FRACTION + 2)'(ONE >> gain.kp_major) + (FRACTION + 2)'(ONE >> gain.kp_minor);
+    steps_of.ki = ONE >> gain.ki;
+    steps_of.both = (FRACTION + 3)'(kp) + (FRACTION + 3)'(steps_of.ki);
+  endfunction
+
+  logic [LEVEL_WIDTH-1:0] integrator_next;
+  steps_t acquisition_steps, middle_steps, tracking_steps, steps;
+  logic [FRACTION:0] ki;
+  logic [FRACTION+2:0] step;
+  logic [WIDE-1:0] up_integrator_sum, up_level_sum, down_level_difference;
+  logic [LEVEL_WIDTH-1:0] up_integrator, down_integrator;
+
+  // Register each gear's steps
+  // A gain write then acts one edge later, and the shifts and their adders stay off the path
+  // from the integrator to the code. A gear change acts at once.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      acquisition_steps <= steps_of(GAIN_ACQUISITION);
+      middle_steps      <= steps_of(GAIN_MIDDLE);
+      tracking_steps    <= steps_of(GAIN_TRACKING);
+    end else begin
+      acquisition_steps <= steps_of(gain_acquisition);
+      middle_steps      <= steps_of(gain_middle);
+      tracking_steps    <= steps_of(gain_tracking);
+    end
+  end
+
+  // Select gear steps
   always_comb begin
     case (gear)
-      GEAR_MIDDLE:   gain = gain_middle;
-      GEAR_TRACKING: gain = gain_tracking;
-      default:       gain = gain_acquisition;
+      GEAR_MIDDLE:   steps = middle_steps;
+      GEAR_TRACKING: steps = tracking_steps;
+      default:       steps = acquisition_steps;
     endcase
   end
+  assign ki = steps.ki;
+  assign step = steps.both;
 
-  // Form signed steps
-  assign kp = (FRACTION + 2)'(ONE >> gain.kp_major) + (FRACTION + 2)'(ONE >> gain.kp_minor);
-  assign ki = ONE >> gain.ki;
-  assign kp_term = bb_up ? $signed(WIDE'(kp)) : -$signed(WIDE'(kp));
-  assign ki_term = bb_up ? $signed(WIDE'(ki)) : -$signed(WIDE'(ki));
-
-  // Saturate integrator at the rails
-  assign integrator_sum = $signed(WIDE'(integrator)) + ki_term;
-  assign integrator_narrow = integrator_sum[LEVEL_WIDTH-1:0];
+  // Work out both signs from the registered integrator
+  // bb_up then only selects, so it stays off the adders. The level is the integrator after its
+  // update plus the proportional term, and since the integrator rail lies above the level's clamp,
+  // the level of each sign is the integrator plus both steps, clamped once.
+  assign up_integrator_sum = WIDE'(integrator) + WIDE'(ki);
+  assign up_integrator = up_integrator_sum > INTEGRATOR_MAX ? LEVEL_WIDTH'(INTEGRATOR_MAX)
+                                                             : up_integrator_sum[LEVEL_WIDTH-1:0];
+  assign up_level_sum = WIDE'(integrator) + WIDE'(step);
+  assign up_level = up_level_sum > LEVEL_MAX ? LEVEL_WIDTH'(LEVEL_MAX) : up_level_sum[LEVEL_WIDTH-1:0];
+  assign down_integrator = integrator > LEVEL_WIDTH'(ki) ? integrator - LEVEL_WIDTH'(ki) : '0;
+  assign down_level_difference = WIDE'(integrator) - WIDE'(step);
   always_comb begin
-    if (load)
-      integrator_next = load_value;
-    else if (freeze)
-      integrator_next = integrator;
-    else if (integrator_sum < 0)
-      integrator_next = '0;
-    else if (integrator_sum > INTEGRATOR_MAX)
-      integrator_next = LEVEL_WIDTH'(INTEGRATOR_MAX);
+    if (integrator <= LEVEL_WIDTH'(step))
+      down_level = '0;
+    else if (down_level_difference > LEVEL_MAX)
+      down_level = LEVEL_WIDTH'(LEVEL_MAX);
     else
-      integrator_next = integrator_narrow;
+      down_level = down_level_difference[LEVEL_WIDTH-1:0];
   end
 
-  // Add proportional term and clamp
-  // The level is combinational from bb_up, so the modulator registers its
-  // code on the same edge as the integrator and the loop keeps one cycle of latency.
-  assign level_sum = (load || freeze) ? $signed(WIDE'(integrator_next))
-                                       : $signed(WIDE'(integrator_next)) + kp_term;
-  assign level_narrow = level_sum[LEVEL_WIDTH-1:0];
-  always_comb begin
-    if (level_sum < 0)
-      level = '0;
-    else if (level_sum > LEVEL_MAX)
-      level = LEVEL_WIDTH'(LEVEL_MAX);
-    else
-      level = level_narrow;
-  end
+  // Hold on a load or a freeze, without the proportional term
+  assign hold = load || freeze;
+  assign held_value = load ? load_value : integrator;
+
+  // Select by the decision
+  // The modulator selects its level the same way, from bb_up on the same edge as the integrator,
+  // so the loop keeps one cycle of latency.
+  assign integrator_next = hold ? held_value : bb_up ? up_integrator : down_integrator;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)

@@ -79,6 +79,7 @@ module sequencer
   logic [2:0] monitor_windows, monitor_windows_next;
   logic preset_mode_last;
   logic loss_seen_next;
+  logic bb_up_last;
 
   // Events
   logic automatic_gears, searching, running, pull;
@@ -87,9 +88,12 @@ module sequencer
   logic search_fast;
   logic window_end, lock_window_start, lock_window_end, balanced, lock_detected, timeout, middle_done;
   logic loss_window_end, one_sided, frequency_end, off_frequency;
+  logic frequency_judge, frequency_wide;
   logic high, low, saturated, step_possible, range_exhausted, handoff;
   logic monitor_loss, loss_relock, loss_search, repeat_loss, repeat_timeout;
-  int ups_total, imbalance, frequency_error, lock_count_error;
+  logic [8:0] ups_total;
+  logic [9:0] ups_twice;
+  logic [11:0] lock_count_total, pair_count, pair_count_next;
 
   // Decode common conditions
   assign automatic_gears = gear_override == 2'd0;
@@ -110,41 +114,35 @@ module sequencer
   assign inter_bit = search_bit[1:0];
 
   // Judge bb_up windows
-  assign ups_total = int'(ups) + int'(bb_up);
+  // Count each decision one edge late, from a register
+  // The windows then stay off the path from bb_up through the events into the filter's load,
+  // which is too long for one reference cycle at the slow corner. Every check compares twice
+  // the count with a constant.
+  assign ups_total = ups + 9'(bb_up_last);
+  assign ups_twice = {ups_total, 1'b0};
   assign lock_window_end = pull && gear_cycles[5:0] == 6'(LOCK_WINDOW - 1);
   assign loss_window_end = running && phase == PHASE_TRACKING && gear_cycles[7:0] == 8'(LOSS_WINDOW - 1);
-  always_comb begin
-    imbalance = 2 * ups_total - (lock_window_end ? LOCK_WINDOW : LOSS_WINDOW);
-    if (imbalance < 0)
-      imbalance = -imbalance;
-  end
-  assign balanced = imbalance <= LOCK_LIMIT;
+  assign balanced = ups_twice >= 10'(LOCK_WINDOW - LOCK_LIMIT) && ups_twice <= 10'(LOCK_WINDOW + LOCK_LIMIT);
 
   // Check the div8 count over the two lock windows
   // A loop slipping cycles 20 MHz off can give two balanced windows in a row,
   // but it is at least three counts off 512 over them, and a locked loop at
-  // most one.
-  always_comb begin
-    lock_count_error = int'(last_lock_count) + int'(lock_count) + int'(count_step)
-                       - 2 * COUNTS_PER_CYCLE * LOCK_WINDOW;
-    if (lock_count_error < 0)
-      lock_count_error = -lock_count_error;
-  end
+  // most one. The two windows' sum so far is kept in a register, so the check
+  // adds only this cycle's count.
+  assign lock_count_total = pair_count + 12'(count_step);
   assign lock_detected = lock_window_end && balanced && int'(good_windows) == LOCK_WINDOWS - 1
-                         && lock_count_error <= LOCK_COUNT_LIMIT;
+                         && lock_count_total >= 12'(2 * COUNTS_PER_CYCLE * LOCK_WINDOW - LOCK_COUNT_LIMIT)
+                         && lock_count_total <= 12'(2 * COUNTS_PER_CYCLE * LOCK_WINDOW + LOCK_COUNT_LIMIT);
   assign timeout = pull && automatic_gears && !lock_detected
                    && gear_cycles == 11'(ACQUIRE_TIMEOUT - 1);
   assign middle_done = running && phase == PHASE_MIDDLE && gear_cycles == 11'(MIDDLE_CYCLES - 1);
-  assign one_sided = loss_window_end && loss_armed && imbalance > LOSS_LIMIT;
+  assign one_sided = loss_window_end && loss_armed && (ups_twice > 10'(LOSS_WINDOW + LOSS_LIMIT)
+                                                       || ups_twice < 10'(LOSS_WINDOW - LOSS_LIMIT));
 
-  // Judge the 1024-cycle div8 count in track
-  always_comb begin
-    frequency_error = int'(count_total) - COUNTS_PER_CYCLE * FREQUENCY_WINDOW;
-    if (frequency_error < 0)
-      frequency_error = -frequency_error;
-  end
+  // Judge the 1024-cycle div8 count in track, one edge after the window closes
+  // The count is compared into a register, which keeps its adder off the events that load the filter.
   assign frequency_end = state == STATE_TRACK && !restart && cycles == 10'(FREQUENCY_WINDOW - 1);
-  assign off_frequency = frequency_end && frequency_error >= FREQUENCY_LIMIT;
+  assign off_frequency = frequency_judge && frequency_wide && state == STATE_TRACK && !restart;
 
   // Take the monitor flag once its four sub-windows all lie in track
   // The first sub-window end after entering track closes a sub-window that began before it.
@@ -217,7 +215,7 @@ module sequencer
     cycles_next = cycles + 10'd1;
     count_sum_next = count_total;
     gear_cycles_next = gear_cycles + 11'd1;
-    ups_next = 9'(ups_total);
+    ups_next = ups_total;
     good_windows_next = good_windows;
     loss_armed_next = loss_armed;
     restart_next = restart;
@@ -474,6 +472,7 @@ module sequencer
   assign lock_window_start = gear_cycles_next[5:0] == 6'd0;
   assign lock_count_next = lock_window_start ? 10'd0 : lock_count + 10'(count_step);
   assign last_lock_count_next = lock_window_end ? lock_count + 10'(count_step) : last_lock_count;
+  assign pair_count_next = 12'(last_lock_count_next) + 12'(lock_count_next);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -489,6 +488,7 @@ module sequencer
       good_windows     <= '0;
       lock_count       <= '0;
       last_lock_count  <= '0;
+      pair_count       <= '0;
       loss_armed       <= 1'b0;
       restart          <= 1'b0;
       restart_cycles   <= '0;
@@ -507,6 +507,9 @@ module sequencer
       monitor_windows  <= '0;
       preset_mode_last <= 1'b0;
       loss_seen        <= 1'b0;
+      bb_up_last       <= 1'b0;
+      frequency_judge  <= 1'b0;
+      frequency_wide   <= 1'b0;
     end else begin
       state            <= state_next;
       phase            <= phase_next;
@@ -520,6 +523,7 @@ module sequencer
       good_windows     <= good_windows_next;
       lock_count       <= lock_count_next;
       last_lock_count  <= last_lock_count_next;
+      pair_count       <= pair_count_next;
       loss_armed       <= loss_armed_next;
       restart          <= restart_next;
       restart_cycles   <= restart_cycles_next;
@@ -538,6 +542,10 @@ module sequencer
       monitor_windows  <= monitor_windows_next;
       preset_mode_last <= preset_mode;
       loss_seen        <= loss_seen_next;
+      bb_up_last       <= bb_up;
+      frequency_judge  <= frequency_end;
+      frequency_wide   <= count_total >= 14'(COUNTS_PER_CYCLE * FREQUENCY_WINDOW + FREQUENCY_LIMIT)
+                          || count_total <= 14'(COUNTS_PER_CYCLE * FREQUENCY_WINDOW - FREQUENCY_LIMIT);
     end
   end
 

@@ -11,7 +11,8 @@ module filter_bench;
   logic freeze = 1'b0;
   logic [7:0] preset = '0;
   logic [1:0] gear_select = '0;
-  logic [LEVEL_WIDTH-1:0] integrator, level, level_sampled;
+  logic [LEVEL_WIDTH-1:0] integrator, up_level, down_level, held_value, level, level_sampled;
+  logic filter_hold;
   logic [4:0] code;
   logic [30:0] thermometer_code;
   gain_t gain_acquisition, gain_middle, gain_tracking;
@@ -36,14 +37,26 @@ module filter_bench;
     .gain_middle      (gain_middle),
     .gain_tracking    (gain_tracking),
     .integrator       (integrator),
-    .level            (level)
+    .up_level         (up_level),
+    .down_level       (down_level),
+    .held_value       (held_value),
+    .hold             (filter_hold)
   );
 
+  // Select the level as the modulator does
+  localparam logic [LEVEL_WIDTH-1:0] LEVEL_MAX = (31 << FRACTION) - 1;
+  assign level = filter_hold ? (held_value > LEVEL_MAX ? LEVEL_MAX : held_value)
+                             : bb_up ? up_level : down_level;
+
   dsm modulator (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .level (level),
-    .code  (code)
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .bb_up      (bb_up),
+    .hold       (filter_hold),
+    .up_level   (up_level),
+    .down_level (down_level),
+    .held_value (held_value),
+    .code       (code)
   );
 
   thermometer encoder (

@@ -145,6 +145,22 @@ The schematic column is the clean-clone CI run of commit b034293, with 20 fF a s
 
 **Icarus warnings on part-selects.** Part-selects inside combinational processes gave "constant selects" warnings, so they now sit in continuous assignments.
 
+**Setup missed by 3.8 ns at the slow corner.** The first run of the OpenROAD flow (`flow` bench, slow Liberty at 1.08 V and 125 C with the 5% derate, 8 ns on ref_clk) gave -3.84 ns of setup slack. Its worst path ran from bb_up through the filter's gain shifts, two clamped adders and the modulator's adder into the fine code, and a register path of about 45 gates ran from the div8 count through the sequencer's events into the filter's load. The filter and modulator changes below move no code on any cycle (the filter tests compare every cycle with model/filter.py). The sequencer changes move a window or a check by one edge, and the logic bench's lock times moved by up to 0.5 us (34.6 to 35.1 us, centre 60 MHz low). Each row is one run of the `flow` bench on the change and those above it.
+
+| change | worst setup slack, ns | worst path |
+|---|---|---|
+| first run | -3.84 | bb_up through the filter and modulator |
+| filter works out both signs from the registered integrator, so bb_up only selects; sequencer and monitor checks compare with constants in place of 32-bit magnitudes | -1.75 | bb_up through the lock windows into the filter's load |
+| modulator adds its residue to each level before the select; lock and loss windows count each decision one edge late | -0.75 | sequencer's phase through the hold select, behind 22 buf_1 in series that setup repair's buffer move put there |
+| setup repair without the buffer move | -0.72 | gear through the gain shifts and four adders into the code |
+| each gear's steps registered, so a gain write acts one edge later | -0.35 | div8 count's Gray conversion and subtraction into the filter's load |
+| div8 count registered, one more edge of latency | -0.20 | addr to rdata, with 3.2 ns (40%) budgets on both sides of the read |
+| held value clamped beside its adder in the modulator | -0.06 | addr to rdata |
+| bus budgets at 2.0 ns, as every other port | +0.005 | the lock windows' count sum into the filter's load |
+| 1024-cycle frequency check judged one edge after its window; the lock windows' count sum kept in a register | +0.155 (hold +0.095, no routing violation) | sequencer's phase through the hold select into the code |
+
+The bus budgets were set at 40% of the period on each side of the combinational read when the flow was first written, and the read's mux alone takes 1.66 ns at the slow corner, so the datasheet now states the same quarter-period budget for the bus as for every other port.
+
 ## Loop model
 
 **Impulse-sensitivity run ended short of its last window.** The deck printed its stop time to five digits, so at some frequencies ngspice stopped a fraction of a femtosecond before the end of the window that checks the tank after the kicks. The model bench then stopped at tt under the fixed-MIM fault (centre 3.735 GHz) in the clean-clone CI run, and the fault was not counted as caught. The deck now runs one period past that window.

@@ -38,28 +38,7 @@ Every count and limit below is a localparam in rtl/fuslo_pkg.sv, and the model r
 
 ## Registers
 
-A register is written on the rising ref_clk edge with wr high and takes effect from that edge. Unused bits read 0. Every register is reset by rst_n.
-
-| addr | name | bits | reset | access |
-|---|---|---|---|---|
-| 0 | control | [0] enable, [1] preset_mode, [2] hold, [4:3] gear override (0 automatic, 1 acquisition, 2 middle, 3 tracking) | 0x01 | read, write |
-| 1 | preset_coarse | [4:0] | 16 | read, write |
-| 2 | preset_inter | [2:0] | 1 | read, write |
-| 3 | preset_fine | [7:0], 5 integer and 3 fraction bits, values above 31.0 load as 31.0 | 128 (16.0) | read, write |
-| 4 | acquisition Kp | [3:0] kp_major, [7:4] kp_minor | 0xF0 | read, write |
-| 5 | acquisition Ki | [3:0] ki | 3 | read, write |
-| 6 | middle Kp | [3:0] kp_major, [7:4] kp_minor | 0xF2 | read, write |
-| 7 | middle Ki | [3:0] ki | 6 | read, write |
-| 8 | tracking Kp | [3:0] kp_major, [7:4] kp_minor | 0xF5 | read, write |
-| 9 | tracking Ki | [3:0] ki | 11 | read, write |
-| 10 | status | [2:0] state, [3] lock, [4] loss of lock seen, [5] cal_fail, [6] monitor flag, [7] monitor count valid | 0 | read; writing 1 to bit 4 clears it |
-| 11 | coarse | [4:0] present coarse code | 16 | read |
-| 12 | inter | [2:0] present intermediate code | 1 | read |
-| 13 | fine | [4:0] present fine code (modulator output) | 16 | read |
-| 14 | monitor count low | [7:0] of the last 1024-cycle div8 count | 0 | read |
-| 15 | monitor count high | [5:0] count bits [13:8] | 0 | read |
-
-The gains are right shifts of one fine LSB. Kp is the sum of two shifted terms, and a shift of 15 drops a term.
+The register map is in the datasheet (doc/datasheet.md, "Registers"). Its addresses are localparams in rtl/fuslo_pkg.sv.
 
 ## Sequence
 
@@ -92,7 +71,7 @@ div_rst is high for 2 reference cycles before the sequencer enters acquire from 
 
 ### Lock and loss of lock
 
-Lock is detected when the counts of bb_up high and low in a 64-cycle window differ by at most 16, in two windows in a row, and the div8 count over those two windows is within 2 of 512. The windows are aligned with the start of the acquisition gear. The count check is needed because a loop that slips cycles about 20 MHz off can give two balanced windows in a row, while its div8 count is then at least 3 off. A locked loop is at most one count off. The first pair of windows after a divider reset reads a few counts short, since the stopped divider is still in the crossing, so lock is detected at the earliest 192 cycles after a divider reset.
+Lock is detected when the counts of bb_up high and low in a 64-cycle window differ by at most 16, in two windows in a row, and the div8 count over those two windows is within 2 of 512. The windows are aligned with the start of the acquisition gear, and count each decision one edge after the filter takes it, from a register, to keep bb_up off the sequencer's events. The count check is needed because a loop that slips cycles about 20 MHz off can give two balanced windows in a row, while its div8 count is then at least 3 off. A locked loop is at most one count off. The first pair of windows after a divider reset reads a few counts short, since the stopped divider is still in the crossing, so lock is detected at the earliest 192 cycles after a divider reset.
 
 In track, loss of lock is declared on any of these:
 
@@ -136,7 +115,7 @@ In cal_fail the codes are held and the filter is frozen.
 
 The frequency monitor counts div8 in 256-cycle sub-windows from the release of reset, in every state. At each sub-window end it adds the last four counts and compares the sum with 4096 (4 counts a cycle over 1024 cycles). The flag is raised when the sum differs from 4096 by 20 or more, an error beyond 0.49%, and falls at the first sub-window end whose sum is within 19 again. The flag and the valid bit wait for four whole sub-windows after reset, and the count register holds the last whole sum. While locked the sum varies by at most one count.
 
-An error that starts just after a sub-window end is first summed whole four sub-windows later, so the flag rises at most 1024 + 256 cycles and the crossing's three cycles (10.26 us) after the error starts. A larger error flags sooner, since fewer whole sub-windows carry it past the limit.
+An error that starts just after a sub-window end is first summed whole four sub-windows later, so the flag rises at most 1024 + 256 cycles and four cycles of crossing and registers (10.27 us) after the error starts. A larger error flags sooner, since fewer whole sub-windows carry it past the limit.
 
 In track the flag is a cause of loss of lock once the sum that raised it lies wholly in track, which is from the fifth sub-window end after entering track. The 3-count frequency check above usually declares such an error first, so the flag acts there as a second check.
 
@@ -153,7 +132,7 @@ Every value is in units of one fine LSB with 14 fraction bits. On each rising ed
 | level | y = min(max(I + s Kp, 0), 31 - 2^-14) |
 | modulator | A + frac(y) = carry 2^14 + A', code = floor(y) + carry |
 
-The integrator never wraps. The level is clamped to 0 to 30.99994, so the code stays within 0 to 31. The proportional term uses the integrator after its update. A load sets the integrator and the level to the loaded value, and a freeze keeps the integrator and drops the proportional term. The modulator keeps running in both.
+The integrator never wraps. The level is clamped to 0 to 30.99994, so the code stays within 0 to 31. Since the integrator's rail lies above the level's clamp, the level of each sign is the registered integrator plus both steps, clamped once. The filter works out both signs every cycle and the modulator adds its residue to each, so bb_up only selects after the adders. The proportional term uses the integrator after its update. A load sets the integrator and the level to the loaded value, and a freeze keeps the integrator and drops the proportional term. The modulator keeps running in both.
 
 The tracking Ki of 2^-11 LSB is 8 units of the 14-bit fraction, so it is never lost to truncation.
 
@@ -161,7 +140,7 @@ The tracking Ki of 2^-11 LSB is 8 units of the 14-bit fraction, so it is never l
 
 The detector decides at edge k and its latch holds bb_up for the cycle. The logic takes bb_up at edge k+1 straight into the integrator and the modulator's code register, so the codes move one reference cycle after the decision and change only on register outputs.
 
-The div8 count crosses into ref_clk through two flip-flops on the Gray word, and the difference of successive samples, modulo 16, is the count of that cycle. A count therefore reaches the sequencer about three cycles after its div8 edges, which the 4 settling cycles of each search window cover.
+The div8 count crosses into ref_clk through two flip-flops on the Gray word, and the difference of successive samples, modulo 16, is registered as the count of that cycle. A count therefore reaches the sequencer and the monitor about four cycles after its div8 edges. The 4 settling cycles of each search window start the window's count with the div8 edges of the first full cycle after the code changes.
 
 | event | edge |
 |---|---|
