@@ -1,13 +1,13 @@
 # Fuslo
 
-Fuslo is a 4.000 GHz LC bang-bang digital PLL for the forwarded clock of a die-to-die link, on IHP SG13G2 at 1.2 V (plus or minus 5%, -40 to 125 C). A 125 MHz reference is multiplied by a fixed 32. The oscillator is a tail-less complementary cross-coupled LC DCO on a 3 nH coil (pi model, Q of 10), tuned by a segmented capacitor bank: a coarse bank of 31 MOS varactors on a 5-bit binary word, an intermediate bank of 7 MIM cells with NMOS switches on a 3-bit binary word, and a fine bank of 31 switched MIM cells on a thermometer code. A StrongARM phase detector gives one early or late bit a reference cycle. After reset the logic searches the coarse and intermediate codes by counting the divider's div8 tap, resets the divider on a reference edge, and closes a gear-shifted proportional-integral loop on the fine bank, whose fractional bits a first-order delta-sigma modulator dithers at the reference rate. It detects lock and loss of lock, hands the fine code over to the intermediate bank when it runs to either end, and relocks at the present codes before it searches again. A CML driver sends the clock off the block into 100 ohm differential.
+Fuslo is a 4.000 GHz LC bang-bang digital PLL for the forwarded clock of a die-to-die link, on IHP SG13G2 at 1.2 V (plus or minus 5%, -40 to 125 C). A 125 MHz reference is multiplied by a fixed 32. The oscillator is a tail-less complementary cross-coupled LC DCO on a 3 nH coil (pi model, Q of 10), tuned by a segmented capacitor bank: a coarse bank of 31 MOS varactors on a 5-bit binary word, an intermediate bank of 7 MIM cells with NMOS switches on a 3-bit binary word, and a fine bank of 31 switched MIM cells on a thermometer code. A StrongARM phase detector gives one early or late bit a reference cycle. After reset the logic searches the coarse and intermediate codes by counting the divider's div8 tap, resets the divider on a reference edge, and closes a gear-shifted proportional-integral loop on the fine bank, whose fractional bits a first-order delta-sigma modulator dithers at the reference rate. It detects lock and loss of lock, hands the fine code over to the intermediate bank when it runs to either end, and relocks at the present codes before it searches again. A frequency monitor counts div8 over a sliding 1024 reference cycles and flags an error beyond 0.49%. A CML driver sends the clock off the block into 100 ohm differential.
 
 ```
 ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
                              |     |                     ^    |                 |
                              |   bb_up          div_rst  |  div8                |
                              v     v                     |    v                 |
-              logic: search, PI filter, modulator, lock, hand-off, registers    |
+     logic: search, PI filter, modulator, lock, hand-off, monitor, registers    |
                              | coarse[4:0], inter[2:0], fine[30:0]              |
                              v                                                  |
                         bank_driver -> coarse_bank + dco_core + coil -> dco_buffer
@@ -19,7 +19,7 @@ ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
 
 ## Results
 
-The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by the clean-clone CI run of commit 1160915 with an empty HOME (8 cores): `signoff run signoff/fuslo.toml` for the rows and `signoff run signoff/dco_core.toml` for the drawn core's own row. Only this README, the design notes, the pending list and the progress print of `benches/spice.py` (which now skips a value that ngspice is still writing) changed after that commit.
+The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner, with the logic itself (Verilated) in the loop. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by the clean-clone CI run of commit 7c756f0 with an empty HOME (8 cores), `signoff run signoff/fuslo.toml`.
 
 The rows run at five corners: tt, ss (1.14 V, 125 C), ff (1.26 V, -40 C), and the crossings ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 125 C). Rows with fewer corners say so in the limit column.
 
@@ -45,32 +45,63 @@ The rows run at five corners: tt, ss (1.14 V, 125 C), ff (1.26 V, -40 C), and th
 | cycles_count (cycles) | 0 at tt, ss, ff | 0 | 0 | 0 |  |  | cycles | extracted core, other blocks schematic, and logic |
 | cycles_correction (ps) | 1 at least at tt, ss, ff | 5.09 | 19.88 | 4.76 |  |  | cycles | extracted core, other blocks schematic, and logic |
 | model_agreement (% of step) | 20 at most at tt, ss, ff | 5.85 | 3.04 | 8.89 |  |  | cycles | model against extracted core and schematic blocks |
-| logic_failures, logic_cases | 0 failures, 6 cases at least | 0 of 11 |  |  |  |  | logic | model |
+| monitor_flag (us, worst of 6 errors at 32 phases) | 20 at most | 9.98 | 9.92 | 9.86 | 9.92C | 9.86H | model | model with the logic |
+| monitor_false_flags (flags over 200 us locked) | 0 | 0 | 0 | 0 | 0C | 0H | model | model with the logic |
+| logic_failures, logic_cases | 0 failures, 6 cases at least | 0 of 13 |  |  |  |  | logic | model |
 | logic_reset (unknown outputs) | 0 | 0 |  |  |  |  | logic | RTL in Icarus |
+| flow_setup_slack (ns, slow and fast Liberty, 5% derate) | 0 at least | +0.155 (slow; fast +1.461) |  |  |  |  | flow | routed logic |
+| flow_hold_slack (ns) | 0 at least | +0.095 (fast; slow +0.303) |  |  |  |  | flow | routed logic |
+| flow_violations | 0 | 0 |  |  |  |  | flow | routed logic |
 
-Every row that is built holds at tt, ss and ff. At the crossings two rows do not. At ss_cold the dco bench's operating point fails (a singular matrix at the bias resistor of an intermediate cell, then "timestep too small" at the tank), so the range rows are not measured there, and the driver's swing is 209 mVppd, because the rppd-referenced bias current falls with temperature. Both stand in `signoff/pending`. The start-up gain, supply pushing and supply jitter rows, the frequency monitor and the logic's OpenROAD flow are not built yet and stand there too.
+Every row that is built holds at tt, ss and ff, and the routed logic meets setup and hold at the slow and fast Liberty corners with no routing violation. The frequency monitor flags every error of 0.5%, 1% and 5%, of either sign and from 32 phases of its sub-window, within 10 us at every corner, and raised no flag over 200 us of lock. At the crossings two rows do not hold. At ss_cold the dco bench's operating point fails (a singular matrix at the bias resistor of an intermediate cell, then "timestep too small" at the tank), so the range rows are not measured there, and the driver's swing is 209 mVppd, because the rppd-referenced bias current falls with temperature. The start-up gain, supply pushing and supply jitter rows are not built yet. All of these stand in `signoff/pending`, as do three misses that `make crossings` found outside CI: the range at ss with fast passives (3.954 GHz against 3.92) and at ff with slow passives (4.044 GHz against 4.08), and the divider at 5 GHz at ss_cold (design notes, "Crossings").
 
-The tightest circuit rows are the range ends (3.888 GHz at ss against 3.92, and 4.113 GHz at ff against 4.08), which the fixed MIMs were sized for on the extracted core. The model rows come from `model` bench runs at each corner, which measure the bank tables, the impulse sensitivity function, the tank's noise and the detector in short transistor runs and then run the logic itself (through Verilator) around the fitted model. The detector is measured behind the divider cell itself, so its threshold (10.41, 16.30, 10.34, 9.21 and 19.21 ps at tt, ss, ff, ss_cold and ff_hot) is the one the loop sees. Lock from reset takes 34 to 36 us at every corner, of which the searches take 23 us. The tracking bandwidth sits near 2 MHz with a Kp of 1/32 LSB, and falls to about 1.4 MHz at a whole fine code, where the modulator stops dithering. The settling run starts 25 ps early with the automatic gear sequence and reaches the tracking gear at tt, ss and ff.
+The whole transistor loop at tt runs on the extracted core with the logic through d_cosim. It starts from presets that a short open-loop run of the same deck chooses, with the divider aimed at the reference edge about 15 ps early of the detector's threshold, settles within about 22 cycles into a limit cycle of 7 to 8 cycles, and its last 32 of 62 cycles span 5.16 ps at 11.31 mW. The settling run and the ten-cycle run stand in for it at ss and ff. The datasheet (doc/datasheet.md) gives the electrical table, the register map, the start-up sequence and the plots, and the design notes (doc/design_notes.md) give each failure on the way with its cause and fix.
 
-The whole transistor loop at tt runs on the extracted core. It starts from presets that a short open-loop run of the same deck chooses (coarse 15, inter 1, fine 18.25), 0.16 MHz (0.27 LSB) below 4.000 GHz. The open-loop run also gives the divider's phase, and the bench aims the divider at the reference edge. It started 4.25 ps ahead of ref_clk, about 15 ps early of the detector's threshold. The acquisition gear crosses the threshold at about cycle 10 and settles by cycle 22 into a limit cycle of 7 to 8 cycles, and the last 32 of 62 cycles span 5.16 ps at 11.31 mW. The ten-cycle run starts the whole transistor loop early of the threshold at each corner (8.0 ps at tt, 6.7 ps at ff, and 33.5 ps at ss, where the bench lands 26 ps early of its aim), corrects it in ten cycles with no count error, and follows the model within 1.02 ps (3.0 to 8.9% of the step). The model's bank tables are moved from the centre code to 4 GHz by the cube law for that comparison, the fine presets stay within 4 codes of mid-code, and the model's detector takes the transistors' call where its phase lies between their latest early and earliest late call.
+## Quick start
 
-The decks that hold the logic set ngspice's truncation tolerance back to 7, which ngspice lowers to 1 wherever an XSPICE device sits. Their steps then sit at their caps, and trap's warping at the loop's 5 ps step lowers the simulated tank by about 2.2 MHz (0.055%) against the earlier runs. The loop picks its presets in the same deck, so this moved its presets and its limit cycle, not its lock (design notes, "Sign-off time").
+On a fresh machine with the tools below, measure the blocks at typical, fit the model to them and run calibration, lock and the frequency monitor from reset, with every figure of the model rows (about 6 minutes on one core):
 
-| bench | CPU a run before (clean-clone CI of 6134422) | CPU a run now (clean-clone CI of 1160915) |
+```
+make model
+```
+
+Run the tests (measurement code, the deck runner, the model, the filter against its equations, the logic and its builds, the flow's report reader, the plot scripts, the layout script and the finger merge):
+
+```
+make test
+```
+
+Both install the Python packages of `requirements.txt` first and build the drawn core (`make layout`), the co-simulation library and the logic harness. `make model` prints the bench's log as it runs and ends with the rows that signoff judges. It exits with an error while its supply-jitter row is not measured, as `signoff/pending` lists.
+
+| command | what it runs | time on one core |
 |---|---|---|
-| loop (tt only) | about 63 minutes: open-loop run 9, closed run 54 | 14.5 minutes: open-loop run 2.3, closed run 12.2 |
-| cycles | 25 to 32 minutes a corner, of which the model's block runs took 11 | 8.6 to 9.7 minutes a corner, of which the tables and the detector take 4 |
-| settle | about 11 minutes a corner | about 4.5 minutes a corner |
-| model | about 11 minutes a corner | about 6 minutes a corner |
-| dco | about 9 minutes a corner | about 4.3 minutes a corner |
-| fine | about 5.4 minutes a run (13 runs with the mismatch samples) | about 2.3 minutes a run (15 runs) |
-| driver | about 25 s a run (33 runs) | about 20 s a run (55 runs) |
-| logic | about 30 s | about 20 s |
-| core (`signoff/dco_core.toml`) | about 2.5 minutes a corner | about 1.25 minutes a corner |
+| `make loop` | the locked transistor loop at typical, with its figures | 15 to 25 minutes |
+| `make flow` | the logic through the stock OpenROAD flow, slow and fast corners | 19 minutes of CPU, 15 on two cores |
+| `make bench-NAME CORNER=ss` | one bench of `signoff/fuslo.toml` at one corner through `signoff sim`, runs in `build/runs/` | |
+| `make signoff` | the whole sign-off, the drawn core first | |
+| `make crossings` | the shortest bench of each block at the crossings of the ranges, outside CI | 37 minutes of CPU, 20 on two cores |
+| `make plots` | fresh runs for the datasheet's plots, then the plots | 53 minutes of CPU, 27 on two cores |
+| `make reset-test` | the Icarus reset test of the logic | seconds |
 
-The two columns come from two machines of the same kind, and the CPU of one deck moves by up to 1.7 times with the load on the machine, so the Newton iterations are the steadier measure: the loop's closed run took 1171443 of them before and 497491 now, the same deck at trtol 1 and 7. On the machine of the second column, the loop bench at the earlier code took 52 minutes (open 8, closed 44) while other runs shared its cores, and 23 minutes at the present code under about the same load. Each bench's time-out in `signoff/fuslo.toml` is at least twice the highest CPU measured for it.
+The benches are dco, fine, driver, model, cycles, settle, logic, flow, loop, divider, refbuf and bbpd, and the corners tt, ss, ff, ss_cold and ff_hot.
 
-That clean-clone CI run took 39 minutes (2343 s): build and tests 42 s, the drawn core's sign-off 107 s beside the whole IP's, whose spec check took 20 minutes with the loop bench started first and its planted faults 18 minutes. Its fault check failed on driver_bias_divider, because its row (output_swing) already misses at ss_cold without the fault, so that fault now stands in `signoff/pending` until the bias holds over temperature. The other three faults were caught. The clean-clone CI run of commit 4836ec1, which added that line to the pending list, ended SIGNOFF OPEN with every failure on the pending list, with the same figures, in 40 minutes (2386 s).
+## Power
+
+At tt (1.20 V, 25 C), locked at 4.000 GHz:
+
+| block | power, mW | run |
+|---|---|---|
+| DCO core at the centre code | 2.82 | `dco` bench, extracted core |
+| DCO buffer | 0.86 | `driver` bench (0.714 mA) |
+| driver | 7.25 | `driver` bench (6.04 mA) |
+| bias | 0.19 | `driver` bench (0.155 mA) |
+| divider | 0.13 | `divider` bench at 4 GHz |
+| reference buffer | 0.03 | `refbuf` bench |
+| detector | 0.03 | `bbpd` bench |
+| every analog block, locked | 11.31 | `loop` bench, extracted core, other blocks schematic |
+| logic | 5.87 (slow) to 9.05 (fast) | `flow` bench, OpenSTA estimate at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a locked loop's activity |
+
+The block figures come from `signoff sim signoff/fuslo.toml divider refbuf bbpd driver --corner tt` on the work tree of this revision (schematic blocks beside the extracted core), and they add up to the loop's 11.31 mW.
 
 ## Drawn core
 
@@ -121,33 +152,9 @@ These figures come from the block testbenches and are not rows of the specificat
 | bbpd | aperture, ps, and wrong signs beyond it | 0.15, 0 | 0.15, 0 | 0.15, 0 | bbpd |
 | refbuf | ref_clk rise and fall (10 to 90%), ps | 33, 27 | 44, 36 | 26, 21 | refbuf |
 
-## Quick start
-
-On a fresh machine with the tools below, measure the blocks at typical, fit the model to them and run calibration and lock from reset, with every figure of the model rows (about 6 minutes on one core):
-
-```
-make model
-```
-
-Then run the locked transistor loop at typical and print its figures (15 to 25 minutes on one core, with the machine's load):
-
-```
-make loop
-```
-
-Both print the bench's log as it runs, with the simulated time against the stop time of the long decks every three minutes, and end with the rows that signoff judges. `make model` exits with an error while its monitor and supply-jitter rows are not measured, as `signoff/pending` lists.
-
-Run the tests (measurement code, the deck runner, the model, the filter against its equations, the logic and its builds, the layout script and the finger merge):
-
-```
-make test
-```
-
-Every command installs the Python packages of `requirements.txt` first and builds the drawn core (`make layout`), since every bench simulates its extraction. `make signoff` runs the whole sign-off, the drawn core first. `make bench-NAME CORNER=ss` runs one bench of `signoff/fuslo.toml` at one corner through `signoff sim`, with its runs in `build/runs/`. The benches are dco, fine, driver, model, cycles, settle, logic, loop, divider, refbuf and bbpd, and the corners tt, ss, ff, ss_cold and ff_hot. `make reset-test` runs the Icarus reset test of the logic.
-
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE `d_cosim`, Verilator, Icarus Verilog, GNU make, a C++ compiler, Python 3 with pip, the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, netgen and KLayout (which `signoff` runs on the layout), and `signoff`. `signoff` is the sign-off of the project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. The Python packages (numpy, scipy, pytest and gdstk) are installed from `requirements.txt` by make. The picture of the layout needs a Python with KLayout's `klayout` module (`$PYTHON_EXE`).
+The project needs these tools on the PATH: ngspice 45 with XSPICE `d_cosim`, Verilator, Icarus Verilog, GNU make, a C++ compiler, Python 3 with pip, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (with its built-in slang reader), Magic, netgen and KLayout (which `signoff` runs on the layout), and `signoff`. `signoff` is the sign-off of the project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. The Python packages (numpy, scipy, pytest, gdstk and matplotlib) are installed from `requirements.txt` by make. The picture of the layout needs a Python with KLayout's `klayout` module (`$PYTHON_EXE`).
 
 ## Layout
 
@@ -155,9 +162,10 @@ The project needs these tools on the PATH: ngspice 45 with XSPICE `d_cosim`, Ver
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top netlist `fuslo.sp` |
 | layout/ | the gdstk script that draws dco_core, the merge of its extracted fingers, and the script that draws its picture |
-| benches/ | the testbenches: plain ngspice decks (dco, driver, divider, refbuf, bbpd) and command benches in Python (loop, cycles, settle, fine, model, logic), with the waveform measurements in `measure.py` |
+| benches/ | the testbenches: plain ngspice decks (dco, driver, divider, refbuf, bbpd) and command benches in Python (loop, cycles, settle, fine, model, logic, flow), with the waveform measurements in `measure.py`, and the crossings' configuration |
 | rtl/ | loop logic in SystemVerilog, its d_cosim wrapper, its Icarus benches and its build (`rtl.mk`) |
+| flow/ | the logic's OpenROAD flow: configuration, constraints and hooks |
 | model/ | the phase-domain model: bank tables, detector, filter equations, noise and loop response, the time-domain loop around the logic (with its Verilator harness), and the behavioural oscillator and divider of the settling run |
 | signoff/ | the sign-off configurations (`fuslo.toml` for the IP, `dco_core.toml` for the drawn core), the specification's limits and the pending list |
 | tests/ | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| doc/ | design review, design notes, logic |
+| doc/ | datasheet, logic, design review, design notes, the plots and the scripts that draw them (`doc/plots/`) |

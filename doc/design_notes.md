@@ -161,6 +161,8 @@ The schematic column is the clean-clone CI run of commit b034293, with 20 fF a s
 
 The bus budgets were set at 40% of the period on each side of the combinational read when the flow was first written, and the read's mux alone takes 1.66 ns at the slow corner, so the datasheet now states the same quarter-period budget for the bus as for every other port.
 
+**Logic power over its budget.** The architecture allowed the logic 0.5 mW. The routed logic's estimate with a locked loop's activity (bb_up changing on half the reference edges, the bus and reset still) is 5.87 mW at the slow Liberty corner and 9.05 mW at the fast one (`flow` bench). In OpenROAD's report_power of the same routed logic at the fast corner, read without its parasitics (8.67 mW), the registers take 47% and the clock tree 46%, since about 460 flip-flops are clocked on every ref_clk edge whether their state moves or not, and the div8 domain runs at 500 MHz. Clock gating of the search, ratio and monitor registers is the fix, and it is not done. The analog blocks and the logic together stay under the specification's 50 mW.
+
 ## Loop model
 
 **Impulse-sensitivity run ended short of its last window.** The deck printed its stop time to five digits, so at some frequencies ngspice stopped a fraction of a femtosecond before the end of the window that checks the tank after the kicks. The model bench then stopped at tt under the fixed-MIM fault (centre 3.735 GHz) in the clean-clone CI run, and the fault was not counted as caught. The deck now runs one period past that window.

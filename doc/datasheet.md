@@ -1,0 +1,132 @@
+# Fuslo datasheet
+
+Fuslo is a 4.000 GHz LC bang-bang digital PLL for the forwarded clock of a die-to-die link, on IHP SG13G2 at 1.2 V. It multiplies a 125 MHz reference by a fixed 32 and drives the clock off the block as CML into 100 ohm differential. After reset it calibrates itself, locks in about 35 us and then tracks the reference. A built-in frequency monitor counts the output against the reference and flags an error beyond 0.5%.
+
+The oscillator is a tail-less complementary cross-coupled LC DCO on a 3 nH coil. A coarse bank of MOS varactors (5-bit binary), an intermediate bank of switched MIM cells (3-bit binary) and a fine bank of 31 switched MIM cells (thermometer) tune it. A StrongARM detector gives one early or late decision a reference cycle, and the logic closes a gear-shifted proportional-integral loop on the fine bank, whose fractional bits a first-order delta-sigma modulator dithers at the reference rate.
+
+## Block diagram
+
+```
+ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
+                             |     |                     ^    |                 |
+                             |   bb_up          div_rst  |  div8                |
+                             v     v                     |    v                 |
+     logic: search, PI filter, modulator, lock, hand-off, monitor, registers    |
+                             | coarse[4:0], inter[2:0], fine[30:0]              |
+                             v                                                  |
+                        bank_driver -> coarse_bank + dco_core + coil -> dco_buffer
+                                                                                |
+                                   bias -> ibias -> driver <-- drv_p, drv_n ----+
+                                                       |
+                                               out_p, out_n
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| ref_in | in | 125 MHz reference, AC-coupled on chip, 0.8 Vpp through 50 ohm with 100 ps edges as characterised |
+| out_p, out_n | out | 4.000 GHz CML output, for 100 ohm differential and up to 0.3 pF a side |
+| rst_n | in | reset, active low, asserted asynchronously and released through two flip-flops in each clock domain |
+| addr[3:0], wdata[7:0], wr | in | register bus, written on the rising edge of the internal ref_clk with wr high |
+| rdata[7:0] | out | register read-back, combinational from addr |
+| lock | out | high while the loop tracks |
+| cal_fail | out | high when calibration could not succeed |
+| vdd | supply | 1.2 V plus or minus 5% |
+| vss | supply | ground |
+
+The bus runs on ref_clk, the buffered reference, and rdata is combinational from addr. Drive addr, wdata and wr from registers on the same 125 MHz clock so that they reach the pins within 2.0 ns of the rising edge, and sample rdata at the next rising edge with no more than 2.0 ns of wiring and set-up after the pins. The logic is timed with these budgets at the slow and fast Liberty corners with a 5% derate (`flow` bench). The internal nets between the analog blocks and the logic (ref_clk, bb_up, div8, div_rst and the 39 bank codes) are not brought out.
+
+## Operation
+
+Release rst_n with the reference running. The logic starts by itself, because enable resets to 1, and goes through these steps:
+
+| step | what happens | duration |
+|---|---|---|
+| start-up | codes held at coarse 16, inter 1, fine 16 | 128 cycles (1.0 us) |
+| coarse search | 5 bits, most significant first, one 256-cycle count of div8 a bit | 1300 cycles (10.4 us) |
+| intermediate search | 3 bits, one 512-cycle count a bit, then a 2-cycle divider reset | 1550 cycles (12.4 us) |
+| acquire | acquisition gear until lock is detected, middle gear, then one measurement of the intermediate-to-fine step ratio | 832 cycles (6.7 us) at the least |
+| track | tracking gear, lock high | while locked |
+
+One cycle is 8 ns. Lock from reset took 33.6 to 35.6 us, worst of 8 divider phases, at every corner (model, `model` bench). Once locked, the loop hands the fine code over to the intermediate bank when the fine code runs to either end, so a slow drift does not drop lock. If lock is lost, the logic relocks at the present codes, and searches again only if that fails. cal_fail is asserted when the range is exhausted or the same failure repeats at the same codes, and the codes are then held until you clear enable or reset the block.
+
+The frequency monitor starts with reset. Its count is valid 4 sub-windows (8.2 us) after reset, and it becomes meaningful once the loop has tracked for 1280 cycles (10.3 us). In track, a monitor flag counts as a loss of lock.
+
+Preset mode loads coarse, intermediate and fine codes from the preset registers and enters acquire without a search. It is meant for test and for simulation runs that start near lock. Hold freezes the codes at the presets, which opens the loop.
+
+## Registers
+
+A register is written on the rising ref_clk edge with wr high and takes effect from that edge. Unused bits read 0. Every register is reset by rst_n.
+
+| addr | name | bits | reset | access |
+|---|---|---|---|---|
+| 0 | control | [0] enable, [1] preset_mode, [2] hold, [4:3] gear override (0 automatic, 1 acquisition, 2 middle, 3 tracking) | 0x01 | read, write |
+| 1 | preset_coarse | [4:0] | 16 | read, write |
+| 2 | preset_inter | [2:0] | 1 | read, write |
+| 3 | preset_fine | [7:0], 5 integer and 3 fraction bits, values above 31.0 load as 31.0 | 128 (16.0) | read, write |
+| 4 | acquisition Kp | [3:0] kp_major, [7:4] kp_minor | 0xF0 | read, write |
+| 5 | acquisition Ki | [3:0] ki | 3 | read, write |
+| 6 | middle Kp | [3:0] kp_major, [7:4] kp_minor | 0xF2 | read, write |
+| 7 | middle Ki | [3:0] ki | 6 | read, write |
+| 8 | tracking Kp | [3:0] kp_major, [7:4] kp_minor | 0xF5 | read, write |
+| 9 | tracking Ki | [3:0] ki | 11 | read, write |
+| 10 | status | [2:0] state, [3] lock, [4] loss of lock seen, [5] cal_fail, [6] monitor flag, [7] monitor count valid | 0 | read; writing 1 to bit 4 clears it |
+| 11 | coarse | [4:0] present coarse code | 16 | read |
+| 12 | inter | [2:0] present intermediate code | 1 | read |
+| 13 | fine | [4:0] present fine code (modulator output) | 16 | read |
+| 14 | monitor count low | [7:0] of the last 1024-cycle div8 count | 0 | read |
+| 15 | monitor count high | [5:0] count bits [13:8] | 0 | read |
+
+The gains are right shifts of one fine LSB. Kp is the sum of two shifted terms, and a shift of 15 drops a term. A gain write acts on the filter one edge after it is written. The states read in status[2:0] are 0 start-up, 1 coarse search, 2 intermediate search, 3 acquire, 4 track and 5 cal_fail.
+
+### Frequency monitor
+
+The monitor counts div8, the divider's 500 MHz tap, in 256-cycle sub-windows and adds the last four at each sub-window end. On frequency the sum is 4096, and the flag is raised when it differs by 20 or more (0.49%). The count registers hold the last sum, so the output frequency is 4.000 GHz times the count over 4096, to within one count (0.024%). The count changes every 2.048 us. To read it, read address 15, then 14, then 15 again, and repeat if the two high bytes differ.
+
+## Electrical characteristics
+
+Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resistors, capacitors and bipolars at their worst case, and the fast corner ff is 1.26 V and -40 C at their best case. The minimum and maximum are taken over tt, ss and ff. Every figure below comes from the clean-clone CI run of commit 7c756f0 (`signoff run signoff/fuslo.toml`) unless the row says otherwise. In the source column, "extracted" means transistor runs with the drawn core as its Magic extraction and every other block as its schematic, and "model" means the phase-domain model fitted to such block runs at the same corner, with the logic itself in the loop. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not measurements of a noisy transient.
+
+| parameter | min | typ | max | unit | limit | run | source |
+|---|---|---|---|---|---|---|---|
+| reference frequency | | 125.000 | | MHz | | | |
+| output frequency | | 4.000 | | GHz | | | |
+| tuning range, low end | 3.544 | 3.756 | 3.888 | GHz | 3.92 at most | dco | extracted |
+| tuning range, high end | 4.113 | 4.338 | 4.466 | GHz | 4.08 at least | dco | extracted |
+| overlap of adjacent coarse codes, least | 11.6 | 19.0 | 21.5 | MHz | above 0 | dco | extracted |
+| fine step at 4.000 GHz | 0.521 | 0.558 | 0.558 | MHz | 0.3 to 0.8 | fine | extracted |
+| fine DNL, untrimmed | 0.079 | 0.151 | 0.209 | LSB | 0.5 at most | fine | extracted |
+| fine DNL, 10 mismatch samples at tt | | 0.182 (worst) | | LSB | 0.5 at most | fine | extracted |
+| lock time from reset, worst of 8 phases | 34.6 | 34.6 | 35.1 | us | 60 at most | model | model |
+| tracking bandwidth | 1.96 | 2.04 | 2.04 | MHz | 0.8 to 3.2 | model | model |
+| integrated jitter, 10 kHz to 62.5 MHz, estimate | 0.317 | 0.374 | 0.381 | ps rms | 2.0 at most at tt | model | model |
+| DCO phase noise at 1 MHz, estimate | -112.2 | -112.0 | -111.6 | dBc/Hz | -110 at most at ss (goal) | model | model |
+| output swing into 100 ohm and 0.3 pF a side | 346 | 403 | 403 | mVppd | 300 at least | driver | extracted |
+| duty cycle, 10 mismatch samples a corner | 49.05 | | 50.40 | % | 48 to 52 | driver | extracted |
+| power, every analog block, locked | | 11.31 | | mW | 50 at most | loop (tt) | extracted |
+| monitor flag time, worst of 6 errors at 32 phases | 9.86 | 9.98 | 9.98 | us | 20 at most | model | model |
+| monitor false flags over 200 us locked, at every corner | | 0 | | flags | 0 | model | model |
+| logic power, locked loop's activity | 5.87 (slow Liberty) | | 9.05 (fast Liberty) | mW | | flow | routed logic, OpenSTA estimate |
+| drawn core area | | 8537 | | um2 | | dco_core | layout |
+| logic, standard-cell area | | 77696 (5720 cells) | | um2 | | flow | routed logic |
+| logic setup slack at 8 ns, slow and fast Liberty, 5% derate | +0.155 (slow) | | +1.461 (fast) | ns | 0 at least | flow | routed logic |
+| logic hold slack, same corners | +0.095 (fast) | | +0.303 (slow) | ns | 0 at least | flow | routed logic |
+
+The tuning range is the lowest and highest frequency that the coarse and intermediate banks reach. The fine step is the mean step of the fine bank at the codes that hold 4.000 GHz, and the DNL is the largest deviation of a step from that mean.
+
+### At the crossings
+
+The rows were also run at two crossings of the ranges, ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 125 C). At ff_hot every row holds. At ss_cold the dco bench's operating point fails, so the tuning range is not measured there, and the output swing is 209 mVppd, under its limit of 300 mVppd, because the bias current falls with temperature. Both stand open. The other rows hold at ss_cold: fine step 0.565 MHz, DNL 0.110 LSB, lock in 33.6 us and a bandwidth of 2.13 MHz.
+
+## Plots
+
+![tuning curves](tuning_curves.png)
+
+![lock transient](lock_transient.png)
+
+![phase noise by source](phase_noise.png)
+
+![drawn core](dco_core_layout.png)
+
+Each plot names the run that drew it. `make plots` runs those simulations afresh and draws the plots, and `make layout-picture` draws the core.
