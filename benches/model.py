@@ -716,15 +716,22 @@ def monitor_runs(blocks, fitted):
           + ", ".join(f"{error * 100:+g}%" for error in logic.MONITOR_ERRORS)
           + f" from {logic.MONITOR_PHASES} phases of the sub-window", flush=True)
     worst, _, early = logic.monitor_flag_time(blocks["dco"], detector, constants, walk_s=walk)
-    if early:
-        raise BenchError(f"the monitor flagged before the error in {early} runs on frequency")
     locked = logic.monitor_false_flags(blocks["dco"], detector, constants, walk, logic.LOCKED_RUN_US)
-    print(f"false-flag run: lock at {locked['lock_us']:.2f} us, then {logic.LOCKED_RUN_US:.0f} us in track, "
+    print(f"false-flag run: lock at {locked['lock_us']:.2f} us, then {logic.LOCKED_RUN_US:.0f} us, "
           f"monitor count {locked['count_low']} to {locked['count_high']}", flush=True)
+
+    # Print failing figures where a run can't give its own
+    # A loop that never locks gives no false-flag count, and a flag on frequency gives no flag time,
+    # so these print the failing figures of failing_figures, and the other rows keep theirs.
+    flags = locked["flags"]
+    if early:
+        print(f"the monitor flagged before the error in {early} runs on frequency, so no flag time is given")
+        worst = 1000
     if not locked["held"]:
-        raise BenchError("the false-flag run did not hold lock, so its flags can't be counted")
+        print("the false-flag run did not hold lock, so its flags can't be counted")
+        flags = 1000
     print(f"monitor_flag_us = {worst:.3f}")
-    print(f"monitor_false_flags = {locked['flags']}", flush=True)
+    print(f"monitor_false_flags = {flags}", flush=True)
 
 
 def failing_figures(reason):

@@ -221,3 +221,26 @@ def test_reference_deck_runs_past_the_last_call():
     stop = float(re.search(r"^tran \S+ (\S+) ", deck, re.M).group(1))
     last_edge = (len(offsets) + 2) * bench.T_REF
     assert stop >= last_edge + 0.7 * bench.T_REF
+
+
+# Monitor rows
+def monitor_blocks():
+    from model.dco import Dco
+    return {"dco": Dco.linear(4.0e9, 17.86e6, 3.6e6, 0.52e6), "detector_threshold_s": 11e-12,
+            "detector_noise_rms_s": 1e-12}
+
+
+@pytest.mark.parametrize("early, held, flag_us, flags", [
+    (0, True, "9.920", "0"),
+    (0, False, "9.920", "1000"),
+    (3, True, "1000.000", "0"),
+])
+def test_monitor_rows_fail_where_their_run_cannot_give_them(monkeypatch, capsys, early, held, flag_us, flags):
+    import logic
+    monkeypatch.setattr(logic, "monitor_flag_time", lambda *args, **options: (9.92, {}, early))
+    monkeypatch.setattr(logic, "monitor_false_flags", lambda *args, **options: {
+        "flags": 0, "count_low": 4096, "count_high": 4096, "lock_us": 34.6 if held else 120.0, "held": held})
+    bench.monitor_runs(monitor_blocks(), {"pn": {1e6: -112.0}})
+    printed = capsys.readouterr().out
+    assert re.search(rf"^monitor_flag_us = {re.escape(flag_us)}$", printed, re.M)
+    assert re.search(rf"^monitor_false_flags = {flags}$", printed, re.M)
