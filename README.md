@@ -19,7 +19,7 @@ ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
 
 ## Results
 
-The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner, with the logic itself (Verilated) in the loop. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by the clean-clone CI run of commit 7c756f0 with an empty HOME (8 cores), `signoff run signoff/fuslo.toml`.
+The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner, with the logic itself (Verilated) in the loop. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by the clean-clone CI runs of commits 7c756f0 and c0920a3 with an empty HOME (8 cores), `signoff run signoff/fuslo.toml`, which gave the same figures. Only the plots, this README and the design notes changed after c0920a3.
 
 The rows run at five corners: tt, ss (1.14 V, 125 C), ff (1.26 V, -40 C), and the crossings ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 125 C). Rows with fewer corners say so in the limit column.
 
@@ -55,7 +55,11 @@ The rows run at five corners: tt, ss (1.14 V, 125 C), ff (1.26 V, -40 C), and th
 
 Every row that is built holds at tt, ss and ff, and the routed logic meets setup and hold at the slow and fast Liberty corners with no routing violation. The frequency monitor flags every error of 0.5%, 1% and 5%, of either sign and from 32 phases of its sub-window, within 10 us at every corner, and raised no flag over 200 us of lock. At the crossings two rows do not hold. At ss_cold the dco bench's operating point fails (a singular matrix at the bias resistor of an intermediate cell, then "timestep too small" at the tank), so the range rows are not measured there, and the driver's swing is 209 mVppd, because the rppd-referenced bias current falls with temperature. The start-up gain, supply pushing and supply jitter rows are not built yet. All of these stand in `signoff/pending`, as do three misses that `make crossings` found outside CI: the range at ss with fast passives (3.954 GHz against 3.92) and at ff with slow passives (4.044 GHz against 4.08), and the divider at 5 GHz at ss_cold (design notes, "Crossings").
 
-The whole transistor loop at tt runs on the extracted core with the logic through d_cosim. It starts from presets that a short open-loop run of the same deck chooses, with the divider aimed at the reference edge about 15 ps early of the detector's threshold, settles within about 22 cycles into a limit cycle of 7 to 8 cycles, and its last 32 of 62 cycles span 5.16 ps at 11.31 mW. The settling run and the ten-cycle run stand in for it at ss and ff. The datasheet (doc/datasheet.md) gives the electrical table, the register map, the start-up sequence and the plots, and the design notes (doc/design_notes.md) give each failure on the way with its cause and fix.
+The whole transistor loop at tt runs on the extracted core with the logic through d_cosim. It starts from presets that a short open-loop run of the same deck chooses, with the divider aimed at the reference edge about 15 ps early of the detector's threshold, settles within about 22 cycles into a limit cycle of 7 to 8 cycles, and its last 32 of 62 cycles span 5.16 ps at 11.31 mW. The settling run and the ten-cycle run stand in for it at ss and ff.
+
+The clean-clone CI run of c0920a3 took 43 minutes (2606 s): build and tests 48 s, the drawn core's sign-off 132 s beside the whole IP's, whose rows took 24 minutes with the loop bench and the 15-minute flow started first, and its planted faults 18 minutes. It ended SIGNOFF OPEN with every failure on the pending list, and the drawn core's sign-off ended SIGNOFF PASS. Three of the four planted faults were caught, and driver_bias_divider stands in `signoff/pending`, because its row already misses at ss_cold without it. The run of 7c756f0 missed the fault fixed_mim_digit, whose model runs at ff and ff_hot ended with an error where they should have printed a failing lock time (design notes, "Loop model").
+
+The datasheet (doc/datasheet.md) gives the electrical table, the register map, the start-up sequence and the plots, and the design notes (doc/design_notes.md) give each failure on the way with its cause and fix.
 
 ## Quick start
 
@@ -101,7 +105,7 @@ At tt (1.20 V, 25 C), locked at 4.000 GHz:
 | every analog block, locked | 11.31 | `loop` bench, extracted core, other blocks schematic |
 | logic | 5.87 (slow) to 9.05 (fast) | `flow` bench, OpenSTA estimate at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a locked loop's activity |
 
-The block figures come from `signoff sim signoff/fuslo.toml divider refbuf bbpd driver --corner tt` on the work tree of this revision (schematic blocks beside the extracted core), and they add up to the loop's 11.31 mW.
+The block figures come from `signoff sim signoff/fuslo.toml divider refbuf bbpd driver --corner tt` on the work tree of this revision (schematic blocks beside the extracted core), and they add up to the loop's 11.31 mW. The flow estimates the logic at its slow and fast Liberty corners only, with bb_up changing on half the reference edges and the bus still. That is far above the 0.5 mW that the architecture allowed the logic, because about 460 flip-flops and their clock tree run on every edge without clock gating (design notes, "Logic"). With the logic, the IP stays under the specification's 50 mW.
 
 ## Drawn core
 

@@ -189,6 +189,8 @@ The bus budgets were set at 40% of the period on each side of the combinational 
 
 **Fresh against aged fine steps.** A cell switched off waits for its 100 kohm bias resistor. An early fine bench read -50 kHz of history, half of it from a start-up window 3 ns after the kick. The sweep now runs downwards, and the fresh and aged steps share one reference window late in the run.
 
+**A fault run lost its lock-time row to the monitor run.** With the planted fault fixed_mim_digit, the model at ff and ff_hot could not lock, and the monitor's false-flag run that follows the lock runs ended the model bench with an error because it could not count flags without lock. The bench's earlier figures were then void, so lock_time gave no value at those corners in place of a failing 120 us, and the sign-off did not count the fault as caught (clean-clone CI run of 7c756f0). The monitor runs now print failing monitor figures where their run can't give them, and the bench goes on, so lock_time keeps its own figure.
+
 ## Bring-up of the loop
 
 The loop was first closed on behavioural stand-ins for every analog block, with the logic through d_cosim. The stand-ins were then swapped for transistor cells in this order: the reference buffer, the detector, the DCO buffer with the divider, the bias with the driver, and last the oscillator itself (coil, core, banks and bank driver), which gives the transistor loop that the loop bench runs.
