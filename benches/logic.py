@@ -167,28 +167,40 @@ def monitor_quiet_flags(dco, detector, constants, errors=MONITOR_QUIET_ERRORS, p
     return flagged, runs
 
 
-def monitor_false_flags(dco, detector, constants, walk_s, locked_us, seed=31):
-    """Lock from reset, let the monitor's sum lie wholly in track, then count flags while locked.
-
-    Every rise of the flag counts, and a flag already up when counting starts counts as one.
-    """
-    running = loop.Loop(dco, detector, seed=seed, walk_s=walk_s)
-    lock_us = running.lock_from_reset(confirm_us=5.0)
-    for _ in range(4 * constants["FREQUENCY_WINDOW"]):
+def step_to_track(running, constants, limit=None):
+    """Step until the logic reports the track state, at most limit edges; True if it got there."""
+    for _ in range(limit or 4 * constants["FREQUENCY_WINDOW"]):
         running.step()
         if running.read(loop.STATUS) & 0x7 == constants["STATE_TRACK"]:
-            break
-    running.run(monitor_span_cycles(constants) + constants["MONITOR_SUBWINDOW"])
-    tracking = bool(running.outputs.lock)
-    losses = running.lock_losses
+            return True
+    return False
+
+
+def watch_monitor(running, cycles):
+    """Step the loop, counting every rise of the monitor flag, and keep every valid count read.
+
+    A flag already up on the first edge counts as a rise.
+    """
     flags, last_flag, counts = 0, False, []
-    for _ in range(round(locked_us * 1e-6 / loop.T_REF)):
+    for _ in range(cycles):
         running.step()
         valid, flag, count = running.monitor()
         flags += flag and not last_flag
         last_flag = flag
         if valid:
             counts.append(count)
+    return flags, counts
+
+
+def monitor_false_flags(dco, detector, constants, walk_s, locked_us, seed=31):
+    """Lock from reset, let the monitor's sum lie wholly in track, then count flags while locked."""
+    running = loop.Loop(dco, detector, seed=seed, walk_s=walk_s)
+    lock_us = running.lock_from_reset(confirm_us=5.0)
+    step_to_track(running, constants)
+    running.run(monitor_span_cycles(constants) + constants["MONITOR_SUBWINDOW"])
+    tracking = bool(running.outputs.lock)
+    losses = running.lock_losses
+    flags, counts = watch_monitor(running, round(locked_us * 1e-6 / loop.T_REF))
     return {
         "flags": flags,
         "count_low": min(counts, default=0),
@@ -222,11 +234,7 @@ class Bench:
 
     def run_tracking(self, running, cycles_limit=None):
         """Step until the logic reports the track state and its tracking gear is running."""
-        limit = cycles_limit or self.constants["FREQUENCY_WINDOW"] * 4
-        for _ in range(limit):
-            running.step()
-            if self.state(running) == "STATE_TRACK":
-                break
+        step_to_track(running, self.constants, cycles_limit)
         running.run(self.constants["FREQUENCY_WINDOW"] + self.constants["LOSS_WINDOW"])
         return self.state(running) == "STATE_TRACK"
 
@@ -421,21 +429,15 @@ class Bench:
         tracking = figure <= LOCK_LIMIT_US and self.run_tracking(running)
         losses = running.lock_losses
         phase, edge = running.phase, running.edge
-        flagged, counts = False, set()
-        for _ in range(round(LOCKED_RUN_US * 1e-6 / loop.T_REF)):
-            running.step()
-            valid, flag, count = running.monitor()
-            flagged |= flag
-            if valid:
-                counts.add(count)
+        flags, counts = watch_monitor(running, round(LOCKED_RUN_US * 1e-6 / loop.T_REF))
         target = self.constants["COUNTS_PER_CYCLE"] * self.constants["MONITOR_SUBWINDOW"] \
             * self.constants["MONITOR_SUBWINDOWS"]
-        spread = sorted(counts) or [0]
+        spread = sorted(set(counts)) or [0]
         checks = [("locked and tracking", tracking),
                   (f"no loss of lock over {LOCKED_RUN_US:.0f} us", running.lock_losses == losses),
                   ("no cycle slip", running.frequency_held(phase, edge)),
                   ("lock asserted at the end", bool(running.outputs.lock)),
-                  ("no monitor flag", not flagged),
+                  ("no monitor flag", flags == 0),
                   (f"monitor count within {target} plus or minus 1 ({spread[0]} to {spread[-1]})",
                    bool(counts) and spread[0] >= target - 1 and spread[-1] <= target + 1)]
         self.case("locked run at the stretch phase noise", checks,

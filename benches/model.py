@@ -665,15 +665,22 @@ def nearest_presets(dco, target_hz=OUTPUT_HZ):
     return min(candidates)[1]
 
 
-def time_domain(blocks, fitted):
-    """Lock time from reset and the locked slicer error, both from the loop around the logic."""
+def corner_noise(blocks, fitted):
+    """Detector and DCO walk of the time-domain loop at the measured blocks."""
     from model import loop
     from model.detector import Detector
 
+    detector = Detector(blocks["detector_threshold_s"], blocks["detector_noise_rms_s"])
+    return detector, loop.walk_coefficient(fitted["pn"][1e6], 1e6)
+
+
+def time_domain(blocks, fitted):
+    """Lock time from reset and the locked slicer error, both from the loop around the logic."""
+    from model import loop
+
     if not loop.HARNESS.exists():
         raise BenchError(f"{loop.HARNESS} is missing: run make first")
-    detector = Detector(blocks["detector_threshold_s"], blocks["detector_noise_rms_s"])
-    walk = loop.walk_coefficient(fitted["pn"][1e6], 1e6)
+    detector, walk = corner_noise(blocks, fitted)
 
     # track at 4 GHz with the fine code settled at each eighth of a step, dropping the first cycles
     # The slicer error depends on where the fine code settles between two codes. On a whole code
@@ -706,12 +713,9 @@ def time_domain(blocks, fitted):
 def monitor_runs(blocks, fitted):
     """Frequency monitor's flag time and false flags, the logic bench's runs on this corner's model."""
     import logic
-    from model import loop
-    from model.detector import Detector
 
     constants = logic.package_constants()
-    detector = Detector(blocks["detector_threshold_s"], blocks["detector_noise_rms_s"])
-    walk = loop.walk_coefficient(fitted["pn"][1e6], 1e6)
+    detector, walk = corner_noise(blocks, fitted)
     print("monitor runs: codes held open loop, errors "
           + ", ".join(f"{error * 100:+g}%" for error in logic.MONITOR_ERRORS)
           + f" from {logic.MONITOR_PHASES} phases of the sub-window", flush=True)
