@@ -141,3 +141,42 @@ def crossing_slope(time, value, crossing_s, span_s):
     if low < time[0] or high > time[-1]:
         raise ValueError(f"slope window around {crossing_s:.6g} s lies outside the data")
     return float((np.interp(high, time, value) - np.interp(low, time, value)) / span_s)
+
+
+def white_supply_psd(noise_rms_v, frequency_hz, band_hz):
+    """One-sided density of a supply noise white over band_hz, S_v = v^2 / (f_high - f_low), zero outside it."""
+    noise_rms_v = float(noise_rms_v)
+    if not (math.isfinite(noise_rms_v) and noise_rms_v >= 0):
+        raise ValueError(f"noise_rms_v must be zero or positive, got {noise_rms_v!r}")
+    low, high = band_hz
+    if not 0 < low < high:
+        raise ValueError(f"band {low!r} to {high!r} Hz is not a band")
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    inside = (frequency_hz >= low) & (frequency_hz <= high)
+    return np.where(inside, noise_rms_v ** 2 / (high - low), 0.0)
+
+
+def supply_transfer(frequency_hz, points_hz, transfer_hz_per_v):
+    """|K(f)| in Hz/V, interpolated on log frequency between the measured points and held flat beyond them."""
+    points_hz = _array(points_hz, "points_hz")
+    magnitude = np.abs(_array(transfer_hz_per_v, "transfer_hz_per_v"))
+    if points_hz.shape != magnitude.shape:
+        raise ValueError("points_hz and transfer_hz_per_v must have one length")
+    if (points_hz <= 0).any() or (np.diff(points_hz) <= 0).any():
+        raise ValueError("transfer points must be positive and increase")
+    return np.interp(np.log(np.asarray(frequency_hz, dtype=float)), np.log(points_hz), magnitude)
+
+
+def supply_phase_psd(frequency_hz, transfer_hz_per_v, supply_psd_v2_hz):
+    """DCO phase density from supply noise, S_phi = |K|^2 S_v / f^2 in rad^2/Hz (frequency noise |K|^2 S_v)."""
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    if (frequency_hz <= 0).any():
+        raise ValueError("frequencies must be positive")
+    return np.abs(transfer_hz_per_v) ** 2 * np.asarray(supply_psd_v2_hz, dtype=float) / frequency_hz ** 2
+
+
+def supply_time_psd(frequency_hz, noise_rms_v, points_hz, transfer_hz_per_v, output_hz, band_hz):
+    """DCO time-error density from a white supply noise through the measured transfer, S_phi / (2 pi f0)^2 in s^2/Hz."""
+    transfer = supply_transfer(frequency_hz, points_hz, transfer_hz_per_v)
+    phase = supply_phase_psd(frequency_hz, transfer, white_supply_psd(noise_rms_v, frequency_hz, band_hz))
+    return phase / (2 * math.pi * _positive(output_hz, "output_hz")) ** 2

@@ -118,7 +118,7 @@ def integrate(frequency_hz, psd, low_hz, high_hz):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
 
 
-def noise_budget(lsb_s, kp, ki, reference_rms_s, wander_step_rms_s, reference_hz=REFERENCE_HZ,
+def noise_budget(lsb_s, kp, ki, reference_rms_s, wander_step_rms_s, supply_psd=None, reference_hz=REFERENCE_HZ,
                  band_hz=JITTER_BAND_HZ):
     """Solve sigma = rms slicer error at Kbb(sigma) and integrate the output jitter by source.
 
@@ -127,6 +127,10 @@ def noise_budget(lsb_s, kp, ki, reference_rms_s, wander_step_rms_s, reference_hz
 
     The modulator residue is white with g^2/12 a cycle (Staszewski and Balsara, "All-Digital
     Frequency Synthesizer in Deep-Submicron CMOS", DCO quantization and dithering noise).
+
+    supply_psd, when given, maps the grid to the DCO time-error density that the supply noise
+    causes. It enters the loop where the DCO does, and it widens the slicer error as well, so
+    it lowers Kbb and the bandwidth.
     """
     _positive(lsb_s, "lsb_s")
     _not_negative(reference_rms_s, "reference_rms_s")
@@ -137,6 +141,11 @@ def noise_budget(lsb_s, kp, ki, reference_rms_s, wander_step_rms_s, reference_hz
         "reference": white_psd(reference_rms_s ** 2, grid, reference_hz),
         "dco": wander_psd(wander_step_rms_s ** 2, grid, reference_hz),
     }
+    if supply_psd is not None:
+        supply = np.asarray(supply_psd(grid), dtype=float)
+        if supply.shape != grid.shape or not np.isfinite(supply).all() or (supply < 0).any():
+            raise ValueError("the supply density must be finite and not negative at every grid point")
+        sources["supply"] = supply
 
     def slicer_variance(sigma):
         low_pass, high_pass = closed_loop(loop_gain(grid, bang_bang_gain(sigma), lsb_s, kp, ki, reference_hz))
@@ -162,6 +171,8 @@ def noise_budget(lsb_s, kp, ki, reference_rms_s, wander_step_rms_s, reference_hz
         "reference": sources["reference"] * np.abs(low_pass) ** 2,
         "bang_bang": white_psd(bang_bang_noise_variance_s2(sigma), grid, reference_hz) * np.abs(low_pass) ** 2,
     }
+    if "supply" in sources:
+        output["supply"] = sources["supply"] * np.abs(high_pass) ** 2
     shares = {name: math.sqrt(integrate(grid, psd, *band_hz)) for name, psd in output.items()}
     jitter = math.sqrt(sum(value ** 2 for value in shares.values()))
     return {

@@ -125,3 +125,73 @@ def test_slope_jitter():
     assert noise.crossing_slope(time, 3e9 * time, 0.5e-9, 20e-12) == pytest.approx(3e9)
     with pytest.raises(ValueError):
         noise.crossing_slope(time, 3e9 * time, 0.999e-9, 20e-12)
+
+
+# Supply noise
+BAND = (10e3, 62.5e6)
+
+
+def test_supply_density_holds_its_rms_over_the_band():
+    print("white supply density over 10 kHz to 62.5 MHz")
+    grid = np.logspace(3, math.log10(62.5e6), 20000)
+    density = noise.white_supply_psd(100e-6, grid, BAND)
+    assert density[grid > 1e6][0] == pytest.approx(1e-8 / (62.5e6 - 10e3))
+    assert (density[grid < 10e3] == 0).all()
+    inside = grid >= BAND[0]
+    assert np.trapezoid(density[inside], grid[inside]) == pytest.approx(1e-8, rel=1e-3)
+
+
+def test_supply_transfer_follows_log_frequency_and_holds_beyond_its_points():
+    print("transfer between and beyond its points")
+    transfer = noise.supply_transfer([1e3, 1e5, 1e7, 1e9], [1e4, 1e6, 1e8], [-900e6, -880e6, -700e6])
+    assert list(transfer) == pytest.approx([900e6, 890e6, 790e6, 700e6])
+    with pytest.raises(ValueError):
+        noise.supply_transfer([1e5], [1e6, 1e4], [1.0, 1.0])
+    with pytest.raises(ValueError):
+        noise.supply_transfer([1e5], [1e4, 1e6], [1.0])
+
+
+def test_flat_transfer_against_a_hand_integral():
+    # S_x = K^2 S_v / f^2 / (2 pi f0)^2 integrates to K^2 S_v (1/f1 - 1/f2) / (2 pi f0)^2.
+    print("supply time error of a flat transfer against its closed form")
+    grid = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), 20000)
+    density = noise.supply_time_psd(grid, 100e-6, [1e4, 1e7], [-890e6, -890e6], F0, BAND)
+    level = 1e-8 / (BAND[1] - BAND[0])
+    expected = 890e6 ** 2 * level * (1 / BAND[0] - 1 / BAND[1]) / (2 * math.pi * F0) ** 2
+    assert np.trapezoid(density, grid) == pytest.approx(expected, rel=1e-4)
+
+    # An open loop at -890 MHz/V gathers about 4.5 ps from 100 uV over the band.
+    assert math.sqrt(expected) == pytest.approx(4.48e-12, rel=0.01)
+
+
+def test_supply_time_error_scales_with_the_pushing_and_the_noise():
+    print("supply time error against pushing and noise level")
+    grid = np.logspace(4, 7, 50)
+    base = noise.supply_time_psd(grid, 100e-6, [1e4], [-890e6], F0, BAND)
+    assert noise.supply_time_psd(grid, 100e-6, [1e4], [-1780e6], F0, BAND) == pytest.approx(4 * base, rel=1e-12)
+    assert noise.supply_time_psd(grid, 300e-6, [1e4], [-890e6], F0, BAND) == pytest.approx(9 * base, rel=1e-12)
+    assert (noise.supply_time_psd(grid, 100e-6, [1e4], [0.0], F0, BAND) == 0).all()
+    assert (noise.supply_time_psd(grid, 0.0, [1e4], [-890e6], F0, BAND) == 0).all()
+
+
+def test_supply_time_error_matches_the_wander_of_equal_frequency_noise():
+    # White frequency noise S_f walks sigma^2 = S_f T / (2 f0^2) a reference cycle, the DCO's own form.
+    print("supply time error against the sampled wander at 100 kHz")
+    fref = 125e6
+    frequency_noise = 890e6 ** 2 * 1e-8 / (BAND[1] - BAND[0])
+    step_variance = frequency_noise / fref / (2 * F0 ** 2)
+    supply = noise.supply_time_psd(1e5, 100e-6, [1e4], [-890e6], F0, BAND)
+    wander = 2 * step_variance / fref / abs(1 - np.exp(-2j * math.pi * 1e5 / fref)) ** 2
+    assert float(supply) == pytest.approx(wander, rel=1e-4)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: noise.white_supply_psd(-1e-6, [1e6], BAND),
+    lambda: noise.white_supply_psd(1e-6, [1e6], (1e6, 1e5)),
+    lambda: noise.supply_phase_psd([0.0, 1e6], [1.0, 1.0], [1.0, 1.0]),
+    lambda: noise.supply_time_psd([1e6], 1e-6, [1e4], [float("nan")], F0, BAND),
+])
+def test_garbled_supply_inputs_fail(call):
+    print("garbled supply inputs")
+    with pytest.raises(ValueError):
+        call()

@@ -1,5 +1,6 @@
 """Loop response tests"""
 
+import functools
 import math
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import response  # noqa: E402
+from model import noise, response  # noqa: E402
 
 F_REF = 125e6
 
@@ -149,3 +150,76 @@ def test_budget_spectra_integrate_to_their_shares():
 
     # the modulator share is its high-passed white level, near lsb / sqrt(12) over the band
     assert 0.5 < budget["shares_s"]["modulator"] / (1.129e-12 / math.sqrt(12)) < 1.1
+
+
+# Supply as a noise source
+LOOP = (1.129e-12, 1 / 32, 1 / 2048, 37.9e-15, 56.5e-15)
+
+
+def supply(pushing_hz_per_v, noise_rms_v=100e-6):
+    return functools.partial(noise.supply_time_psd, noise_rms_v=noise_rms_v, points_hz=[1e4],
+                             transfer_hz_per_v=[pushing_hz_per_v], output_hz=response.OUTPUT_HZ,
+                             band_hz=response.JITTER_BAND_HZ)
+
+
+def test_zero_pushing_adds_nothing():
+    print("budget with a supply that does not push")
+    quiet = response.noise_budget(*LOOP)
+    budget = response.noise_budget(*LOOP, supply_psd=supply(0.0))
+    assert budget["shares_s"]["supply"] == 0.0
+    assert budget["jitter_s"] == pytest.approx(quiet["jitter_s"], rel=1e-9)
+    assert budget["bandwidth_hz"] == pytest.approx(quiet["bandwidth_hz"], rel=1e-9)
+    assert "supply" not in quiet["shares_s"]
+
+
+def test_supply_share_follows_the_high_passed_density():
+    print("supply share against its density through the loop's DCO transfer")
+    budget = response.noise_budget(*LOOP, supply_psd=supply(-890e6))
+    grid = budget["frequency_hz"]
+    _, high_pass = response.closed_loop(response.loop_gain(grid, budget["kbb"], *LOOP[:3]))
+    expected = response.integrate(grid, supply(-890e6)(grid) * np.abs(high_pass) ** 2, *response.JITTER_BAND_HZ)
+    assert budget["shares_s"]["supply"] == pytest.approx(math.sqrt(expected), rel=1e-9)
+    total = math.sqrt(sum(value ** 2 for value in budget["shares_s"].values()))
+    assert budget["jitter_s"] == pytest.approx(total, rel=1e-9)
+
+
+def test_small_supply_share_scales_with_the_pushing_and_the_noise():
+    # The supply widens the slicer error a little, so the scaling is close but not exact.
+    print("supply share at 1, 2 and 4 times a small supply noise")
+    base = response.noise_budget(*LOOP, supply_psd=supply(-89e6, 10e-6))["shares_s"]["supply"]
+    pushed = response.noise_budget(*LOOP, supply_psd=supply(-178e6, 10e-6))["shares_s"]["supply"]
+    louder = response.noise_budget(*LOOP, supply_psd=supply(-89e6, 40e-6))["shares_s"]["supply"]
+    assert pushed / base == pytest.approx(2.0, rel=0.01)
+    assert louder / base == pytest.approx(4.0, rel=0.02)
+
+
+def test_supply_noise_widens_the_slicer_error_and_narrows_the_loop():
+    # The supply's share is larger than the quiet loop would pass, since Kbb falls with sigma.
+    print("budget with 100 uV at -890 MHz/V against a quiet supply")
+    quiet = response.noise_budget(*LOOP)
+    budget = response.noise_budget(*LOOP, supply_psd=supply(-890e6))
+    assert budget["sigma_s"] > quiet["sigma_s"]
+    assert budget["bandwidth_hz"] < quiet["bandwidth_hz"]
+    grid = quiet["frequency_hz"]
+    _, high_pass = response.closed_loop(response.loop_gain(grid, quiet["kbb"], *LOOP[:3]))
+    passed = response.integrate(grid, supply(-890e6)(grid) * np.abs(high_pass) ** 2, *response.JITTER_BAND_HZ)
+    assert budget["shares_s"]["supply"] > math.sqrt(passed)
+
+
+def test_supply_sigma_matches_a_simulated_loop():
+    # Supply noise white in frequency walks like the DCO, sigma^2 = |K|^2 S_v / (2 f0^2 fref) a cycle.
+    print("self-consistent sigma with supply noise against a simulated loop, 60k cycles")
+    lsb, kp, ki, reference_rms, wander_rms = LOOP
+    level = 100e-6 ** 2 / (response.JITTER_BAND_HZ[1] - response.JITTER_BAND_HZ[0])
+    supply_rms = math.sqrt(890e6 ** 2 * level / (2 * response.OUTPUT_HZ ** 2 * F_REF))
+    seen = simulate_loop(lsb, kp, ki, reference_rms, math.hypot(wander_rms, supply_rms), 60_000, seed=5)
+    budget = response.noise_budget(*LOOP, supply_psd=supply(-890e6))
+    assert budget["sigma_s"] == pytest.approx(float(np.std(seen[5000:])), rel=0.12)
+
+
+def test_garbled_supply_density_fails():
+    print("supply density of the wrong shape or sign")
+    with pytest.raises(ValueError):
+        response.noise_budget(*LOOP, supply_psd=lambda grid: np.ones(3))
+    with pytest.raises(ValueError):
+        response.noise_budget(*LOOP, supply_psd=lambda grid: -np.ones_like(grid))
