@@ -2,6 +2,7 @@
 """Loop model bench"""
 
 import argparse
+import functools
 import math
 import pathlib
 import re
@@ -48,6 +49,31 @@ RECOVERY_CYCLES = 3
 WINDOW_CYCLES = 4
 BIAS_POINTS = 16
 OFFSETS = [100e3, 1e6, 10e6]
+
+# Supply steps at the centre code, the pin's voltage then +30 mV, -30 mV and back
+# Both supply runs step at most 5 ps (50 points a cycle), so the settled pushing and the tones
+# are read at one step.
+SUPPLY_OFFSET = 30e-3
+SUPPLY_LEVELS = [0, 1, -1, 0]
+SUPPLY_EDGE = 200e-12
+SUPPLY_SETTLE = 4e-9
+SUPPLY_TIME_STEP = 5e-12
+# Take a window as settled when its two halves agree within 5% of the frequency moved by one
+# step, or within 10 kHz (2% of a fine step) on a core that is barely pushed.
+SETTLED_FRACTION = 0.05
+SETTLED_FLOOR_HZ = 10e3
+
+# Supply tones at 1, 4 and 8 times 7.8125 MHz, each a whole number of periods in one 128 ns window.
+# A lowest tone of 3.9 MHz would double the run to about 200 s of CPU.
+TONE_BASE_HZ = REFERENCE_HZ / 16
+TONE_HARMONICS = [1, 4, 8]
+TONE_AMPLITUDE = 10e-3
+TONE_SETTLE = 4e-9
+# The fit may leave a tenth of the frequency that the settled pushing gives a tone.
+TONE_RESIDUAL = 0.1
+
+# White supply noise of the supply_jitter row, over the jitter band
+SUPPLY_NOISE_V = 100e-6
 
 # The oscillator decks' 1400 equations factor about three times faster with KLU than with the
 # default solver. The .noise decks keep the default, since KLU breaks .noise.
@@ -119,8 +145,12 @@ def logged_values(text, key):
     return np.array([found[index] for index in range(len(found))])
 
 
-def oscillator(env, sources, start_kick=True):
-    """Coil, core, banks, drivers and buffer, with the code inputs and the buffer loads."""
+def oscillator(env, sources, start_kick=True, supply=None):
+    """Coil, core, banks, drivers and buffer, with the code inputs and the buffer loads.
+
+    supply replaces the pin's DC source with its own lines, which must drive node vdd. The code
+    sources stay at the pin's voltage, since the logic has its own supply.
+    """
     vdd = float(env["SIGNOFF_VDD"])
     core_ports = "tank_p tank_n " + " ".join(f"inter{i}" for i in range(3)) + " "
     core_ports += " ".join(f"fine{i}" for i in range(31)) + " "
@@ -133,7 +163,7 @@ def oscillator(env, sources, start_kick=True):
         ".option method=trap",
         "",
         "* supply",
-        "Vdd vdd 0 {vdd}",
+        *(supply or ["Vdd vdd 0 {vdd}"]),
         "",
         "* oscillator",
         "Xcoil tank_p tank_n 0 coil",
@@ -185,7 +215,7 @@ def code_sources(vdd, windows, starts, edge=50e-12):
 
 def trap_corrected(frequency_hz, step_s):
     """Undo trap's warping of an LC tank, f = tan(pi f' h) / (pi h) (architecture, "Budgets", simulation step)."""
-    return math.tan(math.pi * frequency_hz * step_s) / (math.pi * step_s)
+    return np.tan(math.pi * np.asarray(frequency_hz) * step_s) / (math.pi * step_s)
 
 
 def window_frequency(waves, start, stop, label):
@@ -373,6 +403,190 @@ def measure_tank_noise(env, bias, frequency_hz):
     if len(density) != len(bias) or (density <= 0).any():
         raise BenchError("the tank noise run gave no positive density at every bias point")
     return density ** 2
+
+
+def supply_schedule():
+    """Supply offset, start and measuring window of each level: start-up at the pin's voltage, then the steps."""
+    offsets = [SUPPLY_OFFSET * level for level in SUPPLY_LEVELS]
+    starts = [0.0] + [START_WINDOW + index * (SUPPLY_SETTLE + MEASURE) for index in range(len(offsets) - 1)]
+    windows = [(START_WINDOW - MEASURE, START_WINDOW)]
+    windows += [(start + SUPPLY_SETTLE, start + SUPPLY_SETTLE + MEASURE) for start in starts[1:]]
+    return offsets, starts, windows
+
+
+def supply_steps(vdd, offsets, starts):
+    """PWL points of the pin's source stepping through the offsets."""
+    points = [f"0 {vdd + offsets[0]:.4f}"]
+    for start, before, after in zip(starts[1:], offsets, offsets[1:]):
+        points += [f"{start:.4e} {vdd + before:.4f}", f"{start + SUPPLY_EDGE:.4e} {vdd + after:.4f}"]
+    return points
+
+
+def pushing_from_waves(waves, offsets, windows):
+    """Settled frequency at each supply offset, and the pushing up and down from the last window at the pin's voltage.
+
+    Each window must hold a settled amplitude, else the oscillator counts as dead. A window whose
+    halves still differ in frequency is reported as not settled.
+    """
+    time = waves["time"]
+    tank = waves["v(tank_p)"] - waves["v(tank_n)"]
+    frequencies, drifts = [], []
+    for offset, (start, stop) in zip(offsets, windows):
+        frequency, _ = window_frequency(waves, start, stop, f"supply {offset * 1e3:+.0f} mV")
+        middle = 0.5 * (start + stop)
+        first = measure.frequency(time, tank, 0.0, start, middle)
+        second = measure.frequency(time, tank, 0.0, middle, stop)
+        frequencies.append(float(trap_corrected(frequency, SUPPLY_TIME_STEP)))
+        drifts.append(second - first)
+
+    # pushing on each side of the pin's voltage
+    nominal = frequencies[-1]
+    up = [(value - nominal) / offset for value, offset in zip(frequencies, offsets) if offset > 0]
+    down = [(value - nominal) / offset for value, offset in zip(frequencies, offsets) if offset < 0]
+    if not up or not down or offsets[-1] != 0:
+        raise BenchError("the supply steps must go up and down and end at the pin's voltage")
+
+    # check every window against the frequency moved by one step
+    moved = 0.5 * (max(frequencies) - min(frequencies))
+    limit = max(SETTLED_FRACTION * moved, SETTLED_FLOOR_HZ)
+    unsettled = [f"{offset * 1e3:+.0f} mV ({drift / 1e6:+.4f} MHz)"
+                 for offset, drift in zip(offsets, drifts) if abs(drift) > limit]
+    print("frequency moved within each supply window: "
+          + ", ".join(f"{offset * 1e3:+.0f} mV {drift / 1e6:+.4f} MHz" for offset, drift in zip(offsets, drifts))
+          + f", {limit / 1e6:.4f} MHz allowed", flush=True)
+    return {"frequencies_hz": frequencies, "up_hz_per_v": float(np.mean(up)), "down_hz_per_v": float(np.mean(down)),
+            "unsettled": unsettled}
+
+
+def measure_pushing(env):
+    """Frequency at the centre code with the pin's supply stepped, every block on the pin moving together."""
+    vdd = float(env["SIGNOFF_VDD"])
+    sources = [f"dc {bit * vdd:.4f}" for bit in code_bits(CENTRE)]
+    offsets, starts, windows = supply_schedule()
+    supply = [wrap(f"Vdd vdd 0 pwl({' '.join(supply_steps(vdd, offsets, starts))})")]
+    text = "\n".join([
+        "* Fuslo model supply pushing",
+        oscillator(env, sources, supply=supply),
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        OSCILLATOR_SOLVER,
+        "save v(tank_p) v(tank_n)",
+        f"tran {SUPPLY_TIME_STEP:.3e} {windows[-1][1] + SUPPLY_TIME_STEP:.4e} 0 {SUPPLY_TIME_STEP:.3e}",
+        "wrdata pushing.dat v(tank_p) v(tank_n)",
+        "rusage all",
+        "quit 0",
+        ".endc",
+        ".end",
+        "",
+    ])
+    simulate(env, "pushing", text, ["pushing.dat"])
+    waves = measure.read_wrdata(pathlib.Path(env["SIGNOFF_DIR"]) / "pushing.dat")
+    return pushing_from_waves(waves, offsets, windows)
+
+
+def tone_sources(start):
+    """The pin's DC source in series with one sine source a tone, every tone starting at start."""
+    nodes = [f"supply_{index}" for index in range(len(TONE_HARMONICS))] + ["vdd"]
+    lines = [f"Vdd {nodes[0]} 0 {{vdd}}"]
+    for harmonic, low, high in zip(TONE_HARMONICS, nodes, nodes[1:]):
+        tone = f"sin(0 {TONE_AMPLITUDE:.4e} {harmonic * TONE_BASE_HZ:.6e} {start:.4e})"
+        lines.append(f"Vtone_{harmonic} {high} {low} {tone}")
+    return lines
+
+
+def tone_transfer(time, tank, start, stop, delay, step=SUPPLY_TIME_STEP):
+    """Supply-to-frequency transfer at each tone, from the frequency of every cycle between start and stop.
+
+    The cycle frequencies are fitted with f = c + d t + sum(a cos wt + b sin wt), t from the tones'
+    start, so a tone A sin wt gives K = (b + j a) / A. Returns K in Hz/V a tone and the fit's rms
+    residual in Hz.
+    """
+    rising = measure.crossings(time, tank, 0.0, "rise")
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if len(rising) < 8 * len(TONE_HARMONICS) + 2:
+        raise measure.MeasureError(f"{len(rising)} rising crossings between the tones' window ends")
+    frequency = trap_corrected(1 / np.diff(rising), step)
+    middle = 0.5 * (rising[1:] + rising[:-1]) - delay
+    columns = [np.ones_like(middle), (middle - middle.mean()) / (stop - start)]
+    for harmonic in TONE_HARMONICS:
+        angle = 2 * math.pi * harmonic * TONE_BASE_HZ * middle
+        columns += [np.cos(angle), np.sin(angle)]
+    design = np.column_stack(columns)
+    fitted = np.linalg.lstsq(design, frequency, rcond=None)[0]
+    residual = frequency - design @ fitted
+    return (fitted[3::2] + 1j * fitted[2::2]) / TONE_AMPLITUDE, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def measure_tones(env):
+    """Supply-to-frequency transfer at three tones on the pin, all in one run at the centre code."""
+    vdd = float(env["SIGNOFF_VDD"])
+    sources = [f"dc {bit * vdd:.4f}" for bit in code_bits(CENTRE)]
+    begin = START_WINDOW + TONE_SETTLE
+    end = begin + 1 / TONE_BASE_HZ
+    text = "\n".join([
+        "* Fuslo model supply tones",
+        oscillator(env, sources, supply=tone_sources(START_WINDOW)),
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        OSCILLATOR_SOLVER,
+        "save v(tank_p) v(tank_n)",
+        f"tran {SUPPLY_TIME_STEP:.3e} {end + SUPPLY_TIME_STEP:.4e} 0 {SUPPLY_TIME_STEP:.3e}",
+        "wrdata tones.dat v(tank_p) v(tank_n)",
+        "rusage all",
+        "quit 0",
+        ".endc",
+        ".end",
+        "",
+    ])
+    simulate(env, "tones", text, ["tones.dat"])
+    waves = measure.read_wrdata(pathlib.Path(env["SIGNOFF_DIR"]) / "tones.dat")
+    return tones_from_waves(waves, begin, end)
+
+
+def tones_from_waves(waves, begin, end):
+    """Transfer at each tone. A tank unsettled at either end of the window, or small inside it, is dead."""
+    time = waves["time"]
+    tank = waves["v(tank_p)"] - waves["v(tank_n)"]
+    window_frequency(waves, begin, begin + MEASURE, "tones, first window")
+    window_frequency(waves, end - MEASURE, end, "tones, last window")
+    slices = np.linspace(begin, end, 2 * TONE_HARMONICS[-1] + 1)
+    amplitudes = [measure.amplitude(time, tank, low, high) for low, high in zip(slices, slices[1:])]
+    print(f"tank amplitude {min(amplitudes):.3f} to {max(amplitudes):.3f} V under the tones", flush=True)
+    if min(amplitudes) < MIN_AMPLITUDE:
+        raise DeadOscillator(f"the tank fell to {min(amplitudes):.3f} V under the supply tones")
+    transfer, residual = tone_transfer(time, tank, begin, end, START_WINDOW)
+    return {"tones_hz": [harmonic * TONE_BASE_HZ for harmonic in TONE_HARMONICS], "transfer_hz_per_v": transfer,
+            "residual_hz": residual}
+
+
+def measure_supply(env):
+    """Settled pushing and the transfer at the tones; the transfer the model takes, or the reason it has none."""
+    pushing = measure_pushing(env)
+    tones = measure_tones(env)
+    settled = max((pushing["up_hz_per_v"], pushing["down_hz_per_v"]), key=abs)
+    for frequency, value in zip(tones["tones_hz"], tones["transfer_hz_per_v"]):
+        print(f"supply tone {frequency / 1e6:.4f} MHz: {abs(value) / 1e6:.1f} MHz/V "
+              f"at {np.angle(value, deg=True):.1f} deg", flush=True)
+    print(f"tone fit residual {tones['residual_hz'] / 1e6:.4f} MHz rms", flush=True)
+
+    # refuse a transfer that isn't settled or doesn't fit its tones
+    failure = None
+    if pushing["unsettled"]:
+        failure = "the frequency was still moving in the supply windows at " + ", ".join(pushing["unsettled"])
+    elif tones["residual_hz"] > TONE_RESIDUAL * max(abs(settled) * TONE_AMPLITUDE, SETTLED_FLOOR_HZ):
+        failure = f"the tone fit leaves {tones['residual_hz'] / 1e6:.4f} MHz rms, more than a tenth of a tone"
+
+    # The settled pushing holds from the bottom of the jitter band to the lowest tone.
+    points = [response.JITTER_BAND_HZ[0]] + tones["tones_hz"]
+    magnitudes = [abs(settled)] + [abs(value) for value in tones["transfer_hz_per_v"]]
+    return {"pushing": pushing, "settled_hz_per_v": settled, "tones": tones, "points_hz": points,
+            "transfer_hz_per_v": magnitudes, "failure": failure}
 
 
 def clock_points(vdd, offsets):
@@ -579,6 +793,7 @@ def measure_blocks(env):
     """Measure every block the model needs at the signoff corner."""
     dco, found = measure_tables(env)
     isf = measure_isf(env, dco.frequency(*CENTRE))
+    supply = measure_supply(env)
     density = measure_tank_noise(env, isf["bias"], 1 / isf["period"])
     reference = measure_reference(env)
     current = noise.periodic_interp(isf["phases"], isf["bias_phases"], density)
@@ -598,6 +813,7 @@ def measure_blocks(env):
         "detector_noise_rms_s": math.hypot(reference["buffer_jitter_s"], reference["detector_jitter_s"]),
         "buffer_jitter_s": reference["buffer_jitter_s"],
         "detector_jitter_s": reference["detector_jitter_s"],
+        "supply": supply,
     }
 
 
@@ -613,20 +829,54 @@ def tracking_gains():
     return kp / loop_filter.ONE, ki / loop_filter.ONE
 
 
+def supply_source(supply):
+    """DCO time-error density of the row's supply noise through the measured transfer, or None without one."""
+    if supply["failure"]:
+        return None
+    return functools.partial(noise.supply_time_psd, noise_rms_v=SUPPLY_NOISE_V, points_hz=supply["points_hz"],
+                             transfer_hz_per_v=supply["transfer_hz_per_v"], output_hz=OUTPUT_HZ,
+                             band_hz=response.JITTER_BAND_HZ)
+
+
 def fit_model(blocks):
-    """Loop response and jitter at the measured blocks, tracking gear (architecture, "Frequency plan and loop")."""
+    """Loop response and jitter at the measured blocks, tracking gear (architecture, "Frequency plan and loop").
+
+    The budget is solved twice, with the supply noise and on a quiet supply, to show what the
+    supply moves besides its own share.
+    """
     kp, ki = tracking_gains()
     lsb = response.lsb_shift_s(blocks["fine_step_hz"])
     wander = noise.wander_step_rms_s(blocks["diffusion"], OUTPUT_HZ, REFERENCE_HZ)
-    budget = response.noise_budget(lsb, kp, ki, blocks["detector_noise_rms_s"], wander)
+    quiet = response.noise_budget(lsb, kp, ki, blocks["detector_noise_rms_s"], wander)
+    budget = response.noise_budget(lsb, kp, ki, blocks["detector_noise_rms_s"], wander,
+                                   supply_psd=supply_source(blocks["supply"]))
     pn = {offset: float(noise.phase_noise_dbc(blocks["diffusion"], offset)) for offset in OFFSETS}
-    return {"kp": kp, "ki": ki, "lsb_s": lsb, "wander_s": wander, "pn": pn, **budget}
+    return {"kp": kp, "ki": ki, "lsb_s": lsb, "wander_s": wander, "pn": pn, "quiet": quiet, **budget}
+
+
+def report_supply(supply):
+    """Pushing and transfer figures at this corner."""
+    pushing = supply["pushing"]
+    print("supply figures are estimates from the simulated pushing and tones and the row's white supply noise")
+    print("supply windows GHz: " + " ".join(f"{value / 1e9:.6f}" for value in pushing["frequencies_hz"]))
+    print(f"pushing_up_mhz_per_v = {pushing['up_hz_per_v'] / 1e6:.2f}")
+    print(f"pushing_down_mhz_per_v = {pushing['down_hz_per_v'] / 1e6:.2f}")
+    print(f"pushing_mhz_per_v = {supply['settled_hz_per_v'] / 1e6:.2f}")
+    for frequency, value in zip(supply["tones"]["tones_hz"], supply["tones"]["transfer_hz_per_v"]):
+        name = f"transfer_{frequency / 1e3:.0f}khz"
+        print(f"{name}_mhz_per_v = {abs(value) / 1e6:.2f}")
+        print(f"{name}_deg = {np.angle(value, deg=True):.1f}")
+        print(f"{name}_ratio = {abs(value) / abs(supply['settled_hz_per_v']):.4f}")
+    print("supply transfer points MHz: " + " ".join(f"{value / 1e6:g}" for value in supply["points_hz"]))
+    print("supply transfer MHz/V: " + " ".join(f"{value / 1e6:.2f}" for value in supply["transfer_hz_per_v"]))
+    print(f"supply_noise_uv = {SUPPLY_NOISE_V * 1e6:g}", flush=True)
 
 
 def report(blocks, fitted):
     dco = blocks["dco"]
     print("figures below are from the model fitted to schematic block runs at this corner", flush=True)
-    print(f"trap steps: tables {TABLE_STEP * 1e12:g} ps, kicks {ISF_STEP * 1e12:g} ps, both corrected for trap's warping")
+    print(f"trap steps: tables {TABLE_STEP * 1e12:g} ps, kicks {ISF_STEP * 1e12:g} ps, "
+          f"supply {SUPPLY_TIME_STEP * 1e12:g} ps, all corrected for trap's warping")
     print(f"centre_ghz = {blocks['centre_hz'] / 1e9:.6f}")
     print(f"kick_run_centre_ghz = {blocks['kick_run_centre_hz'] / 1e9:.6f}")
     print(f"coarse_step_mhz = {dco.coarse_step_hz / 1e6:.4f}")
@@ -650,11 +900,26 @@ def report(blocks, fitted):
     print("phase noise is an estimate from the impulse sensitivity and .noise, 1/f^2 region only")
     for offset, value in fitted["pn"].items():
         print(f"pn_{offset / 1e6:g}mhz_dbc = {value:.2f}".replace("pn_0.1mhz", "pn_100khz"))
-    print("jitter shares are estimates from simulated sensitivities and device noise")
+    report_supply(blocks["supply"])
+    quiet = fitted["quiet"]
+    print(f"on a quiet supply: sigma {quiet['sigma_s'] * 1e12:.4f} ps, "
+          f"bandwidth {quiet['bandwidth_hz'] / 1e6:.4f} MHz, jitter {quiet['jitter_s'] * 1e12:.4f} ps")
+    print("jitter shares are estimates from simulated sensitivities, device noise and the supply's pushing")
     for name, value in fitted["shares_s"].items():
         print(f"jitter_{name}_ps = {value * 1e12:.4f}")
     print(f"bandwidth_mhz = {fitted['bandwidth_hz'] / 1e6:.4f}")
     print("integrated jitter, 10 kHz to 62.5 MHz, is an estimate from the model")
+    jitter_rows(blocks["supply"], fitted)
+
+
+def jitter_rows(supply, fitted):
+    """Supply share and total jitter. The total includes the supply, so both fail without a trusted transfer."""
+    if supply["failure"]:
+        print(f"no supply share: {supply['failure']}")
+        print("supply_jitter_ps = 1000")
+        print("jitter_ps = 1000", flush=True)
+        return
+    print(f"supply_jitter_ps = {fitted['shares_s']['supply'] * 1e12:.4f}")
     print(f"jitter_ps = {fitted['jitter_s'] * 1e12:.4f}", flush=True)
 
 
@@ -743,6 +1008,7 @@ def failing_figures(reason):
     print(f"no model: {reason}", flush=True)
     print("bandwidth_mhz = 0")
     print("jitter_ps = 1000")
+    print("supply_jitter_ps = 1000")
     print("pn_1mhz_dbc = 0")
     print("lock_time_us = 1000")
     print("monitor_flag_us = 1000")

@@ -244,3 +244,139 @@ def test_monitor_rows_fail_where_their_run_cannot_give_them(monkeypatch, capsys,
     printed = capsys.readouterr().out
     assert re.search(rf"^monitor_flag_us = {re.escape(flag_us)}$", printed, re.M)
     assert re.search(rf"^monitor_false_flags = {flags}$", printed, re.M)
+
+
+
+# Supply pushing and tones
+def swept_waves(frequency, amplitude, step=bench.SUPPLY_TIME_STEP):
+    """Tank of the given frequency and amplitude at every sample, its phase the running sum of the frequency."""
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(frequency[:-1]) * step))
+    tank = amplitude * np.sin(phase)
+    return {"v(tank_p)": 0.6 + tank / 2, "v(tank_n)": 0.6 - tank / 2}
+
+
+def pushed_waves(pushing_hz_per_v, dead_offset=None, drift=None):
+    """Tank stepped through the supply schedule; one level may die, or one window may drift by drift_hz."""
+    offsets, starts, windows = bench.supply_schedule()
+    time = np.arange(0.0, windows[-1][1] + 1e-10, bench.SUPPLY_TIME_STEP)
+    level = np.asarray(offsets)[np.searchsorted(starts, time, side="right") - 1]
+    frequency = 4e9 + pushing_hz_per_v * level
+    amplitude = np.where(level == dead_offset, 1e-5, 1.0)
+    if drift:
+        index, drift_hz = drift
+        start, stop = windows[index]
+        frequency = frequency + drift_hz * np.clip((time - start) / (stop - start), 0.0, 1.0) * (time < stop)
+    return {"time": time, **swept_waves(frequency, amplitude)}, offsets, windows
+
+
+def test_pushing_comes_from_the_settled_windows():
+    print("pushing of a tank stepped at -900 MHz/V")
+    waves, offsets, windows = pushed_waves(-900e6)
+    found = bench.pushing_from_waves(waves, offsets, windows)
+    assert found["up_hz_per_v"] == pytest.approx(-900e6, rel=0.01)
+    assert found["down_hz_per_v"] == pytest.approx(-900e6, rel=0.01)
+    assert found["unsettled"] == []
+
+
+def test_dead_supply_window_fails():
+    print("tank dying in the -30 mV window")
+    waves, offsets, windows = pushed_waves(-900e6, dead_offset=-bench.SUPPLY_OFFSET)
+    with pytest.raises(bench.DeadOscillator):
+        bench.pushing_from_waves(waves, offsets, windows)
+
+
+def test_drifting_supply_window_is_not_settled():
+    print("frequency still moving by 4 MHz in the +30 mV window")
+    waves, offsets, windows = pushed_waves(-900e6, drift=(1, 4e6))
+    found = bench.pushing_from_waves(waves, offsets, windows)
+    assert [entry.split()[0] for entry in found["unsettled"]] == ["+30"]
+
+
+def toned_waves(transfer_hz_per_v, amplitude=1.0):
+    """Tank modulated by the bench's supply tones through a complex transfer a tone, after a 10 ns start."""
+    begin = bench.START_WINDOW + bench.TONE_SETTLE
+    end = begin + 1 / bench.TONE_BASE_HZ
+    time = np.arange(0.0, end + 1e-10, bench.SUPPLY_TIME_STEP)
+    since = np.clip(time - bench.START_WINDOW, 0.0, None)
+    frequency = np.full_like(time, 4e9)
+    for harmonic, transfer in zip(bench.TONE_HARMONICS, transfer_hz_per_v):
+        angle = 2 * np.pi * harmonic * bench.TONE_BASE_HZ * since
+        frequency += bench.TONE_AMPLITUDE * np.abs(transfer) * np.sin(angle + np.angle(transfer))
+    return {"time": time, **swept_waves(frequency, amplitude)}, begin, end
+
+
+def test_tone_fit_recovers_a_known_transfer():
+    print("tones through -900, -850 and -700 MHz/V with growing lag")
+    transfer = [-900e6, -850e6 * np.exp(-0.1j), -700e6 * np.exp(-0.5j)]
+    waves, begin, end = toned_waves(transfer)
+    found = bench.tones_from_waves(waves, begin, end)
+    assert np.allclose(found["transfer_hz_per_v"], transfer, rtol=0.01, atol=0)
+    assert found["residual_hz"] < 0.01 * bench.TONE_AMPLITUDE * 700e6
+
+
+def test_dead_tank_under_the_tones_fails():
+    print("tones on a dying tank")
+    waves, begin, end = toned_waves([-900e6] * 3, amplitude=1e-5)
+    with pytest.raises(bench.DeadOscillator):
+        bench.tones_from_waves(waves, begin, end)
+
+
+def supply_figures(unsettled=(), residual_hz=0.05e6):
+    pushing = {"frequencies_hz": [4.02e9, 3.993e9, 4.047e9, 4.02e9], "up_hz_per_v": -900e6, "down_hz_per_v": -910e6,
+               "unsettled": list(unsettled)}
+    tones = {"tones_hz": [harmonic * bench.TONE_BASE_HZ for harmonic in bench.TONE_HARMONICS],
+             "transfer_hz_per_v": np.array([-905e6, -904e6, -903e6]), "residual_hz": residual_hz}
+    return pushing, tones
+
+
+@pytest.mark.parametrize("unsettled, residual_hz, failure", [
+    ((), 0.05e6, None),
+    (["+30 mV (+0.2 MHz)"], 0.05e6, "still moving"),
+    ((), 2e6, "tone fit"),
+])
+def test_supply_transfer_refuses_an_unsettled_or_poor_run(monkeypatch, unsettled, residual_hz, failure):
+    print(f"supply transfer with {len(unsettled)} unsettled windows and a {residual_hz / 1e6:g} MHz residual")
+    pushing, tones = supply_figures(unsettled, residual_hz)
+    monkeypatch.setattr(bench, "measure_pushing", lambda env: pushing)
+    monkeypatch.setattr(bench, "measure_tones", lambda env: tones)
+    supply = bench.measure_supply({})
+    assert supply["settled_hz_per_v"] == -910e6
+    assert supply["points_hz"] == [10e3] + tones["tones_hz"]
+    assert supply["transfer_hz_per_v"] == [910e6, 905e6, 904e6, 903e6]
+    if failure is None:
+        assert supply["failure"] is None
+        assert bench.supply_source(supply) is not None
+    else:
+        assert failure in supply["failure"]
+        assert bench.supply_source(supply) is None
+
+
+def test_untrusted_supply_prints_failing_supply_and_total_figures(monkeypatch, capsys):
+    print("jitter rows when the supply run can't be trusted")
+    pushing, tones = supply_figures(["+30 mV (+0.2 MHz)"])
+    monkeypatch.setattr(bench, "measure_pushing", lambda env: pushing)
+    monkeypatch.setattr(bench, "measure_tones", lambda env: tones)
+    supply = bench.measure_supply({})
+    budget = bench.response.noise_budget(1.129e-12, 1 / 32, 1 / 2048, 37.9e-15, 56.5e-15)
+    bench.jitter_rows(supply, budget)
+    printed = capsys.readouterr().out
+    assert re.search(r"^supply_jitter_ps = 1000$", printed, re.M)
+    assert re.search(r"^jitter_ps = 1000$", printed, re.M)
+
+
+def test_dead_oscillator_fails_the_supply_row(monkeypatch, capsys):
+    print("model bench with a dead oscillator")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.setenv(name, "1.2" if name == "SIGNOFF_VDD" else "tt")
+    monkeypatch.setattr(bench.spice, "core_source", lambda netlist: "schematic")
+
+    def dead(env):
+        raise bench.DeadOscillator("supply -30 mV: tank amplitude 0.000 then 0.000 V")
+
+    monkeypatch.setattr(bench, "measure_blocks", dead)
+    monkeypatch.setattr(sys, "argv", ["model.py", "model"])
+    with pytest.raises(SystemExit):
+        bench.main()
+    printed = capsys.readouterr().out
+    assert re.search(r"^supply_jitter_ps = 1000$", printed, re.M)
+    assert re.search(r"^jitter_ps = 1000$", printed, re.M)
