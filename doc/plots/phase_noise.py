@@ -2,8 +2,10 @@
 """Phase noise plot"""
 
 import argparse
+import functools
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -14,11 +16,12 @@ sys.path.insert(0, str(HERE.parents[1]))
 
 import runs  # noqa: E402
 from runs import PlotError  # noqa: E402
-from model import response  # noqa: E402
+from model import noise, response  # noqa: E402
 
 CORNERS = ["tt", "ss"]
 SOURCES = [("dco", "DCO", "tab:blue"), ("reference", "reference path", "tab:green"),
-           ("modulator", "modulator", "tab:orange"), ("bang_bang", "bang-bang", "tab:red")]
+           ("modulator", "modulator", "tab:orange"), ("bang_bang", "bang-bang", "tab:red"),
+           ("supply", "supply", "tab:purple")]
 LOW_HZ = 1e3
 # The rerun must give the rows' figures to within the rounding of the printed inputs
 JITTER_TOLERANCE = 0.01
@@ -35,7 +38,36 @@ def parse_model_log(text, source="model log"):
     for key in ("ki_lsb", "reference_buffer_jitter_fs", "detector_jitter_fs"):
         if figures[key] < 0:
             raise PlotError(f"{source}: {key} = {figures[key]:g} is negative")
+    figures.update(parse_supply(text, source))
     return figures
+
+
+def supply_list(text, prefix, source):
+    found = re.findall(rf"^{re.escape(prefix)}(.*)$", text, re.M)
+    if len(found) != 1:
+        raise PlotError(f"{source} holds {len(found)} lines '{prefix} ...', not one")
+    words = found[0].split()
+    if not words or not all(re.fullmatch(runs.NUMBER, word) for word in words):
+        raise PlotError(f"{source}: '{prefix}' is not followed by numbers")
+    return [float(word) for word in words]
+
+
+def parse_supply(text, source="model log"):
+    """The supply's transfer points and noise level, or nothing from a log of a model without the supply.
+
+    A log that lost them while its jitter row kept the supply's share fails the row check.
+    """
+    if not re.search(r"^(supply transfer|supply_noise_uv|supply_jitter_ps)", text, re.M):
+        return {}
+    points = supply_list(text, "supply transfer points MHz: ", source)
+    transfer = supply_list(text, "supply transfer MHz/V: ", source)
+    if len(points) != len(transfer):
+        raise PlotError(f"{source}: {len(points)} supply transfer points for {len(transfer)} values")
+    level = runs.value(text, "supply_noise_uv", source)
+    if not level >= 0:
+        raise PlotError(f"{source}: supply_noise_uv = {level:g} is negative")
+    return {"supply_points_hz": [value * 1e6 for value in points],
+            "supply_transfer_hz_per_v": [value * 1e6 for value in transfer], "supply_noise_v": level * 1e-6}
 
 
 def dbc_per_hz(psd_s2_hz, output_hz=response.OUTPUT_HZ):
@@ -47,8 +79,14 @@ def budget(figures):
     """Output time-error density by source, and the free-running DCO's, from the printed figures."""
     reference = math.hypot(figures["reference_buffer_jitter_fs"], figures["detector_jitter_fs"]) * 1e-15
     wander = figures["dco_wander_fs"] * 1e-15
+    supply = None
+    if "supply_points_hz" in figures:
+        supply = functools.partial(noise.supply_time_psd, noise_rms_v=figures["supply_noise_v"],
+                                   points_hz=figures["supply_points_hz"],
+                                   transfer_hz_per_v=figures["supply_transfer_hz_per_v"],
+                                   output_hz=response.OUTPUT_HZ, band_hz=response.JITTER_BAND_HZ)
     result = response.noise_budget(figures["lsb_shift_ps"] * 1e-12, figures["kp_lsb"], figures["ki_lsb"],
-                                   reference, wander)
+                                   reference, wander, supply_psd=supply)
     result["free_psd_s2_hz"] = response.wander_psd(wander ** 2, result["frequency_hz"])
     return result
 
@@ -80,6 +118,8 @@ def draw(results, output, runs_folder, core):
         shown = grid >= LOW_HZ
         total = sum(result["output_psd_s2_hz"].values())
         for key, label, colour in SOURCES:
+            if key not in result["output_psd_s2_hz"]:
+                continue
             share = result["shares_s"][key] * 1e15
             axis.semilogx(grid[shown], dbc_per_hz(result["output_psd_s2_hz"][key])[shown], color=colour, lw=1,
                           label=f"{label}, {share:.0f} fs")
@@ -100,8 +140,8 @@ def draw(results, output, runs_folder, core):
         axis.legend(fontsize=7, loc="upper right", title="rms jitter, 10 kHz to 62.5 MHz (shaded)",
                     title_fontsize=7)
     np.atleast_1d(axes)[0].set_ylabel("phase noise (dBc/Hz)", fontsize=8)
-    figure.suptitle("Output phase noise by source, an estimate from simulated sensitivities and device noise",
-                    fontsize=10)
+    figure.suptitle("Output phase noise by source, an estimate from simulated sensitivities, device noise and supply "
+                    "pushing", fontsize=10)
     runs.footnote(figure, "phase_noise.py", runs_folder,
                   f"Model bench at {' and '.join(results)}, the model fitted to block runs with the {core} "
                   "and the other blocks schematic, through the loop's linear response")
