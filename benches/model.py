@@ -50,7 +50,7 @@ WINDOW_CYCLES = 4
 BIAS_POINTS = 16
 OFFSETS = [100e3, 1e6, 10e6]
 
-# Supply steps at the centre code, the pin's voltage then +30 mV, -30 mV and back
+# Supply steps at the codes nearest 4.000 GHz, the pin's voltage then +30 mV, -30 mV and back
 # Both supply runs step at most 5 ps (50 points a cycle), so the settled pushing and the tones
 # are read at one step.
 SUPPLY_OFFSET = 30e-3
@@ -458,10 +458,10 @@ def pushing_from_waves(waves, offsets, windows):
             "unsettled": unsettled}
 
 
-def measure_pushing(env):
-    """Frequency at the centre code with the pin's supply stepped, every block on the pin moving together."""
+def measure_pushing(env, codes):
+    """Frequency at the codes with the pin's supply stepped, every block on the pin moving together."""
     vdd = float(env["SIGNOFF_VDD"])
-    sources = [f"dc {bit * vdd:.4f}" for bit in code_bits(CENTRE)]
+    sources = [f"dc {bit * vdd:.4f}" for bit in code_bits(codes)]
     offsets, starts, windows = supply_schedule()
     supply = [wrap(f"Vdd vdd 0 pwl({' '.join(supply_steps(vdd, offsets, starts))})")]
     text = "\n".join([
@@ -520,10 +520,10 @@ def tone_transfer(time, tank, start, stop, delay, step=SUPPLY_TIME_STEP):
     return (fitted[3::2] + 1j * fitted[2::2]) / TONE_AMPLITUDE, float(np.sqrt(np.mean(residual ** 2)))
 
 
-def measure_tones(env):
-    """Supply-to-frequency transfer at three tones on the pin, all in one run at the centre code."""
+def measure_tones(env, codes):
+    """Supply-to-frequency transfer at three tones on the pin, all in one run at the codes."""
     vdd = float(env["SIGNOFF_VDD"])
-    sources = [f"dc {bit * vdd:.4f}" for bit in code_bits(CENTRE)]
+    sources = [f"dc {bit * vdd:.4f}" for bit in code_bits(codes)]
     begin = START_WINDOW + TONE_SETTLE
     end = begin + 1 / TONE_BASE_HZ
     text = "\n".join([
@@ -565,10 +565,17 @@ def tones_from_waves(waves, begin, end):
             "residual_hz": residual}
 
 
-def measure_supply(env):
+def supply_codes(dco):
+    """Whole codes nearest 4.000 GHz, where the loop holds the oscillator."""
+    coarse, inter, fine = nearest_presets(dco)
+    return coarse, inter, fine // 8
+
+
+def measure_supply(env, codes):
     """Settled pushing and the transfer at the tones; the transfer the model takes, or the reason it has none."""
-    pushing = measure_pushing(env)
-    tones = measure_tones(env)
+    print(f"supply runs at codes {codes}", flush=True)
+    pushing = measure_pushing(env, codes)
+    tones = measure_tones(env, codes)
     settled = max((pushing["up_hz_per_v"], pushing["down_hz_per_v"]), key=abs)
     for frequency, value in zip(tones["tones_hz"], tones["transfer_hz_per_v"]):
         print(f"supply tone {frequency / 1e6:.4f} MHz: {abs(value) / 1e6:.1f} MHz/V "
@@ -585,7 +592,7 @@ def measure_supply(env):
     # The settled pushing holds from the bottom of the jitter band to the lowest tone.
     points = [response.JITTER_BAND_HZ[0]] + tones["tones_hz"]
     magnitudes = [abs(settled)] + [abs(value) for value in tones["transfer_hz_per_v"]]
-    return {"pushing": pushing, "settled_hz_per_v": settled, "tones": tones, "points_hz": points,
+    return {"codes": codes, "pushing": pushing, "settled_hz_per_v": settled, "tones": tones, "points_hz": points,
             "transfer_hz_per_v": magnitudes, "failure": failure}
 
 
@@ -793,7 +800,7 @@ def measure_blocks(env):
     """Measure every block the model needs at the signoff corner."""
     dco, found = measure_tables(env)
     isf = measure_isf(env, dco.frequency(*CENTRE))
-    supply = measure_supply(env)
+    supply = measure_supply(env, supply_codes(dco))
     density = measure_tank_noise(env, isf["bias"], 1 / isf["period"])
     reference = measure_reference(env)
     current = noise.periodic_interp(isf["phases"], isf["bias_phases"], density)
@@ -858,6 +865,7 @@ def report_supply(supply):
     """Pushing and transfer figures at this corner."""
     pushing = supply["pushing"]
     print("supply figures are estimates from the simulated pushing and tones and the row's white supply noise")
+    print(f"supply codes {supply['codes']}")
     print("supply windows GHz: " + " ".join(f"{value / 1e9:.6f}" for value in pushing["frequencies_hz"]))
     print(f"pushing_up_mhz_per_v = {pushing['up_hz_per_v'] / 1e6:.2f}")
     print(f"pushing_down_mhz_per_v = {pushing['down_hz_per_v'] / 1e6:.2f}")

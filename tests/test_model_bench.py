@@ -337,9 +337,9 @@ def supply_figures(unsettled=(), residual_hz=0.05e6):
 def test_supply_transfer_refuses_an_unsettled_or_poor_run(monkeypatch, unsettled, residual_hz, failure):
     print(f"supply transfer with {len(unsettled)} unsettled windows and a {residual_hz / 1e6:g} MHz residual")
     pushing, tones = supply_figures(unsettled, residual_hz)
-    monkeypatch.setattr(bench, "measure_pushing", lambda env: pushing)
-    monkeypatch.setattr(bench, "measure_tones", lambda env: tones)
-    supply = bench.measure_supply({})
+    monkeypatch.setattr(bench, "measure_pushing", lambda env, codes: pushing)
+    monkeypatch.setattr(bench, "measure_tones", lambda env, codes: tones)
+    supply = bench.measure_supply({}, (14, 6, 13))
     assert supply["settled_hz_per_v"] == -910e6
     assert supply["points_hz"] == [10e3] + tones["tones_hz"]
     assert supply["transfer_hz_per_v"] == [910e6, 905e6, 904e6, 903e6]
@@ -354,9 +354,9 @@ def test_supply_transfer_refuses_an_unsettled_or_poor_run(monkeypatch, unsettled
 def test_untrusted_supply_prints_failing_supply_and_total_figures(monkeypatch, capsys):
     print("jitter rows when the supply run can't be trusted")
     pushing, tones = supply_figures(["+30 mV (+0.2 MHz)"])
-    monkeypatch.setattr(bench, "measure_pushing", lambda env: pushing)
-    monkeypatch.setattr(bench, "measure_tones", lambda env: tones)
-    supply = bench.measure_supply({})
+    monkeypatch.setattr(bench, "measure_pushing", lambda env, codes: pushing)
+    monkeypatch.setattr(bench, "measure_tones", lambda env, codes: tones)
+    supply = bench.measure_supply({}, (14, 6, 13))
     budget = bench.response.noise_budget(1.129e-12, 1 / 32, 1 / 2048, 37.9e-15, 56.5e-15)
     bench.jitter_rows(supply, budget)
     printed = capsys.readouterr().out
@@ -380,3 +380,11 @@ def test_dead_oscillator_fails_the_supply_row(monkeypatch, capsys):
     printed = capsys.readouterr().out
     assert re.search(r"^supply_jitter_ps = 1000$", printed, re.M)
     assert re.search(r"^jitter_ps = 1000$", printed, re.M)
+
+
+def test_supply_runs_at_the_whole_codes_nearest_4_ghz():
+    print("supply codes of a linear DCO 18 MHz above 4 GHz at its centre")
+    from model.dco import Dco
+    dco = Dco.linear(4.018e9, 17.86e6, 3.6e6, 0.52e6)
+    coarse, inter, fine = bench.supply_codes(dco)
+    assert abs(dco.frequency(coarse, inter, fine) - 4e9) < 0.52e6
