@@ -8,6 +8,12 @@
 * by up to 17 kHz between the two.
 .option klu
 
+* leakage-only nodes
+* The divider's clocked nodes keep no DC path but leakage while its clock stands still. At ss and
+* -40 C that leakage is too small for the solver, and the operating point stops on a singular
+* matrix. A 10 GOhm shunt on every node sets them, and it adds 0.1 nS to a tank loss of about 2 mS.
+.option rshunt=1e10
+
 * supplies
 Vcore vdd_core 0 {vdd}
 Vbuffer vdd_buffer 0 {vdd}
