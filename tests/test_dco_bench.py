@@ -1,0 +1,199 @@
+"""DCO bench where the core does not run"""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech/ngspice/models"
+PAIR = ("XMN1", "XMN2", "XMP1", "XMP2")
+
+FAILING = {"startup_gain": lambda value: value < 1,
+           "f_lowest_ghz": lambda value: value > 3.92,
+           "f_highest_ghz": lambda value: value < 4.08,
+           "coarse_overlap_mhz": lambda value: value < 0,
+           "fine_span_steps": lambda value: value < 1,
+           "pushing_mhz_per_v": lambda value: value > 200}
+
+HEADER = f"""* run at tt, 1.2 V, 27 C
+.lib {MODELS}/cornerMOSlv.lib mos_tt
+.lib {MODELS}/cornerMOShv.lib mos_tt
+.lib {MODELS}/cornerRES.lib res_typ
+.lib {MODELS}/cornerCAP.lib cap_typ
+.lib {MODELS}/cornerHBT.lib hbt_typ
+.lib {MODELS}/cornerDIO.lib dio_tt
+.include {MODELS}/sg13g2_bondpad.lib
+.option seed=1 method=trap
+.temp 27
+.param vdd=1.2
+.include cells.spice
+"""
+
+# Light stand-ins around the kit pair, so that all three transient runs take seconds
+STAND_IN = """* stand-in cells
+.subckt coil tank_p tank_n vss
+Lhalf_p tank_p center 1.5n
+Lhalf_n center tank_n 1.5n
+Rloss tank_p tank_n 1500
+.ends coil
+
+.subckt dco_core tank_p tank_n
++ inter0 inter1 inter2
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
++ fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30
++ inter_b0 inter_b1 inter_b2
++ fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 fine_b5 fine_b6 fine_b7 fine_b8 fine_b9 fine_b10 fine_b11 fine_b12
++ fine_b13 fine_b14 fine_b15 fine_b16 fine_b17 fine_b18 fine_b19 fine_b20 fine_b21 fine_b22 fine_b23
++ fine_b24 fine_b25 fine_b26 fine_b27 fine_b28 fine_b29 fine_b30
++ vdd vss
+Bfeed pair_vdd vss V = {feed}
+XMN1 tank_p tank_n vss vss sg13_lv_nmos w=24u l=0.13u ng=12
+XMN2 tank_n tank_p vss vss sg13_lv_nmos w=24u l=0.13u ng=12
+XMP1 tank_p tank_n pair_vdd pair_vdd sg13_lv_pmos w=36u l=0.13u ng=12
+XMP2 tank_n tank_p pair_vdd pair_vdd sg13_lv_pmos w=36u l=0.13u ng=12
+Ctank tank_p tank_n 300f
+.ends dco_core
+
+.subckt coarse_bank tank_p tank_n coarse0 coarse1 coarse2 coarse3 coarse4 vss
+Cp tank_p vss 30f
+Cn tank_n vss 30f
+.ends coarse_bank
+
+.subckt bank_driver {driver_ports} vdd vss
+{driver_loads}
+.ends bank_driver
+
+.subckt dco_buffer tank_p tank_n clk4g drv_p drv_n vdd vss
+Rclk clk4g vss 1meg
+Rdrv_p drv_p vss 1meg
+Rdrv_n drv_n vss 1meg
+.ends dco_buffer
+
+.subckt divider clk4g div_rst div div_b div8 vdd vss
+Rdiv div vss 1meg
+Rdiv_b div_b vss 1meg
+Rdiv8 div8 vss 1meg
+.ends divider
+"""
+
+# The pair's supply stays on the IP supply
+STEADY_FEED = "v(vdd)"
+
+# The pair's supply falls away once the IP supply drops 15 mV under 1.2 V
+DYING_FEED = "v(vdd) * 0.5 * (1 + tanh((v(vdd) - 1.185) / 0.002))"
+
+
+def stand_in(feed):
+    """Stand-in cells with the kit pair and a bank driver that only loads its pins."""
+    inputs = [f"code_c{bit}" for bit in range(5)] + [f"code_i{bit}" for bit in range(3)] \
+        + [f"code_f{bit}" for bit in range(31)]
+    outputs = [f"coarse{bit}" for bit in range(5)] + [f"inter{bit}" for bit in range(3)] \
+        + [f"fine{bit}" for bit in range(31)]
+    loads = "\n".join(f"R{pin} {pin} vss 1meg" for pin in inputs + outputs)
+    ports = " ".join(inputs + outputs)
+    return STAND_IN.format(feed=feed, driver_ports=ports, driver_loads=loads)
+
+
+def project_cells(core):
+    """The project's schematics with the core given, and the kit's standard cells."""
+    parts = [f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice", core]
+    for cell in ("coil", "coarse_bank", "bank_driver", "dco_buffer", "divider"):
+        parts.append((ROOT / "cells" / f"{cell}.sp").read_text())
+    return "\n".join(parts)
+
+
+def weak_pair_core():
+    """The core's schematic with each pair device cut down to one 2 um finger."""
+    lines = []
+    for line in (ROOT / "cells/dco_core.sp").read_text().splitlines():
+        if line.split()[:1] and line.split()[0].upper() in PAIR:
+            line = re.sub(r"\bw=\S+", "w=2u", line)
+            line = re.sub(r"\bng=\S+", "ng=1", line)
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def run_bench(folder, cells):
+    """Run the dco bench on the cells given, as signoff does, and return its figures."""
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    spiceinit = KIT / "libs.tech/ngspice/.spiceinit"
+    assert spiceinit.exists(), f"{spiceinit} is missing: set PDK_ROOT"
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "cells.spice").write_text(cells)
+    bench = (ROOT / "benches/dco.sp").read_text().split("\n", 1)[1]
+    (folder / "run.sp").write_text(HEADER + bench)
+    print(f"running the dco bench in {folder}", flush=True)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
+                          env=dict(os.environ, PDK="ihp-sg13g2"))
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", log, re.M):
+        figures.setdefault(name, []).append(float(value))
+    print("printed: " + ", ".join(f"{name} {values[-1]:g}" for name, values in figures.items()), flush=True)
+    return figures, log
+
+
+def assert_rows_fail(figures):
+    for name, fails in FAILING.items():
+        assert name in figures, f"{name} was not printed"
+        assert len(figures[name]) == 1, f"{name} was printed {len(figures[name])} times"
+        assert fails(figures[name][0]), f"{name} = {figures[name][0]} passes its row"
+
+
+def test_weak_pair_fails_every_row(tmp_path):
+    print("core schematic with its pair cut to one finger a device")
+    figures, log = run_bench(tmp_path, project_cells(weak_pair_core()))
+    assert_rows_fail(figures)
+    assert 0 < figures["startup_gain"][0] < 1
+    assert figures["startup_largest_ohm"][0] > 0
+    assert "no transient runs" in log
+    assert "run 1:" not in log
+
+
+def test_unreadable_pair_fails_every_row(tmp_path):
+    print("core schematic with its pair under other names, so no gm can be read")
+    core = (ROOT / "cells/dco_core.sp").read_text()
+    for name in PAIR:
+        core = re.sub(rf"^{name}\b", f"{name}A", core, flags=re.M | re.I)
+    figures, log = run_bench(tmp_path, project_cells(core))
+    assert_rows_fail(figures)
+    assert figures["startup_gain"] == [0]
+    assert "run 1:" not in log
+
+
+def test_failed_operating_point_fails_every_row(tmp_path):
+    print("core schematic with a branch that has no operating point")
+    core = (ROOT / "cells/dco_core.sp").read_text()
+    core = core.replace(".ends dco_core", "Rfault tank_p fault 1k\nBfault fault 0 I = ln(v(fault) - 5)\n.ends dco_core")
+    figures, log = run_bench(tmp_path, project_cells(core))
+    assert_rows_fail(figures)
+    assert figures["startup_gain"] == [0]
+    assert "no operating point" in log
+    assert "startup_largest_ohm" not in figures
+
+
+def test_dying_tank_fails_pushing(tmp_path):
+    print("stand-in core whose pair loses its supply 15 mV under nominal")
+    figures, log = run_bench(tmp_path, stand_in(DYING_FEED))
+    assert figures["startup_gain"][0] > 1
+    assert "run 3:" in log
+    assert figures["swing_supply_high_v"][0] > 0.8 * figures["swing_centre_v"][0]
+    assert figures["swing_supply_nominal_v"][0] > 0.8 * figures["swing_centre_v"][0]
+    assert figures["swing_supply_low_v"][0] < 0.8 * figures["swing_centre_v"][0]
+    assert "supply step window is dead" in log
+    for name in ("pushing_mhz_per_v", "pushing_up_mhz_per_v", "pushing_down_mhz_per_v"):
+        assert figures[name] == [1e6]
+
+
+def test_steady_tank_gives_pushing(tmp_path):
+    print("the same stand-in core with its pair on the IP supply")
+    figures, log = run_bench(tmp_path, stand_in(STEADY_FEED))
+    up, down = figures["pushing_up_mhz_per_v"][0], figures["pushing_down_mhz_per_v"][0]
+    print(f"pushing up {up:g}, down {down:g} MHz/V")
+    assert abs(up) < 1e5 and abs(down) < 1e5
+    assert figures["pushing_mhz_per_v"] == [pytest.approx(max(abs(up), abs(down)), rel=1e-4)]
