@@ -1,8 +1,9 @@
-"""DCO bench where the core does not run"""
+"""DCO bench start-up and pushing paths"""
 import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,12 +13,9 @@ KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 PAIR = ("XMN1", "XMN2", "XMP1", "XMP2")
 
-FAILING = {"startup_gain": lambda value: value < 1,
-           "f_lowest_ghz": lambda value: value > 3.92,
-           "f_highest_ghz": lambda value: value < 4.08,
-           "coarse_overlap_mhz": lambda value: value < 0,
-           "fine_span_steps": lambda value: value < 1,
-           "pushing_mhz_per_v": lambda value: value > 200}
+# rows that the dco bench feeds
+ROWS = [row for row in tomllib.loads((ROOT / "signoff/fuslo.limits.toml").read_text())["spec"]
+        if row["figure"].startswith("dco.")]
 
 HEADER = f"""* run at tt, 1.2 V, 27 C
 .lib {MODELS}/cornerMOSlv.lib mos_tt
@@ -139,10 +137,14 @@ def run_bench(folder, cells):
 
 
 def assert_rows_fail(figures):
-    for name, fails in FAILING.items():
+    assert len(ROWS) >= 6, "the limits file lists fewer dco rows than the bench feeds"
+    for row in ROWS:
+        name = row["figure"].split(".", 1)[1]
         assert name in figures, f"{name} was not printed"
         assert len(figures[name]) == 1, f"{name} was printed {len(figures[name])} times"
-        assert fails(figures[name][0]), f"{name} = {figures[name][0]} passes its row"
+        value = figures[name][0]
+        assert value < row.get("min", -float("inf")) or value > row.get("max", float("inf")), \
+            f"{name} = {value} passes row {row['name']}"
 
 
 def test_weak_pair_fails_every_row(tmp_path):
