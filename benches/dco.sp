@@ -303,7 +303,7 @@ repeat 1
       let shifts[2] = -0.03
       compose lengths values 11n 7n 7n
       compose settles values 8n 3.5n 3.5n
-      compose cycles values 10 10 10
+      let cycles = vector(3) * 0 + 10
       let step = 1.25p
     else
       let shifts = vector(length(codes)) * 0
@@ -391,7 +391,11 @@ repeat 1
       alter $pin dc = $&first_level
     end
 
-    echo "run $run: trap, step $&step s, $&stop s"
+    if $run = 3
+      echo "supply steps: trap, step $&step s, $&stop s"
+    else
+      echo "run $run: trap, step $&step s, $&stop s"
+    end
     tran $&step $&stop 0 $&step
     let codes = {$schedule}.codes
     let lengths = {$schedule}.lengths
@@ -415,8 +419,19 @@ repeat 1
     let tank = v(tank_p) - v(tank_n)
     let tank_abs = abs(tank)
 
-    * frequency, swing and steadiness in every slot
-    * A slot without its zero crossings reads 0 in all three.
+    * frequency and swing in every slot, and steadiness in the supply steps
+    * A slot without its zero crossings reads 0 in all three. The tuning plot reads the windows of
+    * the first two runs by their measure names, so the supply steps measure under others.
+    set rise_first = first_rise
+    set rise_last = last_rise
+    set peak = top
+    set trough = bottom
+    if $run = 3
+      set rise_first = step_first_rise
+      set rise_last = step_last_rise
+      set peak = step_top
+      set trough = step_bottom
+    end
     let frequency = vector(slots) * 0
     let swing = vector(slots) * 0
     let steady = vector(slots) * 0
@@ -425,23 +440,27 @@ repeat 1
       let from = starts[index] + settles[index]
       let cycle_count = cycles[index]
       let last = cycle_count + 1
-      let first_rise = 0
-      let last_rise = 0
-      meas tran first_rise when tank = 0 rise = 1 td = $&from
-      meas tran last_rise when tank = 0 rise = $&last td = $&from
-      if last_rise gt first_rise
-        let top = 0
-        let bottom = 0
-        let early_top = 1
-        let late_top = 0
-        let frequency[index] = cycle_count / (last_rise - first_rise)
-        meas tran top max tank from = $&first_rise to = $&last_rise
-        meas tran bottom min tank from = $&first_rise to = $&last_rise
-        let swing[index] = top - bottom
-        let middle = (first_rise + last_rise) / 2
-        meas tran early_top max tank from = $&first_rise to = $&middle
-        meas tran late_top max tank from = $&middle to = $&last_rise
-        let steady[index] = abs(late_top / early_top - 1) lt 0.05
+      let $rise_first = 0
+      let $rise_last = 0
+      meas tran $rise_first when tank = 0 rise = 1 td = $&from
+      meas tran $rise_last when tank = 0 rise = $&last td = $&from
+      let window_start = $rise_first
+      let window_end = $rise_last
+      if window_end gt window_start
+        let $peak = 0
+        let $trough = 0
+        let frequency[index] = cycle_count / (window_end - window_start)
+        meas tran $peak max tank from = $&window_start to = $&window_end
+        meas tran $trough min tank from = $&window_start to = $&window_end
+        let swing[index] = $peak - $trough
+        if $run = 3
+          let middle = (window_start + window_end) / 2
+          let early_top = 1
+          let late_top = 0
+          meas tran early_top max tank from = $&window_start to = $&middle
+          meas tran late_top max tank from = $&middle to = $&window_end
+          let steady[index] = abs(late_top / early_top - 1) lt 0.05
+        end
       end
       let index = index + 1
     end

@@ -3,12 +3,16 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc/plots"))
+
+import tuning_curves  # noqa: E402
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 PAIR = ("XMN1", "XMN2", "XMP1", "XMP2")
@@ -123,7 +127,7 @@ def run_bench(folder, cells):
     shutil.copy(spiceinit, folder / ".spiceinit")
     (folder / "cells.spice").write_text(cells)
     bench = (ROOT / "benches/dco.sp").read_text().split("\n", 1)[1]
-    (folder / "run.sp").write_text(HEADER + bench)
+    (folder / "run.sp").write_text(HEADER + "\n".join(line.lstrip() for line in bench.splitlines()) + "\n")
     print(f"running the dco bench in {folder}", flush=True)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
                           env=dict(os.environ, PDK="ihp-sg13g2"))
@@ -183,7 +187,7 @@ def test_dying_tank_fails_pushing(tmp_path):
     print("stand-in core whose pair loses its supply 15 mV under nominal")
     figures, log = run_bench(tmp_path, stand_in(DYING_FEED))
     assert figures["startup_gain"][0] > 1
-    assert "run 3:" in log
+    assert "supply steps:" in log
     assert figures["swing_supply_high_v"][0] > 0.8 * figures["swing_centre_v"][0]
     assert figures["swing_supply_nominal_v"][0] > 0.8 * figures["swing_centre_v"][0]
     assert figures["swing_supply_low_v"][0] < 0.8 * figures["swing_centre_v"][0]
@@ -199,3 +203,8 @@ def test_steady_tank_gives_pushing(tmp_path):
     print(f"pushing up {up:g}, down {down:g} MHz/V")
     assert abs(up) < 1e5 and abs(down) < 1e5
     assert figures["pushing_mhz_per_v"] == [pytest.approx(max(abs(up), abs(down)), rel=1e-4)]
+
+    # the tuning plot still finds the first two runs in the log
+    print("reading the log as the tuning plot does")
+    found = tuning_curves.parse_dco_log(log, (tmp_path / "run.sp").read_text())
+    assert len(found["coarse_hz"]) == 32 and len(found["inter_hz"]) == 8
