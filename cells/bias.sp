@@ -1,17 +1,28 @@
-* Resistor-referenced bias
+* Temperature-compensated bias
 
 .subckt bias ibias vdd vss
 
 * Beta multiplier core
-* The rppd reference sets about 25 uA a branch through the 4:1 NMOS ratio.
+* The rppd reference sets about 25 uA a branch through the 4:1 NMOS ratio, and this current rises with temperature.
 XMP1 pgate pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1      ; diode, long for mirror matching
 XMP2 ngate pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1      ; mirrors the core current
-XMN1 ngate ngate vss vss sg13_lv_nmos w=8u l=1u ng=4 m=1      ; moderate inversion, so the current rises with temperature
+XMN1 ngate ngate vss vss sg13_lv_nmos w=8u l=1u ng=4 m=1      ; moderate inversion
 XMN2 pgate ngate source vss sg13_lv_nmos w=8u l=1u ng=4 m=4   ; four units of XMN1
-XRREF source vss vss rppd w=1u l=13u                          ; about 3.5 kohm, sets the current
+XRREF source vss vss rppd w=1u l=13u                          ; about 3.5 kohm, sets the core current
 
-* Output mirror
-XMP3 ibias pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=4      ; 4:1 to XMP1 gives 100 uA
+* Gate-source reference
+* XMN3 carries a copy of the core current, and the follower XMN4 holds its gate-source voltage across XRGS.
+* The core current rises with temperature about as fast as the threshold falls, so ref moves by less than 20 mV from -40 to 125 C.
+XMP4 sense pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1      ; copy of the core current
+XMN3 sense ref vss vss sg13_lv_nmos w=8u l=1u ng=4 m=1        ; same unit and current as XMN1, so ref tracks ngate
+XMN4 mirror sense ref vss sg13_lv_nmos w=8u l=0.5u ng=4 m=1   ; follower, wide so XMP4 keeps 0.24 V at ss and -40 C
+XRGS ref vss vss rppd w=1u l=65u                              ; about 18 kohm, 20 uA
+XMP5 mirror mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=2    ; two units, low enough gate drive to keep XMN4 saturated at ss and -40 C
+XMP6 ibias mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=8     ; 4:1 to XMP5, about 80 uA
+
+* Output sum
+* The reference branch alone falls by about 5% over temperature, and half a unit of the rising core current levels the sum.
+XMP3 ibias pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1      ; half of XMP1, 10 to 17 uA
 
 * Start-up
 * The start node is held up by a copy of the core current, so the injector is off while the core runs.
@@ -24,6 +35,9 @@ XMPI ngate start vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; injects into the
 CWPG pgate vss 5f
 CWNG ngate vss 3f
 CWSRC source vss 2f
+CWSN sense vss 2f
+CWREF ref vss 2f
+CWMR mirror vss 3f
 CWST start vss 1f
 CWIB ibias vss 20f   ; route to the driver
 
