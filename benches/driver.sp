@@ -46,6 +46,9 @@ Cpad_n out_n 0 0.3p
 
 .control
 set num_threads=1
+
+* Keep the bias output current
+save all @n.xdriver.xmnd.nsg13_lv_nmos[ids]
 tran 1p 24n 0 2.5p
 
 * Settling windows
@@ -63,6 +66,7 @@ meas tran idrv_a avg idrv from=12n to=18n
 meas tran idrv_b avg idrv from=18n to=24n
 meas tran ibias_b avg ibias_supply from=18n to=24n
 meas tran ibuffer_b avg ibuffer from=18n to=24n
+meas tran ibias_out_b avg @n.xdriver.xmnd.nsg13_lv_nmos[ids] from=18n to=24n
 meas tran vd_max max vd from=18n to=24n
 meas tran vd_min min vd from=18n to=24n
 let tank_a = tank_max_a - tank_min_a
@@ -72,6 +76,7 @@ let tank_mvppd = 1000 * tank_b
 let driver_ma = 1000 * idrv_b
 let bias_ma = 1000 * ibias_b
 let buffer_ma = 1000 * ibuffer_b
+let bias_out_ua = 1e6 * ibias_out_b
 
 * Check the oscillator and the bias
 * A dying tank or a dead bias still gives crossings, so both are checked before any edge is timed.
@@ -135,6 +140,7 @@ echo "period_ps = $&period_ps"
 echo "driver_ma = $&driver_ma"
 echo "bias_ma = $&bias_ma"
 echo "buffer_ma = $&buffer_ma"
+echo "bias_out_ua = $&bias_out_ua"
 quit 0
 .endc
 
