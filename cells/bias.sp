@@ -13,6 +13,7 @@ XRREF source vss vss rppd w=1u l=13u                          ; about 3.5 kohm, 
 * Gate-source reference
 * XMN3 carries a copy of the core current, and the follower XMN4 holds its gate-source voltage across XRGS.
 * The core current rises with temperature about as fast as the threshold falls, so ref moves by less than 20 mV from -40 to 125 C.
+* The loop through XMN3 and XMN4 needs no capacitor, since its phase margin is near 90 degrees at every corner.
 XMP4 sense pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1      ; copy of the core current
 XMN3 sense ref vss vss sg13_lv_nmos w=8u l=1u ng=4 m=1        ; same unit and current as XMN1, so ref tracks ngate
 XMN4 mirror sense ref vss sg13_lv_nmos w=8u l=0.5u ng=4 m=1   ; follower, wide so XMP4 keeps 0.24 V at ss and -40 C
@@ -22,7 +23,7 @@ XMP6 ibias mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=8     ; 4:1 to XMP5, abo
 
 * Output sum
 * The reference branch alone falls by about 5% over temperature, and half a unit of the rising core current levels the sum.
-XMP3 ibias pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1      ; half of XMP1, 10 to 17 uA
+XMP3 ibias pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1      ; half of XMP1, 10 to 17 uA at tt from -40 to 125 C
 
 * Start-up
 * The start node is held up by a copy of the core current, so the injector is off while the core runs.
