@@ -13,7 +13,7 @@ XRREF source vss vss rppd w=1u l=13u                          ; about 3.5 kohm, 
 * Gate-source reference
 * XMN3 carries a copy of the core current, and the follower XMN4 holds its gate-source voltage across XRGS.
 * The core current rises with temperature about as fast as the threshold falls, so ref moves by less than 20 mV from -40 to 125 C.
-* The loop through XMN3 and XMN4 needs no capacitor, since its phase margin is near 90 degrees at every corner.
+* The loop through XMN3 and XMN4 needs no capacitor, since its phase margin is above 80 degrees at every corner.
 XMP4 sense pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1      ; copy of the core current
 XMN3 sense ref vss vss sg13_lv_nmos w=8u l=1u ng=4 m=1        ; same unit and current as XMN1, so ref tracks ngate
 XMN4 mirror sense ref vss sg13_lv_nmos w=8u l=0.5u ng=4 m=1   ; follower, wide so XMP4 keeps 0.24 V at ss and -40 C
