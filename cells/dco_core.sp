@@ -11,14 +11,16 @@
 * (layout/dco_core.py), and the benches simulate its extraction, so it holds no wiring.
 
 * cross-coupled pairs
-XMN1 tank_p tank_n vss vss sg13_lv_nmos w=48u l=0.13u ng=24 $ gmn + gmp of 12.5 mS at ss for a loop gain of 2.7 at code 0
-XMN2 tank_n tank_p vss vss sg13_lv_nmos w=48u l=0.13u ng=24
-XMP1 tank_p tank_n vdd vdd sg13_lv_pmos w=72u l=0.13u ng=24 $ 1.5 times the NMOS width to centre the common mode
-XMP2 tank_n tank_p vdd vdd sg13_lv_pmos w=72u l=0.13u ng=24
+XMN1 tank_p tank_n tail vss sg13_lv_nmos w=100u l=0.13u ng=40 $ loop gain above 2.1 at ss and -40 C, code 0, over the tail's drop
+XMN2 tank_n tank_p tail vss sg13_lv_nmos w=100u l=0.13u ng=40
+XMP1 tank_p tank_n vdd vdd sg13_lv_pmos w=100u l=0.13u ng=40 $ equal to the NMOS: the most gm for the pair's capacitance
+XMP2 tank_n tank_p vdd vdd sg13_lv_pmos w=100u l=0.13u ng=40
 
-* fixed tank capacitance
-XCX1 tank_p tank_n cap_cmim w=4.85u l=4.85u $ centres the range on the extracted core, ff top and ss bottom about 32 MHz inside their limits
-XCX2 tank_n tank_p cap_cmim w=4.85u l=4.85u
+* pair tail
+* The NMOS sources return to vss through about 43 ohm. The drop grows with the pair's current,
+* so the strong corners leave the rails' limit and push less (-1269 to -620 MHz/V at ff).
+XRT1 tail vss vss rppd w=8u l=2.4u $ 87 ohm each, flat over temperature, about 2.5 mA at ff and 125 C
+XRT2 tail vss vss rppd w=8u l=2.4u
 
 * intermediate bank, one switch to ground a side
 * The off switch node has no DC path of its own. A resistor to the complement of the gate
