@@ -39,10 +39,23 @@ LINE_IN = 5.0
 LINE_OUT = 8.0
 LINE_MID = (LINE_IN + LINE_OUT) / 2
 
-# MOS pairs: 24 fingers at the kit's contacted pitch
+# cross-coupled pairs at the kit's contacted pitch, widths as in the schematic
 FINGER_PITCH = 0.51
-PAIR_FINGERS = 24
+PAIR_FINGERS = 40
 PAIR_START = 2.5
+NMOS_WIDTH = 100.0
+PMOS_WIDTH = 100.0
+NMOS_FINGER = NMOS_WIDTH / PAIR_FINGERS
+PMOS_FINGER = PMOS_WIDTH / PAIR_FINGERS
+
+# pair rows: tie strip to NMOS, NMOS to PMOS for the gate bars and crossings, PMOS to well tie
+TIE_TO_NMOS = 0.5
+PAIR_GAP = 2.4
+PMOS_TO_WELL_TIE = 0.8
+
+# pair tail, one rppd a side from the tail strap to vss
+TAIL_WIDTH = 8.0
+TAIL_LENGTH = 2.4
 
 # bank cells
 VSS_BUS = (6.0, 6.6)
@@ -226,6 +239,28 @@ def rhigh(block, name, u, y, length, ends):
     return body1 + 0.28
 
 
+def rppd(block, name, u, y, width, length, ends):
+    """rppd from (u, y) upward, width along u; returns the centres of the lower and upper head contacts.
+
+    Unlike rhigh it has no nSD, which Magic's extraction needs to tell the two apart.
+    """
+    head = 0.43
+    body0, body1 = y + head, y + head + length
+    top = body1 + head
+    block.box(GATPOLY, u, y, u + width, body0)
+    block.box(GATPOLY, u, body1, u + width, top)
+    block.box(POLYRES, u, body0, u + width, body1)
+    block.box(SALBLOCK, u - 0.2, body0, u + width + 0.2, body1)
+    block.box(PSD, u - 0.18, y - 0.18, u + width + 0.18, top + 0.18)
+    block.box(EXTBLOCK, u - 0.2, y - 0.18, u + width + 0.2, top + 0.18)
+    centres = (y + 0.15, body1 + 0.28)
+    for centre in centres:
+        contacts(block, u + 0.07, centre - 0.08, u + width - 0.07, centre + 0.08)
+        block.box(METAL1, u + 0.02, centre - 0.13, u + width - 0.02, centre + 0.13)
+    block.placed("rppd", name, f"w={width:g}u l={length:g}u at u={u:.2f}, y={y:.2f}, {ends[0]} to {ends[1]}")
+    return centres
+
+
 def ptap(block, u0, y0, u1, y1):
     """Substrate tie: Activ in pSD, contacted along its length, under Metal1."""
     block.box(ACTIV, u0, y0, u1, y1)
@@ -299,26 +334,35 @@ def bank_cell(block, y, pitch, name, nets, mim_size, fingers, res_length, shunt)
     return (gates[0], gate_y), (far, res_y)
 
 
-def pair_device(block, name, bottom, finger_width, nets, straps, bar_y):
-    """One device of a cross-coupled pair; returns its far end.
+def pair_straps(finger_width):
+    """Lower and upper Metal2 strap across a pair device, from its bottom."""
+    middle = finger_width / 2
+    return (0.1, middle - 0.125), (middle + 0.125, finger_width - 0.1)
 
-    straps gives, from the device's bottom, the source and drain via rows and the drain strap's
-    lower and upper edges. The drain strap drops through a via stack into the tank line above it.
+
+def pair_device(block, name, bottom, finger_width, nets, bar_y):
+    """One device of a cross-coupled pair; returns its far end and its source strap.
+
+    An NMOS has its source strap below the drain strap, a PMOS above it. The drain strap drops
+    through a via stack into the tank line above it. The source strap is left to the caller.
     """
     drain_net, gate_net, source_net = nets
-    source_y, drain_y, strap_low, strap_high = straps
     pmos = source_net == "vdd"
+    lower, upper = pair_straps(finger_width)
+    source, drain = (upper, lower) if pmos else (lower, upper)
+    source_y = snap(bottom + sum(source) / 2)
+    drain_y = snap(bottom + sum(drain) / 2)
     sources, drains, gates, end = mos(block, name, PAIR_START, bottom, finger_width, PAIR_FINGERS, pmos=pmos)
     print(f"        drain {drain_net}, gate {gate_net}, source {source_net}", flush=True)
-    for source in sources:
-        via_array(block, "Via1", source, bottom + source_y)
-    for drain in drains:
-        via_array(block, "Via1", drain, bottom + drain_y)
-    block.box(METAL2, PAIR_START, bottom + strap_low, end, bottom + strap_high)
-    via_stack(block, LINE_MID, bottom + drain_y, 2, 5, columns=5, rows=2)
-    via_array(block, "TopVia1", LINE_MID, bottom + drain_y, columns=2)
+    for strip in sources:
+        via_array(block, "Via1", strip, source_y)
+    for strip in drains:
+        via_array(block, "Via1", strip, drain_y)
+    block.box(METAL2, PAIR_START, bottom + drain[0], end, bottom + drain[1])
+    via_stack(block, LINE_MID, drain_y, 2, 5, columns=5, rows=2)
+    via_array(block, "TopVia1", LINE_MID, drain_y, columns=2)
     gate_bar(block, gates, bar_y)
-    return end
+    return end, (bottom + source[0], bottom + source[1])
 
 
 def edge_port(block, name, y):
@@ -392,23 +436,23 @@ def draw():
     ptap(block, -EDGE + RING, tie_y, EDGE - RING, tie_y + 0.6)
 
     # cross-coupled pairs, drains up into their own line
-    n_bottom = tie_y + 1.1
-    n_top = n_bottom + 2.0
-    p_bottom = n_top + 2.4
-    p_top = p_bottom + 3.0
+    n_bottom = tie_y + 0.6 + TIE_TO_NMOS
+    n_top = n_bottom + NMOS_FINGER
+    p_bottom = n_top + PAIR_GAP
+    p_top = p_bottom + PMOS_FINGER
+    tie_bottom = p_top + PMOS_TO_WELL_TIE
     gate_a, gate_b = p_bottom - 0.75, n_top + 0.75
     for side in (-1, 1):
         block.side = side
         nets = (f"tank_{sides[side]}", f"tank_{sides[-side]}")
-        pair_device(block, f"N{sides[side].upper()}", n_bottom, 2.0, nets + ("vss",), (0.5, 1.5, 1.1, 1.9),
-                    n_top + 0.18)
-        end = pair_device(block, f"P{sides[side].upper()}", p_bottom, 3.0, nets + ("vdd",), (2.25, 0.75, 0.1, 1.35),
-                          p_bottom - 0.48)
+        _, tail = pair_device(block, f"N{sides[side].upper()}", n_bottom, NMOS_FINGER, nets + ("tail",), n_top + 0.18)
+        end, supply = pair_device(block, f"P{sides[side].upper()}", p_bottom, PMOS_FINGER, nets + ("vdd",),
+                                  p_bottom - 0.48)
 
-        # both gates, and vss into the ring
+        # both gates
         block.box(METAL1, PAIR_START, n_top + 0.18, end, p_bottom - 0.18)
-        via_array(block, "Via1", EDGE - RING / 2, n_bottom + 0.5, rows=2)
     pair_end = end
+    well = pair_end + 1.0 + 0.31
 
     # the gates cross to the other tank line, on Metal3 from the left and Metal4 from the right
     block.side = -1
@@ -421,33 +465,37 @@ def draw():
     block.side = -1
     via_stack(block, LINE_MID, gate_b, 4, 6)
 
-    # supply straps across both halves
+    # tail resistors beside the NMOS devices
+    # They stand clear of the well and grow upward with their length, so only the block's height follows it.
+    # Their pSD starts 0.31 um above the tie strip's, which they would otherwise notch.
+    tail_u = well + 0.5
+    tail_y = n_bottom + 0.1
+    tail_end = tail_u + TAIL_WIDTH
+    tail_vias = math.floor((TAIL_WIDTH - 0.4) / 0.41) + 1
+    for side, number in ((-1, 1), (1, 2)):
+        block.side = side
+        tail_head, vss_head = rppd(block, f"RT{number}", tail_u, tail_y, TAIL_WIDTH, TAIL_LENGTH, ("tail", "vss"))
+        via_array(block, "Via1", tail_u + TAIL_WIDTH / 2, tail_head, columns=tail_vias)
+    top = max(tie_bottom + 0.6 + 0.31 + 0.5, vss_head + 1.0) + RING
+
+    # tail strap joining both NMOS sources, widened below the devices for the pair's current
     block.side = 1
-    block.box(METAL2, -EDGE, n_bottom + 0.1, EDGE, n_bottom + 0.85)
-    block.box(METAL2, -EDGE, p_bottom + 1.6, EDGE, p_bottom + 2.9)
+    block.box(METAL2, -tail_end, tie_y + 0.3, tail_end, tail[1])
+
+    # vdd strap across both halves
+    block.box(METAL2, -EDGE, supply[0], EDGE, supply[1])
 
     # well tie above the PMOS pair, strapped to vdd
-    tie_bottom = p_top + 0.8
     ntap(block, -pair_end - 1.0, tie_bottom, pair_end + 1.0, tie_bottom + 0.6)
     for x in (-pair_end, 0.0, pair_end):
         via_array(block, "Via1", x, tie_bottom + 0.3, columns=3)
-        block.box(METAL2, x - 0.4, p_bottom + 2.9, x + 0.4, tie_bottom + 0.5)
-    well = pair_end + 1.0 + 0.31
+        block.box(METAL2, x - 0.4, supply[1], x + 0.4, tie_bottom + 0.5)
     block.box(NWELL, -well, p_bottom - 0.31, well, tie_bottom + 0.6 + 0.31)
 
-    # fixed MIMs across the tank, each top plate on one line and bottom plate on the other
-    fixed = 4.85
-    centre_low = tie_bottom + 0.6 + 0.8 + 0.6 + fixed / 2
-    centre_high = centre_low + fixed + 1.5
-    for side, centre in ((-1, centre_high), (1, centre_low)):
+    # vss heads of the tail resistors up into the ring's top side
+    for side in (-1, 1):
         block.side = side
-        tank, other = f"tank_{sides[side]}", f"tank_{sides[-side]}"
-        mim(block, f"X{sides[side].upper()}", 0.0, centre, (fixed, fixed), tank, other)
-        block.box(TOPMETAL1, 0.0, centre - fixed / 2 + 0.55, LINE_IN, centre + fixed / 2 - 0.55)
-        block.box(METAL5, -fixed / 2 - 0.6, centre - fixed / 2 - 0.6, -LINE_MID - 0.8, centre + fixed / 2 + 0.6)
-        for offset in (-1.5, 0.0, 1.5):
-            via_array(block, "TopVia1", -LINE_MID, centre + offset)
-    top = centre_high + fixed / 2 + 0.6 + 0.8 + RING
+        block.box(METAL1, tail_u + 0.02, vss_head - 0.13, tail_end - 0.02, top - RING / 2)
 
     # tank lines, equal on both sides, ports at the top edge where the coil joins
     line_bottom = fine_base + 0.6
@@ -459,7 +507,7 @@ def draw():
     # substrate ring and supply ports
     ring(block, -EDGE, 0.0, EDGE, top)
     block.side = -1
-    block.label(METAL2, "vdd", EDGE - RING, p_bottom + 1.6, EDGE, p_bottom + 2.9)
+    block.label(METAL2, "vdd", EDGE - RING, supply[0], EDGE, supply[1])
     block.side = 1
     block.label(METAL1, "vss", -1.0, 0.0, 1.0, RING)
     width, height = 2 * EDGE, top

@@ -25,9 +25,26 @@ def test_layout_places_every_schematic_device():
     devices = [line for line in schematic if line[:1] == "X"]
     wanted = {"mim": sum("cap_cmim" in line for line in devices),
               "rhigh": sum("rhigh" in line for line in devices),
+              "rppd": sum("rppd" in line for line in devices),
               "nmos": sum("sg13_lv_nmos" in line for line in devices),
               "pmos": sum("sg13_lv_pmos" in line for line in devices)}
     assert dco_core.draw().count == wanted
+
+
+def test_rppd_is_p_doped_poly_of_its_size():
+    print("drawing one rppd and reading its layers back")
+    block = dco_core.Block("rppd")
+    dco_core.rppd(block, "RT", 1.0, 2.0, 8.0, 2.4, ("tail", "vss"))
+    layers = {}
+    for polygon in block.cell.polygons:
+        layers.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
+    body = layers[dco_core.POLYRES][0].bounding_box()
+    assert body[1][0] - body[0][0] == pytest.approx(8.0)
+    assert body[1][1] - body[0][1] == pytest.approx(2.4)
+    assert dco_core.NSD not in layers
+    for layer in (dco_core.PSD, dco_core.SALBLOCK, dco_core.EXTBLOCK):
+        assert layer in layers
+    assert block.count == {"rppd": 1}
 
 
 def test_fine_cells_fill_their_columns_once():
