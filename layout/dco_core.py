@@ -449,7 +449,7 @@ def draw():
         end, supply = pair_device(block, f"P{sides[side].upper()}", p_bottom, PMOS_FINGER, nets + ("vdd",),
                                   p_bottom - 0.48)
 
-        # both gates
+        # join both gate bars
         block.box(METAL1, PAIR_START, n_top + 0.18, end, p_bottom - 0.18)
     pair_end = end
     well = pair_end + 1.0 + 0.31
@@ -465,9 +465,9 @@ def draw():
     block.side = -1
     via_stack(block, LINE_MID, gate_b, 4, 6)
 
-    # tail resistors beside the NMOS devices
+    # place the tail resistors beside the NMOS devices
     # They stand clear of the well and grow upward with their length, so only the block's height follows it.
-    # Their pSD starts 0.31 um above the tie strip's, which they would otherwise notch.
+    # Their pSD is kept at least 0.31 um (pSD.b) above the tie strip's.
     tail_u = well + 0.5
     tail_y = n_bottom + 0.1
     tail_end = tail_u + TAIL_WIDTH
@@ -478,11 +478,11 @@ def draw():
         via_array(block, "Via1", tail_u + TAIL_WIDTH / 2, tail_head, columns=tail_vias)
     top = max(tie_bottom + 0.6 + 0.31 + 0.5, vss_head + 1.0) + RING
 
-    # tail strap joining both NMOS sources, widened below the devices for the pair's current
+    # join both NMOS sources on the tail strap, widened below the devices for the pair's current
     block.side = 1
     block.box(METAL2, -tail_end, tie_y + 0.3, tail_end, tail[1])
 
-    # vdd strap across both halves
+    # run the vdd strap across both halves
     block.box(METAL2, -EDGE, supply[0], EDGE, supply[1])
 
     # well tie above the PMOS pair, strapped to vdd
@@ -492,7 +492,7 @@ def draw():
         block.box(METAL2, x - 0.4, supply[1], x + 0.4, tie_bottom + 0.5)
     block.box(NWELL, -well, p_bottom - 0.31, well, tie_bottom + 0.6 + 0.31)
 
-    # vss heads of the tail resistors up into the ring's top side
+    # take the resistors' vss heads up into the ring's top side
     for side in (-1, 1):
         block.side = side
         block.box(METAL1, tail_u + 0.02, vss_head - 0.13, tail_end - 0.02, top - RING / 2)
