@@ -10,9 +10,9 @@
 
 * leakage-only nodes
 * The divider's clocked nodes keep no DC path but leakage while its clock stands still. At ss and
-* -40 C that leakage is too small for the solver, and the operating point stops on a singular
-* matrix. A 10 GOhm shunt on every node sets them, and it adds 0.1 nS to a tank loss of about 2 mS.
-.option rshunt=1e10
+* -40 C, and at ff and 125 C with the tank's common mode near 0.71 V, the solver then stops on a
+* singular matrix. A 1 GOhm shunt on every node sets them, and it adds 1 nS to a tank loss of 2 mS.
+.option rshunt=1e9
 
 * supplies, one IP supply on three pins
 Vcore vdd_core 0 dc {vdd} pwl(0 {vdd} 1 {vdd})

@@ -52,6 +52,45 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **Vectors lost in the control block.** `alter @vcode[pwl]` reads `[pwl]` as a vector index, so `alter vcode pwl = vector` is used. Vectors made with `let` leave the current plot after `tran`, so the code schedule is built in a plot of its own and read back by its plot name. `rusage cputime` prints nothing in this ngspice, and the benches print `rusage time`.
 
+**Operating point failed at ss_cold.** The dco bench's operating point failed at ss, 1.14 V and -40 C: gmin stepping, source stepping and the transient op stopped on a singular matrix, and every node read NaN. ngspice named the internal node of an rhigh bias resistor, but the resistor was not the cause. With res_typ and cap_typ the op still failed, mos_tt at -40 C and mos_ss at -30 C and above converged, and it failed with the core removed and converged with the divider removed. The divider alone, with its clock held low, failed at ss and -40 C and converged at tt -40 C, ss -20 C, ss 27 C and ff -40 C. With the clock stopped, its TSPC stages hold nodes that only leakage defines, and an off 0.3 um NMOS leaks 4.4 fA at ss and -40 C against 135 fA at 27 C, while the kit's transistor models add no gmin. The bench now sets rshunt=1e10, a 10 Gohm shunt on every node (1e12 was enough on the divider alone and 1e13 was not). It adds 0.1 nS to a tank loss of 2 to 3 mS and moved no tt figure by more than 0.04 MHz.
+
+**Start-up gain.** The bench prints startup_gain = G_neg / G_loss at code (0, 0, 0). G_neg is (gm_n + gm_p) / 2 from the .op, each gm the mean of its two devices, and G_loss is Re(1/Z) + G_neg at the Im Z = 0 crossing of the .ac with a 1 A probe across the tank, so it holds the coil, the banks and the pair's own output conductance. layout/merge_fingers.py names each merged device after the one schematic instance with the same model, nets, width and length, so both netlists call the pair XMN1, XMN2, XMP1 and XMP2. A gm that can't be read gives a gain of 0.
+
+**Pushing run.** A third transient holds the codes that give 4.000 GHz (the coarse code from the range run, the intermediate code nearest 4.000 GHz at fine 16, and the fine code that the mean fine step puts on 4.000 GHz) and moves all three supply pins and the code levels to +30 mV, nominal and -30 mV. Each window measures 10 cycles after 8 ns for the first window and 3.5 ns for the others, and fails if its swing is under 80% of the centre swing or its two halves differ by more than 5%. A scratch run at tt showed the frequency flat to 10 kHz within 0.5 ns of each step.
+
+**A supply shift of zero was lost.** ngspice's compose read "0 -0.03" as the single value -0.03, so the down slope divided by zero. The stand-in test caught it, and the shifts are now set element by element.
+
+**Last pushing window ran past the run.** In the first tt run the last supply window's eleventh rise fell after the end of the run, so that window read no swing and the bench printed 1e6 MHz/V. The windows are now 11, 7 and 7 ns.
+
+**Span windows caught the start-up at ss_cold.** The span run's first slot caught the tank at 0.28 V while it still grew at 1.25 per ns, so every span window was marked dead and fine_span read 0. That slot is now 10 ns, measured from 8 ns.
+
+**A failed transient printed a passing span.** With the old deck at ss_cold, the failed transient still printed fine_span_steps = 1. Every row figure now starts at a failing value and is printed once at the end, from the runs that finished.
+
+## Start-up and supply pushing
+
+**The first core barely started at the cold crossing and pushed hard.** The first core (a 48u/72u pair straight on the rails, 3 nH, 4.85 um fixed MIMs) gave a start-up gain of 1.66 at ss_cold against 2.0 at least, and moved -924, -682, -928, -1269 and -816 MHz/V at tt, ss, ss_cold, ff and ff_hot at the codes that hold 4.000 GHz (dco bench on the extracted core). At ss_cold the pair sits at a common mode of 0.566 V, near its threshold, and its gm is 3.3 mS against 6.6 mS at ss. The model puts 100 uV of supply noise through -930 MHz/V at 0.74 ps against 0.5 ps ("Loop model" above), and the row holds only below about 700 MHz/V.
+
+**What sets the pushing.** These figures come from scratch decks outside the benches: the extracted netlist of the first core with its pair, tail and fixed MIMs edited, the coil, the coarse bank and the DCO buffer, with the codes from level sources, .op and .ac at (0, 0, 0) for the start-up gain and three 24 ns transients at 1.25 ps steps for the pushing at code (16, 1, 16).
+- The small-signal resonance at (16, 1, 16) moved -252 MHz/V at tt and -553 MHz/V at ss_cold, against -905 MHz/V in oscillation at tt, so most of the pushing comes from the swing. The pair's swing is held by the rails (2.58 Vppd at tt, each node from -0.05 to 1.24 V), so it grows with the supply (2.501, 2.578 and 2.655 Vppd at -30, 0 and +30 mV), and the pair's large-signal capacitance grows with it.
+- Device by device at the operating point, per 60 mV of supply, the NMOS gate capacitance rose from 17.1 to 18.1 fF and the PMOS from 27.9 to 28.7 fF at tt, from 11.6 to 14.2 fF and 21.1 to 23.7 fF at ss_cold (near threshold) and by 0.6 and 0.5 fF at ff. The junctions moved by 0.1 fF or less.
+- The coarse varactors carry the rest. With the coarse bank replaced by a linear 400 fF a side, the pushing fell from -905 to -684 MHz/V at tt and to -607 MHz/V at ss_cold. The DCO buffer adds little (-920 MHz/V without it).
+
+**Attempts.** Start-up gain at ss_cold from the .ac, pushing as the larger of the two steps at (16, 1, 16), from the scratch decks above (ideal resistors where the tail has an ohm value, kit rppd where it names one):
+
+| attempt | pair N / P (um) | tail | fixed MIM | coarse unit, coil | gain at ss_cold | pushing, MHz/V (tt / ss / ff / ss_cold / ff_hot) |
+|---|---|---|---|---|---|---|
+| first core | 48 / 72 | none | 4.85 um | 3.78u, 3 nH | 1.66 | -905 / -652 / -1212 / not run / not run |
+| 1 NMOS tail | 48 / 72 | 20 and 40 ohm | 4.85 um | 3.78u, 3 nH | 1.59, 1.53 | ff only: -669, -520 |
+| 2 wider pair and tail | 72 / 108 | 30 ohm | 4.85 um | 3.78u, 3 nH | 2.13 | -584 / -520 / -621 / -632 / -471 |
+| 3 tail on both sides | 72 / 108 | 30 ohm NMOS, 30 ohm PMOS | 4.85 um | 3.78u, 3 nH | 1.97 | -427 / not run / -400 / -528 / not run |
+| 4 wider, larger tail | 84 / 126 | 50 ohm | 4.85 um | 3.78u, 3 nH | 2.23 | -513 / not run / -504 / -585 / not run |
+| 5 rppd tail | 80 / 120 | 2 rppd 8u x 2.4u | 4.85 um | 3.78u, 3 nH | 2.07 | -531 / -490 / -553 / -588 / -429 |
+| 6 equal pair, no fixed MIM | 96 / 96 (104 / 104) | 2 rppd 10u x 2u | none | 3.78u, 3 nH | 2.32 (2.45) | -698 / -637 / -751 / -771 / -570 |
+| 7 range restored | 96 / 96 | 2 rppd 8u x 2.4u | none | 4.42u, 2.9 nH | 2.11 | -614 / -587 / -623 / -711 / -480 |
+| 8 kept | 100 / 100 | 2 rppd 8u x 2.4u | none | 4.5u, 2.8 nH | 2.14 | -615 / -591 / -621 / -715 / -480 |
+
+The NMOS tail lifts the strong corners off the rails: at ff the running frequency at (16, 1, 16) rose by 160 MHz with 20 ohm, and the pushing halved. The tail's drop cuts the cold crossing's overdrive too, so the pair was widened, and a 1:1 pair gives the same gain at ss_cold as 80u/120u with 35 MHz less capacitance. At ss_cold the pair is not on the rails, and its pushing stays near -600 MHz/V whatever the tail (attempts 2, 4 and 5), while the tail on the PMOS side as well (attempt 3) took it to -528 MHz/V but left the gain under 2.0. The wider pair's capacitance compressed the range, so the fixed MIMs were removed, the coarse unit widened from 3.78u to 4.5u and the coil lowered to 2.8 nH at the same Q of 10, which keeps the lowest frequency at 3.87 GHz or less and the highest at 4.12 GHz or more at the five corners in these decks. The stretch goal of 200 MHz/V is not reached by any of them. A tail current from the bias block would hold the strong corners tighter, but it puts the bias block's noise on the tank and needs headroom that the cold crossing doesn't have (row X1 of the design review).
+
 ## Drawn core
 
 The figures of the drawn core against its schematic, at each corner:
@@ -79,6 +118,12 @@ The schematic column is the clean-clone CI run of commit b034293, with 20 fF a s
 **Each finger extracted as its own device.** Magic gives one device a finger, so the pair came out as 96 transistors in place of 4 and would have made the whole transistor loop about a third slower. layout/merge_fingers.py merges the fingers of each device (same model, length, gate, bulk and pair of diffusion nets) into one with their widths, junction areas and perimeters added and ng set to their count, and signoff simulates that netlist after checking that it matches the schematic and keeps Magic's capacitance.
 
 **Resistor length was not a slip that LVS misses.** The first layout fault drew the intermediate bias resistors 1 um long in place of 10 um, and LVS refused it on the resistor lengths. The layout fault is now a line width, which changes only parasitics.
+
+**Redrawn pair over an rppd tail.** The pair is now 40 fingers of 2.5 um for each device, and the NMOS source strap on Metal2 has become the tail strap that joins both sources, with one rppd (8u by 2.4u) a side from it to the ring. The resistors stand beside the NMOS devices, clear of the NWell, and grow upward with their length, and their pSD keeps 0.31 um (pSD.b) from the tie strip's. The fixed MIMs are gone, and the block is 98.00 by 73.81 um (7244 um2, from 8537 um2). Each tank line now couples about 20 fF to the tail net in place of vss, mostly through the NMOS drain strips under the tail strap, and 15.1 fF to vss, 23.9 fF to vdd and 11.9 fF to the other line. The drawn core's own sign-off passed (`signoff run signoff/dco_core.toml`: fine-step DNL 0.114, 0.054 and 0.155 LSB at tt, ss and ff). The current density of the tail's metal (8 um of Metal1 to the ring, about 1.9 um of Metal2 on the strap, for about 3 mA) is sized at about 1 mA/um and not checked against the kit's table, which is only in the process specification's PDF.
+
+**Via cuts off the grid on the 2.5 um pair.** With 2.5 um fingers the strap via rows fell on half-grid centres (0.6125 and 1.8875 um), so snapping each cut's edges gave 0.185 and 0.195 um cuts and 0.215 um spaces (DRC V1.a, V2.b, V3.b, V4.b). The via-row centres are now snapped to the 5 nm grid before the cuts are drawn.
+
+**Planted faults of the resized core.** The fixed MIMs are gone, so their digit-slip fault went with them. In its place the coil keeps the 1.5 nH of the earlier tank (coil_inductance, caught by the model's lock time). A new fault types the tail resistors 24 um long for 2.4 um in the schematic and the layout script (pair_tail_length): each resistor is then about 790 ohm, and at tt the start-up gain fell to 2.09 against 2.5, the swing to 1.57 V and the core power to 1.15 mW (dco bench at tt on a patched copy, extracted core).
 
 ## Divider
 
@@ -127,7 +172,17 @@ The schematic column is the clean-clone CI run of commit b034293, with 20 fF a s
 
 **Swing at ss.** With a 5 mA tail the ss swing was 329 mVppd, and the bias moves the tail about 4% under mismatch. The tail is now 5.5 mA, and the first buffer inverter stays at 1.5u/2.25u because 1u/1.5u left only 277 mVppd.
 
-**Bias temperature slope.** The rppd beta multiplier gives a driver current of 3.6 mA at ss and -40 C against 8.3 mA at ff, 125 C and 1.14 V, so the cold crossing misses the swing (210 mVppd). An rsil reference flattens the slope but widens the process spread and costs about 2 mW at tt, so it was not kept. A bias that barely moves with temperature is still needed.
+**Bias temperature slope.** The rppd beta multiplier's current rose by 76% from -40 to 125 C (63 uA at ss_cold against 166 uA at ff_hot), so the cold crossing missed the swing at 209 mVppd with the driver at 3.6 mA. An rsil reference flattened the slope but widened the process spread and cost about 2 mW at tt, so it was not kept. The bias now sums a gate-source reference with half a unit of the core current. XMN3 carries a copy of the core current, and the follower XMN4 holds XMN3's gate-source voltage across an 18 kohm rppd. That voltage moves by less than 20 mV over temperature, because the core current rises about as fast as the threshold falls, and the half core copy levels the 5% fall that remains. The output into the driver is 100.3, 100.4 and 103.4 uA at tt (-40, 27 and 125 C), 96.3 to 96.8 uA at ss and 105.4 to 111.9 uA at ff, from operating points of the schematic in `tests/test_bias.py`. The loop through XMN3 and XMN4 has a phase margin of 81 to 90 degrees at the five corners and needs no capacitor, and the bias starts from supply ramps of 10 ns, 1 us and 10 us at every corner. Its supply sensitivity is 2.3% per 100 mV, against 6.7% before.
+
+**Follower out of saturation.** With a single-unit PMOS diode above XMN4, XMN4 had 65 mV across it at ss and -40 C. The diode is now two units, which leaves 0.15 V.
+
+**Process spread of a resistor-referenced bias.** Every resistor is at wcs at ss, so a current referenced to any resistor is lower at ss, while ss at 125 C needs the most current. Copies of the driver deck with the bias replaced by a 100 uA source (design runs only) gave 405, 320, 334, 420 and 391 mVppd at tt, ss, ss_cold, ff and ff_hot. At ss and 125 C the buffer's outputs swing only 0.20 to 0.87 V, so the pre-driver gates swing 0.50 V against 0.84 V at tt. Summing a whole core unit held ss at 100 to 107 uA, but tt then drew 109 uA and the driver 7.82 mW, so half a unit was kept. A quarter-density XMN3 was neutral over process but fell 24% over temperature, and a four-times-density XMN3 gave ss only 0.80 of tt.
+
+**Swing at ss with a flat bias.** At a fixed 100 uA the driver gave 320 mVppd at ss. The pre-driver tail is now 1.35 mA with 510 ohm loads, the output tail 5.25 mA and the output pair 60 um, which gives 342 mVppd at ss (driver copies at ss with a 100 uA source) at the same 6.04 mA at tt. A 72 um output pair gave 342.5 mVppd, a 20 um or 6 um pre-driver pair 305 and 300, and the pair gates at 0.8 of the supply 324.9.
+
+**Planted fault at the fast corners.** With the gate-bias divider swapped (the planted fault driver_bias_divider), the swing is 196.3 mVppd at tt and 20.2 at ss_cold but 325.4 at ff and 311.6 at ff_hot, so the fault is caught at tt, ss and ss_cold only (driver bench on a patched copy). The ff bias is now 105 uA against 96 before.
+
+**Duty margin at ss_cold.** The mismatch draws follow the order of the netlist's devices, so adding bias devices changed the draws of the buffer and the driver. ss_cold now spans 48.29 to 51.34%, and the old driver on the same draws spans 48.37 to 51.17%. In the worst sample the buffer adds -0.1 points, the pre-driver -0.8 and the output stage -0.8, and a 14u/0.18u pre-driver pair moved it only to 48.32%, so the pair's threshold mismatch is not the cause. The source is not found yet.
 
 ## Logic
 
@@ -190,6 +245,14 @@ The bus budgets were set at 40% of the period on each side of the combinational 
 **Fresh against aged fine steps.** A cell switched off waits for its 100 kohm bias resistor. An early fine bench read -50 kHz of history, half of it from a start-up window 3 ns after the kick. The sweep now runs downwards, and the fresh and aged steps share one reference window late in the run.
 
 **A fault run lost its lock-time row to the monitor run.** With the planted fault fixed_mim_digit, the model at ff and ff_hot could not lock, and the monitor's false-flag run that follows the lock runs ended the model bench with an error because it could not count flags without lock. The bench's earlier figures were then void, so lock_time gave no value at those corners in place of a failing 120 us, and the sign-off did not count the fault as caught (clean-clone CI run of 7c756f0). The monitor runs now print failing monitor figures where their run can't give them, and the bench goes on, so lock_time keeps its own figure.
+
+**The supply as a noise source.** The model bench measures the supply-to-frequency transfer at the whole codes nearest 4.000 GHz, with every block on the pin sharing one source. One run steps the pin by +30 mV and -30 mV and takes each window's frequency after 4 ns, with its amplitude settled and its frequency steady within 5% of the step. A second run puts 10 mV tones at 7.8125, 31.25 and 62.5 MHz on the pin and fits the frequency of every cycle. On the first core (48u/72u pair) at tt the pushing was -930.75 MHz/V up and -916.27 MHz/V down, and the tones gave 921.3, 920.5 and 920.1 MHz/V at 180 degrees, so the transfer is flat across the loop's band (model bench at tt, extracted core). The model carries 100 uV rms of white supply noise over 10 kHz to 62.5 MHz through this transfer as DCO phase noise, high-passed by the loop and counted in the slicer error.
+
+**The supply narrows the bang-bang loop.** On the first core, 100 uV at -930 MHz/V is about ten times the core's own frequency noise, so the slicer error grew from 0.376 to 0.848 ps, Kbb halved, and the tracking bandwidth fell from 2.04 to 1.00 MHz. The narrower loop passes more of the supply, 0.739 ps where the loop at its quiet-supply gain would pass 0.506 ps, against 0.5 ps at most (model bench at tt, an estimate from simulated sensitivities). The logic's time-domain loop with the same supply walk gave a slicer error of 0.95 ps and a bandwidth of 0.91 MHz at tt, which agrees. On that loop the row holds at a pushing of about 700 MHz/V or less, and a higher tracking gain can't hold it inside the bandwidth row (1.5 times Kp left 0.55 ps and a 3.3 MHz quiet-supply bandwidth), so the core was resized for less pushing ("Start-up and supply pushing" below).
+
+**Supply transfer at the centre code read low at ss_cold.** The first supply runs used the centre code (16, 1, 16), which sits at 4.17 GHz at ss_cold and gave -882 MHz/V. At the codes where the loop holds 4.000 GHz, (5, 0, 12), the pushing was -921 MHz/V, so the supply runs now use the whole codes nearest 4.000 GHz at each corner.
+
+**A lowest tone of 3.9 MHz cost too much.** Tones at 3.9, 15.6 and 62.5 MHz need a 256 ns window, which took 211 s of CPU. The tones now sit at 7.8, 31.25 and 62.5 MHz in a 128 ns window (117 to 121 s), and the settled steps cover the band below the lowest tone.
 
 ## Bring-up of the loop
 
