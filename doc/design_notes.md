@@ -58,6 +58,8 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **Pushing run.** A third transient holds the codes that give 4.000 GHz (the coarse code from the range run, the intermediate code nearest 4.000 GHz at fine 16, and the fine code that the mean fine step puts on 4.000 GHz) and moves all three supply pins and the code levels to +30 mV, nominal and -30 mV. Each window measures 10 cycles after 8 ns for the first window and 3.5 ns for the others, and fails if its swing is under 80% of the centre swing or its two halves differ by more than 5%. A scratch run at tt showed the frequency flat to 10 kHz within 0.5 ns of each step.
 
+**Operating point failed again at ff_hot on the resized core.** The pair's tail lifted the tank's common mode at ff and 125 C to 0.71 V, which holds the divider's clock input high at the operating point, and the 10 Gohm shunt no longer settled the divider's stopped nodes there (a singular matrix at an intermediate cell's resistor, then "timestep too small"). Without the divider the same deck converged, and with a 1 Gohm shunt it converged too, so the dco bench now sets rshunt=1e9 (1 nS on every node). The ten-cycle deck at ff stopped the same way ("Transient op failed, timestep too small" in first.sp), and the loop decks now set the same shunt.
+
 **A supply shift of zero was lost.** ngspice's compose read "0 -0.03" as the single value -0.03, so the down slope divided by zero. The stand-in test caught it, and the shifts are now set element by element.
 
 **Last pushing window ran past the run.** In the first tt run the last supply window's eleventh rise fell after the end of the run, so that window read no swing and the bench printed 1e6 MHz/V. The windows are now 11, 7 and 7 ns.
@@ -87,9 +89,11 @@ Each entry is a failure that cost a run, with its cause and its fix.
 | 5 rppd tail | 80 / 120 | 2 rppd 8u x 2.4u | 4.85 um | 3.78u, 3 nH | 2.07 | -531 / -490 / -553 / -588 / -429 |
 | 6 equal pair, no fixed MIM | 96 / 96 (104 / 104) | 2 rppd 10u x 2u | none | 3.78u, 3 nH | 2.32 (2.45) | -698 / -637 / -751 / -771 / -570 |
 | 7 range restored | 96 / 96 | 2 rppd 8u x 2.4u | none | 4.42u, 2.9 nH | 2.11 | -614 / -587 / -623 / -711 / -480 |
-| 8 kept | 100 / 100 | 2 rppd 8u x 2.4u | none | 4.5u, 2.8 nH | 2.14 | -615 / -591 / -621 / -715 / -480 |
+| 8 kept, then 4.3u and 2.75 nH | 100 / 100 | 2 rppd 8u x 2.4u | none | 4.5u, 2.8 nH | 2.14 | -615 / -591 / -621 / -715 / -480 |
 
-The NMOS tail lifts the strong corners off the rails: at ff the running frequency at (16, 1, 16) rose by 160 MHz with 20 ohm, and the pushing halved. The tail's drop cuts the cold crossing's overdrive too, so the pair was widened, and a 1:1 pair gives the same gain at ss_cold as 80u/120u with 35 MHz less capacitance. At ss_cold the pair is not on the rails, and its pushing stays near -600 MHz/V whatever the tail (attempts 2, 4 and 5), while the tail on the PMOS side as well (attempt 3) took it to -528 MHz/V but left the gain under 2.0. The wider pair's capacitance compressed the range, so the fixed MIMs were removed, the coarse unit widened from 3.78u to 4.5u and the coil lowered to 2.8 nH at the same Q of 10, which keeps the lowest frequency at 3.87 GHz or less and the highest at 4.12 GHz or more at the five corners in these decks. The stretch goal of 200 MHz/V is not reached by any of them. A tail current from the bias block would hold the strong corners tighter, but it puts the bias block's noise on the tank and needs headroom that the cold crossing doesn't have (row X1 of the design review).
+The NMOS tail lifts the strong corners off the rails: at ff the running frequency at (16, 1, 16) rose by 160 MHz with 20 ohm, and the pushing halved. The tail's drop cuts the cold crossing's overdrive too, so the pair was widened, and a 1:1 pair gives the same gain at ss_cold as 80u/120u with 35 MHz less capacitance. At ss_cold the pair is not on the rails, and its pushing stays near -600 MHz/V whatever the tail (attempts 2, 4 and 5), while the tail on the PMOS side as well (attempt 3) took it to -528 MHz/V but left the gain under 2.0. The wider pair's capacitance compressed the range, so the fixed MIMs were removed, the coarse unit widened from 3.78u to 4.5u and the coil lowered to 2.8 nH at the same Q of 10, which keeps the lowest frequency at 3.87 GHz or less and the highest at 4.12 GHz or more at the five corners in these decks. The stretch goal of 200 MHz/V is not reached by any of them. On the drawn core (dco bench, extracted, 2.8 nH) the kept design gave a start-up gain of 2.12 at ss_cold, 3.02 at ss and 5.11 at ff, and the top of the range at ff came to 4.081 GHz, 1 MHz inside its row, so the coil went to 2.75 nH at Q 10 (2.119 at ss_cold, range 3.870 to 4.435 GHz at ss_cold and 3.523 to 4.121 GHz at ff). The model bench on that extraction at 2.8 nH put the supply's share at 0.402 ps at tt and 0.538 ps at ss_cold (-598 and -764 MHz/V), so the supply row holds at tt and ff_hot and misses at ss_cold. A PMOS tail as well (112u pair, 30 ohm on each side, scratch decks) moved the ss_cold pushing at the 4.000 GHz code from -768 to -725 MHz/V, too little for its cost in gain and capacitance, so it was not drawn. A tail current from the bias block would hold the strong corners tighter, but it puts the bias block's noise on the tank and needs headroom that the cold crossing doesn't have (row X1 of the design review).
+
+**The loop lost half its divider phases at ff on the 4.5u coarse unit.** In the clean-clone CI run of 0baabf2 the model at ff locked in 4 of 8 divider phases (lock_time 120 us). There 4.000 GHz sat 0.9 MHz above coarse 26 at its search point (inter 0, fine 16 read 3998.5 MHz), so the 256-cycle count read it fast or slow by the divider's phase. Read fast, the search kept coarse 25, whose step to 26 was 22.2 MHz, while the intermediate and fine banks reach only 23.6 MHz up from the search point at ff (intermediate steps of 2.4 MHz), which left 4.000 GHz 0.1 MHz out of reach. The coarse unit is now 4.3u: at ff every phase locked in 33.6 to 34.6 us, the range is 3.549 to 4.135 GHz, and at ss_cold it is 3.898 to 4.450 GHz with a start-up gain of 2.15 (model and dco benches at ff and ss_cold, extracted core).
 
 ## Drawn core
 
