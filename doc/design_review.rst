@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it by reading and arithmetic: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Only faults shown by a failing case were kept. Rows R1 to R11 were fixed in the plan before any circuit was drawn, and no requirement was eased. Cases S1 to S4 came from a second reading of the plan and the specification. Rows V1 to V6 came from a review of the first transistor loop, which read the cells, the benches and the loop bench and ran short single-block decks at tt, ss and ff. Row V7 was found by the model at the fast corner. Row W8 came from a clean-clone CI run on a machine whose cores other runs shared. Where a fix or its test belongs to a part that is not built yet, the row says so and names its entry in ``signoff/pending``.
+Before design work the plan was checked against the requirements by working concrete cases through it by reading and arithmetic: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Only faults shown by a failing case were kept. Rows R1 to R11 were fixed in the plan before any circuit was drawn, and no requirement was eased. Cases S1 to S4 came from a second reading of the plan and the specification. Rows V1 to V6 came from a review of the first transistor loop, which read the cells, the benches and the loop bench and ran short single-block decks at tt, ss and ff. Row V7 was found by the model at the fast corner. Row W8 came from a clean-clone CI run on a machine whose cores other runs shared. Rows W1, W3 and W9 came from a review of the built design, and rows X1 to X5 from a review of the supply plan. Where a fix or its test belongs to a part that is not built yet, the row says so and names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,43 @@ Before design work the plan was checked against the requirements by working conc
      - The clean-clone CI of the drawn core took 105 of its 120 minutes, and on a machine of the same kind that ran every bench at 1.7 to 2 times the CPU, the loop bench passed its 110-minute time-out and the ten-cycle bench its 60-minute one. ``make loop`` printed nothing for 110 minutes.
      - Any XSPICE device made ngspice lower trtol to 1, so the decks with the logic ran at a third of their step. They now set it back to 7, the oscillator decks factor with KLU, and the ten-cycle bench measures only the tables and the detector. The drawn core's sign-off runs beside the IP's, each bench's time-out is at least twice its highest measured CPU, and the long decks print their simulated time every three minutes.
      - CI's printed wall time: 39 and 40 minutes in two clean-clone runs (loop bench 14.5 minutes of CPU, ten-cycle bench 8.6 to 9.7 minutes a corner). The design notes, "Sign-off time", give the profile and how far each figure moved.
+   * - W1
+     - high
+     - Supply pushing: the extracted core moved about -890 MHz/V at tt (codes (15, 1, 15)), carried by the pair's own capacitance, so 100 uV rms on the supply would cost most of the jitter budget.
+     - The pair returns through a 43 ohm rppd tail, which lifts the strong corners off the rails, and it is sized 100u/100u for start-up. The supply is a noise source of the model, and the datasheet asks for a dedicated analog supply.
+     - ``dco`` bench at every corner (``pushing_mhz_per_v``: 468 to 770 MHz/V in the clean-clone CI run of 0baabf2, against -924 to -1269 before) and ``model`` bench (``supply_jitter``: 0.32 to 0.42 ps at four corners, 0.544 ps at ss_cold, open in ``signoff/pending``).
+   * - W3
+     - medium
+     - Start-up at the cold crossing: a small-signal loop gain near 1.6 at ss, 1.14 V, -40 C, code (0, 0, 0).
+     - Wider pair (100u/100u), coil and coarse bank resized to keep the range.
+     - ``dco`` bench, rows ``startup_gain`` and ``startup_gain_crossings``: 2.12 at ss_cold, 3.01 at ss, 3.88 at tt, 5.04 and 5.10 at ff_hot and ff (CI run of 0baabf2, extracted core).
+   * - W9
+     - medium
+     - Driver swing at the cold crossing: 210 mVppd against 300, because the bias current fell with temperature.
+     - The bias sums a gate-source reference with half a unit of the PTAT core current, flat within about 4% from -40 to 125 C.
+     - ``driver`` bench at five corners, rows ``output_swing`` (334 to 471 mVppd) and ``duty_cycle``.
+   * - X1
+     - high
+     - No headroom for a series regulator from the 1.14 V pin at the cold crossing.
+     - No regulator. The core stays on the pin and is sized for the cold crossing.
+     - Rows ``startup_gain``, ``startup_gain_crossings`` and the range rows at five corners (``dco`` bench).
+   * - X2
+     - medium
+     - A supply rejection stated only at DC and up to 20 MHz misses part of the jitter band.
+     - The transfer is measured over the band by supply steps and three tones (7.8, 31.25 and 62.5 MHz), and the row's supply level is 100 uV rms.
+     - ``model`` bench: the tones read within 3% of the settled pushing at every corner it ran.
+   * - X3
+     - high
+     - A step row needs a step response.
+     - The pushing row is the settled change from plus and minus 30 mV, a stretch goal.
+     - Row ``supply_pushing`` (``dco`` bench). The logic bench's supply-step case is not built yet.
+   * - X4
+     - high
+     - A reference from the bias block is too noisy and too temperature-dependent for a regulator.
+     - No regulator in this design.
+     - None.
+   * - X5
+     - high
+     - A 2 us supply transient of the whole deck costs about 220 CPU-minutes.
+     - Pushing comes from short settled runs in the ``dco`` bench (25 ns) and the ``model`` bench (steps and a 128 ns tone run).
+     - The ``dco`` bench took 311 to 424 s of CPU a corner and the ``model`` bench about 620 s (README).

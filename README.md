@@ -53,7 +53,7 @@ The rows run at five corners: tt, ss (1.14 V, 125 C), ff (1.26 V, -40 C), and th
 | flow_hold_slack (ns) | 0 at least | +0.095 (fast; slow +0.303) |  |  |  |  | flow | routed logic |
 | flow_violations | 0 | 0 |  |  |  |  | flow | routed logic |
 
-Every row that is built holds at tt, ss and ff, and the routed logic meets setup and hold at the slow and fast Liberty corners with no routing violation. The frequency monitor flags every error of 0.5%, 1% and 5%, of either sign and from 32 phases of its sub-window, within 10 us at every corner, and raised no flag over 200 us of lock. At the crossings two rows do not hold. At ss_cold the dco bench's operating point fails (a singular matrix at the bias resistor of an intermediate cell, then "timestep too small" at the tank), so the range rows are not measured there, and the driver's swing is 209 mVppd, because the rppd-referenced bias current falls with temperature. The start-up gain, supply pushing and supply jitter rows are not built yet. All of these stand in `signoff/pending`, as do three misses that `make crossings` found outside CI: the range at ss with fast passives (3.954 GHz against 3.92) and at ff with slow passives (4.044 GHz against 4.08), and the divider at 5 GHz at ss_cold (design notes, "Crossings").
+Every row that is built holds at tt, ss and ff, and the routed logic meets setup and hold at the slow and fast Liberty corners with no routing violation. The frequency monitor flags every error of 0.5%, 1% and 5%, of either sign and from 32 phases of its sub-window, within 10 us at every corner, and raised no flag over 200 us of lock. The core was then resized for start-up at ss_cold and for less supply pushing (design notes, "Start-up and supply pushing"), and the bias made flat over temperature. On that core (clean-clone CI run of 0baabf2, before the coarse unit went from 4.5u to 4.3u) the start-up gain was 2.12 to 5.10 over the five corners, the range held at every corner, the swing was 334 to 471 mVppd, the pushing 468 to 770 MHz/V, and the supply jitter 0.32 to 0.42 ps except 0.544 ps at ss_cold, which stays open. In that run the model at ff locked in only 4 of 8 divider phases, which the 4.3u coarse unit mended (model bench at ff). The table above is from the first core and has not been redrawn for the resized one. All of these stand in `signoff/pending`, as do three misses that `make crossings` found outside CI: the range at ss with fast passives (3.954 GHz against 3.92) and at ff with slow passives (4.044 GHz against 4.08), and the divider at 5 GHz at ss_cold (design notes, "Crossings").
 
 The whole transistor loop at tt runs on the extracted core with the logic through d_cosim. It starts from presets that a short open-loop run of the same deck chooses, with the divider aimed at the reference edge about 15 ps early of the detector's threshold, settles within about 22 cycles into a limit cycle of 7 to 8 cycles, and its last 32 of 62 cycles span 5.16 ps at 11.31 mW. The settling run and the ten-cycle run stand in for it at ss and ff.
 

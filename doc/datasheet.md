@@ -2,7 +2,7 @@
 
 Fuslo is a 4.000 GHz LC bang-bang digital PLL for the forwarded clock of a die-to-die link, on IHP SG13G2 at 1.2 V. It multiplies a 125 MHz reference by a fixed 32 and drives the clock off the block as CML into 100 ohm differential. After reset it calibrates itself, locks in about 35 us and then tracks the reference. A built-in frequency monitor counts the output against the reference and flags an error beyond 0.5%.
 
-The oscillator is a tail-less complementary cross-coupled LC DCO on a 3 nH coil. A coarse bank of MOS varactors (5-bit binary), an intermediate bank of switched MIM cells (3-bit binary) and a fine bank of 31 switched MIM cells (thermometer) tune it. A StrongARM detector gives one early or late decision a reference cycle, and the logic closes a gear-shifted proportional-integral loop on the fine bank, whose fractional bits a first-order delta-sigma modulator dithers at the reference rate.
+The oscillator is a complementary cross-coupled LC DCO on a 2.75 nH coil, whose NMOS pair returns to ground through a 43 ohm tail resistor. A coarse bank of MOS varactors (5-bit binary), an intermediate bank of switched MIM cells (3-bit binary) and a fine bank of 31 switched MIM cells (thermometer) tune it. A StrongARM detector gives one early or late decision a reference cycle, and the logic closes a gear-shifted proportional-integral loop on the fine bank, whose fractional bits a first-order delta-sigma modulator dithers at the reference rate.
 
 ## Block diagram
 
@@ -117,7 +117,19 @@ The tuning range is the lowest and highest frequency that the coarse and interme
 
 ### At the crossings
 
-The rows were also run at two crossings of the ranges, ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 125 C). At ff_hot every row holds. At ss_cold the dco bench's operating point fails, so the tuning range is not measured there, and the output swing is 209 mVppd, under its limit of 300 mVppd, because the bias current falls with temperature. Both stand open. The other rows hold at ss_cold: fine step 0.565 MHz, DNL 0.110 LSB, lock in 33.6 us and a bandwidth of 2.13 MHz.
+The rows were also run at two crossings of the ranges, ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 125 C). At ff_hot every row holds. On the resized core (clean-clone CI run of 0baabf2) the tuning range, the start-up gain and the output swing hold at both crossings, and the supply jitter misses at ss_cold (see Supply). The other rows hold at ss_cold: fine step 0.565 MHz, DNL 0.110 LSB, lock in 33.6 us and a bandwidth of 2.13 MHz.
+
+## Supply
+
+Feed vdd from a dedicated analog 1.2 V supply, kept apart from the logic and the I/O. The DCO follows its supply: the settled frequency moves by the figures below per volt at the codes that hold 4.000 GHz, and the model finds the transfer flat from 10 kHz to 62.5 MHz. With 100 uV rms of white noise on vdd over 10 kHz to 62.5 MHz the supply adds 0.32 to 0.42 ps rms of jitter at tt, ss, ff and ff_hot, and 0.544 ps at ss_cold, above the specification's 0.5 ps, so at the cold crossing the supply must be quieter (about 90 uV rms for 0.5 ps, scaling the model's figure). Figures are from the clean-clone CI run of commit 0baabf2 (extracted core, `dco` and `model` benches); the supply jitter is an estimate from simulated sensitivities.
+
+| corner | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| pushing, MHz/V | -609 | -617 | -597 | -770 | -468 |
+| supply jitter for 100 uV rms, ps rms | 0.410 | 0.418 | 0.418 | 0.544 | 0.319 |
+| start-up gain at code (0, 0, 0), at least 2.5 (2.0 at the crossings) | 3.88 | 3.01 | 5.10 | 2.12 | 5.04 |
+
+The coarse unit changed from 4.5u to 4.3u after that run (commit 5f0b42c), which moves the pushing at a corner by the code that holds 4.000 GHz.
 
 ## Plots
 
