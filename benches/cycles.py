@@ -30,14 +30,15 @@ CODE_DELAY = 0.5e-9
 # Keep the fine presets this close to mid-code, less than an intermediate step either side
 FINE_SPREAD = 4
 
-BLOCKS = ["dco", "detector_threshold_s", "fine_step_hz"]
+FIGURES = ["detector_threshold_s", "fine_step_hz"]
+BLOCKS = ["dco", "divider_pull", *FIGURES]
 
 
 def check_blocks(blocks):
     missing = [name for name in BLOCKS if name not in blocks]
     if missing:
         raise BenchError(f"the block measurements lack {', '.join(missing)}")
-    for name in BLOCKS[1:]:
+    for name in FIGURES:
         if not math.isfinite(blocks[name]):
             raise BenchError(f"{name} is not finite")
     if blocks["fine_step_hz"] <= 0:
@@ -255,9 +256,10 @@ def run(env, blocks, top=loop.ROOT / "cells/fuslo.sp"):
     # run the model on the same step
     # The model's detector is noiseless here, since transistors are silent in a transient. A noisy
     # one would flip its own decisions near the threshold and measure its noise, not its dynamics.
+    # Its divider edge is pulled by the detector as the model bench measured it at this corner.
     freq_error = frequency - dco.frequency(presets[0], presets[1], presets[2] / 8)
     response = phase_step_response(dco, detector, presets, start_error_s=float(errors[0]), cycles=CYCLES + 1,
-                                   gear="acquisition", freq_error_hz=freq_error)
+                                   gear="acquisition", freq_error_hz=freq_error, pull=blocks["divider_pull"])
     correction, model_error = figures(errors, response, threshold)
     for index in range(CYCLES + 1):
         count = f"{counts[index]:3d}" if index < CYCLES else "   "

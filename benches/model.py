@@ -22,6 +22,7 @@ from spice import BenchError, run_ngspice, wrap  # noqa: E402
 from model import filter as loop_filter  # noqa: E402
 from model import noise, response  # noqa: E402
 from model.dco import CENTRE, COARSE_CODES, FINE_CODES, INTER_CODES, Dco  # noqa: E402
+from model.detector import DividerPull  # noqa: E402
 
 REFERENCE_HZ = response.REFERENCE_HZ
 T_REF = 1 / REFERENCE_HZ
@@ -265,14 +266,11 @@ def fill(points, length, name):
     return np.interp(np.arange(length), codes, values)
 
 
-def measure_tables(env):
-    """Bank tables from one transient stepping the codes through bank_driver."""
-    vdd = float(env["SIGNOFF_VDD"])
-    windows, starts = table_windows()
-    stop = starts[-1] + SETTLE + MEASURE
+def tank_run(env, name, title, sources, step, stop, supply=None):
+    """Tank waves of the oscillator run with the code sources, at a fixed step, written to name.dat."""
     text = "\n".join([
-        "* Fuslo model DCO tables",
-        oscillator(env, code_sources(vdd, windows, starts)),
+        f"* Fuslo model {title}",
+        oscillator(env, sources, supply=supply),
         "",
         ".control",
         "set num_threads=1",
@@ -280,16 +278,30 @@ def measure_tables(env):
         "set wr_vecnames",
         OSCILLATOR_SOLVER,
         "save v(tank_p) v(tank_n)",
-        f"tran {TABLE_STEP:.3e} {stop:.4e} 0 {TABLE_STEP:.3e}",
-        "wrdata tables.dat v(tank_p) v(tank_n)",
+        f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+        f"wrdata {name}.dat v(tank_p) v(tank_n)",
         "rusage all",
         "quit 0",
         ".endc",
         ".end",
         "",
     ])
-    simulate(env, "tables", text, ["tables.dat"])
-    waves = measure.read_wrdata(pathlib.Path(env["SIGNOFF_DIR"]) / "tables.dat")
+    simulate(env, name, text, [f"{name}.dat"])
+    return measure.read_wrdata(pathlib.Path(env["SIGNOFF_DIR"]) / f"{name}.dat")
+
+
+def held_sources(env, codes):
+    """DC code sources that hold the codes."""
+    vdd = float(env["SIGNOFF_VDD"])
+    return [f"dc {bit * vdd:.4f}" for bit in code_bits(codes)]
+
+
+def measure_tables(env):
+    """Bank tables from one transient stepping the codes through bank_driver."""
+    vdd = float(env["SIGNOFF_VDD"])
+    windows, starts = table_windows()
+    stop = starts[-1] + SETTLE + MEASURE
+    waves = tank_run(env, "tables", "DCO tables", code_sources(vdd, windows, starts), TABLE_STEP, stop)
 
     # measure each window after its settling time
     # The centre is taken from the last window, since the floating bank nodes are still moving
@@ -461,29 +473,10 @@ def pushing_from_waves(waves, offsets, windows):
 def measure_pushing(env, codes):
     """Frequency at the codes with the pin's supply stepped, every block on the pin moving together."""
     vdd = float(env["SIGNOFF_VDD"])
-    sources = [f"dc {bit * vdd:.4f}" for bit in code_bits(codes)]
     offsets, starts, windows = supply_schedule()
     supply = [wrap(f"Vdd vdd 0 pwl({' '.join(supply_steps(vdd, offsets, starts))})")]
-    text = "\n".join([
-        "* Fuslo model supply pushing",
-        oscillator(env, sources, supply=supply),
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        OSCILLATOR_SOLVER,
-        "save v(tank_p) v(tank_n)",
-        f"tran {SUPPLY_TIME_STEP:.3e} {windows[-1][1] + SUPPLY_TIME_STEP:.4e} 0 {SUPPLY_TIME_STEP:.3e}",
-        "wrdata pushing.dat v(tank_p) v(tank_n)",
-        "rusage all",
-        "quit 0",
-        ".endc",
-        ".end",
-        "",
-    ])
-    simulate(env, "pushing", text, ["pushing.dat"])
-    waves = measure.read_wrdata(pathlib.Path(env["SIGNOFF_DIR"]) / "pushing.dat")
+    stop = windows[-1][1] + SUPPLY_TIME_STEP
+    waves = tank_run(env, "pushing", "supply pushing", held_sources(env, codes), SUPPLY_TIME_STEP, stop, supply)
     return pushing_from_waves(waves, offsets, windows)
 
 
@@ -522,30 +515,10 @@ def tone_transfer(time, tank, start, stop, delay, step=SUPPLY_TIME_STEP):
 
 def measure_tones(env, codes):
     """Supply-to-frequency transfer at three tones on the pin, all in one run at the codes."""
-    vdd = float(env["SIGNOFF_VDD"])
-    sources = [f"dc {bit * vdd:.4f}" for bit in code_bits(codes)]
     begin = START_WINDOW + TONE_SETTLE
     end = begin + 1 / TONE_BASE_HZ
-    text = "\n".join([
-        "* Fuslo model supply tones",
-        oscillator(env, sources, supply=tone_sources(START_WINDOW)),
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        OSCILLATOR_SOLVER,
-        "save v(tank_p) v(tank_n)",
-        f"tran {SUPPLY_TIME_STEP:.3e} {end + SUPPLY_TIME_STEP:.4e} 0 {SUPPLY_TIME_STEP:.3e}",
-        "wrdata tones.dat v(tank_p) v(tank_n)",
-        "rusage all",
-        "quit 0",
-        ".endc",
-        ".end",
-        "",
-    ])
-    simulate(env, "tones", text, ["tones.dat"])
-    waves = measure.read_wrdata(pathlib.Path(env["SIGNOFF_DIR"]) / "tones.dat")
+    waves = tank_run(env, "tones", "supply tones", held_sources(env, codes), SUPPLY_TIME_STEP,
+                     end + SUPPLY_TIME_STEP, tone_sources(START_WINDOW))
     return tones_from_waves(waves, begin, end)
 
 
@@ -709,6 +682,18 @@ def detector_decisions(env, name, offsets, with_noise=False):
     return errors, decisions, waves, reference, text
 
 
+def divider_delays(reference, errors, offsets):
+    """Each swept divider edge after the clock rise that makes it.
+
+    Swept cycle k follows the two held cycles, so its divider edge comes from clock rise 32 (k + 3),
+    at (k + 3) T_REF - DIVIDER_LEAD + offsets[k].
+    """
+    if not len(reference) == len(errors) == len(offsets):
+        raise BenchError(f"{len(reference)} reference edges, {len(errors)} errors and {len(offsets)} offsets")
+    rises = (np.arange(len(offsets)) + 3) * T_REF - DIVIDER_LEAD + np.asarray(offsets)
+    return np.asarray(reference) + np.asarray(errors) - rises
+
+
 def alternating_offsets(centre, span, cycles):
     """Offsets evenly spread over span around centre, taken from both ends inward in turn."""
     steps = np.linspace(-span / 2, span / 2, cycles)
@@ -759,6 +744,7 @@ def measure_reference(env):
     skew = float(np.mean(COARSE_SWEEP - errors))
     offsets = np.array(alternating_offsets(rough + skew, FINE_SPAN, FINE_CYCLES))
     errors, decisions, waves, reference, text = detector_decisions(env, "refine", list(offsets), with_noise=True)
+    refine_delays = divider_delays(reference, errors, offsets)
     refined, _ = threshold_from(errors, decisions)
     print_calls(errors, decisions)
     print(f"refined threshold {refined * 1e12:.2f} ps", flush=True)
@@ -771,6 +757,11 @@ def measure_reference(env):
     narrow_errors, narrow_decisions, _, _, _ = detector_decisions(env, "narrow", aimed)
     threshold, resolution = threshold_from(narrow_errors, narrow_decisions)
     print_calls(narrow_errors, narrow_decisions)
+
+    # the detector's pull on the divider edge, from the refine pass, which spans the threshold widely
+    pull = DividerPull(errors, refine_delays, threshold)
+    print("divider pulled by the detector: " + ", ".join(
+        f"{error * 1e12:.1f} ps {value * 1e12:+.2f}" for error, value in zip(pull.errors_s, pull.pull_s)), flush=True)
 
     # reference buffer: input stage noise over its slope
     stage_noise = logged_values(text, "stage_noise")[0]
@@ -792,7 +783,7 @@ def measure_reference(env):
           f"{buffer_jitter * 1e15:.1f} fs", flush=True)
     print(f"detector: {DETECTOR_INPUT_NOISE_V * 1e3:.2f} mV rms stated, over {abs(pair_slope) * 1e-9:.2f} V/ns, "
           f"{detector_jitter * 1e15:.1f} fs", flush=True)
-    return {"threshold_s": threshold, "resolution_s": resolution,
+    return {"threshold_s": threshold, "resolution_s": resolution, "pull": pull,
             "buffer_jitter_s": buffer_jitter, "detector_jitter_s": detector_jitter}
 
 
@@ -825,10 +816,12 @@ def measure_blocks(env):
 
 
 def ten_cycle_blocks(env):
-    """Bank tables and detector threshold, the only block figures that the ten-cycle run takes."""
+    """Bank tables, detector threshold and the detector's pull on the divider edge, the only block figures
+    that the ten-cycle run takes."""
     dco, _ = measure_tables(env)
     reference = measure_reference(env)
-    return {"dco": dco, "fine_step_hz": dco.fine_step_hz, "detector_threshold_s": reference["threshold_s"]}
+    return {"dco": dco, "fine_step_hz": dco.fine_step_hz, "detector_threshold_s": reference["threshold_s"],
+            "divider_pull": reference["pull"]}
 
 
 def tracking_gains():

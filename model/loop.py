@@ -127,7 +127,7 @@ class Loop:
 
     def __init__(self, dco, detector, *, dco_phase=0.0, divider_phase=0.0,
                  release_cycles=RELEASE_CYCLES, ref_jitter_rms_s=0.0, walk_s=0.0,
-                 offset_hz=None, seed=1, harness=None):
+                 offset_hz=None, pull=None, seed=1, harness=None):
         if not 0 <= dco_phase < 1:
             raise ValueError(f"dco_phase is a fraction of a cycle, got {dco_phase!r}")
         if release_cycles < 1:
@@ -141,6 +141,7 @@ class Loop:
         self.ref_jitter_rms_s = ref_jitter_rms_s
         self.walk_s = walk_s
         self.offset_hz = offset_hz if offset_hz is not None else constant(0.0)
+        self.pull = pull
         self.logic = Logic(harness)
         self.frequencies = {}
 
@@ -189,9 +190,15 @@ class Loop:
             self.div8_level = level
             self.logic.div8(level)
 
+    def seen(self, error_s):
+        """The error that the detector sees, with the divider edge pulled where a pull is given."""
+        return self.pull.pulled(error_s) if self.pull else error_s
+
     def align(self, error_s):
-        """Place the divider so that its edge is error_s after the reference edge now."""
+        """Place the divider so that the detector sees its edge error_s after the reference edge now."""
         self.held = False
+        if self.pull:
+            error_s = self.pull.unpulled(error_s)
         self.divider_anchor = -error_s * self.rate
         self.phase_anchor = self.phase
         self.set_div8(self.div8_at(self.divider()))
@@ -266,7 +273,7 @@ class Loop:
         # Decide at the reference edge
         if align_error_s is not None:
             self.align(align_error_s)
-        error = self.error_at(self.divider(), self.rate)
+        error = self.seen(self.error_at(self.divider(), self.rate))
         decision = self.detector.decide(error)
 
         # Clock the logic with the last decision

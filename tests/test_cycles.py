@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 import cycles  # noqa: E402
 import loop  # noqa: E402
 from model.dco import Dco  # noqa: E402
+from model.detector import DividerPull  # noqa: E402
 
 THRESHOLD = 10.8e-12
 
@@ -63,10 +64,15 @@ def test_figures_refuse_a_run_that_shows_no_step(errors, response):
 
 def blocks():
     return {"dco": Dco.linear(4.0e9, 17.9e6, 3.6e6, 0.52e6), "detector_threshold_s": THRESHOLD,
-            "fine_step_hz": 0.52e6}
+            "fine_step_hz": 0.52e6, "divider_pull": DividerPull([0.0, 20e-12], [164e-12, 165e-12], THRESHOLD)}
+
+
+def test_good_blocks_pass():
+    cycles.check_blocks(blocks())
 
 
 @pytest.mark.parametrize("change", [("dco", None), ("fine_step_hz", None), ("detector_threshold_s", float("nan")),
+                                    ("divider_pull", None),
                                     ("fine_step_hz", -0.5e6)])
 def test_bad_blocks_are_refused(change):
     name, value = change

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from model import filter as fine_filter  # noqa: E402
 from model import loop  # noqa: E402
 from model.dco import Dco  # noqa: E402
-from model.detector import Detector  # noqa: E402
+from model.detector import Detector, DividerPull  # noqa: E402
 
 CENTRE = 4.0e9
 FINE_STEP = 0.52e6
@@ -213,3 +213,51 @@ def test_bad_presets_fail(harness):
     with pytest.raises(ValueError):
         loop.phase_step_response(linear_dco(), Detector(0.0, 0.0), PRESETS, 0.0, 10,
                                  gear="automatic", harness=harness)
+
+
+# Divider edge pulled by the detector
+def test_pulled_step_follows_the_equations(harness):
+    print("acquisition step with the divider edge pulled 0.15 ps a ps between 5 and 25 ps")
+    cycles, threshold, start_error_s = 30, 12e-12, 4e-12
+    errors_s = np.array([-20, 5, 25, 60]) * 1e-12
+    pull = DividerPull(errors_s, 164e-12 + np.array([0.0, 0.0, 3.0, 3.0]) * 1e-12, threshold)
+    dco = linear_dco()
+    errors = loop.phase_step_response(dco, Detector(threshold, 0.0), PRESETS, start_error_s,
+                                      cycles, gear="acquisition", harness=harness, pull=pull)
+    decisions = (errors > threshold).astype(int)
+    bb_up = np.concatenate(([0], decisions[:-1]))
+    hold = np.zeros(cycles, int)
+    hold[0] = 1
+    _, _, codes = fine_filter.run(bb_up, np.zeros(cycles, int), hold, ["acquisition"] * cycles,
+                                  np.full(cycles, PRESETS[2]))
+
+    # the DCO moves the unpulled edge, and the detector sees it pulled
+    unpulled = [pull.unpulled(start_error_s)]
+    for code in codes[:-1]:
+        frequency = dco.frequency(PRESETS[0], PRESETS[1], int(code))
+        unpulled.append(unpulled[-1] + loop.RATIO / frequency - loop.T_REF)
+    expected = [pull.pulled(value) for value in unpulled]
+    assert errors[0] == pytest.approx(start_error_s, abs=1e-16)
+    assert np.allclose(errors, expected, rtol=0, atol=0.05e-12)
+    assert errors.max() > 14e-12
+
+
+def test_pull_is_zero_at_the_threshold_and_undoes_itself():
+    pull = DividerPull(np.array([30, 0, 10, 20]) * 1e-12, np.array([166.0, 164.0, 164.5, 165.5]) * 1e-12, 15e-12)
+    assert pull.pulled(pull.unpulled(15e-12)) == pytest.approx(15e-12)
+    assert pull.unpulled(15e-12) == pytest.approx(15e-12)
+    for error in np.array([-50, 3, 12, 27, 80]) * 1e-12:
+        assert pull.pulled(pull.unpulled(error)) == pytest.approx(error, abs=1e-18)
+    assert pull.pulled(100e-12) - 100e-12 == pytest.approx(1e-12)
+    assert pull.pulled(-100e-12) + 100e-12 == pytest.approx(-1e-12)
+
+
+@pytest.mark.parametrize("errors, delays", [
+    ([0.0, 10e-12], [0.0, float("nan")]),
+    ([0.0, 0.0, 1e-12], [0.0, 1e-12, 2e-12]),
+    ([0.0, 10e-12], [0.0, 12e-12]),
+    ([0.0], [0.0]),
+])
+def test_pull_refuses_a_table_that_cannot_place_the_edge(errors, delays):
+    with pytest.raises(ValueError):
+        DividerPull(errors, delays, 5e-12)

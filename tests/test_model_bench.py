@@ -388,3 +388,35 @@ def test_supply_runs_at_the_whole_codes_nearest_4_ghz():
     dco = Dco.linear(4.018e9, 17.86e6, 3.6e6, 0.52e6)
     coarse, inter, fine = bench.supply_codes(dco)
     assert abs(dco.frequency(coarse, inter, fine) - 4e9) < 0.52e6
+
+
+def test_held_tank_run_writes_one_single_threaded_deck(monkeypatch, tmp_path):
+    print("deck of a run with the codes held and the supply stepped")
+    decks = {}
+    monkeypatch.setattr(bench, "oscillator", lambda env, sources, supply=None: "\n".join(sources + (supply or [])))
+    monkeypatch.setattr(bench, "simulate", lambda env, name, text, outputs: decks.update({name: (text, outputs)}))
+    monkeypatch.setattr(bench.measure, "read_wrdata", lambda path: {"path": path})
+    env = {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path)}
+    sources = bench.held_sources(env, (14, 6, 13))
+    waves = bench.tank_run(env, "pushing", "supply pushing", sources, 2e-12, 40e-9, ["Vdd vdd 0 dc 1.23"])
+    text, outputs = decks["pushing"]
+    assert text.startswith("* Fuslo model supply pushing\n")
+    assert "set num_threads=1" in text.splitlines()
+    assert "tran 2.000e-12 4.0000e-08 0 2.000e-12" in text.splitlines()
+    assert "wrdata pushing.dat v(tank_p) v(tank_n)" in text.splitlines()
+    assert "Vdd vdd 0 dc 1.23" in text.splitlines()
+    assert all(source in ("dc 0.0000", "dc 1.2000") for source in sources)
+    assert outputs == ["pushing.dat"]
+    assert waves["path"] == tmp_path / "pushing.dat"
+
+
+def test_divider_delay_takes_the_clock_rise_of_each_swept_cycle():
+    print("divider edges 164 ps after their clock rises, with offsets of -20 to 20 ps")
+    offsets = np.array([-20e-12, 20e-12, 0.0])
+    rises = (np.arange(3) + 3) * bench.T_REF - bench.DIVIDER_LEAD + offsets
+    divider = rises + np.array([164.0, 165.5, 164.2]) * 1e-12
+    reference = (np.arange(3) + 3) * bench.T_REF + 140e-12
+    delays = bench.divider_delays(reference, divider - reference, offsets)
+    assert np.allclose(delays, np.array([164.0, 165.5, 164.2]) * 1e-12, rtol=0, atol=1e-16)
+    with pytest.raises(bench.BenchError):
+        bench.divider_delays(reference[:2], (divider - reference)[:2], offsets)

@@ -28,6 +28,8 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **Model fell behind the transistors at ff.** In the same run the ten-cycle comparison at ff reached 22% of its 6.1 ps step. The model bench measures the intermediate and fine tables at the centre code, which runs at 3.80 GHz at ff, and its fine step there was 0.459 MHz, against 0.52 MHz at the codes that hold 4.000 GHz (`fine` bench at ff). While the codes sat two steps under the presets, the model's phase ran about 0.4 ps a cycle short. A switched capacitance moves the frequency by the cube of the frequency it sits at, so the ten-cycle bench now scales both tables by (4.000 GHz over the centre frequency) cubed before it picks its presets and runs the model (0.535 MHz at ff). The model bench's own rows still take the tables at the centre code.
 
+**The detector pulls the divider edge, and the model missed the agreement row at ss on the resized core.** In the clean-clone CI run of 5f0b42c the ten-cycle run at ss gave 22.75% of its 7.57 ps step against 20% at most (met at tt and ff). The model followed the transistors within 0.1 ps for two cycles and then fell behind by about 0.3 ps a cycle, 1.7 ps at cycle 7. It was not the tables: over those cycles the tank ran 0.48 MHz a fine code (per-period frequency of the same run), as a held-code run of the same corner gave at coarse 10 (0.473 to 0.491 MHz a code from 13 to 19, scratch deck of the model bench's oscillator), against 0.465 MHz in the model's scaled table. The divider was: its edge after the tank's rising crossing grew from 236.85 to 238.09 ps between cycles 3 and 7, while its error rose from 13 to 20 ps, and stayed there once the error stopped moving. The model bench's refine pass shows the same thing with an ideal divider clock: the divider's delay from its clock rise is 164.04 ps at 2.6 ps of error, 164.47 ps at 13 ps, 165.07 ps at 18 ps and 167.15 ps at 38 ps, so near the threshold the detector's input stage, which loads the divider's outputs while they rise, moves the edge by about 0.14 ps a ps of error. The model bench now measures that pull from its refine pass (the divider's delay from its clock rise at each error, relative to the delay at the threshold) and the ten-cycle model applies it: the DCO moves the unpulled edge and the detector sees it pulled (`DividerPull` in the model). The ten-cycle runs then gave 6.21%, 9.11% and 3.41% at tt, ss and ff (`cycles` bench, one run a corner, on the work tree of this change), with the same transistor runs as before at ss. The model bench's lock, jitter and bandwidth runs do not take the pull yet; its slope of about 1.14 near the threshold would raise the detector's gain by as much.
+
 ## DCO
 
 **Intermediate switch never turned on.** One NMOS switch between the two MIM plates had no DC path at its source and drain, which floated up through junction rectification. The bank moved only 3.6 MHz over codes 0 to 7, and code 0 read above code 1. Each side now has its own switch to ground, so the plate is held at 0 V while the switch is on.
@@ -418,3 +420,21 @@ The command was `make crossings` in the work tree at commit 804cb79. The tree ha
 | exit status | 1 from every corner's `signoff sim`, 2 from make |
 
 Other runs shared the machine's 8 cores during the run (a load average near 7 when it was read), so the times are upper bounds. The driver runs are 11 a corner (the nominal point and 10 samples).
+
+### Resized core at the other three crossings
+
+The table and failures above are from the first core. On the resized core (a 100u/100u pair over two rppd tail resistors, a 2.75 nH coil and a 4.3u coarse unit) the dco bench alone was run again at the three crossings that the locked limits do not hold, one `signoff sim benches/crossings.toml dco --corner C -j 1` each, on the work tree of commit bc10b3a with the model bench's deck code shared (no change to the dco deck), extracted core:
+
+| figure | ff_hot_low_supply | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|
+| startup_gain, startup_gain_crossings (2.5 and 2.0 at least) | 4.450 met | 3.177 met | 4.998 met |
+| range_low, GHz (3.92 at most) | 3.581 met | 3.852 met | 3.546 met |
+| range_high, GHz (4.08 at least) | 4.188 met | 4.432 met | 4.142 met |
+| coarse_overlap, MHz (0 at least) | 8.65 met | 11.42 met | 16.82 met |
+| fine_span, intermediate steps (1 at least) | 4.53 met | 4.24 met | 4.64 met |
+| supply_pushing, MHz/V (200 at most, stretch) | 537 missed | 640 missed | 569 missed |
+| coarse code that holds 4.000 GHz | 23 | 9 | 25 |
+| core power at the centre code, mW | 2.99 | 2.17 | 3.45 |
+| divide ratio at both range ends | 32, 32 | 32, 32 | 32, 32 |
+
+So the two range misses of the first core at the passives crossings are met on the resized core. Each run took 300 to 306 s of analysis. The driver, divider, refbuf and bbpd benches were not run again at these crossings, and the divider's void run at 5 GHz and ss_cold stays open.
