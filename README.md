@@ -1,6 +1,6 @@
 # Fuslo
 
-Fuslo is a 4.000 GHz LC bang-bang digital PLL for the forwarded clock of a die-to-die link, on IHP SG13G2 at 1.2 V (plus or minus 5%, -40 to 125 C). A 125 MHz reference is multiplied by a fixed 32. The oscillator is a tail-less complementary cross-coupled LC DCO on a 3 nH coil (pi model, Q of 10), tuned by a segmented capacitor bank: a coarse bank of 31 MOS varactors on a 5-bit binary word, an intermediate bank of 7 MIM cells with NMOS switches on a 3-bit binary word, and a fine bank of 31 switched MIM cells on a thermometer code. A StrongARM phase detector gives one early or late bit a reference cycle. After reset the logic searches the coarse and intermediate codes by counting the divider's div8 tap, resets the divider on a reference edge, and closes a gear-shifted proportional-integral loop on the fine bank, whose fractional bits a first-order delta-sigma modulator dithers at the reference rate. It detects lock and loss of lock, hands the fine code over to the intermediate bank when it runs to either end, and relocks at the present codes before it searches again. A frequency monitor counts div8 over a sliding 1024 reference cycles and flags an error beyond 0.49%. A CML driver sends the clock off the block into 100 ohm differential.
+Fuslo is a 4.000 GHz LC bang-bang digital PLL for the forwarded clock of a die-to-die link, on IHP SG13G2 at 1.2 V (plus or minus 5%, -40 to 125 C). A 125 MHz reference is multiplied by a fixed 32. The oscillator is a complementary cross-coupled LC DCO on a 2.75 nH coil (pi model, Q of 10), whose NMOS pair returns to ground through a 43 ohm rppd tail, tuned by a segmented capacitor bank: a coarse bank of 31 MOS varactors on a 5-bit binary word, an intermediate bank of 7 MIM cells with NMOS switches on a 3-bit binary word, and a fine bank of 31 switched MIM cells on a thermometer code. A StrongARM phase detector gives one early or late bit a reference cycle. After reset the logic searches the coarse and intermediate codes by counting the divider's div8 tap, resets the divider on a reference edge, and closes a gear-shifted proportional-integral loop on the fine bank, whose fractional bits a first-order delta-sigma modulator dithers at the reference rate. It detects lock and loss of lock, hands the fine code over to the intermediate bank when it runs to either end, and relocks at the present codes before it searches again. A frequency monitor counts div8 over a sliding 1024 reference cycles and flags an error beyond 0.49%. A CML driver sends the clock off the block into 100 ohm differential.
 
 ```
 ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
@@ -19,51 +19,54 @@ ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
 
 ## Results
 
-The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner, with the logic itself (Verilated) in the loop. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by the clean-clone CI runs of commits 7c756f0 and c0920a3 with an empty HOME (8 cores), `signoff run signoff/fuslo.toml`, which gave the same figures. Only the plots, this README and the design notes changed after c0920a3.
+The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner, with the logic itself (Verilated) in the loop. Jitter, supply jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise, the supply's measured pushing) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by the clean-clone CI run of commit eb07a08 with an empty HOME (8 cores), `signoff run signoff/fuslo.toml`. Only this README, the datasheet, the design notes, the design review and the pending list changed after it.
 
-The rows run at five corners: tt, ss (1.14 V, 125 C), ff (1.26 V, -40 C), and the crossings ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 125 C). Rows with fewer corners say so in the limit column.
+The rows run at five corners: tt, ss (1.14 V, 125 C), ff (1.26 V, -40 C), and the crossings ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 125 C). Rows with fewer corners say so in the limit column; "(printed)" marks a figure that the bench printed at a corner where its row does not run.
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|---|---|
-| range_low (GHz) | 3.92 at most | 3.756 | 3.888 | 3.544 | not measured | 3.577 | dco | extracted core |
-| range_high (GHz) | 4.08 at least | 4.338 | 4.466 | 4.113 | not measured | 4.193 | dco | extracted core |
-| coarse_overlap (MHz) | 0 at least | 19.0 | 21.5 | 11.6 | not measured | 10.9 | dco | extracted core |
-| fine_span (intermediate steps) | 1 at least | 4.57 | 3.94 | 4.94 | not measured | 4.76 | dco | extracted core |
-| fine_step (MHz) | 0.3 to 0.8 | 0.558 | 0.525 | 0.521 | 0.565 | 0.510 | fine | extracted core |
-| fine_monotonic (smallest step, MHz) | above 0 | 0.480 | 0.484 | 0.412 | 0.503 | 0.408 | fine | extracted core |
-| fine_dnl (LSB) | 0.5 at most | 0.151 | 0.079 | 0.209 | 0.110 | 0.199 | fine | extracted core |
-| fine_dnl_mismatch (LSB, worst of 10 samples at tt) | 0.5 at most | 0.182 (samples 0.126 to 0.182) |  |  |  |  | fine | extracted core |
-| duty_cycle (%, 10 samples a corner) | 48 to 52 | 49.60 to 50.31 | 49.05 to 50.40 | 49.70 to 50.21 | 48.62 to 50.59 | 49.74 to 50.14 | driver | extracted core |
-| output_swing (mVppd) | 300 at least | 403 | 346 | 402 | 209 (missed) | 583 | driver | extracted core |
-| lock_time (us, worst of 8 divider phases) | 60 at most | 34.6 | 34.6 | 35.1 | 33.6 | 35.6 | model | model |
-| jitter (ps rms, 10 kHz to 62.5 MHz, estimate) | 2.0 at most at tt | 0.374 | 0.381 (printed) | 0.317 (printed) | 0.399 (printed) | 0.343 (printed) | model | model |
-| bandwidth (MHz) | 0.8 to 3.2 | 2.04 | 2.01 | 1.96 | 2.13 | 1.82 | model | model |
-| phase_noise (dBc/Hz at 1 MHz, estimate, stretch) | -110 at most at ss | -112.0 (printed) | -111.6 | -112.2 (printed) | -113.9 (printed) | -110.3 (printed) | model | model |
-| lock_typical (ps peak-to-peak, last 32 cycles) | 10 at most at tt | 5.16 |  |  |  |  | loop | extracted core, other blocks schematic, and logic |
-| power (mW, every analog block) | 50 at most at tt | 11.31 |  |  |  |  | loop | extracted core, other blocks schematic |
-| lock_corners (ps peak-to-peak, last 32 cycles) | 10 at most at tt, ss, ff | 1.083 | 0.801 | 0.922 |  |  | settle | behavioural oscillator and dividers fitted to the extracted core, other blocks schematic |
+| startup_gain, startup_gain_crossings (gm over the tank's loss at (0, 0, 0)) | 2.5 at least at tt, ss, ff; 2.0 at the crossings | 3.93 | 3.05 | 5.17 | 2.15 | 5.10 | dco | extracted core |
+| range_low (GHz) | 3.92 at most | 3.712 | 3.840 | 3.549 | 3.898 | 3.520 | dco | extracted core |
+| range_high (GHz) | 4.08 at least | 4.299 | 4.429 | 4.135 | 4.450 | 4.130 | dco | extracted core |
+| coarse_overlap (MHz) | 0 at least | 16.1 | 19.1 | 10.8 | 22.7 | 8.6 | dco | extracted core |
+| fine_span (intermediate steps) | 1 at least | 4.57 | 3.95 | 4.90 | 4.27 | 4.58 | dco | extracted core |
+| supply_pushing (MHz/V, the larger of +-30 mV; the frequency falls as the supply rises; stretch) | 200 at most (goal) | 617 (missed) | 624 (missed) | 599 (missed) | 780 (missed) | 474 (missed) | dco | extracted core |
+| fine_step (MHz) | 0.3 to 0.8 | 0.513 | 0.485 | 0.497 | 0.521 | 0.467 | fine | extracted core |
+| fine_monotonic (smallest step, MHz) | above 0 | 0.423 | 0.446 | 0.416 | 0.469 | 0.385 | fine | extracted core |
+| fine_dnl (LSB) | 0.5 at most | 0.175 | 0.105 | 0.285 | 0.099 | 0.224 | fine | extracted core |
+| fine_dnl_mismatch (LSB, worst of 10 samples at tt) | 0.5 at most | 0.251 (samples 0.127 to 0.251) |  |  |  |  | fine | extracted core |
+| duty_cycle (%, 10 samples a corner) | 48 to 52 | 49.52 to 50.41 | 48.58 to 50.84 | 49.67 to 50.30 | 48.00 to 51.20 | 49.66 to 50.29 | driver | extracted core |
+| output_swing (mVppd) | 300 at least | 429 | 335 | 461 | 332 | 471 | driver | extracted core |
+| lock_time (us, worst of 8 divider phases) | 60 at most | 34.6 | 34.1 | 34.6 | 33.6 | 34.1 | model | model |
+| supply_jitter (ps rms for 100 uV rms of white supply noise, estimate) | 0.5 at most | 0.417 | 0.428 | 0.430 | 0.564 (missed, pending) | 0.318 | model | model |
+| jitter (ps rms, 10 kHz to 62.5 MHz, with the supply noise, estimate) | 2.0 at most at tt | 0.541 | 0.556 (printed) | 0.529 (printed) | 0.674 (printed) | 0.447 (printed) | model | model |
+| bandwidth (MHz, with the supply noise) | 0.8 to 3.2 | 1.32 | 1.28 | 1.20 | 1.19 | 1.31 | model | model |
+| phase_noise (dBc/Hz at 1 MHz, estimate, stretch) | -110 at most at ss | -113.8 (printed) | -112.7 | -114.6 (printed) | -114.9 (printed) | -112.3 (printed) | model | model |
+| lock_typical (ps peak-to-peak, last 32 cycles) | 10 at most at tt | 5.91 |  |  |  |  | loop | extracted core, other blocks schematic, and logic |
+| power (mW, every analog block) | 50 at most at tt | 11.22 |  |  |  |  | loop | extracted core, other blocks schematic |
+| lock_corners (ps peak-to-peak, last 32 cycles) | 10 at most at tt, ss, ff | 0.882 | 0.753 | 0.889 |  |  | settle | behavioural oscillator and dividers fitted to the extracted core, other blocks schematic |
 | cycles_count (cycles) | 0 at tt, ss, ff | 0 | 0 | 0 |  |  | cycles | extracted core, other blocks schematic, and logic |
-| cycles_correction (ps) | 1 at least at tt, ss, ff | 5.09 | 19.88 | 4.76 |  |  | cycles | extracted core, other blocks schematic, and logic |
-| model_agreement (% of step) | 20 at most at tt, ss, ff | 5.85 | 3.04 | 8.89 |  |  | cycles | model against extracted core and schematic blocks |
-| monitor_flag (us, worst of 6 errors at 32 phases) | 20 at most | 9.98 | 9.92 | 9.86 | 9.92C | 9.86H | model | model with the logic |
-| monitor_false_flags (flags over 200 us locked) | 0 | 0 | 0 | 0 | 0C | 0H | model | model with the logic |
+| cycles_correction (ps) | 1 at least at tt, ss, ff | 4.63 | 4.27 | 8.62 |  |  | cycles | extracted core, other blocks schematic, and logic |
+| model_agreement (% of step) | 20 at most at tt, ss, ff | 6.21 | 9.11 | 3.41 |  |  | cycles | model against extracted core and schematic blocks |
+| monitor_flag (us, worst of 6 errors at 32 phases) | 20 at most | 9.86 | 9.98 | 9.92 | 9.86 | 9.86 | model | model with the logic |
+| monitor_false_flags (flags over 200 us locked) | 0 | 0 | 0 | 0 | 0 | 0 | model | model with the logic |
 | logic_failures, logic_cases | 0 failures, 6 cases at least | 0 of 13 |  |  |  |  | logic | model |
 | logic_reset (unknown outputs) | 0 | 0 |  |  |  |  | logic | RTL in Icarus |
-| flow_setup_slack (ns, slow and fast Liberty, 5% derate) | 0 at least | +0.155 (slow; fast +1.461) |  |  |  |  | flow | routed logic |
-| flow_hold_slack (ns) | 0 at least | +0.095 (fast; slow +0.303) |  |  |  |  | flow | routed logic |
+| flow_setup_slack (ns, slow and fast Liberty, 5% derate) | 0 at least | +0.155 (slow) |  |  |  |  | flow | routed logic |
+| flow_hold_slack (ns) | 0 at least | +0.095 (fast) |  |  |  |  | flow | routed logic |
 | flow_violations | 0 | 0 |  |  |  |  | flow | routed logic |
 
-Every row that is built holds at tt, ss and ff, and the routed logic meets setup and hold at the slow and fast Liberty corners with no routing violation. The frequency monitor flags every error of 0.5%, 1% and 5%, of either sign and from 32 phases of its sub-window, within 10 us at every corner, and raised no flag over 200 us of lock. The core was then resized for start-up at ss_cold and for less supply pushing (design notes, "Start-up and supply pushing"), and the bias made flat over temperature. On that core (clean-clone CI run of 0baabf2, before the coarse unit went from 4.5u to 4.3u) the start-up gain was 2.12 to 5.10 over the five corners, the range held at every corner, the swing was 334 to 471 mVppd, the pushing 468 to 770 MHz/V, and the supply jitter 0.32 to 0.42 ps except 0.544 ps at ss_cold, which stays open. In that run the model at ff locked in only 4 of 8 divider phases, which the 4.3u coarse unit mended (model bench at ff). The table above is from the first core and has not been redrawn for the resized one. All of these stand in `signoff/pending`, as do three misses that `make crossings` found outside CI: the range at ss with fast passives (3.954 GHz against 3.92) and at ff with slow passives (4.044 GHz against 4.08), and the divider at 5 GHz at ss_cold (design notes, "Crossings").
+Every row holds at every corner where it runs except supply_jitter at ss_cold (0.564 ps against 0.5), which stands in `signoff/pending` with its three recorded attempts, and the stretch goal supply_pushing, which no attempt reached (design notes, "Start-up and supply pushing"). The first core started with a gain of 1.66 at ss_cold and pushed -682 to -1269 MHz/V; the resized core (a 100u/100u pair over a 43 ohm rppd tail, no fixed MIMs, a 4.3u coarse unit and a 2.75 nH coil) starts with 2.15 there and pushes -474 to -780 MHz/V. The supply noise is about ten times the core's own frequency noise at 100 uV rms, so it narrows the bang-bang loop from about 2.0 MHz on a quiet supply to 1.2 to 1.3 MHz and sets most of the jitter. The duty cycle's worst sample at ss_cold is 48.00%, on its limit. Outside CI, the dco bench at the three other crossings of the ranges met every range and start-up row on the resized core, and the divider's void run at 5 GHz and ss_cold stays open (design notes, "Crossings").
 
-The whole transistor loop at tt runs on the extracted core with the logic through d_cosim. It starts from presets that a short open-loop run of the same deck chooses, with the divider aimed at the reference edge about 15 ps early of the detector's threshold, settles within about 22 cycles into a limit cycle of 7 to 8 cycles, and its last 32 of 62 cycles span 5.16 ps at 11.31 mW. The settling run and the ten-cycle run stand in for it at ss and ff.
+The whole transistor loop at tt runs on the extracted core with the logic through d_cosim. It starts from presets that a short open-loop run of the same deck chooses, with the divider aimed at the reference edge about 15 ps early of the detector's threshold, settles within about 22 cycles into a limit cycle of 7 to 8 cycles, and its last 32 of 62 cycles span 5.91 ps at 11.22 mW on the resized core. The settling run and the ten-cycle run stand in for it at ss and ff.
 
-The clean-clone CI run of c0920a3 took 43 minutes (2606 s): build and tests 48 s, the drawn core's sign-off 132 s beside the whole IP's, whose rows took 24 minutes with the loop bench and the 15-minute flow started first, and its planted faults 18 minutes. It ended SIGNOFF OPEN with every failure on the pending list, and the drawn core's sign-off ended SIGNOFF PASS. Three of the four planted faults were caught, and driver_bias_divider stands in `signoff/pending`, because its row already misses at ss_cold without it. The run of 7c756f0 missed the fault fixed_mim_digit, whose model runs at ff and ff_hot ended with an error where they should have printed a failing lock time (design notes, "Loop model").
+The clean-clone CI run of eb07a08 is described below once it ends.
 
 The datasheet (doc/datasheet.md) gives the electrical table, the register map, the start-up sequence and the plots, and the design notes (doc/design_notes.md) give each failure on the way with its cause and fix.
 
 ## Quick start
 
-On a fresh machine with the tools below, measure the blocks at typical, fit the model to them and run calibration, lock and the frequency monitor from reset, with every figure of the model rows (about 6 minutes on one core):
+On a fresh machine with the tools below, measure the blocks at typical, fit the model to them and run calibration, lock and the frequency monitor from reset, with every figure of the model rows (about 11 minutes on one core):
 
 ```
 make model
@@ -75,7 +78,7 @@ Run the tests (measurement code, the deck runner, the model, the filter against 
 make test
 ```
 
-Both install the Python packages of `requirements.txt` first and build the drawn core (`make layout`), the co-simulation library and the logic harness. `make model` prints the bench's log as it runs and ends with the rows that signoff judges. It exits with an error while its supply-jitter row is not measured, as `signoff/pending` lists.
+Both install the Python packages of `requirements.txt` first and build the drawn core (`make layout`), the co-simulation library and the logic harness. `make model` prints the bench's log as it runs and ends with the rows that signoff judges. It exits with an error at a corner where a row misses; at typical every model row holds.
 
 | command | what it runs | time on one core |
 |---|---|---|
@@ -95,36 +98,36 @@ At tt (1.20 V, 25 C), locked at 4.000 GHz:
 
 | block | power, mW | run |
 |---|---|---|
-| DCO core at the centre code | 2.82 | `dco` bench, extracted core |
-| DCO buffer | 0.86 | `driver` bench (0.714 mA) |
-| driver | 7.25 | `driver` bench (6.04 mA) |
-| bias | 0.19 | `driver` bench (0.155 mA) |
+| DCO core at the centre code | 2.68 | `dco` bench, extracted core |
+| DCO buffer | 0.85 | `driver` bench (0.706 mA) |
+| driver | 7.26 | `driver` bench (6.05 mA) |
+| bias | 0.24 | `driver` bench (0.202 mA) |
 | divider | 0.13 | `divider` bench at 4 GHz |
 | reference buffer | 0.03 | `refbuf` bench |
 | detector | 0.03 | `bbpd` bench |
-| every analog block, locked | 11.31 | `loop` bench, extracted core, other blocks schematic |
+| every analog block, locked | 11.22 | `loop` bench, extracted core, other blocks schematic |
 | logic | 5.87 (slow) to 9.05 (fast) | `flow` bench, OpenSTA estimate at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a locked loop's activity |
 
-The block figures come from `signoff sim signoff/fuslo.toml divider refbuf bbpd driver --corner tt` on the work tree of this revision (schematic blocks beside the extracted core), and they add up to the loop's 11.31 mW. The flow estimates the logic at its slow and fast Liberty corners only, with bb_up changing on half the reference edges and the bus still. That is far above the 0.5 mW that the architecture allowed the logic, because about 460 flip-flops and their clock tree run on every edge without clock gating (design notes, "Logic"). With the logic, the IP stays under the specification's 50 mW.
+The DCO core, buffer, driver and bias figures come from the `dco` and `driver` benches at tt in the clean-clone CI run of eb07a08, and the divider, reference buffer and detector figures from an earlier `signoff sim signoff/fuslo.toml divider refbuf bbpd --corner tt` (those blocks have not changed since); together they make 11.22 mW, the loop's own figure. The flow estimates the logic at its slow and fast Liberty corners only, with bb_up changing on half the reference edges and the bus still. That is far above the 0.5 mW that the architecture allowed the logic, because about 460 flip-flops and their clock tree run on every edge without clock gating (design notes, "Logic"). With the logic, the IP stays under the specification's 50 mW.
 
 ## Drawn core
 
 ![dco_core](doc/dco_core_layout.png)
 
-dco_core (the cross-coupled pairs, the fixed MIMs and the intermediate and fine banks) is drawn by `layout/dco_core.py`, a gdstk script that places the kit's own sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rhigh devices and draws every wire for this block. The coil stays a pi model outside the cell, and the coarse bank and every other block stay schematic. The picture is drawn by `layout/plot.py` (`make layout-picture`) from the script's GDS.
+dco_core (the cross-coupled pairs, their tail resistors and the intermediate and fine banks) is drawn by `layout/dco_core.py`, a gdstk script that places the kit's own sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rhigh and rppd devices and draws every wire for this block. The coil stays a pi model outside the cell, and the coarse bank and every other block stay schematic. The picture is drawn by `layout/plot.py` (`make layout-picture`) from the script's GDS.
 
-The tank lines run on TopMetal1, 3 um wide and of equal length, 5 um either side of the axis, from the top edge where the coil joins down over the pairs and both banks. The fixed MIMs sit between the lines at the top, each with its top plate on one line and its bottom plate reaching under the other. The PMOS and NMOS pairs sit below them, mirrored about the axis, with their drains dropping straight up into their own line and their gates crossing to the other line, on Metal3 from the left and Metal4 from the right. Each bank cell hangs on its line with its series MIM under the line, its switch beside it and its bias resistor running out to the port edge. The fine cells alternate between the two lines in thermometer order, and each line's cells turn on alternately either side of its column's middle, so a linear gradient along the column cancels after every second cell of that line. A ground shield on TopMetal1 beside each line is the top plate of the fine cells' shunt MIMs. A substrate ring closes the block, with tie strips beside the switches and under the NMOS pair, and an NWell tie above the PMOS pair. The tank ports are labelled at the top edge, the code and bias ports at the side edges, vdd at the left end of the PMOS source strap and vss on the ring.
+The tank lines run on TopMetal1, 3 um wide and of equal length, 5 um either side of the axis, from the top edge where the coil joins down over the pairs and both banks. The PMOS and NMOS pairs (40 fingers of 2.5 um a device) sit at the top, mirrored about the axis, with their drains dropping straight up into their own line and their gates crossing to the other line, on Metal3 from the left and Metal4 from the right. The NMOS sources join on a Metal2 tail strap, and one rppd (8 by 2.4 um) a side beside the NMOS devices returns it to the ring. Each bank cell hangs on its line with its series MIM under the line, its switch beside it and its bias resistor running out to the port edge. The fine cells alternate between the two lines in thermometer order, and each line's cells turn on alternately either side of its column's middle, so a linear gradient along the column cancels after every second cell of that line. A ground shield on TopMetal1 beside each line is the top plate of the fine cells' shunt MIMs. A substrate ring closes the block, with tie strips beside the switches and under the NMOS pair, and an NWell tie above the PMOS pair. The tank ports are labelled at the top edge, the code and bias ports at the side edges, vdd at the left end of the PMOS source strap and vss on the ring.
 
-`make layout` draws the GDS, has `signoff extract` run Magic on it (capacitance only), and merges the extracted fingers of each device into one device with their widths and junction areas added (`layout/merge_fingers.py`), so the 96 fingers of the pairs simulate as 4 devices. Every bench of `signoff/fuslo.toml` simulates that netlist. `signoff/dco_core.toml` checks it with the kit's KLayout deck, Magic and netgen, and holds the drawn core's own row.
+`make layout` draws the GDS, has `signoff extract` run Magic on it (capacitance only), and merges the extracted fingers of each device into one device with their widths and junction areas added (`layout/merge_fingers.py`), so the 160 fingers of the pairs simulate as 4 devices. Every bench of `signoff/fuslo.toml` simulates that netlist. `signoff/dco_core.toml` checks it with the kit's KLayout deck, Magic and netgen, and holds the drawn core's own row.
 
 | check | result | run |
 |---|---|---|
 | DRC, kit's KLayout deck | 0 errors | `signoff run signoff/dco_core.toml` |
-| LVS, Magic and netgen | matched: 41 MOS devices (fingers merged), 70 MIMs and 37 resistors | `signoff run signoff/dco_core.toml` |
-| area (dco_core.area_um2) | 8537 um2 (98.1 by 87.1 um) | `signoff run signoff/dco_core.toml` |
-| fine_dnl_drawn (LSB, 0.5 at most) | 0.119 / 0.049 / 0.165 at tt / ss / ff | `core` bench: the extracted core alone on the coil, near 4.8 GHz without the coarse bank |
+| LVS, Magic and netgen | matched: 148 devices (41 MOS with fingers merged, 68 MIMs and 39 resistors) and 72 ports | `signoff run signoff/dco_core.toml` |
+| area (dco_core.area_um2) | 7244 um2 (98.00 by 73.81 um) | `signoff run signoff/dco_core.toml` |
+| fine_dnl_drawn (LSB, 0.5 at most) | 0.115 / 0.057 / 0.162 at tt / ss / ff | `core` bench: the extracted core alone on the coil, near 4.8 GHz without the coarse bank |
 
-The extraction against the schematic, at each corner:
+These checks are from the clean-clone CI run of eb07a08, which ended SIGNOFF PASS for the drawn core. The extraction of the first core (a 48u/72u pair on the rails and fixed MIMs on a 3 nH coil) against its schematic, at each corner:
 
 | figure | corner | schematic, estimated wiring | extracted, 5.65 um fixed MIMs | extracted, 4.85 um fixed MIMs |
 |---|---|---|---|---|
@@ -136,25 +139,28 @@ The extraction against the schematic, at each corner:
 | start-up, real part of the tank impedance at (0, 0, 0), ohm | tt / ss / ff | -146 / -255 / -85 | not run / -259 / -85 | -146 / -256 / -85 |
 | core power at (16, 1, 16), mW | tt / ss / ff | 2.81 / 2.03 / 4.11 | not run / 2.08 / 4.17 | 2.82 / 2.04 / 4.08 |
 
-The schematic column is the clean-clone CI run of commit b034293, with 20 fF a side of estimated tank wiring. The middle column is the `dco` bench at ss and ff on the first extraction, before the fixed MIMs were resized. The last column is the clean-clone CI run of commit 6134422 (`signoff run signoff/fuslo.toml`, `dco` and `fine` benches). The extraction moved the range down by 65 to 130 MHz, and the smaller fixed MIMs moved it back, so the range ends now sit about 32 MHz inside their limits at ff (top) and ss (bottom). The fine step rose by 9 to 18%, because each fine cell's bottom plate lies partly under its tank line and couples to it (0.41 fF) in parallel with the series MIM. The start-up figure and the core power did not move by more than 2%.
+The schematic column is the clean-clone CI run of commit b034293, with 20 fF a side of estimated tank wiring. The middle column is the `dco` bench at ss and ff on the first extraction, before the fixed MIMs were resized. The last column is the clean-clone CI run of commit 6134422 (`signoff run signoff/fuslo.toml`, `dco` and `fine` benches). The extraction moved the range down by 65 to 130 MHz, and the smaller fixed MIMs moved it back, so the range ends now sit about 32 MHz inside their limits at ff (top) and ss (bottom). The fine step rose by 9 to 18%, because each fine cell's bottom plate lies partly under its tank line and couples to it (0.41 fF) in parallel with the series MIM. The start-up figure and the core power did not move by more than 2%. On the resized core the extracted centre code runs at 3.979, 4.108 and 3.815 GHz at tt, ss and ff, and its other figures are in the results above.
 
 ## Block figures
 
-These figures come from the block testbenches and are not rows of the specification. The DCO rows from the `dco` bench are on the extracted core, in the same sign-off run as the results above. The loop gain and the other blocks' rows are on the schematic, from the runs of the previous revisions, since none of those blocks changed.
+These figures come from the block testbenches and are not rows of the specification. The DCO rows from the `dco` bench are on the extracted resized core, in the same sign-off run as the results above. The divider, bbpd and refbuf rows are on the schematic, from the runs of earlier revisions, since none of those blocks changed.
 
-| block | figure | tt | ss | ff | bench |
-|---|---|---|---|---|---|
-| DCO | start-up: real part of the tank impedance at resonance at (0, 0, 0), ohm | -146 | -256 | -85 | dco (.op and .ac) |
-| DCO | small-signal loop gain at (0, 0, 0), schematic with estimated wiring | 3.73 | 2.70 | 5.07 | .op and .ac deck |
-| DCO | centre code (16, 1, 16), GHz | 4.017 | 4.148 | 3.801 | dco |
-| DCO | coarse, intermediate and fine step (mean), MHz | 17.8, 3.47, 0.55 | 17.6, 3.74, 0.51 | 17.6, 3.07, 0.52 | dco |
-| DCO | core power at the centre code, mW | 2.82 | 2.04 | 4.08 | dco |
-| DCO | divide ratio at both range ends | 32, 32 | 32, 32 | 32, 32 | dco |
-| divider | ratio at 3, 4 and 5 GHz, clocked through dco_buffer at 0.35 V a side | 32 | 32 | 32 | divider |
-| divider | clk4g rises from the release of div_rst to the first div rise | 31 | 31 | 31 | divider |
-| bbpd | threshold with 30 ps input edges, ps | 25.0 | 36.0 | 17.8 | bbpd |
-| bbpd | aperture, ps, and wrong signs beyond it | 0.15, 0 | 0.15, 0 | 0.15, 0 | bbpd |
-| refbuf | ref_clk rise and fall (10 to 90%), ps | 33, 27 | 44, 36 | 26, 21 | refbuf |
+| block | figure | tt | ss | ff | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|---|
+| DCO | start-up: real part of the tank impedance at resonance at (0, 0, 0), ohm | -113 | -173 | -73 | -333 | -69 | dco (.op and .ac) |
+| DCO | pairs' negative conductance and tank's loss conductance at (0, 0, 0), mS | 11.33, 2.89 | 8.06, 2.64 | 16.44, 3.18 | 4.94, 2.30 | 17.68, 3.47 | dco (.op and .ac) |
+| DCO | centre code (16, 1, 16), GHz | 3.979 | 4.108 | 3.815 | 4.151 | 3.796 | dco |
+| DCO | coarse code that holds 4.000 GHz | 17 | 10 | 26 | 7 | 26 | dco |
+| DCO | tank swing at the centre code, Vppd | 2.49 | 2.29 | 2.68 | 2.28 | 2.67 | dco |
+| DCO | core power at the centre code, mW | 2.68 | 2.11 | 3.61 | 1.82 | 3.95 | dco |
+| bias | current into the driver, uA | 100.4 | 96.8 | 105.4 | 96.3 | 111.9 | driver |
+| divider | ratio at 3, 4 and 5 GHz, clocked through dco_buffer at 0.35 V a side | 32 | 32 | 32 | | | divider |
+| divider | clk4g rises from the release of div_rst to the first div rise | 31 | 31 | 31 | | | divider |
+| bbpd | threshold with 30 ps input edges, ps | 25.0 | 36.0 | 17.8 | | | bbpd |
+| bbpd | aperture, ps, and wrong signs beyond it | 0.15, 0 | 0.15, 0 | 0.15, 0 | | | bbpd |
+| refbuf | ref_clk rise and fall (10 to 90%), ps | 33, 27 | 44, 36 | 26, 21 | | | refbuf |
+
+The divider, bbpd and refbuf at the crossings are in the design notes, "Crossings".
 
 ## Tools
 

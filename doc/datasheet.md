@@ -86,29 +86,32 @@ The monitor counts div8, the divider's 500 MHz tap, in 256-cycle sub-windows and
 
 ## Electrical characteristics
 
-Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resistors, capacitors and bipolars at their worst case, and the fast corner ff is 1.26 V and -40 C at their best case. The minimum and maximum are taken over tt, ss and ff. Every figure below comes from the clean-clone CI run of commit 7c756f0 (`signoff run signoff/fuslo.toml`) unless the row says otherwise. In the source column, "extracted" means transistor runs with the drawn core as its Magic extraction and every other block as its schematic, and "model" means the phase-domain model fitted to such block runs at the same corner, with the logic itself in the loop. Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise) and device noise, not measurements of a noisy transient.
+Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resistors, capacitors and bipolars at their worst case, and the fast corner ff is 1.26 V and -40 C at their best case. The minimum and maximum are taken over tt, ss and ff; the crossings have their own section below. Every figure below comes from the clean-clone CI run of commit eb07a08 (`signoff run signoff/fuslo.toml`) unless the row says otherwise. In the source column, "extracted" means transistor runs with the drawn core as its Magic extraction and every other block as its schematic, and "model" means the phase-domain model fitted to such block runs at the same corner, with the logic itself in the loop. Jitter, supply jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise, the measured supply pushing) and device noise, not measurements of a noisy transient.
 
 | parameter | min | typ | max | unit | limit | run | source |
 |---|---|---|---|---|---|---|---|
 | reference frequency | | 125.000 | | MHz | | | |
 | output frequency | | 4.000 | | GHz | | | |
-| tuning range, low end | 3.544 | 3.756 | 3.888 | GHz | 3.92 at most | dco | extracted |
-| tuning range, high end | 4.113 | 4.338 | 4.466 | GHz | 4.08 at least | dco | extracted |
-| overlap of adjacent coarse codes, least | 11.6 | 19.0 | 21.5 | MHz | above 0 | dco | extracted |
-| fine step at 4.000 GHz | 0.521 | 0.558 | 0.558 | MHz | 0.3 to 0.8 | fine | extracted |
-| fine DNL, untrimmed | 0.079 | 0.151 | 0.209 | LSB | 0.5 at most | fine | extracted |
-| fine DNL, 10 mismatch samples at tt | | 0.182 (worst) | | LSB | 0.5 at most | fine | extracted |
-| lock time from reset, worst of 8 phases | 34.6 | 34.6 | 35.1 | us | 60 at most | model | model |
-| tracking bandwidth | 1.96 | 2.04 | 2.04 | MHz | 0.8 to 3.2 | model | model |
-| integrated jitter, 10 kHz to 62.5 MHz, estimate | 0.317 | 0.374 | 0.381 | ps rms | 2.0 at most at tt | model | model |
-| DCO phase noise at 1 MHz, estimate | -112.2 | -112.0 | -111.6 | dBc/Hz | -110 at most at ss (goal) | model | model |
-| output swing into 100 ohm and 0.3 pF a side | 346 | 403 | 403 | mVppd | 300 at least | driver | extracted |
-| duty cycle, 10 mismatch samples a corner | 49.05 | | 50.40 | % | 48 to 52 | driver | extracted |
-| power, every analog block, locked | | 11.31 | | mW | 50 at most | loop (tt) | extracted |
-| monitor flag time, worst of 6 errors at 32 phases | 9.86 | 9.98 | 9.98 | us | 20 at most | model | model |
+| tuning range, low end | 3.549 | 3.712 | 3.840 | GHz | 3.92 at most | dco | extracted |
+| tuning range, high end | 4.135 | 4.299 | 4.429 | GHz | 4.08 at least | dco | extracted |
+| overlap of adjacent coarse codes, least | 10.8 | 16.1 | 19.1 | MHz | above 0 | dco | extracted |
+| start-up gain at code (0, 0, 0) | 3.05 | 3.93 | 5.17 | | 2.5 at least | dco | extracted |
+| supply pushing at the codes that hold 4.000 GHz | -624 | -617 | -599 | MHz/V | 200 at most in magnitude (goal, missed) | dco | extracted |
+| fine step at 4.000 GHz | 0.485 | 0.513 | 0.513 | MHz | 0.3 to 0.8 | fine | extracted |
+| fine DNL, untrimmed | 0.105 | 0.175 | 0.285 | LSB | 0.5 at most | fine | extracted |
+| fine DNL, 10 mismatch samples at tt | | 0.251 (worst) | | LSB | 0.5 at most | fine | extracted |
+| lock time from reset, worst of 8 phases | 34.1 | 34.6 | 34.6 | us | 60 at most | model | model |
+| tracking bandwidth, with 100 uV rms of supply noise | 1.20 | 1.32 | 1.32 | MHz | 0.8 to 3.2 | model | model |
+| integrated jitter, 10 kHz to 62.5 MHz, with the supply noise, estimate | 0.529 | 0.541 | 0.556 | ps rms | 2.0 at most at tt | model | model |
+| jitter from 100 uV rms of white supply noise, estimate | 0.417 | 0.417 | 0.430 | ps rms | 0.5 at most | model | model |
+| DCO phase noise at 1 MHz, estimate | -114.6 | -113.8 | -112.7 | dBc/Hz | -110 at most at ss (goal) | model | model |
+| output swing into 100 ohm and 0.3 pF a side | 335 | 429 | 461 | mVppd | 300 at least | driver | extracted |
+| duty cycle, 10 mismatch samples a corner | 48.58 | | 50.84 | % | 48 to 52 | driver | extracted |
+| power, every analog block, locked | | 11.22 | | mW | 50 at most | loop (tt) | extracted |
+| monitor flag time, worst of 6 errors at 32 phases | 9.86 | 9.86 | 9.98 | us | 20 at most | model | model |
 | monitor false flags over 200 us locked, at every corner | | 0 | | flags | 0 | model | model |
-| logic power, locked loop's activity | 5.87 (slow Liberty) | | 9.05 (fast Liberty) | mW | | flow | routed logic, OpenSTA estimate |
-| drawn core area | | 8537 | | um2 | | dco_core | layout |
+| logic power, locked loop's activity | 5.87 (slow Liberty, earlier run of the same logic) | | 9.05 (fast Liberty) | mW | | flow | routed logic, OpenSTA estimate |
+| drawn core area | | 7244 | | um2 | | dco_core | layout |
 | logic, standard-cell area | | 77696 (5720 cells) | | um2 | | flow | routed logic |
 | logic setup slack at 8 ns, slow and fast Liberty, 5% derate | +0.155 (slow) | | +1.461 (fast) | ns | 0 at least | flow | routed logic |
 | logic hold slack, same corners | +0.095 (fast) | | +0.303 (slow) | ns | 0 at least | flow | routed logic |
@@ -117,19 +120,36 @@ The tuning range is the lowest and highest frequency that the coarse and interme
 
 ### At the crossings
 
-The rows were also run at two crossings of the ranges, ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 125 C). At ff_hot every row holds. On the resized core (clean-clone CI run of 0baabf2) the tuning range, the start-up gain and the output swing hold at both crossings, and the supply jitter misses at ss_cold (see Supply). The other rows hold at ss_cold: fine step 0.565 MHz, DNL 0.110 LSB, lock in 33.6 us and a bandwidth of 2.13 MHz.
+The rows were also run at two crossings of the ranges, ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 125 C), in the same CI run:
+
+| parameter | ss_cold | ff_hot | unit | limit | run | source |
+|---|---|---|---|---|---|---|
+| tuning range | 3.898 to 4.450 | 3.520 to 4.130 | GHz | 3.92 at most, 4.08 at least | dco | extracted |
+| overlap of adjacent coarse codes, least | 22.7 | 8.6 | MHz | above 0 | dco | extracted |
+| start-up gain at code (0, 0, 0) | 2.15 | 5.10 | | 2.0 at least | dco | extracted |
+| fine step, DNL | 0.521, 0.099 | 0.467, 0.224 | MHz, LSB | 0.3 to 0.8, 0.5 at most | fine | extracted |
+| lock time, bandwidth | 33.6, 1.19 | 34.1, 1.31 | us, MHz | 60 at most, 0.8 to 3.2 | model | model |
+| jitter from 100 uV rms of supply noise, estimate | 0.564 (missed) | 0.318 | ps rms | 0.5 at most | model | model |
+| integrated jitter with it, estimate | 0.674 | 0.447 | ps rms | (row at tt only) | model | model |
+| output swing | 332 | 471 | mVppd | 300 at least | driver | extracted |
+| duty cycle, 10 mismatch samples | 48.00 to 51.20 | 49.66 to 50.29 | % | 48 to 52 | driver | extracted |
+
+Every row holds at both crossings except the supply jitter at ss_cold (see Supply). The duty cycle's worst sample at ss_cold sits on its limit.
 
 ## Supply
 
-Feed vdd from a dedicated analog 1.2 V supply, kept apart from the logic and the I/O. The DCO follows its supply: the settled frequency moves by the figures below per volt at the codes that hold 4.000 GHz, and the model finds the transfer flat from 10 kHz to 62.5 MHz. With 100 uV rms of white noise on vdd over 10 kHz to 62.5 MHz the supply adds 0.32 to 0.42 ps rms of jitter at tt, ss, ff and ff_hot, and 0.544 ps at ss_cold, above the specification's 0.5 ps, so at the cold crossing the supply must be quieter (about 90 uV rms for 0.5 ps, scaling the model's figure). Figures are from the clean-clone CI run of commit 0baabf2 (extracted core, `dco` and `model` benches); the supply jitter is an estimate from simulated sensitivities.
+Feed vdd from a dedicated analog 1.2 V supply, kept apart from the logic and the I/O. The core runs on the pin with no regulator, and its frequency follows the supply: the settled frequency falls by the figures below per volt of supply at the codes that hold 4.000 GHz, and the model bench's three tones (7.8, 31.25 and 62.5 MHz) find the transfer flat across the loop's band. With 100 uV rms of white noise on vdd from 10 kHz to 62.5 MHz the supply adds 0.32 to 0.43 ps rms of jitter at tt, ss, ff and ff_hot, and 0.564 ps at ss_cold, above the specification's 0.5 ps. The supply's share scales with its noise, so at the cold crossing the supply must stay under about 89 uV rms for 0.5 ps (a quieter supply also widens the loop, so this is on the safe side). Figures are from the clean-clone CI run of commit eb07a08 (extracted core, `dco` and `model` benches); the supply jitter is an estimate from simulated sensitivities.
 
 | corner | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| pushing, MHz/V | -609 | -617 | -597 | -770 | -468 |
-| supply jitter for 100 uV rms, ps rms | 0.410 | 0.418 | 0.418 | 0.544 | 0.319 |
-| start-up gain at code (0, 0, 0), at least 2.5 (2.0 at the crossings) | 3.88 | 3.01 | 5.10 | 2.12 | 5.04 |
+| pushing, MHz/V, +30 mV step | -600 | -604 | -584 | -752 | -461 |
+| pushing, MHz/V, -30 mV step | -617 | -624 | -599 | -780 | -474 |
+| supply jitter for 100 uV rms, ps rms | 0.417 | 0.428 | 0.430 | 0.564 | 0.318 |
+| loop bandwidth with that supply noise, MHz (quiet supply) | 1.32 (2.07) | 1.28 (2.01) | 1.20 (2.06) | 1.19 (2.13) | 1.31 (1.90) |
+| start-up gain at code (0, 0, 0), at least 2.5 (2.0 at the crossings) | 3.93 | 3.05 | 5.17 | 2.15 | 5.10 |
+| coarse code that holds 4.000 GHz | 17 | 10 | 26 | 7 | 26 |
 
-The coarse unit changed from 4.5u to 4.3u after that run (commit 5f0b42c), which moves the pushing at a corner by the code that holds 4.000 GHz.
+The supply noise is about ten times the core's own frequency noise at this level, so it narrows the bang-bang loop, as the bandwidth row shows.
 
 ## Plots
 
