@@ -131,17 +131,17 @@ Before design work the plan was checked against the requirements by working conc
      - high
      - Supply pushing: the extracted core moved about -890 MHz/V at tt (codes (15, 1, 15)), carried by the pair's own capacitance, so 100 uV rms on the supply would cost most of the jitter budget.
      - The pair returns through a 43 ohm rppd tail, which lifts the strong corners off the rails, and it is sized 100u/100u for start-up. The supply is a noise source of the model, and the datasheet asks for a dedicated analog supply.
-     - ``dco`` bench at every corner (``pushing_mhz_per_v``: 468 to 770 MHz/V in the clean-clone CI run of 0baabf2, against -924 to -1269 before) and ``model`` bench (``supply_jitter``: 0.32 to 0.42 ps at four corners, 0.544 ps at ss_cold, open in ``signoff/pending``).
+     - ``dco`` bench at every corner (``pushing_mhz_per_v``: 474 to 780 MHz/V in the clean-clone CI run of eb07a08, against 682 to 1269 MHz/V on the first core) and ``model`` bench (``supply_jitter``: 0.32 to 0.43 ps at four corners and 0.564 ps at ss_cold in the same run, open in ``signoff/pending``).
    * - W3
      - medium
      - Start-up at the cold crossing: a small-signal loop gain near 1.6 at ss, 1.14 V, -40 C, code (0, 0, 0).
      - Wider pair (100u/100u), coil and coarse bank resized to keep the range.
-     - ``dco`` bench, rows ``startup_gain`` and ``startup_gain_crossings``: 2.12 at ss_cold, 3.01 at ss, 3.88 at tt, 5.04 and 5.10 at ff_hot and ff (CI run of 0baabf2, extracted core).
+     - ``dco`` bench, rows ``startup_gain`` and ``startup_gain_crossings``: 2.15 at ss_cold, 3.05 at ss, 3.93 at tt, 5.10 and 5.17 at ff_hot and ff (clean-clone CI run of eb07a08, extracted core), against 1.66 at ss_cold on the first core.
    * - W9
      - medium
      - Driver swing at the cold crossing: 210 mVppd against 300, because the bias current fell with temperature.
      - The bias sums a gate-source reference with half a unit of the PTAT core current, flat within about 4% from -40 to 125 C.
-     - ``driver`` bench at five corners, rows ``output_swing`` (334 to 471 mVppd) and ``duty_cycle``.
+     - ``driver`` bench at five corners, rows ``output_swing`` (332 to 471 mVppd, 332 at ss_cold) and ``duty_cycle`` (48.00 to 51.20% over the samples at ss_cold), clean-clone CI run of eb07a08.
    * - X1
      - high
      - No headroom for a series regulator from the 1.14 V pin at the cold crossing.
@@ -151,7 +151,7 @@ Before design work the plan was checked against the requirements by working conc
      - medium
      - A supply rejection stated only at DC and up to 20 MHz misses part of the jitter band.
      - The transfer is measured over the band by supply steps and three tones (7.8, 31.25 and 62.5 MHz), and the row's supply level is 100 uV rms.
-     - ``model`` bench: the tones read within 3% of the settled pushing at every corner it ran.
+     - ``model`` bench: in the clean-clone CI run of eb07a08 the tones read within 3% of the settled pushing at all five corners (463 to 779 MHz/V at 7.8 MHz against 474 to 780 MHz/V settled), with no more than 0.5% fall from 7.8 to 62.5 MHz.
    * - X3
      - high
      - A step row needs a step response.
@@ -166,4 +166,4 @@ Before design work the plan was checked against the requirements by working conc
      - high
      - A 2 us supply transient of the whole deck costs about 220 CPU-minutes.
      - Pushing comes from short settled runs in the ``dco`` bench (25 ns) and the ``model`` bench (steps and a 128 ns tone run).
-     - The ``dco`` bench took 311 to 424 s of CPU a corner and the ``model`` bench about 620 s (README).
+     - In the clean-clone CI run of eb07a08 the ``dco`` bench took 348 to 419 s of analysis a corner and the ``model`` bench 614 to 669 s a corner.

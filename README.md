@@ -19,7 +19,7 @@ ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
 
 ## Results
 
-The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner, with the logic itself (Verilated) in the loop. Jitter, supply jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise, the supply's measured pushing) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by the clean-clone CI run of commit eb07a08 with an empty HOME (8 cores), `signoff run signoff/fuslo.toml`. Only this README, the datasheet, the design notes, the design review and the pending list changed after it.
+The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner, with the logic itself (Verilated) in the loop. Jitter, supply jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise, the supply's measured pushing) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by the clean-clone CI run of commit eb07a08 with an empty HOME (8 cores), `signoff run signoff/fuslo.toml`. Only this README, the datasheet, the plots, the design notes, the design review and the pending list changed after it.
 
 The rows run at five corners: tt, ss (1.14 V, 125 C), ff (1.26 V, -40 C), and the crossings ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 125 C). Rows with fewer corners say so in the limit column; "(printed)" marks a figure that the bench printed at a corner where its row does not run.
 
@@ -60,7 +60,7 @@ Every row holds at every corner where it runs except supply_jitter at ss_cold (0
 
 The whole transistor loop at tt runs on the extracted core with the logic through d_cosim. It starts from presets that a short open-loop run of the same deck chooses, with the divider aimed at the reference edge about 15 ps early of the detector's threshold, settles within about 22 cycles into a limit cycle of 7 to 8 cycles, and its last 32 of 62 cycles span 5.91 ps at 11.22 mW on the resized core. The settling run and the ten-cycle run stand in for it at ss and ff.
 
-The clean-clone CI run of eb07a08 is described below once it ends.
+The clean-clone CI run of eb07a08 took 78 minutes (4675 s) on 8 cores: build and tests 87 s, the drawn core's sign-off 118 s beside the whole IP's, whose rows took 30 minutes (1780 s) with the loop bench and the flow started first, and its five planted faults 47 minutes (2808 s), most of it the coil fault's model runs. It ended SIGNOFF OPEN with its one failure, supply_jitter at ss_cold, on the pending list, and the drawn core's sign-off ended SIGNOFF PASS. All five planted faults were caught: logic_monitor_limit by logic_failures, driver_bias_divider by output_swing at ss_cold (18.7 mVppd), tank_line_width by fine_step at ff (0.830 MHz), pair_tail_length by startup_gain (2.12 at tt, and a void run at ss, where the weakened core gave 1.64) and coil_inductance by lock_time at ff (120 us).
 
 The datasheet (doc/datasheet.md) gives the electrical table, the register map, the start-up sequence and the plots, and the design notes (doc/design_notes.md) give each failure on the way with its cause and fix.
 

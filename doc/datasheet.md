@@ -161,4 +161,4 @@ The supply noise is about ten times the core's own frequency noise at this level
 
 ![drawn core](dco_core_layout.png)
 
-Each plot names the run that drew it. `make plots` runs those simulations afresh and draws the plots, and `make layout-picture` draws the core.
+Each plot names the run that drew it: the tuning curves and the lock transient are drawn from the run folders of the clean-clone CI run of eb07a08, and the phase noise from `signoff sim` runs of the model bench at tt and ss on commit 173d907, whose benches are those of eb07a08 (fixed seeds, the same figures as CI's). `make plots` runs those simulations afresh and draws the plots, and `make layout-picture` draws the core.

@@ -97,6 +97,20 @@ The NMOS tail lifts the strong corners off the rails: at ff the running frequenc
 
 **The loop lost half its divider phases at ff on the 4.5u coarse unit.** In the clean-clone CI run of 0baabf2 the model at ff locked in 4 of 8 divider phases (lock_time 120 us). There 4.000 GHz sat 0.9 MHz above coarse 26 at its search point (inter 0, fine 16 read 3998.5 MHz), so the 256-cycle count read it fast or slow by the divider's phase. Read fast, the search kept coarse 25, whose step to 26 was 22.2 MHz, while the intermediate and fine banks reach only 23.6 MHz up from the search point at ff (intermediate steps of 2.4 MHz), which left 4.000 GHz 0.1 MHz out of reach. The coarse unit is now 4.3u: at ff every phase locked in 33.6 to 34.6 us, the range is 3.549 to 4.135 GHz, and at ss_cold it is 3.898 to 4.450 GHz with a start-up gain of 2.15 (model and dco benches at ff and ss_cold, extracted core).
 
+**The resized core in the sign-off.** The clean-clone CI run of eb07a08 (extracted core, `dco`, `driver` and `model` benches) gave, at tt, ss, ff, ss_cold and ff_hot:
+
+| figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| start-up gain at (0, 0, 0), first core | 3.72 | 2.69 | 5.05 | 1.66 | 5.00 |
+| start-up gain at (0, 0, 0), resized core | 3.93 | 3.05 | 5.17 | 2.15 | 5.10 |
+| pushing, MHz/V (larger step), first core | -924 | -682 | -1269 | -928 | -816 |
+| pushing, MHz/V (larger step), resized core | -617 | -624 | -599 | -780 | -474 |
+| supply jitter for 100 uV rms, ps (0.5 at most) | 0.417 | 0.428 | 0.430 | 0.564 | 0.318 |
+| range, GHz | 3.712 to 4.299 | 3.840 to 4.429 | 3.549 to 4.135 | 3.898 to 4.450 | 3.520 to 4.130 |
+| output swing, mVppd | 429 | 335 | 461 | 332 | 471 |
+
+The supply jitter at ss_cold stays open in `signoff/pending`. Its three attempts are above: the first core (0.677 ps at ss_cold in the model bench), a tracking Kp 1.5 times larger on the first core (0.55 ps at tt, with the quiet-supply bandwidth at 3.3 MHz, past its row), and the resized core over an rppd tail (0.544 ps at ss_cold with the 4.5u coarse unit, 0.564 ps with the 4.3u unit, whose code for 4.000 GHz at ss_cold pushes 780 against 770 MHz/V). A PMOS tail as well was measured in the scratch decks only (-725 MHz/V at ss_cold), which would leave about 0.52 ps if the supply jitter scales with the pushing.
+
 ## Drawn core
 
 The figures of the drawn core against its schematic, at each corner:
@@ -179,6 +193,8 @@ The schematic column is the clean-clone CI run of commit b034293, with 20 fF a s
 **Swing at ss.** With a 5 mA tail the ss swing was 329 mVppd, and the bias moves the tail about 4% under mismatch. The tail is now 5.5 mA, and the first buffer inverter stays at 1.5u/2.25u because 1u/1.5u left only 277 mVppd.
 
 **Bias temperature slope.** The rppd beta multiplier's current rose by 76% from -40 to 125 C (63 uA at ss_cold against 166 uA at ff_hot), so the cold crossing missed the swing at 209 mVppd with the driver at 3.6 mA. An rsil reference flattened the slope but widened the process spread and cost about 2 mW at tt, so it was not kept. The bias now sums a gate-source reference with half a unit of the core current. XMN3 carries a copy of the core current, and the follower XMN4 holds XMN3's gate-source voltage across an 18 kohm rppd. That voltage moves by less than 20 mV over temperature, because the core current rises about as fast as the threshold falls, and the half core copy levels the 5% fall that remains. The output into the driver is 100.3, 100.4 and 103.4 uA at tt (-40, 27 and 125 C), 96.3 to 96.8 uA at ss and 105.4 to 111.9 uA at ff, from operating points of the schematic in `tests/test_bias.py`. The loop through XMN3 and XMN4 has a phase margin of 81 to 90 degrees at the five corners and needs no capacitor, and the bias starts from supply ramps of 10 ns, 1 us and 10 us at every corner. Its supply sensitivity is 2.3% per 100 mV, against 6.7% before.
+
+**Duty cycle on its limit at the cold crossing.** In the clean-clone CI run of eb07a08 the driver bench's ten mismatch samples at ss_cold gave 48.00 to 51.20% against 48 to 52 (sample 4 at 48.0048%), and 48.58 to 50.84% at ss; on the first core and bias the worst at ss_cold was 48.62%. Sample 4 is the worst at every corner, so the spread comes from the same devices' mismatch in the buffer and pre-driver, and at ss_cold their edges are slowest. The row is met, with no margin; the buffer and pre-driver were not resized for it.
 
 **Follower out of saturation.** With a single-unit PMOS diode above XMN4, XMN4 had 65 mV across it at ss and -40 C. The diode is now two units, which leaves 0.15 V.
 
@@ -327,6 +343,8 @@ The figures of the clean-clone CI run of commit 1160915 against those of commit 
 | lock_corners (ps) | 0.998 / 1.011 / 0.993 | 1.083 / 0.801 / 0.922 | up to 0.21 ps |
 | cycles_correction (ps) | 4.87 / 19.55 / 2.82 | 5.09 / 19.88 / 4.76 | new presets and trtol 7 |
 | model_agreement (% of step) | 11.66 / 2.69 / 18.84 | 5.85 / 3.04 / 8.89 | new presets and trtol 7 |
+
+**Five corners and five faults.** With ss_cold and ff_hot in the limits, the clean-clone CI run of eb07a08 took 78 minutes (4675 s) on 8 cores, against 43 before: the IP's rows 1780 s, the drawn core's 118 s beside them, and the planted faults 2808 s. The faults run after the rows; coil_inductance alone runs the model bench at five corners (about 11 minutes each) and took until 46 minutes into the faults, while the other four ended within 20 minutes. The loop bench (1121 s), the flow (847 s) and the ten-cycle runs (668 to 734 s) start first and end inside the model and dco runs. Each bench's time-out was not changed and stays above twice its measured CPU.
 
 ## Crossings
 
