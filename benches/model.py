@@ -758,11 +758,6 @@ def measure_reference(env):
     threshold, resolution = threshold_from(narrow_errors, narrow_decisions)
     print_calls(narrow_errors, narrow_decisions)
 
-    # the detector's pull on the divider edge, from the refine pass, which spans the threshold widely
-    pull = DividerPull(errors, refine_delays, threshold)
-    print("divider pulled by the detector: " + ", ".join(
-        f"{error * 1e12:.1f} ps {value * 1e12:+.2f}" for error, value in zip(pull.errors_s, pull.pull_s)), flush=True)
-
     # reference buffer: input stage noise over its slope
     stage_noise = logged_values(text, "stage_noise")[0]
     time = waves["time"]
@@ -783,7 +778,8 @@ def measure_reference(env):
           f"{buffer_jitter * 1e15:.1f} fs", flush=True)
     print(f"detector: {DETECTOR_INPUT_NOISE_V * 1e3:.2f} mV rms stated, over {abs(pair_slope) * 1e-9:.2f} V/ns, "
           f"{detector_jitter * 1e15:.1f} fs", flush=True)
-    return {"threshold_s": threshold, "resolution_s": resolution, "pull": pull,
+    return {"threshold_s": threshold, "resolution_s": resolution,
+            "refine_errors_s": errors, "refine_delays_s": refine_delays,
             "buffer_jitter_s": buffer_jitter, "detector_jitter_s": detector_jitter}
 
 
@@ -820,8 +816,13 @@ def ten_cycle_blocks(env):
     that the ten-cycle run takes."""
     dco, _ = measure_tables(env)
     reference = measure_reference(env)
+
+    # the detector's pull on the divider edge, from the refine pass, which spans the threshold widely
+    pull = DividerPull(reference["refine_errors_s"], reference["refine_delays_s"], reference["threshold_s"])
+    print("divider pulled by the detector: " + ", ".join(
+        f"{error * 1e12:.1f} ps {value * 1e12:+.2f}" for error, value in zip(pull.errors_s, pull.pull_s)), flush=True)
     return {"dco": dco, "fine_step_hz": dco.fine_step_hz, "detector_threshold_s": reference["threshold_s"],
-            "divider_pull": reference["pull"]}
+            "divider_pull": pull}
 
 
 def tracking_gains():
