@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-# Put the project root first, since the model bench in this folder would hide the model package
+# Find the model package from the project root
 BENCHES = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES.parent))
 sys.path.append(str(BENCHES))
@@ -13,7 +13,6 @@ sys.path.append(str(BENCHES))
 import loop  # noqa: E402
 import measure  # noqa: E402
 from loop import BenchError, F_TARGET, RATIO, T_REF  # noqa: E402
-from model.dco import Dco  # noqa: E402
 from model.detector import Detector  # noqa: E402
 from model.loop import phase_step_response  # noqa: E402
 
@@ -177,25 +176,11 @@ def figures(errors, response, threshold):
     return correction, 100 * float(np.max(np.abs(response - errors))) / abs(step)
 
 
-def at_target(dco, target_hz=F_TARGET):
-    """Bank tables moved from the centre code to the target.
-
-    The model bench measures the intermediate and fine tables at the centre code, and a switched
-    capacitance moves the frequency by the cube of the frequency it sits at, so both tables are
-    scaled by (target / centre)^3. At ff the centre code runs near 3.80 GHz, 15% under the 4 GHz
-    fine step.
-    """
-    scale = (target_hz / dco.frequency(*loop.CENTRE)) ** 3
-    return Dco(dco.coarse_hz, dco.inter_hz * scale, dco.fine_hz * scale)
-
-
 def run(env, blocks, top=loop.ROOT / "cells/fuslo.sp"):
     check_blocks(blocks)
     if not loop.COSIM.exists():
         raise BenchError(f"{loop.COSIM} is missing: run make cosim first")
-    dco = at_target(blocks["dco"])
-    print(f"fine step at the target {dco.fine_step_hz / 1e6:.4f} MHz, "
-          f"{blocks['dco'].fine_step_hz / 1e6:.4f} MHz at the centre code", flush=True)
+    dco = blocks["dco"]
     threshold = measured_threshold = blocks["detector_threshold_s"]
     vdd = float(env["SIGNOFF_VDD"])
     print(f"mos_devices = {loop.mos_devices([env['SIGNOFF_NETLIST'], top])}", flush=True)

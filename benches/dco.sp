@@ -145,6 +145,8 @@ set f_lowest_ghz = 99
 set f_highest_ghz = 0
 set coarse_overlap_mhz = -1000
 set fine_span_steps = 0
+set divide_ratio_lowest = 0
+set divide_ratio_highest = 0
 set pushing_mhz_per_v = 1e6
 set pushing_up_mhz_per_v = 1e6
 set pushing_down_mhz_per_v = 1e6
@@ -573,8 +575,8 @@ repeat 1
         let count = count * alive[$slot]
         set ratio_$slot = $&count
       end
-      echo "divide_ratio_lowest = $ratio_37"
-      echo "divide_ratio_highest = $ratio_38"
+      set divide_ratio_lowest = $ratio_37
+      set divide_ratio_highest = $ratio_38
 
       * coarse code nearest 4.000 GHz
       let distance = abs(f_run[1] - 4e9)
@@ -701,6 +703,8 @@ echo "f_lowest_ghz = $f_lowest_ghz"
 echo "f_highest_ghz = $f_highest_ghz"
 echo "coarse_overlap_mhz = $coarse_overlap_mhz"
 echo "fine_span_steps = $fine_span_steps"
+echo "divide_ratio_lowest = $divide_ratio_lowest"
+echo "divide_ratio_highest = $divide_ratio_highest"
 echo "pushing_up_mhz_per_v = $pushing_up_mhz_per_v"
 echo "pushing_down_mhz_per_v = $pushing_down_mhz_per_v"
 echo "pushing_mhz_per_v = $pushing_mhz_per_v"

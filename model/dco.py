@@ -45,6 +45,18 @@ class Dco:
         fine = fine_step_hz * (np.arange(FINE_CODES) - CENTRE[2])
         return cls(coarse, inter, fine)
 
+    def at_frequency(self, target_hz):
+        """Tables moved from the centre code to the codes that run at target_hz.
+
+        The benches measure the intermediate and fine tables at the centre code, and a switched
+        capacitance moves the frequency by the cube of the frequency it sits at, so both tables are
+        scaled by (target / centre)^3. The coarse table holds whole-code frequencies and stays.
+        """
+        if not np.isfinite(target_hz) or target_hz <= 0:
+            raise ValueError(f"target frequency must be positive, got {target_hz!r}")
+        scale = (target_hz / self.frequency(*CENTRE)) ** 3
+        return Dco(self.coarse_hz, self.inter_hz * scale, self.fine_hz * scale)
+
     def frequency(self, coarse, inter, fine):
         """f = coarse_hz[c] + inter_hz[i] + fine_hz[f], fine interpolated linearly."""
         coarse = _code(coarse, COARSE_CODES, "coarse")

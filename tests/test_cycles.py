@@ -231,17 +231,6 @@ def test_loop_threshold_refuses_unpaired_decisions():
         cycles.loop_threshold([1e-12, 2e-12], [True])
 
 
-def test_tables_move_to_the_target_by_the_cube_law():
-    print("a centre code at 3.8 GHz: the intermediate and fine steps grow by (4.0 / 3.8)^3 at 4 GHz")
-    dco = Dco.linear(3.8e9, 17e6, 3.0e6, 0.46e6)
-    moved = cycles.at_target(dco)
-    scale = (4.0 / 3.8) ** 3
-    assert moved.fine_step_hz == pytest.approx(0.46e6 * scale)
-    assert moved.inter_step_hz == pytest.approx(3.0e6 * scale)
-    assert moved.frequency(*loop.CENTRE) == pytest.approx(3.8e9)
-    assert list(moved.coarse_hz) == list(dco.coarse_hz)
-
-
 def test_trap_warping_undoes_the_model_correction():
     step = 5e-12
     for frequency in (3.6e9, 4.0e9, 4.4e9):

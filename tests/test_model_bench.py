@@ -1,6 +1,5 @@
 """Model bench helper tests"""
 
-import importlib.util
 import re
 import sys
 from pathlib import Path
@@ -11,11 +10,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-# Load the bench under its own name, since "model" is the package.
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+import model_bench as bench  # noqa: E402
 
 
 def test_logged_values_read_in_index_order():
@@ -374,7 +371,7 @@ def test_dead_oscillator_fails_the_supply_row(monkeypatch, capsys):
         raise bench.DeadOscillator("supply -30 mV: tank amplitude 0.000 then 0.000 V")
 
     monkeypatch.setattr(bench, "measure_blocks", dead)
-    monkeypatch.setattr(sys, "argv", ["model.py", "model"])
+    monkeypatch.setattr(sys, "argv", ["model_bench.py", "model"])
     with pytest.raises(SystemExit):
         bench.main()
     printed = capsys.readouterr().out

@@ -47,3 +47,26 @@ def test_wrong_tables_fail():
         Dco(np.zeros(31), np.zeros(8), np.zeros(32))
     with pytest.raises(ValueError):
         Dco(np.zeros(32), np.full(8, np.nan), np.zeros(32))
+
+
+def test_tables_move_to_the_target_by_the_cube_law():
+    print("a centre code at 3.8 GHz: the intermediate and fine steps grow by (4.0 / 3.8)^3 at 4 GHz")
+    dco = Dco.linear(3.8e9, 17e6, 3.0e6, 0.46e6)
+    moved = dco.at_frequency(4.0e9)
+    scale = (4.0 / 3.8) ** 3
+    assert moved.fine_step_hz == pytest.approx(0.46e6 * scale)
+    assert moved.inter_step_hz == pytest.approx(3.0e6 * scale)
+    assert moved.frequency(16, 1, 16) == pytest.approx(3.8e9)
+    assert list(moved.coarse_hz) == list(dco.coarse_hz)
+
+
+def test_tables_shrink_toward_a_lower_target():
+    print("a centre code at 4.15 GHz: the steps shrink by (4.0 / 4.15)^3")
+    moved = Dco.linear(4.15e9, 17e6, 3.0e6, 0.5e6).at_frequency(4.0e9)
+    assert moved.fine_step_hz == pytest.approx(0.5e6 * (4.0 / 4.15) ** 3)
+
+
+@pytest.mark.parametrize("target", [0.0, -4e9, float("nan")])
+def test_bad_target_fails(target):
+    with pytest.raises(ValueError):
+        Dco.linear(4.0e9, 17e6, 3.0e6, 0.5e6).at_frequency(target)

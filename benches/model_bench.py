@@ -12,7 +12,7 @@ import numpy as np
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 ROOT = BENCHES.parent
-# Put the project root ahead of this folder, whose model.py would hide the model package.
+# Find the model package from the project root
 sys.path.insert(0, str(ROOT))
 sys.path.append(str(BENCHES))
 
@@ -785,7 +785,8 @@ def measure_reference(env):
 
 def measure_blocks(env):
     """Measure every block the model needs at the signoff corner."""
-    dco, found = measure_tables(env)
+    measured, found = measure_tables(env)
+    dco = measured.at_frequency(OUTPUT_HZ)
     isf = measure_isf(env, dco.frequency(*CENTRE))
     supply = measure_supply(env, supply_codes(dco))
     density = measure_tank_noise(env, isf["bias"], 1 / isf["period"])
@@ -794,6 +795,7 @@ def measure_blocks(env):
     diffusion = noise.phase_diffusion(isf["phases"], isf["sensitivity"], current)
     return {
         "dco": dco,
+        "measured_dco": measured,
         "fine_step_hz": dco.fine_step_hz,
         "centre_hz": dco.frequency(*CENTRE),
         "amplitude_v": isf["amplitude"],
@@ -814,7 +816,10 @@ def measure_blocks(env):
 def ten_cycle_blocks(env):
     """Bank tables, detector threshold and the detector's pull on the divider edge, the only block figures
     that the ten-cycle run takes."""
-    dco, _ = measure_tables(env)
+    measured, _ = measure_tables(env)
+    dco = measured.at_frequency(OUTPUT_HZ)
+    print(f"fine step at the target {dco.fine_step_hz / 1e6:.4f} MHz, "
+          f"{measured.fine_step_hz / 1e6:.4f} MHz at the centre code", flush=True)
     reference = measure_reference(env)
 
     # the detector's pull on the divider edge, from the refine pass, which spans the threshold widely
@@ -882,6 +887,9 @@ def report(blocks, fitted):
     print(f"centre_ghz = {blocks['centre_hz'] / 1e9:.6f}")
     print(f"kick_run_centre_ghz = {blocks['kick_run_centre_hz'] / 1e9:.6f}")
     print(f"coarse_step_mhz = {dco.coarse_step_hz / 1e6:.4f}")
+    print(f"inter_step_centre_mhz = {blocks['measured_dco'].inter_step_hz / 1e6:.4f}")
+    print(f"fine_step_centre_mhz = {blocks['measured_dco'].fine_step_hz / 1e6:.4f}")
+    print("the model's intermediate and fine tables are scaled from the centre code to 4.000 GHz by the cube law")
     print(f"inter_step_mhz = {dco.inter_step_hz / 1e6:.4f}")
     print(f"fine_step_mhz = {blocks['fine_step_hz'] / 1e6:.4f}")
     for name, table in (("coarse", dco.coarse_hz), ("inter", dco.inter_hz), ("fine", dco.fine_hz)):

@@ -179,3 +179,7 @@ The project needs these tools on the PATH: ngspice 45 with XSPICE `d_cosim`, Ver
 | signoff/ | the sign-off configurations (`fuslo.toml` for the IP, `dco_core.toml` for the drawn core), the specification's limits and the pending list |
 | tests/ | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | doc/ | datasheet, logic, design review, design notes, the plots and the scripts that draw them (`doc/plots/`) |
+
+## Licence
+
+Fuslo is released under the Apache License, Version 2.0 (`LICENSE`), as the IHP SG13G2 PDK is.
