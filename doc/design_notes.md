@@ -252,7 +252,7 @@ The bus budgets were set at 40% of the period on each side of the combinational 
 
 **Model decisions flipped near the threshold.** In the ten-cycle comparison, detector noise in the model and a sub-picosecond offset from the loop's own threshold flipped single decisions, and the gap grew by about 2 ps a cycle (53% and 34% of the step). The model's detector in that comparison is noiseless and takes the threshold that the transistor run's own decisions bracket.
 
-**A script hid the model package.** Python puts a script's own folder first on the path, so benches/model.py hid the model package. The package has an `__init__.py`, and the benches put the project root first.
+**A script hid the model package.** Python puts a script's own folder first on the path, so a bench script named model.py hid the model package, and every bench had to put the project root ahead of its own folder. The model bench's script is now benches/model_bench.py (the sign-off bench keeps the name `model`), so no bench shadows the package.
 
 **Linear coarse tables hid the carries.** A coarse table interpolated between a few measured codes hid the binary bank's steps at its carries. The model's table is now built from each bit's capacitance (as 1/f^2), which changed the ff lock time from 65 us to no lock in 4 of 8 phases and exposed row V7 of the design review.
 
@@ -275,6 +275,8 @@ The bus budgets were set at 40% of the period on each side of the combinational 
 **Supply transfer at the centre code read low at ss_cold.** The first supply runs used the centre code (16, 1, 16), which sits at 4.17 GHz at ss_cold and gave -882 MHz/V. At the codes where the loop holds 4.000 GHz, (5, 0, 12), the pushing was -921 MHz/V, so the supply runs now use the whole codes nearest 4.000 GHz at each corner.
 
 **A lowest tone of 3.9 MHz cost too much.** Tones at 3.9, 15.6 and 62.5 MHz need a 256 ns window, which took 211 s of CPU. The tones now sit at 7.8, 31.25 and 62.5 MHz in a 128 ns window (117 to 121 s), and the settled steps cover the band below the lowest tone.
+
+**Bank tables at the centre code.** The model bench measured the intermediate and fine tables at the centre code (16, 1, 16), which runs at 4.108 GHz at ss and 3.815 GHz at ff on the resized core, so the model's fine step at ff read about 15% under its value at 4.000 GHz and its jitter and bandwidth read low (design review, row W6). Only the ten-cycle run scaled them. Both block measurements now scale the two tables once by the cube law, (4.000 GHz / centre)^3, in `Dco.at_frequency` (model/dco.py), and every model row takes the scaled tables. The log prints the centre-code steps beside them.
 
 ## Bring-up of the loop
 
