@@ -20,7 +20,13 @@ CYCLES = 10
 HOLD_CYCLES = 1
 
 # Start the divider early of the detector's threshold, so the loop must delay it
-PHASE_STEP = -8e-12
+# Ten one-sided cycles in the acquisition gear move the edge about 16 ps at a 0.52 MHz fine step, and a
+# start half a fine step off the target moves it 5 ps more or less. At 40 ps every cycle is decided far
+# from the threshold, so the comparison shows the loop's slew and not single calls near the threshold.
+PHASE_STEP = -40e-12
+
+# Print a cycle whose error lies this close to the threshold, where noise or the threshold's error can flip it
+MARGIN = 3e-12
 
 # The tank's phase follows a code step as if the step came this long after the reference source edge.
 # It covers the logic, the bridges, the bank driver and the bank's own settling (0.5 ns seen at tt).
@@ -122,43 +128,28 @@ def count_errors(waves, reference_edges, errors):
     return int(np.count_nonzero(counts != RATIO)), counts
 
 
-def loop_threshold(errors, decisions):
-    """Latest early call and earliest late call, or None where they do not bracket a threshold."""
+def decision_margin(errors, threshold):
+    """Distance of the closest cycle from the threshold, and its index, over the cycles whose call the loop takes."""
     errors = np.asarray(errors, dtype=float)
-    decisions = np.asarray(decisions, dtype=bool)
-    if errors.shape != decisions.shape:
-        raise BenchError(f"{len(errors)} errors and {len(decisions)} decisions do not pair up")
-    early, late = errors[~decisions], errors[decisions]
-    if not len(early) or not len(late) or early.max() >= late.min():
-        return None
-    return early.max(), late.min()
+    if errors.ndim != 1 or len(errors) < 2 or not np.isfinite(errors).all():
+        raise BenchError(f"{errors.size} phase errors can't give a decision margin")
+    distances = np.abs(errors[:-1] - threshold)
+    index = int(np.argmin(distances))
+    return float(distances[index]), index
 
 
-class BracketDetector(Detector):
-    """Noiseless detector whose threshold is known only between the transistors' latest early call and
-    earliest late call. Inside that interval the call is not set by the threshold, so from the release
-    edge on it repeats the transistors' call of the same cycle.
+def model_response(blocks, presets, start_error_s):
+    """Model's errors from the release edge on, started in lock at the presets.
+
+    The model bench's tables do not hold the transistor deck's frequency, and the model takes no
+    frequency from the loop run, so its tables are moved to run the presets at the target. The
+    detector is noiseless, since transistors are silent in a transient.
     """
-
-    def __init__(self, low_s, high_s, calls):
-        super().__init__(0.5 * (low_s + high_s), 0.0)
-        self.low_s, self.high_s = low_s, high_s
-        self.calls = [int(call) for call in calls]
-        self.cycle = None
-
-    def release(self):
-        self.cycle = 0
-
-    def decide(self, error_s):
-        call = super().decide(error_s)
-        if self.cycle is None:
-            return call
-        index, self.cycle = self.cycle, self.cycle + 1
-        if index < len(self.calls) and self.low_s <= error_s <= self.high_s and call != self.calls[index]:
-            print(f"cycle {index}: model error {error_s * 1e12:.2f} ps lies inside the transistors' bracket, "
-                  f"so it takes their call", flush=True)
-            return self.calls[index]
-        return call
+    dco = blocks["dco"]
+    offset = F_TARGET - dco.frequency(presets[0], presets[1], presets[2] / 8)
+    return phase_step_response(dco, Detector(blocks["detector_threshold_s"], 0.0), presets,
+                               start_error_s=start_error_s, cycles=CYCLES + 1, gear="acquisition",
+                               freq_error_hz=offset, pull=blocks["divider_pull"])
 
 
 def figures(errors, response, threshold):
@@ -181,7 +172,7 @@ def run(env, blocks, top=loop.ROOT / "cells/fuslo.sp"):
     if not loop.COSIM.exists():
         raise BenchError(f"{loop.COSIM} is missing: run make cosim first")
     dco = blocks["dco"]
-    threshold = measured_threshold = blocks["detector_threshold_s"]
+    threshold = blocks["detector_threshold_s"]
     vdd = float(env["SIGNOFF_VDD"])
     print(f"mos_devices = {loop.mos_devices([env['SIGNOFF_NETLIST'], top])}", flush=True)
 
@@ -223,40 +214,34 @@ def run(env, blocks, top=loop.ROOT / "cells/fuslo.sp"):
     fine = np.interp(reference + T_REF / 2, time, waves["fine"])
     decisions = np.interp(reference + T_REF / 2, time, waves["v(bb_up)"]) > vdd / 2
 
-    # take the threshold that this run's decisions show
-    # A decision flips on a fraction of a picosecond near the threshold, and the gap then grows by two
-    # fine steps a cycle. The model's detector therefore takes the threshold that the transistors'
-    # own calls bracket, and the corner's measured threshold stands where they do not bracket one.
-    bracket = loop_threshold(errors, decisions)
-    if bracket is None:
-        print("the decisions do not bracket a threshold, so the measured one stands", flush=True)
-        detector = Detector(threshold, 0.0)
-    else:
-        detector = BracketDetector(*bracket, decisions)
-        threshold = detector.threshold_s
-        print(f"the calls bracket the threshold between {bracket[0] * 1e12:.2f} and {bracket[1] * 1e12:.2f} ps",
-              flush=True)
-        print(f"loop_threshold_ps = {threshold * 1e12:.2f}")
-
     # run the model on the same step
-    # The model's detector is noiseless here, since transistors are silent in a transient. A noisy
-    # one would flip its own decisions near the threshold and measure its noise, not its dynamics.
-    # Its divider edge is pulled by the detector as the model bench measured it at this corner.
-    freq_error = frequency - dco.frequency(presets[0], presets[1], presets[2] / 8)
-    response = phase_step_response(dco, detector, presets, start_error_s=float(errors[0]), cycles=CYCLES + 1,
-                                   gear="acquisition", freq_error_hz=freq_error, pull=blocks["divider_pull"])
+    # The model takes the bank tables, the detector threshold and the divider pull that the model bench
+    # measures at this corner, and from this run only the presets and the error at the release edge,
+    # on which no decision has acted yet.
+    print("the model takes from the model bench at this corner: bank tables, detector threshold, divider pull",
+          flush=True)
+    print("the model takes from this run: the presets and the error at the release edge", flush=True)
+    response = model_response(blocks, presets, float(errors[0]))
     correction, model_error = figures(errors, response, threshold)
+    calls = response > threshold
     for index in range(CYCLES + 1):
         count = f"{counts[index]:3d}" if index < CYCLES else "   "
         print(f"cycle {index:2d} transistors {errors[index] * 1e12:8.2f} ps  model {response[index] * 1e12:8.2f} ps  "
-              f"bb_up {int(decisions[index])}  count {count}  fine {fine[index]:5.2f}")
+              f"bb_up {int(decisions[index])} model {int(calls[index])}  count {count}  fine {fine[index]:5.2f}")
+
+    # report cycles decided near the threshold
+    for name, values in (("transistor", errors), ("model", response)):
+        margin, index = decision_margin(values, threshold)
+        print(f"{name} cycles lie {margin * 1e12:.2f} ps from the threshold at the closest, cycle {index}", flush=True)
+        if margin < MARGIN:
+            print(f"{name} cycle {index} lies within {MARGIN * 1e12:.0f} ps of the threshold, where its call is "
+                  f"not decided by the step", flush=True)
 
     print(f"preset_coarse = {presets[0]}")
     print(f"preset_inter = {presets[1]}")
     print(f"preset_fine = {presets[2] / 8:.3f}")
     print(f"preset_error_mhz = {(frequency - F_TARGET) / 1e6:.4f}")
-    print(f"model_offset_mhz = {freq_error / 1e6:.4f}")
-    print(f"threshold_ps = {measured_threshold * 1e12:.2f}")
+    print(f"threshold_ps = {threshold * 1e12:.2f}")
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
     print(f"step_ps = {(errors[0] - threshold) * 1e12:.2f}")
     print(f"count_errors = {failures}")

@@ -22,9 +22,6 @@ class Detector:
         """Return the same detector with its own noise sequence."""
         return Detector(self.threshold_s, self.noise_rms_s, seed)
 
-    def release(self):
-        """Mark the release edge, whose decision comes next; a plain detector has no use for it."""
-
     def decide(self, error_s):
         """Return 1 (bb_up) when the divider is late by more than the threshold plus noise.
 

@@ -398,7 +398,6 @@ def phase_step_response(dco, detector, presets, start_error_s, cycles, gear="acq
         raise ValueError(f"cycles must be at least 1, got {cycles!r}")
     loop = preset_loop(dco, detector, presets, gear, freq_error_hz, seed, **options)
     loop.write_queue.append((CONTROL, control_word(gear, hold=False)))
-    detector.release()
     errors = [loop.step(align_error_s=start_error_s)]
     errors += [loop.step() for _ in range(cycles - 1)]
     return np.array(errors)

@@ -21,30 +21,30 @@ THRESHOLD = 10.8e-12
 # Figures
 
 def test_figures_of_a_correction_toward_the_threshold():
-    print("stepping 8 ps early and ending 1 ps early, with one model gap of 1 ps")
-    errors = THRESHOLD + np.array([-8.0, -7.0, -5.0, -3.0, -1.0]) * 1e-12
-    response = errors + np.array([0.0, 0.0, 1.0, 0.0, -0.5]) * 1e-12
+    print("stepping 40 ps early and ending 24 ps early, with one model gap of 5 ps")
+    errors = THRESHOLD + np.array([-40.0, -38.0, -34.0, -29.0, -24.0]) * 1e-12
+    response = errors + np.array([0.0, 0.0, 5.0, 0.0, -2.5]) * 1e-12
     correction, model_error = cycles.figures(errors, response, THRESHOLD)
-    assert correction == pytest.approx(7e-12)
+    assert correction == pytest.approx(16e-12)
     assert model_error == pytest.approx(12.5)
 
 
 def test_figures_of_a_late_start():
-    errors = THRESHOLD + np.array([8.0, 6.0, 2.0]) * 1e-12
+    errors = THRESHOLD + np.array([40.0, 32.0, 25.0]) * 1e-12
     correction, _ = cycles.figures(errors, errors, THRESHOLD)
-    assert correction == pytest.approx(6e-12)
+    assert correction == pytest.approx(15e-12)
 
 
 def test_figures_of_a_correction_the_wrong_way():
-    print("stepping 8 ps early and drifting 4 ps further away")
-    errors = THRESHOLD + np.array([-8.0, -10.0, -12.0]) * 1e-12
+    print("stepping 40 ps early and drifting 4 ps further away")
+    errors = THRESHOLD + np.array([-40.0, -42.0, -44.0]) * 1e-12
     correction, _ = cycles.figures(errors, errors, THRESHOLD)
     assert correction == pytest.approx(-4e-12)
 
 
-@pytest.mark.parametrize("gaps", [[0.0, 1.0, 2.0], [0.0, -2.0, 1.0]])
+@pytest.mark.parametrize("gaps", [[0.0, 5.0, 10.0], [0.0, -10.0, 5.0]])
 def test_figures_take_the_largest_gap_in_either_order(gaps):
-    errors = THRESHOLD + np.array([-8.0, -6.0, -4.0]) * 1e-12
+    errors = THRESHOLD + np.array([-40.0, -37.0, -33.0]) * 1e-12
     _, model_error = cycles.figures(errors, errors + np.array(gaps) * 1e-12, THRESHOLD)
     assert model_error == pytest.approx(25.0)
 
@@ -197,38 +197,55 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
         cycles.run(env, blocks())
 
 
-# Threshold from the run's own decisions
+# Decision margin
 
-@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 1, 0, 2]])
-def test_loop_threshold_is_the_bracket(order):
-    errors = np.array([5.0, 9.9, 11.3, 12.5])[order] * 1e-12
-    decisions = (errors > 10.5e-12)
-    assert cycles.loop_threshold(errors, decisions) == pytest.approx((9.9e-12, 11.3e-12))
-
-
-def test_bracket_detector_takes_the_transistors_call_inside_the_bracket():
-    print("a model error between the latest early call and the earliest late call repeats the transistors' call")
-    detector = cycles.BracketDetector(10.44e-12, 10.46e-12, [0, 1, 1, 0])
-    assert detector.threshold_s == pytest.approx(10.45e-12)
-    assert detector.decide(10.445e-12) == 0
-    detector.release()
-    assert detector.decide(3.0e-12) == 0
-    assert detector.decide(10.44e-12) == 1
-    assert detector.decide(10.46e-12) == 1
-    assert detector.decide(10.45e-12) == 0
-    assert detector.decide(10.445e-12) == 0
-    assert detector.decide(12.0e-12) == 1
+@pytest.mark.parametrize("errors, margin, index", [
+    ([-30.0, -25.0, -18.0, -12.0, 40.0], 22.8, 3),
+    ([20.0, 12.5, 9.5, 14.0, 18.0], 1.3, 2),
+    ([-5.0, 30.0, 25.0, 11.0, 10.8], 0.2, 3),
+])
+def test_margin_is_the_closest_decided_cycle(errors, margin, index):
+    print(f"errors {errors} ps against a {THRESHOLD * 1e12} ps threshold")
+    found, at = cycles.decision_margin(np.array(errors) * 1e-12, THRESHOLD)
+    assert found == pytest.approx(margin * 1e-12) and at == index
 
 
-@pytest.mark.parametrize("decisions", [[0, 0, 0, 0], [1, 1, 1, 1], [0, 1, 0, 1]])
-def test_loop_threshold_needs_a_clean_bracket(decisions):
-    errors = np.array([5.0, 9.9, 11.3, 12.5]) * 1e-12
-    assert cycles.loop_threshold(errors, np.array(decisions, dtype=bool)) is None
-
-
-def test_loop_threshold_refuses_unpaired_decisions():
+@pytest.mark.parametrize("errors", [[1.0e-12], [1.0e-12, float("nan"), 3.0e-12], [[1.0e-12, 2.0e-12]]])
+def test_margin_refuses_garbled_errors(errors):
     with pytest.raises(loop.BenchError):
-        cycles.loop_threshold([1e-12, 2e-12], [True])
+        cycles.decision_margin(errors, THRESHOLD)
+
+
+# Model response
+
+def flat_blocks(centre_hz=4.0e9):
+    given = blocks()
+    given["dco"] = Dco.linear(centre_hz, 17.9e6, 3.6e6, 0.52e6)
+    given["divider_pull"] = DividerPull([0.0, 20e-12], [164e-12, 164e-12], THRESHOLD)
+    return given
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_model_slews_toward_the_threshold(side):
+    print(f"starting 40 ps {'early' if side < 0 else 'late'} of the threshold")
+    assert loop.COSIM.exists(), "build the logic with make cosim"
+    response = cycles.model_response(flat_blocks(), (16, 1, 128), THRESHOLD + side * 40e-12)
+    moves = np.diff(response) * 1e12
+    print("moves " + " ".join(f"{move:.2f}" for move in moves) + " ps")
+
+    # One fine code for one cycle moves the edge 0.52 MHz / 4 GHz of 8 ns, 1.04 ps.
+    # Kp is one code and Ki an eighth, so cycles 1 to 9 slew 9 + 45 / 8 codes.
+    assert len(response) == cycles.CYCLES + 1
+    assert response[0] == pytest.approx(THRESHOLD + side * 40e-12)
+    assert (-side * moves[1:] > 0).all()
+    assert -side * (response[-1] - response[0]) == pytest.approx((9 + 45 / 8) * 1.04e-12, rel=0.1)
+
+
+def test_model_starts_in_lock_whatever_its_tables_centre():
+    print("moving the tables 7 MHz leaves the response as it was")
+    low = cycles.model_response(flat_blocks(4.0e9), (16, 1, 128), THRESHOLD - 40e-12)
+    high = cycles.model_response(flat_blocks(4.007e9), (16, 1, 128), THRESHOLD - 40e-12)
+    np.testing.assert_allclose(high, low, rtol=0, atol=1e-15)
 
 
 def test_trap_warping_undoes_the_model_correction():
