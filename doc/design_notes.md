@@ -18,13 +18,13 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **wrdata merged time points.** At 2.4 us, wrdata's default 9 significant digits wrote two time points 10 fs apart as equal, and the waveform reader rightly refused the file. The benches set `numdgt=12`.
 
-**Ten-cycle run aimed at the wrong threshold.** The ten-cycle run places its start 8 ps from the detector threshold that the model bench measures, and that measurement drives the detector from kit buffers whose edges differ from the divider's. The measured threshold sits 7 to 8 ps later than the loop's own (18.9 against 10.8 ps at tt, 22.8 against 16.2 ps at ss), so the run started within 2 ps of the loop's threshold and stopped at tt and ss. At ff it met its rows (no count error, 5.15 ps of correction, 11.8% from the model). The model bench now drives the detector from the divider cell itself, through a test clock on clk4g whose rises set each cycle's divider edge, and finds the threshold in three passes (40 ps, 2 ps and 0.4 ps apart). The last pass moves each offset by the reference buffer's delay in the same cycle of the second pass, because that delay settles by about 3 ps over a deck and otherwise spreads the calls to twice their spacing. The measured threshold is now 10.41, 16.30 and 10.34 ps (tt, ss, ff), inside the brackets that the ten-cycle runs' own decisions give at tt and ss, and the run meets its three rows at every corner (`cycles` bench runs at tt, ss and ff).
+**Ten-cycle run aimed at the wrong threshold.** The ten-cycle run placed its start 8 ps from the detector threshold that the model bench measures, and that measurement drives the detector from kit buffers whose edges differ from the divider's. The measured threshold sits 7 to 8 ps later than the loop's own (18.9 against 10.8 ps at tt, 22.8 against 16.2 ps at ss), so the run started within 2 ps of the loop's threshold and stopped at tt and ss. At ff it met its rows (no count error, 5.15 ps of correction, 11.8% from the model). The model bench now drives the detector from the divider cell itself, through a test clock on clk4g whose rises set each cycle's divider edge, and finds the threshold in three passes (40 ps, 2 ps and 0.4 ps apart). The last pass moves each offset by the reference buffer's delay in the same cycle of the second pass, because that delay settles by about 3 ps over a deck and otherwise spreads the calls to twice their spacing. The measured threshold is now 10.41, 16.30 and 10.34 ps (tt, ss, ff), inside the brackets that the ten-cycle runs' own decisions give at tt and ss, and the run meets its three rows at every corner (`cycles` bench runs at tt, ss and ff).
 
 **Loop rang past its window on the 3 nH core.** The open-loop run measured the coarse step above the centre, and the presets at tt needed one coarse step down, across the bank's carry, so they started 1.3 MHz (2.6 fine LSB) fast. The acquisition gear then rang for the whole 0.7 us run, from -43 ps through +32 ps, and the last 32 cycles spanned 26.8 ps (the clean-clone sign-off run, read after its waveform file had also tripped on wrdata's 9 digits). The model, given the same presets and start, rang the same way (20.5 ps over the last 32 cycles). The open-loop run now measures the coarse step on both sides of the centre (16.85 MHz down and 18.42 MHz up at tt) and the presets take the one on the target's side. In the `loop` bench runs at tt this put the presets 0.18 to 0.19 MHz (0.35 to 0.38 LSB) slow.
 
 **Loop bench took CI past its time.** On the 3 nH core the bench took about 86 minutes of CPU (open-loop run 7, an aligned run of 9 that ran twice when the fine preset was retuned, and a closed run of 55 to 61), and CI took 104 minutes on 8 cores. The aligned run only found the divider's phase at the release edge. The bench now carries that phase from the open-loop run, which shares the tank's history up to the edge where the closed run's codes move, to the release edge at the frequency that the open-loop steps predict. At tt this came out 6.2 ps early of the aligned run of the same presets (-3841.9 against -3848.1 ps). Most of it is a phase step of the tank while the coarse bank switches across its carry (the first divider period after the change was 6.5 ps shorter than the two frequencies give), and the start only needs to be early of the detector's threshold. The closed run now starts with the divider aimed at the reference edge, about 10 ps early of the threshold, and runs 0.5 us. From -5.07 ps it settled within 25 cycles, and the last 32 of the first 62 cycles spanned 6.17 ps (4.58 ps over cycles 43 to 74 of a 0.6 us run).
 
-**Model missed the agreement row on a call at the threshold.** In the first sign-off run on the extracted core the ten-cycle run at tt called late at 10.46 ps (cycle 7) and early at 10.44 ps (cycle 10), so its own calls bracket the threshold within 0.02 ps. The model's detector took the bracket's middle (10.45 ps), the model came to 10.44 ps at cycle 7 and called early, and from then on it ran one cycle behind the transistors, 45% of the step apart, although it had followed them within 0.3 ps for seven cycles. Inside the bracket the call is not set by any threshold that the transistors show, so the model's detector now repeats the transistors' call of the same cycle there and takes the bracket's middle outside it (`cycles` bench).
+**Model missed the agreement row on a call at the threshold.** In the first sign-off run on the extracted core the ten-cycle run at tt called late at 10.46 ps (cycle 7) and early at 10.44 ps (cycle 10), so its own calls bracket the threshold within 0.02 ps. The model's detector took the bracket's middle (10.45 ps), the model came to 10.44 ps at cycle 7 and called early, and from then on it ran one cycle behind the transistors, 45% of the step apart, although it had followed them within 0.3 ps for seven cycles. Inside the bracket the call is not set by any threshold that the transistors show, so the model's detector then repeated the transistors' call of the same cycle there and took the bracket's middle outside it (`cycles` bench). The step has since been moved far from the threshold, and the model no longer takes the transistors' calls ("Loop model" below).
 
 **Model fell behind the transistors at ff.** In the same run the ten-cycle comparison at ff reached 22% of its 6.1 ps step. The model bench measures the intermediate and fine tables at the centre code, which runs at 3.80 GHz at ff, and its fine step there was 0.459 MHz, against 0.52 MHz at the codes that hold 4.000 GHz (`fine` bench at ff). While the codes sat two steps under the presets, the model's phase ran about 0.4 ps a cycle short. A switched capacitance moves the frequency by the cube of the frequency it sits at, so the ten-cycle bench now scales both tables by (4.000 GHz over the centre frequency) cubed before it picks its presets and runs the model (0.535 MHz at ff). The model bench's own rows still take the tables at the centre code.
 
@@ -250,7 +250,7 @@ The bus budgets were set at 40% of the period on each side of the combinational 
 
 **Lock asserted while cycles slip.** Far out of range, bb_up becomes a square wave of cycle slips and balances the lock windows. The model's lock time now also requires the DCO to keep 32 cycles a reference cycle, within 2, over the confirmation window, and reports its time limit otherwise.
 
-**Model decisions flipped near the threshold.** In the ten-cycle comparison, detector noise in the model and a sub-picosecond offset from the loop's own threshold flipped single decisions, and the gap grew by about 2 ps a cycle (53% and 34% of the step). The model's detector in that comparison is noiseless and takes the threshold that the transistor run's own decisions bracket.
+**Model decisions flipped near the threshold.** In the ten-cycle comparison, detector noise in the model and a sub-picosecond offset from the loop's own threshold flipped single decisions, and the gap grew by about 2 ps a cycle (53% and 34% of the step). The model's detector in that comparison is noiseless, because transistors are silent in a transient, and it takes the threshold that the model bench measures at the same corner. The step is sized so that no cycle is decided near that threshold.
 
 **A script hid the model package.** Python puts a script's own folder first on the path, so benches/model.py hid the model package. The package has an `__init__.py`, and the benches put the project root first.
 
@@ -275,6 +275,8 @@ The bus budgets were set at 40% of the period on each side of the combinational 
 **Supply transfer at the centre code read low at ss_cold.** The first supply runs used the centre code (16, 1, 16), which sits at 4.17 GHz at ss_cold and gave -882 MHz/V. At the codes where the loop holds 4.000 GHz, (5, 0, 12), the pushing was -921 MHz/V, so the supply runs now use the whole codes nearest 4.000 GHz at each corner.
 
 **A lowest tone of 3.9 MHz cost too much.** Tones at 3.9, 15.6 and 62.5 MHz need a 256 ns window, which took 211 s of CPU. The tones now sit at 7.8, 31.25 and 62.5 MHz in a 128 ns window (117 to 121 s), and the settled steps cover the band below the lowest tone.
+
+**The ten-cycle model copied the transistors.** Inside the transistors' early/late bracket the model repeated their call of the same cycle, and it ran at the frequency offset of the same transistor run (design review, row W4). It now takes only the model bench's bank tables, detector threshold and divider pull at the corner, starts in lock with its tables moved to run the presets at 4.000 GHz, and the step is 40 ps, so every cycle lies more than 22 ps from the threshold. The `cycles` bench then gave 8.22%, 13.09% and 14.44% of the step at tt, ss and ff (one run a corner, extracted core, other blocks schematic), with 18.6, 19.1 and 9.2 ps of correction and no count error. Most of the gap is the transistors' preset offset (-0.18, -0.23 and +0.29 MHz), which the model is not given and which moves their edge 0.3 to 0.6 ps a cycle from the model's.
 
 ## Bring-up of the loop
 
