@@ -54,6 +54,14 @@ package fuslo_pkg;
   localparam int HANDOFF_CYCLES = 16;
   localparam int RATIO_NOMINAL = 7;
 
+  // Coarse hand-off
+  // Until it is measured, the coarse step is taken as 21 quarters of the measured inter step. A
+  // measurement is only made where the nominal step leaves the fine code this far from either end.
+  localparam int COARSE_QUARTERS = 21;
+  localparam int COARSE_MARGIN = 6;
+  localparam int COARSE_WIDTH = LEVEL_WIDTH + 2;
+  localparam int PLAN_WIDTH = LEVEL_WIDTH + 4;
+
   typedef enum logic [1:0] {
     GEAR_ACQUISITION,
     GEAR_MIDDLE,

@@ -43,9 +43,22 @@ module sequencer
     RATIO_MEASURED
   } ratio_state_t;
 
+  typedef enum logic [2:0] {
+    PLAN_IDLE,
+    PLAN_NOMINAL,
+    PLAN_LOAD,
+    PLAN_STEP,
+    PLAN_APPLY
+  } plan_t;
+
   localparam logic [LEVEL_WIDTH-1:0] FINE_START = LEVEL_WIDTH'(START_FINE << FRACTION);
   localparam logic [LEVEL_WIDTH-1:0] FINE_MAX = LEVEL_WIDTH'(31 << FRACTION);
   localparam logic [LEVEL_WIDTH-1:0] RATIO_FIRST = LEVEL_WIDTH'(RATIO_NOMINAL << FRACTION);
+  localparam logic signed [PLAN_WIDTH-1:0] PLAN_MIDDLE = PLAN_WIDTH'(START_FINE << FRACTION);
+  localparam logic signed [PLAN_WIDTH-1:0] PLAN_LOW = PLAN_WIDTH'(COARSE_MARGIN << FRACTION);
+  localparam logic signed [PLAN_WIDTH-1:0] PLAN_HIGH = PLAN_WIDTH'((31 - COARSE_MARGIN) << FRACTION);
+  localparam logic signed [PLAN_WIDTH-1:0] PLAN_TOP = PLAN_WIDTH'(31 << FRACTION);
+  localparam logic [COARSE_WIDTH-1:0] COARSE_MAX = '1;
 
   // Registers
   phase_t phase, phase_next;
@@ -70,6 +83,16 @@ module sequencer
   logic [LEVEL_WIDTH-1:0] ratio_origin, ratio_origin_next;
   logic ratio_up, ratio_up_next;
   logic [LEVEL_WIDTH-1:0] measured_ratio;
+  plan_t plan, plan_next;
+  logic plan_measure, plan_measure_next;
+  logic plan_up, plan_up_next;
+  logic plan_second, plan_second_next;
+  logic plan_fit, plan_fit_next;
+  logic signed [PLAN_WIDTH-1:0] plan_level, plan_level_next;
+  logic [2:0] plan_inter, plan_inter_next;
+  ratio_state_t coarse_state, coarse_state_next;
+  logic [COARSE_WIDTH-1:0] coarse_ratio, coarse_ratio_next;
+  logic [COARSE_WIDTH-1:0] measured_coarse, nominal_coarse;
   logic loss_valid, loss_valid_next;
   logic [4:0] loss_coarse, loss_coarse_next;
   logic timeout_valid, timeout_valid_next;
@@ -90,6 +113,10 @@ module sequencer
   logic loss_window_end, one_sided, frequency_end, off_frequency;
   logic frequency_judge, frequency_wide;
   logic high, low, saturated, step_possible, range_exhausted, handoff;
+  logic coarse_handoff, plan_short, plan_room;
+  logic signed [PLAN_WIDTH-1:0] plan_half, plan_ratio, plan_coarse, plan_integrator, measured_difference;
+  logic [LEVEL_WIDTH-1:0] plan_value;
+  logic [PLAN_WIDTH+2:0] nominal_step;
   logic monitor_loss, loss_relock, loss_search, repeat_loss, repeat_timeout;
   logic [8:0] ups_total;
   logic [9:0] ups_twice;
@@ -165,12 +192,35 @@ module sequencer
   assign range_exhausted = saturated && !step_possible && (high ? coarse == 5'd31 : coarse == 5'd0);
   assign handoff = saturated && state == STATE_TRACK && phase == PHASE_TRACKING
                    && ratio_state == RATIO_MEASURED && automatic_gears && step_possible;
+  assign coarse_handoff = saturated && state == STATE_TRACK && phase == PHASE_TRACKING
+                          && coarse_state == RATIO_MEASURED && automatic_gears && !step_possible
+                          && (high ? coarse != 5'd31 : coarse != 5'd0) && plan == PLAN_IDLE;
+
+  // Plan a coarse step, one inter step a cycle
+  // The inter move is the whole number of inter steps that leaves the fine code nearest its
+  // middle, and the integrator takes the remainder, so a coarse step that is no whole number of
+  // inter steps, or is uneven across a carry, still lands inside the fine range.
+  assign plan_ratio = PLAN_WIDTH'(ratio);
+  assign plan_coarse = PLAN_WIDTH'(coarse_ratio);
+  assign plan_integrator = PLAN_WIDTH'(integrator);
+  assign plan_half = PLAN_WIDTH'(ratio >> 1);
+  assign plan_short = plan_up ? plan_level < PLAN_MIDDLE - plan_half : plan_level > PLAN_MIDDLE + plan_half;
+  assign plan_room = plan_up ? plan_inter != 3'd0 : plan_inter != 3'd7;
+  assign plan_value = plan_level < 0 ? '0 : plan_level > PLAN_TOP ? FINE_MAX : LEVEL_WIDTH'(plan_level);
+
+  // Take the coarse step from the integrator's move
+  // The plan level keeps the loaded integrator plus or minus the step it assumed, so the step is
+  // one difference. A step of zero or less means the measurement failed and the nominal step is kept.
+  assign measured_difference = plan_up ? plan_level - plan_integrator : plan_integrator - plan_level;
+  assign measured_coarse = measured_difference <= 0 ? coarse_ratio
+                           : measured_difference > PLAN_WIDTH'(COARSE_MAX) ? COARSE_MAX
+                           : COARSE_WIDTH'(measured_difference);
+  assign nominal_step = (PLAN_WIDTH + 3)'(((PLAN_WIDTH + 5)'(ratio) * (PLAN_WIDTH + 5)'(COARSE_QUARTERS)) >> 2);
+  assign nominal_coarse = nominal_step > (PLAN_WIDTH + 3)'(COARSE_MAX) ? COARSE_MAX : COARSE_WIDTH'(nominal_step);
 
   // Classify loss of lock
   assign loss_relock = state == STATE_TRACK && (one_sided || timeout);
-  assign loss_search = state == STATE_TRACK && (off_frequency || monitor_loss
-                       || (saturated && phase == PHASE_TRACKING && ratio_state == RATIO_MEASURED
-                           && automatic_gears && !step_possible));
+  assign loss_search = state == STATE_TRACK && (off_frequency || monitor_loss);
   assign repeat_loss = loss_valid && loss_coarse == coarse;
   assign repeat_timeout = timeout_valid && timeout_coarse == coarse && timeout_inter == inter;
 
@@ -226,6 +276,15 @@ module sequencer
     ratio_next = ratio;
     ratio_origin_next = ratio_origin;
     ratio_up_next = ratio_up;
+    plan_next = plan;
+    plan_measure_next = plan_measure;
+    plan_up_next = plan_up;
+    plan_second_next = plan_second;
+    plan_fit_next = plan_fit;
+    plan_level_next = plan_level;
+    plan_inter_next = plan_inter;
+    coarse_state_next = coarse_state;
+    coarse_ratio_next = coarse_ratio;
     loss_valid_next = loss_valid;
     loss_coarse_next = loss_coarse;
     timeout_valid_next = timeout_valid;
@@ -298,8 +357,32 @@ module sequencer
         end
       end
 
-      // Acquire, measure the bank ratio once, then track
+      // Acquire, measure the bank ratios once, then track
       STATE_ACQUIRE, STATE_TRACK: begin
+
+        // Step the plan
+        case (plan)
+          PLAN_NOMINAL: begin
+            coarse_ratio_next = nominal_coarse;
+            plan_next = PLAN_LOAD;
+          end
+          PLAN_LOAD: begin
+            plan_level_next = plan_up ? plan_integrator - plan_coarse : plan_integrator + plan_coarse;
+            plan_inter_next = inter;
+            plan_next = PLAN_STEP;
+          end
+          PLAN_STEP: begin
+            if (plan_short && plan_room) begin
+              plan_level_next = plan_up ? plan_level + plan_ratio : plan_level - plan_ratio;
+              plan_inter_next = plan_up ? plan_inter - 3'd1 : plan_inter + 3'd1;
+            end else begin
+              plan_fit_next = plan_level >= PLAN_LOW && plan_level <= PLAN_HIGH
+                              && (plan_up ? coarse != 5'd31 : coarse != 5'd0);
+              plan_next = PLAN_APPLY;
+            end
+          end
+          default: ;
+        endcase
 
         // Restart the div8 window and count lock time in track
         if (state == STATE_TRACK) begin
@@ -328,6 +411,7 @@ module sequencer
         // Take the first event that applies
         if (restart) begin
           filter_freeze = 1'b1;
+          plan_next = PLAN_IDLE;
           cycles_next = cycles;
           count_sum_next = count_sum;
           restart_cycles_next = restart_cycles + 2'd1;
@@ -342,6 +426,7 @@ module sequencer
         end else if (range_exhausted) begin
           state_next = STATE_CAL_FAIL;
         end else if (state == STATE_ACQUIRE && timeout) begin
+          plan_next = PLAN_IDLE;
           if (repeat_timeout) begin
             state_next = STATE_CAL_FAIL;
           end else begin
@@ -352,6 +437,7 @@ module sequencer
             cycles_next = 10'(STARTUP_CYCLES - 1);
           end
         end else if (loss_relock || loss_search) begin
+          plan_next = PLAN_IDLE;
           sustain_cycles_next = '0;
           loss_seen_next = 1'b1;
           loss_valid_next = 1'b1;
@@ -371,6 +457,35 @@ module sequencer
             restart_next = 1'b1;
             restart_cycles_next = '0;
           end
+        end else if (plan == PLAN_APPLY && plan_measure && !plan_fit && !plan_second) begin
+          plan_up_next = !plan_up;
+          plan_second_next = 1'b1;
+          plan_next = PLAN_LOAD;
+        end else if (plan == PLAN_APPLY && plan_measure && !plan_fit) begin
+          coarse_state_next = RATIO_MEASURED;
+          plan_next = PLAN_IDLE;
+          state_next = STATE_TRACK;
+          phase_next = PHASE_TRACKING;
+          gear_cycles_next = '0;
+          ups_next = '0;
+          loss_armed_next = 1'b0;
+          cycles_next = '0;
+          count_sum_next = '0;
+          sustain_cycles_next = '0;
+        end else if (plan == PLAN_APPLY) begin
+          if (plan_measure)
+            coarse_state_next = RATIO_MEASURING;
+          coarse_next = plan_up ? coarse + 5'd1 : coarse - 5'd1;
+          inter_next = plan_inter;
+          filter_load = 1'b1;
+          filter_value = plan_value;
+          plan_level_next = plan_up ? plan_level + plan_coarse : plan_level - plan_coarse;
+          plan_next = PLAN_IDLE;
+          phase_next = PHASE_PULL;
+          gear_cycles_next = '0;
+          ups_next = '0;
+          good_windows_next = '0;
+          saturated_cycles_next = '0;
         end else if (lock_detected) begin
           phase_next = PHASE_MIDDLE;
           gear_cycles_next = '0;
@@ -390,10 +505,22 @@ module sequencer
           gear_cycles_next = '0;
           ups_next = '0;
           good_windows_next = '0;
+        end else if (middle_done && automatic_gears && ratio_state == RATIO_MEASURING
+                     && coarse_state == RATIO_NONE) begin
+          ratio_state_next = RATIO_MEASURED;
+          ratio_next = measured_ratio;
+          plan_measure_next = 1'b1;
+          plan_up_next = inter >= 3'd4;
+          plan_second_next = 1'b0;
+          plan_next = PLAN_NOMINAL;
         end else if (middle_done) begin
           if (ratio_state == RATIO_MEASURING) begin
             ratio_state_next = RATIO_MEASURED;
             ratio_next = measured_ratio;
+          end
+          if (coarse_state == RATIO_MEASURING) begin
+            coarse_state_next = RATIO_MEASURED;
+            coarse_ratio_next = measured_coarse;
           end
           state_next = STATE_TRACK;
           phase_next = PHASE_TRACKING;
@@ -412,6 +539,10 @@ module sequencer
           ups_next = '0;
           good_windows_next = '0;
           saturated_cycles_next = '0;
+        end else if (coarse_handoff) begin
+          plan_measure_next = 1'b0;
+          plan_up_next = high;
+          plan_next = PLAN_LOAD;
         end
       end
 
@@ -427,6 +558,8 @@ module sequencer
     // Enter a search through one start-up cycle, or reload presets in preset mode
     if (state_next == STATE_STARTUP && state != STATE_STARTUP) begin
       ratio_state_next = RATIO_NONE;
+      coarse_state_next = RATIO_NONE;
+      plan_next = PLAN_IDLE;
       coarse_next = 5'(START_COARSE);
       inter_next = 3'(START_INTER);
       restart_next = 1'b0;
@@ -447,6 +580,7 @@ module sequencer
       good_windows_next = '0;
       restart_next = 1'b0;
       saturated_cycles_next = '0;
+      plan_next = PLAN_IDLE;
     end
 
     // Return to start-up while disabled
@@ -459,6 +593,8 @@ module sequencer
       count_sum_next = '0;
       restart_next = 1'b0;
       ratio_state_next = RATIO_NONE;
+      coarse_state_next = RATIO_NONE;
+      plan_next = PLAN_IDLE;
       loss_valid_next = 1'b0;
       timeout_valid_next = 1'b0;
       loss_seen_next = 1'b0;
@@ -498,6 +634,15 @@ module sequencer
       ratio            <= RATIO_FIRST;
       ratio_origin     <= FINE_START;
       ratio_up         <= 1'b0;
+      plan             <= PLAN_IDLE;
+      plan_measure     <= 1'b0;
+      plan_up          <= 1'b0;
+      plan_second      <= 1'b0;
+      plan_fit         <= 1'b0;
+      plan_level       <= '0;
+      plan_inter       <= '0;
+      coarse_state     <= RATIO_NONE;
+      coarse_ratio     <= '0;
       loss_valid       <= 1'b0;
       loss_coarse      <= '0;
       timeout_valid    <= 1'b0;
@@ -533,6 +678,15 @@ module sequencer
       ratio            <= ratio_next;
       ratio_origin     <= ratio_origin_next;
       ratio_up         <= ratio_up_next;
+      plan             <= plan_next;
+      plan_measure     <= plan_measure_next;
+      plan_up          <= plan_up_next;
+      plan_second      <= plan_second_next;
+      plan_fit         <= plan_fit_next;
+      plan_level       <= plan_level_next;
+      plan_inter       <= plan_inter_next;
+      coarse_state     <= coarse_state_next;
+      coarse_ratio     <= coarse_ratio_next;
       loss_valid       <= loss_valid_next;
       loss_coarse      <= loss_coarse_next;
       timeout_valid    <= timeout_valid_next;
