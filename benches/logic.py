@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Logic bench around the loop model"""
+import math
 import re
 import subprocess
 import sys
@@ -36,6 +37,25 @@ MONITOR_FLAG_LIMIT_US = 20.0
 # Two synchroniser flops, the count register and the flag register lie between a div8 edge and the flag
 MONITOR_LATENCY_CYCLES = 4
 STATES = ["STATE_STARTUP", "STATE_COARSE", "STATE_INTER", "STATE_ACQUIRE", "STATE_TRACK", "STATE_CAL_FAIL"]
+SEARCH_STATES = {"STATE_STARTUP", "STATE_COARSE", "STATE_INTER"}
+
+# Centre code frequency and supply pushing by corner (dco bench, clean-clone CI run of eb07a08, extracted core)
+# ss and ff_hot are at 125 C, ff and ss_cold at -40 C, each pair at one process and supply.
+CENTRE_HZ = {"tt": 3.979e9, "ss": 4.108e9, "ff": 3.815e9, "ss_cold": 4.151e9, "ff_hot": 3.796e9}
+PUSHING_HZ_PER_V = {"tt": -617e6, "ss": -624e6, "ff": -599e6, "ss_cold": -780e6, "ff_hot": -474e6}
+SUPPLY_LOW_V = 1.14
+SUPPLY_HIGH_V = 1.26
+CARRY_LSB = 2.8
+
+# Drift and step cases
+DRIFT_MARGIN = 1.5
+DRIFT_RATE = 0.3
+TWO_CODES = 2.5
+SUPPLY_STEPS_V = (0.01, 0.03)
+STEP_WATCH_CYCLES = 8192
+STATUS_EDGES = 16
+# Bank steps around the dco bench's, with ss at its 4.7-step coarse ratio and ff at the widest fine span
+DRIFT_TABLES = {"tt": (19e6, 3.5e6, 0.5e6), "ss": (16.9e6, 3.6e6, 0.47e6), "ff": (19e6, 3.4e6, 0.52e6)}
 
 # Stated bank tables spanning the corners
 NOMINAL = (17.86e6, 3.6e6, 0.52e6)
@@ -83,6 +103,34 @@ def graded_dco(centre_hz, first_step_hz, last_step_hz, inter_step_hz, fine_step_
     inter = inter_step_hz * (np.arange(8) - 1)
     fine = fine_step_hz * (np.arange(32) - 16)
     return Dco(coarse, inter, fine)
+
+
+def binary_dco(centre_hz, coarse_step_hz, inter_step_hz, fine_step_hz, carry_lsb=CARRY_LSB):
+    """Binary coarse bank whose step across each carry is off by carry_lsb fine steps, alternating in sign.
+
+    Bit b weighs 2^b coarse steps plus an error chosen so that the step into code 2^b, where bit b
+    carries, is one coarse step plus (-1)^b carry_lsb fine steps. Centre at (16, 1, 16).
+    """
+    errors = [0.0]
+    for bit in range(1, 5):
+        errors.append((-1) ** bit * carry_lsb * fine_step_hz + sum(errors))
+    weights = [coarse_step_hz * 2 ** bit + error for bit, error in enumerate(errors)]
+    coarse = np.array([sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+                       for code in range(32)])
+    coarse += centre_hz - coarse[16]
+    inter = inter_step_hz * (np.arange(8) - 1)
+    fine = fine_step_hz * (np.arange(32) - 16)
+    return Dco(coarse, inter, fine)
+
+
+def temperature_drift_hz(centres=CENTRE_HZ):
+    """Largest change from -40 to 125 C at one process and supply."""
+    return max(abs(centres["ss_cold"] - centres["ss"]), abs(centres["ff"] - centres["ff_hot"]))
+
+
+def supply_drift_hz(pushing=PUSHING_HZ_PER_V):
+    """Largest change over the supply range."""
+    return max(abs(value) for value in pushing.values()) * (SUPPLY_HIGH_V - SUPPLY_LOW_V)
 
 
 def shifted(dco, coarse_shift_hz=0.0):
@@ -305,70 +353,136 @@ class Bench:
         self.case("range 20 MHz short, calibration can't succeed", checks,
                   "cal_fail at us: " + ", ".join(figures) + f" (bound {bound_us:.1f})")
 
-    def drift_ramp(self):
-        table = Dco.linear(TARGET_HZ, *NOMINAL)
-        slope = 0.3 * table.fine_step_hz * 2.0 ** -11 / loop.T_REF
-        span = 2.5 * table.inter_step_hz + 14 * table.fine_step_hz
-        ramp = []
+    def searched(self, codes):
+        return any(self.constants[name] in codes for name in SEARCH_STATES)
+
+    def watch(self, running, cycles, record, offset=None):
+        """Step the loop, keeping the worst detector error, the states, the monitor flag and every code change.
+
+        The status is read every STATUS_EDGES edges to save run time. The flag changes only at a
+        monitor sub-window end and a search lasts longer than that, so neither can be missed.
+        """
+        codes = (running.outputs.coarse, running.outputs.inter)
+        for cycle in range(cycles):
+            error = running.step()
+            record["worst_s"] = max(record["worst_s"], abs(error))
+            if cycle % STATUS_EDGES == 0 or cycle == cycles - 1:
+                status = running.read(loop.STATUS)
+                record["states"].add(status & 0x7)
+                record["flagged"] |= bool(status & loop.MONITOR_FLAG_BIT)
+            moved = (running.outputs.coarse, running.outputs.inter)
+            if moved != codes:
+                drift = f", drift {offset(running.time) / 1e6:+.1f} MHz" if offset else ""
+                record["handoffs"].append(f"{running.time * 1e6:.1f} us {codes} to {moved}, "
+                                          f"fine {running.outputs.fine}{drift}")
+                record["coarse_moves"] += moved[0] != codes[0]
+                codes = moved
+
+    def drift_run(self, dco, change_hz, seed):
+        """Calibrate, then ramp the DCO by change_hz at a fraction of the tracking gear's largest ramp."""
+        rate = DRIFT_RATE * dco.fine_step_hz * 2.0 ** -11 / loop.T_REF
+        start = []
 
         def offset(time):
-            if not ramp:
+            if not start:
                 return 0.0
-            start, sign = ramp
-            return sign * slope * max(0.0, time - start)
+            return float(np.sign(change_hz)) * min(abs(change_hz), rate * max(0.0, time - start[0]))
 
-        running = loop.Loop(table, self.detector, seed=3, offset_hz=offset)
+        running = loop.Loop(dco, self.detector, seed=seed, offset_hz=offset)
         figure = running.lock_from_reset(confirm_us=5.0)
         tracking = figure <= LOCK_LIMIT_US and self.run_tracking(running)
-
-        # Drift toward the side with room for two inter steps
-        inter_start = running.outputs.inter
-        ramp.extend([running.time, 1 if inter_start > 3 else -1])
+        start.append(running.time)
         losses = running.lock_losses
         phase, edge = running.phase, running.edge
-        handoffs = 0
-        while tracking and abs(offset(running.time)) < span and running.lock_losses == losses:
-            previous = running.outputs.inter
-            running.step()
-            handoffs += running.outputs.inter != previous
-        running.run(self.constants["FREQUENCY_WINDOW"])
-        held = tracking and running.frequency_held(phase, edge)
-        checks = [
-            ("locked and tracking before the ramp", tracking),
-            (f"two or more hand-offs ({handoffs})", handoffs >= 2),
-            ("no loss of lock through the ramp", running.lock_losses == losses),
-            ("loss flag clear", not running.read(loop.STATUS) & loop.LOSS_BIT),
-            ("no cycle slip through the ramp", held),
-            ("no cal_fail", not running.cal_fail_seen),
-        ]
-        self.case("drift ramp through two hand-offs", checks,
-                  f"inter {inter_start} to {running.outputs.inter}, {handoffs} hand-offs, "
-                  f"ramp {slope * 1e-12:+.4f} MHz/us to {offset(running.time) / 1e6:+.1f} MHz")
+        record = {"worst_s": 0.0, "states": set(), "flagged": False, "handoffs": [], "coarse_moves": 0}
+        ramp_cycles = math.ceil(abs(change_hz) / rate / loop.T_REF)
+        if tracking:
+            self.watch(running, ramp_cycles + 2 * self.constants["FREQUENCY_WINDOW"], record, offset)
+        record.update(tracking=tracking, losses=running.lock_losses - losses,
+                      held=tracking and running.frequency_held(phase, edge),
+                      locked=bool(running.outputs.lock), cal_fail=running.cal_fail_seen,
+                      rate=rate, searched=self.searched(record["states"]))
+        return record
+
+    def drift_case(self, name, runs, least_coarse_moves):
+        """One case of drift runs, each given as (label, table, change_hz, seed)."""
+        checks, figures = [], []
+        for label, table, change_hz, seed in runs:
+            dco = binary_dco(TARGET_HZ, *DRIFT_TABLES[table])
+            record = self.drift_run(dco, change_hz, seed)
+            print(f"{name}, {label}: {len(record['handoffs'])} hand-offs", flush=True)
+            for handoff in record["handoffs"]:
+                print(f"    hand-off at {handoff}", flush=True)
+            checks += [
+                (f"{label}: locked and tracking before the drift", record["tracking"]),
+                (f"{label}: {least_coarse_moves} or more coarse hand-offs ({record['coarse_moves']})",
+                 record["coarse_moves"] >= least_coarse_moves),
+                (f"{label}: no search", not record["searched"]),
+                (f"{label}: no cal_fail", not record["cal_fail"]),
+                (f"{label}: no monitor flag", not record["flagged"]),
+                (f"{label}: no loss of lock ({record['losses']})", record["losses"] == 0),
+                (f"{label}: no cycle slip", record["held"]),
+                (f"{label}: locked at the end", record["locked"]),
+            ]
+            figures.append(f"{label} {change_hz / 1e6:+.1f} MHz at {record['rate'] * 1e-12:.4f} MHz/us, "
+                           f"{record['coarse_moves']} coarse of {len(record['handoffs'])} hand-offs, "
+                           f"phase within {record['worst_s'] * 1e12:.0f} ps")
+        self.case(name, checks, "; ".join(figures))
+
+    def temperature_drift(self):
+        change = DRIFT_MARGIN * temperature_drift_hz()
+        least = math.floor(change / DRIFT_TABLES["ss"][0]) - 1
+        self.drift_case("temperature drift after calibration", [
+            ("calibrated at -40 C, to 125 C", "ss", -change, 3),
+            ("calibrated at 125 C, to -40 C", "ss", change, 4),
+        ], least)
+
+    def supply_drift(self):
+        change = DRIFT_MARGIN * supply_drift_hz()
+        least = math.floor(change / DRIFT_TABLES["tt"][0]) - 1
+        self.drift_case("supply drift after calibration", [
+            (f"calibrated at {SUPPLY_LOW_V:.2f} V, to {SUPPLY_HIGH_V:.2f} V", "tt", -change, 5),
+            (f"calibrated at {SUPPLY_HIGH_V:.2f} V, to {SUPPLY_LOW_V:.2f} V", "tt", change, 6),
+        ], least)
+
+    def two_coarse_codes(self):
+        change = TWO_CODES * DRIFT_TABLES["ff"][0]
+        self.drift_case("drift across two coarse codes", [("widest fine span", "ff", -change, 8)], 2)
 
     def supply_steps(self):
         checks, figures = [], []
-        table = Dco.linear(TARGET_HZ, *NOMINAL)
-        for size in (0.1, 0.6):
-            step_at = []
+        pushing = max(PUSHING_HZ_PER_V.values(), key=abs)
+        dco = binary_dco(TARGET_HZ, *DRIFT_TABLES["tt"])
+        for size in SUPPLY_STEPS_V:
+            for sign in (1, -1):
+                change = sign * size * pushing
+                label = f"{sign * size * 1e3:+.0f} mV ({change / 1e6:+.1f} MHz)"
+                step_at = []
 
-            def offset(time, size=size, step_at=step_at):
-                return -size * table.fine_step_hz if step_at and time >= step_at[0] else 0.0
+                def offset(time, change=change, step_at=step_at):
+                    return change if step_at and time >= step_at[0] else 0.0
 
-            running = loop.Loop(table, self.detector, seed=7, offset_hz=offset)
-            figure = running.lock_from_reset(confirm_us=5.0)
-            tracking = figure <= LOCK_LIMIT_US and self.run_tracking(running)
-            step_at.append(running.time)
-            coarse, states = running.outputs.coarse, set()
-            for _ in range(4 * self.constants["FREQUENCY_WINDOW"]):
-                running.step()
-                states.add(self.state(running))
-            searched = bool(states & {"STATE_STARTUP", "STATE_COARSE", "STATE_INTER"})
-            checks.append((f"{size} LSB step: tracking before the step", tracking))
-            checks.append((f"{size} LSB step: no search", not searched and running.outputs.coarse == coarse))
-            checks.append((f"{size} LSB step: no cal_fail", not running.cal_fail_seen))
-            checks.append((f"{size} LSB step: locked at the end", bool(running.outputs.lock)))
-            figures.append(f"{size} LSB {running.lock_losses} lock drops")
-        self.case("supply steps in tracking", checks, ", ".join(figures))
+                running = loop.Loop(dco, self.detector, seed=7, offset_hz=offset)
+                figure = running.lock_from_reset(confirm_us=5.0)
+                tracking = figure <= LOCK_LIMIT_US and self.run_tracking(running)
+                step_at.append(running.time)
+                losses = running.lock_losses
+                record = {"worst_s": 0.0, "states": set(), "flagged": False, "handoffs": [], "coarse_moves": 0}
+                if tracking:
+                    self.watch(running, STEP_WATCH_CYCLES, record)
+                print(f"supply step {label}: {len(record['handoffs'])} hand-offs", flush=True)
+                for handoff in record["handoffs"]:
+                    print(f"    hand-off at {handoff}", flush=True)
+                checks += [
+                    (f"{label}: tracking before the step", tracking),
+                    (f"{label}: no search", not self.searched(record["states"])),
+                    (f"{label}: no cal_fail", not running.cal_fail_seen),
+                    (f"{label}: no monitor flag", not record["flagged"]),
+                    (f"{label}: locked at the end", bool(running.outputs.lock)),
+                ]
+                figures.append(f"{label} {running.lock_losses - losses} lock drops, "
+                               f"phase within {record['worst_s'] * 1e12:.0f} ps")
+        self.case(f"supply steps in tracking at {pushing / 1e6:.0f} MHz/V", checks, ", ".join(figures))
 
     def frequency_offset(self):
         constants = self.constants
@@ -563,8 +677,8 @@ def main():
         print(f"logic bench cannot run: {error}", file=sys.stderr)
         return 1
 
-    for run in (bench.cold_start, bench.coarse_boundary, bench.range_short, bench.drift_ramp,
-                bench.supply_steps, bench.frequency_offset, bench.phase_sweep, bench.gear_shifts,
+    for run in (bench.cold_start, bench.coarse_boundary, bench.range_short, bench.temperature_drift,
+                bench.supply_drift, bench.two_coarse_codes, bench.supply_steps, bench.frequency_offset, bench.phase_sweep, bench.gear_shifts,
                 bench.locked_run, bench.monitor_flag, bench.monitor_quiet, bench.registers,
                 bench.reset_in_search):
         run()

@@ -307,11 +307,39 @@ def test_lock_ratio_and_track_timing(benches, tmp_path):
     assert np.all(out["inter"][step_edge:] == 4)
     assert out["integer"][step_edge] == out["integer"][step_edge - 1] - 7
 
-    # Assert lock after the second acquisition and middle gears
-    lock_edge = step_edge + 2 * 64 + 256
+    # Assert lock after the second acquisition and middle gears and the coarse plan
+    # From inter 4 and fine 13 the nominal coarse step of 36.75 LSB leaves the fine code within
+    # 6 LSB of an end both ways, so the plan gives up after 14 cycles and keeps coarse 12.
+    lock_edge = step_edge + 2 * 64 + 256 + 14
     assert not out["lock"][:lock_edge].any()
     assert np.all(out["lock"][lock_edge:] == 1)
+    assert np.all(out["coarse"][load_edge:] == 12)
     assert not out["div_rst"].any()
+
+
+def test_coarse_step_measurement(benches, tmp_path):
+    cycles = 1400
+    bb_up = np.arange(cycles) % 2
+    writes = preset_writes(12, 1, 8 * 20, ENABLE | PRESET_MODE)
+    load_edge = FIRST_WRITE + 4
+    report("alternating bb_up through the inter and coarse step measurements")
+    out = run_logic(benches, tmp_path, logic_rows(cycles, writes, bb_up))
+
+    # Step inter up from an integrator just under 20, then plan a coarse step down from inter 2
+    # The nominal step of 36.75 LSB takes inter to 7 and leaves the integrator just under 14.75.
+    step_edge = load_edge + 1 + 2 * 64 + 256 - 1
+    assert np.all(out["inter"][step_edge:step_edge + 384] == 2)
+    assert out["integer"][step_edge] == 12
+    coarse_edge = step_edge + 2 * 64 + 256 + 9
+    assert np.all(out["coarse"][load_edge:coarse_edge] == 12)
+    assert np.all(out["coarse"][coarse_edge:] == 11)
+    assert np.all(out["inter"][coarse_edge:] == 7)
+    assert out["integer"][coarse_edge] == 14
+
+    # Assert lock after the third acquisition and middle gears
+    lock_edge = coarse_edge + 2 * 64 + 256
+    assert not out["lock"][:lock_edge].any()
+    assert np.all(out["lock"][lock_edge:] == 1)
 
 
 def reset_test(rtl_dir, build_dir):

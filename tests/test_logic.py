@@ -149,3 +149,48 @@ def test_false_flag_run_counts_none_while_locked():
     report(f"false-flag run: {result}")
     assert result["held"] and result["flags"] == 0
     assert 4095 <= result["count_low"] <= result["count_high"] <= 4097
+
+
+# Drift and step sizes
+def test_binary_table_carries():
+    step, fine = 19e6, 0.5e6
+    dco = logic.binary_dco(4.0e9, step, 3.5e6, fine, carry_lsb=2.8)
+    steps = np.diff(dco.coarse_hz)
+    report(f"binary table: steps into 8 and 16 of {steps[7] / 1e6:.2f} and {steps[15] / 1e6:.2f} MHz")
+    assert dco.frequency(16, 1, 16) == pytest.approx(4.0e9)
+    assert steps[0] == pytest.approx(step) and steps[2] == pytest.approx(step)
+    assert steps[15] == pytest.approx(step + 2.8 * fine)
+    assert steps[7] == pytest.approx(step - 2.8 * fine)
+    assert steps[1] == pytest.approx(step - 2.8 * fine) and steps[3] == pytest.approx(step + 2.8 * fine)
+    even = logic.binary_dco(4.0e9, step, 3.5e6, fine, carry_lsb=0.0)
+    assert np.allclose(np.diff(even.coarse_hz), step)
+
+
+@pytest.mark.parametrize("hot_first", [False, True])
+def test_temperature_drift_takes_the_larger_pair(hot_first):
+    centres = dict(logic.CENTRE_HZ)
+    assert logic.temperature_drift_hz(centres) == pytest.approx(43e6)
+    if hot_first:
+        centres["ff"], centres["ff_hot"] = centres["ff_hot"] - 50e6, centres["ff"]
+    else:
+        centres["ff"] += 50e6
+    assert logic.temperature_drift_hz(centres) == pytest.approx(69e6)
+    del centres["ss_cold"]
+    with pytest.raises(KeyError):
+        logic.temperature_drift_hz(centres)
+
+
+def test_supply_drift_takes_the_largest_pushing():
+    assert logic.supply_drift_hz() == pytest.approx(780e6 * 0.12)
+    assert logic.supply_drift_hz({"a": -100e6, "b": 500e6}) == pytest.approx(60e6)
+    assert logic.supply_drift_hz({"b": 500e6, "a": -900e6}) == pytest.approx(108e6)
+    with pytest.raises(ValueError):
+        logic.supply_drift_hz({})
+
+
+def test_search_states_are_recognised():
+    bench = logic.Bench(logic.package_constants())
+    constants = bench.constants
+    assert bench.searched({constants["STATE_TRACK"], constants["STATE_COARSE"]})
+    assert bench.searched({constants["STATE_STARTUP"]})
+    assert not bench.searched({constants["STATE_TRACK"], constants["STATE_ACQUIRE"]})
