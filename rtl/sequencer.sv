@@ -113,7 +113,7 @@ module sequencer
   logic loss_window_end, one_sided, frequency_end, off_frequency;
   logic frequency_judge, frequency_wide;
   logic high, low, saturated, step_possible, range_exhausted, handoff;
-  logic coarse_handoff, plan_short, plan_room;
+  logic handoff_ready, coarse_handoff, plan_short, plan_room;
   logic signed [PLAN_WIDTH-1:0] plan_half, plan_ratio, plan_coarse, plan_integrator, measured_difference;
   logic [LEVEL_WIDTH-1:0] plan_value;
   logic [PLAN_WIDTH+2:0] nominal_step;
@@ -190,11 +190,15 @@ module sequencer
                      && saturated_cycles == 5'(HANDOFF_CYCLES - 1);
   assign step_possible = high ? inter != 3'd7 : inter != 3'd0;
   assign range_exhausted = saturated && !step_possible && (high ? coarse == 5'd31 : coarse == 5'd0);
-  assign handoff = saturated && state == STATE_TRACK && phase == PHASE_TRACKING
-                   && ratio_state == RATIO_MEASURED && automatic_gears && step_possible;
-  assign coarse_handoff = saturated && state == STATE_TRACK && phase == PHASE_TRACKING
-                          && coarse_state == RATIO_MEASURED && automatic_gears && !step_possible
-                          && (high ? coarse != 5'd31 : coarse != 5'd0) && plan == PLAN_IDLE;
+  // Hand off in the tracking gear, and in the acquisition gear of a relock or an earlier hand-off
+  // A supply step in track can move the DCO further than the fine bank reaches, and the relock
+  // that follows would otherwise saturate the fine code until its acquire times out.
+  assign handoff_ready = saturated && automatic_gears && phase != PHASE_MIDDLE && plan == PLAN_IDLE
+                         && (state == STATE_TRACK ? ratio_state == RATIO_MEASURED
+                                                  : coarse_state == RATIO_MEASURED);
+  assign handoff = handoff_ready && step_possible;
+  assign coarse_handoff = handoff_ready && !step_possible && coarse_state == RATIO_MEASURED
+                          && (high ? coarse != 5'd31 : coarse != 5'd0);
 
   // Plan a coarse step, one inter step a cycle
   // The inter move is the whole number of inter steps that leaves the fine code nearest its
