@@ -412,7 +412,7 @@ def test_search_and_lock(benches, centre_mhz):
     # Land the target just either side of a coarse boundary and of the centre
     report(f"search and lock with the DCO centre {centre_mhz:+.1f} MHz off")
     figures = run_loop(benches, centre_mhz=centre_mhz, cycles=5000)
-    assert 3500 < figures["lock_cycle"][0] < 4200
+    assert 3500 < figures["lock_cycle"][0] < 4700
     assert figures["loss_cycle"][0] == -1 and figures["cal_fail"][0] == 0
     coarse, inter, fine = figures["final_codes"]
     offset = centre_mhz + 17.0 * (coarse - 16) + 3.5 * (inter - 1) + 0.5 * (fine - 16)

@@ -46,10 +46,10 @@ Release rst_n with the reference running. The logic starts by itself, because en
 | start-up | codes held at coarse 16, inter 1, fine 16 | 128 cycles (1.0 us) |
 | coarse search | 5 bits, most significant first, one 256-cycle count of div8 a bit | 1300 cycles (10.4 us) |
 | intermediate search | 3 bits, one 512-cycle count a bit, then a 2-cycle divider reset | 1550 cycles (12.4 us) |
-| acquire | acquisition gear until lock is detected, middle gear, then one measurement of the intermediate-to-fine step ratio | 832 cycles (6.7 us) at the least |
+| acquire | acquisition gear until lock is detected, middle gear, then one measurement each of the intermediate and the coarse step in fine LSB | 1220 cycles (9.8 us) at the least |
 | track | tracking gear, lock high | while locked |
 
-One cycle is 8 ns. Lock from reset took 33.6 to 35.6 us, worst of 8 divider phases, at every corner (model, `model` bench). Once locked, the loop hands the fine code over to the intermediate bank when the fine code runs to either end, so a slow drift does not drop lock. If lock is lost, the logic relocks at the present codes, and searches again only if that fails. cal_fail is asserted when the range is exhausted or the same failure repeats at the same codes, and the codes are then held until you clear enable or reset the block.
+One cycle is 8 ns. Lock from reset took 33.6 to 35.6 us, worst of 8 divider phases, at every corner (model, `model` bench, clean-clone CI run of eb07a08) before the coarse step measurement was added. With it, lock took 38.8 us at tt, worst of 8 divider phases (model, `model` bench, run at tt only). Once locked, the loop hands the fine code over to the intermediate bank when the fine code runs to either end, and the intermediate code over to the coarse bank when both run to the same end, so a drift of temperature or supply after calibration does not drop lock and never starts a search. If lock is lost, the logic relocks at the present codes, and searches again only if that fails. cal_fail is asserted when the range is exhausted or the same failure repeats at the same codes, and the codes are then held until you clear enable or reset the block.
 
 The frequency monitor starts with reset. Its count is valid 4 sub-windows (8.2 us) after reset, and it becomes meaningful once the loop has tracked for 1280 cycles (10.3 us). In track, a monitor flag counts as a loss of lock.
 

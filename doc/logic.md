@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic runs on ref_clk, apart from a 4-bit Gray counter on div8. After reset it holds the start-up codes, searches the coarse and intermediate codes by counting div8, resets the divider, and closes a proportional-integral loop on the fine bank in three gears. Once locked it measures the ratio of one intermediate step to the fine LSB, and from then on it hands the fine code over to the intermediate bank when the fine code runs to either end. The filter integrates bb_up into a 5.14 fixed-point integrator, adds the proportional term and passes the clamped sum to a first-order delta-sigma modulator, whose integer output drives the fine bank as a 31-bit thermometer code. A register block on a parallel bus sets the presets, the gains and the test modes and reads back the status and the codes.
+The loop logic runs on ref_clk, apart from a 4-bit Gray counter on div8. After reset it holds the start-up codes, searches the coarse and intermediate codes by counting div8, resets the divider, and closes a proportional-integral loop on the fine bank in three gears. Once locked it measures one intermediate step and one coarse step in fine LSB, and from then on it hands the fine code over to the intermediate bank when the fine code runs to either end, and the intermediate code over to the coarse bank when both run to the same end. A drift after calibration is followed across the whole coarse range without a search. The filter integrates bb_up into a 5.14 fixed-point integrator, adds the proportional term and passes the clamped sum to a first-order delta-sigma modulator, whose integer output drives the fine bank as a 31-bit thermometer code. A register block on a parallel bus sets the presets, the gains and the test modes and reads back the status and the codes.
 
 Every count and limit below is a localparam in rtl/fuslo_pkg.sv, and the model reads them from there.
 
@@ -12,7 +12,7 @@ Every count and limit below is a localparam in rtl/fuslo_pkg.sv, and the model r
 | rtl/div8_counter.sv | div8_counter | Gray counter on div8, its reset synchroniser, crossing into ref_clk, counts a cycle |
 | rtl/frequency_monitor.sv | frequency_monitor | sliding 1024-cycle sum of the div8 counts and the monitor flag |
 | rtl/registers.sv | registers | register block on the parallel bus |
-| rtl/sequencer.sv | sequencer | states, searches, gears, lock and loss of lock, ratio, hand-off, divider reset |
+| rtl/sequencer.sv | sequencer | states, searches, gears, lock and loss of lock, ratios, hand-offs, divider reset |
 | rtl/pi_filter.sv | pi_filter | integrator, proportional term, clamp |
 | rtl/dsm.sv | dsm | first-order modulator |
 | rtl/thermometer.sv | thermometer | 5-bit code to 31-bit thermometer |
@@ -42,20 +42,20 @@ The register map is in the datasheet (doc/datasheet.md, "Registers"). Its addres
 
 ## Sequence
 
-The sequencer starts by itself when reset is released, since enable resets to 1. Clearing enable returns it to startup with the start-up codes and clears the ratio, the loss history, the loss flag and cal_fail. Setting enable again starts 128 cycles of startup from the write edge.
+The sequencer starts by itself when reset is released, since enable resets to 1. Clearing enable returns it to startup with the start-up codes and clears both ratios, the loss history, the loss flag and cal_fail. Setting enable again starts 128 cycles of startup from the write edge.
 
 | state | code | codes | action | exit |
 |---|---|---|---|---|
 | startup | 0 | coarse 16, inter 1, fine 16 | wait 128 cycles | coarse |
 | coarse | 1 | inter 1, fine 16 | successive approximation from the MSB, one 256-cycle count a bit | 5 bits decided |
 | inter | 2 | fine 16 | successive approximation from the MSB, one 512-cycle count a bit, then 2 cycles of div_rst | acquire, as div_rst falls |
-| acquire | 3 | fine from the filter | acquisition gear until lock is detected, then the middle gear for 256 cycles, with the ratio measurement after the first lock | track, or startup after a timeout |
-| track | 4 | all from the filter | tracking gear, lock high, loss-of-lock checks, bank hand-off | acquire or startup on loss of lock |
+| acquire | 3 | fine from the filter | acquisition gear until lock is detected, then the middle gear for 256 cycles, with the two ratio measurements after the first lock | track, or startup after a timeout |
+| track | 4 | all from the filter | tracking gear, lock high, loss-of-lock checks, bank hand-offs | acquire or startup on loss of lock |
 | cal_fail | 5 | held | cal_fail high, filter frozen | clearing enable, or reset |
 
 A search bit is decided by one window. The window starts 4 cycles after the code changes, so that the DCO and the crossing have settled, and then counts div8 for W cycles. A count of 4W or more reads as fast and clears the bit on trial, so the search keeps the highest code that is certainly slow. The coarse search runs with inter at 0 and fine at 16, and the intermediate search with fine at 16. The residual after the coarse search is one-sided (the target lies above the chosen code's search point by at most one coarse step plus one count), so the search point sits low in each coarse code's range. From it the intermediate bank reaches 7 steps up. At the fast corner (2.6 MHz intermediate steps against coarse steps near 20 MHz) a search point at inter 1 left the code that the search picked short of 4.000 GHz.
 
-Every entry into a search passes through one cycle of startup, which sets coarse 16 and inter 1 and clears the measured ratio. The coarse search then starts from coarse 16 and inter 0.
+Every entry into a search passes through one cycle of startup, which sets coarse 16 and inter 1 and clears both measured ratios. The coarse search then starts from coarse 16 and inter 0.
 
 ### Divider reset
 
@@ -78,7 +78,6 @@ In track, loss of lock is declared on any of these:
 | cause | check | action |
 |---|---|---|
 | one-sided count | up and down counts of a 256-cycle window differ by more than 128 | relock at the present codes |
-| saturated inter | fine code under 2 or over 29 for 16 cycles with inter already at that end | search |
 | frequency | a 1024-cycle count of div8 differs from 4096 by 3 or more | search |
 | monitor flag | the frequency monitor's flag, once its four sub-windows all lie in track | search |
 | hand-off failed | the acquisition gear of a hand-off times out | relock at the present codes |
@@ -95,9 +94,19 @@ The tracking gear's integrator moves at most 1/2048 LSB a cycle, so a one-sided 
 
 After the first lock (acquisition and middle gears), the sequencer records the integrator, steps inter by one and moves the integrator by the nominal 7 LSB the other way, then runs the acquisition and middle gears again. The measured ratio is the difference of the two settled integrator values. Inter steps up when the integrator is at 16 or above, and down otherwise, and always away from an end code. A difference of the wrong sign keeps the nominal 7 LSB. The ratio is measured again after every search.
 
+The coarse step is measured next, in fine LSB, before the sequencer enters track. Until it is measured it is taken as 21/4 of the measured inter ratio (5.25 inter steps). The sequencer plans a coarse step by one code (see "Coarse hand-off" below), with coarse stepping up from inter 4 and above and down otherwise. The plan is made only if the coarse code has room and the planned integrator lies at least 6 LSB from either end, since a coarse step that differs from the nominal by more than that could leave the fine code past its end. Otherwise the other direction is planned, and if neither fits, the nominal step is kept and the sequencer enters track. A fitting plan is applied, and the acquisition and middle gears run a third time. The measured step is the planned step plus the integrator's move against it, and a result of zero or less keeps the nominal step. The plan takes 4 to 21 cycles, and the third pass adds at least 384 cycles to the lock time.
+
 ### Bank hand-off
 
 In the tracking gear, a fine code under 2 or over 29 for 16 cycles steps inter by one toward the saturated side and moves the integrator by the measured ratio the other way, in the same edge. The acquisition and middle gears then run again with loss of lock masked, and lock stays high. Hand-off is blocked until the ratio has been measured and while a gear override is set.
+
+### Coarse hand-off
+
+When the fine code saturates as above with inter already at that end, coarse steps by one toward the saturated side and inter moves back by a whole number of steps, with the integrator taking the remainder. The plan starts from the integrator minus the coarse step (or plus it, on the low side) and adds one inter ratio a cycle, moving inter one step, until the integrator lies within half a ratio of 16 or inter reaches its other end. Rounding toward the fine middle, rather than rounding the ratio of the two steps to the nearest whole number, keeps the fine code inside its range where the coarse step is no whole number of inter steps (4.7 at ss) and where it is uneven across a carry of the binary coarse bank. Coarse, inter and the integrator are then loaded on one edge, and the acquisition and middle gears run again with loss of lock masked, as for an inter hand-off. The plan takes 3 to 10 cycles, during which the tracking gear runs on.
+
+A fine code saturated with inter and coarse at the same end is the range exhausted (see below).
+
+Both hand-offs also act in the acquisition gear of a relock and of an earlier hand-off, once both ratios have been measured. A supply step in track can move the DCO further than the fine bank reaches, and the relock that follows then walks the codes instead of timing out into a search.
 
 ### Acquire timeout and cal_fail
 
@@ -150,7 +159,7 @@ The div8 count crosses into ref_clk through two flip-flops on the Gray word, and
 | coarse search, 5 bits | 5 x 260 cycles |
 | inter search, 3 bits, then div_rst | 3 x 516 + 2 cycles |
 | lock detected | 128 cycles at the earliest after the acquisition gear starts (192 after a divider reset) |
-| ratio measured, lock asserted | 832 cycles at the earliest after acquire is entered from the search (192 + 256 for the first lock, 128 + 256 after the inter step), 768 in preset mode |
+| ratios measured, lock asserted | 1220 cycles at the earliest after acquire is entered from the search (192 + 256 for the first lock, 128 + 256 after the inter step, the plan, 128 + 256 after the coarse step), 1156 in preset mode, and 7 cycles more than 832 (768 in preset mode) where no coarse step fits |
 
 ## Preset mode
 
@@ -170,7 +179,7 @@ A transistor run starts like this, with rst_n released before edge n:
 | m | 1, 0, 0x03 (or 0x0B to stay in the acquisition gear) | hold cleared |
 | m+1 | | first bb_up decision acts |
 
-With a gear override set, the filter runs that gear, lock detection still runs, the acquire timeout is off, and neither the ratio measurement nor the hand-off takes place. Use override 1 (0x0B) when a run must stay in the acquisition gear.
+With a gear override set, the filter runs that gear, lock detection still runs, the acquire timeout is off, and neither the ratio measurements nor the hand-offs take place. Use override 1 (0x0B) when a run must stay in the acquisition gear.
 
 ## Co-simulation wrapper
 
@@ -238,7 +247,8 @@ Note that Verilator starts every register at 0 and an input that starts low give
 | reset and latency | bus writes after reset enter preset mode, load the presets on the edge after the control write and then match the model cycle by cycle |
 | hold | codes follow preset writes on the next edge while hold is 1 |
 | registers | every writable register reads back, and the read-only ones read their reset values |
-| lock and ratio | alternating bb_up detects lock after two windows, steps inter after the middle gear, and asserts lock after the second pass |
+| lock and ratio | alternating bb_up detects lock after two windows, steps inter after the middle gear, finds that no coarse step fits, and asserts lock 14 cycles after the second pass |
+| coarse step | from inter 1 and fine 20 the coarse step is planned down to coarse 11, inter 7 and fine 14, and lock is asserted after the third pass |
 | enable | clearing enable in the coarse search holds startup and its codes, and setting it again restarts the search 128 cycles later |
 | reset test | no unknown output after reset, at least three with inter left out of reset, and a build failure on a garbled source |
 | search and lock | the loop bench locks from reset with the DCO centre at -8.6, -8.4, 0, 8.4, 8.6 and 150 MHz, within 1 MHz of 4.000 GHz and with a ratio of 6 to 8 LSB |
@@ -252,8 +262,8 @@ The runs below use coarse, intermediate and fine steps of 17, 3.5 and 0.5 MHz, w
 
 | run | result |
 |---|---|
-| centre offsets from -272 to +270 MHz | lock in 3814 to 4006 cycles (30.5 to 32.0 us) |
+| centre offsets from -272 to +270 MHz, 33 runs | lock in 3828 to 4527 cycles (30.6 to 36.2 us) |
 | drift +0.012 MHz/us, 120000 cycles | two hand-offs (inter 6 to 4), no loss of lock |
-| drift -0.012 MHz/us, 120000 cycles | one hand-off (inter 6 to 7), then inter saturated at 7, one search to coarse 16, lock again |
+| drift -0.012 MHz/us, 120000 cycles | one hand-off (inter 6 to 7), then a coarse hand-off from (15, 7) to (16, 4), no loss of lock |
 | centre -277 MHz, drift -0.012 MHz/us | tracks at coarse 31 and inter 7 until the fine code saturates, then cal_fail |
-| preset (15, 6, 16.0) with the divider 3 ns early | the first acquire times out, the presets are loaded again, then lock at cycle 1933 |
+| preset (15, 6, 16.0) with the divider 3 ns early | the first acquire times out, the presets are loaded again, then both ratios are measured (coarse 15 to 16) and lock at cycle 2389 |
