@@ -248,6 +248,8 @@ The bus budgets were set at 40% of the period on each side of the combinational 
 
 **A nominal coarse step far from the real one cost a relock.** With the bench's narrow table (coarse 14, inter 2.1 and fine 0.3 MHz steps) the coarse step is 6.7 inter steps against the nominal 5.25, so the measurement's plan placed the fine code about 10 LSB off. In one of 8 divider phases the loop then lost lock 512 cycles after entering track and relocked, and lock from reset took 54.2 us against 36.1 us before the measurement was added (logic bench, cold-start case). The 6 LSB margin of the plan covers the dco bench's steps (5.3 to 5.6 inter steps a coarse step), and a longer middle gear after the coarse step would cover the narrow table as well.
 
+**The lock plot's rerun no longer gives the lock_time row.** At tt the model bench gave 38.76 us, worst at divider phase 4, while the lock plot's rerun from the tables that the bench prints gave 35.18 us at that phase and 37.74 us at worst (`model` bench at tt on the coarse hand-off change). Whether the coarse step measurement fits, and so whether lock takes its third pass (3.6 us at that phase), turns on the integrator's value within the printed tables' rounding. Printing the tables at full precision in the model bench is the fix, and it is not done, so the plot script stops on this run's row.
+
 ## Loop model
 
 **Impulse-sensitivity run ended short of its last window.** The deck printed its stop time to five digits, so at some frequencies ngspice stopped a fraction of a femtosecond before the end of the window that checks the tank after the kicks. The model bench then stopped at tt under the fixed-MIM fault (centre 3.735 GHz) in the clean-clone CI run, and the fault was not counted as caught. The deck now runs one period past that window.
