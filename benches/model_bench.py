@@ -80,9 +80,16 @@ SUPPLY_NOISE_V = 100e-6
 # default solver. The .noise decks keep the default, since KLU breaks .noise.
 OSCILLATOR_SOLVER = "option klu"
 
-# Locked check on the loop around the logic
-TRACK_CYCLES = 24000
-TRACK_SETTLE = 6000
+# Jitter transfer of the loop around the logic, every tone in one window of whole periods
+# Each fine eighth runs twice on the same seeds with the tones' sign flipped, and H comes from
+# the difference, which cancels the loop's own noise (common to both runs) to well under a dB.
+TRANSFER_HZ = [0.3e6, 0.6e6, 0.9e6, 1.1e6, 1.3e6, 1.6e6, 2.0e6, 2.6e6, 3.5e6, 5.0e6]
+TRANSFER_CYCLES = 1 << 15
+TRANSFER_SETTLE = 6000
+TRANSFER_EIGHTHS = range(8)
+# The tones together carry 15% of the linearised slicer error in rms, so they add about 2% to
+# its variance. Twice and half that amplitude moved the fitted gain by -6% and +2% on a trial loop.
+TRANSFER_MODULATION = 0.15
 
 # Reference path
 # Step at most 5 ps as the loop decks do, so the detector sees the edges that the loop gives it.
@@ -845,7 +852,7 @@ def supply_source(supply):
 
 
 def fit_model(blocks):
-    """Loop response and jitter at the measured blocks, tracking gear (architecture, "Frequency plan and loop").
+    """Linearised loop response and jitter at the measured blocks, tracking gear (architecture, "Frequency plan and loop").
 
     The budget is solved twice, with the supply noise and on a quiet supply, to show what the
     supply moves besides its own share.
@@ -858,6 +865,19 @@ def fit_model(blocks):
                                    supply_psd=supply_source(blocks["supply"]))
     pn = {offset: float(noise.phase_noise_dbc(blocks["diffusion"], offset)) for offset in OFFSETS}
     return {"kp": kp, "ki": ki, "lsb_s": lsb, "wander_s": wander, "pn": pn, "quiet": quiet, **budget}
+
+
+def loop_budget(blocks, fitted, transfer):
+    """Jitter budget at the gain that the loop's measured transfer shows, or None with no such gain."""
+    if transfer["kbb"] is None:
+        return None
+    try:
+        return response.noise_budget(fitted["lsb_s"], fitted["kp"], fitted["ki"], blocks["detector_noise_rms_s"],
+                                     fitted["wander_s"], supply_psd=supply_source(blocks["supply"]),
+                                     kbb=transfer["kbb"])
+    except ValueError as error:
+        print(f"no budget at the loop's gain: {error}", flush=True)
+        return None
 
 
 def report_supply(supply):
@@ -879,7 +899,7 @@ def report_supply(supply):
     print(f"supply_noise_uv = {SUPPLY_NOISE_V * 1e6:g}", flush=True)
 
 
-def report(blocks, fitted):
+def report(blocks, fitted, transfer, budget):
     dco = blocks["dco"]
     print("figures below are from the model fitted to schematic block runs at this corner", flush=True)
     print(f"trap steps: tables {TABLE_STEP * 1e12:g} ps, kicks {ISF_STEP * 1e12:g} ps, "
@@ -905,32 +925,56 @@ def report(blocks, fitted):
     print(f"ki_lsb = {fitted['ki']:.8f}")
     print(f"lsb_shift_ps = {fitted['lsb_s'] * 1e12:.4f}")
     print(f"dco_wander_fs = {fitted['wander_s'] * 1e15:.2f}")
-    print(f"sigma_ps = {fitted['sigma_s'] * 1e12:.4f}")
-    print(f"kbb = {fitted['kbb'] * 1e-12:.4f}")
+    print(f"sigma_linearised_ps = {fitted['sigma_s'] * 1e12:.4f}")
+    print(f"kbb_linearised = {fitted['kbb'] * 1e-12:.4f}")
     print("phase noise is an estimate from the impulse sensitivity and .noise, 1/f^2 region only")
     for offset, value in fitted["pn"].items():
         print(f"pn_{offset / 1e6:g}mhz_dbc = {value:.2f}".replace("pn_0.1mhz", "pn_100khz"))
     report_supply(blocks["supply"])
     quiet = fitted["quiet"]
-    print(f"on a quiet supply: sigma {quiet['sigma_s'] * 1e12:.4f} ps, "
+    print(f"linearised on a quiet supply: sigma {quiet['sigma_s'] * 1e12:.4f} ps, "
           f"bandwidth {quiet['bandwidth_hz'] / 1e6:.4f} MHz, jitter {quiet['jitter_s'] * 1e12:.4f} ps")
-    print("jitter shares are estimates from simulated sensitivities, device noise and the supply's pushing")
-    for name, value in fitted["shares_s"].items():
-        print(f"jitter_{name}_ps = {value * 1e12:.4f}")
-    print(f"bandwidth_mhz = {fitted['bandwidth_hz'] / 1e6:.4f}")
-    print("integrated jitter, 10 kHz to 62.5 MHz, is an estimate from the model")
-    jitter_rows(blocks["supply"], fitted)
+    print("linearised with the supply noise: " + ", ".join(
+        f"{name} {value * 1e12:.4f} ps" for name, value in fitted["shares_s"].items()))
+    print(f"bandwidth_linearised_mhz = {fitted['bandwidth_hz'] / 1e6:.4f}")
+    if "supply" in fitted["shares_s"]:
+        print(f"supply_jitter_linearised_ps = {fitted['shares_s']['supply'] * 1e12:.4f}")
+    print(f"jitter_linearised_ps = {fitted['jitter_s'] * 1e12:.4f}", flush=True)
+    report_transfer(transfer)
+    jitter_rows(blocks["supply"], budget)
 
 
-def jitter_rows(supply, fitted):
-    """Supply share and total jitter. The total includes the supply, so both fail without a trusted transfer."""
+def report_transfer(transfer):
+    """Bandwidth row from the loop's measured transfer, or a failing figure where it gave none."""
+    if transfer["bandwidth_hz"] is None:
+        print(f"no bandwidth from the loop's transfer: {transfer['failure']}")
+        print("bandwidth_mhz = 0", flush=True)
+        return
+    print("bandwidth is the -3 dB point of the time-domain loop's jitter transfer, supply noise in the loop")
+    print(f"bandwidth_mhz = {transfer['bandwidth_hz'] / 1e6:.4f}", flush=True)
+
+
+def jitter_rows(supply, budget):
+    """Supply share and total jitter at the loop's gain. The total includes the supply, so both fail
+    without a trusted transfer or without a gain from the loop."""
     if supply["failure"]:
         print(f"no supply share: {supply['failure']}")
         print("supply_jitter_ps = 1000")
         print("jitter_ps = 1000", flush=True)
         return
-    print(f"supply_jitter_ps = {fitted['shares_s']['supply'] * 1e12:.4f}")
-    print(f"jitter_ps = {fitted['jitter_s'] * 1e12:.4f}", flush=True)
+    if budget is None:
+        print("no jitter budget: the loop's transfer gave no gain")
+        print("supply_jitter_ps = 1000")
+        print("jitter_ps = 1000", flush=True)
+        return
+    print(f"budget at the loop's gain {budget['kbb'] * 1e-12:.4f} /ps: sigma {budget['sigma_s'] * 1e12:.4f} ps, "
+          f"bandwidth {budget['bandwidth_hz'] / 1e6:.4f} MHz")
+    print("jitter shares are estimates from simulated sensitivities, device noise and the supply's pushing")
+    for name, value in budget["shares_s"].items():
+        print(f"jitter_{name}_ps = {value * 1e12:.4f}")
+    print("integrated jitter, 10 kHz to 62.5 MHz, is an estimate from the model")
+    print(f"supply_jitter_ps = {budget['shares_s']['supply'] * 1e12:.4f}")
+    print(f"jitter_ps = {budget['jitter_s'] * 1e12:.4f}", flush=True)
 
 
 def nearest_presets(dco, target_hz=OUTPUT_HZ):
@@ -949,37 +993,113 @@ def corner_noise(blocks, fitted):
     return detector, loop.walk_coefficient(fitted["pn"][1e6], 1e6)
 
 
-def time_domain(blocks, fitted):
-    """Lock time from reset and the locked slicer error, both from the loop around the logic."""
+def transfer_tones(eighths, tones_hz):
+    """Mean of the transfer over the fine eighths and its -3 dB point, with each eighth's own.
+
+    eighths maps each eighth to its complex H at tones_hz. An eighth whose own -3 dB point lies
+    outside the tones gives none.
+    """
+    if not eighths:
+        raise ValueError("no eighth gave a transfer")
+    mean = np.mean(list(eighths.values()), axis=0)
+    own = {}
+    for eighth, transfer in eighths.items():
+        try:
+            own[eighth] = response.measured_bandwidth_hz(tones_hz, np.abs(transfer))
+        except ValueError:
+            own[eighth] = None
+    return mean, response.measured_bandwidth_hz(tones_hz, np.abs(mean)), own
+
+
+def loop_transfer(blocks, fitted):
+    """Reference-to-output jitter transfer of the loop around the logic, with the supply noise in it.
+
+    The loop tracks at the codes that hold 4.000 GHz with the fine code settled at each eighth,
+    since on a whole code the modulator stops dithering. Each run offsets the DCO so that its
+    preset is exactly on frequency. The transfer is the mean of the eighths' transfers, as the
+    fine code settles anywhere between two codes, and Kbb of the linearised loop is fitted to it.
+    """
+    from model import loop
+
+    if not loop.HARNESS.exists():
+        raise BenchError(f"{loop.HARNESS} is missing: run make first")
+    result = {"bandwidth_hz": None, "kbb": None, "failure": None}
+    supply = blocks["supply"]
+    if supply["failure"]:
+        result["failure"] = f"the supply noise has no trusted transfer ({supply['failure']})"
+        return result
+    detector, walk = corner_noise(blocks, fitted)
+    bins = loop.tone_bins(TRANSFER_HZ, TRANSFER_CYCLES)
+    tones_hz = bins * REFERENCE_HZ / TRANSFER_CYCLES
+    amplitude = TRANSFER_MODULATION * fitted["sigma_s"] * math.sqrt(2 / len(bins))
+    coarse, inter, fine = nearest_presets(blocks["dco"])
+    edges = loop.transfer_run_edges(TRANSFER_SETTLE, TRANSFER_CYCLES)
+
+    def transfer_at(frequency_hz):
+        return noise.supply_transfer(frequency_hz, supply["points_hz"], supply["transfer_hz_per_v"])
+
+    print(f"transfer runs at coarse {coarse}, inter {inter}, fine {fine // 8} and its eighths in the logic's "
+          f"tracking gear, {TRANSFER_SETTLE} cycles to settle and {TRANSFER_CYCLES} in the window", flush=True)
+    print("transfer tones MHz: " + " ".join(f"{value / 1e6:.4f}" for value in tones_hz))
+    print(f"tone amplitude {amplitude * 1e15:.2f} fs each, {TRANSFER_MODULATION * 100:g}% of the linearised "
+          f"slicer error {fitted['sigma_s'] * 1e12:.4f} ps in rms together", flush=True)
+
+    # run each eighth with the tones and with their sign flipped, on the same seeds
+    eighths, sigmas = {}, {}
+    for eighth in TRANSFER_EIGHTHS:
+        presets = (coarse, inter, fine // 8 * 8 + eighth)
+        offset = OUTPUT_HZ - blocks["dco"].frequency(coarse, inter, presets[2] / 8)
+        supply_hz = loop.supply_frequency_noise(edges, SUPPLY_NOISE_V, transfer_at, response.JITTER_BAND_HZ,
+                                                seed=1 + eighth)
+        runs = [loop.jitter_transfer(blocks["dco"], detector, presets, bins, TRANSFER_CYCLES, amplitude,
+                                     TRANSFER_SETTLE, seed=1 + eighth, sign=sign, walk_s=walk,
+                                     offset_hz=loop.constant(offset), frequency_noise_hz=supply_hz)
+                for sign in (1, -1)]
+        eighths[eighth] = (runs[0]["output"] - runs[1]["output"]) / (runs[0]["input"] - runs[1]["input"])
+        sigmas[eighth] = math.hypot(runs[0]["sigma_s"], blocks["detector_noise_rms_s"])
+        print(f"fine {presets[2] / 8:.3f}: slicer error {sigmas[eighth] * 1e12:.3f} ps rms, |H| dB "
+              + " ".join(f"{20 * math.log10(abs(value)):+.2f}" for value in eighths[eighth]), flush=True)
+
+    # combine the eighths and fit the loop's gain
+    try:
+        mean, bandwidth, own = transfer_tones(eighths, tones_hz)
+    except ValueError as error:
+        result["failure"] = str(error)
+        return result
+    try:
+        kbb, misfit_db = response.fit_gain(tones_hz, np.abs(mean), fitted["lsb_s"], fitted["kp"], fitted["ki"])
+        fitted_hz = response.bandwidth_hz(kbb, fitted["lsb_s"], fitted["kp"], fitted["ki"])
+    except ValueError as error:
+        result["failure"] = f"no gain fits the transfer: {error}"
+        return result
+    model = np.abs(response.closed_loop(response.loop_gain(tones_hz, kbb, fitted["lsb_s"], fitted["kp"],
+                                                           fitted["ki"]))[0])
+    print("transfer |H| dB, mean of the eighths: " + " ".join(f"{20 * math.log10(abs(value)):+.2f}" for value in mean))
+    print("transfer |H| dB, linear loop at the fitted Kbb: " + " ".join(f"{20 * math.log10(value):+.2f}"
+                                                                         for value in model))
+    print("bandwidth by eighth: " + ", ".join(
+        f"{eighth / 8:.3f} " + ("outside the tones" if value is None else f"{value / 1e6:.3f} MHz")
+        for eighth, value in own.items()))
+    found = [value for value in own.values() if value is not None]
+    if found:
+        print(f"bandwidth_loop_min_mhz = {min(found) / 1e6:.4f}")
+        print(f"bandwidth_loop_max_mhz = {max(found) / 1e6:.4f}")
+    print(f"sigma_loop_min_ps = {min(sigmas.values()) * 1e12:.4f}")
+    print(f"sigma_loop_max_ps = {max(sigmas.values()) * 1e12:.4f}")
+    print(f"kbb_loop = {kbb * 1e-12:.4f}")
+    print(f"kbb_fit_misfit_db = {misfit_db:.3f}")
+    print(f"bandwidth_fitted_mhz = {fitted_hz / 1e6:.4f}", flush=True)
+    result.update(bandwidth_hz=bandwidth, kbb=kbb, tones_hz=tones_hz, transfer=mean)
+    return result
+
+
+def lock_times(blocks, fitted):
+    """Lock time from reset on the loop around the logic."""
     from model import loop
 
     if not loop.HARNESS.exists():
         raise BenchError(f"{loop.HARNESS} is missing: run make first")
     detector, walk = corner_noise(blocks, fitted)
-
-    # track at 4 GHz with the fine code settled at each eighth of a step, dropping the first cycles
-    # The slicer error depends on where the fine code settles between two codes. On a whole code
-    # the modulator stops dithering, so the detector's gain falls and the error grows.
-    # Each run offsets the DCO so that its preset is exactly on frequency.
-    coarse, inter, fine = nearest_presets(blocks["dco"])
-    print(f"tracking runs at coarse {coarse}, inter {inter}, fine {fine // 8} and its eighths, "
-          f"{TRACK_CYCLES} cycles each in the logic's tracking gear", flush=True)
-    sigmas = []
-    for eighth in range(8):
-        presets = (coarse, inter, fine // 8 * 8 + eighth)
-        offset = OUTPUT_HZ - blocks["dco"].frequency(coarse, inter, presets[2] / 8)
-        errors = loop.phase_step_response(blocks["dco"], detector, presets, 0.0, TRACK_CYCLES, gear="tracking",
-                                          freq_error_hz=offset, walk_s=walk)
-        errors = errors[TRACK_SETTLE:] - blocks["detector_threshold_s"]
-        sigmas.append(math.sqrt(np.mean(errors ** 2) + blocks["detector_noise_rms_s"] ** 2))
-        print(f"fine {presets[2] / 8:.3f}: slicer error {sigmas[-1] * 1e12:.3f} ps rms", flush=True)
-    bandwidths = [response.bandwidth_hz(response.bang_bang_gain(sigma), fitted["lsb_s"], fitted["kp"], fitted["ki"])
-                  for sigma in sigmas]
-    print(f"sigma_loop_min_ps = {min(sigmas) * 1e12:.4f}")
-    print(f"sigma_loop_max_ps = {max(sigmas) * 1e12:.4f}")
-    print(f"bandwidth_loop_min_mhz = {min(bandwidths) / 1e6:.4f}")
-    print(f"bandwidth_loop_max_mhz = {max(bandwidths) / 1e6:.4f}", flush=True)
-
     worst, times = loop.lock_time(blocks["dco"], detector, phases=8, walk_s=walk)
     print("lock times by divider phase: " + ", ".join(f"{value:.2f}" for value in times) + " us")
     print(f"lock_time_us = {worst:.3f}", flush=True)
@@ -1041,8 +1161,9 @@ def main():
         else:
             blocks = measure_blocks(env)
             fitted = fit_model(blocks)
-            report(blocks, fitted)
-            time_domain(blocks, fitted)
+            transfer = loop_transfer(blocks, fitted)
+            report(blocks, fitted, transfer, loop_budget(blocks, fitted, transfer))
+            lock_times(blocks, fitted)
             monitor_runs(blocks, fitted)
     except DeadOscillator as error:
         failing_figures(error)

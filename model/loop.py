@@ -127,7 +127,8 @@ class Loop:
 
     def __init__(self, dco, detector, *, dco_phase=0.0, divider_phase=0.0,
                  release_cycles=RELEASE_CYCLES, ref_jitter_rms_s=0.0, walk_s=0.0,
-                 offset_hz=None, pull=None, seed=1, harness=None):
+                 offset_hz=None, pull=None, seed=1, harness=None, ref_shift_s=None,
+                 frequency_noise_hz=None):
         if not 0 <= dco_phase < 1:
             raise ValueError(f"dco_phase is a fraction of a cycle, got {dco_phase!r}")
         if release_cycles < 1:
@@ -141,6 +142,12 @@ class Loop:
         self.ref_jitter_rms_s = ref_jitter_rms_s
         self.walk_s = walk_s
         self.offset_hz = offset_hz if offset_hz is not None else constant(0.0)
+        self.ref_shift_s = ref_shift_s
+        self.frequency_noise_hz = None
+        if frequency_noise_hz is not None:
+            self.frequency_noise_hz = np.asarray(frequency_noise_hz, dtype=float)
+            if self.frequency_noise_hz.ndim != 1 or not np.isfinite(self.frequency_noise_hz).all():
+                raise ValueError("frequency noise must be a 1-D sequence of finite values, one a reference cycle")
         self.pull = pull
         self.logic = Logic(harness)
         self.frequencies = {}
@@ -168,6 +175,15 @@ class Loop:
         if key not in self.frequencies:
             self.frequencies[key] = self.dco.frequency(*key)
         return self.frequencies[key] + self.offset_hz(time)
+
+    def frequency_noise_at(self, edge):
+        """DCO frequency noise held over the reference cycle that ends at edge + 1."""
+        if self.frequency_noise_hz is None:
+            return 0.0
+        if edge >= len(self.frequency_noise_hz):
+            raise ValueError(f"the frequency noise holds {len(self.frequency_noise_hz)} cycles, "
+                             f"the run reached cycle {edge}")
+        return float(self.frequency_noise_hz[edge])
 
     def divider(self, phase=None):
         """Divider phase psi at a DCO phase, in DCO cycles."""
@@ -242,10 +258,12 @@ class Loop:
         """Advance to the next reference rising edge and return the detector's error there."""
         start = self.time
         stop = (self.edge + 1) * T_REF
+        if self.ref_shift_s is not None:
+            stop += self.ref_shift_s(self.edge + 1)
         if self.ref_jitter_rms_s:
             stop += self.rng.normal(0.0, self.ref_jitter_rms_s)
         duration = stop - start
-        frequency = self.frequency_at(start)
+        frequency = self.frequency_at(start) + self.frequency_noise_at(self.edge)
         phase_stop = self.phase + frequency * duration
         if self.walk_s:
             phase_stop += frequency * self.rng.normal(0.0, math.sqrt(self.walk_s * duration))
@@ -402,3 +420,89 @@ def phase_step_response(dco, detector, presets, start_error_s, cycles, gear="acq
     errors = [loop.step(align_error_s=start_error_s)]
     errors += [loop.step() for _ in range(cycles - 1)]
     return np.array(errors)
+
+
+def supply_frequency_noise(cycles, noise_rms_v, transfer_hz_per_v, band_hz, seed=1, reference_hz=F_REF):
+    """DCO frequency offset a reference cycle (Hz) from a white supply noise over band_hz through |K(f)|.
+
+    transfer_hz_per_v maps frequencies (Hz) to the supply-to-frequency transfer in Hz/V. A seeded
+    white sequence is shaped in the frequency domain to the one-sided density
+    |K|^2 v^2 / (f_high - f_low) inside the band and nothing outside it.
+    """
+    if cycles < 2:
+        raise ValueError(f"cycles must be at least 2, got {cycles!r}")
+    if not (math.isfinite(noise_rms_v) and noise_rms_v >= 0):
+        raise ValueError(f"noise_rms_v must be zero or positive, got {noise_rms_v!r}")
+    low, high = band_hz
+    if not 0 < low < high:
+        raise ValueError(f"band {low!r} to {high!r} Hz is not a band")
+    white = np.random.default_rng([seed, 3]).normal(0.0, 1.0, cycles)
+    frequency = np.fft.rfftfreq(cycles, 1 / reference_hz)
+    inside = (frequency >= low) & (frequency <= high)
+    density = np.zeros_like(frequency)
+    transfer = np.abs(np.asarray(transfer_hz_per_v(frequency[inside]), dtype=float))
+    if transfer.shape != (int(inside.sum()),) or not np.isfinite(transfer).all():
+        raise ValueError("the supply transfer must give one finite value at every frequency")
+    density[inside] = transfer ** 2 * noise_rms_v ** 2 / (high - low)
+
+    # A unit white sequence has the one-sided density 2 / fref
+    return np.fft.irfft(np.fft.rfft(white) * np.sqrt(density * reference_hz / 2), cycles)
+
+
+def tone_bins(frequencies_hz, cycles, reference_hz=F_REF):
+    """Odd DFT bins of a window of cycles nearest each frequency.
+
+    Every tone then fills whole periods of the window, and no sum or difference of two tones
+    lands on a third.
+    """
+    wanted = np.asarray(frequencies_hz, dtype=float) * cycles / reference_hz
+    bins = (2 * np.round((wanted - 1) / 2) + 1).astype(int)
+    if len(bins) == 0 or bins[0] < 1 or bins[-1] >= cycles // 2 or (np.diff(bins) <= 0).any():
+        raise ValueError(f"tones at {list(frequencies_hz)} Hz give no rising set of bins below "
+                         f"half of {cycles} cycles")
+    return bins
+
+
+def transfer_run_edges(settle, cycles):
+    """Reference cycles of a transfer run: reset, presets, the release edge, settling and the window."""
+    return RESET_EDGES + SYNCHRONISER_EDGES + 4 + PRESET_EDGES + 1 + settle + cycles
+
+
+def jitter_transfer(dco, detector, presets, bins, cycles, amplitude_s, settle, seed=1, sign=1, **options):
+    """Reference-to-output jitter transfer of the loop in its tracking gear, every tone on the reference at once.
+
+    Reference edge n moves by amplitude_s sin(2 pi k n / cycles) for each bin k, so every tone
+    fills whole periods of the last `cycles` edges. The output edge is the reference edge plus
+    the error at the detector, and H(k) = Y(k) / M(k) from the DFT of both over that window.
+    Returns the tone frequencies, H, the slicer error (rms about its mean) and the modulation's
+    rms in the window. A loop that slips a cycle in the window fails.
+    """
+    bins = np.asarray(bins)
+    if bins.ndim != 1 or len(bins) == 0 or bins.min() < 1 or bins.max() >= cycles // 2:
+        raise ValueError(f"bins must lie between 1 and half of {cycles} cycles")
+    if not (math.isfinite(amplitude_s) and amplitude_s > 0):
+        raise ValueError(f"amplitude_s must be positive, got {amplitude_s!r}")
+    if settle < 0:
+        raise ValueError(f"settle must not be negative, got {settle!r}")
+    index = np.arange(cycles)
+    modulation = sign * amplitude_s * np.sin(2 * math.pi * np.outer(index, bins) / cycles).sum(axis=1)
+
+    # run the locked loop with the tones on its reference
+    loop = preset_loop(dco, detector, presets, "tracking", seed=seed,
+                       ref_shift_s=lambda edge: modulation[edge % cycles], **options)
+    loop.write_queue.append((CONTROL, control_word("tracking", hold=False)))
+    detector.release()
+    loop.step(align_error_s=detector.threshold_s)
+    loop.run(settle)
+    phase, edge = loop.phase, loop.edge
+    errors = np.array([loop.step() for _ in range(cycles)])
+    if not loop.frequency_held(phase, edge):
+        raise LogicError(f"the loop slipped {loop.slip_cycles:.1f} DCO cycles in the transfer window")
+
+    # correlate over whole periods
+    edges = edge + 1 + index
+    applied = modulation[edges % cycles]
+    transfer = np.fft.rfft(applied + errors)[bins] / np.fft.rfft(applied)[bins]
+    return {"frequency_hz": bins * F_REF / cycles, "transfer": transfer, "sigma_s": float(np.std(errors)),
+            "output": np.fft.rfft(applied + errors)[bins], "input": np.fft.rfft(applied)[bins],
+            "modulation_rms_s": float(np.std(applied))}

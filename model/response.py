@@ -3,6 +3,8 @@
 import math
 
 import numpy as np
+from scipy import integrate as scipy_integrate
+from scipy import optimize
 
 REFERENCE_HZ = 125e6
 RATIO = 32
@@ -78,13 +80,65 @@ def bandwidth_hz(kbb, lsb_s, kp, ki, reference_hz=REFERENCE_HZ):
         raise ValueError("the closed loop stays above -3 dB up to half the reference rate")
     last = int(np.flatnonzero(above)[-1])
 
-    # bisect the crossing
-    low, high = grid[last], grid[last + 1]
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        value = abs(closed_loop(loop_gain(middle, kbb, lsb_s, kp, ki, reference_hz))[0]) ** 2
-        low, high = (middle, high) if value >= 0.5 else (low, middle)
-    return math.sqrt(low * high)
+    # find the crossing on log frequency
+    def excess(log_frequency):
+        return abs(closed_loop(loop_gain(math.exp(log_frequency), kbb, lsb_s, kp, ki, reference_hz))[0]) ** 2 - 0.5
+
+    crossing = optimize.brentq(excess, math.log(grid[last]), math.log(grid[last + 1]), xtol=1e-12, rtol=1e-13)
+    return math.exp(crossing)
+
+
+def measured_bandwidth_hz(frequency_hz, magnitude):
+    """-3 dB point of a measured |H|, interpolated in dB on log frequency after the last point above it.
+
+    The points must start above -3 dB and end below it, else the crossing lies outside them.
+    """
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if frequency_hz.ndim != 1 or frequency_hz.shape != magnitude.shape or len(frequency_hz) < 2:
+        raise ValueError("frequencies and magnitudes must be 1-D arrays of one length, two points at least")
+    if not (np.isfinite(frequency_hz).all() and np.isfinite(magnitude).all()):
+        raise ValueError("a transfer point is not finite")
+    if (frequency_hz <= 0).any() or (np.diff(frequency_hz) <= 0).any() or (magnitude <= 0).any():
+        raise ValueError("frequencies must be positive and increase, and magnitudes must be positive")
+    decibels = 20 * np.log10(magnitude)
+    above = decibels >= -10 * math.log10(2)
+    if not above[0]:
+        raise ValueError(f"|H| is {decibels[0]:.2f} dB at {frequency_hz[0] / 1e6:g} MHz, below -3 dB already")
+    if above[-1]:
+        raise ValueError(f"|H| is {decibels[-1]:.2f} dB at {frequency_hz[-1] / 1e6:g} MHz, still above -3 dB")
+    last = int(np.flatnonzero(above)[-1])
+    low, high = decibels[last], decibels[last + 1]
+    share = (-10 * math.log10(2) - low) / (high - low)
+    logs = np.log(frequency_hz[last:last + 2])
+    return float(math.exp(logs[0] + share * (logs[1] - logs[0])))
+
+
+def fit_gain(frequency_hz, magnitude, lsb_s, kp, ki, reference_hz=REFERENCE_HZ):
+    """Kbb whose |L / (1 + L)| fits a measured |H| best in dB, least squares over the points."""
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if frequency_hz.ndim != 1 or frequency_hz.shape != magnitude.shape or len(frequency_hz) < 2:
+        raise ValueError("frequencies and magnitudes must be 1-D arrays of one length, two points at least")
+    if not (np.isfinite(magnitude).all() and (magnitude > 0).all()):
+        raise ValueError("measured magnitudes must be positive and finite")
+    measured = 20 * np.log10(magnitude)
+    unit = loop_gain(frequency_hz, 1.0, lsb_s, kp, ki, reference_hz)
+
+    def misfit(log_kbb):
+        model = 20 * np.log10(np.abs(closed_loop(math.exp(log_kbb) * unit)[0]))
+        return float(np.sum((model - measured) ** 2))
+
+    # search Kbb over 1e9 to 1e15 per second, slicer errors of about a microsecond to a femtosecond
+    found = optimize.minimize_scalar(misfit, bounds=(math.log(1e9), math.log(1e15)), method="bounded",
+                                     options={"xatol": 1e-6})
+    if not found.success:
+        raise ValueError(f"the gain fit did not converge: {found.message}")
+    kbb = math.exp(found.x)
+    if not 1.01e9 < kbb < 0.99e15:
+        raise ValueError(f"the gain fit ran to the end of its range at {kbb:.3g}")
+    rms_db = math.sqrt(found.fun / len(measured))
+    return kbb, rms_db
 
 
 def white_psd(variance_s2, frequency_hz, reference_hz=REFERENCE_HZ):
@@ -114,23 +168,28 @@ def integrate(frequency_hz, psd, low_hz, high_hz):
         raise ValueError(f"band {low_hz:g} to {high_hz:g} Hz lies outside the data")
     inner = (frequency_hz > low_hz) & (frequency_hz < high_hz)
     grid = np.concatenate(([low_hz], frequency_hz[inner], [high_hz]))
-    values = np.interp(grid, frequency_hz, psd)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+    return float(scipy_integrate.trapezoid(np.interp(grid, frequency_hz, psd), grid))
 
 
 def noise_budget(lsb_s, kp, ki, reference_rms_s, wander_step_rms_s, supply_psd=None, reference_hz=REFERENCE_HZ,
-                 band_hz=JITTER_BAND_HZ):
-    """Solve sigma = rms slicer error at Kbb(sigma) and integrate the output jitter by source.
+                 band_hz=JITTER_BAND_HZ, kbb=None):
+    """Integrate the output jitter by source at the detector's gain Kbb.
 
-    The grid and each source's one-sided output time-error density (s^2/Hz) on it are returned
-    beside their integrals over the band.
+    Without kbb the gain is linearised for a Gaussian error, Kbb(sigma), and sigma is solved as
+    the rms slicer error that the loop gives at that gain. With kbb, a gain measured on the loop,
+    sigma follows from it directly. The grid and each source's one-sided output time-error
+    density (s^2/Hz) on it are returned beside their integrals over the band.
 
     The modulator residue is white with g^2/12 a cycle (Staszewski and Balsara, "All-Digital
     Frequency Synthesizer in Deep-Submicron CMOS", DCO quantization and dithering noise).
 
+    The slicer's residue is what the ideal gain leaves of a one-bit output of unit power,
+    1 / Kbb^2 - sigma^2 referred to its input (Bussgang), which is (pi/2 - 1) sigma^2 for a
+    Gaussian error (Da Dalt, TCAS-I 2008).
+
     supply_psd, when given, maps the grid to the DCO time-error density that the supply noise
     causes. It enters the loop where the DCO does, and it widens the slicer error as well, so
-    it lowers Kbb and the bandwidth.
+    it lowers the linearised Kbb and the bandwidth.
     """
     _positive(lsb_s, "lsb_s")
     _not_negative(reference_rms_s, "reference_rms_s")
@@ -147,21 +206,34 @@ def noise_budget(lsb_s, kp, ki, reference_rms_s, wander_step_rms_s, supply_psd=N
             raise ValueError("the supply density must be finite and not negative at every grid point")
         sources["supply"] = supply
 
-    def slicer_variance(sigma):
-        low_pass, high_pass = closed_loop(loop_gain(grid, bang_bang_gain(sigma), lsb_s, kp, ki, reference_hz))
-        error = sum(sources.values()) * np.abs(high_pass) ** 2
-        error = error + white_psd(bang_bang_noise_variance_s2(sigma), grid, reference_hz) * np.abs(low_pass) ** 2
-        return integrate(grid, error, grid[0], grid[-1])
+    def error_parts(gain):
+        """Slicer variance from the sources, and the share of a unit white slicer residue that reaches it."""
+        low_pass, high_pass = closed_loop(loop_gain(grid, gain, lsb_s, kp, ki, reference_hz))
+        passed = integrate(grid, sum(sources.values()) * np.abs(high_pass) ** 2, grid[0], grid[-1])
+        residue = integrate(grid, white_psd(1.0, grid, reference_hz) * np.abs(low_pass) ** 2, grid[0], grid[-1])
+        return passed, residue
 
-    # bisect sigma^2 = variance(sigma) on a log scale
-    low, high = 1e-16, 1e-9
-    if slicer_variance(low) < low ** 2 or slicer_variance(high) > high ** 2:
-        raise ValueError("no self-consistent slicer error between 1e-16 and 1e-9 s")
-    for _ in range(80):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if slicer_variance(middle) > middle ** 2 else (low, middle)
-    sigma = math.sqrt(low * high)
-    kbb = bang_bang_gain(sigma)
+    if kbb is None:
+        # solve sigma^2 = variance(sigma) on a log scale
+        def excess(log_sigma):
+            sigma = math.exp(log_sigma)
+            passed, residue = error_parts(bang_bang_gain(sigma))
+            return math.log(passed + bang_bang_noise_variance_s2(sigma) * residue) - 2 * log_sigma
+
+        low, high = math.log(1e-16), math.log(1e-9)
+        if excess(low) < 0 or excess(high) > 0:
+            raise ValueError("no self-consistent slicer error between 1e-16 and 1e-9 s")
+        sigma = math.exp(optimize.brentq(excess, low, high, xtol=1e-9))
+        kbb = bang_bang_gain(sigma)
+        residue_variance = bang_bang_noise_variance_s2(sigma)
+    else:
+        # sigma^2 = passed + (1 / Kbb^2 - sigma^2) residue
+        kbb = _positive(kbb, "kbb")
+        passed, residue = error_parts(kbb)
+        if passed * kbb ** 2 > 1:
+            raise ValueError(f"Kbb {kbb:.4g} /s is above 1 / sigma for the error that the loop passes at it")
+        sigma = math.sqrt((passed + residue / kbb ** 2) / (1 + residue))
+        residue_variance = 1 / kbb ** 2 - sigma ** 2
 
     # output jitter by source
     low_pass, high_pass = closed_loop(loop_gain(grid, kbb, lsb_s, kp, ki, reference_hz))
@@ -169,7 +241,7 @@ def noise_budget(lsb_s, kp, ki, reference_rms_s, wander_step_rms_s, supply_psd=N
         "modulator": sources["modulator"] * np.abs(high_pass) ** 2,
         "dco": sources["dco"] * np.abs(high_pass) ** 2,
         "reference": sources["reference"] * np.abs(low_pass) ** 2,
-        "bang_bang": white_psd(bang_bang_noise_variance_s2(sigma), grid, reference_hz) * np.abs(low_pass) ** 2,
+        "bang_bang": white_psd(residue_variance, grid, reference_hz) * np.abs(low_pass) ** 2,
     }
     if "supply" in sources:
         output["supply"] = sources["supply"] * np.abs(high_pass) ** 2

@@ -39,6 +39,12 @@ def parse_model_log(text, source="model log"):
         if figures[key] < 0:
             raise PlotError(f"{source}: {key} = {figures[key]:g} is negative")
     figures.update(parse_supply(text, source))
+
+    # take the gain that the loop's transfer showed, where the log has one
+    if re.search(r"^kbb_loop\b", text, re.M):
+        figures["kbb_loop"] = runs.value(text, "kbb_loop", source)
+        if not figures["kbb_loop"] > 0:
+            raise PlotError(f"{source}: kbb_loop = {figures['kbb_loop']:g} is not positive")
     return figures
 
 
@@ -85,8 +91,9 @@ def budget(figures):
                                    points_hz=figures["supply_points_hz"],
                                    transfer_hz_per_v=figures["supply_transfer_hz_per_v"],
                                    output_hz=response.OUTPUT_HZ, band_hz=response.JITTER_BAND_HZ)
+    kbb = figures["kbb_loop"] * 1e12 if "kbb_loop" in figures else None
     result = response.noise_budget(figures["lsb_shift_ps"] * 1e-12, figures["kp_lsb"], figures["ki_lsb"],
-                                   reference, wander, supply_psd=supply)
+                                   reference, wander, supply_psd=supply, kbb=kbb)
     result["free_psd_s2_hz"] = response.wander_psd(wander ** 2, result["frequency_hz"])
     return result
 
@@ -144,7 +151,8 @@ def draw(results, output, runs_folder, core):
                     "pushing", fontsize=10)
     runs.footnote(figure, "phase_noise.py", runs_folder,
                   f"Model bench at {' and '.join(results)}, the model fitted to block runs with the {core} "
-                  "and the other blocks schematic, through the loop's linear response")
+                  "and the other blocks schematic, through the loop's linear response at the gain "
+                  "that the time-domain loop's jitter transfer shows")
     runs.save(figure, output, "phase_noise.py")
     plt.close(figure)
 
