@@ -1,5 +1,6 @@
 """Time-domain loop and detector tests"""
 
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import filter as fine_filter  # noqa: E402
-from model import loop  # noqa: E402
+from model import loop, response  # noqa: E402
 from model.dco import Dco  # noqa: E402
 from model.detector import Detector, DividerPull  # noqa: E402
 
@@ -261,3 +262,119 @@ def test_pull_is_zero_at_the_threshold_and_undoes_itself():
 def test_pull_refuses_a_table_that_cannot_place_the_edge(errors, delays):
     with pytest.raises(ValueError):
         DividerPull(errors, delays, 5e-12)
+
+
+# Reference modulation and DCO frequency noise
+def test_reference_shift_moves_the_error(harness):
+    # shift every other reference edge after the release edge, where the divider is placed
+    errors = []
+    for shift in (0.0, 5e-12, -3e-12):
+        held = loop.preset_loop(linear_dco(), Detector(0.0, 0.0), PRESETS, harness=harness)
+        release = held.edge + 1
+        held.ref_shift_s = lambda edge, shift=shift: shift if edge > release and (edge - release) % 2 else 0.0
+        errors.append(np.array([held.step(align_error_s=0.0)] + [held.step() for _ in range(6)]))
+    report("a reference edge moved 5 ps late reads 5 ps earlier at the detector")
+    moved_edges = np.arange(7) % 2 == 1
+    for shift, moved in zip((5e-12, -3e-12), errors[1:]):
+        assert np.allclose(moved - errors[0], np.where(moved_edges, -shift, 0.0), rtol=0, atol=1e-16)
+
+
+def test_frequency_noise_acts_as_an_offset(harness):
+    noisy = loop.preset_loop(linear_dco(), Detector(0.0, 0.0), PRESETS, harness=harness,
+                             frequency_noise_hz=np.full(60, 0.8e6))
+    offset = loop.preset_loop(linear_dco(), Detector(0.0, 0.0), PRESETS, harness=harness, freq_error_hz=0.8e6)
+    first = [noisy.step(align_error_s=0.0)] + [noisy.step() for _ in range(20)]
+    second = [offset.step(align_error_s=0.0)] + [offset.step() for _ in range(20)]
+    report(f"0.8 MHz of frequency noise drifts {np.diff(first).mean() * 1e12:+.4f} ps a cycle")
+    assert np.allclose(first, second, rtol=0, atol=1e-16)
+
+    # a run longer than its noise fails
+    with pytest.raises(ValueError, match="frequency noise"):
+        noisy.run(60)
+
+
+def test_supply_noise_has_its_variance_and_band():
+    transfer = lambda frequency: np.full(np.shape(frequency), 620e6)  # noqa: E731
+    sequence = loop.supply_frequency_noise(1 << 16, 100e-6, transfer, (10e3, 62.5e6), seed=4)
+    report(f"100 uV over the band at 620 MHz/V gives {sequence.std() / 1e3:.1f} kHz rms a cycle")
+    assert sequence.std() == pytest.approx(620e6 * 100e-6, rel=0.03)
+    narrow = loop.supply_frequency_noise(1 << 16, 100e-6, transfer, (10e3, 62.5e6 / 4), seed=4)
+    assert narrow.std() == pytest.approx(620e6 * 100e-6, rel=0.03)
+    assert np.abs(np.fft.rfft(narrow))[np.fft.rfftfreq(1 << 16, loop.T_REF) > 62.5e6 / 4].max() < 1e-6
+    same = loop.supply_frequency_noise(1 << 16, 100e-6, transfer, (10e3, 62.5e6), seed=4)
+    assert np.array_equal(sequence, same)
+    assert not loop.supply_frequency_noise(64, 0.0, transfer, (10e3, 62.5e6)).any()
+    with pytest.raises(ValueError):
+        loop.supply_frequency_noise(64, 100e-6, lambda frequency: np.ones(3), (10e3, 62.5e6))
+    with pytest.raises(ValueError):
+        loop.supply_frequency_noise(64, 100e-6, transfer, (62.5e6, 10e3))
+
+
+def test_tone_bins_fill_whole_periods():
+    bins = loop.tone_bins([0.3e6, 1.2e6, 6e6], 8192)
+    assert list(bins) == [19, 79, 393]
+    assert (bins % 2 == 1).all()
+    with pytest.raises(ValueError):
+        loop.tone_bins([1e6, 70e6], 8192)
+    with pytest.raises(ValueError):
+        loop.tone_bins([2e6, 1e6], 8192)
+
+
+# Jitter transfer against the linear loop
+TRANSFER_TONES = [0.3e6, 0.7e6, 1.2e6, 2e6, 3.5e6, 6e6]
+TRANSFER_NOISE = 0.6e-12
+
+
+def transfer_of(dco, eighths, harness, cycles=16384):
+    """Mean transfer over fine eighths, each from a pair of runs with the tones' sign flipped."""
+    bins = loop.tone_bins(TRANSFER_TONES, cycles)
+    sigma = math.hypot(TRANSFER_NOISE, response.lsb_shift_s(FINE_STEP) / math.sqrt(12))
+    amplitude = 0.15 * sigma * math.sqrt(2 / len(bins))
+    transfers, sigmas = [], []
+    for eighth in eighths:
+        offset = CENTRE - dco.frequency(16, 1, 16 + eighth / 8)
+        runs = [loop.jitter_transfer(dco, Detector(2e-12, TRANSFER_NOISE), (16, 1, 128 + eighth), bins, cycles,
+                                     amplitude, 3000, seed=3, sign=sign, offset_hz=loop.constant(offset),
+                                     harness=harness)
+                for sign in (1, -1)]
+        transfers.append((runs[0]["output"] - runs[1]["output"]) / (runs[0]["input"] - runs[1]["input"]))
+        sigmas.append(math.hypot(runs[0]["sigma_s"], TRANSFER_NOISE))
+    return bins * loop.F_REF / cycles, np.mean(transfers, axis=0), float(np.mean(sigmas))
+
+
+def test_transfer_agrees_with_the_linear_loop_at_the_fitted_gain(harness):
+    # With the detector's noise above the modulator's residue the error is nearly Gaussian, so the
+    # fitted gain must sit near sqrt(2/pi) / sigma; this loop gave about 1.2 times that.
+    lsb = response.lsb_shift_s(FINE_STEP)
+    kp, ki = (value / fine_filter.ONE for value in fine_filter.gains("tracking"))
+    tones, transfer, sigma = transfer_of(linear_dco(), (1, 4), harness)
+    kbb, misfit = response.fit_gain(tones, np.abs(transfer), lsb, kp, ki)
+    linear = response.closed_loop(response.loop_gain(tones, kbb, lsb, kp, ki))[0]
+    report(f"transfer fits Kbb {kbb * 1e-12:.3f} /ps ({misfit:.2f} dB rms), Gaussian "
+           f"{response.bang_bang_gain(sigma) * 1e-12:.3f} /ps at {sigma * 1e12:.3f} ps; |H| dB "
+           + " ".join(f"{20 * math.log10(abs(value)):+.1f}" for value in transfer))
+    assert np.abs(20 * np.log10(np.abs(transfer) / np.abs(linear))).max() < 3.0
+    assert 0.8 < kbb / response.bang_bang_gain(sigma) < 1.6
+
+    # the output follows the reference in phase below the bandwidth
+    assert abs(transfer[0]) == pytest.approx(1.0, abs=0.4)
+    assert abs(np.angle(transfer[0] / linear[0], deg=True)) < 30
+    bandwidth = response.measured_bandwidth_hz(tones, np.abs(transfer))
+    assert bandwidth == pytest.approx(response.bandwidth_hz(kbb, lsb, kp, ki), rel=0.25)
+
+
+@pytest.mark.parametrize("fine_step_hz, failure", [(0.0, ValueError), (-FINE_STEP, loop.LogicError)])
+def test_dead_or_inverted_fine_bank_gives_no_transfer(harness, fine_step_hz, failure):
+    dco = Dco.linear(CENTRE, 17.86e6, 3.6e6, fine_step_hz)
+    with pytest.raises(failure):
+        tones, transfer, _ = transfer_of(dco, (1,), harness, cycles=8192)
+        response.measured_bandwidth_hz(tones, np.abs(transfer))
+
+
+def test_transfer_refuses_bad_tones(harness):
+    with pytest.raises(ValueError):
+        loop.jitter_transfer(linear_dco(), Detector(0.0, 0.0), PRESETS, [0, 5], 1024, 1e-13, 10, harness=harness)
+    with pytest.raises(ValueError):
+        loop.jitter_transfer(linear_dco(), Detector(0.0, 0.0), PRESETS, [5, 600], 1024, 1e-13, 10, harness=harness)
+    with pytest.raises(ValueError):
+        loop.jitter_transfer(linear_dco(), Detector(0.0, 0.0), PRESETS, [5, 9], 1024, 0.0, 10, harness=harness)

@@ -223,3 +223,84 @@ def test_garbled_supply_density_fails():
         response.noise_budget(*LOOP, supply_psd=lambda grid: np.ones(3))
     with pytest.raises(ValueError):
         response.noise_budget(*LOOP, supply_psd=lambda grid: -np.ones_like(grid))
+
+
+# Budget at a measured gain
+def test_budget_at_the_linearised_gain_repeats_the_solved_budget():
+    print("budget at the solved Kbb against the solved budget")
+    solved = response.noise_budget(*LOOP, supply_psd=supply(-620e6))
+    given = response.noise_budget(*LOOP, supply_psd=supply(-620e6), kbb=solved["kbb"])
+    assert given["sigma_s"] == pytest.approx(solved["sigma_s"], rel=1e-6)
+    assert given["jitter_s"] == pytest.approx(solved["jitter_s"], rel=1e-6)
+    assert given["shares_s"]["bang_bang"] == pytest.approx(solved["shares_s"]["bang_bang"], rel=1e-6)
+
+
+def test_lower_gain_narrows_the_loop_and_passes_more_supply():
+    print("budget at 0.7 and 1.15 times the solved Kbb")
+    solved = response.noise_budget(*LOOP, supply_psd=supply(-620e6))
+    low = response.noise_budget(*LOOP, supply_psd=supply(-620e6), kbb=0.7 * solved["kbb"])
+    high = response.noise_budget(*LOOP, supply_psd=supply(-620e6), kbb=1.15 * solved["kbb"])
+    assert low["bandwidth_hz"] < solved["bandwidth_hz"] < high["bandwidth_hz"]
+    assert low["shares_s"]["supply"] > solved["shares_s"]["supply"] > high["shares_s"]["supply"]
+    assert low["kbb"] == pytest.approx(0.7 * solved["kbb"])
+
+
+@pytest.mark.parametrize("kbb", [0.0, -1e12, float("nan"), 1e15])
+def test_budget_refuses_a_bad_or_impossible_gain(kbb):
+    # Kbb can't exceed 1 / sigma, and 1e15 /s is far above it for picosecond errors
+    print(f"budget at Kbb {kbb:g}")
+    with pytest.raises(ValueError):
+        response.noise_budget(*LOOP, kbb=kbb)
+
+
+# Measured transfer
+def first_order(frequency_hz, corner_hz):
+    return 1 / np.sqrt(1 + (np.asarray(frequency_hz) / corner_hz) ** 2)
+
+
+def test_measured_bandwidth_of_a_known_low_pass():
+    print("-3 dB point of a sampled first-order low-pass at 1.3 MHz")
+    tones = np.array([0.3, 0.6, 0.9, 1.1, 1.3, 1.6, 2.0, 2.6, 3.5, 5.0]) * 1e6
+    assert response.measured_bandwidth_hz(tones, first_order(tones, 1.3e6)) == pytest.approx(1.3e6, rel=0.01)
+    assert response.measured_bandwidth_hz(tones, first_order(tones, 2.4e6)) == pytest.approx(2.4e6, rel=0.03)
+
+    # peaking below the corner is passed over
+    peaked = first_order(tones, 1.3e6) * np.where(tones < 1e6, 1.3, 1.0)
+    assert response.measured_bandwidth_hz(tones, peaked) == pytest.approx(1.3e6, rel=0.01)
+
+
+@pytest.mark.parametrize("frequency, magnitude", [
+    ([0.3e6, 1e6, 3e6], [0.5, 0.3, 0.1]),
+    ([0.3e6, 1e6, 3e6], [1.0, 0.9, 0.8]),
+    ([0.3e6, 3e6, 1e6], [1.0, 0.5, 0.3]),
+    ([0.3e6, 1e6, 3e6], [1.0, float("nan"), 0.3]),
+    ([0.3e6, 1e6, 3e6], [1.0, 0.0, 0.3]),
+    ([0.3e6, 1e6], [1.0, 0.5, 0.3]),
+])
+def test_measured_bandwidth_outside_or_garbled_fails(frequency, magnitude):
+    print("transfer that does not cross -3 dB, or is garbled")
+    with pytest.raises(ValueError):
+        response.measured_bandwidth_hz(frequency, magnitude)
+
+
+@pytest.mark.parametrize("kbb", [0.6e12, 1.4e12])
+def test_gain_fit_recovers_a_known_gain(kbb):
+    print(f"fit of the linear loop's own |H| at Kbb {kbb * 1e-12:g} /ps")
+    lsb, kp, ki = LOOP[:3]
+    tones = np.array([0.3, 0.6, 0.9, 1.3, 2.0, 3.5, 5.0]) * 1e6
+    magnitude = np.abs(response.closed_loop(response.loop_gain(tones, kbb, lsb, kp, ki))[0])
+    found, misfit = response.fit_gain(tones, magnitude, lsb, kp, ki)
+    assert found == pytest.approx(kbb, rel=1e-4)
+    assert misfit < 1e-3
+    noisy, _ = response.fit_gain(tones, magnitude * 10 ** (0.02 * np.array([1, -1, 1, -1, 1, -1, 1])), lsb, kp, ki)
+    assert noisy == pytest.approx(kbb, rel=0.1)
+
+
+def test_gain_fit_refuses_a_dead_transfer():
+    print("fit of a transfer that no gain reaches")
+    lsb, kp, ki = LOOP[:3]
+    tones = np.array([0.3, 1.0, 3.0]) * 1e6
+    with pytest.raises(ValueError):
+        response.fit_gain(tones, np.full(3, 1e-9), lsb, kp, ki)
+    with pytest.raises(ValueError):
+        response.fit_gain(tones, np.array([1.0, 0.0, 0.3]), lsb, kp, ki)

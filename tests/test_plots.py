@@ -171,6 +171,20 @@ def test_phase_noise_log_missing_or_garbled_fails(change):
         phase_noise.parse_model_log(change(case("plots_model_tt.log")))
 
 
+def test_budget_takes_the_loop_gain_where_the_log_gives_it():
+    print("noise budget at the loop's fitted gain from the log")
+    text = case("plots_model_tt.log") + "kbb_loop = 1.6000\n"
+    result = phase_noise.budget(phase_noise.parse_model_log(text))
+    linearised = phase_noise.budget(phase_noise.parse_model_log(case("plots_model_tt.log")))
+    assert result["kbb"] == pytest.approx(1.6e12)
+    assert result["loop_gain"] and not linearised["loop_gain"]
+    assert result["bandwidth_hz"] < linearised["bandwidth_hz"]
+    assert result["jitter_s"] != pytest.approx(linearised["jitter_s"], rel=1e-3)
+    for garbled in ("kbb_loop = -1.6\n", "kbb_loop = 1.6O\n", "kbb_loop = 1.6\nkbb_loop = 1.6\n"):
+        with pytest.raises(PlotError):
+            phase_noise.parse_model_log(case("plots_model_tt.log") + garbled)
+
+
 def test_lock_plot_is_drawn_from_a_run_folder(tmp_path, monkeypatch):
     print("lock plot from a laid-out run folder")
     lay_out(tmp_path, "model", "tt", case("plots_model_tt.log"), values=case("plots_model_tt_values.csv"))

@@ -95,6 +95,7 @@ def budget(figures):
     result = response.noise_budget(figures["lsb_shift_ps"] * 1e-12, figures["kp_lsb"], figures["ki_lsb"],
                                    reference, wander, supply_psd=supply, kbb=kbb)
     result["free_psd_s2_hz"] = response.wander_psd(wander ** 2, result["frequency_hz"])
+    result["loop_gain"] = kbb is not None
     return result
 
 
@@ -149,10 +150,11 @@ def draw(results, output, runs_folder, core):
     np.atleast_1d(axes)[0].set_ylabel("phase noise (dBc/Hz)", fontsize=8)
     figure.suptitle("Output phase noise by source, an estimate from simulated sensitivities, device noise and supply "
                     "pushing", fontsize=10)
+    gain = ("at the gain that the time-domain loop's jitter transfer shows"
+            if all(result["loop_gain"] for result in results.values()) else "at the linearised gain")
     runs.footnote(figure, "phase_noise.py", runs_folder,
                   f"Model bench at {' and '.join(results)}, the model fitted to block runs with the {core} "
-                  "and the other blocks schematic, through the loop's linear response at the gain "
-                  "that the time-domain loop's jitter transfer shows")
+                  f"and the other blocks schematic, through the loop's linear response {gain}")
     runs.save(figure, output, "phase_noise.py")
     plt.close(figure)
 
