@@ -179,7 +179,7 @@ def test_budget_takes_the_loop_gain_where_the_log_gives_it():
     assert result["kbb"] == pytest.approx(1.6e12)
     assert result["loop_gain"] and not linearised["loop_gain"]
     assert result["bandwidth_hz"] < linearised["bandwidth_hz"]
-    assert result["jitter_s"] != pytest.approx(linearised["jitter_s"], rel=1e-3)
+    assert result["jitter_s"] / linearised["jitter_s"] > 1.02
     for garbled in ("kbb_loop = -1.6\n", "kbb_loop = 1.6O\n", "kbb_loop = 1.6\nkbb_loop = 1.6\n"):
         with pytest.raises(PlotError):
             phase_noise.parse_model_log(case("plots_model_tt.log") + garbled)

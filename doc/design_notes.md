@@ -258,7 +258,7 @@ The bus budgets were set at 40% of the period on each side of the combinational 
 
 **A kick on a zero crossing skewed the ISF.** A charge kick that lands on a zero crossing moves that crossing only partly, which skewed the period and every later kick. The extraction keeps a tenth of a period clear of each kick and fits one local period and a step across each kick.
 
-**The modulator stops dithering at a whole code.** At a whole fine code the first-order modulator holds still, so the detector's gain falls and the total jitter at the detector rises from 0.32 to 0.51 ps at tt. The model bench prints the bandwidth over eight fine fractions beside the linearised figure.
+**The modulator stops dithering at a whole code.** At a whole fine code the first-order modulator holds still, so the detector's gain falls and the total jitter at the detector rises from 0.32 to 0.51 ps at tt. The model bench therefore measures the loop's jitter transfer at each of the eight fine eighths and takes the mean of the eight transfers, since the fine code settles anywhere between two codes. With the supply noise in the loop the whole code is no longer the worst eighth: at tt it gave the widest loop, 1.49 MHz against 1.17 to 1.32 MHz at the other eighths (model bench at tt, run tt_1).
 
 **Behavioural edges at long time steps.** In the settling run, B-source divider edges at a 50 ps maximum step landed 1 to 13 ps off, because the default charge tolerance is larger than a femtofarad node's charge, so truncation error never cut the step. The stand-in uses d_osc and d_tff with a dac_bridge, whose events fix the edge times.
 
@@ -275,6 +275,20 @@ The bus budgets were set at 40% of the period on each side of the combinational 
 **Supply transfer at the centre code read low at ss_cold.** The first supply runs used the centre code (16, 1, 16), which sits at 4.17 GHz at ss_cold and gave -882 MHz/V. At the codes where the loop holds 4.000 GHz, (5, 0, 12), the pushing was -921 MHz/V, so the supply runs now use the whole codes nearest 4.000 GHz at each corner.
 
 **A lowest tone of 3.9 MHz cost too much.** Tones at 3.9, 15.6 and 62.5 MHz need a 256 ns window, which took 211 s of CPU. The tones now sit at 7.8, 31.25 and 62.5 MHz in a 128 ns window (117 to 121 s), and the settled steps cover the band below the lowest tone.
+
+**The linearised detector gain read the bandwidth high.** The budget took the bang-bang gain of a Gaussian error, sqrt(2/pi) / sigma, but the error at the detector is mostly the modulator's uniform residue and the supply's walk. On the time-domain loop with the supply noise in it, the gain fitted to the measured jitter transfer came to 0.85 to 0.94 of the linearised gain at every corner, so the measured bandwidth was lower too. The bandwidth row now takes the -3 dB point of the measured transfer, and the jitter budget takes the fitted gain, with the linearised figures printed beside them. The narrower loop passes more of the supply, so supply_jitter at ss_cold moved further from its 0.5 ps (model bench, runs tt_1, ss_1, ff_1, ss_cold_1 and ff_hot_1, the model fitted to schematic block runs with the extracted core, jitter an estimate from simulated sensitivities and device noise).
+
+| corner | Kbb fitted, linearised (1/ps) | bandwidth measured, fitted, linearised (MHz) | supply_jitter at the fitted, linearised gain (ps) | jitter (ps) |
+|---|---|---|---|---|
+| tt | 1.381, 1.470 | 1.221, 1.263, 1.333 | 0.427, 0.415 | 0.553 |
+| ss | 1.246, 1.420 | 1.112, 1.069, 1.190 | 0.472, 0.444 | 0.588 |
+| ff | 1.338, 1.521 | 1.250, 1.226, 1.368 | 0.424, 0.399 | 0.547 |
+| ss_cold | 1.034, 1.170 | 0.912, 0.979, 1.079 | 0.624, 0.589 | 0.716 |
+| ff_hot | 1.490, 1.750 | 1.327, 1.287, 1.481 | 0.321, 0.298 | 0.477 |
+
+**A tracking Kp of 3/64 would hold the supply row at ss_cold.** The tracking gear resets to a Kp of 1/32 LSB, although design review row R10 gives 3/64. With 3/64 written through the tracking Kp register, the time-domain loop rebuilt from the ss_cold log of run ss_cold_1 gave a measured bandwidth of 1.425 MHz and a supply_jitter of 0.469 ps at its fitted gain, and the same loop rebuilt from run ff_hot_1 gave 1.865 MHz. The rebuilt loop at 1/32 read 0.885 MHz and 0.638 ps against the bench's 0.912 MHz and 0.624 ps, since it is rebuilt from rounded printed figures. On a quiet supply the linearised loop at 3/64 would reach 2.94 to 3.12 MHz across the five corners, close to the 3.2 MHz limit, and the gear is the logic's, so its reset value was not changed and the row stays open.
+
+**The loop's own noise buried the tones.** On a loop with linear tables and the supply noise, fourteen tones of 0.05 ps each on the reference read |H| from single runs of 65536 cycles with a scatter of several dB between fine eighths, and up to 15 dB at one tone, because the supply's walk puts most of the output noise near the tones. Each eighth now runs twice on the same seeds with the tones' sign flipped, and H is taken from the difference of the two runs, which cancels the noise that both runs share. Eight tones then read within about 1 dB between eighths from runs of 32768 cycles. The sixteen runs take about 18 s of CPU a corner, against 4 s for the eight tracking runs that they replace. The tones are kept small because they narrow the loop they measure: on a loop with linear tables, twice the amplitude lowered the fitted gain by 6% and half of it raised the gain by 2%.
 
 ## Bring-up of the loop
 
