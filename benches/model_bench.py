@@ -82,13 +82,14 @@ OSCILLATOR_SOLVER = "option klu"
 
 # Jitter transfer of the loop around the logic, every tone in one window of whole periods
 # Each fine eighth runs twice on the same seeds with the tones' sign flipped, and H comes from
-# the difference, which cancels the loop's own noise (common to both runs) to well under a dB.
+# the difference, which cancels most of the loop's own noise, since both runs share it.
 TRANSFER_HZ = [0.3e6, 0.6e6, 0.9e6, 1.1e6, 1.3e6, 1.6e6, 2.0e6, 2.6e6, 3.5e6, 5.0e6]
 TRANSFER_CYCLES = 1 << 15
 TRANSFER_SETTLE = 6000
 TRANSFER_EIGHTHS = range(8)
 # The tones together carry 15% of the linearised slicer error in rms, so they add about 2% to
-# its variance. Twice and half that amplitude moved the fitted gain by -6% and +2% on a trial loop.
+# its variance. On a loop with linear tables, twice and half that amplitude moved the fitted gain
+# by -6% and +2%.
 TRANSFER_MODULATION = 0.15
 
 # Reference path

@@ -474,8 +474,9 @@ def jitter_transfer(dco, detector, presets, bins, cycles, amplitude_s, settle, s
     Reference edge n moves by amplitude_s sin(2 pi k n / cycles) for each bin k, so every tone
     fills whole periods of the last `cycles` edges. The output edge is the reference edge plus
     the error at the detector, and H(k) = Y(k) / M(k) from the DFT of both over that window.
-    Returns the tone frequencies, H, the slicer error (rms about its mean) and the modulation's
-    rms in the window. A loop that slips a cycle in the window fails.
+    Returns the tone frequencies, H, Y and M at the tones, the slicer error (rms about its mean)
+    and the modulation's rms in the window. sign = -1 flips every tone, so that two runs on the
+    same seeds give H from their difference. A loop that slips a cycle in the window fails.
     """
     bins = np.asarray(bins)
     if bins.ndim != 1 or len(bins) == 0 or bins.min() < 1 or bins.max() >= cycles // 2:
@@ -502,7 +503,7 @@ def jitter_transfer(dco, detector, presets, bins, cycles, amplitude_s, settle, s
     # correlate over whole periods
     edges = edge + 1 + index
     applied = modulation[edges % cycles]
-    transfer = np.fft.rfft(applied + errors)[bins] / np.fft.rfft(applied)[bins]
-    return {"frequency_hz": bins * F_REF / cycles, "transfer": transfer, "sigma_s": float(np.std(errors)),
-            "output": np.fft.rfft(applied + errors)[bins], "input": np.fft.rfft(applied)[bins],
-            "modulation_rms_s": float(np.std(applied))}
+    output = np.fft.rfft(applied + errors)[bins]
+    reference = np.fft.rfft(applied)[bins]
+    return {"frequency_hz": bins * F_REF / cycles, "transfer": output / reference, "output": output,
+            "input": reference, "sigma_s": float(np.std(errors)), "modulation_rms_s": float(np.std(applied))}

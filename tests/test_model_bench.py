@@ -417,3 +417,40 @@ def test_divider_delay_takes_the_clock_rise_of_each_swept_cycle():
     assert np.allclose(delays, np.array([164.0, 165.5, 164.2]) * 1e-12, rtol=0, atol=1e-16)
     with pytest.raises(bench.BenchError):
         bench.divider_delays(reference[:2], (divider - reference)[:2], offsets)
+
+
+# Loop transfer rows
+def test_transfer_mean_and_its_bandwidth_over_the_eighths():
+    print("mean transfer of two eighths on each side of a known -3 dB point")
+    tones = np.array([0.3, 0.6, 0.9, 1.3, 2.0, 3.5]) * 1e6
+    narrow = 1 / (1 + 1j * tones / 1.0e6)
+    wide = 1 / (1 + 1j * tones / 1.6e6)
+    for order in ((narrow, wide), (wide, narrow)):
+        mean, bandwidth, own = bench.transfer_tones(dict(enumerate(order)), tones)
+        assert np.allclose(mean, (narrow + wide) / 2)
+        assert 1.0e6 < bandwidth < 1.6e6
+        assert sorted(own.values()) == [pytest.approx(1.0e6, rel=0.04), pytest.approx(1.6e6, rel=0.04)]
+
+    # an eighth with no crossing gives none, and no eighth at all fails
+    _, _, own = bench.transfer_tones({0: narrow, 1: wide, 2: np.full(6, 0.5)}, tones)
+    assert own[2] is None and own[0] == pytest.approx(1.0e6, rel=0.04)
+    with pytest.raises(ValueError):
+        bench.transfer_tones({}, tones)
+
+
+def test_no_transfer_fails_the_bandwidth_and_jitter_rows(capsys):
+    print("rows when the loop's transfer gave no bandwidth or gain")
+    supply = {"failure": None}
+    bench.report_transfer({"bandwidth_hz": None, "kbb": None, "failure": "|H| is -9 dB at 0.3 MHz"})
+    bench.jitter_rows(supply, bench.loop_budget({}, {}, {"kbb": None}))
+    printed = capsys.readouterr().out
+    assert re.search(r"^bandwidth_mhz = 0$", printed, re.M)
+    assert re.search(r"^supply_jitter_ps = 1000$", printed, re.M)
+    assert re.search(r"^jitter_ps = 1000$", printed, re.M)
+
+
+def test_untrusted_supply_gives_no_transfer():
+    print("loop transfer without a trusted supply transfer")
+    transfer = bench.loop_transfer({"supply": {"failure": "the tone fit leaves 1 MHz"}}, {})
+    assert transfer["bandwidth_hz"] is None and transfer["kbb"] is None
+    assert "tone fit" in transfer["failure"]
