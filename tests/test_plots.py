@@ -176,6 +176,20 @@ def test_phase_noise_log_missing_or_garbled_fails(change):
         phase_noise.parse_model_log(change(case("plots_model_tt.log")))
 
 
+def test_budget_takes_the_loop_gain_where_the_log_gives_it():
+    print("noise budget at the loop's fitted gain from the log")
+    text = case("plots_model_tt.log") + "kbb_loop = 1.6000\n"
+    result = phase_noise.budget(phase_noise.parse_model_log(text))
+    linearised = phase_noise.budget(phase_noise.parse_model_log(case("plots_model_tt.log")))
+    assert result["kbb"] == pytest.approx(1.6e12)
+    assert result["loop_gain"] and not linearised["loop_gain"]
+    assert result["bandwidth_hz"] < linearised["bandwidth_hz"]
+    assert result["jitter_s"] / linearised["jitter_s"] > 1.02
+    for garbled in ("kbb_loop = -1.6\n", "kbb_loop = 1.6O\n", "kbb_loop = 1.6\nkbb_loop = 1.6\n"):
+        with pytest.raises(PlotError):
+            phase_noise.parse_model_log(case("plots_model_tt.log") + garbled)
+
+
 def test_lock_plot_is_drawn_from_a_run_folder(tmp_path, monkeypatch):
     print("lock plot from a laid-out run folder")
     values = replaced(case("plots_model_tt_values.csv"), "lock_time,tt,34.592", f"lock_time,tt,{RERUN_LOCK_US}")
