@@ -51,6 +51,15 @@ WINDOW_CYCLES = 4
 BIAS_POINTS = 16
 OFFSETS = [100e3, 1e6, 10e6]
 
+# Noise sources of the free-running DCO, by the instance that holds each noisy device
+NOISE_GROUPS = ["coil", "nmos_pair", "pmos_pair", "tail", "switches", "bank_bias", "varactors", "buffer", "drivers"]
+TOP_GROUPS = {"xcoil": "coil", "xcoarse": "varactors", "xbuffer": "buffer", "xdrivers": "drivers"}
+CORE_MODELS = {"rppd": "tail", "rhigh": "bank_bias", "sg13_lv_pmos": "pmos_pair"}
+# PSP names its 1/f generator flicker, ngspice's resistor 1overf and the kit's resistors "1/f noise".
+FLICKER_SOURCES = ("flicker", "1overf", "1/f")
+# The per-device densities must add up to the analysis's own total within rounding.
+NOISE_SUM_TOLERANCE = 1e-4
+
 # Supply steps at the codes nearest 4.000 GHz, the pin's voltage then +30 mV, -30 mV and back
 # Both supply runs step at most 5 ps (50 points a cycle), so the settled pushing and the tones
 # are read at one step.
@@ -382,10 +391,116 @@ def measure_isf(env, centre_hz):
             "bias": bias, "bias_phases": bias_phases}
 
 
+def core_groups(netlist):
+    """Noise group of each instance of dco_core, from its model and, for the NMOS, its nodes.
+
+    The extraction names its passives by number, so the grouping follows the model: rppd is the
+    tail, rhigh the bank bias, PMOS the pair, NMOS the pair where it joins both tank nodes (the
+    extraction may swap drain and source) and a bank switch elsewhere. MIMs and the extraction's ties of floating nodes go with the
+    switches, whose banks hold them.
+    """
+    body = re.search(r"^\.subckt\s+dco_core\b.*?$(.*?)^\.ends", netlist, re.M | re.S | re.I)
+    if not body:
+        raise BenchError("the netlist holds no dco_core")
+    groups = {}
+    for line in body.group(1).splitlines():
+        words = line.split("$")[0].lower().split()
+        if not words or words[0].startswith(("*", "+", ".")) or words[0][0] not in "xrcm":
+            continue
+        models = [word for word in words[1:] if "=" not in word]
+        model = models[-1] if words[0][0] == "x" else ""
+        if model in CORE_MODELS:
+            groups[words[0]] = CORE_MODELS[model]
+        elif model == "sg13_lv_nmos" and {"tank_p", "tank_n"} <= set(words[1:4]):
+            groups[words[0]] = "nmos_pair"
+        else:
+            groups[words[0]] = "switches"
+    if "nmos_pair" not in groups.values() or "tail" not in groups.values():
+        raise BenchError("dco_core shows no NMOS pair or tail")
+    return groups
+
+
+def noise_group(device, core):
+    """Group of a device named as in ngspice's noise vectors, e.g. n.xcore.xmn1.nsg13_lv_nmos."""
+    if device.startswith("rsource_code_"):
+        return "drivers"
+    parts = device.split(".")
+    if len(parts) >= 3 and parts[1] in TOP_GROUPS:
+        return TOP_GROUPS[parts[1]]
+    if len(parts) >= 3 and parts[1] == "xcore" and parts[2] in core:
+        return core[parts[2]]
+    raise BenchError(f"noise source {device} belongs to no group")
+
+
+def read_noise_raw(path):
+    """Vector names and values of an ASCII raw file, one row a frequency."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name} is missing")
+    text = path.read_text()
+    if "Values:\n" not in text:
+        raise BenchError(f"{path.name} holds no values")
+    head, values = text.split("Values:\n", 1)
+    count = re.search(r"^No\. Variables: (\d+)$", head, re.M)
+    names = re.findall(r"^\t(\d+)\t([^\t]+)\t", head, re.M)
+    if not count or len(names) != int(count.group(1)) or [int(index) for index, _ in names] != list(range(len(names))):
+        raise BenchError(f"{path.name} has a garbled list of vectors")
+    try:
+        numbers = np.array([float(word) for word in values.split()])
+        data = numbers.reshape(-1, len(names) + 1)[:, 1:]
+    except ValueError as error:
+        raise BenchError(f"{path.name} has garbled values: {error}") from error
+    if not np.isfinite(data).all():
+        raise BenchError(f"{path.name} holds a value that is not finite")
+    return [name for _, name in names], data
+
+
+def device_noise(names, data):
+    """Each device's output noise density and its flicker part, from a noise plot written with a summary.
+
+    ngspice names a device's total onoise_<device> and its generators onoise_<device>_<generator>,
+    where a generator's name may hold spaces.
+    The totals must add up to onoise_spectrum, so no device is lost or counted twice.
+    """
+    column = {name: index for index, name in reversed(list(enumerate(names)))}
+    if "onoise_spectrum" not in column or "frequency" not in column:
+        raise BenchError("the noise plot holds no onoise_spectrum or frequency")
+    vectors = {name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"}
+
+    # find each generator's device, the longest name before one of its underscores
+    generators = {}
+    for index, name in enumerate(names):
+        if name not in vectors:
+            continue
+        cuts = [position for position, letter in enumerate(name) if letter == "_" and name[:position] in vectors]
+        if cuts:
+            generators.setdefault(name[:cuts[-1]], []).append(index)
+    found = {}
+    for device in vectors:
+        if any(device[:position] in vectors for position, letter in enumerate(device) if letter == "_"):
+            continue
+        flicker = [index for index in generators.get(device, []) if any(word in names[index][len(device):] for word in FLICKER_SOURCES)]
+        found[device[len("onoise_"):]] = {"total": data[:, column[device]] ** 2,
+                                          "flicker": np.sum(data[:, flicker] ** 2, axis=1)}
+    total = data[:, column["onoise_spectrum"]] ** 2
+    summed = sum(value["total"] for value in found.values())
+    if not len(found) or np.abs(summed / total - 1).max() > NOISE_SUM_TOLERANCE:
+        raise BenchError(f"{len(found)} devices give {np.sqrt(summed)} of {np.sqrt(total)} A/rtHz")
+    return data[:, column["frequency"]], found
+
+
 def measure_tank_noise(env, bias, frequency_hz):
-    """Differential noise current into the tank nodes held at each bias point (.noise)."""
+    """Noise current into the tank nodes held at each bias point (.noise), by device and group.
+
+    Each bias point runs .noise at the oscillation frequency and at the offsets. The first gives
+    the white density that the ISF weights, the second each device's flicker, which the ISF's
+    mean upconverts. The tank current is the differential one, (i_p - i_n) / 2, as 1 V/A.
+    """
     vdd = float(env["SIGNOFF_VDD"])
+    run = pathlib.Path(env["SIGNOFF_DIR"])
     sources = [f"dc {bit * vdd:.4f}" for bit in code_bits(CENTRE)]
+    low, high = OFFSETS[0], OFFSETS[-1]
+    decades = round(math.log10(high / low))
     lines = [
         "* Fuslo model tank noise",
         oscillator(env, sources, start_kick=False),
@@ -399,22 +514,58 @@ def measure_tank_noise(env, bias, frequency_hz):
         "",
         ".control",
         "set num_threads=1",
+        "set filetype=ascii",
     ]
+
+    # Keep each device's share with a summary of one point, and write both plots.
     for index, (tank_p, tank_n) in enumerate(bias):
         lines += [
             f"alter vhold_p dc = {tank_p:.5f}",
             f"alter vhold_n dc = {tank_n:.5f}",
-            f"noise v(sense) vhold_p lin 2 {frequency_hz:.6e} {frequency_hz * 1.001:.6e}",
-            f"setplot noise{2 * index + 1}",
+            f"noise v(sense) vhold_p lin 2 {frequency_hz:.6e} {frequency_hz * 1.001:.6e} 1",
+            f"setplot noise{4 * index + 1}",
             "let density = onoise_spectrum[0]",
             f'echo "tank_noise {index} = $&density"',
+            f"write tank_noise_{index}.raw",
+            f"noise v(sense) vhold_p dec 1 {low:.6e} {high:.6e} 1",
+            f"setplot noise{4 * index + 3}",
+            f"write tank_flicker_{index}.raw",
+            "setplot const",
         ]
-    lines += ["quit 0", ".endc", ".end", ""]
+    lines += ["rusage all", "quit 0", ".endc", ".end", ""]
     text = simulate(env, "tank_noise", "\n".join(lines))
     density = logged_values(text, "tank_noise")
     if len(density) != len(bias) or (density <= 0).any():
         raise BenchError("the tank noise run gave no positive density at every bias point")
-    return density ** 2
+    if decades != len(OFFSETS) - 1:
+        raise BenchError("the offsets must be one a decade")
+
+    # group every device's density at each bias point
+    core = core_groups(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text())
+    white = {group: np.zeros(len(bias)) for group in NOISE_GROUPS}
+    flicker = {}
+    for index in range(len(bias)):
+        _, devices = device_noise(*read_noise_raw(run / f"tank_noise_{index}.raw"))
+        frequencies, low_devices = device_noise(*read_noise_raw(run / f"tank_flicker_{index}.raw"))
+        if len(frequencies) != len(OFFSETS) or np.abs(frequencies / np.array(OFFSETS) - 1).max() > 1e-6:
+            raise BenchError(f"the flicker run gave frequencies {frequencies}, not the offsets")
+        for device, value in devices.items():
+            white[noise_group(device, core)][index] += value["total"][0]
+        for device, value in low_devices.items():
+            if value["flicker"].any():
+                flicker.setdefault(device, np.zeros((len(bias), len(OFFSETS))))[index] = value["flicker"]
+        (run / f"tank_noise_{index}.raw").unlink()
+        (run / f"tank_flicker_{index}.raw").unlink()
+    if np.abs(sum(white.values()) / density ** 2 - 1).max() > NOISE_SUM_TOLERANCE:
+        raise BenchError("the groups do not add up to the tank noise")
+    groups = {group: np.zeros((0, len(bias), len(OFFSETS))) for group in NOISE_GROUPS}
+    for device, value in flicker.items():
+        group = noise_group(device, core)
+        groups[group] = np.concatenate([groups[group], value[None]])
+    print("tank noise at the bias points A2/Hz: " + " ".join(f"{value:.4e}" for value in density ** 2), flush=True)
+    for group in NOISE_GROUPS:
+        print(f"tank noise of {group} A2/Hz: " + " ".join(f"{value:.4e}" for value in white[group]), flush=True)
+    return {"density": density ** 2, "groups": white, "flicker": groups}
 
 
 def supply_schedule():
@@ -789,10 +940,12 @@ def measure_blocks(env):
     dco = measured.at_frequency(OUTPUT_HZ)
     isf = measure_isf(env, dco.frequency(*CENTRE))
     supply = measure_supply(env, supply_codes(dco))
-    density = measure_tank_noise(env, isf["bias"], 1 / isf["period"])
+    tank_noise = measure_tank_noise(env, isf["bias"], 1 / isf["period"])
     reference = measure_reference(env)
+    density = tank_noise["density"]
     current = noise.periodic_interp(isf["phases"], isf["bias_phases"], density)
     diffusion = noise.phase_diffusion(isf["phases"], isf["sensitivity"], current)
+    sources = noise_sources(isf, tank_noise)
     return {
         "dco": dco,
         "measured_dco": measured,
@@ -804,6 +957,7 @@ def measure_blocks(env):
         "isf_sensitivity": isf["sensitivity"],
         "tank_noise_a2_hz": density,
         "diffusion": diffusion,
+        "noise_sources": sources,
         "detector_threshold_s": reference["threshold_s"],
         "detector_resolution_s": reference["resolution_s"],
         "detector_noise_rms_s": math.hypot(reference["buffer_jitter_s"], reference["detector_jitter_s"]),
@@ -811,6 +965,44 @@ def measure_blocks(env):
         "detector_jitter_s": reference["detector_jitter_s"],
         "supply": supply,
     }
+
+
+def noise_sources(isf, tank_noise):
+    """Diffusion of each group's white noise, and each group's flicker amplitudes at the kick phases.
+
+    A pair device's low-frequency noise reaches the held tank nodes with one sign over the cycle.
+    The tail's reaches them through whichever side of the pair conducts, so its sign follows the
+    tank voltage.
+    """
+    phases, sensitivity, bias_phases = isf["phases"], isf["sensitivity"], isf["bias_phases"]
+    side = np.sign(isf["bias"][:, 0] - isf["bias"][:, 1])
+    sources = {}
+    for group in NOISE_GROUPS:
+        white = noise.periodic_interp(phases, bias_phases, tank_noise["groups"][group])
+        amplitudes = np.sqrt(tank_noise["flicker"][group])
+        if group == "tail":
+            amplitudes = amplitudes * side[None, :, None]
+        flicker = [np.array([noise.periodic_interp(phases, bias_phases, device[:, column]) for device in amplitudes])
+                   for column in range(len(OFFSETS))]
+        sources[group] = {"diffusion": noise.phase_diffusion(phases, sensitivity, white), "flicker": flicker}
+    return sources
+
+
+def source_phase_noise(blocks):
+    """Phase noise of each group at the offsets, white and flicker, with the total of both.
+
+    A group without flicker, or whose flicker the ISF's mean cancels, shows none.
+    """
+    phases, sensitivity = blocks["isf_phases"], blocks["isf_sensitivity"]
+    table = {}
+    for group, source in blocks["noise_sources"].items():
+        white = [float(noise.phase_noise_dbc(source["diffusion"], offset)) for offset in OFFSETS]
+        flicker = [None] * len(OFFSETS)
+        for column, (offset, amplitudes) in enumerate(zip(OFFSETS, source["flicker"])):
+            if np.any(amplitudes):
+                flicker[column] = noise.flicker_phase_noise_dbc(phases, sensitivity, amplitudes, offset)
+        table[group] = {"white": white, "flicker": flicker}
+    return table
 
 
 def ten_cycle_blocks(env):
@@ -856,8 +1048,19 @@ def fit_model(blocks):
     quiet = response.noise_budget(lsb, kp, ki, blocks["detector_noise_rms_s"], wander)
     budget = response.noise_budget(lsb, kp, ki, blocks["detector_noise_rms_s"], wander,
                                    supply_psd=supply_source(blocks["supply"]))
-    pn = {offset: float(noise.phase_noise_dbc(blocks["diffusion"], offset)) for offset in OFFSETS}
-    return {"kp": kp, "ki": ki, "lsb_s": lsb, "wander_s": wander, "pn": pn, "quiet": quiet, **budget}
+    white = {offset: float(noise.phase_noise_dbc(blocks["diffusion"], offset)) for offset in OFFSETS}
+    sources = source_phase_noise(blocks)
+    flicker = [[value for source in sources.values() if (value := source["flicker"][column]) is not None]
+               for column in range(len(OFFSETS))]
+    total = {offset: noise.power_sum_dbc([white[offset]] + values) for offset, values in zip(OFFSETS, flicker)}
+    pn_flicker = {offset: noise.power_sum_dbc(values) if values else None for offset, values in zip(OFFSETS, flicker)}
+    supply = supply_source(blocks["supply"])
+    pn_supply = None
+    if supply:
+        pn_supply = {offset: float(10 * np.log10(0.5 * (2 * math.pi * OUTPUT_HZ) ** 2 * supply(np.array([offset]))[0]))
+                     for offset in OFFSETS}
+    return {"kp": kp, "ki": ki, "lsb_s": lsb, "wander_s": wander, "pn": white, "pn_total": total,
+            "pn_flicker": pn_flicker, "pn_sources": sources, "pn_supply": pn_supply, "quiet": quiet, **budget}
 
 
 def report_supply(supply):
@@ -877,6 +1080,35 @@ def report_supply(supply):
     print("supply transfer points MHz: " + " ".join(f"{value / 1e6:g}" for value in supply["points_hz"]))
     print("supply transfer MHz/V: " + " ".join(f"{value / 1e6:.2f}" for value in supply["transfer_hz_per_v"]))
     print(f"supply_noise_uv = {SUPPLY_NOISE_V * 1e6:g}", flush=True)
+
+
+def offset_name(offset):
+    return f"{offset / 1e3:g}khz" if offset < 1e6 else f"{offset / 1e6:g}mhz"
+
+
+def report_phase_noise(fitted):
+    """Free-running DCO phase noise by source and in total, and the supply's share beside it."""
+    print("phase noise is an estimate from the impulse sensitivity and .noise by device; the white part "
+          "weights each group's density at the oscillation frequency, the flicker part upconverts its "
+          "1/f noise at the offset by the ISF's mean")
+    for group, source in fitted["pn_sources"].items():
+        for offset, white, flicker in zip(OFFSETS, source["white"], source["flicker"]):
+            total = white if flicker is None else noise.power_sum_dbc([white, flicker])
+            print(f"pn_{group}_{offset_name(offset)}_dbc = {total:.2f}")
+        if source["flicker"][1] is not None:
+            print(f"pn_{group}_flicker_1mhz_dbc = {source['flicker'][1]:.2f}")
+    for offset in OFFSETS:
+        print(f"pn_white_{offset_name(offset)}_dbc = {fitted['pn'][offset]:.2f}")
+        if fitted["pn_flicker"][offset] is not None:
+            print(f"pn_flicker_{offset_name(offset)}_dbc = {fitted['pn_flicker'][offset]:.2f}")
+    if fitted["pn_flicker"][1e6] is not None:
+        corner = noise.flicker_corner_hz(fitted["pn"][1e6], fitted["pn_flicker"][1e6], 1e6)
+        print(f"flicker_corner_khz = {corner / 1e3:.1f}")
+    if fitted["pn_supply"]:
+        for offset, value in fitted["pn_supply"].items():
+            print(f"pn_supply_{offset_name(offset)}_dbc = {value:.2f}")
+    for offset, value in fitted["pn_total"].items():
+        print(f"pn_{offset_name(offset)}_dbc = {value:.2f}", flush=True)
 
 
 def report(blocks, fitted):
@@ -907,9 +1139,7 @@ def report(blocks, fitted):
     print(f"dco_wander_fs = {fitted['wander_s'] * 1e15:.2f}")
     print(f"sigma_ps = {fitted['sigma_s'] * 1e12:.4f}")
     print(f"kbb = {fitted['kbb'] * 1e-12:.4f}")
-    print("phase noise is an estimate from the impulse sensitivity and .noise, 1/f^2 region only")
-    for offset, value in fitted["pn"].items():
-        print(f"pn_{offset / 1e6:g}mhz_dbc = {value:.2f}".replace("pn_0.1mhz", "pn_100khz"))
+    report_phase_noise(fitted)
     report_supply(blocks["supply"])
     quiet = fitted["quiet"]
     print(f"on a quiet supply: sigma {quiet['sigma_s'] * 1e12:.4f} ps, "

@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from scipy import integrate
 
 
 def _array(values, name):
@@ -85,7 +86,7 @@ def cycle_mean(phases, values):
     order = np.argsort(phases)
     x = np.append(phases[order], phases[order][0] + 2 * math.pi)
     y = np.append(values[order], values[order][0])
-    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)) / (2 * math.pi))
+    return float(integrate.trapezoid(y, x) / (2 * math.pi))
 
 
 def periodic_interp(phases, sample_phases, sample_values):
@@ -111,6 +112,33 @@ def phase_noise_dbc(diffusion, offset_hz):
     if (offset_hz <= 0).any():
         raise ValueError("offsets must be positive")
     return 10 * np.log10(diffusion / (4 * math.pi ** 2 * offset_hz ** 2))
+
+
+def flicker_phase_noise_dbc(phases, sensitivity, amplitudes, offset_hz):
+    """L(df) from low-frequency noise upconverted by the ISF's mean, the 1/f^3 region (Hajimiri and Lee, JSSC 1998).
+
+    Each row of amplitudes is one source's noise current into the tank at the offset, in A/rtHz
+    at the kick phases, signed where the path from the source to the tank changes sign over the
+    cycle. Its frequency noise is c = <h a>, so S_phi = c^2 / (2 pi df)^2 and L = S_phi / 2, the
+    sources adding in power.
+    """
+    amplitudes = np.atleast_2d(np.asarray(amplitudes, dtype=float))
+    offset_hz = _positive(offset_hz, "offset_hz")
+    power = sum(cycle_mean(phases, sensitivity * row) ** 2 for row in amplitudes)
+    if not power > 0:
+        raise ValueError("the flicker sources give no upconverted noise")
+    return float(10 * np.log10(power / (2 * (2 * math.pi * offset_hz) ** 2)))
+
+
+def flicker_corner_hz(white_dbc, flicker_dbc, offset_hz):
+    """Offset where the 1/f^3 part meets the 1/f^2 part, from both at one offset."""
+    return _positive(offset_hz, "offset_hz") * 10 ** ((float(flicker_dbc) - float(white_dbc)) / 10)
+
+
+def power_sum_dbc(values_dbc):
+    """Sum of phase-noise figures in power."""
+    values = _array(values_dbc, "values_dbc")
+    return float(10 * np.log10(np.sum(10 ** (values / 10))))
 
 
 def wander_step_rms_s(diffusion, output_hz, reference_hz):
