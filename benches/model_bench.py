@@ -396,8 +396,8 @@ def core_groups(netlist):
 
     The extraction names its passives by number, so the grouping follows the model: rppd is the
     tail, rhigh the bank bias, PMOS the pair, NMOS the pair where it joins both tank nodes (the
-    extraction may swap drain and source) and a bank switch elsewhere. MIMs and the extraction's ties of floating nodes go with the
-    switches, whose banks hold them.
+    extraction may swap drain and source) and a bank switch elsewhere. MIMs and the extraction's
+    ties of floating nodes go with the switches, whose banks hold them.
     """
     body = re.search(r"^\.subckt\s+dco_core\b.*?$(.*?)^\.ends", netlist, re.M | re.S | re.I)
     if not body:
@@ -459,8 +459,8 @@ def device_noise(names, data):
     """Each device's output noise density and its flicker part, from a noise plot written with a summary.
 
     ngspice names a device's total onoise_<device> and its generators onoise_<device>_<generator>,
-    where a generator's name may hold spaces.
-    The totals must add up to onoise_spectrum, so no device is lost or counted twice.
+    where a generator's name may hold spaces. The totals must add up to onoise_spectrum, so no
+    device is lost or counted twice.
     """
     column = {name: index for index, name in reversed(list(enumerate(names)))}
     if "onoise_spectrum" not in column or "frequency" not in column:
@@ -479,7 +479,8 @@ def device_noise(names, data):
     for device in vectors:
         if any(device[:position] in vectors for position, letter in enumerate(device) if letter == "_"):
             continue
-        flicker = [index for index in generators.get(device, []) if any(word in names[index][len(device):] for word in FLICKER_SOURCES)]
+        flicker = [index for index in generators.get(device, [])
+                   if any(word in names[index][len(device):] for word in FLICKER_SOURCES)]
         found[device[len("onoise_"):]] = {"total": data[:, column[device]] ** 2,
                                           "flicker": np.sum(data[:, flicker] ** 2, axis=1)}
     total = data[:, column["onoise_spectrum"]] ** 2

@@ -417,3 +417,148 @@ def test_divider_delay_takes_the_clock_rise_of_each_swept_cycle():
     assert np.allclose(delays, np.array([164.0, 165.5, 164.2]) * 1e-12, rtol=0, atol=1e-16)
     with pytest.raises(bench.BenchError):
         bench.divider_delays(reference[:2], (divider - reference)[:2], offsets)
+
+
+# Tank noise by device
+CORE = """* DCO core
+.subckt dco_core tank_p tank_n vdd vss
+X19 vss tail vss rppd l=2.4u w=8u
+X20 inter_n2 inter_b2 vss rhigh l=10u w=0.5u
+X4 tank_n fine_cap7 cap_cmim l=1.15u w=1.14u
+XMN1 tail tank_n tank_p vss sg13_lv_nmos ad=19.75p w=100u l=0.13u ng=40
+XMP2 tank_n tank_p vdd vdd sg13_lv_pmos w=100u l=0.13u ng=40 $ pair
+XMI0P inter_p0 inter0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Rfloat0 net_1 0 1e15
+C1 tank_p vss 2f
+.ends dco_core
+.subckt coil tank_p tank_n vss
+Rseries_p tank_p center 3.456
+.ends coil
+"""
+
+
+def test_core_groups_follow_the_model_and_the_nodes():
+    print("dco_core instances grouped by model and nodes")
+    groups = bench.core_groups(CORE)
+    assert groups["x19"] == "tail"
+    assert groups["x20"] == "bank_bias"
+    assert groups["xmn1"] == "nmos_pair"
+    assert groups["xmp2"] == "pmos_pair"
+    assert groups["xmi0p"] == "switches"
+    assert groups["x4"] == "switches"
+    assert groups["rfloat0"] == "switches"
+    assert "rseries_p" not in groups
+    with pytest.raises(bench.BenchError):
+        bench.core_groups(CORE.replace(".subckt dco_core", ".subckt dco_other"))
+    with pytest.raises(bench.BenchError):
+        bench.core_groups(CORE.replace("rppd", "rsil"))
+
+
+@pytest.mark.parametrize("device, group", [
+    ("n.xcore.xmn1.nsg13_lv_nmos", "nmos_pair"),
+    ("n.xcore.xmp2.nsg13_lv_pmos", "pmos_pair"),
+    ("n.xcore.x19.nr1", "tail"),
+    ("r.xcore.x4.r1", "switches"),
+    ("r.xcoil.rseries_p", "coil"),
+    ("n.xcoarse.xv4n.nsg13_lv_nmos", "varactors"),
+    ("n.xbuffer.xman_n.nsg13_lv_nmos", "buffer"),
+    ("n.xdrivers.xc3.xn1.nsg13_lv_nmos", "drivers"),
+    ("rsource_code_f10", "drivers"),
+])
+def test_noise_vectors_find_their_group(device, group):
+    print(f"group of {device}")
+    assert bench.noise_group(device, bench.core_groups(CORE)) == group
+
+
+def test_unknown_noise_source_fails():
+    print("a noise source outside every group")
+    with pytest.raises(bench.BenchError):
+        bench.noise_group("n.xdivider.xm1.nsg13_lv_nmos", bench.core_groups(CORE))
+    with pytest.raises(bench.BenchError):
+        bench.noise_group("n.xcore.xmn9.nsg13_lv_nmos", bench.core_groups(CORE))
+
+
+def noise_raw(columns, frequencies=(1e5, 1e6)):
+    """ASCII raw file of a noise plot, one column of values a vector."""
+    names = ["frequency"] + list(columns)
+    lines = ["Title: * test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequencies)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, frequency in enumerate(frequencies):
+        lines.append(f" {point}\t{frequency:.15e}")
+        lines += [f"\t{values[point]:.15e}" for values in columns.values()]
+    return "\n".join(lines) + "\n"
+
+
+# The pair device's total holds 3 and 4 (white and flicker), the code resistor f1 must not take f10's.
+NOISE_COLUMNS = {
+    "inoise_spectrum": [1.0, 1.0],
+    "onoise_n.xcore.xmp2.nsg13_lv_pmos": [5.0, 5.0],
+    "onoise_n.xcore.xmp2.nsg13_lv_pmos_flicker": [0.0, 0.0],
+    "onoise_n.xcore.xmp2.nsg13_lv_pmos_flicker ": [4.0, 4.0],
+    "onoise_n.xcore.xmp2.nsg13_lv_pmos_idid": [3.0, 3.0],
+    "onoise_n.xcore.x19.nr1": [2.0, 1.0],
+    "onoise_n.xcore.x19.nr1_body 1/f noise": [2.0, 0.0],
+    "onoise_n.xcore.x19.nr1_body thermal noise": [0.0, 1.0],
+    "onoise_rsource_code_f1": [1.0, 1.0],
+    "onoise_rsource_code_f1_thermal": [1.0, 1.0],
+    "onoise_rsource_code_f10": [2.0, 2.0],
+    "onoise_rsource_code_f10_1overf": [0.0, 0.0],
+    "onoise_spectrum": [34 ** 0.5, 31 ** 0.5],
+}
+
+
+def test_device_noise_keeps_each_device_and_its_flicker(tmp_path):
+    print("device densities from a raw noise plot")
+    path = tmp_path / "tank_noise_0.raw"
+    path.write_text(noise_raw(NOISE_COLUMNS).replace("flicker \t", "flicker\t"))
+    frequencies, devices = bench.device_noise(*bench.read_noise_raw(path))
+    assert list(frequencies) == [1e5, 1e6]
+    assert sorted(devices) == ["n.xcore.x19.nr1", "n.xcore.xmp2.nsg13_lv_pmos", "rsource_code_f1", "rsource_code_f10"]
+    assert list(devices["n.xcore.xmp2.nsg13_lv_pmos"]["total"]) == pytest.approx([25.0, 25.0])
+    assert list(devices["n.xcore.xmp2.nsg13_lv_pmos"]["flicker"]) == pytest.approx([16.0, 16.0])
+    assert list(devices["n.xcore.x19.nr1"]["flicker"]) == pytest.approx([4.0, 0.0])
+    assert list(devices["rsource_code_f1"]["flicker"]) == pytest.approx([0.0, 0.0])
+    assert list(devices["rsource_code_f10"]["total"]) == pytest.approx([4.0, 4.0])
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("No. Variables: 14", "No. Variables: 15"),
+    lambda text: text.replace("Values:", "Points:"),
+    lambda text: text.rsplit("\n", 2)[0] + "\n",
+    lambda text: text.replace("5.000000000000000e+00", "5.0e+OO", 1),
+    lambda text: text.replace("2.000000000000000e+00", "9.000000000000000e+00", 1),
+    lambda text: text.replace("\tonoise_spectrum", "\tonoise_total"),
+])
+def test_garbled_or_incomplete_noise_plot_fails(tmp_path, change):
+    print("raw noise plot garbled, cut short or not adding up")
+    path = tmp_path / "tank_noise_0.raw"
+    path.write_text(change(noise_raw(NOISE_COLUMNS)))
+    with pytest.raises(bench.BenchError):
+        bench.device_noise(*bench.read_noise_raw(path))
+    with pytest.raises(bench.BenchError):
+        bench.read_noise_raw(tmp_path / "missing.raw")
+
+
+def test_tail_flicker_follows_the_conducting_side():
+    # Against h0 sin x, a pair device's one-signed flicker cancels while the tail's, signed by
+    # the tank voltage, gives c = h0 a <|sin x|> = 2 h0 a / pi, less the rounding of its sign
+    # change between 16 bias points.
+    print("flicker sign of the tail and of a pair device")
+    phases = np.linspace(0, 2 * np.pi, 64, endpoint=False)
+    bias_phases = 2 * np.pi * np.arange(16) / 16
+    swing = np.sin(bias_phases)
+    isf = {"phases": phases, "sensitivity": 1e12 * np.sin(phases), "bias_phases": bias_phases,
+           "bias": np.column_stack([0.6 + swing / 2, 0.6 - swing / 2])}
+    steady = np.full((1, 16, 3), 4e-22)
+    flicker = {group: np.zeros((0, 16, 3)) for group in bench.NOISE_GROUPS}
+    flicker.update({"tail": steady, "pmos_pair": steady})
+    white = {group: np.full(16, 1e-24) for group in bench.NOISE_GROUPS}
+    sources = bench.noise_sources(isf, {"groups": white, "flicker": flicker})
+    tail = sources["tail"]["flicker"][1][0]
+    assert bench.noise.cycle_mean(phases, 1e12 * np.sin(phases) * tail) == pytest.approx(
+        2 / np.pi * 1e12 * 2e-11, rel=0.05)
+    assert abs(bench.noise.cycle_mean(phases, 1e12 * np.sin(phases) * sources["pmos_pair"]["flicker"][1][0])) < 1e-3
+    assert sources["coil"]["diffusion"] == pytest.approx(1e24 * 0.5 * 1e-24 / 2, rel=1e-6)
+    assert len(sources["coil"]["flicker"][0]) == 0

@@ -108,6 +108,45 @@ def test_phase_noise_of_a_known_diffusion():
     assert level[0] - level[1] == pytest.approx(20.0)
 
 
+def test_flicker_of_a_constant_sensitivity_and_current():
+    # c = h0 a, S_phi = c^2 / (2 pi df)^2 and L = S_phi / 2
+    print("flicker from a constant sensitivity and current")
+    phases = np.linspace(0, 2 * math.pi, 32, endpoint=False)
+    level = noise.flicker_phase_noise_dbc(phases, np.full(32, 1e12), np.full((1, 32), 2e-11), 1e6)
+    assert level == pytest.approx(10 * math.log10((1e12 * 2e-11) ** 2 / (2 * (2 * math.pi * 1e6) ** 2)), abs=1e-9)
+    two = noise.flicker_phase_noise_dbc(phases, np.full(32, 1e12), np.full((2, 32), 2e-11), 1e6)
+    assert two - level == pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+def test_flicker_follows_the_overlap_of_current_and_sensitivity():
+    # h0 sin x against a current a on the first half cycle: c = h0 a / pi; on the whole cycle c = 0
+    print("flicker of a half-cycle current against a sine sensitivity")
+    phases = np.linspace(0, 2 * math.pi, 2000, endpoint=False)
+    sensitivity = 1e12 * np.sin(phases)
+    half = np.where(phases < math.pi, 2e-11, 0.0)
+    level = noise.flicker_phase_noise_dbc(phases, sensitivity, [half], 1e6)
+    expected = 10 * math.log10((1e12 * 2e-11 / math.pi) ** 2 / (2 * (2 * math.pi * 1e6) ** 2))
+    assert level == pytest.approx(expected, abs=0.01)
+    signed = np.where(phases < math.pi, 2e-11, -2e-11)
+    doubled = noise.flicker_phase_noise_dbc(phases, sensitivity, [signed], 1e6)
+    assert doubled == pytest.approx(expected + 20 * math.log10(2), abs=0.01)
+    assert noise.flicker_phase_noise_dbc(phases, sensitivity, [half], 1e5) - level == pytest.approx(20.0)
+    with pytest.raises(ValueError):
+        noise.flicker_phase_noise_dbc(phases, sensitivity, [np.full(2000, 2e-11)], 1e6)
+    with pytest.raises(ValueError):
+        noise.flicker_phase_noise_dbc(phases, sensitivity, [half], 0.0)
+
+
+def test_flicker_corner_and_power_sum():
+    print("flicker corner and power sum")
+    assert noise.flicker_corner_hz(-110.0, -107.0, 1e6) == pytest.approx(1.995e6, rel=1e-3)
+    assert noise.flicker_corner_hz(-107.0, -110.0, 1e6) == pytest.approx(0.501e6, rel=1e-3)
+    assert noise.power_sum_dbc([-110.0, -110.0]) == pytest.approx(-106.99, abs=0.01)
+    assert noise.power_sum_dbc([-100.0, -120.0]) == pytest.approx(-99.957, abs=0.001)
+    with pytest.raises(ValueError):
+        noise.power_sum_dbc([])
+
+
 def test_wander_at_the_stretch_phase_noise():
     # -110 dBc/Hz at 1 MHz from 4 GHz walks 0.071 ps a reference cycle (design review, R5).
     print("DCO wander at -110 dBc/Hz")

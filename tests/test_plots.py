@@ -86,7 +86,7 @@ def test_model_log_gives_the_tables_and_detector():
     assert (fitted["fine_hz"][31] - fitted["fine_hz"][0]) / 31 == pytest.approx(0.5645e6, rel=1e-3)
     assert fitted["threshold_s"] == pytest.approx(10.41e-12)
     assert fitted["buffer_jitter_s"] == pytest.approx(36.3e-15)
-    assert fitted["pn_1mhz_dbc"] == pytest.approx(-111.95)
+    assert fitted["pn_white_1mhz_dbc"] == pytest.approx(-111.95)
 
 
 @pytest.mark.parametrize("change", [
@@ -153,11 +153,49 @@ def test_budget_gives_the_rows_at_tt(tmp_path):
 
 def test_budget_against_a_wrong_row_fails(tmp_path):
     print("noise budget against rows that it does not give")
-    values = replaced(case("plots_model_tt_values.csv"), "phase_noise,tt,-111.95", "phase_noise,tt,-108.94")
+    values = replaced(case("plots_model_tt_values.csv"), "phase_noise,tt,-108.68", "phase_noise,tt,-111.95")
     lay_out(tmp_path, "model", "tt", case("plots_model_tt.log"), values=values)
     result = phase_noise.budget(phase_noise.parse_model_log(case("plots_model_tt.log")))
     with pytest.raises(PlotError, match="phase_noise row"):
         phase_noise.check_rows(result, tmp_path, "tt")
+
+
+def test_dco_sources_add_up_to_the_row():
+    # white -111.95 and flicker -111.45 dBc/Hz at 1 MHz give -108.68 in all
+    print("DCO sources from the tt log")
+    printed = phase_noise.parse_sources(case("plots_model_tt.log"))
+    assert printed["total_1mhz"] == pytest.approx(-108.68)
+    pmos = printed["sources"]["pmos_pair"]
+    assert pmos["white_1mhz"] == pytest.approx(-114.40, abs=0.02)
+    assert pmos["flicker_1mhz"] == pytest.approx(-111.50)
+    assert printed["sources"]["coil"]["flicker_1mhz"] is None
+    assert phase_noise.source_dbc(-120.0, -130.0, 1e5) == pytest.approx(10 * math.log10(1e-10 + 1e-10), abs=1e-9)
+    assert phase_noise.source_dbc(-120.0, None, 1e7) == pytest.approx(-140.0)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: without(text, "pn_varactors_1mhz_dbc"),
+    lambda text: replaced(text, "pn_coil_10mhz_dbc = -142.90", "pn_coil_10mhz_dbc = -132.90"),
+    lambda text: replaced(text, "pn_pmos_pair_flicker_1mhz_dbc = -111.50", "pn_pmos_pair_flicker_1mhz_dbc = -101.50"),
+    lambda text: replaced(text, "pn_1mhz_dbc = -108.68", "pn_1mhz_dbc = -111.68"),
+    lambda text: replaced(text, "pn_tail_1mhz_dbc", "pn_tail_1mhz_dbc = -1e"),
+])
+def test_dco_sources_missing_garbled_or_not_adding_up_fail(change):
+    print("DCO sources with a line missing, garbled or off the total")
+    with pytest.raises(PlotError):
+        phase_noise.parse_sources(change(case("plots_model_tt.log")))
+
+
+def test_phase_noise_plot_is_drawn_from_two_corners(tmp_path, monkeypatch):
+    print("phase-noise plot from laid-out tt and ss runs")
+    for corner in ("tt", "ss"):
+        log = case("plots_model_tt.log").replace("corner tt", f"corner {corner}")
+        values = case("plots_model_tt_values.csv").replace(",tt,", f",{corner},")
+        lay_out(tmp_path, "model", corner, log, values=values)
+    output = tmp_path / "phase_noise.png"
+    monkeypatch.setattr(sys, "argv", ["phase_noise.py", "--runs", str(tmp_path), "--output", str(output)])
+    phase_noise.main()
+    assert output.stat().st_size > 10e3
 
 
 @pytest.mark.parametrize("change", [

@@ -34,7 +34,7 @@ def parse_model_log(text, source="model log"):
         "threshold_s": runs.value(text, "detector_threshold_ps", source) * 1e-12,
         "buffer_jitter_s": runs.value(text, "reference_buffer_jitter_fs", source) * 1e-15,
         "detector_jitter_s": runs.value(text, "detector_jitter_fs", source) * 1e-15,
-        "pn_1mhz_dbc": runs.value(text, "pn_1mhz_dbc", source),
+        "pn_white_1mhz_dbc": runs.value(text, "pn_white_1mhz_dbc", source),
     }
     if not 3e9 < fitted["coarse_hz"][16] < 5e9:
         raise PlotError(f"{source}: the coarse table reads {fitted['coarse_hz'][16] / 1e9:.3f} GHz at code 16")
@@ -87,7 +87,7 @@ def lock_run(fitted, confirm_us=None, limit_us=None):
     # build the model as the bench does
     dco = Dco(fitted["coarse_hz"], fitted["inter_hz"], fitted["fine_hz"])
     detector = Detector(fitted["threshold_s"], math.hypot(fitted["buffer_jitter_s"], fitted["detector_jitter_s"]))
-    walk = loop.walk_coefficient(fitted["pn_1mhz_dbc"], 1e6)
+    walk = loop.walk_coefficient(fitted["pn_white_1mhz_dbc"], 1e6)
 
     # pick the slowest phase as loop.lock_time runs them
     worst, times = loop.lock_time(dco, detector, phases=PHASES, walk_s=walk)

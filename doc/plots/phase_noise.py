@@ -22,7 +22,17 @@ CORNERS = ["tt", "ss"]
 SOURCES = [("dco", "DCO", "tab:blue"), ("reference", "reference path", "tab:green"),
            ("modulator", "modulator", "tab:orange"), ("bang_bang", "bang-bang", "tab:red"),
            ("supply", "supply", "tab:purple")]
+# Sources of the free-running DCO, as the model bench groups them
+DCO_SOURCES = [("coil", "coil", "tab:brown"), ("nmos_pair", "NMOS pair", "tab:blue"),
+               ("pmos_pair", "PMOS pair", "tab:red"), ("tail", "tail", "tab:olive"),
+               ("switches", "bank switches", "tab:cyan"), ("bank_bias", "bank bias", "tab:gray"),
+               ("varactors", "varactors", "tab:green"), ("buffer", "DCO buffer", "tab:pink"),
+               ("drivers", "bank drivers", "tab:orange")]
+OFFSETS = [(1e5, "100khz"), (1e6, "1mhz"), (1e7, "10mhz")]
 LOW_HZ = 1e3
+# The printed sources must add up to the printed total within the rounding of nine figures
+SOURCE_SUM_TOLERANCE_DB = 0.05
+FLICKER_SHOWN_DB = 40
 # The rerun must give the rows' figures to within the rounding of the printed inputs
 JITTER_TOLERANCE = 0.01
 PHASE_NOISE_TOLERANCE_DB = 0.1
@@ -39,7 +49,48 @@ def parse_model_log(text, source="model log"):
         if figures[key] < 0:
             raise PlotError(f"{source}: {key} = {figures[key]:g} is negative")
     figures.update(parse_supply(text, source))
+    figures["dco_sources"] = parse_sources(text, source)
     return figures
+
+
+def parse_sources(text, source="model log"):
+    """White and flicker phase noise of each DCO source at 1 MHz, in dBc/Hz, and the printed totals.
+
+    Each source's total must fall as 1/f^2 plus 1/f^3 through its three offsets, and the sources
+    must add up to the printed total, so a lost or garbled source fails.
+    """
+    sources = {}
+    for key, label, _ in DCO_SOURCES:
+        totals = [runs.value(text, f"pn_{key}_{name}_dbc", source) for _, name in OFFSETS]
+        flicker = None
+        if re.search(rf"^pn_{key}_flicker_1mhz_dbc\s*=", text, re.M):
+            flicker = runs.value(text, f"pn_{key}_flicker_1mhz_dbc", source)
+        white_power = 10 ** (totals[1] / 10) - (10 ** (flicker / 10) if flicker is not None else 0.0)
+        if not white_power > 0:
+            raise PlotError(f"{source}: the {label} flicker exceeds its total at 1 MHz")
+        white = 10 * math.log10(white_power)
+        for (offset, _), total in zip(OFFSETS, totals):
+            expected = source_dbc(white, flicker, offset)
+            if abs(expected - total) > SOURCE_SUM_TOLERANCE_DB:
+                raise PlotError(f"{source}: the {label} reads {total:.2f} dBc/Hz at {offset / 1e6:g} MHz, "
+                                f"its 1 MHz figures give {expected:.2f}")
+        sources[key] = {"white_1mhz": white, "flicker_1mhz": flicker}
+    total = runs.value(text, "pn_1mhz_dbc", source)
+    summed = 10 * math.log10(sum(10 ** (source_dbc(value["white_1mhz"], value["flicker_1mhz"], 1e6) / 10)
+                                 for value in sources.values()))
+    if abs(summed - total) > SOURCE_SUM_TOLERANCE_DB:
+        raise PlotError(f"{source}: the sources add up to {summed:.2f} dBc/Hz at 1 MHz, "
+                        f"pn_1mhz_dbc reads {total:.2f}")
+    return {"sources": sources, "total_1mhz": total, "white_1mhz": runs.value(text, "pn_white_1mhz_dbc", source)}
+
+
+def source_dbc(white_1mhz, flicker_1mhz, offset_hz):
+    """A source's phase noise at an offset, its white part falling as 1/f^2 and its flicker as 1/f^3."""
+    offset_hz = np.asarray(offset_hz, dtype=float)
+    power = 10 ** (white_1mhz / 10) * (1e6 / offset_hz) ** 2
+    if flicker_1mhz is not None:
+        power = power + 10 ** (flicker_1mhz / 10) * (1e6 / offset_hz) ** 3
+    return 10 * np.log10(power)
 
 
 def supply_list(text, prefix, source):
@@ -88,22 +139,85 @@ def budget(figures):
     result = response.noise_budget(figures["lsb_shift_ps"] * 1e-12, figures["kp_lsb"], figures["ki_lsb"],
                                    reference, wander, supply_psd=supply)
     result["free_psd_s2_hz"] = response.wander_psd(wander ** 2, result["frequency_hz"])
+    result["dco_sources"] = figures["dco_sources"]
+    result["supply_psd"] = supply
     return result
 
 
 def check_rows(result, runs_folder, corner):
-    """Compare the rerun with the corner's jitter and phase-noise rows."""
+    """Compare the rerun with the corner's jitter and phase-noise rows.
+
+    The DCO's white part must match the printed one, and the row the total with the flicker.
+    """
     jitter_row = runs.row_value(runs_folder, "model", corner, "jitter")
     if abs(result["jitter_s"] * 1e12 / jitter_row - 1) > JITTER_TOLERANCE:
         raise PlotError(f"at {corner} the budget rerun here gives {result['jitter_s'] * 1e12:.4f} ps, "
                         f"the jitter row reads {jitter_row:.4f} ps")
     grid = result["frequency_hz"]
     free = float(np.interp(math.log10(1e6), np.log10(grid), dbc_per_hz(result["free_psd_s2_hz"])))
+    printed = result["dco_sources"]
+    if abs(free - printed["white_1mhz"]) > PHASE_NOISE_TOLERANCE_DB:
+        raise PlotError(f"at {corner} the free-running DCO's white part reads {free:.2f} dBc/Hz at 1 MHz here, "
+                        f"the log prints {printed['white_1mhz']:.2f}")
     noise_row = runs.row_value(runs_folder, "model", corner, "phase_noise")
-    if abs(free - noise_row) > PHASE_NOISE_TOLERANCE_DB:
-        raise PlotError(f"at {corner} the free-running DCO reads {free:.2f} dBc/Hz at 1 MHz here, "
-                        f"the phase_noise row reads {noise_row:.2f}")
+    if abs(printed["total_1mhz"] - noise_row) > PHASE_NOISE_TOLERANCE_DB:
+        raise PlotError(f"at {corner} the free-running DCO reads {printed['total_1mhz']:.2f} dBc/Hz at 1 MHz "
+                        f"with its flicker, the phase_noise row reads {noise_row:.2f}")
     return free
+
+
+def draw_loop(axis, corner, result):
+    """Output phase noise of the locked loop by source."""
+    grid = result["frequency_hz"]
+    shown = grid >= LOW_HZ
+    total = sum(result["output_psd_s2_hz"].values())
+    for key, label, colour in SOURCES:
+        if key not in result["output_psd_s2_hz"]:
+            continue
+        share = result["shares_s"][key] * 1e15
+        axis.semilogx(grid[shown], dbc_per_hz(result["output_psd_s2_hz"][key])[shown], color=colour, lw=1,
+                      label=f"{label}, {share:.0f} fs")
+    axis.semilogx(grid[shown], dbc_per_hz(total)[shown], color="black", lw=1.6,
+                  label=f"total, {result['jitter_s'] * 1e15:.0f} fs rms")
+    axis.semilogx(grid[shown], dbc_per_hz(result["free_psd_s2_hz"])[shown], color="tab:blue", lw=0.8, ls=":",
+                  label=f"DCO free-running, white part, {result['free_1mhz']:.2f} dBc/Hz at 1 MHz")
+    axis.axvspan(*response.JITTER_BAND_HZ, color="0.93", lw=0, zorder=0)
+    axis.axvline(result["bandwidth_hz"], color="0.4", lw=0.6, ls="--")
+    axis.annotate(f"bandwidth {result['bandwidth_hz'] / 1e6:.2f} MHz", (result["bandwidth_hz"], -175),
+                  fontsize=7, rotation=90, ha="right", va="bottom", xytext=(-2, 0), textcoords="offset points")
+    axis.set_xlim(LOW_HZ, grid[-1])
+    axis.set_ylim(-180, -60)
+    axis.set_title(f"{corner}, locked loop output", fontsize=9)
+    axis.legend(fontsize=6.5, loc="upper right", title="rms jitter, 10 kHz to 62.5 MHz (shaded)",
+                title_fontsize=6.5)
+
+
+def draw_dco(axis, corner, result):
+    """Free-running DCO phase noise by device source, with the supply's share beside it."""
+    grid = np.logspace(4, 8, 200)
+    printed = result["dco_sources"]
+    for key, label, colour in DCO_SOURCES:
+        source = printed["sources"][key]
+        level = float(source_dbc(source["white_1mhz"], source["flicker_1mhz"], 1e6))
+        # name the flicker where it shows on the plot's scale
+        shown = source["flicker_1mhz"] is not None and source["flicker_1mhz"] > source["white_1mhz"] - FLICKER_SHOWN_DB
+        note = f", flicker {source['flicker_1mhz']:.1f}" if shown else ""
+        axis.semilogx(grid, source_dbc(source["white_1mhz"], source["flicker_1mhz"], grid), color=colour, lw=1,
+                      label=f"{label}, {level:.1f}{note}")
+    total = 10 * np.log10(sum(10 ** (source_dbc(value["white_1mhz"], value["flicker_1mhz"], grid) / 10)
+                              for value in printed["sources"].values()))
+    axis.semilogx(grid, total, color="black", lw=1.6, label=f"DCO total, {printed['total_1mhz']:.2f}")
+    if result["supply_psd"] is not None:
+        band = (grid >= response.JITTER_BAND_HZ[0]) & (grid <= response.JITTER_BAND_HZ[1])
+        supply = dbc_per_hz(result["supply_psd"](grid[band]))
+        level = float(np.interp(6.0, np.log10(grid[band]), supply))
+        axis.semilogx(grid[band], supply, color="tab:purple", lw=1, ls="--",
+                      label=f"supply, 100 uV rms, {level:.1f}")
+    axis.axvline(1e6, color="0.4", lw=0.6, ls=":")
+    axis.set_xlim(grid[0], grid[-1])
+    axis.set_ylim(-170, -20)
+    axis.set_title(f"{corner}, free-running DCO by source", fontsize=9)
+    axis.legend(fontsize=6.5, loc="upper right", ncol=2, title="dBc/Hz at 1 MHz", title_fontsize=6.5)
 
 
 def draw(results, output, runs_folder, core):
@@ -111,40 +225,23 @@ def draw(results, output, runs_folder, core):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, len(results), figsize=(10, 4.3), sharey=True)
-    figure.subplots_adjust(left=0.07, right=0.99, top=0.86, bottom=0.19, wspace=0.06)
-    for axis, (corner, result) in zip(np.atleast_1d(axes), results.items()):
-        grid = result["frequency_hz"]
-        shown = grid >= LOW_HZ
-        total = sum(result["output_psd_s2_hz"].values())
-        for key, label, colour in SOURCES:
-            if key not in result["output_psd_s2_hz"]:
-                continue
-            share = result["shares_s"][key] * 1e15
-            axis.semilogx(grid[shown], dbc_per_hz(result["output_psd_s2_hz"][key])[shown], color=colour, lw=1,
-                          label=f"{label}, {share:.0f} fs")
-        axis.semilogx(grid[shown], dbc_per_hz(total)[shown], color="black", lw=1.6,
-                      label=f"total, {result['jitter_s'] * 1e15:.0f} fs rms")
-        axis.semilogx(grid[shown], dbc_per_hz(result["free_psd_s2_hz"])[shown], color="tab:blue", lw=0.8, ls=":",
-                      label=f"DCO free-running, {result['free_1mhz']:.2f} dBc/Hz at 1 MHz")
-        axis.axvspan(*response.JITTER_BAND_HZ, color="0.93", lw=0, zorder=0)
-        axis.axvline(result["bandwidth_hz"], color="0.4", lw=0.6, ls="--")
-        axis.annotate(f"bandwidth {result['bandwidth_hz'] / 1e6:.2f} MHz", (result["bandwidth_hz"], -175),
-                      fontsize=7, rotation=90, ha="right", va="bottom", xytext=(-2, 0), textcoords="offset points")
-        axis.set_xlim(LOW_HZ, grid[-1])
-        axis.set_ylim(-180, -60)
-        axis.set_title(f"{corner}", fontsize=9)
+    figure, axes = plt.subplots(2, len(results), figsize=(10, 8), sharey="row", squeeze=False)
+    figure.subplots_adjust(left=0.07, right=0.99, top=0.9, bottom=0.1, wspace=0.06, hspace=0.3)
+    for column, (corner, result) in enumerate(results.items()):
+        draw_loop(axes[0, column], corner, result)
+        draw_dco(axes[1, column], corner, result)
+    for axis in axes.flat:
         axis.set_xlabel("offset from 4.000 GHz (Hz)", fontsize=8)
         axis.tick_params(labelsize=7)
         axis.grid(True, lw=0.3, color="0.8")
-        axis.legend(fontsize=7, loc="upper right", title="rms jitter, 10 kHz to 62.5 MHz (shaded)",
-                    title_fontsize=7)
-    np.atleast_1d(axes)[0].set_ylabel("phase noise (dBc/Hz)", fontsize=8)
-    figure.suptitle("Output phase noise by source, an estimate from simulated sensitivities, device noise and supply "
-                    "pushing", fontsize=10)
+    for axis in axes[:, 0]:
+        axis.set_ylabel("phase noise (dBc/Hz)", fontsize=8)
+    figure.suptitle("Phase noise by source, an estimate from simulated sensitivities (ISF), device noise (.noise by "
+                    "device)\nand supply pushing, with each device's flicker upconverted by the ISF's mean",
+                    fontsize=9.5)
     runs.footnote(figure, "phase_noise.py", runs_folder,
                   f"Model bench at {' and '.join(results)}, the model fitted to block runs with the {core} "
-                  "and the other blocks schematic, through the loop's linear response")
+                  "and the other blocks schematic, through the loop's linear response (top) and free-running (bottom)")
     runs.save(figure, output, "phase_noise.py")
     plt.close(figure)
 
