@@ -151,6 +151,28 @@ Feed vdd from a dedicated analog 1.2 V supply, kept apart from the logic and the
 
 The supply noise is about ten times the core's own frequency noise at this level, so it narrows the bang-bang loop, as the bandwidth row shows.
 
+## Phase noise by source
+
+The free-running DCO's phase noise is an estimate from the impulse sensitivity function, measured with charge kicks, and from .noise by device at 16 bias points along the cycle. The white part weights each device's noise at the oscillation frequency, and the flicker part upconverts each device's 1/f noise at the offset by the mean of the ISF times that device's current. The table gives each source at 1 MHz from `signoff sim` runs of the model bench at tt and ss on commit 9c243fe (extracted core, the other blocks schematic). The white parts fall as 1/f^2 and the flicker parts as 1/f^3, and the plot below shows both.
+
+| source at 1 MHz (dBc/Hz) | tt, white | tt, flicker | ss, white | ss, flicker |
+|---|---|---|---|---|
+| PMOS pair | -115.54 | -113.40 | -114.71 | -114.97 |
+| tail resistors | -122.73 | -143.76 | -121.41 | -146.33 |
+| NMOS pair | -123.25 | -133.15 | -121.93 | -132.05 |
+| coil | -124.72 | | -122.70 | |
+| coarse varactors | -133.98 | | -131.11 | |
+| bank drivers and code inputs | -135.31 | | -134.35 | |
+| bank switches and MIMs | -140.28 | | -135.94 | |
+| DCO buffer | -143.08 | | -141.32 | |
+| bank bias resistors | -147.34 | | -144.41 | |
+| all sources | -113.75 | -113.35 | -112.65 | -114.89 |
+| total, the phase_noise row | -110.53 | | -110.62 | |
+| 1/f^3 corner | 1.10 MHz | | 0.60 MHz | |
+| supply, 100 uV rms white on vdd | -105.22 | | -105.18 | |
+
+The PMOS pair gives about two thirds of the white part and nearly all of the flicker, because its sources sit on vdd with no degeneration and the conducting device is in triode over most of the swing. The coil's loss alone would give -124.72 dBc/Hz at tt. A blank flicker entry has no 1/f generator or lies below -200 dBc/Hz. The supply's share is the free-running DCO's, before the loop, and its 100 uV is the supply jitter row's level.
+
 ## Plots
 
 ![tuning curves](tuning_curves.png)
@@ -161,4 +183,4 @@ The supply noise is about ten times the core's own frequency noise at this level
 
 ![drawn core](dco_core_layout.png)
 
-Each plot names the run that drew it: the tuning curves and the lock transient are drawn from the run folders of the clean-clone CI run of eb07a08, and the phase noise from `signoff sim` runs of the model bench at tt and ss on commit 173d907, whose benches are those of eb07a08 (fixed seeds, the same figures as CI's). `make plots` runs those simulations afresh and draws the plots, and `make layout-picture` draws the core.
+Each plot names the run that drew it: the tuning curves and the lock transient are drawn from the run folders of the clean-clone CI run of eb07a08, and the phase noise from `signoff sim` runs of the model bench at tt and ss on commit 9c243fe, whose loop figures are those of eb07a08 (fixed seeds) and whose phase_noise row now includes the flicker. `make plots` runs those simulations afresh and draws the plots, and `make layout-picture` draws the core.
