@@ -562,3 +562,27 @@ def test_tail_flicker_follows_the_conducting_side():
     assert abs(bench.noise.cycle_mean(phases, 1e12 * np.sin(phases) * sources["pmos_pair"]["flicker"][1][0])) < 1e-3
     assert sources["coil"]["diffusion"] == pytest.approx(1e24 * 0.5 * 1e-24 / 2, rel=1e-6)
     assert len(sources["coil"]["flicker"][0]) == 0
+
+
+def test_report_prints_each_source_and_the_total_with_its_flicker(capsys):
+    # white -113 and flicker -113 dBc/Hz at 1 MHz give -109.99 in all, a corner at 1 MHz
+    print("phase-noise lines of the report")
+    offsets = bench.OFFSETS
+    white = {offset: -113.0 - 20 * np.log10(offset / 1e6) for offset in offsets}
+    flicker = {offset: -113.0 - 30 * np.log10(offset / 1e6) for offset in offsets}
+    total = {offset: bench.noise.power_sum_dbc([white[offset], flicker[offset]]) for offset in offsets}
+    sources = {"coil": {"white": [white[offset] for offset in offsets], "flicker": [None] * 3},
+               "pmos_pair": {"white": [white[offset] - 3 for offset in offsets],
+                             "flicker": [flicker[offset] for offset in offsets]}}
+    bench.report_phase_noise({"pn": white, "pn_total": total, "pn_flicker": flicker, "pn_sources": sources,
+                              "pn_supply": {offset: -105.0 for offset in offsets}})
+    printed = capsys.readouterr().out
+    assert re.search(r"^pn_1mhz_dbc = -109\.99$", printed, re.M)
+    assert re.search(r"^pn_white_1mhz_dbc = -113\.00$", printed, re.M)
+    assert re.search(r"^pn_100khz_dbc = -82\.59$", printed, re.M)
+    assert re.search(r"^flicker_corner_khz = 1000\.0$", printed, re.M)
+    assert re.search(r"^pn_coil_10mhz_dbc = -133\.00$", printed, re.M)
+    assert re.search(r"^pn_pmos_pair_1mhz_dbc = -111\.24$", printed, re.M)
+    assert re.search(r"^pn_pmos_pair_flicker_1mhz_dbc = -113\.00$", printed, re.M)
+    assert "pn_coil_flicker" not in printed
+    assert re.search(r"^pn_supply_1mhz_dbc = -105\.00$", printed, re.M)
