@@ -122,6 +122,7 @@ def flicker_phase_noise_dbc(phases, sensitivity, amplitudes, offset_hz):
     cycle. Its frequency noise is c = <h a>, so S_phi = c^2 / (2 pi df)^2 and L = S_phi / 2, the
     sources adding in power.
     """
+    sensitivity = _array(sensitivity, "sensitivity")
     amplitudes = np.atleast_2d(np.asarray(amplitudes, dtype=float))
     offset_hz = _positive(offset_hz, "offset_hz")
     power = sum(cycle_mean(phases, sensitivity * row) ** 2 for row in amplitudes)

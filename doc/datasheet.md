@@ -104,7 +104,7 @@ Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resist
 | tracking bandwidth, with 100 uV rms of supply noise | 1.20 | 1.32 | 1.32 | MHz | 0.8 to 3.2 | model | model |
 | integrated jitter, 10 kHz to 62.5 MHz, with the supply noise, estimate | 0.529 | 0.541 | 0.556 | ps rms | 2.0 at most at tt | model | model |
 | jitter from 100 uV rms of white supply noise, estimate | 0.417 | 0.417 | 0.430 | ps rms | 0.5 at most | model | model |
-| DCO phase noise at 1 MHz, estimate | -114.6 | -113.8 | -112.7 | dBc/Hz | -110 at most at ss (goal) | model | model |
+| DCO phase noise at 1 MHz with its flicker, estimate, from the runs under Phase noise by source | -110.62 | -110.53 | -109.97 | dBc/Hz | -110 at most at ss (goal) | model | model |
 | output swing into 100 ohm and 0.3 pF a side | 335 | 429 | 461 | mVppd | 300 at least | driver | extracted |
 | duty cycle, 10 mismatch samples a corner | 48.58 | | 50.84 | % | 48 to 52 | driver | extracted |
 | power, every analog block, locked | | 11.22 | | mW | 50 at most | loop (tt) | extracted |
@@ -153,7 +153,7 @@ The supply noise is about ten times the core's own frequency noise at this level
 
 ## Phase noise by source
 
-The free-running DCO's phase noise is an estimate from the impulse sensitivity function, measured with charge kicks, and from .noise by device at 16 bias points along the cycle. The white part weights each device's noise at the oscillation frequency, and the flicker part upconverts each device's 1/f noise at the offset by the mean of the ISF times that device's current. The table gives each source at 1 MHz from `signoff sim` runs of the model bench at tt and ss on commit 9c243fe (extracted core, the other blocks schematic). The white parts fall as 1/f^2 and the flicker parts as 1/f^3, and the plot below shows both.
+The free-running DCO's phase noise is an estimate from the impulse sensitivity function, measured with charge kicks, and from .noise by device at 16 bias points along the cycle. The white part weights each device's noise at the oscillation frequency, and the flicker part upconverts each device's 1/f noise at the offset by the mean of the ISF times that device's current. The table gives each source at 1 MHz from `signoff sim` runs of the model bench at tt and ss on commit 9c243fe (extracted core, the other blocks schematic). At ff (commit e8eec54, the same bench) the total is -109.97 dBc/Hz, with the PMOS pair's flicker at -111.84 and a corner of 1.91 MHz. The white parts fall as 1/f^2 and the flicker parts as 1/f^3, and the plot below shows both.
 
 | source at 1 MHz (dBc/Hz) | tt, white | tt, flicker | ss, white | ss, flicker |
 |---|---|---|---|---|
