@@ -278,7 +278,7 @@ The bus budgets were set at 40% of the period on each side of the combinational 
 
 **The PMOS pair, not the coil, sets the white phase noise.** The model bench takes .noise by device at the 16 bias points of the cycle and weights each group of devices by the ISF. At tt the white part reads -113.75 dBc/Hz at 1 MHz, 11.0 dB above the coil's loss alone (-124.72, Leeson's figure at F = 1 for this tank), and the PMOS pair gives 66% of it, the tail resistors 13%, the NMOS pair 11% and the coil 8%, while the varactors, bank drivers, bank switches, buffer and bank bias resistors give 2% together (at ss 62, 13, 12 and 10% of -112.65 dBc/Hz, 10.0 dB above its coil). The PMOS sources sit on vdd with no degeneration, so the conducting device enters triode over most of the swing and puts 4 to 17 times the coil's noise current into the tank, whereas the 43 ohm tail cuts the NMOS pair's noise by 5 to 8 times once a zero crossing is past. The DCO buffer and the bank drivers (with the logic's 500 ohm code outputs) are groups of their own, 0.1% and 0.7% at tt (model bench at tt and ss on commit 9c243fe, extracted core, an estimate).
 
-**PMOS flicker sets a corner near 1 MHz.** A second .noise at the same bias points gives each device's 1/f noise at the offset, which the mean of the ISF times the device's current upconverts. The ISF from the kicks is not in quadrature with the tank voltage (its component in phase with the voltage is 24% of its first harmonic at tt and ss), so the PMOS pair's flicker, which flows only while each device conducts, reaches -113.4 dBc/Hz at 1 MHz at tt and -115.0 at ss, for a 1/f^3 corner of 1.10 and 0.60 MHz. The phase_noise row is now the total, -110.53 dBc/Hz at tt and -110.62 at ss against -110 at most at ss, and the loop's walk still takes the white part alone. The tail's sign follows the conducting side of the pair, and noise that reaches the varactors through the tank's common mode is outside the differential ISF, so it is not counted (the same runs).
+**PMOS flicker sets a corner near 1 MHz.** A second .noise at the same bias points gives each device's 1/f noise at the offset, which the mean of the ISF times the device's current upconverts. The ISF from the kicks is not in quadrature with the tank voltage (its component in phase with the voltage is 24% of its first harmonic at tt and ss, and the same in a plain deck at tt with half the kick charge), so the PMOS pair's flicker, which flows only while each device conducts, reaches -113.4 dBc/Hz at 1 MHz at tt and -115.0 at ss, for a 1/f^3 corner of 1.10 and 0.60 MHz. The phase_noise row is now the total, -110.53 dBc/Hz at tt and -110.62 at ss against -110 at most at ss, and the loop's walk still takes the white part alone. The tail's sign follows the conducting side of the pair, and noise that reaches the varactors through the tank's common mode is outside the differential ISF, so it is not counted (the same runs).
 
 ## Bring-up of the loop
 
