@@ -491,7 +491,6 @@ def jitter_transfer(dco, detector, presets, bins, cycles, amplitude_s, settle, s
     loop = preset_loop(dco, detector, presets, "tracking", seed=seed,
                        ref_shift_s=lambda edge: modulation[edge % cycles], **options)
     loop.write_queue.append((CONTROL, control_word("tracking", hold=False)))
-    detector.release()
     loop.step(align_error_s=detector.threshold_s)
     loop.run(settle)
     phase, edge = loop.phase, loop.edge

@@ -104,7 +104,7 @@ Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resist
 | tracking bandwidth, with 100 uV rms of supply noise | 1.20 | 1.32 | 1.32 | MHz | 0.8 to 3.2 | model | model |
 | integrated jitter, 10 kHz to 62.5 MHz, with the supply noise, estimate | 0.529 | 0.541 | 0.556 | ps rms | 2.0 at most at tt | model | model |
 | jitter from 100 uV rms of white supply noise, estimate | 0.417 | 0.417 | 0.430 | ps rms | 0.5 at most | model | model |
-| DCO phase noise at 1 MHz, estimate | -114.6 | -113.8 | -112.7 | dBc/Hz | -110 at most at ss (goal) | model | model |
+| DCO phase noise at 1 MHz with its flicker, estimate, from the runs under Phase noise by source | -110.62 | -110.53 | -109.97 | dBc/Hz | -110 at most at ss (goal) | model | model |
 | output swing into 100 ohm and 0.3 pF a side | 335 | 429 | 461 | mVppd | 300 at least | driver | extracted |
 | duty cycle, 10 mismatch samples a corner | 48.58 | | 50.84 | % | 48 to 52 | driver | extracted |
 | power, every analog block, locked | | 11.22 | | mW | 50 at most | loop (tt) | extracted |
@@ -151,6 +151,28 @@ Feed vdd from a dedicated analog 1.2 V supply, kept apart from the logic and the
 
 The supply noise is about ten times the core's own frequency noise at this level, so it narrows the bang-bang loop, as the bandwidth row shows.
 
+## Phase noise by source
+
+The free-running DCO's phase noise is an estimate from the impulse sensitivity function, measured with charge kicks, and from .noise by device at 16 bias points along the cycle. The white part weights each device's noise at the oscillation frequency, and the flicker part upconverts each device's 1/f noise at the offset by the mean of the ISF times that device's current. The table gives each source at 1 MHz from `signoff sim` runs of the model bench at tt and ss on commit 9c243fe (extracted core, the other blocks schematic). At ff (commit e8eec54, the same bench) the total is -109.97 dBc/Hz, with the PMOS pair's flicker at -111.84 and a corner of 1.91 MHz. The white parts fall as 1/f^2 and the flicker parts as 1/f^3, and the plot below shows both.
+
+| source at 1 MHz (dBc/Hz) | tt, white | tt, flicker | ss, white | ss, flicker |
+|---|---|---|---|---|
+| PMOS pair | -115.54 | -113.40 | -114.71 | -114.97 |
+| tail resistors | -122.73 | -143.76 | -121.41 | -146.33 |
+| NMOS pair | -123.25 | -133.15 | -121.93 | -132.05 |
+| coil | -124.72 | | -122.70 | |
+| coarse varactors | -133.98 | | -131.11 | |
+| bank drivers and code inputs | -135.31 | | -134.35 | |
+| bank switches and MIMs | -140.28 | | -135.94 | |
+| DCO buffer | -143.08 | | -141.32 | |
+| bank bias resistors | -147.34 | | -144.41 | |
+| all sources | -113.75 | -113.35 | -112.65 | -114.89 |
+| total, the phase_noise row | -110.53 | | -110.62 | |
+| 1/f^3 corner | 1.10 MHz | | 0.60 MHz | |
+| supply, 100 uV rms white on vdd | -105.22 | | -105.18 | |
+
+The PMOS pair gives about two thirds of the white part and nearly all of the flicker, because its sources sit on vdd with no degeneration and the conducting device is in triode over most of the swing. The coil's loss alone would give -124.72 dBc/Hz at tt. A blank flicker entry has no 1/f generator or lies below -200 dBc/Hz. The supply's share is the free-running DCO's, before the loop, and its 100 uV is the supply jitter row's level.
+
 ## Plots
 
 ![tuning curves](tuning_curves.png)
@@ -161,4 +183,4 @@ The supply noise is about ten times the core's own frequency noise at this level
 
 ![drawn core](dco_core_layout.png)
 
-Each plot names the run that drew it: the tuning curves and the lock transient are drawn from the run folders of the clean-clone CI run of eb07a08, and the phase noise from `signoff sim` runs of the model bench at tt and ss on commit 173d907, whose benches are those of eb07a08 (fixed seeds, the same figures as CI's). `make plots` runs those simulations afresh and draws the plots, and `make layout-picture` draws the core.
+Each plot names the run that drew it: the tuning curves and the lock transient are drawn from the run folders of the clean-clone CI run of eb07a08, and the phase noise from `signoff sim` runs of the model bench at tt and ss on commit 9c243fe, whose loop figures are those of eb07a08 (fixed seeds) and whose phase_noise row now includes the flicker. `make plots` runs those simulations afresh and draws the plots, and `make layout-picture` draws the core.
