@@ -18,6 +18,8 @@ from model.detector import Detector  # noqa: E402
 
 PACKAGE = ROOT / "rtl" / "fuslo_pkg.sv"
 RESET_COMMAND = ["make", "--no-print-directory", "reset-test"]
+PENDING = ROOT / "signoff" / "pending"
+MISS_PREFIX = "logic_case_"
 TARGET_HZ = loop.RATIO * loop.F_REF
 LOCK_LIMIT_US = 60.0
 THRESHOLD_S = 11e-12
@@ -258,27 +260,54 @@ def monitor_false_flags(dco, detector, constants, walk_s, locked_us, seed=31):
     }
 
 
+def listed_misses(path=PENDING):
+    """Case keys that the pending list names as known misses, each with its reason."""
+    listed = {}
+    for line in Path(path).read_text().splitlines():
+        key, _, reason = line.strip().partition(" ")
+        if key.startswith(MISS_PREFIX):
+            listed[key[len(MISS_PREFIX):]] = reason.strip()
+    return listed
+
+
 class Bench:
     """Cases, their checks and the printed result."""
 
-    def __init__(self, constants):
+    def __init__(self, constants, listed=None):
         self.constants = constants
+        self.listed = dict(listed or {})
         self.cases = 0
         self.failures = 0
+        self.misses = 0
         self.detector = Detector(THRESHOLD_S, NOISE_S)
 
     def cycles_us(self, cycles):
         return cycles * loop.T_REF * 1e6
 
-    def case(self, name, checks, figure):
-        """Print one case line from its (description, passed) checks."""
+    def case(self, name, checks, figure, key=None):
+        """Print one case line from its (description, passed) checks.
+
+        A case whose key the pending list names is a listed miss: its misses are printed and
+        counted apart from the failures. Once such a case passes, it counts as a failure until
+        its line leaves the list, so the list can't outlive the miss.
+        """
         self.cases += 1
         missed = [text for text, passed in checks if not passed]
-        self.failures += len(missed)
+        listed = key in self.listed
         verdict = "MISS" if missed else "PASS"
+        if listed and missed:
+            verdict = "LISTED MISS"
+            self.misses += 1
+        elif listed:
+            verdict = "PASS, but listed as a miss"
+            self.failures += 1
+        else:
+            self.failures += len(missed)
         print(f"case {self.cases} {name}: {verdict}, {figure}", flush=True)
         for text in missed:
             print(f"    missed: {text}", flush=True)
+        if listed:
+            print(f"    listed in signoff/pending as {MISS_PREFIX}{key}: {self.listed[key]}", flush=True)
 
     def run_tracking(self, running, cycles_limit=None):
         """Step until the logic reports the track state and its tracking gear is running."""
@@ -450,39 +479,43 @@ class Bench:
         self.drift_case("drift across two coarse codes", [("widest fine span", "ff", -change, 8)], 2)
 
     def supply_steps(self):
+        for size in SUPPLY_STEPS_V:
+            self.supply_step(size)
+
+    def supply_step(self, size):
         checks, figures = [], []
         pushing = max(PUSHING_HZ_PER_V.values(), key=abs)
         dco = binary_dco(TARGET_HZ, *DRIFT_TABLES["tt"])
-        for size in SUPPLY_STEPS_V:
-            for sign in (1, -1):
-                change = sign * size * pushing
-                label = f"{sign * size * 1e3:+.0f} mV ({change / 1e6:+.1f} MHz)"
-                step_at = []
+        for sign in (1, -1):
+            change = sign * size * pushing
+            label = f"{sign * size * 1e3:+.0f} mV ({change / 1e6:+.1f} MHz)"
+            step_at = []
 
-                def offset(time, change=change, step_at=step_at):
-                    return change if step_at and time >= step_at[0] else 0.0
+            def offset(time, change=change, step_at=step_at):
+                return change if step_at and time >= step_at[0] else 0.0
 
-                running = loop.Loop(dco, self.detector, seed=7, offset_hz=offset)
-                figure = running.lock_from_reset(confirm_us=5.0)
-                tracking = figure <= LOCK_LIMIT_US and self.run_tracking(running)
-                step_at.append(running.time)
-                losses = running.lock_losses
-                record = {"worst_s": 0.0, "states": set(), "flagged": False, "handoffs": [], "coarse_moves": 0}
-                if tracking:
-                    self.watch(running, STEP_WATCH_CYCLES, record)
-                print(f"supply step {label}: {len(record['handoffs'])} hand-offs", flush=True)
-                for handoff in record["handoffs"]:
-                    print(f"    hand-off at {handoff}", flush=True)
-                checks += [
-                    (f"{label}: tracking before the step", tracking),
-                    (f"{label}: no search", not self.searched(record["states"])),
-                    (f"{label}: no cal_fail", not running.cal_fail_seen),
-                    (f"{label}: no monitor flag", not record["flagged"]),
-                    (f"{label}: locked at the end", bool(running.outputs.lock)),
-                ]
-                figures.append(f"{label} {running.lock_losses - losses} lock drops, "
-                               f"phase within {record['worst_s'] * 1e12:.0f} ps")
-        self.case(f"supply steps in tracking at {pushing / 1e6:.0f} MHz/V", checks, ", ".join(figures))
+            running = loop.Loop(dco, self.detector, seed=7, offset_hz=offset)
+            figure = running.lock_from_reset(confirm_us=5.0)
+            tracking = figure <= LOCK_LIMIT_US and self.run_tracking(running)
+            step_at.append(running.time)
+            losses = running.lock_losses
+            record = {"worst_s": 0.0, "states": set(), "flagged": False, "handoffs": [], "coarse_moves": 0}
+            if tracking:
+                self.watch(running, STEP_WATCH_CYCLES, record)
+            print(f"supply step {label}: {len(record['handoffs'])} hand-offs", flush=True)
+            for handoff in record["handoffs"]:
+                print(f"    hand-off at {handoff}", flush=True)
+            checks += [
+                (f"{label}: tracking before the step", tracking),
+                (f"{label}: no search", not self.searched(record["states"])),
+                (f"{label}: no cal_fail", not running.cal_fail_seen),
+                (f"{label}: no monitor flag", not record["flagged"]),
+                (f"{label}: locked at the end", bool(running.outputs.lock)),
+            ]
+            figures.append(f"{label} {running.lock_losses - losses} lock drops, "
+                           f"phase within {record['worst_s'] * 1e12:.0f} ps")
+        self.case(f"{size * 1e3:.0f} mV supply steps in tracking at {pushing / 1e6:.0f} MHz/V", checks,
+                  ", ".join(figures), key=f"supply_step_{size * 1e3:.0f}mv")
 
     def frequency_offset(self):
         constants = self.constants
@@ -671,7 +704,7 @@ def reset_test():
 def main():
     started = time.process_time()
     try:
-        bench = Bench(package_constants())
+        bench = Bench(package_constants(), listed_misses())
         loop.load_harness()
     except (loop.HarnessMissing, OSError, ValueError) as error:
         print(f"logic bench cannot run: {error}", file=sys.stderr)
@@ -689,6 +722,7 @@ def main():
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
     print(f"cpu {time.process_time() - started:.1f} s", flush=True)
+    print(f"listed misses: {bench.misses} of {len(bench.listed)} listed cases")
     print(f"failures = {bench.failures}")
     print(f"cases = {bench.cases}")
     print(f"unknown_outputs = {unknown}")

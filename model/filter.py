@@ -13,7 +13,7 @@ PRESET_SHIFT = FRACTION - 3
 GEARS = {
     "acquisition": (0, 15, 3),
     "middle": (2, 15, 6),
-    "tracking": (5, 15, 11),
+    "tracking": (5, 6, 11),
 }
 GEAR_CODES = {"acquisition": 0, "middle": 1, "tracking": 2}
 

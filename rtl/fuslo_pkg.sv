@@ -88,7 +88,7 @@ package fuslo_pkg;
   // Gear table as kp_major, kp_minor, ki
   localparam logic [11:0] GAIN_ACQUISITION = {4'd0, 4'd15, 4'd3};
   localparam logic [11:0] GAIN_MIDDLE      = {4'd2, 4'd15, 4'd6};
-  localparam logic [11:0] GAIN_TRACKING    = {4'd5, 4'd15, 4'd11};
+  localparam logic [11:0] GAIN_TRACKING    = {4'd5, 4'd6, 4'd11};
 
   // Register addresses
   localparam logic [3:0] ADDR_CONTROL        = 4'd0;

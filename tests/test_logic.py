@@ -62,6 +62,33 @@ def test_case_counting(capsys):
     assert "missed: fails" in printed
 
 
+def test_listed_miss_counts_apart(capsys):
+    print("a listed case that misses, one that passes, and an unlisted miss")
+    bench = logic.Bench(logic.package_constants(), {"known": "the fix is later work", "mended": "fixed since"})
+    bench.case("known miss", [("holds", True), ("fails", False), ("fails too", False)], "figure 1", key="known")
+    bench.case("mended", [("holds", True)], "figure 2", key="mended")
+    bench.case("new miss", [("fails", False)], "figure 3", key="other")
+    printed = capsys.readouterr().out
+    assert bench.cases == 3 and bench.misses == 1 and bench.failures == 2
+    assert "case 1 known miss: LISTED MISS" in printed
+    assert "case 2 mended: PASS, but listed as a miss" in printed
+    assert "case 3 new miss: MISS" in printed
+    assert "logic_case_known: the fix is later work" in printed
+
+
+def test_listed_misses_read_from_the_pending_list(tmp_path):
+    print("pending list with two case keys among other rows")
+    pending = tmp_path / "pending"
+    pending.write_text("fuslo:spec:jitter    0.6 ps\n"
+                       "logic_case_supply_step_30mv   searches after a 23.4 MHz step\n"
+                       "  logic_case_other reason two\n"
+                       "review_w2 not built\n")
+    assert logic.listed_misses(pending) == {"supply_step_30mv": "searches after a 23.4 MHz step",
+                                            "other": "reason two"}
+    with pytest.raises(FileNotFoundError):
+        logic.listed_misses(tmp_path / "missing")
+
+
 @pytest.mark.parametrize("script, expected", [
     ("print('unknown_outputs = 0')", 0),
     ("print('checked outputs = 25'); print('unknown_outputs = 3')", 3),

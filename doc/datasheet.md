@@ -69,7 +69,7 @@ A register is written on the rising ref_clk edge with wr high and takes effect f
 | 5 | acquisition Ki | [3:0] ki | 3 | read, write |
 | 6 | middle Kp | [3:0] kp_major, [7:4] kp_minor | 0xF2 | read, write |
 | 7 | middle Ki | [3:0] ki | 6 | read, write |
-| 8 | tracking Kp | [3:0] kp_major, [7:4] kp_minor | 0xF5 | read, write |
+| 8 | tracking Kp | [3:0] kp_major, [7:4] kp_minor | 0x65 | read, write |
 | 9 | tracking Ki | [3:0] ki | 11 | read, write |
 | 10 | status | [2:0] state, [3] lock, [4] loss of lock seen, [5] cal_fail, [6] monitor flag, [7] monitor count valid | 0 | read; writing 1 to bit 4 clears it |
 | 11 | coarse | [4:0] present coarse code | 16 | read |

@@ -67,7 +67,7 @@ div_rst is high for 2 reference cycles before the sequencer enters acquire from 
 |---|---|---|---|
 | acquisition | 1 | 1/8 | until lock is detected, at most 1024 cycles |
 | middle | 1/4 | 1/64 | 256 cycles |
-| tracking | 1/32 | 1/2048 | while locked |
+| tracking | 3/64 | 1/2048 | while locked |
 
 ### Lock and loss of lock
 
