@@ -194,8 +194,7 @@ module sequencer
   // A supply step in track can move the DCO further than the fine bank reaches, and the relock
   // that follows would otherwise saturate the fine code until its acquire times out.
   assign handoff_ready = saturated && automatic_gears && phase != PHASE_MIDDLE && plan == PLAN_IDLE
-                         && (state == STATE_TRACK ? ratio_state == RATIO_MEASURED
-                                                  : coarse_state == RATIO_MEASURED);
+                         && ratio_state == RATIO_MEASURED && (state == STATE_TRACK || coarse_state != RATIO_NONE);
   assign handoff = handoff_ready && step_possible;
   assign coarse_handoff = handoff_ready && !step_possible && coarse_state == RATIO_MEASURED
                           && (high ? coarse != 5'd31 : coarse != 5'd0);
@@ -380,7 +379,10 @@ module sequencer
               plan_level_next = plan_up ? plan_level + plan_ratio : plan_level - plan_ratio;
               plan_inter_next = plan_up ? plan_inter - 3'd1 : plan_inter + 3'd1;
             end else begin
-              plan_fit_next = plan_level >= PLAN_LOW && plan_level <= PLAN_HIGH
+              // Measure only where the inter bank reaches the fine middle
+              // A plan cut short by the inter bank's end leaves the fine code near one end, and a
+              // real step larger than the nominal one then runs it out of range (ff).
+              plan_fit_next = !plan_short && plan_level >= PLAN_LOW && plan_level <= PLAN_HIGH
                               && (plan_up ? coarse != 5'd31 : coarse != 5'd0);
               plan_next = PLAN_APPLY;
             end
@@ -538,6 +540,12 @@ module sequencer
           inter_next = high ? inter + 3'd1 : inter - 3'd1;
           filter_load = 1'b1;
           filter_value = move(integrator, ratio, high);
+
+          // Move the coarse measurement's reference with the integrator
+          // A coarse step far from the nominal one runs the fine code to an end while it is
+          // measured (8.4 inter steps at ff_hot against 5.25), and the hand-off moves both alike.
+          if (coarse_state == RATIO_MEASURING)
+            plan_level_next = high ? plan_level - plan_ratio : plan_level + plan_ratio;
           phase_next = PHASE_PULL;
           gear_cycles_next = '0;
           ups_next = '0;
