@@ -248,6 +248,8 @@ The bus budgets were set at 40% of the period on each side of the combinational 
 
 **A nominal coarse step far from the real one cost a relock.** With the bench's narrow table (coarse 14, inter 2.1 and fine 0.3 MHz steps) the coarse step is 6.7 inter steps against the nominal 5.25, so the measurement's plan placed the fine code about 10 LSB off. In one of 8 divider phases the loop then lost lock 512 cycles after entering track and relocked, and lock from reset took 54.2 us against 36.1 us before the measurement was added (logic bench, cold-start case). The 6 LSB margin of the plan covers the dco bench's steps (5.3 to 5.6 inter steps a coarse step), and a longer middle gear after the coarse step would cover the narrow table as well.
 
+**The coarse step measurement ran the fine code out at ff and ff_hot.** The measurement at first lock moves the coarse code by one with a nominal step of 5.25 inter steps, but at the codes that hold 4.000 GHz a coarse step is 7.1 inter steps at ff and 8.4 at ff_hot, where the inter bank's seven steps span less than one coarse step. At ff the plan ran out of inter codes with the fine code at 22 and at ff_hot it left the fine code 17 LSB short, so the fine code saturated, acquire timed out twice at the same codes and the logic raised cal_fail. The model bench gave 120 us (no lock) at both corners, and its false-flag run could not hold lock (model bench at five corners on commit 59bfd01). The measurement is now made only where the plan reaches the fine middle within the inter bank, and inter hand-offs may act while it settles, each moving the measurement's reference with the integrator. The lock time from reset is then 35.7 us at ff and 53.0 us at ff_hot, where one divider phase hands off during the measurement (model bench on commit d6fc5fe).
+
 **The lock plot's rerun no longer gives the lock_time row.** At tt the model bench gave 38.76 us, worst at divider phase 4, while the lock plot's rerun from the tables that the bench prints gave 35.18 us at that phase and 37.74 us at worst (`model` bench at tt on the coarse hand-off change). Whether the coarse step measurement fits, and so whether lock takes its third pass (3.6 us at that phase), turns on the integrator's value within the printed tables' rounding. Printing the tables at full precision in the model bench is the fix, and it is not done, so the plot script stops on this run's row.
 
 ## Loop model
@@ -300,7 +302,7 @@ The bus budgets were set at 40% of the period on each side of the combinational 
 | ss_cold | 1.034, 1.170 | 0.912, 0.979, 1.079 | 0.624, 0.589 | 0.716 |
 | ff_hot | 1.490, 1.750 | 1.327, 1.287, 1.481 | 0.321, 0.298 | 0.477 |
 
-**A tracking Kp of 3/64 would hold the supply row at ss_cold.** The tracking gear resets to a Kp of 1/32 LSB, although design review row R10 gives 3/64. With 3/64 written through the tracking Kp register, the time-domain loop rebuilt from the ss_cold log of run ss_cold_1 gave a measured bandwidth of 1.425 MHz and a supply_jitter of 0.469 ps at its fitted gain, and the same loop rebuilt from run ff_hot_1 gave 1.865 MHz. The rebuilt loop at 1/32 read 0.885 MHz and 0.638 ps against the bench's 0.912 MHz and 0.624 ps, since it is rebuilt from rounded printed figures. On a quiet supply the linearised loop at 3/64 would reach 2.94 to 3.12 MHz across the five corners, close to the 3.2 MHz limit, and the gear is the logic's, so its reset value was not changed and the row stays open.
+**The tracking Kp is back at 3/64.** The tracking gear had reset to a Kp of 1/32 LSB since design review row V7, when the linearised bandwidth read about 2.9 MHz, although the architecture and row R10 give 3/64. With the bandwidth now measured on the time-domain loop, which reads 10 to 18% under the linearised figure, and the supply noise in the loop, 1/32 left supply_jitter at 0.624 ps at ss_cold. A loop rebuilt from the ss_cold and ff_hot logs with 3/64 written through the tracking Kp register gave 1.425 and 1.865 MHz and 0.469 ps at ss_cold, so the reset value is 3/64 again (`GAIN_TRACKING`, tracking register reset 0x65). The model bench on commit d6fc5fe then gave 1.95, 1.69, 2.02, 1.43 and 1.96 MHz and a supply_jitter of 0.335, 0.359, 0.331, 0.481 and 0.249 ps at tt, ss, ff, ss_cold and ff_hot (model, estimates from simulated sensitivities and device noise), every row met. On a quiet supply the linearised loop at 3/64 reaches 2.94 to 3.12 MHz across the five corners, inside the 3.2 MHz limit with little margin, and the time-domain loop would read lower. The 10 mV supply step in the logic bench then searched once after a lock drop, which the retune below settles ("Logic").
 
 **The loop's own noise buried the tones.** On a loop with linear tables and the supply noise, fourteen tones of 0.05 ps each on the reference read |H| from single runs of 65536 cycles with a scatter of several dB between fine eighths, and up to 15 dB at one tone, because the supply's walk puts most of the output noise near the tones. Each eighth now runs twice on the same seeds with the tones' sign flipped, and H is taken from the difference of the two runs, which cancels the noise that both runs share. Eight tones then read within about 1 dB between eighths from runs of 32768 cycles. The sixteen runs take about 18 s of CPU a corner, against 4 s for the eight tracking runs that they replace. The tones are kept small because they narrow the loop they measure: on a loop with linear tables, twice the amplitude lowered the fitted gain by 6% and half of it raised the gain by 2%.
 
