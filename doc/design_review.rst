@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it by reading and arithmetic: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Only faults shown by a failing case were kept. Rows R1 to R11 were fixed in the plan before any circuit was drawn, and no requirement was eased. Cases S1 to S4 came from a second reading of the plan and the specification. Rows V1 to V6 came from a review of the first transistor loop, which read the cells, the benches and the loop bench and ran short single-block decks at tt, ss and ff. Row V7 was found by the model at the fast corner. Row W8 came from a clean-clone CI run on a machine whose cores other runs shared. Rows W1, W3 and W9 came from a review of the built design, and rows X1 to X5 from a review of the supply plan. Where a fix or its test belongs to a part that is not built yet, the row says so and names its entry in ``signoff/pending``.
+Before design work the plan was checked against the requirements by working concrete cases through it by reading and arithmetic: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Only faults shown by a failing case were kept. Rows R1 to R11 were fixed in the plan before any circuit was drawn, and no requirement was eased. Cases S1 to S4 came from a second reading of the plan and the specification. Rows V1 to V6 came from a review of the first transistor loop, which read the cells, the benches and the loop bench and ran short single-block decks at tt, ss and ff. Row V7 was found by the model at the fast corner. Row W8 came from a clean-clone CI run on a machine whose cores other runs shared. Rows W1 to W7 and W9 came from a review of the built design, and rows X1 to X5 from a review of the supply plan. Where a fix or its test belongs to a part that is not built yet, the row says so and names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ Before design work the plan was checked against the requirements by working conc
      - high
      - A bank hand-off in tracking re-centres fine against one inter step of 4.4 to 11.7 LSB and leaves up to 6 LSB, which trips loss of lock.
      - The inter-to-fine ratio is measured once after first lock, each hand-off moves the integrator by it, and the acquisition and middle gears run again with loss of lock masked.
-     - Logic bench case 4, a drift ramp through three hand-offs with no loss of lock, closed around the model.
+     - Logic bench cases "temperature drift after calibration", "supply drift after calibration" and "drift across two coarse codes", ramps through 12 to 36 hand-offs with no search, closed around the model.
    * - R4
      - high
      - With the end coarse code 20 MHz short, acquire has no exit but lock, so neither lock nor cal_fail is ever asserted.
@@ -76,7 +76,7 @@ Before design work the plan was checked against the requirements by working conc
      - high
      - A 30 mV supply step in tracking moves the DCO by 0.6 LSB, bb_up stays one-sided for about 2270 cycles, loss of lock sends the logic back to coarse, and a second such step at the same coarse code latches cal_fail.
      - A one-sided count returns to the acquisition gear at the present codes before any search, and the loss history is cleared after a sustained lock.
-     - Logic bench case 5, steps of 0.1 and 0.6 LSB in tracking with no search and no cal_fail.
+     - The step was re-derived from the measured pushing (row W2): logic bench cases "10 mV supply steps" and "30 mV supply steps" (7.8 and 23.4 MHz), with no search, no cal_fail and no monitor flag.
    * - S3
      - high
      - Inverting bank drivers on every bank give the coarse varactors (gate on the tank, driven at source and drain) the opposite direction from the switched cells, so the coarse search would run to the wrong end.
@@ -137,6 +137,31 @@ Before design work the plan was checked against the requirements by working conc
      - Start-up at the cold crossing: a small-signal loop gain near 1.6 at ss, 1.14 V, -40 C, code (0, 0, 0).
      - Wider pair (100u/100u), coil and coarse bank resized to keep the range.
      - ``dco`` bench, rows ``startup_gain`` and ``startup_gain_crossings``: 2.15 at ss_cold, 3.05 at ss, 3.93 at tt, 5.10 and 5.17 at ff_hot and ff (clean-clone CI run of eb07a08, extracted core), against 1.66 at ss_cold on the first core.
+   * - W2
+     - high
+     - Temperature drift after calibration: 30.6 MHz at ss from -40 to 125 C, and 53 MHz from the supply over half its range, against about 12 MHz of intermediate and 8 MHz of fine reach. Past the intermediate bank's end the logic searched again, and the clock stepped across the range for about 23 us.
+     - The logic hands off between the coarse and intermediate banks in tracking as it does between the intermediate and fine banks. The coarse step is measured once after first lock where the intermediate bank reaches the fine middle, each coarse step moves the intermediate code by whole steps toward the fine middle with the remainder on the integrator, and the gears run again with loss of lock masked. A loss of lock in tracking retunes from a 256-cycle div8 count before it relocks, so a supply step needs no search.
+     - Logic bench (model with the logic): drifts of 64.5 MHz each way (43 MHz across temperature at ss, plus half), 140.4 MHz each way (780 MHz/V over 1.14 to 1.26 V, plus half), across two coarse codes, and supply steps of 10 and 30 mV at 780 MHz/V, each with no search, no cal_fail and no monitor flag; rows ``logic_failures`` and ``lock_time``.
+   * - W4
+     - medium
+     - The ten-cycle bench's model repeated the transistors' call inside their early/late bracket and took their measured frequency offset.
+     - The model takes only the model bench's bank tables, detector threshold and divider pull at the corner, starts in lock on its own tables, and the step is 40 ps, so every cycle is decided more than 22 ps from the threshold. The transistors' calls are printed beside the model's as a diagnostic.
+     - Row ``model_agreement`` (``cycles`` bench at tt, ss and ff).
+   * - W5
+     - medium
+     - The detector gain linearised for a Gaussian error read the bandwidth high, since the error at the detector is mostly the modulator's uniform residue.
+     - The bandwidth row is the -3 dB point of the time-domain loop's measured jitter transfer (ten tones on the reference edges, paired runs of opposite sign, fixed seeds, the supply noise in the loop, eight fine fractions), with the linearised figure printed beside it. The jitter budget takes the gain fitted to that transfer. The tracking Kp is back at the architecture's 3/64.
+     - Rows ``bandwidth``, ``jitter`` and ``supply_jitter`` (``model`` bench at five corners), and a test of the time-domain transfer against the linear loop at its fitted gain (``tests/test_loop.py``).
+   * - W6
+     - low
+     - The model bench took the intermediate and fine steps at the centre code, which runs at 4.108 GHz at ss and 3.815 GHz at ff.
+     - Both block measurements scale the two tables once to 4.000 GHz by the cube law (``Dco.at_frequency``), and every model row takes them.
+     - Rows ``bandwidth``, ``jitter`` and ``lock_time`` (``model`` bench), and a known-answer test of the scaling (``tests/test_model_dco.py``).
+   * - W7
+     - medium
+     - The DCO's phase noise at 1 MHz was 11 to 13 dB above the coil's own, and the model could not say why, nor carry flicker.
+     - The model bench takes .noise by device at 16 bias points of the cycle, weights each source by the impulse sensitivity, and adds each device's flicker upconverted by the ISF's mean. The PMOS pair gives about two thirds of the white part and its flicker a corner near 1 MHz.
+     - Row ``phase_noise`` (stretch, ``model`` bench at ss) and the printed phase noise by source at 100 kHz, 1 MHz and 10 MHz at every corner; the datasheet's phase-noise plot.
    * - W9
      - medium
      - Driver swing at the cold crossing: 210 mVppd against 300, because the bias current fell with temperature.
@@ -156,7 +181,7 @@ Before design work the plan was checked against the requirements by working conc
      - high
      - A step row needs a step response.
      - The pushing row is the settled change from plus and minus 30 mV, a stretch goal.
-     - Row ``supply_pushing`` (``dco`` bench). The logic bench's supply-step case is not built yet.
+     - Row ``supply_pushing`` (``dco`` bench), and the logic bench's 10 mV and 30 mV supply-step cases at the largest measured pushing (row W2).
    * - X4
      - high
      - A reference from the bias block is too noisy and too temperature-dependent for a regulator.
