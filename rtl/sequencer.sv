@@ -51,6 +51,13 @@ module sequencer
     PLAN_APPLY
   } plan_t;
 
+  typedef enum logic [1:0] {
+    RETUNE_IDLE,
+    RETUNE_MEASURE,
+    RETUNE_SCALE,
+    RETUNE_STEP
+  } retune_t;
+
   localparam logic [LEVEL_WIDTH-1:0] FINE_START = LEVEL_WIDTH'(START_FINE << FRACTION);
   localparam logic [LEVEL_WIDTH-1:0] FINE_MAX = LEVEL_WIDTH'(31 << FRACTION);
   localparam logic [LEVEL_WIDTH-1:0] RATIO_FIRST = LEVEL_WIDTH'(RATIO_NOMINAL << FRACTION);
@@ -100,6 +107,11 @@ module sequencer
   logic [2:0] timeout_inter, timeout_inter_next;
   logic [11:0] sustain_cycles, sustain_cycles_next;
   logic [2:0] monitor_windows, monitor_windows_next;
+  retune_t retune, retune_next;
+  logic signed [5:0] retune_error, retune_error_next;
+  logic signed [PLAN_WIDTH-1:0] retune_level, retune_level_next;
+  logic retune_coarse, retune_coarse_next;
+  logic signed [6:0] slip, slip_next;
   logic preset_mode_last;
   logic loss_seen_next;
   logic bb_up_last;
@@ -121,6 +133,10 @@ module sequencer
   logic [8:0] ups_total;
   logic [9:0] ups_twice;
   logic [11:0] lock_count_total, pair_count, pair_count_next;
+  logic retune_start, retune_window_end, retune_wide;
+  logic signed [14:0] retune_count;
+  logic signed [PLAN_WIDTH-1:0] retune_scale;
+  logic [LEVEL_WIDTH-1:0] retune_value;
 
   // Decode common conditions
   assign automatic_gears = gear_override == 2'd0;
@@ -222,9 +238,30 @@ module sequencer
   assign nominal_step = (PLAN_WIDTH + 3)'(((PLAN_WIDTH + 5)'(ratio) * (PLAN_WIDTH + 5)'(COARSE_QUARTERS)) >> 2);
   assign nominal_coarse = nominal_step > (PLAN_WIDTH + 3)'(COARSE_MAX) ? COARSE_MAX : COARSE_WIDTH'(nominal_step);
 
+  // Track the div8 phase slip in the tracking gear
+  // A locked loop keeps the slip within one count. A step the tracking gear can't follow
+  // slips while the bang-bang counts stay balanced, so only the div8 count sees it.
+  always_comb begin
+    slip_next = '0;
+    if (state == STATE_TRACK && !restart && phase == PHASE_TRACKING && !retune_start)
+      slip_next = slip + 7'(count_step) - 7'(COUNTS_PER_CYCLE);
+  end
+
+  // Retune from a div8 count in place of a search
+  // The codes move by the counted error in measured inter and coarse steps, and the loop
+  // relocks in the acquisition gear.
+  assign retune_start = state == STATE_TRACK && !restart && automatic_gears && !preset_mode
+                        && ratio_state == RATIO_MEASURED
+                        && (slip >= 7'(RETUNE_SLIP) || slip <= -7'(RETUNE_SLIP) || off_frequency);
+  assign retune_window_end = retune == RETUNE_MEASURE && cycles == 10'(SEARCH_SETTLE_CYCLES + RETUNE_WINDOW - 1);
+  assign retune_count = 15'(count_total) - 15'(COUNTS_PER_CYCLE * RETUNE_WINDOW);
+  assign retune_wide = retune_count > 15'(RETUNE_COUNT_MAX) || retune_count < -15'(RETUNE_COUNT_MAX);
+  assign retune_scale = plan_ratio + (plan_ratio >>> 3);
+  assign retune_value = retune_level < 0 ? '0 : retune_level > PLAN_TOP ? FINE_MAX : LEVEL_WIDTH'(retune_level);
+
   // Classify loss of lock
   assign loss_relock = state == STATE_TRACK && (one_sided || timeout);
-  assign loss_search = state == STATE_TRACK && (off_frequency || monitor_loss);
+  assign loss_search = state == STATE_TRACK && (off_frequency || monitor_loss) && !retune_start;
   assign repeat_loss = loss_valid && loss_coarse == coarse;
   assign repeat_timeout = timeout_valid && timeout_coarse == coarse && timeout_inter == inter;
 
@@ -295,6 +332,10 @@ module sequencer
     timeout_coarse_next = timeout_coarse;
     timeout_inter_next = timeout_inter;
     sustain_cycles_next = sustain_cycles;
+    retune_next = retune;
+    retune_error_next = retune_error;
+    retune_level_next = retune_level;
+    retune_coarse_next = retune_coarse;
     loss_seen_next = loss_seen && !clear_loss;
     filter_load = 1'b0;
     filter_freeze = 1'b0;
@@ -427,6 +468,69 @@ module sequencer
             ups_next = '0;
             good_windows_next = '0;
           end
+        end else if (retune != RETUNE_IDLE) begin
+          filter_freeze = 1'b1;
+          plan_next = PLAN_IDLE;
+          gear_cycles_next = '0;
+          case (retune)
+
+            // Count div8 with the codes held
+            RETUNE_MEASURE: begin
+              if (cycles < 10'(SEARCH_SETTLE_CYCLES))
+                count_sum_next = '0;
+              if (retune_window_end && retune_wide) begin
+                retune_next = RETUNE_IDLE;
+                state_next = STATE_STARTUP;
+                cycles_next = 10'(STARTUP_CYCLES - 1);
+              end else if (retune_window_end) begin
+                retune_error_next = 6'(retune_count);
+                retune_level_next = plan_integrator;
+                retune_next = RETUNE_SCALE;
+              end
+            end
+
+            // Scale the count to fine LSB, one count a cycle
+            RETUNE_SCALE: begin
+              if (retune_error > 0) begin
+                retune_level_next = retune_level - retune_scale;
+                retune_error_next = retune_error - 6'sd1;
+              end else if (retune_error < 0) begin
+                retune_level_next = retune_level + retune_scale;
+                retune_error_next = retune_error + 6'sd1;
+              end else begin
+                retune_next = RETUNE_STEP;
+              end
+            end
+
+            // Step inter toward the fine middle, and coarse once where inter runs out
+            default: begin
+              if (retune_level > PLAN_MIDDLE + plan_half && inter != 3'd7) begin
+                inter_next = inter + 3'd1;
+                retune_level_next = retune_level - plan_ratio;
+              end else if (retune_level < PLAN_MIDDLE - plan_half && inter != 3'd0) begin
+                inter_next = inter - 3'd1;
+                retune_level_next = retune_level + plan_ratio;
+              end else if (retune_level > PLAN_HIGH && coarse != 5'd31 && !retune_coarse
+                           && coarse_state == RATIO_MEASURED) begin
+                coarse_next = coarse + 5'd1;
+                retune_coarse_next = 1'b1;
+                retune_level_next = retune_level - plan_coarse;
+              end else if (retune_level < PLAN_LOW && coarse != 5'd0 && !retune_coarse
+                           && coarse_state == RATIO_MEASURED) begin
+                coarse_next = coarse - 5'd1;
+                retune_coarse_next = 1'b1;
+                retune_level_next = retune_level + plan_coarse;
+              end else begin
+                filter_load = 1'b1;
+                filter_value = retune_value;
+                retune_next = RETUNE_IDLE;
+                restart_next = 1'b1;
+                restart_cycles_next = '0;
+                saturated_cycles_next = '0;
+              end
+            end
+
+          endcase
         end else if (range_exhausted) begin
           state_next = STATE_CAL_FAIL;
         end else if (state == STATE_ACQUIRE && timeout) begin
@@ -440,6 +544,17 @@ module sequencer
             state_next = STATE_STARTUP;
             cycles_next = 10'(STARTUP_CYCLES - 1);
           end
+        end else if (retune_start) begin
+          state_next = STATE_ACQUIRE;
+          phase_next = PHASE_PULL;
+          retune_next = RETUNE_MEASURE;
+          retune_coarse_next = 1'b0;
+          cycles_next = '0;
+          count_sum_next = '0;
+          gear_cycles_next = '0;
+          plan_next = PLAN_IDLE;
+          sustain_cycles_next = '0;
+          loss_seen_next = 1'b1;
         end else if (loss_relock || loss_search) begin
           plan_next = PLAN_IDLE;
           sustain_cycles_next = '0;
@@ -564,6 +679,7 @@ module sequencer
       ratio_state_next = RATIO_NONE;
       coarse_state_next = RATIO_NONE;
       plan_next = PLAN_IDLE;
+      retune_next = RETUNE_IDLE;
       coarse_next = 5'(START_COARSE);
       inter_next = 3'(START_INTER);
       restart_next = 1'b0;
@@ -585,6 +701,7 @@ module sequencer
       restart_next = 1'b0;
       saturated_cycles_next = '0;
       plan_next = PLAN_IDLE;
+      retune_next = RETUNE_IDLE;
     end
 
     // Return to start-up while disabled
@@ -599,6 +716,7 @@ module sequencer
       ratio_state_next = RATIO_NONE;
       coarse_state_next = RATIO_NONE;
       plan_next = PLAN_IDLE;
+      retune_next = RETUNE_IDLE;
       loss_valid_next = 1'b0;
       timeout_valid_next = 1'b0;
       loss_seen_next = 1'b0;
@@ -654,6 +772,11 @@ module sequencer
       timeout_inter    <= '0;
       sustain_cycles   <= '0;
       monitor_windows  <= '0;
+      retune           <= RETUNE_IDLE;
+      retune_error     <= '0;
+      retune_level     <= '0;
+      retune_coarse    <= 1'b0;
+      slip             <= '0;
       preset_mode_last <= 1'b0;
       loss_seen        <= 1'b0;
       bb_up_last       <= 1'b0;
@@ -698,6 +821,11 @@ module sequencer
       timeout_inter    <= timeout_inter_next;
       sustain_cycles   <= sustain_cycles_next;
       monitor_windows  <= monitor_windows_next;
+      retune           <= retune_next;
+      retune_error     <= retune_error_next;
+      retune_level     <= retune_level_next;
+      retune_coarse    <= retune_coarse_next;
+      slip             <= slip_next;
       preset_mode_last <= preset_mode;
       loss_seen        <= loss_seen_next;
       bb_up_last       <= bb_up;
