@@ -252,7 +252,7 @@ module sequencer
   // relocks in the acquisition gear.
   assign retune_start = state == STATE_TRACK && !restart && automatic_gears && !preset_mode
                         && ratio_state == RATIO_MEASURED
-                        && (slip >= 7'(RETUNE_SLIP) || slip <= -7'(RETUNE_SLIP) || off_frequency);
+                        && (slip >= 7'(RETUNE_SLIP) || slip <= -7'(RETUNE_SLIP) || off_frequency || one_sided);
   assign retune_window_end = retune == RETUNE_MEASURE && cycles == 10'(SEARCH_SETTLE_CYCLES + RETUNE_WINDOW - 1);
   assign retune_count = 15'(count_total) - 15'(COUNTS_PER_CYCLE * RETUNE_WINDOW);
   assign retune_wide = retune_count > 15'(RETUNE_COUNT_MAX) || retune_count < -15'(RETUNE_COUNT_MAX);
@@ -260,7 +260,7 @@ module sequencer
   assign retune_value = retune_level < 0 ? '0 : retune_level > PLAN_TOP ? FINE_MAX : LEVEL_WIDTH'(retune_level);
 
   // Classify loss of lock
-  assign loss_relock = state == STATE_TRACK && (one_sided || timeout);
+  assign loss_relock = state == STATE_TRACK && (one_sided || timeout) && !retune_start;
   assign loss_search = state == STATE_TRACK && (off_frequency || monitor_loss) && !retune_start;
   assign repeat_loss = loss_valid && loss_coarse == coarse;
   assign repeat_timeout = timeout_valid && timeout_coarse == coarse && timeout_inter == inter;
@@ -502,7 +502,9 @@ module sequencer
               end
             end
 
-            // Step inter toward the fine middle, and coarse once where inter runs out
+            // Step inter toward the fine middle, and coarse once where the fine bank runs out
+            // A coarse step is taken only past the fine bank's ends, because the carries make it the
+            // least certain move, and the acquisition gear's hand-offs finish a level near an end.
             default: begin
               if (retune_level > PLAN_MIDDLE + plan_half && inter != 3'd7) begin
                 inter_next = inter + 3'd1;
@@ -510,12 +512,12 @@ module sequencer
               end else if (retune_level < PLAN_MIDDLE - plan_half && inter != 3'd0) begin
                 inter_next = inter - 3'd1;
                 retune_level_next = retune_level + plan_ratio;
-              end else if (retune_level > PLAN_HIGH && coarse != 5'd31 && !retune_coarse
+              end else if (retune_level > PLAN_TOP && coarse != 5'd31 && !retune_coarse
                            && coarse_state == RATIO_MEASURED) begin
                 coarse_next = coarse + 5'd1;
                 retune_coarse_next = 1'b1;
                 retune_level_next = retune_level - plan_coarse;
-              end else if (retune_level < PLAN_LOW && coarse != 5'd0 && !retune_coarse
+              end else if (retune_level < 0 && coarse != 5'd0 && !retune_coarse
                            && coarse_state == RATIO_MEASURED) begin
                 coarse_next = coarse - 5'd1;
                 retune_coarse_next = 1'b1;
