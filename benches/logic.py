@@ -80,7 +80,7 @@ def package_constants(path=PACKAGE):
     needed = ["STARTUP_CYCLES", "SEARCH_SETTLE_CYCLES", "COARSE_WINDOW", "INTER_WINDOW",
               "DIVIDER_RESET_CYCLES", "ACQUIRE_TIMEOUT", "FREQUENCY_WINDOW", "LOSS_WINDOW",
               "START_COARSE", "START_INTER", "START_FINE", "COARSE_SEARCH_INTER", "COARSE_SEARCH_FINE",
-              "COUNTS_PER_CYCLE", "MONITOR_SUBWINDOW", "MONITOR_SUBWINDOWS", "MONITOR_LIMIT"]
+              "COUNTS_PER_CYCLE", "FREQUENCY_LIMIT", "MONITOR_SUBWINDOW", "MONITOR_SUBWINDOWS", "MONITOR_LIMIT"]
     missing = [name for name in needed if name not in constants]
     if missing:
         raise ValueError(f"{path} lacks {', '.join(missing)}")
@@ -519,7 +519,9 @@ class Bench:
 
     def frequency_offset(self):
         constants = self.constants
-        bound_cycles = 2 * constants["FREQUENCY_WINDOW"] + constants["LOSS_WINDOW"]
+        # Allow twice the time the div8 slip takes to reach the frequency limit
+        slip_cycles = constants["FREQUENCY_LIMIT"] / (constants["COUNTS_PER_CYCLE"] * OFFSET_PERCENT / 100)
+        bound_cycles = math.ceil(2 * slip_cycles)
         checks, figures = [], []
         table = Dco.linear(TARGET_HZ, *NOMINAL)
         for sign in (1, -1):

@@ -26,14 +26,13 @@ package fuslo_pkg;
   localparam int FREQUENCY_WINDOW = 1024;
   localparam int FREQUENCY_LIMIT = 3;
 
-  // Retune after a frequency step in track
-  // One count of the 256-cycle window is 3.9 MHz, taken as 9/8 of an inter step.
-  localparam int RETUNE_SLIP = 3;
-  localparam int RETUNE_WINDOW = 256;
-  localparam int RETUNE_COUNT_MAX = 15;
-
   // Divider reset ahead of acquire
   localparam int DIVIDER_RESET_CYCLES = 2;
+
+  // Retune after a frequency step in track
+  // One count of the 256-cycle window is 3.9 MHz, taken as 9/8 of an inter step.
+  localparam int RETUNE_WINDOW = 256;
+  localparam int RETUNE_COUNT_MAX = 15;
 
   // Gear sequence
   localparam int ACQUIRE_TIMEOUT = 1024;

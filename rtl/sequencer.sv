@@ -252,7 +252,7 @@ module sequencer
   // relocks in the acquisition gear.
   assign retune_start = state == STATE_TRACK && !restart && automatic_gears && !preset_mode
                         && ratio_state == RATIO_MEASURED
-                        && (slip >= 7'(RETUNE_SLIP) || slip <= -7'(RETUNE_SLIP) || off_frequency || one_sided);
+                        && (slip >= 7'(FREQUENCY_LIMIT) || slip <= -7'(FREQUENCY_LIMIT) || off_frequency || one_sided);
   assign retune_window_end = retune == RETUNE_MEASURE && cycles == 10'(SEARCH_SETTLE_CYCLES + RETUNE_WINDOW - 1);
   assign retune_count = 15'(count_total) - 15'(COUNTS_PER_CYCLE * RETUNE_WINDOW);
   assign retune_wide = retune_count > 15'(RETUNE_COUNT_MAX) || retune_count < -15'(RETUNE_COUNT_MAX);
