@@ -434,14 +434,20 @@ STEP_CYCLE = 6000
 
 
 @pytest.mark.parametrize("step_mhz", [17.2, -17.2])
-def test_frequency_offset_in_track_searches(benches, step_mhz):
-    # A 0.43% offset leaves the bang-bang counts balanced, so only the div8 count sees it
+def test_frequency_offset_in_track_retunes(benches, step_mhz):
+    # A 0.43% offset leaves the bang-bang counts balanced, so only the div8 slip sees it
     report(f"{step_mhz:+.1f} MHz offset in track")
     figures = run_loop(benches, step_mhz=step_mhz, step_ns=STEP_NS, cycles=9000, noise_ps=0.5)
-    assert STEP_CYCLE < figures["loss_cycle"][0] <= STEP_CYCLE + 2 * 1024 + 256
-    causes = [line for line in figures["events"] if "loss of lock" in line]
-    assert causes and "frequency 1" in causes[0]
-    assert 1 in states_after(figures["events"], STEP_CYCLE)
+    slip_cycles = 3 / (4 * abs(step_mhz) / 4000)
+    assert STEP_CYCLE < figures["loss_cycle"][0] <= STEP_CYCLE + 2 * slip_cycles
+    causes = [line for line in figures["events"] if "retune" in line or "loss of lock" in line]
+    assert causes and "retune" in causes[0]
+    slip = int(causes[0].split("slip ")[1].split(",")[0])
+    assert abs(slip) >= 3 and (slip < 0) == (step_mhz < 0)
+    states = states_after(figures["events"], STEP_CYCLE)
+    assert 1 not in states and 2 not in states and states[-1] == 4
+    assert figures["cal_fail"][0] == 0
+    assert abs(figures["final_error_mhz"][0]) <= 1.0
 
 
 def test_step_in_track_relocks_without_search(benches):

@@ -209,6 +209,9 @@ module loop_bench;
         $display("cycle %0d loss of lock: one-sided %0d, frequency %0d, timeout %0d, repeated %0d",
                  cycle + 1, core.control.one_sided, core.control.off_frequency,
                  core.control.timeout, core.control.repeat_loss);
+      if (core.control.retune_start)
+        $display("cycle %0d retune: slip %0d, frequency %0d, one-sided %0d",
+                 cycle + 1, core.control.slip, core.control.off_frequency, core.control.one_sided);
     end
     $display("lock_cycle = %0d", lock_cycle);
     $display("loss_cycle = %0d", loss_cycle);
