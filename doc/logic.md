@@ -78,7 +78,7 @@ In track, loss of lock is declared on any of these:
 | cause | check | action |
 |---|---|---|
 | one-sided count | up and down counts of a 256-cycle window differ by more than 128 | retune, or relock at the present codes before the inter ratio is measured |
-| div8 slip | the div8 count summed over the tracking gear runs 3 or more from 4 a cycle | retune |
+| div8 slip | the div8 counts less 4 a cycle, summed from the start of the tracking gear, reach 3 either way | retune |
 | frequency | a 1024-cycle count of div8 differs from 4096 by 3 or more | retune, or search before the inter ratio is measured |
 | monitor flag | the frequency monitor's flag, once its four sub-windows all lie in track | search |
 | hand-off failed | the acquisition gear of a hand-off times out | relock at the present codes |
@@ -87,17 +87,17 @@ The one-sided count ignores the first 256-cycle window after the tracking gear s
 
 A relock returns to the acquisition gear at the present codes, with the integrator kept, after a divider reset. It searches only if that acquire times out.
 
+Every loss of lock sets status bit 4, and every one but a retune records the coarse code. A second loss at the same coarse code asserts cal_fail. After 4096 cycles in track without a loss, the loss and timeout history is cleared, so that an occasional supply step in a long track relocks instead of asserting cal_fail.
+
+The tracking gear's integrator moves at most 1/2048 LSB a cycle, so a one-sided count over 128 in 256 also fires when the DCO drifts faster than about half that rate (0.015 MHz/us at a 0.5 MHz fine step), or after a frequency step of about half an LSB or more. The loop then retunes.
+
 ### Retune
 
 A frequency step that the tracking gear can't follow, such as a 30 mV supply step at the pushing of the slow cold corner (23.4 MHz, 47 fine LSB), slips the phase by a fraction of a DCO cycle every reference cycle while the bang-bang counts stay balanced. The div8 slip, which is the sum of the div8 counts less 4 a cycle from the start of the tracking gear, sees it, and so does the one-sided count where the phase does not wrap (a 10 mV step). A locked loop keeps the slip within one count. At 3 counts the sequencer leaves track for acquire, lock falls and status bit 4 is set, and the loss is not recorded against the coarse code.
 
-The filter is then frozen, and div8 is counted over 256 cycles after the usual 4 settling cycles. One count off 1024 is 3.9 MHz, which is taken as 9/8 of the measured inter ratio in fine LSB. A count more than 15 off starts a search. Otherwise the integrator is moved by the scaled count, one count a cycle, and inter is stepped one a cycle toward the fine middle as in the coarse hand-off plan. Coarse steps once, by its measured step, only where the level still lies outside the fine bank with inter at its end, because a carry of the binary coarse bank makes it the least certain move. The codes and the integrator are loaded on one edge, and the loop relocks after a divider reset in the acquisition gear, where the hand-offs finish the remainder. A retune from a 30 mV step takes about 280 cycles from the slip to the relock, so the error stays well within the monitor's 20 counts.
+The filter is then frozen, and div8 is counted over 256 cycles after the usual 4 settling cycles. One count off 1024 is 3.9 MHz, which is taken as 9/8 of the measured inter ratio in fine LSB. A count more than 15 off starts a search. Otherwise the integrator is moved by the scaled count, one count a cycle, and inter is stepped one a cycle toward the fine middle as in the coarse hand-off plan. Coarse steps once, by its measured step, only where the level still lies outside the fine bank with inter at its end, because a carry of the binary coarse bank makes it the least certain move. Inter and coarse move one step a cycle while the filter stays frozen, the integrator is loaded with the remaining level on the last edge, and the loop relocks after a divider reset in the acquisition gear, where the hand-offs finish the remainder. A retune from a 30 mV step takes about 280 cycles from the slip to the relock, so the error gathers about 10 of the monitor's 20 counts.
 
 The retune is blocked in preset mode, while a gear override is set and until the inter ratio has been measured.
-
-Every loss of lock sets status bit 4 and records the coarse code. A second loss at the same coarse code asserts cal_fail. After 4096 cycles in track without a loss, the loss and timeout history is cleared, so that an occasional supply step in a long track relocks instead of asserting cal_fail.
-
-The tracking gear's integrator moves at most 1/2048 LSB a cycle, so a one-sided count over 128 in 256 also fires when the DCO drifts faster than about half that rate (0.015 MHz/us at a 0.5 MHz fine step), or after a frequency step of about half an LSB or more. The loop then retunes.
 
 ### Ratio measurement
 
