@@ -252,6 +252,8 @@ The bus budgets were set at 40% of the period on each side of the combinational 
 
 **A count-based retune holds a 30 mV supply step without a search.** A div8 slip of 3 counts since the start of the tracking gear, the 1024-cycle frequency check or the one-sided count now freezes the filter, counts div8 over 256 cycles, moves the integrator by the count at 9/8 of the measured inter ratio a count and steps inter (and coarse, past the fine bank's ends) toward the fine middle, then relocks after a divider reset in the acquisition gear. The 30 mV steps (+-23.4 MHz) then relock with one lock drop each, without a search or a monitor flag (logic bench, supply-step case, run logic_retune4, model). A trace of the same loops (run trace) shows the retune starting 96 and 144 cycles after the step and track again after 1136 and 1248 cycles. A first version that took the retune's coarse step within the plan's 6 LSB margin, and kept the one-sided loss on the relock at the present codes, left the +10 mV step searching, because that relock's coarse hand-off hunted between inter 3 and 4 until its acquire timed out (run logic_retune2). Sending the one-sided loss through the retune fixed it, at a cost of 2.5 us on the narrow table's cold start (53.7 to 56.2 us, run logic_retune3).
 
+**The retune's scaling misses setup at the slow corner.** The path from the measured inter ratio through the 9/8 scale and the level's add into retune_level misses setup by 0.32 ns at the slow Liberty corner with the 5% derate (flow bench at tt, run flow, routed logic), while hold (+0.099 ns) and routing (0 violations) are met. Registering the scaled ratio, which is constant once the ratio is measured, takes one adder off that path, and it is not done, so the setup slack row misses on this change.
+
 ## Loop model
 
 **Impulse-sensitivity run ended short of its last window.** The deck printed its stop time to five digits, so at some frequencies ngspice stopped a fraction of a femtosecond before the end of the window that checks the tank after the kicks. The model bench then stopped at tt under the fixed-MIM fault (centre 3.735 GHz) in the clean-clone CI run, and the fault was not counted as caught. The deck now runs one period past that window.
