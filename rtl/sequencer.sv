@@ -255,7 +255,6 @@ module sequencer
   assign retune_window_end = retune == RETUNE_MEASURE && cycles == 10'(SEARCH_SETTLE_CYCLES + RETUNE_WINDOW - 1);
   assign retune_count = 15'(count_total) - 15'(COUNTS_PER_CYCLE * RETUNE_WINDOW);
   assign retune_wide = retune_count > 15'(RETUNE_COUNT_MAX) || retune_count < -15'(RETUNE_COUNT_MAX);
-  assign retune_scale = plan_ratio + (plan_ratio >>> 3);
   assign retune_value = retune_level < 0 ? '0 : retune_level > PLAN_TOP ? FINE_MAX : LEVEL_WIDTH'(retune_level);
 
   // Classify loss of lock
@@ -785,6 +784,7 @@ module sequencer
       retune           <= RETUNE_IDLE;
       retune_error     <= '0;
       retune_level     <= '0;
+      retune_scale     <= '0;
       retune_coarse    <= 1'b0;
       slip             <= '0;
       preset_mode_last <= 1'b0;
@@ -834,6 +834,10 @@ module sequencer
       retune           <= retune_next;
       retune_error     <= retune_error_next;
       retune_level     <= retune_level_next;
+
+      // Keep the retune's count scale in a register
+      // The ratio holds still once measured, and the product missed setup at the slow corner.
+      retune_scale     <= plan_ratio + (plan_ratio >>> 3);
       retune_coarse    <= retune_coarse_next;
       slip             <= slip_next;
       preset_mode_last <= preset_mode;
