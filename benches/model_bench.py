@@ -1147,7 +1147,7 @@ def report(blocks, fitted, transfer, budget):
     print(f"inter_step_mhz = {dco.inter_step_hz / 1e6:.4f}")
     print(f"fine_step_mhz = {blocks['fine_step_hz'] / 1e6:.4f}")
     for name, table in (("coarse", dco.coarse_hz), ("inter", dco.inter_hz), ("fine", dco.fine_hz)):
-        print(f"{name} table MHz: " + " ".join(f"{value / 1e6:.4f}" for value in table))
+        print(f"{name} table MHz: " + " ".join(f"{value / 1e6:.6f}" for value in table))
     print(f"tank_amplitude_v = {blocks['amplitude_v']:.4f}")
     print(f"isf_kicks = {len(blocks['isf_phases'])}")
     print(f"isf_rms_rad_per_fc = {math.sqrt(np.mean(blocks['isf_sensitivity'] ** 2)) * 1e-15:.5f}")
