@@ -26,6 +26,9 @@ THRESHOLD_S = 11e-12
 NOISE_S = 1e-12
 STRETCH_DBC = -110.0
 OFFSET_PERCENT = 0.43
+# Twice the 174 cycles in which a 0.43% error slips the div8 count by the logic's 3-count limit. The
+# bound is stated here, not read from the package, so that a wider limit in the logic misses it.
+OFFSET_LOSS_CYCLES = 349
 LOCKED_RUN_US = 200.0
 GEAR_SEEDS = 20
 SWEEP_PHASES = 16
@@ -518,10 +521,7 @@ class Bench:
                   ", ".join(figures), key=f"supply_step_{size * 1e3:.0f}mv")
 
     def frequency_offset(self):
-        constants = self.constants
-        # Allow twice the time the div8 slip takes to reach the frequency limit
-        slip_cycles = constants["FREQUENCY_LIMIT"] / (constants["COUNTS_PER_CYCLE"] * OFFSET_PERCENT / 100)
-        bound_cycles = math.ceil(2 * slip_cycles)
+        bound_cycles = OFFSET_LOSS_CYCLES
         checks, figures = [], []
         table = Dco.linear(TARGET_HZ, *NOMINAL)
         for sign in (1, -1):
