@@ -109,7 +109,7 @@ The NMOS tail lifts the strong corners off the rails: at ff the running frequenc
 | range, GHz | 3.712 to 4.299 | 3.840 to 4.429 | 3.549 to 4.135 | 3.898 to 4.450 | 3.520 to 4.130 |
 | output swing, mVppd | 429 | 335 | 461 | 332 | 471 |
 
-The supply jitter at ss_cold stays open in `signoff/pending`. Its three attempts are above: the first core (0.677 ps at ss_cold in the model bench), a tracking Kp 1.5 times larger on the first core (0.55 ps at tt, with the quiet-supply bandwidth at 3.3 MHz, past its row), and the resized core over an rppd tail (0.544 ps at ss_cold with the 4.5u coarse unit, 0.564 ps with the 4.3u unit, whose code for 4.000 GHz at ss_cold pushes 780 against 770 MHz/V). A PMOS tail as well was measured in the scratch decks only (-725 MHz/V at ss_cold), which would leave about 0.52 ps if the supply jitter scales with the pushing.
+The supply jitter at ss_cold stayed open through three attempts: the first core (0.677 ps at ss_cold in the model bench), a tracking Kp 1.5 times larger on the first core (0.55 ps at tt, with the quiet-supply bandwidth at 3.3 MHz, past its row), and the resized core over an rppd tail (0.544 ps at ss_cold with the 4.5u coarse unit, 0.564 ps with the 4.3u unit, whose code for 4.000 GHz at ss_cold pushes 780 against 770 MHz/V). A PMOS tail as well was measured in the scratch decks only (-725 MHz/V at ss_cold), which would leave about 0.52 ps if the supply jitter scales with the pushing. The row was met once the bandwidth came from the time-domain loop's measured transfer and the tracking Kp went back to 3/64 (0.481 ps at ss_cold, "Loop model", "The tracking Kp is back at 3/64").
 
 ## Drawn core
 
