@@ -51,11 +51,12 @@ module sequencer
     PLAN_APPLY
   } plan_t;
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     RETUNE_IDLE,
     RETUNE_MEASURE,
     RETUNE_SCALE,
-    RETUNE_STEP
+    RETUNE_STEP,
+    RETUNE_LOAD
   } retune_t;
 
   localparam logic [LEVEL_WIDTH-1:0] FINE_START = LEVEL_WIDTH'(START_FINE << FRACTION);
@@ -506,7 +507,7 @@ module sequencer
             // Step inter toward the fine middle, and coarse once where the fine bank runs out
             // A coarse step is taken only past the fine bank's ends, because the carries make it the
             // least certain move, and the acquisition gear's hand-offs finish a level near an end.
-            default: begin
+            RETUNE_STEP: begin
               if (retune_level > PLAN_MIDDLE + plan_half && inter != 3'd7) begin
                 inter_next = inter + 3'd1;
                 retune_level_next = retune_level - plan_ratio;
@@ -524,15 +525,23 @@ module sequencer
                 retune_coarse_next = 1'b1;
                 retune_level_next = retune_level + plan_coarse;
               end else begin
-                filter_load = 1'b1;
-                filter_value = retune_value;
-                retune_next = RETUNE_IDLE;
-                restart_next = 1'b1;
-                restart_cycles_next = '0;
-                saturated_cycles_next = '0;
+                retune_next = RETUNE_LOAD;
               end
             end
 
+            // Load the level one edge after the last step
+            // The step compares against the measured ratio, and a load that followed them on the
+            // same edge missed setup into the modulator at the slow corner.
+            RETUNE_LOAD: begin
+              filter_load = 1'b1;
+              filter_value = retune_value;
+              retune_next = RETUNE_IDLE;
+              restart_next = 1'b1;
+              restart_cycles_next = '0;
+              saturated_cycles_next = '0;
+            end
+
+            default: ;
           endcase
         end else if (range_exhausted) begin
           state_next = STATE_CAL_FAIL;
