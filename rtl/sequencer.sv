@@ -55,6 +55,7 @@ module sequencer
     RETUNE_IDLE,
     RETUNE_MEASURE,
     RETUNE_SCALE,
+    RETUNE_JUDGE,
     RETUNE_STEP,
     RETUNE_LOAD
   } retune_t;
@@ -136,7 +137,8 @@ module sequencer
   logic [11:0] lock_count_total, pair_count, pair_count_next;
   logic retune_start, retune_window_end, retune_wide;
   logic signed [14:0] retune_count;
-  logic signed [PLAN_WIDTH-1:0] retune_scale;
+  logic signed [PLAN_WIDTH-1:0] retune_scale, retune_upper, retune_lower;
+  logic [3:0] retune_moves, retune_moves_next;
   logic [LEVEL_WIDTH-1:0] retune_value;
 
   // Decode common conditions
@@ -334,6 +336,7 @@ module sequencer
     retune_next = retune;
     retune_error_next = retune_error;
     retune_level_next = retune_level;
+    retune_moves_next = retune_moves;
     retune_coarse_next = retune_coarse;
     loss_seen_next = loss_seen && !clear_loss;
     filter_load = 1'b0;
@@ -500,27 +503,38 @@ module sequencer
                 retune_level_next = retune_level + retune_scale;
                 retune_error_next = retune_error + 6'sd1;
               end else begin
-                retune_next = RETUNE_STEP;
+                retune_next = RETUNE_JUDGE;
               end
+            end
+
+            // Judge the next step against the level, one edge ahead of the step
+            // The compares and the adds of one step missed setup at the slow corner on one edge.
+            RETUNE_JUDGE: begin
+              retune_moves_next = {
+                retune_level > retune_upper && inter != 3'd7,
+                retune_level < retune_lower && inter != 3'd0,
+                retune_level > PLAN_TOP && coarse != 5'd31 && !retune_coarse && coarse_state == RATIO_MEASURED,
+                retune_level < 0 && coarse != 5'd0 && !retune_coarse && coarse_state == RATIO_MEASURED
+              };
+              retune_next = RETUNE_STEP;
             end
 
             // Step inter toward the fine middle, and coarse once where the fine bank runs out
             // A coarse step is taken only past the fine bank's ends, because the carries make it the
             // least certain move, and the acquisition gear's hand-offs finish a level near an end.
             RETUNE_STEP: begin
-              if (retune_level > PLAN_MIDDLE + plan_half && inter != 3'd7) begin
+              retune_next = RETUNE_JUDGE;
+              if (retune_moves[3]) begin
                 inter_next = inter + 3'd1;
                 retune_level_next = retune_level - plan_ratio;
-              end else if (retune_level < PLAN_MIDDLE - plan_half && inter != 3'd0) begin
+              end else if (retune_moves[2]) begin
                 inter_next = inter - 3'd1;
                 retune_level_next = retune_level + plan_ratio;
-              end else if (retune_level > PLAN_TOP && coarse != 5'd31 && !retune_coarse
-                           && coarse_state == RATIO_MEASURED) begin
+              end else if (retune_moves[1]) begin
                 coarse_next = coarse + 5'd1;
                 retune_coarse_next = 1'b1;
                 retune_level_next = retune_level - plan_coarse;
-              end else if (retune_level < 0 && coarse != 5'd0 && !retune_coarse
-                           && coarse_state == RATIO_MEASURED) begin
+              end else if (retune_moves[0]) begin
                 coarse_next = coarse - 5'd1;
                 retune_coarse_next = 1'b1;
                 retune_level_next = retune_level + plan_coarse;
@@ -794,6 +808,9 @@ module sequencer
       retune_error     <= '0;
       retune_level     <= '0;
       retune_scale     <= '0;
+      retune_upper     <= '0;
+      retune_lower     <= '0;
+      retune_moves     <= '0;
       retune_coarse    <= 1'b0;
       slip             <= '0;
       preset_mode_last <= 1'b0;
@@ -844,9 +861,13 @@ module sequencer
       retune_error     <= retune_error_next;
       retune_level     <= retune_level_next;
 
-      // Keep the retune's count scale in a register
-      // The ratio holds still once measured, and the product missed setup at the slow corner.
+      // Keep the retune's scale and bounds in registers
+      // They follow the ratio, which holds still once measured, and their adders missed setup at
+      // the slow corner.
       retune_scale     <= plan_ratio + (plan_ratio >>> 3);
+      retune_upper     <= PLAN_MIDDLE + plan_half;
+      retune_lower     <= PLAN_MIDDLE - plan_half;
+      retune_moves     <= retune_moves_next;
       retune_coarse    <= retune_coarse_next;
       slip             <= slip_next;
       preset_mode_last <= preset_mode;
