@@ -95,7 +95,7 @@ The tracking gear's integrator moves at most 1/2048 LSB a cycle, so a one-sided 
 
 A frequency step that the tracking gear can't follow, such as a 30 mV supply step at the pushing of the slow cold corner (23.4 MHz, 47 fine LSB), slips the phase by a fraction of a DCO cycle every reference cycle while the bang-bang counts stay balanced. The div8 slip, which is the sum of the div8 counts less 4 a cycle from the start of the tracking gear, sees it, and so does the one-sided count where the phase does not wrap (a 10 mV step). A locked loop keeps the slip within one count. At 3 counts the sequencer leaves track for acquire, lock falls and status bit 4 is set, and the loss is not recorded against the coarse code.
 
-The filter is then frozen, and div8 is counted over 256 cycles after the usual 4 settling cycles. One count off 1024 is 3.9 MHz, which is taken as 9/8 of the measured inter ratio in fine LSB. A count more than 15 off starts a search. Otherwise the integrator is moved by the scaled count, one count a cycle, and inter is stepped one a cycle toward the fine middle as in the coarse hand-off plan. Coarse steps once, by its measured step, only where the level still lies outside the fine bank with inter at its end, because a carry of the binary coarse bank makes it the least certain move. Inter and coarse move one step a cycle while the filter stays frozen, the integrator is loaded with the remaining level on the last edge, and the loop relocks after a divider reset in the acquisition gear, where the hand-offs finish the remainder. A retune from a 30 mV step takes about 280 cycles from the slip to the relock, so the error gathers about 10 of the monitor's 20 counts.
+The filter is then frozen, and div8 is counted over 256 cycles after the usual 4 settling cycles. One count off 1024 is 3.9 MHz, which is taken as 9/8 of the measured inter ratio in fine LSB. A count more than 15 off starts a search. Otherwise the integrator is moved by the scaled count, one count a cycle, and inter is stepped toward the fine middle as in the coarse hand-off plan, one step every second cycle, since each step is judged on the edge before it. Coarse steps once, by its measured step, only where the level still lies outside the fine bank with inter at its end, because a carry of the binary coarse bank makes it the least certain move. The filter stays frozen while inter and coarse move, the integrator is loaded with the remaining level on the edge after the last step, and the loop relocks after a divider reset in the acquisition gear, where the hand-offs finish the remainder. A retune from a 30 mV step takes about 280 cycles from the slip to the relock, so the error gathers about 10 of the monitor's 20 counts.
 
 The retune is blocked in preset mode, while a gear override is set and until the inter ratio has been measured.
 
