@@ -49,8 +49,11 @@ def run(bb_up, load, hold, gear, preset, freeze=None):
     integrator = INTEGRATOR_RESET
     residue = 0
 
+    # A gear change acts one edge later
+    previous = "acquisition"
     for n in range(cycles):
-        kp, ki = gains(gear[n])
+        kp, ki = gains(previous)
+        previous = gear[n]
         sign = 1 if bb_up[n] else -1
 
         # Integrate, preset or freeze

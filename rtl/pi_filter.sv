@@ -46,8 +46,8 @@ module pi_filter
   logic [LEVEL_WIDTH-1:0] up_integrator, down_integrator;
 
   // Register each gear's steps
-  // A gain write then acts one edge later, and the shifts and their adders stay off the path
-  // from the integrator to the code. A gear change acts at once.
+  // A gain write then acts two edges later, and the shifts and their adders stay off the path
+  // from the integrator to the code.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       acquisition_steps <= steps_of(GAIN_ACQUISITION);
@@ -61,13 +61,19 @@ module pi_filter
   end
 
   // Select gear steps
-  always_comb begin
-    case (gear)
-      GEAR_MIDDLE:   steps = middle_steps;
-      GEAR_TRACKING: steps = tracking_steps;
-      default:       steps = acquisition_steps;
-    endcase
+  // The selection is registered, so a gear change acts one edge later and the gear select stays
+  // off the path from the integrator to the code, which missed setup at the slow corner.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      steps <= steps_of(GAIN_ACQUISITION);
+    else
+      case (gear)
+        GEAR_MIDDLE:   steps <= middle_steps;
+        GEAR_TRACKING: steps <= tracking_steps;
+        default:       steps <= acquisition_steps;
+      endcase
   end
+
   assign ki = steps.ki;
   assign step = steps.both;
 
