@@ -254,7 +254,7 @@ The bus budgets were set at 40% of the period on each side of the combinational 
 
 **A count-based retune holds a 30 mV supply step without a search.** A div8 slip of 3 counts since the start of the tracking gear, the 1024-cycle frequency check or the one-sided count now freezes the filter, counts div8 over 256 cycles, moves the integrator by the count at 9/8 of the measured inter ratio a count and steps inter (and coarse, past the fine bank's ends) toward the fine middle, then relocks after a divider reset in the acquisition gear. The 30 mV steps (+-23.4 MHz) then relock with one lock drop each, without a search or a monitor flag (logic bench, supply-step case, run logic_retune4, model). A trace of the same loops (run trace) shows the retune starting 96 and 144 cycles after the step and track again after 1136 and 1248 cycles. A first version that took the retune's coarse step within the plan's 6 LSB margin, and kept the one-sided loss on the relock at the present codes, left the +10 mV step searching, because that relock's coarse hand-off hunted between inter 3 and 4 until its acquire timed out (run logic_retune2). Sending the one-sided loss through the retune fixed it, at a cost of 2.5 us on the narrow table's cold start (53.7 to 56.2 us, run logic_retune3).
 
-**The retune missed setup at the slow corner.** The path from the measured inter ratio through the 9/8 scale and the level's add into retune_level missed setup by 0.32 ns at the slow Liberty corner with the 5% derate (flow bench, routed logic), while hold (+0.099 ns) and routing (0 violations) were met. The scaled ratio is now a register, since the ratio holds still once measured. The next run missed by 0.08 ns on the path from the ratio through the last code step's compares into the filter's load and the modulator's residue, so the level is now loaded one edge after the last step, with the filter still frozen. After global routing the following build still missed by about 0.8 ns with the flow's 0.1 ns repair margin, on the compares and adds of one code step into retune_level, so each step is now judged on the edge before it against bounds held in registers, and the steps take two edges each.
+**The retune missed setup at the slow corner.** The path from the measured inter ratio through the 9/8 scale and the level's add into retune_level missed setup by 0.32 ns at the slow Liberty corner with the 5% derate (flow bench, routed logic), while hold (+0.099 ns) and routing (0 violations) were met. The scaled ratio is now a register, since the ratio holds still once measured. The next run missed by 0.08 ns on the path from the ratio through the last code step's compares into the filter's load and the modulator's residue, so the level is now loaded one edge after the last step, with the filter still frozen. After global routing the following build still missed by about 0.8 ns with the flow's 0.1 ns repair margin, on the compares and adds of one code step into retune_level, so each step is now judged on the edge before it against bounds held in registers, and the steps take two edges each. The build after that still estimated -0.69 ns after global routing, on the path from the gear override through the filter's step select and the integrator's adders, so the filter now registers its selected steps, and a gear change acts one edge later in the logic and in model/filter.py.
 
 **A bound read from the package let the planted fault pass.** The 0.43% offset case took its loss-of-lock bound from the logic's own frequency limit, so with the planted monitor-limit fault (a limit of 20 counts in place of 3) the bound grew with the bug and the case passed at 8.9 and 9.3 us. The fault was still caught, by the 30 mV supply-step case's monitor flag (logic bench on the patched logic). The bound is now stated in the bench, 349 cycles, twice the time in which a 0.43% error slips the div8 count by 3.
 
