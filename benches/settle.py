@@ -33,10 +33,11 @@ DIVIDER_STEP = 5e-12
 
 # Loop run
 # The presets are written from edge FIRST_WRITE on, held, and released with the automatic gears.
-# Acquisition, middle, the ratio step, acquisition and middle again take at least 768 cycles.
+# Acquisition, middle, the ratio step, acquisition and middle again take at least 768 cycles, and
+# the coarse step's measurement adds another round of the same gears.
 PHASE_ERROR = -25e-12
 HOLD_CYCLES = 3
-RUN_CYCLES = 840
+RUN_CYCLES = 1500
 LAST_CYCLES = 32
 LOOP_STEPS = (100e-12, 90e-12)
 STAGES = 5

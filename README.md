@@ -19,7 +19,7 @@ ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
 
 ## Results
 
-The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner, with the logic itself (Verilated) in the loop. Jitter, supply jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise, the supply's measured pushing) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by the clean-clone CI run of commit eb07a08 with an empty HOME (8 cores), `signoff run signoff/fuslo.toml`. Only this README, the datasheet, the plots, the design notes, the design review and the pending list changed after it.
+The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner, with the logic itself (Verilated) in the loop. Jitter, supply jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise, the supply's measured pushing) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by the clean-clone CI run of commit @@commit@@ with an empty HOME (8 cores), `signoff run signoff/fuslo.toml`. Only this README, the datasheet, the plots, the design notes, the design review and the pending list changed after it.
 
 The rows run at five corners: tt, ss (1.14 V, 125 C), ff (1.26 V, -40 C), and the crossings ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 125 C). Rows with fewer corners say so in the limit column; "(printed)" marks a figure that the bench printed at a corner where its row does not run.
 
@@ -56,9 +56,9 @@ The rows run at five corners: tt, ss (1.14 V, 125 C), ff (1.26 V, -40 C), and th
 | flow_hold_slack (ns) | 0 at least | +0.095 (fast) |  |  |  |  | flow | routed logic |
 | flow_violations | 0 | 0 |  |  |  |  | flow | routed logic |
 
-Every row holds at every corner where it runs except supply_jitter at ss_cold (0.564 ps against 0.5), which stands in `signoff/pending` with its three recorded attempts, and the stretch goal supply_pushing, which no attempt reached (design notes, "Start-up and supply pushing"). The first core started with a gain of 1.66 at ss_cold and pushed -682 to -1269 MHz/V; the resized core (a 100u/100u pair over a 43 ohm rppd tail, no fixed MIMs, a 4.3u coarse unit and a 2.75 nH coil) starts with 2.15 there and pushes -474 to -780 MHz/V. The supply noise is about ten times the core's own frequency noise at 100 uV rms, so it narrows the bang-bang loop from about 2.0 MHz on a quiet supply to 1.2 to 1.3 MHz and sets most of the jitter. The duty cycle's worst sample at ss_cold is 48.00%, on its limit. Outside CI, the dco bench at the three other crossings of the ranges met every range and start-up row on the resized core, and the divider's void run at 5 GHz and ss_cold stays open (design notes, "Crossings").
+Every row of the specification holds at every corner where it runs. Four rows added for the die-to-die link and the power budget stay open in `signoff/pending`, each with its figure: analog_power (@@power_tt@@ mW against 10), logic_power (@@logic_power_tt@@ mW against 1.5), duty_cycle_link (@@duty_cycle_min5@@ to @@duty_cycle_max5@@% over the samples against 48.75 to 51.25) and the stretch goal supply_pushing, which no attempt reached (design notes, "Start-up and supply pushing"). The bandwidth row is the -3 dB point of the time-domain loop's measured jitter transfer, with the supply noise in the loop, and the jitter budget takes the gain fitted to it. With the tracking Kp at the architecture's 3/64 the loop runs at @@bandwidth_min5@@ to @@bandwidth_max5@@ MHz, and the supply adds @@supply_jitter_max5@@ ps at worst (ss_cold). The ten-cycle model takes only the model bench's figures at its corner and follows a 40 ps step within @@model_agreement_max3@@% of the step. The phase noise is taken by device and now carries flicker: the PMOS pair gives about two thirds of the white part and its flicker a corner near 1 MHz. After calibration the loop follows drifts of temperature and supply across several coarse codes by hand-offs between the banks, and a 30 mV supply step by a retune from a div8 count, with no search (logic bench). Outside CI, the dco bench at the three other crossings of the ranges met every range and start-up row, and the divider's void run at 5 GHz and ss_cold stays open (design notes, "Crossings").
 
-The whole transistor loop at tt runs on the extracted core with the logic through d_cosim. It starts from presets that a short open-loop run of the same deck chooses, with the divider aimed at the reference edge about 15 ps early of the detector's threshold, settles within about 22 cycles into a limit cycle of 7 to 8 cycles, and its last 32 of 62 cycles span 5.91 ps at 11.22 mW on the resized core. The settling run and the ten-cycle run stand in for it at ss and ff.
+The whole transistor loop at tt runs on the extracted core with the logic through d_cosim. It starts from presets that a short open-loop run of the same deck chooses, with the divider aimed at the reference edge about 15 ps early of the detector's threshold, settles within about 22 cycles into a limit cycle of 7 to 8 cycles, and its last 32 of 62 cycles span @@lock_typical_tt@@ ps at @@power_tt@@ mW on the resized core. The settling run and the ten-cycle run stand in for it at ss and ff.
 
 The clean-clone CI run of eb07a08 took 78 minutes (4675 s) on 8 cores: build and tests 87 s, the drawn core's sign-off 118 s beside the whole IP's, whose rows took 30 minutes (1780 s) with the loop bench and the flow started first, and its five planted faults 47 minutes (2808 s), most of it the coil fault's model runs. It ended SIGNOFF OPEN with its one failure, supply_jitter at ss_cold, on the pending list, and the drawn core's sign-off ended SIGNOFF PASS. All five planted faults were caught: logic_monitor_limit by logic_failures, driver_bias_divider by output_swing at ss_cold (18.7 mVppd), tank_line_width by fine_step at ff (0.830 MHz), pair_tail_length by startup_gain (2.12 at tt, and a void run at ss, where the weakened core gave 1.64) and coil_inductance by lock_time at ff (120 us).
 
@@ -105,10 +105,10 @@ At tt (1.20 V, 25 C), locked at 4.000 GHz:
 | divider | 0.13 | `divider` bench at 4 GHz |
 | reference buffer | 0.03 | `refbuf` bench |
 | detector | 0.03 | `bbpd` bench |
-| every analog block, locked | 11.22 | `loop` bench, extracted core, other blocks schematic |
-| logic | 5.87 (slow) to 9.05 (fast) | `flow` bench, OpenSTA estimate at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a locked loop's activity |
+| every analog block, locked | @@power_tt@@ | `loop` bench, extracted core, other blocks schematic |
+| logic | @@logic_power_tt@@ (the higher of the slow and fast corners) | `flow` bench, OpenSTA estimate at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a locked loop's activity |
 
-The DCO core, buffer, driver and bias figures come from the `dco` and `driver` benches at tt in the clean-clone CI run of eb07a08, and the divider, reference buffer and detector figures from an earlier `signoff sim signoff/fuslo.toml divider refbuf bbpd --corner tt` (those blocks have not changed since); together they make 11.22 mW, the loop's own figure. The flow estimates the logic at its slow and fast Liberty corners only, with bb_up changing on half the reference edges and the bus still. That is far above the 0.5 mW that the architecture allowed the logic, because about 460 flip-flops and their clock tree run on every edge without clock gating (design notes, "Logic"). With the logic, the IP stays under the specification's 50 mW.
+The DCO core, buffer, driver and bias figures come from the `dco` and `driver` benches at tt in the clean-clone CI run of eb07a08, and the divider, reference buffer and detector figures from an earlier `signoff sim signoff/fuslo.toml divider refbuf bbpd --corner tt` (those blocks have not changed since); together they make 11.22 mW, and the loop bench measured @@power_tt@@ mW. The flow estimates the logic at its slow and fast Liberty corners only, with bb_up changing on half the reference edges and the bus still. That is far above the 1.5 mW of the logic_power row, which stays open, because its flip-flops and their clock tree run on every edge without clock gating (design notes, "Logic"). With the logic, the IP stays under the specification's 50 mW.
 
 ## Drawn core
 

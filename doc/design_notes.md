@@ -30,6 +30,8 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **The detector pulls the divider edge, and the model missed the agreement row at ss on the resized core.** In the clean-clone CI run of 5f0b42c the ten-cycle run at ss gave 22.75% of its 7.57 ps step against 20% at most (met at tt and ff). The model followed the transistors within 0.1 ps for two cycles and then fell behind by about 0.3 ps a cycle, 1.7 ps at cycle 7. It was not the tables: over those cycles the tank ran 0.48 MHz a fine code (per-period frequency of the same run), as a held-code run of the same corner gave at coarse 10 (0.473 to 0.491 MHz a code from 13 to 19, scratch deck of the model bench's oscillator), against 0.465 MHz in the model's scaled table. The divider was: its edge after the tank's rising crossing grew from 236.85 to 238.09 ps between cycles 3 and 7, while its error rose from 13 to 20 ps, and stayed there once the error stopped moving. The model bench's refine pass shows the same thing with an ideal divider clock: the divider's delay from its clock rise is 164.04 ps at 2.6 ps of error, 164.47 ps at 13 ps, 165.07 ps at 18 ps and 167.15 ps at 38 ps, so near the threshold the detector's input stage, which loads the divider's outputs while they rise, moves the edge by about 0.14 ps a ps of error. The model bench now measures that pull from its refine pass (the divider's delay from its clock rise at each error, relative to the delay at the threshold) and the ten-cycle model applies it: the DCO moves the unpulled edge and the detector sees it pulled (`DividerPull` in the model). The ten-cycle runs then gave 6.21%, 9.11% and 3.41% at tt, ss and ff (`cycles` bench, one run a corner, on the work tree of this change), with the same transistor runs as before at ss. The model bench's lock, jitter and bandwidth runs do not take the pull yet; its slope of about 1.14 near the threshold would raise the detector's gain by as much.
 
+**The settling run ended before the coarse step's measurement.** The settling run released the loop from its presets for 840 reference cycles, enough for the acquisition and middle gears, the inter ratio's step and both gears again. The coarse step's measurement adds one more round of those gears, so at tt and ss the loop had not reached the tracking gear when the run ended, and lock_corners gave its failing 999 ps there (settle bench in a clean-clone CI rehearsal of commit 26465c1, lock at 6.26 us at ff only). The run now lasts 1500 cycles.
+
 ## DCO
 
 **Intermediate switch never turned on.** One NMOS switch between the two MIM plates had no DC path at its source and drain, which floated up through junction rectification. The bank moved only 3.6 MHz over codes 0 to 7, and code 0 read above code 1. Each side now has its own switch to ground, so the plate is held at 0 V while the switch is on.
