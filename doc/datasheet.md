@@ -49,7 +49,7 @@ Release rst_n with the reference running. The logic starts by itself, because en
 | acquire | acquisition gear until lock is detected, middle gear, then one measurement each of the intermediate and the coarse step in fine LSB | 1220 cycles (9.8 us) at the least |
 | track | tracking gear, lock high | while locked |
 
-One cycle is 8 ns. Lock from reset took @@lock_time_min5@@ to @@lock_time_max5@@ us, worst of 8 divider phases at each corner, over the five corners (model, `model` bench, clean-clone CI run of @@commit@@). Once locked, the loop hands the fine code over to the intermediate bank when the fine code runs to either end, and the intermediate code over to the coarse bank when both run to the same end, so a drift of temperature or supply after calibration does not drop lock and never starts a search. If lock is lost in track, the logic holds the codes, counts div8 over 256 cycles, moves the intermediate and coarse codes by the count and relocks in the acquisition gear, so a supply step of 30 mV at the largest measured pushing (23.4 MHz) drops lock once and starts no search. It searches again only when the count is more than 15 off (about 59 MHz) or a relock fails. cal_fail is asserted when the range is exhausted or the same failure repeats at the same codes, and the codes are then held until you clear enable or reset the block.
+One cycle is 8 ns. Lock from reset took 35.2 to 43.2 us, worst of 8 divider phases at each corner, over the five corners (model, `model` bench, clean-clone CI run of 26465c1). Once locked, the loop hands the fine code over to the intermediate bank when the fine code runs to either end, and the intermediate code over to the coarse bank when both run to the same end, so a drift of temperature or supply after calibration does not drop lock and never starts a search. If lock is lost in track, the logic holds the codes, counts div8 over 256 cycles, moves the intermediate and coarse codes by the count and relocks in the acquisition gear, so a supply step of 30 mV at the largest measured pushing (23.4 MHz) drops lock once and starts no search. It searches again only when the count is more than 15 off (about 59 MHz) or a relock fails. cal_fail is asserted when the range is exhausted or the same failure repeats at the same codes, and the codes are then held until you clear enable or reset the block.
 
 The frequency monitor starts with reset. Its count is valid 4 sub-windows (8.2 us) after reset, and it becomes meaningful once the loop has tracked for 1280 cycles (10.3 us). In track, a monitor flag counts as a loss of lock.
 
@@ -86,7 +86,7 @@ The monitor counts div8, the divider's 500 MHz tap, in 256-cycle sub-windows and
 
 ## Electrical characteristics
 
-Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resistors, capacitors and bipolars at their worst case, and the fast corner ff is 1.26 V and -40 C at their best case. The minimum and maximum are taken over tt, ss and ff; the crossings have their own section below. Every figure below comes from the clean-clone CI run of commit @@commit@@ (`signoff run signoff/fuslo.toml`) unless the row says otherwise. In the source column, "extracted" means transistor runs with the drawn core as its Magic extraction and every other block as its schematic, and "model" means the phase-domain model fitted to such block runs at the same corner, with the logic itself in the loop. Jitter, supply jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise, the measured supply pushing) and device noise, not measurements of a noisy transient.
+Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resistors, capacitors and bipolars at their worst case, and the fast corner ff is 1.26 V and -40 C at their best case. The minimum and maximum are taken over tt, ss and ff; the crossings have their own section below. Every figure below comes from the clean-clone CI run of commit 26465c1 (`signoff run signoff/fuslo.toml`) unless the row says otherwise. In the source column, "extracted" means transistor runs with the drawn core as its Magic extraction and every other block as its schematic, and "model" means the phase-domain model fitted to such block runs at the same corner, with the logic itself in the loop. Jitter, supply jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise, the measured supply pushing) and device noise, not measurements of a noisy transient.
 
 | parameter | min | typ | max | unit | limit | run | source |
 |---|---|---|---|---|---|---|---|
@@ -100,21 +100,21 @@ Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resist
 | fine step at 4.000 GHz | 0.485 | 0.513 | 0.513 | MHz | 0.3 to 0.8 | fine | extracted |
 | fine DNL, untrimmed | 0.105 | 0.175 | 0.285 | LSB | 0.5 at most | fine | extracted |
 | fine DNL, 10 mismatch samples at tt | | 0.251 (worst) | | LSB | 0.5 at most | fine | extracted |
-| lock time from reset, worst of 8 phases | @@lock_time_min3@@ | @@lock_time_tt@@ | @@lock_time_max3@@ | us | 60 at most | model | model |
-| tracking bandwidth, measured on the time-domain loop with 100 uV rms of supply noise | @@bandwidth_min3@@ | @@bandwidth_tt@@ | @@bandwidth_max3@@ | MHz | 0.8 to 3.2 | model | model |
-| integrated jitter, 10 kHz to 62.5 MHz, with the supply noise, estimate | @@jitter_min3@@ | @@jitter_tt@@ | @@jitter_max3@@ | ps rms | 2.0 at most at tt | model | model |
-| jitter from 100 uV rms of white supply noise, estimate | @@supply_jitter_min3@@ | @@supply_jitter_tt@@ | @@supply_jitter_max3@@ | ps rms | 0.5 at most | model | model |
-| DCO phase noise at 1 MHz with its flicker, estimate | @@phase_noise_min3@@ | @@phase_noise_tt@@ | @@phase_noise_max3@@ | dBc/Hz | -110 at most at ss (goal) | model | model |
+| lock time from reset, worst of 8 phases | 35.7 | 38.8 | 38.8 | us | 60 at most | model | model |
+| tracking bandwidth, measured on the time-domain loop with 100 uV rms of supply noise | 1.69 | 1.95 | 2.02 | MHz | 0.8 to 3.2 | model | model |
+| integrated jitter, 10 kHz to 62.5 MHz, with the supply noise, estimate | 0.473 | 0.479 | 0.486 | ps rms | 2.0 at most at tt | model | model |
+| jitter from 100 uV rms of white supply noise, estimate | 0.331 | 0.335 | 0.359 | ps rms | 0.5 at most | model | model |
+| DCO phase noise at 1 MHz with its flicker, estimate | -110.62 | -110.53 | -109.97 | dBc/Hz | -110 at most at ss (goal) | model | model |
 | output swing into 100 ohm and 0.3 pF a side | 335 | 429 | 461 | mVppd | 300 at least | driver | extracted |
-| duty cycle, 10 mismatch samples a corner | @@duty_cycle_min3@@ | | @@duty_cycle_max3@@ | % | 48 to 52 (48.75 to 51.25 for the link, open) | driver | extracted |
-| power, every analog block, locked | | @@power_tt@@ | | mW | 50 at most (10 at most for the analog budget, open) | loop (tt) | extracted |
-| monitor flag time, worst of 6 errors at 32 phases | @@monitor_flag_min3@@ | @@monitor_flag_tt@@ | @@monitor_flag_max3@@ | us | 20 at most | model | model |
+| duty cycle, 10 mismatch samples a corner | 48.58 | | 50.84 | % | 48 to 52 (48.75 to 51.25 for the link, open) | driver | extracted |
+| power, every analog block, locked | | 11.22 | | mW | 50 at most (10 at most for the analog budget, open) | loop (tt) | extracted |
+| monitor flag time, worst of 6 errors at 32 phases | 9.86 | 9.86 | 9.98 | us | 20 at most | model | model |
 | monitor false flags over 200 us locked, at every corner | | 0 | | flags | 0 | model | model |
-| logic power, locked loop's activity, the higher of the slow and fast Liberty corners | | @@logic_power_tt@@ | | mW | 1.5 at most (open) | flow | routed logic, OpenSTA estimate |
+| logic power, locked loop's activity, the higher of the slow and fast Liberty corners | | 12.94 | | mW | 1.5 at most (open) | flow | routed logic, OpenSTA estimate |
 | drawn core area | | 7244 | | um2 | | dco_core | layout |
-| logic, standard-cell area | | @@logic_area@@ | | um2 | | flow | routed logic |
-| logic setup slack at 8 ns, slow and fast Liberty, 5% derate | @@flow_setup_slack_tt@@ (worst) | | | ns | 0 at least | flow | routed logic |
-| logic hold slack, same corners | @@flow_hold_slack_tt@@ (worst) | | | ns | 0 at least | flow | routed logic |
+| logic, standard-cell area | | 128409 (9964 cells) | | um2 | | flow | routed logic |
+| logic setup slack at 8 ns, slow and fast Liberty, 5% derate | +0.126 (worst) | | | ns | 0 at least | flow | routed logic |
+| logic hold slack, same corners | +0.097 (worst) | | | ns | 0 at least | flow | routed logic |
 
 The tuning range is the lowest and highest frequency that the coarse and intermediate banks reach. The fine step is the mean step of the fine bank at the codes that hold 4.000 GHz, and the DNL is the largest deviation of a step from that mean.
 
@@ -128,9 +128,9 @@ The rows were also run at two crossings of the ranges, ss_cold (ss, 1.14 V, -40 
 | overlap of adjacent coarse codes, least | 22.7 | 8.6 | MHz | above 0 | dco | extracted |
 | start-up gain at code (0, 0, 0) | 2.15 | 5.10 | | 2.0 at least | dco | extracted |
 | fine step, DNL | 0.521, 0.099 | 0.467, 0.224 | MHz, LSB | 0.3 to 0.8, 0.5 at most | fine | extracted |
-| lock time, bandwidth | @@lock_time_ss_cold@@, @@bandwidth_ss_cold@@ | @@lock_time_ff_hot@@, @@bandwidth_ff_hot@@ | us, MHz | 60 at most, 0.8 to 3.2 | model | model |
-| jitter from 100 uV rms of supply noise, estimate | @@supply_jitter_ss_cold@@ | @@supply_jitter_ff_hot@@ | ps rms | 0.5 at most | model | model |
-| integrated jitter with it, estimate | @@jitter_ss_cold@@ | @@jitter_ff_hot@@ | ps rms | (row at tt only) | model | model |
+| lock time, bandwidth | 35.2, 1.43 | 43.2, 1.96 | us, MHz | 60 at most, 0.8 to 3.2 | model | model |
+| jitter from 100 uV rms of supply noise, estimate | 0.481 | 0.249 | ps rms | 0.5 at most | model | model |
+| integrated jitter with it, estimate | 0.589 | 0.418 | ps rms | (row at tt only) | model | model |
 | output swing | 332 | 471 | mVppd | 300 at least | driver | extracted |
 | duty cycle, 10 mismatch samples | 48.00 to 51.20 | 49.66 to 50.29 | % | 48 to 52 | driver | extracted |
 
@@ -138,14 +138,14 @@ Every row holds at both crossings. The duty cycle's worst sample at ss_cold sits
 
 ## Supply
 
-Feed vdd from a dedicated analog 1.2 V supply, kept apart from the logic and the I/O. The core runs on the pin with no regulator, and its frequency follows the supply: the settled frequency falls by the figures below per volt of supply at the codes that hold 4.000 GHz, and the model bench's three tones (7.8, 31.25 and 62.5 MHz) find the transfer flat across the loop's band. With 100 uV rms of white noise on vdd from 10 kHz to 62.5 MHz the supply adds @@supply_jitter_min5@@ to @@supply_jitter_max5@@ ps rms of jitter over the five corners, the most at ss_cold, against the specification's 0.5 ps. The supply jitter is an estimate from simulated sensitivities, and the bandwidth is measured on the model's time-domain loop with that supply noise in it (clean-clone CI run of commit @@commit@@, extracted core, `dco` and `model` benches). On a quiet supply the loop is wider, about 3 MHz by the linearised estimate.
+Feed vdd from a dedicated analog 1.2 V supply, kept apart from the logic and the I/O. The core runs on the pin with no regulator, and its frequency follows the supply: the settled frequency falls by the figures below per volt of supply at the codes that hold 4.000 GHz, and the model bench's three tones (7.8, 31.25 and 62.5 MHz) find the transfer flat across the loop's band. With 100 uV rms of white noise on vdd from 10 kHz to 62.5 MHz the supply adds 0.249 to 0.481 ps rms of jitter over the five corners, the most at ss_cold, against the specification's 0.5 ps. The supply jitter is an estimate from simulated sensitivities, and the bandwidth is measured on the model's time-domain loop with that supply noise in it (clean-clone CI run of commit 26465c1, extracted core, `dco` and `model` benches). On a quiet supply the loop is wider, about 3 MHz by the linearised estimate.
 
 | corner | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | pushing, MHz/V, +30 mV step | -600 | -604 | -584 | -752 | -461 |
 | pushing, MHz/V, -30 mV step | -617 | -624 | -599 | -780 | -474 |
-| supply jitter for 100 uV rms, ps rms | @@supply_jitter_tt@@ | @@supply_jitter_ss@@ | @@supply_jitter_ff@@ | @@supply_jitter_ss_cold@@ | @@supply_jitter_ff_hot@@ |
-| loop bandwidth with that supply noise, measured on the time-domain loop, MHz | @@bandwidth_tt@@ | @@bandwidth_ss@@ | @@bandwidth_ff@@ | @@bandwidth_ss_cold@@ | @@bandwidth_ff_hot@@ |
+| supply jitter for 100 uV rms, ps rms | 0.335 | 0.359 | 0.331 | 0.481 | 0.249 |
+| loop bandwidth with that supply noise, measured on the time-domain loop, MHz | 1.95 | 1.69 | 2.02 | 1.43 | 1.96 |
 | start-up gain at code (0, 0, 0), at least 2.5 (2.0 at the crossings) | 3.93 | 3.05 | 5.17 | 2.15 | 5.10 |
 | coarse code that holds 4.000 GHz | 17 | 10 | 26 | 7 | 26 |
 
