@@ -76,23 +76,23 @@ bench-%: all
 	$(call follow,$*,$(CORNER))
 
 # Shortest bench of each analog block at the crossings of the ranges, outside CI
-# Each corner is one signoff sim on one core, two at a time. Each prints its figures and rows
-# only when it ends, so the summaries follow once every corner is done.
+# Each corner runs the dco bench, then the other blocks with the divider at the range top plus 5%,
+# on one core, two corners at a time. The summaries follow once every corner is done.
+CROSSINGS = ss_cold ff_hot_low_supply ss_fast_passives ff_slow_passives
+
 .PHONY: crossings
 crossings: layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
-	@printf '%s\n' ss_cold ff_hot_low_supply ss_fast_passives ff_slow_passives | \
-	xargs -P 2 -n 1 sh -c 'echo "crossings: $$1 started"; \
-		$(SIGNOFF) sim benches/crossings.toml dco driver divider refbuf bbpd --corner $$1 -j 1 \
-			--out build/crossings/$$1 > build/crossings/$$1.log 2>&1; \
+	@printf '%s\n' $(CROSSINGS) | xargs -P 2 -n 1 sh -c 'mkdir -p build/crossings/$$1; \
+		SIGNOFF="$(SIGNOFF)" benches/crossings.sh $$1 build/crossings/$$1 > build/crossings/$$1.log 2>&1; \
 		code=$$?; echo $$code > build/crossings/$$1.status; \
 		echo "crossings: $$1 finished, exit $$code"' crossings
 	@status=0; \
-	for corner in ss_cold ff_hot_low_supply ss_fast_passives ff_slow_passives; do \
+	for corner in $(CROSSINGS); do \
 		echo; echo "== $$corner"; \
-		cat build/crossings/$$corner.log || status=1; \
-		cat build/crossings/$$corner/spec/table.md || status=1; \
+		cat build/crossings/$$corner.log build/crossings/$$corner/dco.log build/crossings/$$corner/blocks.log || status=1; \
+		cat build/crossings/$$corner/dco/spec/table.md build/crossings/$$corner/blocks/spec/table.md || status=1; \
 		test "$$(cat build/crossings/$$corner.status)" = 0 || status=1; \
 	done; \
 	exit $$status

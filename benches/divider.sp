@@ -1,6 +1,10 @@
 Divide-by-32 divider testbench
 
 .param fclk=4e9 rst0=1 tassert=1n trel=2n
+
+* Top of the DCO's range at the corner plus 5%, from the dco bench at that corner (make crossings)
+.param ftop=4.7e9
+.csparam ftop_hz={ftop}
 .param start1=1 start2=0 start3=1 start4=0 start5=0 start6=0
 .option method=trap
 
@@ -47,14 +51,23 @@ set num_threads=1
 
 * Release at 2 ns and run seven div periods at each frequency
 * A vector lives in the plot that made it, so each run derives its own after the tran.
-foreach ghz 3 4 5
-  alterparam fclk={$ghz}e9
+* The third run, ghz 0, is the range top plus its margin and is labelled top.
+foreach ghz 3 4 0
+  if $ghz eq 0
+    let fclk_hz = ftop_hz
+    set label = top
+  else
+    let fclk_hz = $ghz*1e9
+    set label = {$ghz}ghz
+  end
+  alterparam fclk=$&fclk_hz
   reset
-  let tstep = 1/({$ghz}e9*50)
-  let tstop = 2n + 7*32/{$ghz}e9
+  let tstep = 1/(fclk_hz*50)
+  let tstop = 2n + 7*32/fclk_hz
   tran $&tstep $&tstop 0 $&tstep
-  echo "progress: {$ghz} GHz simulated"
-  let period = 1/{$ghz}e9
+  let fclk_ghz = fclk_hz/1e9
+  echo "progress: $&fclk_ghz GHz simulated"
+  let period = 1/fclk_hz
   let tstop = 2n + 7*32*period
   let supply = v(vdd_divider)[0]
   let vmid = supply/2
@@ -156,20 +169,21 @@ foreach ghz 3 4 5
   let cross_fall_mv = v_cross_fall*1e3
   let power_uw = power*1e6
   let buffer_power_uw = buffer_power*1e6
-  echo "tank_swing_{$ghz}ghz_mv = $&tank_swing_mv"
-  echo "clk4g_high_{$ghz}ghz_mv = $&clock_high_mv"
-  echo "clk4g_low_{$ghz}ghz_mv = $&clock_low_mv"
-  echo "ratio_{$ghz}ghz = $&ratio"
-  echo "ratio_div8_{$ghz}ghz = $&ratio8"
-  echo "first_edge_cycles_{$ghz}ghz = $&first_cycles"
-  echo "first_edge_delay_{$ghz}ghz_ps = $&first_delay_ps"
-  echo "delay_clk4g_to_div_{$ghz}ghz_ps = $&delay_ps"
-  echo "skew_rise_{$ghz}ghz_ps = $&skew_rise_ps"
-  echo "skew_fall_{$ghz}ghz_ps = $&skew_fall_ps"
-  echo "cross_level_rise_{$ghz}ghz_mv = $&cross_rise_mv"
-  echo "cross_level_fall_{$ghz}ghz_mv = $&cross_fall_mv"
-  echo "power_{$ghz}ghz_uw = $&power_uw"
-  echo "buffer_power_{$ghz}ghz_uw = $&buffer_power_uw"
+  echo "clock_{$label}_ghz = $&fclk_ghz"
+  echo "tank_swing_{$label}_mv = $&tank_swing_mv"
+  echo "clk4g_high_{$label}_mv = $&clock_high_mv"
+  echo "clk4g_low_{$label}_mv = $&clock_low_mv"
+  echo "ratio_{$label} = $&ratio"
+  echo "ratio_div8_{$label} = $&ratio8"
+  echo "first_edge_cycles_{$label} = $&first_cycles"
+  echo "first_edge_delay_{$label}_ps = $&first_delay_ps"
+  echo "delay_clk4g_to_div_{$label}_ps = $&delay_ps"
+  echo "skew_rise_{$label}_ps = $&skew_rise_ps"
+  echo "skew_fall_{$label}_ps = $&skew_fall_ps"
+  echo "cross_level_rise_{$label}_mv = $&cross_rise_mv"
+  echo "cross_level_fall_{$label}_mv = $&cross_fall_mv"
+  echo "power_{$label}_uw = $&power_uw"
+  echo "buffer_power_{$label}_uw = $&buffer_power_uw"
   if $ghz eq 4
     echo "first_edge_cycles = $&first_cycles"
     echo "first_edge_delay_ps = $&first_delay_ps"

@@ -18,7 +18,7 @@ XM9 n3 b vss vss sg13_lv_nmos w={won} l=0.13u
 .subckt divider clk4g div_rst div div_b div8 vdd vss
 
 * Ripple stages to div8
-Xstage1 clk4g q1 q1 a_stage1 b_stage1 vdd vss divider_tspc wn=2.0u wp=1.2u won=1.0u wop=2.0u $ full swing at 5.5 GHz, ss
+Xstage1 clk4g q1 q1 a_stage1 b_stage1 vdd vss divider_tspc wn=2.0u wp=1.2u won=1.0u wop=2.0u $ counts to 4.85 GHz at ss and -40 C and fails from 4.90 GHz, about 9% over the range top there
 Xstage2 q1 q2 q2 a_stage2 b_stage2 vdd vss divider_tspc wn=0.8u wp=0.6u won=0.4u wop=1.0u $ light load on q1, full swing at 2.75 GHz, ss
 Xstage3 q2 div8 div8 a_stage3 b_stage3 vdd vss divider_tspc wn=0.4u wp=0.5u won=0.6u wop=0.8u $ three counter clocks and the logic input
 
