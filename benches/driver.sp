@@ -47,39 +47,59 @@ Cpad_n out_n 0 0.3p
 .control
 set num_threads=1
 
-* Keep the bias output current
+* Keep the bias output current and the tails' operating points
 save all @n.xdriver.xmnd.nsg13_lv_nmos[ids]
-tran 1p 24n 0 2.5p
+save @n.xdriver.xmto.nsg13_lv_nmos[ids] @n.xdriver.xmto.nsg13_lv_nmos[vdss]
+save @n.xdriver.xmta.nsg13_lv_nmos[ids] @n.xdriver.xmta.nsg13_lv_nmos[vdss]
+tran 1p 72n 0 2.5p
 
 * Settling windows
-* Window A (12 to 18 ns) must agree with window B (18 to 24 ns), where the duty cycle and swing are read.
+* Window A (48 to 60 ns) must agree with window B (60 to 72 ns), where the duty cycle and swing are read.
+* The offset loop settles in about 40 ns from the operating point, so both windows start after it.
 let vt = v(tank_p) - v(tank_n)
 let vd = v(out_p) - v(out_n)
 let idrv = -i(vdriver)
 let ibias_supply = -i(vbias)
 let ibuffer = -i(vbuffer)
-meas tran tank_max_a max vt from=12n to=18n
-meas tran tank_min_a min vt from=12n to=18n
-meas tran tank_max_b max vt from=18n to=24n
-meas tran tank_min_b min vt from=18n to=24n
-meas tran idrv_a avg idrv from=12n to=18n
-meas tran idrv_b avg idrv from=18n to=24n
-meas tran ibias_b avg ibias_supply from=18n to=24n
-meas tran ibuffer_b avg ibuffer from=18n to=24n
-meas tran ibias_out_b avg @n.xdriver.xmnd.nsg13_lv_nmos[ids] from=18n to=24n
-meas tran vd_max max vd from=18n to=24n
-meas tran vd_min min vd from=18n to=24n
+meas tran tank_max_a max vt from=48n to=60n
+meas tran tank_min_a min vt from=48n to=60n
+meas tran tank_max_b max vt from=60n to=72n
+meas tran tank_min_b min vt from=60n to=72n
+meas tran idrv_a avg idrv from=48n to=60n
+meas tran idrv_b avg idrv from=60n to=72n
+meas tran ibias_b avg ibias_supply from=60n to=72n
+meas tran ibuffer_b avg ibuffer from=60n to=72n
+meas tran ibias_out_b avg @n.xdriver.xmnd.nsg13_lv_nmos[ids] from=60n to=72n
+meas tran vd_max max vd from=60n to=72n
+meas tran vd_min min vd from=60n to=72n
 let tank_a = tank_max_a - tank_min_a
 let tank_b = tank_max_b - tank_min_b
 let swing = 1000 * (vd_max - vd_min)
 let tank_mvppd = 1000 * tank_b
 let driver_ma = 1000 * idrv_b
+meas tran supply avg v(vdd_driver) from=60n to=72n
+let driver_mw = driver_ma * supply
 let bias_ma = 1000 * ibias_b
 let buffer_ma = 1000 * ibuffer_b
+let buffer_mw = buffer_ma * supply
 let bias_out_ua = 1e6 * ibias_out_b
 
-* Check the oscillator and the bias
-* A dying tank or a dead bias still gives crossings, so both are checked before any edge is timed.
+* Tails and offset loop
+meas tran output_tail_a avg @n.xdriver.xmto.nsg13_lv_nmos[ids] from=60n to=72n
+meas tran output_tail_v avg v(xdriver.otail) from=60n to=72n
+meas tran output_tail_vdsat avg @n.xdriver.xmto.nsg13_lv_nmos[vdss] from=60n to=72n
+meas tran loop_tail_a avg @n.xdriver.xmta.nsg13_lv_nmos[ids] from=60n to=72n
+meas tran loop_tail_v avg v(xdriver.atail) from=60n to=72n
+meas tran loop_tail_vdsat avg @n.xdriver.xmta.nsg13_lv_nmos[vdss] from=60n to=72n
+meas tran trim_a avg v(xdriver.trim) from=48n to=60n
+meas tran trim_b avg v(xdriver.trim) from=60n to=72n
+let output_tail_ma = 1000 * output_tail_a
+let loop_tail_ua = 1e6 * loop_tail_a
+let trim_drift_mv = 1000 * (trim_b - trim_a)
+
+* Check the oscillator, the bias and the offset loop
+* A dying tank or a dead bias still gives crossings, so all three are checked before any edge is timed.
+* A 1 mV drift of trim moves the duty cycle by about 0.02 points.
 let alive = 1
 if tank_b < 0.2
   echo "error: tank amplitude $&tank_mvppd mVppd, the oscillator did not start"
@@ -97,6 +117,18 @@ if abs(idrv_b - idrv_a) > 0.02 * idrv_b
   echo "error: driver current moved from $&idrv_a to $&idrv_b A between the windows"
   let alive = 0
 end
+if loop_tail_a < 4u
+  echo "error: offset loop tail carries $&loop_tail_ua uA, the loop is dead"
+  let alive = 0
+end
+if (trim_b < 0.15) or (trim_b > supply - 0.15)
+  echo "error: offset loop node at $&trim_b V, the loop is at the end of its range"
+  let alive = 0
+end
+if abs(trim_drift_mv) > 2
+  echo "error: offset loop node moved $&trim_drift_mv mV between the windows, the loop has not settled"
+  let alive = 0
+end
 
 * Sum the high times over 20 cycles
 let duty = 0
@@ -106,15 +138,15 @@ if alive
   let closing_edge = cycles + 1
   let first = -1
   let last = -1
-  meas tran first when vd=0 rise=1 td=18n
-  meas tran last when vd=0 rise=$&closing_edge td=18n
+  meas tran first when vd=0 rise=1 td=60n
+  meas tran last when vd=0 rise=$&closing_edge td=60n
   let high = 0
   let missing = 0
   let k = 1
   while k <= cycles
     let edge_rise = -1
     let edge_fall = -1
-    meas tran edge_rise when vd=0 rise=$&k td=18n
+    meas tran edge_rise when vd=0 rise=$&k td=60n
     meas tran edge_fall when vd=0 fall=$&k td=$&first
     if (edge_rise < 0) or (edge_fall < 0)
       let missing = 1
@@ -138,9 +170,19 @@ echo "swing_mvppd = $&swing"
 echo "tank_mvppd = $&tank_mvppd"
 echo "period_ps = $&period_ps"
 echo "driver_ma = $&driver_ma"
+echo "driver_mw = $&driver_mw"
 echo "bias_ma = $&bias_ma"
 echo "buffer_ma = $&buffer_ma"
+echo "buffer_mw = $&buffer_mw"
 echo "bias_out_ua = $&bias_out_ua"
+echo "output_tail_ma = $&output_tail_ma"
+echo "output_tail_v = $&output_tail_v"
+echo "output_tail_vdsat = $&output_tail_vdsat"
+echo "loop_tail_ua = $&loop_tail_ua"
+echo "loop_tail_v = $&loop_tail_v"
+echo "loop_tail_vdsat = $&loop_tail_vdsat"
+echo "trim_v = $&trim_b"
+echo "trim_drift_mv = $&trim_drift_mv"
 quit 0
 .endc
 

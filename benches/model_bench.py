@@ -190,10 +190,10 @@ def oscillator(env, sources, start_kick=True, supply=None):
         wrap(f"Xdrivers {' '.join(CODES)} {driven} vdd 0 bank_driver"),
         "Xbuffer tank_p tank_n clk4g drv_p drv_n vdd 0 dco_buffer",
         "",
-        "* divider clock input and driver input pair",
+        "* divider clock input and driver input",
         "Cload_clk clk4g 0 8f",
-        "Cload_drv_p drv_p 0 12f",
-        "Cload_drv_n drv_n 0 12f",
+        "Cload_drv_p drv_p 0 8f",
+        "Cload_drv_n drv_n 0 8f",
         "",
         "* bank codes from the logic, 500 ohm output and 50 ps edges",
     ]

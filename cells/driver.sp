@@ -3,42 +3,75 @@
 .subckt driver in_p in_n out_p out_n ibias vdd vss
 
 * Tail mirror
-XMND ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4 $ 100 uA mirror input, same unit as the tails
-XMTP ptail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=54 $ 1.35 mA pre-driver tail, so the output pair switches fully at ss
-XMTO otail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=210 $ 5.25 mA output tail, keeps the typical driver current
+XMND ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=4
+XMTO otail ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=150
+XMTA atail ibias vss vss sg13_lv_nmos w=2.6u l=0.5u ng=1 m=1 $ about 16 uA
+XMKR fixed ibias vss vss sg13_lv_nmos w=1.3u l=0.5u ng=1 m=1 $ about 8 uA
+XMKP gate_p ibias vss vss sg13_lv_nmos w=1.3u l=1u ng=1 m=1 $ takes back about the 4 uA that XMJP injects
+XMKN gate_n ibias vss vss sg13_lv_nmos w=1.3u l=1u ng=1 m=1
 
-* Input coupling
-* The buffer's inverters sit near 0.6 V, which starves the pair over its tail, so the pair gates are biased at three quarters of the supply.
-XRB1 vdd gate_bias vss rppd w=0.5u l=19u $ 10 kOhm, 30 uA divider
-XRB2 gate_bias vss vss rppd w=0.5u l=57u $ 30 kOhm
-XCIP in_p gate_p cap_cmim w=6u l=6u $ 55 fF, about three times the pair input
+* Limiting pre-driver
+* The first inverters are AC-coupled and self-biased through their feedback resistors, so each switches on its own threshold.
+XCIP in_p gate_p cap_cmim w=6u l=6u
 XCIN in_n gate_n cap_cmim w=6u l=6u
-XRGP gate_bias gate_p vss rppd w=0.5u l=57u $ 30 kOhm, corner near 90 MHz
-XRGN gate_bias gate_n vss rppd w=0.5u l=57u
-
-* Pre-driver
-XMP1 pre_n gate_p ptail vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1 $ 10 um for matching, leaves 0.15 V on the tail at ss
-XMP2 pre_p gate_n ptail vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-XRP1 vdd pre_n vss rppd w=6u l=11u $ 510 ohm, 0.7 V swing
-XRP2 vdd pre_p vss rppd w=6u l=11u
+XRFP gate_p first_p vss rppd w=0.5u l=38u $ 20 kOhm
+XRFN gate_n first_n vss rppd w=0.5u l=38u
+XMN1P first_p gate_p vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMP1P first_p gate_p vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
+XMN1N first_n gate_n vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMP1N first_n gate_n vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
+XMN2P second_p first_p vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+XMP2P second_p first_p vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=2
+XMN2N second_n first_n vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+XMP2N second_n first_n vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=2
+XMN3P drive_p second_p vss vss sg13_lv_nmos w=9u l=0.13u ng=6
+XMP3P drive_p second_p vdd vdd sg13_lv_pmos w=13.5u l=0.13u ng=6
+XMN3N drive_n second_n vss vss sg13_lv_nmos w=9u l=0.13u ng=6
+XMP3N drive_n second_n vdd vdd sg13_lv_pmos w=13.5u l=0.13u ng=6
 
 * Output stage
-XMO1 out_n pre_p otail vss sg13_lv_nmos w=60u l=0.13u ng=30 m=1 $ leaves the tail headroom, the ss swing flattens above 60 um
-XMO2 out_p pre_n otail vss sg13_lv_nmos w=60u l=0.13u ng=30 m=1
-XRO1 vdd out_n vss rppd w=20u l=13u $ 175 ohm, large for matching
-XRO2 vdd out_p vss rppd w=20u l=13u
+XMO1 out_n drive_n otail vss sg13_lv_nmos w=48u l=0.13u ng=24 m=1
+XMO2 out_p drive_p otail vss sg13_lv_nmos w=48u l=0.13u ng=24 m=1
+XRO1 vdd out_n vss rppd w=20u l=15u $ 200 ohm
+XRO2 vdd out_p vss rppd w=20u l=15u
+
+* Offset loop sense
+XRSP out_p sense_p vss rppd w=0.5u l=4u $ 2 kOhm
+XRSN out_n sense_n vss rppd w=0.5u l=4u
+
+* Offset loop integrator
+* The pair is 30 um2 a device for 1.0 mV of input offset (sigma) from the kit's 3.9 mV um threshold mismatch.
+XMAP trim sense_p atail vss sg13_lv_nmos w=10u l=3u ng=2
+XMAN load sense_n atail vss sg13_lv_nmos w=10u l=3u ng=2
+XMLD load load vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+XMLT trim load vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+
+* Offset loop injection
+* XMJP runs from its own diode, so a common-mode step at the sense can't shift both gates.
+* A wide duty on out_p pulls trim down, and XMJN then raises gate_n, which lengthens out_n's high time.
+XMLR fixed fixed vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+XMJP gate_p fixed vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XMJN gate_n trim vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 
 * Estimated wire loads
 * Junction areas come from the kit's automatic calculation (as=0).
-CWGB gate_bias vss 2f
 CWGP gate_p vss 2f
 CWGN gate_n vss 2f
-CWPN pre_n vss 5f
-CWPP pre_p vss 5f
-CWPT ptail vss 3f
+CWFP first_p vss 3f
+CWFN first_n vss 3f
+CWSP second_p vss 3f
+CWSN second_n vss 3f
+CWDP drive_p vss 10f
+CWDN drive_n vss 10f
 CWOT otail vss 5f
 CWON out_n vss 20f
 CWOP out_p vss 20f
 CWIB ibias vss 5f
+CWAT atail vss 2f
+CWLD load vss 2f
+CWTR trim vss 2f
+CWFX fixed vss 2f
+CWEP sense_p vss 2f
+CWEN sense_n vss 2f
 
 .ends driver
