@@ -43,8 +43,8 @@ Rdiv_rst div_rst 0 1k
 Cload_div div 0 5f $ detector input inverter 1.5u/2.25u and wire
 Cload_div_b div_b 0 5f
 Cload_div8 div8 0 6f $ logic input flop and route
-Cload_drv_p drv_p 0 8f $ driver input, 37 fF MIM in series with a 2u/3u inverter, and wire
-Cload_drv_n drv_n 0 8f
+Cload_drv_p drv_p 0 11f $ driver input, 54 fF MIM in series with a 3u/4.5u inverter, and wire
+Cload_drv_n drv_n 0 11f
 
 * start and impedance probes
 * The start pulse leaves about 1 mV across the tank, so the run shows growth from noise level.

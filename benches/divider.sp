@@ -35,8 +35,8 @@ Cload_div div 0 8f
 Cload_div_b div_b 0 8f
 Xlogic logic_in div8 vdd_logic 0 sg13g2_inv_1
 Cwire_logic logic_in 0 2f
-Cload_drv_p drv_p 0 12f
-Cload_drv_n drv_n 0 12f
+Cload_drv_p drv_p 0 11f
+Cload_drv_n drv_n 0 11f
 
 * Power-up state
 .ic v(xdut.count1)={start1*vdd} v(div)={start2*vdd} v(div_b)={start3*vdd}

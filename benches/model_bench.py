@@ -192,8 +192,8 @@ def oscillator(env, sources, start_kick=True, supply=None):
         "",
         "* divider clock input and driver input",
         "Cload_clk clk4g 0 8f",
-        "Cload_drv_p drv_p 0 8f",
-        "Cload_drv_n drv_n 0 8f",
+        "Cload_drv_p drv_p 0 11f",
+        "Cload_drv_n drv_n 0 11f",
         "",
         "* bank codes from the logic, 500 ohm output and 50 ps edges",
     ]

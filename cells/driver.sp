@@ -4,9 +4,9 @@
 
 * Tail mirror
 XMND ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=4
-XMTO otail ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=150
-XMTA atail ibias vss vss sg13_lv_nmos w=2.6u l=0.5u ng=1 m=1 $ about 16 uA
-XMKR fixed ibias vss vss sg13_lv_nmos w=1.3u l=0.5u ng=1 m=1 $ about 8 uA
+XMTO otail ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=150 $ 3.6 mA at tt, 309 mVppd at ss_cold with 4% to spare
+XMTA atail ibias vss vss sg13_lv_nmos w=2.6u l=0.5u ng=1 m=1 $ integrator tail, about 16 uA
+XMKR fixed ibias vss vss sg13_lv_nmos w=1.3u l=0.5u ng=1 m=1 $ about 8 uA into XMLR
 XMKP gate_p ibias vss vss sg13_lv_nmos w=1.3u l=1u ng=1 m=1 $ takes back about the 4 uA that XMJP injects
 XMKN gate_n ibias vss vss sg13_lv_nmos w=1.3u l=1u ng=1 m=1
 
@@ -32,7 +32,7 @@ XMP3N drive_n second_n vdd vdd sg13_lv_pmos w=13.5u l=0.13u ng=6
 * Output stage
 XMO1 out_n drive_n otail vss sg13_lv_nmos w=48u l=0.13u ng=24 m=1
 XMO2 out_p drive_p otail vss sg13_lv_nmos w=48u l=0.13u ng=24 m=1
-XRO1 vdd out_n vss rppd w=20u l=15u $ 200 ohm
+XRO1 vdd out_n vss rppd w=20u l=15u $ 200 ohm, reflects +0.6 of a wave from a 50 ohm line
 XRO2 vdd out_p vss rppd w=20u l=15u
 
 * Offset loop sense

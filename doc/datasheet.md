@@ -55,6 +55,26 @@ The frequency monitor starts with reset. Its count is valid 4 sub-windows (8.2 u
 
 Preset mode loads coarse, intermediate and fine codes from the preset registers and enters acquire without a search. It is meant for test and for simulation runs that start near lock. Hold freezes the codes at the presets, which opens the loop.
 
+## Output
+
+out_p and out_n come from a CML stage: a 48 um NMOS pair with 200 ohm rppd loads to vdd and a 3.6 mA tail at tt, mirrored 150 to 4 from the bias output. A chain of three inverters drives the pair's gates rail to rail, so the stage switches fully and the clock leaves the block limited, with edges set by the loads and the pads rather than by the tank's sine. The chain is fed from the two tank taps of the DCO buffer, and its first inverters are AC-coupled and self-biased.
+
+The source impedance is the load, 200 ohm a side (400 ohm differential), because the pair's tail is a current source. A 100 ohm differential line (50 ohm a side) sees a source reflection coefficient of (200 - 50)/(200 + 50) = +0.6, so the output is not a back-termination. It is meant for a short die-to-die channel in the same package, terminated in 100 ohm differential at the receiver, as in a Bunch of Wires link. A wave that the receiver reflects with a coefficient r returns to it 0.6 r as large one round trip later, so the receiver's termination sets the channel's ringing. Do not drive an unterminated or long line.
+
+An offset loop holds the output's duty cycle at 50%. It low-passes out_p and out_n, compares them in an integrator whose input pair has 1.12 mV of input offset (sigma, from the kit's mismatch data), and moves the self-bias point of one first inverter with a small PMOS current. A 1 mV offset at its input is 0.31% of duty cycle at 320 mVppd. The loop settles in about 40 ns after the tank starts and needs no register or trim. Its integrator's gain is about 23, so it removes about half of a large offset: a 4 uA skew planted at one first inverter moved the duty cycle to 52.44% with the loop open and to 51.39% with it closed (plain copies of the driver bench at tt).
+
+| parameter | ss_cold | tt | ff_hot | unit | limit | run |
+|---|---|---|---|---|---|---|
+| output swing into 100 ohm and 0.3 pF a side | 315.1 | 354.9 | 390.2 | mVppd | 300 at least | r2_nominal |
+| duty cycle, nominal | 49.69 | 50.14 | 50.31 | % | | r2_nominal |
+| duty cycle, 10 mismatch samples | 48.81 to 50.23 | 49.22 to 50.64 | 49.58 to 50.58 | % | 48.75 to 51.25 (link) | r1_all, r3_ff_hot |
+| output tail current | 3.20 | 3.62 | 4.36 | mA | | r2_nominal |
+| output tail drain voltage, saturation voltage | 0.278, 0.133 | 0.326, 0.165 | 0.401, 0.217 | V | | r2_nominal |
+| driver supply current, power | 4.32, 4.93 | 5.23, 6.28 | 6.12, 7.71 | mA, mW | | r2_nominal |
+| DCO buffer supply current, power | 0.511, 0.582 | 0.555, 0.666 | 0.592, 0.746 | mA, mW | | r2_nominal |
+
+At ss (1.14 V, 125 C) the swing is 341.0 mVppd, the tail has 0.247 V against a saturation voltage of 0.208 V, and the ten samples span 48.62 to 50.49%, one of them below the link's 48.75%. At ff the swing is 371.6 mVppd and the samples span 49.54 to 50.65%. Every figure in this section is from the driver bench on the schematic (the oscillator, buffer, bias and driver as transistors), `signoff sim signoff/fuslo.toml driver` on the commit that added this section, with the run folders named in the table.
+
 ## Registers
 
 A register is written on the rising ref_clk edge with wr high and takes effect from that edge. Unused bits read 0. Every register is reset by rst_n.

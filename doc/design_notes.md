@@ -208,6 +208,30 @@ The schematic column is the clean-clone CI run of commit b034293, with 20 fF a s
 
 **Duty margin at ss_cold.** The mismatch draws follow the order of the netlist's devices, so adding bias devices changed the draws of the buffer and the driver. ss_cold now spans 48.29 to 51.34%, and the old driver on the same draws spans 48.37 to 51.17%. In the worst sample the buffer adds -0.1 points, the pre-driver -0.8 and the output stage -0.8, and a 14u/0.18u pre-driver pair moved it only to 48.32%, so the pair's threshold mismatch is not the cause. The source is not found yet.
 
+**Output stage closed at one pair width.** The other blocks took 3.96 mW at tt in the five-corner sign-off. Into the 100 ohm line each side sees its load in parallel with 50 ohm, so a fully switched tail I gives 2 I (R || 50) peak to peak. With 175 ohm loads (about 186 ohm at their worst case, ss_cold), 300 mVppd and 3% for mismatch need 3.9 mA at ss_cold, and the bias (96.8 against 100.8 uA) and the mirror's drain voltage put tt about 8% higher, 4.2 mA or 5.0 mW. A 60 um pair driven rail to rail costs 2 C V^2 f, about 1.24 mW, so the sum passes 10 mW. At ss_cold, with one gate at 1.14 V and the other at 0 V, the operating point gave 3.38 mA and 267 mVppd from 156 tail units of 2u/0.5u, with 0.30 V on the tail against its 0.165 V saturation voltage for a 60 um pair and 0.25 V for a 40 um pair (design runs in /work/runs/driver/op1, schematic). The loads are now 200 ohm, so 2 (R || 50) is 80 ohm, which takes 3% off the tail for a source reflection of +0.6 instead of +0.56. A wider load is a weak lever, because the line's 50 ohm dominates and the loads' DC drop (I R / 2) takes the output common mode, and with it the offset loop's input, below 0.7 V at ss_cold above about 220 ohm.
+
+**Driver as built.** One inverter on each tank tap (1.5u/2.25u, in the buffer) feeds the driver, where a 54 fF MIM AC-couples it into a self-biased 3u/4.5u inverter, followed by 5u/7.5u and 9u/13.5u inverters that drive a 48 um pair rail to rail. The tail is 150 units of 4u/0.5u, mirrored from the four-unit diode on ibias, and the loads are 200 ohm. The driver bench (schematic, `signoff sim signoff/fuslo.toml driver`, run r2_nominal) gave 315.1, 341.0, 354.9, 371.6 and 390.2 mVppd at ss_cold, ss, tt, ff and ff_hot, with 3.20 to 4.36 mA in the tail and 0.247 to 0.410 V across it against saturation voltages of 0.133 to 0.217 V. At tt the driver draws 5.23 mA (6.28 mW) and the buffer 0.555 mA (0.666 mW), against 6.05 mA and 0.706 mA before, so the output path takes 1.16 mW less and the analog blocks add up to about 10.06 mW at tt by the block figures, against the 10.0 mW of the analog_power row. The inverter chain takes about 1.6 mA of the driver's current, more than the 2 C V^2 f of the pair's gates alone.
+
+**Offset loop.** 2 kOhm resistors from out_p and out_n feed the gates of a 10u/3u NMOS pair with a 16 uA tail and a 8u/2u PMOS mirror, whose output trim is the integrator's node. trim drives a 4u/2u PMOS that injects about 4 uA into the self-bias node of the first inverter on the in_n side, and the in_p side gets the same current from a PMOS on its own diode, with an NMOS sink on each side taking it back. A wide out_p pulls trim down, which raises gate_n and lengthens out_n's high time. From the kit's mismatch data (3.9 mV um for the NMOS threshold, 2.2 mV um for the PMOS) the pair gives 1.01 mV of input offset (sigma) and the mirror 0.78 mV, which the ratio of the transconductances (0.62 at tt) brings to 0.48 mV at the input, 1.12 mV in all against the 1.25 mV budget of the duty cycle. The sense resistors carry no DC current and add nothing. At 320 mVppd, 1 mV at the loop's input is 0.31% of duty cycle.
+
+**Loop settling.** In a copy of the driver bench with every supply ramped from 0 V in 10 ns, the core's supply held off until 40 ns and the coarse code stepped from 16 to 0, 31 and back to 16 at 120, 180 and 240 ns (plain deck, /work/runs/driver/d1/step_tt, schematic, tt), trim sat at 0.76 V with no tank, well inside its range, and from the tank's start at 42 ns it fell by a factor of 2.2 every 4 ns, a time constant of about 5 ns, and stayed within 1 mV of its final 0.653 V from 80 ns. The code steps moved it by less than 1 mV. The same run at ss_cold (step_ss_cold) held trim at 0.65 V with no tank, rang for two cycles of about 12 ns after the start and stayed within 1 mV of 0.564 V from 80 ns, and codes 0 and 31 moved it by -5.0 and +4.2 mV, about 0.1 point of duty cycle. The search's first count starts 1 us after reset, so the loop has settled long before it. The driver bench starts from the operating point and reads its duty cycle after 60 ns, and it fails its figures when trim moves by more than 2 mV between 48 to 60 ns and 60 to 72 ns, when trim is within 0.15 V of a rail, or when the loop's tail carries less than 4 uA.
+
+**Planted offset.** A copy of the driver bench with 4 uA more into gate_p, which skews the first inverter on the in_p side (plain decks p_plant_open and p_plant_closed in /work/runs/driver/d1, schematic, tt), gave 52.44% with the loop opened (XMJN's gate on XMLR's diode) and 51.39% with the loop closed, against 50.14% unplanted. trim moved 45 mV for the 1.05 points it recovered, 0.023 points a millivolt, and the rest stays because the integrator's gain is about 23 and a correction on one side only leaves both first inverters skewed the same way, which the output pair's overlap does not turn into an equal average. The loop recovers less than half of a large offset, so mismatch that it sees in the chain and the sense is only partly removed.
+
+**Planted faults.** driver_bias_divider now draws the output tail's units 1 um long instead of 0.5 um, which left 284.4 mVppd at tt and 294.2 mVppd at ss_cold (driver bench on a patched copy, /work/runs/driver/fault_bias_divider, schematic), so output_swing catches it at both. driver_offset_sign swaps the gates of XMJP and XMJN, which reverses the loop. At tt the bench failed with trim still moving 3.1 mV between its windows, and at ss_cold the duty cycle ran to 87.4% with 209.4 mVppd (fault_offset_sign), so output_swing catches it at both corners without mismatch samples.
+
+**Buffer outputs too small for an inverter chain.** The buffer's AC-coupled path gave 0.47 Vpp at drv_p at ss_cold, and self-biased inverters there sit near both thresholds, so each stage of a chain from drv_p had a gain of about 1 at 4 GHz and the output pair never switched (design runs c6 to c8 in /work/runs/driver/d1, schematic). The driver inputs now come from one inverter on each tap, the divider tap on tank_p and the dummy tap on tank_n, which swing rail to rail at every corner. The buffer's AC-coupled path and its second inverters are gone. The tank loses the path's input, its 20 fF MIM in series with the 1.5u/2.25u inverter, about 5 fF a side, and each tap carries one more 1.5u/2.25u gate.
+
+**Offset loop in a limit cycle.** With the loop's reference taken from the integrator's own diode and the chain not limiting at ss, the loop ran in a limit cycle of about 5 ns with trim swinging 0.3 V (runs c4 and c5). The common mode of the sense moved the diode, which moved the injection on both sides, and the DC-coupled inverters after the self-biased one turned that into a large shift of the pair's gates. The fixed side now runs from its own diode (XMLR), sinks take back the injected current, and the chain limits at every corner.
+
+**Two inverters do not limit at ss_cold.** A chain of a self-biased 4u/6u inverter and an 11u/16.5u inverter left 0.04 V on the tail and 241 mVppd at ss_cold (run c11), and a chain scaled to 0.7 of the present one gave 228 mVppd there (run c13). The chain is three inverters, 3u/4.5u, 5u/7.5u and 9u/13.5u.
+
+**Narrow pair at ss.** A 40 um pair left the tail at 0.23 V against its 0.25 V saturation voltage at ss (run c10). The pair is 48 um and the tail units 4u/0.5u, which leave 0.23 to 0.26 V against 0.21 V at ss.
+
+**Bias kicked at the tank's start.** With 1 um long mirror units the tail's gate area tripled, and the tail's drain stepping from about 0.05 V at the operating point to 0.3 V once the pair switched pushed the bias output from 100 to 122 uA, which took 20 ns to settle (run t2). An RC filter between the diode and the tail held the bias but left the tail 20% high for the whole run (run t3a). The units are 4u/0.5u, and the driver bench reads its windows after 48 ns, by when the driver current holds within 2%.
+
+**Duty cycle for the link at ss.** With the loop closed the ten mismatch samples spanned 49.22 to 50.64% at tt, 48.62 to 50.49% at ss, 49.54 to 50.65% at ff, 48.81 to 50.23% at ss_cold and 49.58 to 50.58% at ff_hot (driver bench, schematic, runs r1_all and r3_ff_hot), so one sample at ss misses the link's 48.75%. The nominal runs sit 0.3 to 0.5 points low at ss and ss_cold, where the loop leaves about -1 mV on the average of the differential output. The integrator's input pair has only 0.05 V over its saturation voltage there, so its gain is about 23, and trim sits 5 to 17 mV from the mirror's diode. A wider mirror with twice the injection (attempt 2, the same samples as plain decks in /work/runs/driver/g2) moved a tt sample from 50.64 to 51.00% and left 36 mVppd at ss_cold in the sample that had 48.81%, because the larger injected current upset the self-bias there. A wider mirror alone (attempt 3, /work/runs/driver/g3) moved the samples to 48.90 and 50.58% at tt, 49.26% at ss_cold and 48.38% at ss, so the gain is not what sets the spread. The design is left at attempt 1, and the row is open at ss.
+
 ## Logic
 
 **Co-simulation library missing.** vlnggen names its library after a `.v` source only, so with `.sv` sources it wrote `.so`, and it exits 0 after a failed build. The build renames the library and checks that it exists.
