@@ -85,6 +85,15 @@ let buffer_mw = buffer_ma * supply
 let bias_out_ua = 1e6 * ibias_out_b
 
 * Tails and offset loop
+* A failed meas keeps its old value, so each starts from a value that fails its check.
+let output_tail_a = -1
+let output_tail_v = -1
+let output_tail_vdsat = -1
+let loop_tail_a = -1
+let loop_tail_v = -1
+let loop_tail_vdsat = -1
+let trim_a = -10
+let trim_b = -1
 meas tran output_tail_a avg @n.xdriver.xmto.nsg13_lv_nmos[ids] from=60n to=72n
 meas tran output_tail_v avg v(xdriver.otail) from=60n to=72n
 meas tran output_tail_vdsat avg @n.xdriver.xmto.nsg13_lv_nmos[vdss] from=60n to=72n

@@ -73,7 +73,7 @@ An offset loop holds the output's duty cycle at 50%. It low-passes out_p and out
 | driver supply current, power | 4.32, 4.93 | 5.23, 6.28 | 6.12, 7.71 | mA, mW | | r2_nominal |
 | DCO buffer supply current, power | 0.511, 0.582 | 0.555, 0.666 | 0.592, 0.746 | mA, mW | | r2_nominal |
 
-At ss (1.14 V, 125 C) the swing is 341.0 mVppd, the tail has 0.247 V against a saturation voltage of 0.208 V, and the ten samples span 48.62 to 50.49%, one of them below the link's 48.75%. At ff the swing is 371.6 mVppd and the samples span 49.54 to 50.65%. Every figure in this section is from the driver bench on the schematic (the oscillator, buffer, bias and driver as transistors), `signoff sim signoff/fuslo.toml driver` on the commit that added this section, with the run folders named in the table.
+At ss (1.14 V, 125 C) the swing is 341.0 mVppd, the tail has 0.247 V against a saturation voltage of 0.208 V, and the ten samples span 48.62 to 50.49%, one of them below the link's 48.75%. At ff the swing is 371.6 mVppd and the samples span 49.54 to 50.65%. Every figure in this section is from the driver bench on the schematic (the oscillator, buffer, bias and driver as transistors), `signoff sim signoff/fuslo.toml driver` on commit 8e90606, whose circuit this is, with the run folders named in the table. The electrical characteristics below still give the output figures of the earlier driver from the CI run.
 
 ## Registers
 

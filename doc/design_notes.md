@@ -230,7 +230,7 @@ The schematic column is the clean-clone CI run of commit b034293, with 20 fF a s
 
 **Bias kicked at the tank's start.** With 1 um long mirror units the tail's gate area tripled, and the tail's drain stepping from about 0.05 V at the operating point to 0.3 V once the pair switched pushed the bias output from 100 to 122 uA, which took 20 ns to settle (run t2). An RC filter between the diode and the tail held the bias but left the tail 20% high for the whole run (run t3a). The units are 4u/0.5u, and the driver bench reads its windows after 48 ns, by when the driver current holds within 2%.
 
-**Duty cycle for the link at ss.** With the loop closed the ten mismatch samples spanned 49.22 to 50.64% at tt, 48.62 to 50.49% at ss, 49.54 to 50.65% at ff, 48.81 to 50.23% at ss_cold and 49.58 to 50.58% at ff_hot (driver bench, schematic, runs r1_all and r3_ff_hot), so one sample at ss misses the link's 48.75%. The nominal runs sit 0.3 to 0.5 points low at ss and ss_cold, where the loop leaves about -1 mV on the average of the differential output. The integrator's input pair has only 0.05 V over its saturation voltage there, so its gain is about 23, and trim sits 5 to 17 mV from the mirror's diode. A wider mirror with twice the injection (attempt 2, the same samples as plain decks in /work/runs/driver/g2) moved a tt sample from 50.64 to 51.00% and left 36 mVppd at ss_cold in the sample that had 48.81%, because the larger injected current upset the self-bias there. A wider mirror alone (attempt 3, /work/runs/driver/g3) moved the samples to 48.90 and 50.58% at tt, 49.26% at ss_cold and 48.38% at ss, so the gain is not what sets the spread. The design is left at attempt 1, and the row is open at ss.
+**Duty cycle for the link at ss.** With the loop closed (attempt 1) the ten mismatch samples spanned 49.22 to 50.64% at tt, 48.62 to 50.49% at ss, 49.54 to 50.65% at ff, 48.81 to 50.23% at ss_cold and 49.58 to 50.58% at ff_hot (driver bench, schematic, runs r1_all and r3_ff_hot), so one sample at ss misses the link's 48.75%. The nominal runs sit 0.3 to 0.5 points low at ss and ss_cold. The integrator's input pair has only about 0.05 V over its saturation voltage at tt and ss_cold (operating points, design runs opq), so its gain is about 23, and trim sat 5 to 17 mV from the mirror's diode in the design runs. A wider mirror with twice the injection (attempt 2, the same samples as plain decks in /work/runs/driver/g2) moved a tt sample from 50.64 to 51.00% and left 36 mVppd at ss_cold in the sample that had 48.81%, because the larger injected current upset the self-bias there. A wider mirror alone (attempt 3, /work/runs/driver/g3) moved the samples to 48.90 and 50.58% at tt, 49.26% at ss_cold and 48.38% at ss, so the gain is not what sets the spread. The design is left at attempt 1, and the row is open at ss.
 
 ## Logic
 
