@@ -220,7 +220,7 @@ The schematic column is the clean-clone CI run of commit b034293, with 20 fF a s
 
 **Planted faults.** driver_bias_divider now draws the output tail's units 1 um long instead of 0.5 um, which left 284.4 mVppd at tt and 294.2 mVppd at ss_cold (driver bench on a patched copy, /work/runs/driver/fault_bias_divider, schematic), so output_swing catches it at both. driver_offset_sign swaps the gates of XMJP and XMJN, which reverses the loop. At tt the bench failed with trim still moving 3.1 mV between its windows, and at ss_cold the duty cycle ran to 87.4% with 209.4 mVppd (fault_offset_sign), so output_swing catches it at both corners without mismatch samples.
 
-**Buffer outputs too small for an inverter chain.** The buffer's AC-coupled path gave 0.47 Vpp at drv_p at ss_cold, and self-biased inverters there sit near both thresholds, so each stage of a chain from drv_p had a gain of about 1 at 4 GHz and the output pair never switched (design runs c6 to c8 in /work/runs/driver/d1, schematic). The driver inputs now come from one inverter on each tap, the divider tap on tank_p and the dummy tap on tank_n, which swing rail to rail at every corner. The buffer's AC-coupled path and its second inverters are gone. The tank loses the path's input, its 20 fF MIM in series with the 1.5u/2.25u inverter, about 5 fF a side, and each tap carries one more 1.5u/2.25u gate.
+**Buffer outputs too small for an inverter chain.** The buffer's AC-coupled path gave 0.47 Vpp at drv_p at ss_cold, and self-biased inverters there sit near both thresholds, so each stage of a chain from drv_p had a gain of about 1 at 4 GHz and the output pair never switched (design runs c6 to c8 in /work/runs/driver/d1, schematic). The driver inputs now come from one inverter on each tap, the divider tap on tank_p and the dummy tap on tank_n, which swing rail to rail at every corner. The buffer's AC-coupled path and its second inverters are gone. The tank loses the path's input, its 20 fF MIM in series with the 1.5u/2.25u inverter, about 5 fF a side, and each tap carries one more 1.5u/2.25u gate. The dco bench on this buffer (`signoff sim signoff/fuslo.toml dco`, runs r5_dco_tt and r6_dco_ss_cold, extracted core) gave 3.722 to 4.313 GHz at tt and 3.908 to 4.465 GHz at ss_cold, 10 to 15 MHz above the CI run of 26465c1, so range_low keeps 12 MHz at ss_cold, and the divide ratio held 32 at both ends. The extra gate on the divider tap delays clk4g by about 2 ps at ss_cold, and in the divider bench's 5 GHz run, which the divider already failed before (review row Y5), clk4g's low level rose from -0.04 to 0.19 V.
 
 **Offset loop in a limit cycle.** With the loop's reference taken from the integrator's own diode and the chain not limiting at ss, the loop ran in a limit cycle of about 5 ns with trim swinging 0.3 V (runs c4 and c5). The common mode of the sense moved the diode, which moved the injection on both sides, and the DC-coupled inverters after the self-biased one turned that into a large shift of the pair's gates. The fixed side now runs from its own diode (XMLR), sinks take back the injected current, and the chain limits at every corner.
 
