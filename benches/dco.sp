@@ -14,10 +14,11 @@
 * singular matrix. A 1 GOhm shunt on every node sets them, and it adds 1 nS to a tank loss of 2 mS.
 .option rshunt=1e9
 
-* supplies, one IP supply on three pins
+* supplies, one IP supply on four pins
 Vcore vdd_core 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 Vbuffer vdd_buffer 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 Vlogic vdd_logic 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+Vbias_pin vdd_bias 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
 * oscillator under test
 Xcoil tank_p tank_n 0 coil
@@ -27,7 +28,7 @@ Xcore tank_p tank_n inter0 inter1 inter2 fine0 fine1 fine2 fine3 fine4 fine5 fin
 + code_f3 code_f4 code_f5 code_f6 code_f7 code_f8 code_f9 code_f10 code_f11 code_f12 code_f13
 + code_f14 code_f15 code_f16 code_f17 code_f18 code_f19 code_f20 code_f21 code_f22 code_f23 code_f24
 + code_f25 code_f26 code_f27 code_f28 code_f29 code_f30 vdd_core 0 dco_core
-Xcoarse tank_p tank_n coarse0 coarse1 coarse2 coarse3 coarse4 0 coarse_bank
+Xcoarse tank_p tank_n coarse0 coarse1 coarse2 coarse3 coarse4 vbias 0 coarse_bank
 Xdrivers code_c0 code_c1 code_c2 code_c3 code_c4 code_i0 code_i1 code_i2 code_f0 code_f1 code_f2
 + code_f3 code_f4 code_f5 code_f6 code_f7 code_f8 code_f9 code_f10 code_f11 code_f12 code_f13
 + code_f14 code_f15 code_f16 code_f17 code_f18 code_f19 code_f20 code_f21 code_f22 code_f23 code_f24
@@ -38,6 +39,10 @@ Xdrivers code_c0 code_c1 code_c2 code_c3 code_c4 code_i0 code_i1 code_i2 code_f0
 Xbuffer tank_p tank_n clk4g drv_p drv_n vdd_buffer 0 dco_buffer
 Xdivider clk4g div_rst div div_b div8 vdd_logic 0 divider
 Rdiv_rst div_rst 0 1k
+
+* varactor bias, its current output into a copy of the driver's mirror input
+Xbias ibias vbias vdd_bias 0 bias
+XMload ibias ibias 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=4
 
 * next stages
 Cload_div div 0 5f $ detector input inverter 1.5u/2.25u and wire
@@ -137,7 +142,7 @@ set noaskquit
 
 * keep only the vectors the measures read
 * Every node of the first two runs took about 1 GB.
-save v(tank_p) v(tank_n) v(div) v(vdd_core) i(vcore)
+save v(tank_p) v(tank_n) v(div) v(vdd_core) i(vcore) v(vbias)
 
 * row figures, failing until measured
 set startup_gain = 0
@@ -148,6 +153,7 @@ set fine_span_steps = 0
 set divide_ratio_lowest = 0
 set divide_ratio_highest = 0
 set pushing_mhz_per_v = 1e6
+set coarse_step_4g_mhz = 0
 set pushing_up_mhz_per_v = 1e6
 set pushing_down_mhz_per_v = 1e6
 
@@ -165,6 +171,8 @@ repeat 1
   end
   let supply = v(vdd_core)
   set supply = $&supply
+  let value = v(vbias)
+  echo "vbias_v = $&value"
 
   * pair conductance at the operating point
   * A pair device missing from the netlist leaves its gm at 0, and the gain reads 0.
@@ -263,7 +271,9 @@ repeat 1
   * runs take 1.25 ps steps (0.33 MHz).
   * Each code word is coarse * 10000 + inter * 100 + fine. The range run starts from 1 mV at
   * (16, 1, 16), steps every coarse code at (c, 1, 16), takes the span corners at both coarse ends,
-  * and holds each range end long enough for one whole divider period. The second run starts from
+  * and holds each range end long enough for one whole divider period. A coarse change kicks the
+  * varactor gates, which settle through their rhigh in about 2.5 ns, so every slot that changes
+  * the coarse code settles for 6 ns. The second run starts from
   * 1 mV at the largest capacitance, then steps the intermediate and fine banks. The third starts
   * from 1 mV at the code nearest 4.000 GHz with the supply 30 mV high, then steps it to nominal
   * and to 30 mV low, and the code levels follow the supply. The first slot of the second and
@@ -276,8 +286,8 @@ repeat 1
     set schedule = $curplot
     if $run = 1
       compose codes values 160116 116 10116 20116 30116 40116 50116 60116 70116 80116 90116 100116 110116 120116 130116 140116 150116 160116 170116 180116 190116 200116 210116 220116 230116 240116 250116 260116 270116 280116 290116 300116 310116 0 731 310000 310731 16 310716
-      compose lengths values 8n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 14n 14n
-      compose settles values 5n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 0.6n 1n 1n
+      compose lengths values 8n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 7.5n 2n 7.5n 2n 19n 19n
+      compose settles values 5n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 6n 0.6n 6n 0.6n 6n 6n
       compose cycles values 10 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 5 5
       let step = 2.5p
     end
@@ -372,7 +382,7 @@ repeat 1
       let bit = bit + 1
     end
 
-    * write the supply schedule on its three pins
+    * write the supply schedule on its four pins
     let schedule = vector(4 * slots)
     let index = 0
     while index lt slots
@@ -388,7 +398,7 @@ repeat 1
       let previous = level
       let index = index + 1
     end
-    foreach pin vcore vbuffer vlogic
+    foreach pin vcore vbuffer vlogic vbias_pin
       alter $pin pwl = schedule
       alter $pin dc = $&first_level
     end
@@ -552,7 +562,7 @@ repeat 1
       let value = step_min / 1e6
       echo "coarse_step_min_mhz = $&value"
       let value = (f_run[32] - f_run[1]) / 31e6
-      echo "coarse_step_mean_mhz = $&value"
+      echo "coarse_step_range_mhz = $&value"
 
       * divide ratio at both range ends
       foreach slot 37 38
@@ -591,6 +601,24 @@ repeat 1
       end
       set coarse_4g = $&best
       echo "coarse_4g_code = $&best"
+
+      * coarse unit step at the code that holds 4.000 GHz
+      * Each binary group is toggled from that code, and its step is taken per unit.
+      let unit_steps = 0
+      let group = 0
+      let weight = 1
+      while group lt 5
+        let bit_set = floor(best / weight) - 2 * floor(best / weight / 2)
+        let other = best + weight * (1 - 2 * bit_set)
+        let unit_steps = unit_steps + abs(f_run[1 + other] - f_run[1 + best]) / weight
+        let weight = weight * 2
+        let group = group + 1
+      end
+      let value = unit_steps / 5e6
+      if all_alive = 0
+        let value = 0
+      end
+      set coarse_step_4g_mhz = $&value
     end
 
     if $run = 2
@@ -708,6 +736,7 @@ echo "divide_ratio_highest = $divide_ratio_highest"
 echo "pushing_up_mhz_per_v = $pushing_up_mhz_per_v"
 echo "pushing_down_mhz_per_v = $pushing_down_mhz_per_v"
 echo "pushing_mhz_per_v = $pushing_mhz_per_v"
+echo "coarse_step_mean_mhz = $coarse_step_4g_mhz"
 rusage time
 
 .endc

@@ -19,7 +19,7 @@ Xcore tank_p tank_n switch_off switch_on switch_on
 + code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
 + code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
 + vdd_core 0 dco_core
-Xcoarse tank_p tank_n coarse_low coarse_low coarse_low coarse_low coarse_high 0 coarse_bank
+Xcoarse tank_p tank_n coarse_low coarse_low coarse_low coarse_low coarse_high vbias 0 coarse_bank
 Rcoarse_low coarse_low 0 250
 Rcoarse_high vdd_code coarse_high 250
 Rswitch_off switch_off 0 120
@@ -35,7 +35,7 @@ Xbuffer tank_p tank_n clk4g drv_p drv_n vdd_buffer 0 dco_buffer
 Cdivider clk4g 0 8f
 
 * Bias and driver
-Xbias ibias vdd_bias 0 bias
+Xbias ibias vbias vdd_bias 0 bias
 Xdriver drv_p drv_n out_p out_n ibias vdd_driver 0 driver
 
 * Receiver termination and pads

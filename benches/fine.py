@@ -21,8 +21,9 @@ KICK = 0.1
 CENTRE = (16, 1)
 SEARCH_SETTINGS = [CENTRE, (0, 1), (17, 1), (18, 1), (20, 1), (24, 1), (16, 0), (16, 3), (16, 5)]
 START_UP = 3e-9
-SEARCH_HOLD = 3e-9
-SEARCH_SETTLE_CYCLES = 5
+# A coarse change kicks the varactor gates, which settle through their rhigh in about 2.5 ns.
+SEARCH_HOLD = 8e-9
+SEARCH_SETTLE_CYCLES = 24
 SEARCH_CYCLES = 5
 
 # Sweep holds, with the history step after the sweep
@@ -194,7 +195,9 @@ def product_circuit(schedule, vdd):
         "* oscillator",
         "Xcoil tank_p tank_n 0 coil",
         wrap(f"Xcore tank_p tank_n {' '.join(GATES[5:])} {' '.join(CODES[5:])} vdd 0 dco_core"),
-        wrap(f"Xcoarse tank_p tank_n {' '.join(GATES[:5])} 0 coarse_bank"),
+        wrap(f"Xcoarse tank_p tank_n {' '.join(GATES[:5])} vbias 0 coarse_bank"),
+        "Xbias ibias vbias vdd 0 bias",
+        "XMload ibias ibias 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=4",
         wrap(f"Xdrivers {' '.join(CODES)} {' '.join(GATES)} vdd 0 bank_driver"),
         "Xbuffer tank_p tank_n clk4g drv_p drv_n vdd 0 dco_buffer",
         "",

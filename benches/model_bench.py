@@ -32,6 +32,8 @@ OUTPUT_HZ = response.OUTPUT_HZ
 TABLE_STEP = 2.5e-12
 START_WINDOW = 10e-9
 SETTLE = 1.5e-9
+# A coarse change kicks the varactor gates, which settle through their rhigh in about 2.5 ns.
+COARSE_SETTLE = 6e-9
 MEASURE = 4e-9
 FINE_POINTS = [0, 8, 24, 31]
 INTER_POINTS = [0, 2, 4, 7]
@@ -52,8 +54,10 @@ BIAS_POINTS = 16
 OFFSETS = [100e3, 1e6, 10e6]
 
 # Noise sources of the free-running DCO, by the instance that holds each noisy device
-NOISE_GROUPS = ["coil", "nmos_pair", "pmos_pair", "tail", "switches", "bank_bias", "varactors", "buffer", "drivers"]
-TOP_GROUPS = {"xcoil": "coil", "xcoarse": "varactors", "xbuffer": "buffer", "xdrivers": "drivers"}
+NOISE_GROUPS = ["coil", "nmos_pair", "pmos_pair", "tail", "switches", "bank_bias", "varactors", "varactor_bias", "buffer",
+                "drivers"]
+TOP_GROUPS = {"xcoil": "coil", "xcoarse": "varactors", "xbias": "varactor_bias", "xmload": "varactor_bias", "xbuffer": "buffer",
+              "xdrivers": "drivers"}
 CORE_MODELS = {"rppd": "tail", "rhigh": "bank_bias", "sg13_lv_pmos": "pmos_pair"}
 # PSP names its 1/f generator flicker, ngspice's resistor 1overf and the kit's resistors "1/f noise".
 FLICKER_SOURCES = ("flicker", "1overf", "1/f")
@@ -186,7 +190,9 @@ def oscillator(env, sources, start_kick=True, supply=None):
         "* oscillator",
         "Xcoil tank_p tank_n 0 coil",
         wrap(f"Xcore {core_ports} vdd 0 dco_core"),
-        "Xcoarse tank_p tank_n coarse0 coarse1 coarse2 coarse3 coarse4 0 coarse_bank",
+        "Xcoarse tank_p tank_n coarse0 coarse1 coarse2 coarse3 coarse4 vbias 0 coarse_bank",
+        "Xbias ibias vbias vdd 0 bias",
+        "XMload ibias ibias 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=4",
         wrap(f"Xdrivers {' '.join(CODES)} {driven} vdd 0 bank_driver"),
         "Xbuffer tank_p tank_n clk4g drv_p drv_n vdd 0 dco_buffer",
         "",
@@ -212,8 +218,12 @@ def table_windows():
     windows += [(centre[0], inter, centre[2]) for inter in INTER_POINTS]
     windows += [(centre[0], centre[1], fine) for fine in FINE_POINTS]
     windows += [centre]
-    starts = [0.0] + [START_WINDOW + index * (SETTLE + MEASURE) for index in range(len(windows) - 1)]
-    return windows, starts
+    settles = [0.0] + [COARSE_SETTLE if codes[0] != previous[0] else SETTLE
+                       for previous, codes in zip(windows, windows[1:])]
+    starts = [0.0, START_WINDOW]
+    for settle in settles[1:-1]:
+        starts.append(starts[-1] + settle + MEASURE)
+    return windows, starts, settles
 
 
 def code_sources(vdd, windows, starts, edge=50e-12):
@@ -316,16 +326,16 @@ def held_sources(env, codes):
 def measure_tables(env):
     """Bank tables from one transient stepping the codes through bank_driver."""
     vdd = float(env["SIGNOFF_VDD"])
-    windows, starts = table_windows()
-    stop = starts[-1] + SETTLE + MEASURE
+    windows, starts, settles = table_windows()
+    stop = starts[-1] + settles[-1] + MEASURE
     waves = tank_run(env, "tables", "DCO tables", code_sources(vdd, windows, starts), TABLE_STEP, stop)
 
     # measure each window after its settling time
     # The centre is taken from the last window, since the floating bank nodes are still moving
     # just after start-up.
     measured = []
-    for index, (codes, start) in enumerate(zip(windows, starts)):
-        begin = START_WINDOW - MEASURE if index == 0 else start + SETTLE
+    for index, (codes, start, settle) in enumerate(zip(windows, starts, settles)):
+        begin = START_WINDOW - MEASURE if index == 0 else start + settle
         frequency, _ = window_frequency(waves, begin, begin + MEASURE, f"codes {codes}")
         measured.append(trap_corrected(frequency, TABLE_STEP))
     found = dict(zip(windows, measured))

@@ -1,6 +1,6 @@
 * Temperature-compensated bias
 
-.subckt bias ibias vdd vss
+.subckt bias ibias vbias vdd vss
 
 * Beta multiplier core
 * The rppd reference sets about 25 uA a branch through the 4:1 NMOS ratio, and this current rises with temperature.
@@ -25,6 +25,15 @@ XMP6 ibias mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=8     ; 4:1 to XMP5, abo
 * The reference branch alone falls by about 5% over temperature, and half a unit of the rising core current levels the sum.
 XMP3 ibias pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1      ; half of XMP1, 10 to 17 uA at tt from -40 to 125 C
 
+* Varactor bias level
+* A PMOS follower puts vbias one source-gate voltage above ref, so it moves little with the supply,
+* and its low output resistance takes the charge that a coarse group sends back at each code change.
+* ref is filtered ahead of the follower's gate, since the varactor gates see vbias unfiltered.
+XRF ref vfilter vss rhigh w=0.5u l=100u                        ; about 300 kohm
+XCF vfilter vss cap_cmim w=40u l=40u                           ; about 2.4 pF, a pole near 0.2 MHz
+XMPV vbias mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=5      ; 50 uA
+XMPF vss vfilter vbias vbias sg13_lv_pmos w=8u l=1u ng=2 m=6   ; follower in its own well, 0.87 V at tt
+
 * Start-up
 * The start node is held up by a copy of the core current, so the injector is off while the core runs.
 XMPS start pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1      ; copy of the core current
@@ -41,5 +50,7 @@ CWREF ref vss 2f
 CWMR mirror vss 3f
 CWST start vss 1f
 CWIB ibias vss 20f   ; route to the driver
+CWVF vfilter vss 2f
+CWVB vbias vss 20f   ; route to the coarse bank
 
 .ends bias

@@ -1,25 +1,60 @@
 * Coarse varactor bank
 
-.subckt coarse_bank tank_p tank_n coarse0 coarse1 coarse2 coarse3 coarse4 vss
+.subckt coarse_bank tank_p tank_n coarse0 coarse1 coarse2 coarse3 coarse4 vbias vss
 
 * Junction areas are left to the kit's calculation from w and ng.
 
-* binary groups, gate on the tank
-* The tank swing sweeps each varactor across its C-V curve, so a unit moves the running
-* oscillator by about two thirds of its small-signal step.
-XV0P coarse0 tank_p coarse0 vss sg13_lv_nmos w=4.3u l=0.3u ng=2 m=1 rfmode=1 $ about 19 MHz a unit in oscillation; wide enough for the range at five corners, narrow enough for the inter and fine banks to reach the next code at ff; l=0.3u has a third of the channel loss of 0.5u
-XV0N coarse0 tank_n coarse0 vss sg13_lv_nmos w=4.3u l=0.3u ng=2 m=1 rfmode=1
-XV1P coarse1 tank_p coarse1 vss sg13_lv_nmos w=4.3u l=0.3u ng=2 m=2 rfmode=1
-XV1N coarse1 tank_n coarse1 vss sg13_lv_nmos w=4.3u l=0.3u ng=2 m=2 rfmode=1
-XV2P coarse2 tank_p coarse2 vss sg13_lv_nmos w=4.3u l=0.3u ng=2 m=4 rfmode=1
-XV2N coarse2 tank_n coarse2 vss sg13_lv_nmos w=4.3u l=0.3u ng=2 m=4 rfmode=1
-XV3P coarse3 tank_p coarse3 vss sg13_lv_nmos w=4.3u l=0.3u ng=2 m=8 rfmode=1
-XV3N coarse3 tank_n coarse3 vss sg13_lv_nmos w=4.3u l=0.3u ng=2 m=8 rfmode=1
-XV4P coarse4 tank_p coarse4 vss sg13_lv_nmos w=4.3u l=0.3u ng=2 m=16 rfmode=1
-XV4N coarse4 tank_n coarse4 vss sg13_lv_nmos w=4.3u l=0.3u ng=2 m=16 rfmode=1
+* binary groups, each gate coupled to its tank node and biased from vbias
+* The coupling MIM is about 0.8 of the on varactor, so about 45% of the swing reaches an on gate and
+* 75% an off gate, and both states stay on the flat ends of the C-V curve over the swing.
+* A code change kicks the group's gate by about 0.3 V, which settles through its rhigh with a time
+* constant of about 2.5 ns. A smaller resistor loads the tank, and the start-up gain at ss and -40 C
+* fell by 0.15 with a 12 kOhm unit.
+XC0P tank_p gate_p0 cap_cmim w=4.76u l=4.76u $ about 34 fF, 0.8 of the on varactor
+XV0P coarse0 gate_p0 coarse0 vss sg13_lv_nmos w=9u l=0.3u ng=4 m=1 rfmode=1 $ S/D on the code: 0 is on, vdd is off
+XR0P gate_p0 vbias vss rhigh w=0.5u l=10u m=1 $ about 30 kOhm a unit, kit m for the larger groups
+XC0N tank_n gate_n0 cap_cmim w=4.76u l=4.76u
+XV0N coarse0 gate_n0 coarse0 vss sg13_lv_nmos w=9u l=0.3u ng=4 m=1 rfmode=1
+XR0N gate_n0 vbias vss rhigh w=0.5u l=10u m=1
+XC1P tank_p gate_p1 cap_cmim w=6.73u l=6.73u
+XV1P coarse1 gate_p1 coarse1 vss sg13_lv_nmos w=9u l=0.3u ng=4 m=2 rfmode=1
+XR1P gate_p1 vbias vss rhigh w=0.5u l=10u m=2
+XC1N tank_n gate_n1 cap_cmim w=6.73u l=6.73u
+XV1N coarse1 gate_n1 coarse1 vss sg13_lv_nmos w=9u l=0.3u ng=4 m=2 rfmode=1
+XR1N gate_n1 vbias vss rhigh w=0.5u l=10u m=2
+XC2P tank_p gate_p2 cap_cmim w=9.52u l=9.52u
+XV2P coarse2 gate_p2 coarse2 vss sg13_lv_nmos w=9u l=0.3u ng=4 m=4 rfmode=1
+XR2P gate_p2 vbias vss rhigh w=0.5u l=10u m=4
+XC2N tank_n gate_n2 cap_cmim w=9.52u l=9.52u
+XV2N coarse2 gate_n2 coarse2 vss sg13_lv_nmos w=9u l=0.3u ng=4 m=4 rfmode=1
+XR2N gate_n2 vbias vss rhigh w=0.5u l=10u m=4
+XC3P tank_p gate_p3 cap_cmim w=13.46u l=13.46u
+XV3P coarse3 gate_p3 coarse3 vss sg13_lv_nmos w=9u l=0.3u ng=4 m=8 rfmode=1
+XR3P gate_p3 vbias vss rhigh w=0.5u l=10u m=8
+XC3N tank_n gate_n3 cap_cmim w=13.46u l=13.46u
+XV3N coarse3 gate_n3 coarse3 vss sg13_lv_nmos w=9u l=0.3u ng=4 m=8 rfmode=1
+XR3N gate_n3 vbias vss rhigh w=0.5u l=10u m=8
+XC4P tank_p gate_p4 cap_cmim w=19.04u l=19.04u
+XV4P coarse4 gate_p4 coarse4 vss sg13_lv_nmos w=9u l=0.3u ng=4 m=16 rfmode=1
+XR4P gate_p4 vbias vss rhigh w=0.5u l=10u m=16
+XC4N tank_n gate_n4 cap_cmim w=19.04u l=19.04u
+XV4N coarse4 gate_n4 coarse4 vss sg13_lv_nmos w=9u l=0.3u ng=4 m=16 rfmode=1
+XR4N gate_n4 vbias vss rhigh w=0.5u l=10u m=16
 
 * tank wiring over the bank
 Cwire_p tank_p vss 15f
 Cwire_n tank_n vss 15f
+
+* gate wiring of each group
+Cgate_p0 gate_p0 vss 2.5f
+Cgate_n0 gate_n0 vss 2.5f
+Cgate_p1 gate_p1 vss 3f
+Cgate_n1 gate_n1 vss 3f
+Cgate_p2 gate_p2 vss 4f
+Cgate_n2 gate_n2 vss 4f
+Cgate_p3 gate_p3 vss 6f
+Cgate_n3 gate_n3 vss 6f
+Cgate_p4 gate_p4 vss 10f
+Cgate_n4 gate_n4 vss 10f
 
 .ends coarse_bank

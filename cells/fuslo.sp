@@ -27,13 +27,13 @@ Xdco_core tank_p tank_n
 + code_f13 code_f14 code_f15 code_f16 code_f17 code_f18 code_f19 code_f20 code_f21 code_f22 code_f23 code_f24
 + code_f25 code_f26 code_f27 code_f28 code_f29 code_f30
 + vdd vss dco_core
-Xcoarse_bank tank_p tank_n coarse0 coarse1 coarse2 coarse3 coarse4 vss coarse_bank
+Xcoarse_bank tank_p tank_n coarse0 coarse1 coarse2 coarse3 coarse4 vbias vss coarse_bank
 Xdco_buffer tank_p tank_n clk4g drv_p drv_n vdd vss dco_buffer
 
 * feedback divider
 Xdivider clk4g div_rst div div_b div8 vdd vss divider
 
 * output
-Xbias ibias vdd vss bias
+Xbias ibias vbias vdd vss bias
 Xdriver drv_p drv_n out_p out_n ibias vdd vss driver
 .ends fuslo

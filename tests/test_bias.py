@@ -28,7 +28,7 @@ def deck(process, analyses):
         f".param vdd={vdd}",
         f".include {ROOT}/cells/bias.sp",
         f".include {ROOT}/cells/driver.sp",
-        "Xbias ibias vdd 0 bias",
+        "Xbias ibias vbias vdd 0 bias",
         "Xdriver vdd vdd out_p out_n ibias vdd 0 driver",
         analyses,
         ".end",
@@ -107,3 +107,41 @@ def test_start_from_a_supply_ramp(tmp_path, process, temperature):
     assert held > 80
     assert found["settled"] == pytest.approx(held, rel=0.01)
     assert found["start"] > vdd - 0.1
+
+
+def varactor_levels(tmp_path, process):
+    """vbias in V at each temperature, at the supply and 5% either side of it."""
+    vdd = PROCESSES[process][0]
+    lines = [f"Vsupply vdd 0 {vdd}", ".control", "set num_threads=1"]
+    for temperature in TEMPERATURES:
+        lines.append(f"option temp={temperature}")
+        for scale in (0.95, 1.0, 1.05):
+            lines += [f"alter vsupply dc = {scale * vdd:.4f}", "op",
+                      f'echo "result {temperature}_{scale} $&v(vbias)"']
+    lines += ["quit 0", ".endc"]
+    path = tmp_path / f"vbias_{process}.sp"
+    path.write_text(deck(process, "\n".join(lines)))
+    text, _ = run_ngspice(path)
+    found = results(text)
+    return {(temperature, scale): found[f"{temperature}_{scale}"]
+            for temperature in TEMPERATURES for scale in (0.95, 1.0, 1.05)}
+
+
+@pytest.mark.parametrize("process", list(PROCESSES))
+def test_varactor_bias_holds_over_supply_and_temperature(tmp_path, process):
+    print(f"vbias at {process} from -40 to 125 C and 5% either side of the supply")
+    vdd = PROCESSES[process][0]
+    level = varactor_levels(tmp_path, process)
+    for temperature in TEMPERATURES:
+        slope = (level[temperature, 1.05] - level[temperature, 0.95]) / (0.1 * vdd)
+        print(f"{process} {temperature} C: {level[temperature, 1.0]:.3f} V, {slope:.3f} V/V")
+
+        # The level must stay between the varactor's knees and follow the supply far less than
+        # the tank's common mode (0.587 V/V).
+        assert 0.7 < level[temperature, 1.0] < 1.0
+        assert 0 < slope < 0.2
+
+    # The follower's source-gate voltage falls with temperature, as the varactor's knees do.
+    drift = level[-40, 1.0] - level[125, 1.0]
+    print(f"{process}: {1e3 * drift:.1f} mV lower at 125 C than at -40 C")
+    assert 0.03 < drift < 0.12

@@ -60,10 +60,16 @@ XMP2 tank_n tank_p pair_vdd pair_vdd sg13_lv_pmos w=36u l=0.13u ng=12
 Ctank tank_p tank_n 300f
 .ends dco_core
 
-.subckt coarse_bank tank_p tank_n coarse0 coarse1 coarse2 coarse3 coarse4 vss
+.subckt coarse_bank tank_p tank_n coarse0 coarse1 coarse2 coarse3 coarse4 vbias vss
 Cp tank_p vss 30f
 Cn tank_n vss 30f
+Rvbias vbias vss 1meg
 .ends coarse_bank
+
+.subckt bias ibias vbias vdd vss
+Ribias vdd ibias 10k
+Rvbias vdd vbias 10k
+.ends bias
 
 .subckt bank_driver {driver_ports} vdd vss
 {driver_loads}
@@ -103,7 +109,7 @@ def stand_in(feed):
 def project_cells(core):
     """The project's schematics with the core given, and the kit's standard cells."""
     parts = [f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice", core]
-    for cell in ("coil", "coarse_bank", "bank_driver", "dco_buffer", "divider"):
+    for cell in ("coil", "coarse_bank", "bias", "bank_driver", "dco_buffer", "divider"):
         parts.append((ROOT / "cells" / f"{cell}.sp").read_text())
     return "\n".join(parts)
 
@@ -157,6 +163,7 @@ def test_weak_pair_fails_every_row(tmp_path):
     assert_rows_fail(figures)
     assert 0 < figures["startup_gain"][0] < 1
     assert figures["startup_largest_ohm"][0] > 0
+    assert figures["coarse_step_mean_mhz"] == [0]
     assert "no transient runs" in log
     assert "run 1:" not in log
 
@@ -203,6 +210,9 @@ def test_steady_tank_gives_pushing(tmp_path):
     print(f"pushing up {up:g}, down {down:g} MHz/V")
     assert abs(up) < 1e5 and abs(down) < 1e5
     assert figures["pushing_mhz_per_v"] == [pytest.approx(max(abs(up), abs(down)), rel=1e-4)]
+
+    # The stand-in bank holds no varactors, so its coarse unit moves nothing.
+    assert len(figures["coarse_step_mean_mhz"]) == 1 and abs(figures["coarse_step_mean_mhz"][0]) < 0.5
 
     # the tuning plot still finds the first two runs in the log
     print("reading the log as the tuning plot does")

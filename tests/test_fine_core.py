@@ -62,7 +62,7 @@ def test_product_deck_keeps_its_step_and_circuit(tmp_path):
     default = fine.deck(env, "default", schedule, stop).read_text()
     named = fine.deck(env, "named", schedule, stop, fine.product_circuit, fine.STEP).read_text()
     assert default.replace("default", "named") == named
-    assert re.findall(r"^X\w+", default, re.M) == ["Xcoil", "Xcore", "Xcoarse", "Xdrivers", "Xbuffer"]
+    assert re.findall(r"^X\w+", default, re.M) == ["Xcoil", "Xcore", "Xcoarse", "Xbias", "XMload", "Xdrivers", "Xbuffer"]
 
 
 def test_decks_select_klu(tmp_path):
