@@ -1,6 +1,6 @@
 # Fuslo
 
-Fuslo is a 4.000 GHz LC bang-bang digital PLL for the forwarded clock of a die-to-die link, on IHP SG13G2 at 1.2 V (plus or minus 5%, -40 to 125 C). A 125 MHz reference is multiplied by a fixed 32. The oscillator is a complementary cross-coupled LC DCO on a 2.75 nH coil (pi model, Q of 10), whose NMOS pair returns to ground through a 43 ohm rppd tail, tuned by a segmented capacitor bank: a coarse bank of 31 MOS varactors on a 5-bit binary word, an intermediate bank of 7 MIM cells with NMOS switches on a 3-bit binary word, and a fine bank of 31 switched MIM cells on a thermometer code. A StrongARM phase detector gives one early or late bit a reference cycle. After reset the logic searches the coarse and intermediate codes by counting the divider's div8 tap, resets the divider on a reference edge, and closes a gear-shifted proportional-integral loop on the fine bank, whose fractional bits a first-order delta-sigma modulator dithers at the reference rate. It detects lock and loss of lock, hands the fine code over to the intermediate bank when it runs to either end and the intermediate code over to the coarse bank when both do, and, after a frequency step in track, moves the codes by a div8 count and relocks before it searches again. A frequency monitor counts div8 over a sliding 1024 reference cycles and flags an error beyond 0.49%. A CML driver sends the clock off the block into 100 ohm differential.
+Fuslo is a 4.000 GHz LC bang-bang digital PLL for the forwarded clock of a die-to-die link, on IHP SG13G2 at 1.2 V (plus or minus 5%, -40 to 125 C). A 125 MHz reference is multiplied by a fixed 32. The oscillator is a complementary cross-coupled LC DCO on a 2.53 nH coil (pi model, Q of 10), whose NMOS pair returns to ground through a 43 ohm rppd tail, tuned by a segmented capacitor bank: a coarse bank of 31 MOS varactors on a 5-bit binary word, each AC-coupled to the tank through a MIM and biased from a level of the bias block, an intermediate bank of 7 MIM cells with NMOS switches on a 3-bit binary word, and a fine bank of 31 switched MIM cells on a thermometer code. A StrongARM phase detector gives one early or late bit a reference cycle. After reset the logic searches the coarse and intermediate codes by counting the divider's div8 tap, resets the divider on a reference edge, and closes a gear-shifted proportional-integral loop on the fine bank, whose fractional bits a first-order delta-sigma modulator dithers at the reference rate. It detects lock and loss of lock, hands the fine code over to the intermediate bank when it runs to either end and the intermediate code over to the coarse bank when both do, and, after a frequency step in track, moves the codes by a div8 count and relocks before it searches again. A frequency monitor counts div8 over a sliding 1024 reference cycles and flags an error beyond 0.49%. A CML driver sends the clock off the block into 100 ohm differential.
 
 ```
 ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+

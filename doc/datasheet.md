@@ -2,7 +2,7 @@
 
 Fuslo is a 4.000 GHz LC bang-bang digital PLL for the forwarded clock of a die-to-die link, on IHP SG13G2 at 1.2 V. It multiplies a 125 MHz reference by a fixed 32 and drives the clock off the block as CML into 100 ohm differential. After reset it calibrates itself, locks in about 35 us and then tracks the reference. A built-in frequency monitor counts the output against the reference and flags an error beyond 0.5%.
 
-The oscillator is a complementary cross-coupled LC DCO on a 2.75 nH coil, whose NMOS pair returns to ground through a 43 ohm tail resistor. A coarse bank of MOS varactors (5-bit binary), an intermediate bank of switched MIM cells (3-bit binary) and a fine bank of 31 switched MIM cells (thermometer) tune it. A StrongARM detector gives one early or late decision a reference cycle, and the logic closes a gear-shifted proportional-integral loop on the fine bank, whose fractional bits a first-order delta-sigma modulator dithers at the reference rate.
+The oscillator is a complementary cross-coupled LC DCO on a 2.53 nH coil, whose NMOS pair returns to ground through a 43 ohm tail resistor. A coarse bank of MOS varactors (5-bit binary), each coupled to the tank through a MIM, an intermediate bank of switched MIM cells (3-bit binary) and a fine bank of 31 switched MIM cells (thermometer) tune it. A StrongARM detector gives one early or late decision a reference cycle, and the logic closes a gear-shifted proportional-integral loop on the fine bank, whose fractional bits a first-order delta-sigma modulator dithers at the reference rate.
 
 ## Block diagram
 
