@@ -32,8 +32,9 @@ OUTPUT_HZ = response.OUTPUT_HZ
 TABLE_STEP = 2.5e-12
 START_WINDOW = 10e-9
 SETTLE = 1.5e-9
-# A coarse change kicks the varactor gates, which settle through their rhigh in about 2.5 ns.
-COARSE_SETTLE = 6e-9
+# A coarse change kicks the varactor gates. Where it turns units on, it pulls them and vbias down,
+# and the bias follower's 50 uA source recharges them in about 20 ns.
+COARSE_SETTLE = 30e-9
 MEASURE = 4e-9
 FINE_POINTS = [0, 8, 24, 31]
 INTER_POINTS = [0, 2, 4, 7]
