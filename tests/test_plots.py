@@ -274,7 +274,7 @@ def test_trap_correction_raises_the_frequency():
     lambda text: replaced(text, "last_rise", "last_rlse"),
     lambda text: replaced(text, "coarse_4g_code = 15", "coarse_4g_code = fifteen"),
     lambda text: without(text, "run 2:"),
-    lambda text: text.replace("coarse_step_mean_mhz = 17.8404", "coarse_step_mean_mhz = 35.6808"),
+    lambda text: text.replace("coarse_step_range_mhz = 17.8404", "coarse_step_range_mhz = 35.6808"),
     lambda text: "",
 ])
 def test_dco_log_missing_or_garbled_fails(change):

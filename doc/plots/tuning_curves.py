@@ -96,7 +96,7 @@ def parse_dco_log(text, deck, source="dco log"):
     span_hz, span_swing = run_windows(sections[6], cycles[1], f"{source}, run 2")
 
     # check the windows against the deck's own mean steps
-    checks = [("coarse_step_mean_mhz", sections[3], range_hz, COARSE_FIRST_SLOT, COARSE_CODES),
+    checks = [("coarse_step_range_mhz", sections[3], range_hz, COARSE_FIRST_SLOT, COARSE_CODES),
               ("inter_step_mean_mhz", sections[6], span_hz, INTER_FIRST_SLOT, INTER_CODES)]
     for key, section, frequencies, first, codes in checks:
         printed = runs.value(section, key, source)

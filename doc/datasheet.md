@@ -16,6 +16,7 @@ ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
                              v                                                  |
                         bank_driver -> coarse_bank + dco_core + coil -> dco_buffer
                                                                                 |
+                                    ^ vbias                                     |
                                    bias -> ibias -> driver <-- drv_p, drv_n ----+
                                                        |
                                                out_p, out_n
@@ -49,7 +50,7 @@ Release rst_n with the reference running. The logic starts by itself, because en
 | acquire | acquisition gear until lock is detected, middle gear, then one measurement each of the intermediate and the coarse step in fine LSB | 1220 cycles (9.8 us) at the least |
 | track | tracking gear, lock high | while locked |
 
-One cycle is 8 ns. Lock from reset took 35.2 to 43.2 us, worst of 8 divider phases at each corner, over the five corners (model, `model` bench, clean-clone CI run of 26465c1). Once locked, the loop hands the fine code over to the intermediate bank when the fine code runs to either end, and the intermediate code over to the coarse bank when both run to the same end, so a drift of temperature or supply after calibration does not drop lock and never starts a search. If lock is lost in track, the logic holds the codes, counts div8 over 256 cycles, moves the intermediate and coarse codes by the count and relocks in the acquisition gear, so a supply step of 30 mV at the largest measured pushing (23.4 MHz) drops lock once and starts no search. It searches again only when the count is more than 15 off (about 59 MHz) or a relock fails. cal_fail is asserted when the range is exhausted or the same failure repeats at the same codes, and the codes are then held until you clear enable or reset the block.
+One cycle is 8 ns. Lock from reset took 35.2 to 43.2 us, worst of 8 divider phases at each corner, over the five corners (model, `model` bench, clean-clone CI run of 26465c1). Once locked, the loop hands the fine code over to the intermediate bank when the fine code runs to either end, and the intermediate code over to the coarse bank when both run to the same end, so a drift of temperature or supply after calibration does not drop lock and never starts a search. If lock is lost in track, the logic holds the codes, counts div8 over 256 cycles, moves the intermediate and coarse codes by the count and relocks in the acquisition gear, so a supply step of 30 mV at the largest measured pushing (14.8 MHz) drops lock once and starts no search. It searches again only when the count is more than 15 off (about 59 MHz) or a relock fails. cal_fail is asserted when the range is exhausted or the same failure repeats at the same codes, and the codes are then held until you clear enable or reset the block.
 
 The frequency monitor starts with reset. Its count is valid 4 sub-windows (8.2 us) after reset, and it becomes meaningful once the loop has tracked for 1280 cycles (10.3 us). In track, a monitor flag counts as a loss of lock.
 
@@ -92,11 +93,11 @@ Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resist
 |---|---|---|---|---|---|---|---|
 | reference frequency | | 125.000 | | MHz | | | |
 | output frequency | | 4.000 | | GHz | | | |
-| tuning range, low end | 3.549 | 3.712 | 3.840 | GHz | 3.92 at most | dco | extracted |
-| tuning range, high end | 4.135 | 4.299 | 4.429 | GHz | 4.08 at least | dco | extracted |
-| overlap of adjacent coarse codes, least | 10.8 | 16.1 | 19.1 | MHz | above 0 | dco | extracted |
-| start-up gain at code (0, 0, 0) | 3.05 | 3.93 | 5.17 | | 2.5 at least | dco | extracted |
-| supply pushing at the codes that hold 4.000 GHz | -624 | -617 | -599 | MHz/V | 200 at most in magnitude (goal, missed) | dco | extracted |
+| tuning range, low end | 3.708 | 3.778 | 3.834 | GHz | 3.92 at most | dco (f898c56) | extracted |
+| tuning range, high end | 4.125 | 4.258 | 4.363 | GHz | 4.08 at least | dco (f898c56) | extracted |
+| overlap of adjacent coarse codes, least | 7.2 | 12.9 | 14.4 | MHz | above 0 | dco (f898c56) | extracted |
+| start-up gain at code (0, 0, 0) | 2.94 | 3.90 | 5.27 | | 2.5 at least | dco (f898c56) | extracted |
+| supply pushing at the codes that hold 4.000 GHz | -493 | -423 | -367 | MHz/V | 200 at most in magnitude (goal, missed) | dco (f898c56) | extracted |
 | fine step at 4.000 GHz | 0.485 | 0.513 | 0.513 | MHz | 0.3 to 0.8 | fine | extracted |
 | fine DNL, untrimmed | 0.105 | 0.175 | 0.285 | LSB | 0.5 at most | fine | extracted |
 | fine DNL, 10 mismatch samples at tt | | 0.251 (worst) | | LSB | 0.5 at most | fine | extracted |
@@ -124,32 +125,45 @@ The rows were also run at two crossings of the ranges, ss_cold (ss, 1.14 V, -40 
 
 | parameter | ss_cold | ff_hot | unit | limit | run | source |
 |---|---|---|---|---|---|---|
-| tuning range | 3.898 to 4.450 | 3.520 to 4.130 | GHz | 3.92 at most, 4.08 at least | dco | extracted |
-| overlap of adjacent coarse codes, least | 22.7 | 8.6 | MHz | above 0 | dco | extracted |
-| start-up gain at code (0, 0, 0) | 2.15 | 5.10 | | 2.0 at least | dco | extracted |
+| tuning range | 3.824 to 4.373 | 3.718 to 4.126 | GHz | 3.92 at most, 4.08 at least | dco (f898c56) | extracted |
+| overlap of adjacent coarse codes, least | 15.0 | 9.7 | MHz | above 0 | dco (f898c56) | extracted |
+| start-up gain at code (0, 0, 0) | 2.11 | 5.10 | | 2.0 at least | dco (f898c56) | extracted |
 | fine step, DNL | 0.521, 0.099 | 0.467, 0.224 | MHz, LSB | 0.3 to 0.8, 0.5 at most | fine | extracted |
-| lock time, bandwidth | 35.2, 1.43 | 43.2, 1.96 | us, MHz | 60 at most, 0.8 to 3.2 | model | model |
-| jitter from 100 uV rms of supply noise, estimate | 0.481 | 0.249 | ps rms | 0.5 at most | model | model |
+| lock time, bandwidth | 34.2, 1.98 (ab74a6c) | 43.2, 1.96 | us, MHz | 60 at most, 0.8 to 3.2 | model | model |
+| jitter from 100 uV rms of supply noise, estimate | 0.221 (ab74a6c) | 0.249 | ps rms | 0.5 at most | model | model |
 | integrated jitter with it, estimate | 0.589 | 0.418 | ps rms | (row at tt only) | model | model |
 | output swing | 332 | 471 | mVppd | 300 at least | driver | extracted |
 | duty cycle, 10 mismatch samples | 48.00 to 51.20 | 49.66 to 50.29 | % | 48 to 52 | driver | extracted |
 
-Every row holds at both crossings. The duty cycle's worst sample at ss_cold sits on the limit of the duty_cycle row and outside the link's narrower duty_cycle_link row, which is open.
+Rows marked with a commit come from `signoff sim` runs on that commit (coarse varactors coupled through MIMs, 2.53 nH coil), the others from 26465c1, before that change. Every row holds at both crossings. The duty cycle's worst sample at ss_cold sits on the limit of the duty_cycle row and outside the link's narrower duty_cycle_link row, which is open.
 
 ## Supply
 
-Feed vdd from a dedicated analog 1.2 V supply, kept apart from the logic and the I/O. The core runs on the pin with no regulator, and its frequency follows the supply: the settled frequency falls by the figures below per volt of supply at the codes that hold 4.000 GHz, and the model bench's three tones (7.8, 31.25 and 62.5 MHz) find the transfer flat across the loop's band. With 100 uV rms of white noise on vdd from 10 kHz to 62.5 MHz the supply adds 0.249 to 0.481 ps rms of jitter over the five corners, the most at ss_cold, against the specification's 0.5 ps. The supply jitter is an estimate from simulated sensitivities, and the bandwidth is measured on the model's time-domain loop with that supply noise in it (clean-clone CI run of commit 26465c1, extracted core, `dco` and `model` benches). On a quiet supply the loop is wider, about 3 MHz by the linearised estimate.
+Feed vdd from a dedicated analog 1.2 V supply, kept apart from the logic and the I/O. The core runs on the pin with no regulator, and its frequency follows the supply: the settled frequency falls by the figures below per volt of supply at the codes that hold 4.000 GHz, and the model bench's three tones (7.8, 31.25 and 62.5 MHz) find the transfer flat across the loop's band. With 100 uV rms of white noise on vdd from 10 kHz to 62.5 MHz the supply adds 0.221 to 0.359 ps rms of jitter over the five corners, against the specification's 0.5 ps. The supply jitter is an estimate from simulated sensitivities, and the bandwidth is measured on the model's time-domain loop with that supply noise in it (clean-clone CI run of commit 26465c1, extracted core, `dco` and `model` benches). On a quiet supply the loop is wider, about 3 MHz by the linearised estimate.
 
 | corner | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| pushing, MHz/V, +30 mV step | -600 | -604 | -584 | -752 | -461 |
-| pushing, MHz/V, -30 mV step | -617 | -624 | -599 | -780 | -474 |
-| supply jitter for 100 uV rms, ps rms | 0.335 | 0.359 | 0.331 | 0.481 | 0.249 |
-| loop bandwidth with that supply noise, measured on the time-domain loop, MHz | 1.95 | 1.69 | 2.02 | 1.43 | 1.96 |
-| start-up gain at code (0, 0, 0), at least 2.5 (2.0 at the crossings) | 3.93 | 3.05 | 5.17 | 2.15 | 5.10 |
-| coarse code that holds 4.000 GHz | 17 | 10 | 26 | 7 | 26 |
+| pushing, MHz/V, +30 mV step | -421 | -366 | -488 | -422 | -391 |
+| pushing, MHz/V, -30 mV step | -423 | -367 | -493 | -420 | -398 |
+| supply jitter for 100 uV rms, ps rms | 0.335 | 0.359 | 0.331 | 0.221 | 0.249 |
+| loop bandwidth with that supply noise, measured on the time-domain loop, MHz | 1.95 | 1.69 | 2.02 | 1.98 | 1.96 |
+| start-up gain at code (0, 0, 0), at least 2.5 (2.0 at the crossings) | 3.90 | 2.94 | 5.27 | 2.11 | 5.10 |
+| coarse code that holds 4.000 GHz | 17 | 12 | 24 | 12 | 24 |
 
-The supply noise is about ten times the core's own frequency noise at this level, so it narrows the bang-bang loop, as the bandwidth row shows.
+The pushing, start-up gain and code rows come from the dco bench on commit f898c56, with the coarse varactors coupled through MIMs, and the ss_cold column's supply jitter and bandwidth from the model bench on ab74a6c. The other supply jitter and bandwidth figures are from 26465c1, before that change, when the pushing was -617, -624, -599, -780 and -474 MHz/V. The supply noise is about ten times the core's own frequency noise at this level, so it narrows the bang-bang loop, as the bandwidth row shows.
+
+## Coarse varactor bias
+
+Each coarse varactor's gate is coupled to its tank node through a MIM and biased through a 30 kOhm rhigh from vbias, an output of the bias block, while its source and drain take the code (0 V on, vdd off). vbias is a PMOS follower of the bias block's gate-source reference on a 50 uA copy of its temperature-flat current, so it tracks the NMOS threshold over process and the varactor's knees over temperature rather than the supply. The reference is filtered by 300 kOhm and 2.4 pF (a pole near 0.2 MHz) ahead of the follower's gate. The figures below are from .op and .noise of the bias block and the coarse bank alone (schematic, code 20, tank nodes held at 0.6 V) and from the dco bench (extracted core, commit f898c56).
+
+| corner | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| vbias, V | 0.865 | 0.886 | 0.814 | 0.963 | 0.754 |
+| vbias per volt of supply, V/V | 0.074 | 0.147 | 0.050 | 0.122 | 0.080 |
+| noise at vbias at 1 MHz, nV/rtHz | 24.6 | 28.8 | 22.3 | 17.4 | 36.6 |
+| noise at the unit group's gate at 1 MHz, nV/rtHz | 33.8 | 39.2 | 29.5 | 30.2 | 42.0 |
+
+vbias is 70, 78 and 60 mV lower at 125 C than at -40 C at tt, ss and ff. A 40 mV step of vbias at the code that holds 4.000 GHz at ss_cold moved the tank by -10.8 MHz/V, so the largest gate noise above puts the varactor bias at about -130 dBc/Hz at 1 MHz, an estimate that takes every gate's noise as correlated and that sensitivity at every corner. That adds less than 0.1 dB to the DCO's phase noise (-113.4 dBc/Hz at ss_cold in the model bench), and vbias's own supply dependence adds under 2 MHz/V to the pushing.
 
 ## Phase noise by source
 

@@ -113,6 +113,42 @@ The NMOS tail lifts the strong corners off the rails: at ff the running frequenc
 
 The supply jitter at ss_cold stayed open through three attempts: the first core (0.677 ps at ss_cold in the model bench), a tracking Kp 1.5 times larger on the first core (0.55 ps at tt, with the quiet-supply bandwidth at 3.3 MHz, past its row), and the resized core over an rppd tail (0.544 ps at ss_cold with the 4.5u coarse unit, 0.564 ps with the 4.3u unit, whose code for 4.000 GHz at ss_cold pushes 780 against 770 MHz/V). A PMOS tail as well was measured in the scratch decks only (-725 MHz/V at ss_cold), which would leave about 0.52 ps if the supply jitter scales with the pushing. The row was met once the bandwidth came from the time-domain loop's measured transfer and the tracking Kp went back to 3/64 (0.481 ps at ss_cold, "Loop model", "The tracking Kp is back at 3/64").
 
+**Coarse varactors off the common mode.** Each coarse varactor's gate sat on the tank's own common mode, on the knee of its C-V curve, and the common mode moves 0.587 V per volt of supply (design review, rows Y1 and Z3). Each binary group's gate now sits behind a cap_cmim to its tank node and is biased through an rhigh from vbias, a new output of the bias block, while the sources and drains stay on the code (0 V is on, vdd is off). The unit is a 9u x 0.3u NMOS in 4 fingers behind a 5.05 um square MIM (about 38 fF, 0.9 of the on varactor), its rhigh is 30 kOhm (kit m for the larger groups), and the coil went to 2.53 nH at the same Q of 10.
+
+The C-V of one 4.3u unit at 4 GHz (.ac with the gate swept, scratch decks at each corner) sets the two flat ends. With the source and drain at 0 the on state reaches 89 to 91% of its value at 1.2 V from 0.6 V up at tt, ss and ss_cold, from 0.5 V at ff and from 0.45 V at ff_hot (85%). With them at vdd and the bulk at 0, the body effect holds the off state at 5.7 to 6.0 fF from -0.4 V up to a knee at 1.45, 1.35, 1.55, 1.50 and 1.35 V at tt, ss, ff, ss_cold and ff_hot, so the off knee sits 0.21 to 0.36 V above vdd. With k_on = 0.47 and k_off = 0.76 of the swing a reaching the gate (small-signal capacitances) and a from the dco bench's settled swing, the inequality holds at every corner:
+
+| corner | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| on end V_on, V | 0.60 | 0.60 | 0.50 | 0.60 | 0.45 |
+| off knee V_off, V | 1.45 | 1.35 | 1.55 | 1.50 | 1.35 |
+| swing a a side, V | 0.606 | 0.553 | 0.654 | 0.555 | 0.648 |
+| (k_on + k_off) a, V | 0.75 | 0.68 | 0.80 | 0.68 | 0.80 |
+| vbias, V | 0.865 | 0.886 | 0.814 | 0.963 | 0.754 |
+| on trough vbias - k_on a, V | 0.58 | 0.63 | 0.51 | 0.70 | 0.45 |
+| off crest vbias + k_off a, V | 1.33 | 1.31 | 1.31 | 1.39 | 1.25 |
+
+The off crest stays below its knee at every corner, the least margin being 0.04 V at ss. The on trough sits above its end at ss and ss_cold, and at tt, ff and ff_hot it reaches the top of the knee (85 to 89% of the flat top), which is what remains of the on state's dependence on the tank's amplitude. A vbias about 50 mV higher at those corners would clear it, at the cost of the margin at ss.
+
+**A code change kicks the coupled gates.** When a group's source and drain move by vdd, its channel charge moves and its gate jumps by about 0.3 V, which settles through its rhigh with a time constant of about 2.5 ns. The first bias (a 20 uA PMOS copy of the reference current into a 46 kOhm rppd, with 0.6 pF) shared every kick with all 62 gates, about 5 pF, which it could drain only through the rppd, an estimated 260 ns. In its scratch run of the dco bench at ff_hot the intermediate steps read 6.9 MHz on average against 3.6 MHz (/work/runs/tank/s1, t1_fh.log), and its PMOS copy kept only 0.19 V at ss and -40 C, so vbias moved 0.44 V per volt of supply there. vbias now comes from a PMOS follower of the bias block's ref node, filtered by 300 kOhm and 2.4 pF ahead of its gate, on a 50 uA copy of the flat current. It follows the supply by 0.05 to 0.15 V/V and drains a kick fast, but where a change turns many units on it must recharge the gates from its 50 uA source, and the model bench's first run at ss_cold read (16, 0, 16) 0.4 MHz above (16, 1, 16) after a 6 ns settle and stopped ("a inter bit does not raise the frequency", /work/runs/tank/model2_ss_cold). The coarse windows of the model bench now settle 30 ns and those of the dco bench 6 ns, where the steps between adjacent codes leave a net kick of one unit. The dco bench's ends of range follow a change of all 31 units and read a few MHz pessimistic for it.
+
+**Smaller rhigh cost start-up gain.** The rhigh loads the tank through the coupling MIM. In scratch decks of the dco bench at ss_cold (2.75 nH, first bias) the start-up gain was 2.08 with a 12 kOhm unit (a 1 ns settling) against 2.23 with 30 kOhm, so the unit is 30 kOhm.
+
+**Attempts.** dco bench, one `signoff sim signoff/fuslo.toml dco --corner C -j 1` a corner, extracted core and the other blocks schematic, at tt, ss, ff, ss_cold and ff_hot:
+
+| figure | before (review row Y1) | attempt 1: 4.76 um MIM, 2.56 nH (31511ca) | attempt 2: 5.05 um MIM, 2.53 nH (f898c56, kept) |
+|---|---|---|---|
+| pushing, MHz/V (larger step) | -617 / -624 / -599 / -780 / -474 | -430 / -375 / -504 / -427 / -404 | -423 / -367 / -493 / -422 / -398 |
+| coarse unit step at the 4.000 GHz code, MHz | 18.1 / 18.0 / 18.2 / 16.8 / 19.0 | 14.09 / 15.11 / 13.40 / 15.39 / 12.96 | 15.32 / 16.04 / 14.51 / 16.57 / 14.12 |
+| range low end, GHz | 3.712 / 3.840 / 3.549 / 3.898 / 3.520 | 3.801 / 3.857 / 3.730 / 3.849 / 3.738 | 3.778 / 3.834 / 3.708 / 3.824 / 3.718 |
+| range high end, GHz | 4.299 / 4.429 / 4.135 / 4.450 / 4.130 | 4.248 / 4.353 / 4.115 / 4.363 / 4.115 | 4.258 / 4.363 / 4.125 / 4.373 / 4.126 |
+| overlap of adjacent coarse codes, MHz | | 14.0 / 15.8 / 10.3 / 17.2 / 11.4 | 12.9 / 14.4 / 7.2 / 15.0 / 9.7 |
+| fine span in intermediate steps | | 3.20 / 1.84 / 2.33 / 1.98 / 2.59 | 2.94 / 2.21 / 2.34 / 2.13 / 2.78 |
+| start-up gain at (0, 0, 0) | 3.93 / 3.05 / 5.17 / 2.15 / 5.10 | 4.00 / 3.02 / 5.40 / 2.17 / 5.23 | 3.90 / 2.94 / 5.27 / 2.11 / 5.10 |
+
+The runs of attempt 1 are /work/runs/tank/dco1_C and those of attempt 2 /work/runs/tank/dco2_C. The coarse step is the mean over the five binary groups, each toggled from the code that holds 4.000 GHz. With the varactors off the common mode the corners' range midpoints moved closer together (3.92 to 4.10 GHz against 3.83 to 4.17 GHz before), so the narrower span keeps the range rows, and the step at ff and ff_hot stays 20 to 26% under the old one. There the pair's large swing adds the most capacitance, and in the scratch runs the running centre sat 5% under the .ac resonance at ff_hot against 1.8% at ss_cold. The coarse step misses the old 16.8 to 19.0 MHz at every corner, by 0.2 MHz at ss_cold to 4.9 MHz at ff_hot, the larger MIM of attempt 2 took it up by 1.2 MHz on average and the start-up gain at ss_cold down from 2.17 to 2.11, and a larger step would take that gain under its 2.0. The logic measures the coarse step itself in acquire, and the overlap row, not the step, bounds its hand-offs.
+
+**What is left of the pushing.** At the ss_cold code that holds 4.000 GHz, (12, 3, 15), a copy of the supply steps with the coarse bank replaced by two linear 516 fF capacitors, its small-signal value at that code, moved -428 MHz/V against -421 MHz/V with the bank (scratch decks of three 25 ns windows at 1.25 ps, /work/runs/tank/s1, push_plin and push_preal), so the pair, with the buffer and the code levels, carries all of what is left, and the bank's own share is within the 7 MHz/V between the two. A step of vbias alone by 40 mV at that code moved the tank by -10.8 MHz/V (kv_kvf in the same folder). The model bench at ss_cold on ab74a6c (extracted core, /work/runs/tank/model3_ss_cold) put the supply's share at 0.221 ps against 0.481 ps before, with a supply transfer of 409 to 420 MHz/V from its tones, and a lock time of 34.2 us.
+
 ## Drawn core
 
 The figures of the drawn core against its schematic, at each corner:
