@@ -150,7 +150,7 @@ Feed vdd from a dedicated analog 1.2 V supply, kept apart from the logic and the
 | start-up gain at code (0, 0, 0), at least 2.5 (2.0 at the crossings) | 3.90 | 2.94 | 5.27 | 2.11 | 5.10 |
 | coarse code that holds 4.000 GHz | 17 | 12 | 24 | 12 | 24 |
 
-The pushing, start-up gain and code rows come from the dco bench on commit f898c56, with the coarse varactors coupled through MIMs, and the ss_cold column's supply jitter and bandwidth from the model bench on ab74a6c. The other supply jitter and bandwidth figures are from 26465c1, before that change, when the pushing was -617, -624, -599, -780 and -474 MHz/V. The supply noise is about ten times the core's own frequency noise at this level, so it narrows the bang-bang loop, as the bandwidth row shows.
+The pushing, start-up gain and code rows come from the dco bench on commit f898c56, with the coarse varactors coupled through MIMs, and the ss_cold column's supply jitter and bandwidth from the model bench on ab74a6c. The other supply jitter and bandwidth figures are from 26465c1, before that change, when the pushing was -617, -624, -599, -780 and -474 MHz/V. At ff the model bench on ab74a6c gave no supply jitter, because its fit to the supply tones left 0.569 MHz rms of cycle-to-cycle solver noise against the 0.497 MHz it allows, so that figure is open there. The supply noise is about ten times the core's own frequency noise at this level, so it narrows the bang-bang loop, as the bandwidth row shows.
 
 ## Coarse varactor bias
 

@@ -149,6 +149,8 @@ The runs of attempt 1 are /work/runs/tank/dco1_C and those of attempt 2 /work/ru
 
 **What is left of the pushing.** At the ss_cold code that holds 4.000 GHz, (12, 3, 15), a copy of the supply steps with the coarse bank replaced by two linear 516 fF capacitors, its small-signal value at that code, moved -428 MHz/V against -421 MHz/V with the bank (scratch decks of three 25 ns windows at 1.25 ps, /work/runs/tank/s1, push_plin and push_preal), so the pair, with the buffer and the code levels, carries all of what is left, and the bank's own share is within the 7 MHz/V between the two. A step of vbias alone by 40 mV at that code moved the tank by -10.8 MHz/V (kv_kvf in the same folder). The model bench at ss_cold on ab74a6c (extracted core, /work/runs/tank/model3_ss_cold) put the supply's share at 0.221 ps against 0.481 ps before, with a supply transfer of 409 to 420 MHz/V from its tones, and a lock time of 34.2 us.
 
+**The model bench at ff lost its supply figures.** On ab74a6c at ff (/work/runs/tank/model3_ff) the lock time read 44.6 us and the phase noise -110.01 dBc/Hz, but the fit to the supply tones left 0.569 MHz rms against the 0.497 MHz that a tenth of a tone allows, so the supply jitter, the jitter and the bandwidth printed failing figures. The residual is white from cycle to cycle (0.059 MHz rms over 16 cycles) and holds no drift, and the tones deck rejected 874 time points against 281 at ss_cold, so it is the solver's crossing noise on the coupled bank and not a supply transfer (492 to 498 MHz/V, flat over the three tones). Finding the node that rejects the steps, or a finer step in that deck, is the next step. The coil fault (1.5 nH halves) still puts the top of the range at ff at 3.762 GHz (dco bench on a patched copy of f898c56, /work/runs/tank/fault_ff), so the search can't lock there.
+
 ## Drawn core
 
 The figures of the drawn core against its schematic, at each corner:
