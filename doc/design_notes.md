@@ -129,7 +129,7 @@ The C-V of one 4.3u unit at 4 GHz (.ac with the gate swept, scratch decks at eac
 
 The off crest stays below its knee at every corner, the least margin being 0.04 V at ss. The on trough sits above its end at ss and ss_cold, and at tt, ff and ff_hot it reaches the top of the knee (85 to 89% of the flat top), which is what remains of the on state's dependence on the tank's amplitude. A vbias about 50 mV higher at those corners would clear it, at the cost of the margin at ss.
 
-**A code change kicks the coupled gates.** When a group's source and drain move by vdd, its channel charge moves and its gate jumps by about 0.3 V, which settles through its rhigh with a time constant of about 2.5 ns. The first bias (a 20 uA PMOS copy of the reference current into a 46 kOhm rppd, with 0.6 pF) shared every kick with all 62 gates, about 5 pF, which it could drain only through the rppd, an estimated 260 ns. In its scratch run of the dco bench at ff_hot the intermediate steps read 6.9 MHz on average against 3.6 MHz (/work/runs/tank/s1, t1_fh.log), and its PMOS copy kept only 0.19 V at ss and -40 C, so vbias moved 0.44 V per volt of supply there. vbias now comes from a PMOS follower of the bias block's ref node, filtered by 300 kOhm and 2.4 pF ahead of its gate, on a 50 uA copy of the flat current. It follows the supply by 0.05 to 0.15 V/V and drains a kick fast, but where a change turns many units on it must recharge the gates from its 50 uA source, and the model bench's first run at ss_cold read (16, 0, 16) 0.4 MHz above (16, 1, 16) after a 6 ns settle and stopped ("a inter bit does not raise the frequency", /work/runs/tank/model2_ss_cold). The coarse windows of the model bench now settle 30 ns and those of the dco bench 6 ns, where the steps between adjacent codes leave a net kick of one unit. The dco bench's ends of range follow a change of all 31 units and read a few MHz pessimistic for it.
+**A code change kicks the coupled gates.** When a group's source and drain move by vdd, its channel charge moves and its gate jumps by about 0.3 V, which settles through its rhigh with a time constant of about 2.5 ns. The first bias (a 20 uA PMOS copy of the reference current into a 46 kOhm rppd, with 0.6 pF) shared every kick with all 62 gates, about 5 pF, which it could drain only through the rppd, an estimated 260 ns. In its scratch run of the dco bench at ff_hot the intermediate steps read 6.9 MHz on average against 3.6 MHz (scratch deck), and its PMOS copy kept only 0.19 V at ss and -40 C, so vbias moved 0.44 V per volt of supply there. vbias now comes from a PMOS follower of the bias block's ref node, filtered by 300 kOhm and 2.4 pF ahead of its gate, on a 50 uA copy of the flat current. It follows the supply by 0.05 to 0.15 V/V and drains a kick fast, but where a change turns many units on it must recharge the gates from its 50 uA source, and the model bench's first run at ss_cold read (16, 0, 16) 0.4 MHz above (16, 1, 16) after a 6 ns settle and stopped ("a inter bit does not raise the frequency", model bench on f898c56). The coarse windows of the model bench now settle 30 ns and those of the dco bench 6 ns, where the steps between adjacent codes leave a net kick of one unit. The dco bench's ends of range follow a change of all 31 units and read a few MHz pessimistic for it.
 
 **Smaller rhigh cost start-up gain.** The rhigh loads the tank through the coupling MIM. In scratch decks of the dco bench at ss_cold (2.75 nH, first bias) the start-up gain was 2.08 with a 12 kOhm unit (a 1 ns settling) against 2.23 with 30 kOhm, so the unit is 30 kOhm.
 
@@ -145,11 +145,11 @@ The off crest stays below its knee at every corner, the least margin being 0.04 
 | fine span in intermediate steps | | 3.20 / 1.84 / 2.33 / 1.98 / 2.59 | 2.94 / 2.21 / 2.34 / 2.13 / 2.78 |
 | start-up gain at (0, 0, 0) | 3.93 / 3.05 / 5.17 / 2.15 / 5.10 | 4.00 / 3.02 / 5.40 / 2.17 / 5.23 | 3.90 / 2.94 / 5.27 / 2.11 / 5.10 |
 
-The runs of attempt 1 are /work/runs/tank/dco1_C and those of attempt 2 /work/runs/tank/dco2_C. The coarse step is the mean over the five binary groups, each toggled from the code that holds 4.000 GHz. With the varactors off the common mode the corners' range midpoints moved closer together (3.92 to 4.10 GHz against 3.83 to 4.17 GHz before), so the narrower span keeps the range rows, and the step at ff and ff_hot stays 20 to 26% under the old one. There the pair's large swing adds the most capacitance, and in the scratch runs the running centre sat 5% under the .ac resonance at ff_hot against 1.8% at ss_cold. The coarse step misses the old 16.8 to 19.0 MHz at every corner, by 0.2 MHz at ss_cold to 4.9 MHz at ff_hot, the larger MIM of attempt 2 took it up by 1.2 MHz on average and the start-up gain at ss_cold down from 2.17 to 2.11, and a larger step would take that gain under its 2.0. The logic measures the coarse step itself in acquire, and the overlap row, not the step, bounds its hand-offs.
+The coarse step is the mean over the five binary groups, each toggled from the code that holds 4.000 GHz. With the varactors off the common mode the corners' range midpoints moved closer together (3.92 to 4.10 GHz against 3.83 to 4.17 GHz before), so the narrower span keeps the range rows, and the step at ff and ff_hot stays 20 to 26% under the old one. There the pair's large swing adds the most capacitance, and in the scratch runs the running centre sat 5% under the .ac resonance at ff_hot against 1.8% at ss_cold. The coarse step misses the old 16.8 to 19.0 MHz at every corner, by 0.2 MHz at ss_cold to 4.9 MHz at ff_hot, the larger MIM of attempt 2 took it up by 1.2 MHz on average and the start-up gain at ss_cold down from 2.17 to 2.11, and a larger step would take that gain under its 2.0. The logic measures the coarse step itself in acquire, and the overlap row, not the step, bounds its hand-offs.
 
-**What is left of the pushing.** At the ss_cold code that holds 4.000 GHz, (12, 3, 15), a copy of the supply steps with the coarse bank replaced by two linear 516 fF capacitors, its small-signal value at that code, moved -428 MHz/V against -421 MHz/V with the bank (scratch decks of three 25 ns windows at 1.25 ps, /work/runs/tank/s1, push_plin and push_preal), so the pair, with the buffer and the code levels, carries all of what is left, and the bank's own share is within the 7 MHz/V between the two. A step of vbias alone by 40 mV at that code moved the tank by -10.8 MHz/V (kv_kvf in the same folder). The model bench at ss_cold on ab74a6c (extracted core, /work/runs/tank/model3_ss_cold) put the supply's share at 0.221 ps against 0.481 ps before, with a supply transfer of 409 to 420 MHz/V from its tones, and a lock time of 34.2 us.
+**What is left of the pushing.** At the ss_cold code that holds 4.000 GHz, (12, 3, 15), a copy of the supply steps with the coarse bank replaced by two linear 516 fF capacitors, its small-signal value at that code, moved -428 MHz/V against -421 MHz/V with the bank (scratch decks of three 25 ns windows at 1.25 ps, cells of f898c56), so the pair, with the buffer and the code levels, carries all of what is left, and the bank's own share is within the 7 MHz/V between the two. A step of vbias alone by 40 mV at that code moved the tank by -10.8 MHz/V (scratch deck). The model bench at ss_cold on ab74a6c (extracted core, `signoff sim signoff/fuslo.toml model --corner ss_cold -j 1`) put the supply's share at 0.221 ps against 0.481 ps before, with a supply transfer of 409 to 420 MHz/V from its tones, and a lock time of 34.2 us.
 
-**The model bench at ff lost its supply figures.** On ab74a6c at ff (/work/runs/tank/model3_ff) the lock time read 44.6 us and the phase noise -110.01 dBc/Hz, but the fit to the supply tones left 0.569 MHz rms against the 0.497 MHz that a tenth of a tone allows, so the supply jitter, the jitter and the bandwidth printed failing figures. The residual is white from cycle to cycle (0.059 MHz rms over 16 cycles) and holds no drift, and the tones deck rejected 874 time points against 281 at ss_cold, so it is the solver's crossing noise on the coupled bank and not a supply transfer (492 to 498 MHz/V, flat over the three tones). Finding the node that rejects the steps, or a finer step in that deck, is the next step. The coil fault (1.5 nH halves) still puts the top of the range at ff at 3.762 GHz (dco bench on a patched copy of f898c56, /work/runs/tank/fault_ff), so the search can't lock there.
+**The model bench at ff lost its supply figures.** On ab74a6c at ff the lock time read 44.6 us and the phase noise -110.01 dBc/Hz, but the fit to the supply tones left 0.569 MHz rms against the 0.497 MHz that a tenth of a tone allows, so the supply jitter, the jitter and the bandwidth printed failing figures. The residual is white from cycle to cycle (0.059 MHz rms over 16 cycles) and holds no drift, and the tones deck rejected 874 time points against 281 at ss_cold, so it is the solver's crossing noise on the coupled bank and not a supply transfer (492 to 498 MHz/V, flat over the three tones). Finding the node that rejects the steps, or a finer step in that deck, is the next step. The coil fault (1.5 nH halves) still puts the top of the range at ff at 3.762 GHz (dco bench on a patched copy of f898c56), so the search can't lock there.
 
 ## Drawn core
 
