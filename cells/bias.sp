@@ -26,8 +26,9 @@ XMP6 ibias mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=8     ; 4:1 to XMP5, abo
 XMP3 ibias pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1      ; half of XMP1, 10 to 17 uA at tt from -40 to 125 C
 
 * Varactor bias level
-* A PMOS follower puts vbias one source-gate voltage above ref, so it moves little with the supply,
-* and its low output resistance takes the charge that a coarse group sends back at each code change.
+* A PMOS follower puts vbias one source-gate voltage above ref, so it moves little with the supply.
+* It sinks the charge that a coarse change sends back at once, but refills a change that turns many
+* units on from its 50 uA source, in about 20 ns.
 * ref is filtered ahead of the follower's gate, since the varactor gates see vbias unfiltered.
 XRF ref vfilter vss rhigh w=0.5u l=100u                        ; about 300 kohm
 XCF vfilter vss cap_cmim w=40u l=40u                           ; about 2.4 pF, a pole near 0.2 MHz
