@@ -2,6 +2,7 @@
 """Fine bank bench."""
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -10,6 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from spice import BenchError, environment, run_ngspice, wrap  # noqa: E402
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 F_TARGET = 4.0e9
 FINE_CODES = 32
 STEP = 2.5e-12
@@ -21,8 +23,9 @@ KICK = 0.1
 CENTRE = (16, 1)
 SEARCH_SETTINGS = [CENTRE, (0, 1), (17, 1), (18, 1), (20, 1), (24, 1), (16, 0), (16, 3), (16, 5)]
 START_UP = 3e-9
-SEARCH_HOLD = 3e-9
-SEARCH_SETTLE_CYCLES = 5
+# A coarse change kicks the varactor gates, which settle through their rhigh in about 2.5 ns.
+SEARCH_HOLD = 8e-9
+SEARCH_SETTLE_CYCLES = 24
 SEARCH_CYCLES = 5
 
 # Sweep holds, with the history step after the sweep
@@ -194,7 +197,9 @@ def product_circuit(schedule, vdd):
         "* oscillator",
         "Xcoil tank_p tank_n 0 coil",
         wrap(f"Xcore tank_p tank_n {' '.join(GATES[5:])} {' '.join(CODES[5:])} vdd 0 dco_core"),
-        wrap(f"Xcoarse tank_p tank_n {' '.join(GATES[:5])} 0 coarse_bank"),
+        wrap(f"Xcoarse tank_p tank_n {' '.join(GATES[:5])} vbias 0 coarse_bank"),
+        "Xbias ibias vbias vdd 0 bias",
+        "XMload ibias ibias 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=4",
         wrap(f"Xdrivers {' '.join(CODES)} {' '.join(GATES)} vdd 0 bank_driver"),
         "Xbuffer tank_p tank_n clk4g drv_p drv_n vdd 0 dco_buffer",
         "",
@@ -229,12 +234,23 @@ def core_circuit(schedule, vdd):
     ]
 
 
+def bias_include(env, circuit):
+    """The bias block's schematic where the product deck needs it and the bench's netlist holds none."""
+    netlist = pathlib.Path(env["SIGNOFF_NETLIST"])
+    held = netlist.is_file() and re.search(r"^\.subckt\s+bias\s", netlist.read_text(), re.M | re.I)
+    if circuit is not product_circuit or held:
+        return []
+    return ["* The bench's cell list holds no bias block, so its schematic comes from the repository.",
+            f".include {ROOT / 'cells/bias.sp'}"]
+
+
 def deck(env, name, schedule, stop, circuit=product_circuit, step=STEP):
     vdd = float(env["SIGNOFF_VDD"])
     text = "\n".join([
         f"* Fine bank {name}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
+        *bias_include(env, circuit),
         "",
         "* solver",
         "* KLU factors the product deck's 1400 equations in a third of SPARSE's time. Its first steps",
