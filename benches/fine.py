@@ -2,7 +2,6 @@
 """Fine bank bench."""
 import math
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -11,7 +10,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from spice import BenchError, environment, run_ngspice, wrap  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 F_TARGET = 4.0e9
 FINE_CODES = 32
 STEP = 2.5e-12
@@ -234,23 +232,12 @@ def core_circuit(schedule, vdd):
     ]
 
 
-def bias_include(env, circuit):
-    """The bias block's schematic where the product deck needs it and the bench's netlist holds none."""
-    netlist = pathlib.Path(env["SIGNOFF_NETLIST"])
-    held = netlist.is_file() and re.search(r"^\.subckt\s+bias\s", netlist.read_text(), re.M | re.I)
-    if circuit is not product_circuit or held:
-        return []
-    return ["* The bench's cell list holds no bias block, so its schematic comes from the repository.",
-            f".include {ROOT / 'cells/bias.sp'}"]
-
-
 def deck(env, name, schedule, stop, circuit=product_circuit, step=STEP):
     vdd = float(env["SIGNOFF_VDD"])
     text = "\n".join([
         f"* Fine bank {name}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        *bias_include(env, circuit),
         "",
         "* solver",
         "* KLU factors the product deck's 1400 equations in a third of SPARSE's time. Its first steps",

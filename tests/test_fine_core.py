@@ -107,18 +107,3 @@ def test_unknown_mode_is_refused():
                           text=True)
     assert done.returncode != 0
     assert "usage" in done.stderr
-
-
-def test_product_deck_reads_the_bias_schematic_only_where_the_netlist_lacks_it(tmp_path):
-    print("bias block in the product deck, with and without it in the netlist")
-    schedule, stop = fine.sweep_schedule(15, 2)
-    with_bias = tmp_path / "with.spice"
-    with_bias.write_text(".subckt bias ibias vbias vdd vss\n.ends bias\n")
-    without = tmp_path / "without.spice"
-    without.write_text(".subckt coil tank_p tank_n vss\n.ends coil\n")
-    for netlist, expected in ((with_bias, 0), (without, 1)):
-        env = dict(ENV, SIGNOFF_DIR=str(tmp_path), SIGNOFF_NETLIST=str(netlist))
-        text = fine.deck(env, "sweep", schedule, stop).read_text()
-        assert text.count("cells/bias.sp") == expected
-        core = fine.deck(env, "core", schedule, stop, fine.core_circuit, fine.CORE_STEP).read_text()
-        assert "cells/bias.sp" not in core
