@@ -73,6 +73,9 @@ SUPPLY_LEVELS = [0, 1, -1, 0]
 SUPPLY_EDGE = 200e-12
 SUPPLY_SETTLE = 4e-9
 SUPPLY_TIME_STEP = 5e-12
+# The tone fit reads every cycle, and at 5 ps the coupled bank's rejected steps warp single cycles by
+# 0.6 MHz rms at ff, so the tone run takes half the step.
+TONE_TIME_STEP = 2.5e-12
 # Take a window as settled when its two halves agree within 5% of the frequency moved by one
 # step, or within 10 kHz (2% of a fine step) on a core that is barely pushed.
 SETTLED_FRACTION = 0.05
@@ -661,7 +664,7 @@ def tone_sources(start):
     return lines
 
 
-def tone_transfer(time, tank, start, stop, delay, step=SUPPLY_TIME_STEP):
+def tone_transfer(time, tank, start, stop, delay, step=TONE_TIME_STEP):
     """Supply-to-frequency transfer at each tone, from the frequency of every cycle between start and stop.
 
     The cycle frequencies are fitted with f = c + d t + sum(a cos wt + b sin wt), t from the tones'
@@ -688,8 +691,8 @@ def measure_tones(env, codes):
     """Supply-to-frequency transfer at three tones on the pin, all in one run at the codes."""
     begin = START_WINDOW + TONE_SETTLE
     end = begin + 1 / TONE_BASE_HZ
-    waves = tank_run(env, "tones", "supply tones", held_sources(env, codes), SUPPLY_TIME_STEP,
-                     end + SUPPLY_TIME_STEP, tone_sources(START_WINDOW))
+    waves = tank_run(env, "tones", "supply tones", held_sources(env, codes), TONE_TIME_STEP,
+                     end + TONE_TIME_STEP, tone_sources(START_WINDOW))
     return tones_from_waves(waves, begin, end)
 
 
@@ -1148,7 +1151,7 @@ def report(blocks, fitted, transfer, budget):
     dco = blocks["dco"]
     print("figures below are from the model fitted to schematic block runs at this corner", flush=True)
     print(f"trap steps: tables {TABLE_STEP * 1e12:g} ps, kicks {ISF_STEP * 1e12:g} ps, "
-          f"supply {SUPPLY_TIME_STEP * 1e12:g} ps, all corrected for trap's warping")
+          f"supply {SUPPLY_TIME_STEP * 1e12:g} ps, tones {TONE_TIME_STEP * 1e12:g} ps, all corrected for trap's warping")
     print(f"centre_ghz = {blocks['centre_hz'] / 1e9:.6f}")
     print(f"kick_run_centre_ghz = {blocks['kick_run_centre_hz'] / 1e9:.6f}")
     print(f"coarse_step_mhz = {dco.coarse_step_hz / 1e6:.4f}")

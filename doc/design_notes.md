@@ -151,7 +151,7 @@ The coarse step is the mean over the five binary groups, each toggled from the c
 
 **The model bench at ff lost its supply figures.** On ab74a6c at ff the lock time read 44.6 us and the phase noise -110.01 dBc/Hz, but the fit to the supply tones left 0.569 MHz rms against the 0.497 MHz that a tenth of a tone allows, so the supply jitter, the jitter and the bandwidth printed failing figures. The residual is white from cycle to cycle (0.059 MHz rms over 16 cycles) and holds no drift, and the tones deck rejected 874 time points against 281 at ss_cold, so it is the solver's crossing noise on the coupled bank and not a supply transfer (492 to 498 MHz/V, flat over the three tones). Finding the node that rejects the steps, or a finer step in that deck, is the next step. The coil fault (1.5 nH halves) still puts the top of the range at ff at 3.762 GHz (dco bench on a patched copy of f898c56), so the search can't lock there.
 
-**The fine bench lacked the bias block.** Its signoff cell list holds no bias, so its first run on db759e6 stopped on an unknown subcircuit at the new Xbias line. The product deck now reads the bias schematic from the repository where the netlist holds none. On 1496b3a at tt (extracted core) the fine step read 0.442 MHz and the DNL 0.263 LSB against 0.513 MHz and 0.175 LSB before, the step smaller by the larger tank capacitance, and the first mismatch sample read 0.145 LSB (the other nine were not run). Its search windows settle 8 ns, short of the 20 ns refill after a change that turns units on, so (16, 0, 16) read 0.04 MHz under (16, 1, 16) there. The pick still put 4.000 GHz inside the sweep (fine code 17.8).
+**The fine bench lacked the bias block.** Its cell list in the configuration held no bias, so its first run on db759e6 stopped on an unknown subcircuit at the new Xbias line. The fine bench now lists the bias block. With the bias schematic read into the deck (1496b3a) at tt (extracted core) the fine step read 0.442 MHz and the DNL 0.263 LSB against 0.513 MHz and 0.175 LSB before, the step smaller by the larger tank capacitance, and the first mismatch sample read 0.145 LSB (the other nine were not run). Its search windows settle 8 ns, short of the 20 ns refill after a change that turns units on, so (16, 0, 16) read 0.04 MHz under (16, 1, 16) there. The pick still put 4.000 GHz inside the sweep (fine code 17.8).
 
 ## Drawn core
 
