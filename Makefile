@@ -91,8 +91,8 @@ crossings: layout
 	@status=0; \
 	for corner in $(CROSSINGS); do \
 		echo; echo "== $$corner"; \
-		cat build/crossings/$$corner.log build/crossings/$$corner/dco.log build/crossings/$$corner/blocks.log || status=1; \
-		cat build/crossings/$$corner/dco/spec/table.md build/crossings/$$corner/blocks/spec/table.md || status=1; \
+		cat build/crossings/$$corner.log build/crossings/$$corner/dco.log build/crossings/$$corner/divider.log build/crossings/$$corner/blocks.log || status=1; \
+		cat build/crossings/$$corner/dco/spec/table.md build/crossings/$$corner/divider/spec/table.md build/crossings/$$corner/blocks/spec/table.md || status=1; \
 		test "$$(cat build/crossings/$$corner.status)" = 0 || status=1; \
 	done; \
 	exit $$status

@@ -85,7 +85,8 @@ def first_run(env, top, schedule):
     """Hold the tables' own presets, and find their frequency and the divider's phase after the codes move."""
     vdd = float(env["SIGNOFF_VDD"])
     change = loop.edge_time(schedule.codes_from) + CODE_DELAY
-    window = (loop.edge_time(schedule.codes_from) + loop.WINDOW_MARGIN, loop.edge_time(schedule.codes_from + 2))
+    settled = schedule.codes_from + schedule.settle
+    window = (loop.edge_time(settled) + loop.WINDOW_MARGIN, loop.edge_time(settled + 2))
     probes = ["v(ref_clk)", "v(xtop.div)", "v(xtop.div_b)", *loop.TANK, *loop.READOUTS]
     path = loop.deck(env, "first", schedule.rows(0.0, released=False), 0.0, None, window[1] + 0.2e-9, probes, top)
     waves = loop.simulate(env, path)

@@ -53,12 +53,11 @@ set num_threads=1
 * A vector lives in the plot that made it, so each run derives its own after the tran.
 * The third run, ghz 0, is the range top plus its margin and is labelled top.
 foreach ghz 3 4 0
+  let fclk_hz = $ghz*1e9
+  set label = "{$ghz}ghz"
   if $ghz eq 0
     let fclk_hz = ftop_hz
     set label = top
-  else
-    let fclk_hz = $ghz*1e9
-    set label = {$ghz}ghz
   end
   alterparam fclk=$&fclk_hz
   reset

@@ -52,6 +52,10 @@ CODE_DELAY = 0.5e-9
 SETTINGS = [CENTRE, (15, 1, 16), (17, 1, 16), (17, 5, 16), (17, 5, 24)]
 START_UP = 20e-9
 WINDOW_MARGIN = 2e-9
+
+# A coarse change kicks the coupled varactor gates, and vbias's follower takes about 20 ns to refill
+# them, so the tank is read, or released, only after three more reference cycles.
+COARSE_SETTLE_CYCLES = 3
 SETTLED_AMPLITUDE = 0.2
 
 # Keep the truncation tolerance at its default of 7, since ngspice lowers it to 1 for any XSPICE device, and
@@ -273,15 +277,18 @@ def open_loop(env, top):
     """Measure the oscillator at the centre codes and one step of each bank."""
     writes = preset_writes((CENTRE[0], CENTRE[1], CENTRE[2] * 8))
     windows = [(START_UP, edge_time(writes[-1][0] + 1 + CODE_LATENCY))]
+    edge = writes[-1][0] + 1
     for before, after in zip(SETTINGS, SETTINGS[1:]):
         changed = [index for index in range(3) if before[index] != after[index]]
         if len(changed) != 1:
             raise BenchError(f"open-loop settings {before} and {after} must differ in one bank")
         address = [PRESET_COARSE, PRESET_INTER, PRESET_FINE][changed[0]]
         value = after[changed[0]] * (8 if address == PRESET_FINE else 1)
-        edge = writes[-1][0] + 1
+        settle = COARSE_SETTLE_CYCLES if address == PRESET_COARSE else 0
         writes.append((edge, address, value))
-        windows.append((edge_time(edge + CODE_LATENCY) + WINDOW_MARGIN, edge_time(edge + CODE_LATENCY + 1)))
+        read = edge + CODE_LATENCY + settle
+        windows.append((edge_time(read) + WINDOW_MARGIN, edge_time(read + 1)))
+        edge += 1 + settle
     stop = windows[-1][1] + 0.2e-9
     path = deck(env, "open", bus_rows(writes), 0.0, None, stop, DIVIDER + TANK + READOUTS, top)
     waves = simulate(env, path)
@@ -326,8 +333,9 @@ class Schedule:
         self.presets = presets
         self.writes = preset_writes(presets)
         self.codes_from = self.writes[-1][0] + CODE_LATENCY
+        self.settle = COARSE_SETTLE_CYCLES if presets[0] != CENTRE[0] else 0
         self.shift_from = self.codes_from + 1
-        self.release = self.shift_from + hold_cycles
+        self.release = self.shift_from + hold_cycles + self.settle
 
     def rows(self, shift, released=True):
         writes = self.writes + ([release_write(self.release)] if released else [])
@@ -337,7 +345,7 @@ class Schedule:
         return edge_time(self.release, shift, self.shift_from)
 
     def hold_window(self, shift):
-        return edge_time(self.codes_from) + WINDOW_MARGIN, self.release_edge(shift)
+        return edge_time(self.codes_from + self.settle) + WINDOW_MARGIN, self.release_edge(shift)
 
     def codes(self):
         coarse, inter, fine = self.presets
