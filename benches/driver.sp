@@ -108,7 +108,7 @@ let trim_drift_mv = 1000 * (trim_b - trim_a)
 
 * Check the oscillator, the bias and the offset loop
 * A dying tank or a dead bias still gives crossings, so all three are checked before any edge is timed.
-* A 1 mV drift of trim moves the duty cycle by about 0.1 point.
+* A 1 mV drift of trim moves the duty cycle by about 0.02 points.
 let alive = 1
 if tank_b < 0.2
   echo "error: tank amplitude $&tank_mvppd mVppd, the oscillator did not start"

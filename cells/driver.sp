@@ -7,7 +7,8 @@ XMND ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=4
 XMTO otail ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=150 $ 3.6 mA at tt, 309 mVppd at ss_cold with 4% to spare
 XMTA atail ibias vss vss sg13_lv_nmos w=2.6u l=0.5u ng=1 m=1 $ integrator tail, about 16 uA
 XMKR fixed ibias vss vss sg13_lv_nmos w=1.3u l=0.5u ng=1 m=1 $ about 8 uA into XMLR
-XMKN gate_n ibias vss vss sg13_lv_nmos w=1.3u l=1u ng=1 m=1 $ takes back about the 4 uA that XMJN injects
+XMKP gate_p ibias vss vss sg13_lv_nmos w=1.3u l=1u ng=1 m=1 $ takes back about the 4 uA that XMJP injects
+XMKN gate_n ibias vss vss sg13_lv_nmos w=1.3u l=1u ng=1 m=1
 
 * Limiting pre-driver
 * The first inverters are AC-coupled and self-biased through their feedback resistors, so each switches on its own threshold.
@@ -39,24 +40,18 @@ XRSP out_p sense_p vss rppd w=0.5u l=4u $ 2 kOhm
 XRSN out_n sense_n vss rppd w=0.5u l=4u
 
 * Offset loop integrator
-* The pair is 60 um2 a device for 0.71 mV of input offset (sigma) from the kit's 3.9 mV um threshold mismatch.
-* The wide loads hold load and trim near 0.75 V at tt, so the pair's drains stay above the sense common mode less a threshold.
-XMAP trim sense_p atail vss sg13_lv_nmos w=10u l=6u ng=2
-XMAN load sense_n atail vss sg13_lv_nmos w=10u l=6u ng=2
-XMLD load load vdd vdd sg13_lv_pmos w=48u l=4u ng=4
-XMLT trim load vdd vdd sg13_lv_pmos w=48u l=4u ng=4
-XCTR trim vdd cap_cmim w=10u l=10u $ dominant pole, about 150 fF
+* The pair is 30 um2 a device for 1.0 mV of input offset (sigma) from the kit's 3.9 mV um threshold mismatch.
+XMAP trim sense_p atail vss sg13_lv_nmos w=10u l=3u ng=2
+XMAN load sense_n atail vss sg13_lv_nmos w=10u l=3u ng=2
+XMLD load load vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+XMLT trim load vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 
 * Offset loop injection
 * XMJP runs from its own diode, so a common-mode step at the sense can't shift both gates.
-* A wide duty on out_p pulls trim down, so XMJN raises gate_n and XMKQ lowers gate_p by about the same current.
-* The injection devices are short and narrow because their drains load the AC-coupled gates, and wider ones stalled the chain at ss_cold.
-XMLR fixed fixed vdd vdd sg13_lv_pmos w=12u l=1u ng=2
-XMJP gate_p fixed vdd vdd sg13_lv_pmos w=6u l=1u ng=1
-XMJN gate_n trim vdd vdd sg13_lv_pmos w=6u l=1u ng=1
-XMJQ flip trim vdd vdd sg13_lv_pmos w=6u l=1u ng=1
-XMKF flip flip vss vss sg13_lv_nmos w=1.3u l=1u ng=1
-XMKQ gate_p flip vss vss sg13_lv_nmos w=1.3u l=1u ng=1
+* A wide duty on out_p pulls trim down, and XMJN then raises gate_n, which lengthens out_n's high time.
+XMLR fixed fixed vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+XMJP gate_p fixed vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XMJN gate_n trim vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 
 * Estimated wire loads
 * Junction areas come from the kit's automatic calculation (as=0).
@@ -76,7 +71,6 @@ CWAT atail vss 2f
 CWLD load vss 2f
 CWTR trim vss 2f
 CWFX fixed vss 2f
-CWFL flip vss 2f
 CWEP sense_p vss 2f
 CWEN sense_n vss 2f
 

@@ -232,6 +232,14 @@ The schematic column is the clean-clone CI run of commit b034293, with 20 fF a s
 
 **Duty cycle for the link at ss.** With the loop closed (attempt 1) the ten mismatch samples spanned 49.22 to 50.64% at tt, 48.62 to 50.49% at ss, 49.54 to 50.65% at ff, 48.81 to 50.23% at ss_cold and 49.58 to 50.58% at ff_hot (driver bench, schematic, runs r1_all and r3_ff_hot), so one sample at ss misses the link's 48.75%. The nominal runs sit 0.3 to 0.5 points low at ss and ss_cold. The integrator's input pair has only about 0.05 V over its saturation voltage at tt and ss_cold (operating points, design runs opq), so its gain is about 23, and trim sat 5 to 17 mV from the mirror's diode in the design runs. A wider mirror with twice the injection (attempt 2, the same samples as plain decks in /work/runs/driver/g2) moved a tt sample from 50.64 to 51.00% and left 36 mVppd at ss_cold in the sample that had 48.81%, because the larger injected current upset the self-bias there. A wider mirror alone (attempt 3, /work/runs/driver/g3) moved the samples to 48.90 and 50.58% at tt, 49.26% at ss_cold and 48.38% at ss, so the gain is not what sets the spread. The design is left at attempt 1, and the row is open at ss.
 
+**A larger self-bias resistor stalled the chain at ss_cold.** The first attempt at a stronger offset loop raised the self-bias resistors to 60 kOhm, drove the correction into both self-bias nodes in opposite senses (a second PMOS on trim feeds an NMOS mirror that sinks from gate_p), lengthened the integrator's loads to 8u/4u and put a 294 fF MIM on trim. At tt the duty cycle settled at 46.49% with 11 mV between the sense nodes, because the longer loads held load at 0.55 V, 0.09 V above the pair's sources, and the pair left saturation, and at ss_cold the swing fell to 177.4 mVppd (run d1). With 16u/4u loads and a 10u/6u pair at 40 and 60 kOhm, with and without the MIM, and at 40 kOhm with the old integrator (second attempt, runs d2 to d5), tt settled at 50.02 to 50.36%, but at ss_cold every variant failed the bench's settled check with trim moving 10 to 82 mV between the windows, and in three of them a drive node averaged 0.9 to 1.1 V of the 1.14 V supply. The net injected current flows through the resistor into the first inverter's output, so a larger resistor shifts that output's DC level, and at ss_cold, where the first inverter's swing is small, the DC-coupled second inverter then stops limiting.
+
+**Wide injection devices stalled the chain at ss_cold.** The third attempt kept 20 kOhm and the two-sided injection, with a 10u/6u pair, 48u/4u loads that hold load and trim near 0.75 V at tt, and 24u/4u injection devices (run d8). A 4 uA skew planted at gate_p then gave 53.82% with the loop open and 50.62% closed against 50.27% unplanted at tt (200 ns copies), a loop gain of about 9, but the swing at ss_cold fell to 218.7 mVppd, because the injection devices' drains load the AC-coupled gates and cut their swing. With 6u/1u injection devices and a 150 fF MIM (run d11) the swing at ss_cold was 323.0 mVppd, and the planted skew gave 53.16% open and 50.48% closed at tt against 49.95% unplanted (run d9), a loop gain of about 5, and 49.95% closed against 49.72% at ss_cold (run d9, the same loop with the 294 fF MIM). All runs named here and below are plain copies of the driver bench in /work/runs/driver2/w on the schematic with the extracted core.
+
+**The stronger loop settles too slowly for the driver bench.** On that circuit (commit 4c27bb0, `signoff sim signoff/fuslo.toml driver --corner tt,ss,ff,ss_cold,ff_hot --samples 10 -j 4`, run f2_all, schematic) the ten tt samples passed the settled check with 1.5 to 2.0 mV of drift and spanned 49.43 to 51.09%, and every ss sample failed it with 2.0 to 3.8 mV. In the planted copy at tt trim rang with a period of about 120 ns and fell about tenfold each half period, a decay time constant of about 26 ns against about 5 ns for the old loop, and the loads' 384 um2 of gate area add a pole of about 10 ns to the mirror. Loads of 24u/2u (run d12) settled tt within 150 ns but left ss_cold unsettled with trim moving 36 mV between the windows. The driver is back on the loop of commit 7e69962, so the loop gain (about 1), the duty_cycle_link row at ss and a bench window long enough for a slower loop stay open.
+
+**A lighter pre-driver lost the swing at ss_cold.** First and second inverters of 2u/3u and 4u/6u in place of 3u/4.5u and 5u/7.5u (run p1) took 0.15 mW off the driver at tt (6.13 against 6.28 mW) but left 248.7 mVppd at ss_cold, where the chain no longer limited. The output path's power is unchanged, and the 0.3 mW cut at tt is open.
+
 ## Logic
 
 **Co-simulation library missing.** vlnggen names its library after a `.v` source only, so with `.sv` sources it wrote `.so`, and it exits 0 after a failed build. The build renames the library and checks that it exists.
