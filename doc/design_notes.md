@@ -236,7 +236,7 @@ The schematic column is the clean-clone CI run of commit b034293, with 20 fF a s
 
 **Wide injection devices stalled the chain at ss_cold.** The third attempt kept 20 kOhm and the two-sided injection, with a 10u/6u pair, 48u/4u loads that hold load and trim near 0.75 V at tt, and 24u/4u injection devices (run d8). A 4 uA skew planted at gate_p then gave 53.82% with the loop open and 50.62% closed against 50.27% unplanted at tt (200 ns copies), a loop gain of about 9, but the swing at ss_cold fell to 218.7 mVppd, because the injection devices' drains load the AC-coupled gates and cut their swing. With 6u/1u injection devices and a 150 fF MIM (run d11) the swing at ss_cold was 323.0 mVppd, and the planted skew gave 53.16% open and 50.48% closed at tt against 49.95% unplanted (run d9), a loop gain of about 5, and 49.95% closed against 49.72% at ss_cold (run d9, the same loop with the 294 fF MIM). All runs named here and below are plain copies of the driver bench in /work/runs/driver2/w on the schematic with the extracted core.
 
-**The stronger loop settles too slowly for the driver bench.** On that circuit (commit 4c27bb0, `signoff sim signoff/fuslo.toml driver --corner tt,ss,ff,ss_cold,ff_hot --samples 10 -j 4`, run f2_all, schematic) the ten tt samples passed the settled check with 1.5 to 2.0 mV of drift and spanned 49.43 to 51.09%, and every ss sample failed it with 2.0 to 3.8 mV. In the planted copy at tt trim rang with a period of about 120 ns and fell about tenfold each half period, a decay time constant of about 26 ns against about 5 ns for the old loop, and the loads' 384 um2 of gate area add a pole of about 10 ns to the mirror. Loads of 24u/2u (run d12) settled tt within 150 ns but left ss_cold unsettled with trim moving 36 mV between the windows. The driver is back on the loop of commit 7e69962, so the loop gain (about 1), the duty_cycle_link row at ss and a bench window long enough for a slower loop stay open.
+**The stronger loop settles too slowly for the driver bench.** On that circuit (commit 4c27bb0, `signoff sim signoff/fuslo.toml driver --corner tt,ss,ff,ss_cold,ff_hot --samples 10 -j 4`, run f2_all, schematic) the ten tt samples passed the settled check with 1.5 to 2.0 mV of drift and spanned 49.43 to 51.09%, and the ss_cold samples settled within 0.62 mV and spanned 49.07 to 50.63%, but every ss sample and the nominal ss run failed it with 2.0 to 3.8 mV, as did four ff samples and one ff_hot sample with 2.0 to 2.8 mV. In the planted copy at tt trim rang with a period of about 120 ns and fell about tenfold each half period, a decay time constant of about 26 ns against about 5 ns for the old loop, and the loads' 384 um2 of gate area add a pole of about 10 ns to the mirror. Loads of 24u/2u (run d12) settled tt within 150 ns but left ss_cold unsettled with trim moving 36 mV between the windows. The driver is back on the loop of commit 7e69962, so the loop gain (about 1), the duty_cycle_link row at ss and a bench window long enough for a slower loop stay open.
 
 **A lighter pre-driver lost the swing at ss_cold.** First and second inverters of 2u/3u and 4u/6u in place of 3u/4.5u and 5u/7.5u (run p1) took 0.15 mW off the driver at tt (6.13 against 6.28 mW) but left 248.7 mVppd at ss_cold, where the chain no longer limited. The output path's power is unchanged, and the 0.3 mW cut at tt is open.
 
