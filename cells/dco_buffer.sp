@@ -16,11 +16,12 @@ XMBP dummy tank_n vdd vdd sg13_lv_pmos w=5.25u l=0.13u ng=2
 XCBD dummy vss cap_cmim w=2.6u l=2.6u $ stands in for the second stage's gate, so tank_n sees the same Miller load
 
 * driver outputs
-* Each tap is a full-swing copy of its tank side, so the driver's inputs switch hard at every corner.
-XMRN_P drv_p tap vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMRP_P drv_p tap vdd vdd sg13_lv_pmos w=2.25u l=0.13u
-XMRN_N drv_n dummy vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMRP_N drv_n dummy vdd vdd sg13_lv_pmos w=2.25u l=0.13u
+* Each output inverter sits on its tank side, apart from the divider tap, since its load on the tap
+* slowed clk4g until the divider missed 4.61 GHz at ss and -40 C.
+XMRN_P drv_p tank_p vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMRP_P drv_p tank_p vdd vdd sg13_lv_pmos w=2.25u l=0.13u
+XMRN_N drv_n tank_n vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMRP_N drv_n tank_n vdd vdd sg13_lv_pmos w=2.25u l=0.13u
 
 * wire loads
 Cwire_tap tap vss 1f

@@ -149,7 +149,7 @@ The coarse step is the mean over the five binary groups, each toggled from the c
 
 **What is left of the pushing.** At the ss_cold code that holds 4.000 GHz, (12, 3, 15), a copy of the supply steps with the coarse bank replaced by two linear 516 fF capacitors, its small-signal value at that code, moved -428 MHz/V against -421 MHz/V with the bank (scratch decks of three 25 ns windows at 1.25 ps, cells of f898c56), so the pair, with the buffer and the code levels, carries all of what is left, and the bank's own share is within the 7 MHz/V between the two. A step of vbias alone by 40 mV at that code moved the tank by -10.8 MHz/V (scratch deck). The model bench at ss_cold on ab74a6c (extracted core, `signoff sim signoff/fuslo.toml model --corner ss_cold -j 1`) put the supply's share at 0.221 ps against 0.481 ps before, with a supply transfer of 409 to 420 MHz/V from its tones, and a lock time of 34.2 us.
 
-**The model bench at ff lost its supply figures.** On ab74a6c at ff the lock time read 44.6 us and the phase noise -110.01 dBc/Hz, but the fit to the supply tones left 0.569 MHz rms against the 0.497 MHz that a tenth of a tone allows, so the supply jitter, the jitter and the bandwidth printed failing figures. The residual is white from cycle to cycle (0.059 MHz rms over 16 cycles) and holds no drift, and the tones deck rejected 874 time points against 281 at ss_cold, so it is the solver's crossing noise on the coupled bank and not a supply transfer (492 to 498 MHz/V, flat over the three tones). Finding the node that rejects the steps, or a finer step in that deck, is the next step. The coil fault (1.5 nH halves) still puts the top of the range at ff at 3.762 GHz (dco bench on a patched copy of f898c56), so the search can't lock there.
+**The model bench at ff lost its supply figures.** On ab74a6c at ff the lock time read 44.6 us and the phase noise -110.01 dBc/Hz, but the fit to the supply tones left 0.569 MHz rms against the 0.497 MHz that a tenth of a tone allows, so the supply jitter, the jitter and the bandwidth printed failing figures. The residual is white from cycle to cycle (0.059 MHz rms over 16 cycles) and holds no drift, and the tones deck rejected 874 time points against 281 at ss_cold, so it is the solver's crossing noise on the coupled bank and not a supply transfer (492 to 498 MHz/V, flat over the three tones). The tone run now takes a 2.5 ps step, which put the residual at 0.083 MHz rms at ff and 0.087 MHz rms at ff_hot and the supply jitter at 0.268 and 0.213 ps (model bench on b9d1d20 with the tone step changed, `signoff sim signoff/fuslo.toml model --corner ff -j 1`), for 198 s of CPU in that run against 98 s. The coil fault (1.5 nH halves) still puts the top of the range at ff at 3.762 GHz (dco bench on a patched copy of f898c56), so the search can't lock there.
 
 **The fine bench lacked the bias block.** Its cell list in the configuration held no bias, so its first run on db759e6 stopped on an unknown subcircuit at the new Xbias line. The fine bench now lists the bias block. With the bias schematic read into the deck (1496b3a) at tt (extracted core) the fine step read 0.442 MHz and the DNL 0.263 LSB against 0.513 MHz and 0.175 LSB before, the step smaller by the larger tank capacitance, and the first mismatch sample read 0.145 LSB (the other nine were not run). Its search windows settle 8 ns, short of the 20 ns refill after a change that turns units on, so (16, 0, 16) read 0.04 MHz under (16, 1, 16) there. The pick still put 4.000 GHz inside the sweep (fine code 17.8).
 
@@ -203,6 +203,8 @@ The schematic column is the clean-clone CI run of commit b034293, with 20 fF a s
 
 **A larger dummy load made tank_n lighter.** A heavier load on the dummy tap's output cuts its swing and with it the Miller part of its input capacitance. The dummy's MIM load was sized from the fundamental admittance of each tank side (2.6 x 2.6 um).
 
+**The driver's feed slowed clk4g at the cold crossing.** With the driver's inverters fed from the divider tap and the dummy tap, the tap carried one more 1.5u/2.25u gate, clk4g's low level rose to +52 mV at 4.61 GHz at ss_cold, and the divider gave no ratio there, the range top of 4.386 GHz plus 5% (divider bench at ss_cold on b9d1d20 with `--at ftop=4.6057e9`). The old buffer counted to 4.85 GHz there and failed from 4.90 GHz. The driver's inverters now sit on the tank nodes themselves, and the same run counts 32 with clk4g down to -58 mV.
+
 **A divider reset to all zeros would start about 0.4 ns late.** div would rise on the first clk4g rise, one clk4g-to-div delay after the next reference edge. The reset state now puts the first div rise on the 31st clk4g rise after release.
 
 ## Reference buffer and detector
@@ -248,19 +250,19 @@ The schematic column is the clean-clone CI run of commit b034293, with 20 fF a s
 
 **Duty margin at ss_cold.** The mismatch draws follow the order of the netlist's devices, so adding bias devices changed the draws of the buffer and the driver. ss_cold now spans 48.29 to 51.34%, and the old driver on the same draws spans 48.37 to 51.17%. In the worst sample the buffer adds -0.1 points, the pre-driver -0.8 and the output stage -0.8, and a 14u/0.18u pre-driver pair moved it only to 48.32%, so the pair's threshold mismatch is not the cause. The source is not found yet.
 
-**Output stage closed at one pair width.** The other blocks took 3.96 mW at tt in the five-corner sign-off. Into the 100 ohm line each side sees its load in parallel with 50 ohm, so a fully switched tail I gives 2 I (R || 50) peak to peak. With 175 ohm loads (about 186 ohm at their worst case, ss_cold), 300 mVppd and 3% for mismatch need 3.9 mA at ss_cold, and the bias (96.8 against 100.8 uA) and the mirror's drain voltage put tt about 8% higher, 4.2 mA or 5.0 mW. A 60 um pair driven rail to rail costs 2 C V^2 f, about 1.24 mW, so the sum passes 10 mW. At ss_cold, with one gate at 1.14 V and the other at 0 V, the operating point gave 3.38 mA and 267 mVppd from 156 tail units of 2u/0.5u, with 0.30 V on the tail against its 0.165 V saturation voltage for a 60 um pair and 0.25 V for a 40 um pair (design runs in /work/runs/driver/op1, schematic). The loads are now 200 ohm, so 2 (R || 50) is 80 ohm, which takes 3% off the tail for a source reflection of +0.6 instead of +0.56. A wider load is a weak lever, because the line's 50 ohm dominates and the loads' DC drop (I R / 2) takes the output common mode, and with it the offset loop's input, below 0.7 V at ss_cold above about 220 ohm.
+**Output stage closed at one pair width.** The other blocks took 3.96 mW at tt in the five-corner sign-off. Into the 100 ohm line each side sees its load in parallel with 50 ohm, so a fully switched tail I gives 2 I (R || 50) peak to peak. With 175 ohm loads (about 186 ohm at their worst case, ss_cold), 300 mVppd and 3% for mismatch need 3.9 mA at ss_cold, and the bias (96.8 against 100.8 uA) and the mirror's drain voltage put tt about 8% higher, 4.2 mA or 5.0 mW. A 60 um pair driven rail to rail costs 2 C V^2 f, about 1.24 mW, so the sum passes 10 mW. At ss_cold, with one gate at 1.14 V and the other at 0 V, the operating point gave 3.38 mA and 267 mVppd from 156 tail units of 2u/0.5u, with 0.30 V on the tail against its 0.165 V saturation voltage for a 60 um pair and 0.25 V for a 40 um pair (design runs on 7e69962, schematic). The loads are now 200 ohm, so 2 (R || 50) is 80 ohm, which takes 3% off the tail for a source reflection of +0.6 instead of +0.56. A wider load is a weak lever, because the line's 50 ohm dominates and the loads' DC drop (I R / 2) takes the output common mode, and with it the offset loop's input, below 0.7 V at ss_cold above about 220 ohm.
 
 **Driver as built.** One inverter on each tank tap (1.5u/2.25u, in the buffer) feeds the driver, where a 54 fF MIM AC-couples it into a self-biased 3u/4.5u inverter, followed by 5u/7.5u and 9u/13.5u inverters that drive a 48 um pair rail to rail. The tail is 150 units of 4u/0.5u, mirrored from the four-unit diode on ibias, and the loads are 200 ohm. The driver bench (schematic, `signoff sim signoff/fuslo.toml driver`, run r2_nominal) gave 315.1, 341.0, 354.9, 371.6 and 390.2 mVppd at ss_cold, ss, tt, ff and ff_hot, with 3.20 to 4.36 mA in the tail and 0.247 to 0.410 V across it against saturation voltages of 0.133 to 0.217 V. At tt the driver draws 5.23 mA (6.28 mW) and the buffer 0.555 mA (0.666 mW), against 6.05 mA and 0.706 mA before, so the output path takes 1.16 mW less and the analog blocks add up to about 10.06 mW at tt by the block figures, against the 10.0 mW of the analog_power row. The inverter chain takes about 1.6 mA of the driver's current, more than the 2 C V^2 f of the pair's gates alone.
 
 **Offset loop.** 2 kOhm resistors from out_p and out_n feed the gates of a 10u/3u NMOS pair with a 16 uA tail and a 8u/2u PMOS mirror, whose output trim is the integrator's node. trim drives a 4u/2u PMOS that injects about 4 uA into the self-bias node of the first inverter on the in_n side, and the in_p side gets the same current from a PMOS on its own diode, with an NMOS sink on each side taking it back. A wide out_p pulls trim down, which raises gate_n and lengthens out_n's high time. From the kit's mismatch data (3.9 mV um for the NMOS threshold, 2.2 mV um for the PMOS) the pair gives 1.01 mV of input offset (sigma) and the mirror 0.78 mV, which the ratio of the transconductances (0.62 at tt) brings to 0.48 mV at the input, 1.12 mV in all against the 1.25 mV budget of the duty cycle. The sense resistors carry no DC current and add nothing. At 320 mVppd, 1 mV at the loop's input is 0.31% of duty cycle.
 
-**Loop settling.** In a copy of the driver bench with every supply ramped from 0 V in 10 ns, the core's supply held off until 40 ns and the coarse code stepped from 16 to 0, 31 and back to 16 at 120, 180 and 240 ns (plain deck, /work/runs/driver/d1/step_tt, schematic, tt), trim sat at 0.76 V with no tank, well inside its range, and from the tank's start at 42 ns it fell by a factor of 2.2 every 4 ns, a time constant of about 5 ns, and stayed within 1 mV of its final 0.653 V from 80 ns. The code steps moved it by less than 1 mV. The same run at ss_cold (step_ss_cold) held trim at 0.65 V with no tank, rang for two cycles of about 12 ns after the start and stayed within 1 mV of 0.564 V from 80 ns, and codes 0 and 31 moved it by -5.0 and +4.2 mV, about 0.1 point of duty cycle. The search's first count starts 1 us after reset, so the loop has settled long before it. The driver bench starts from the operating point and reads its duty cycle after 60 ns, and it fails its figures when trim moves by more than 2 mV between 48 to 60 ns and 60 to 72 ns, when trim is within 0.15 V of a rail, or when the loop's tail carries less than 4 uA.
+**Loop settling.** In a copy of the driver bench with every supply ramped from 0 V in 10 ns, the core's supply held off until 40 ns and the coarse code stepped from 16 to 0, 31 and back to 16 at 120, 180 and 240 ns (a plain copy of the driver deck on 7e69962, schematic, tt), trim sat at 0.76 V with no tank, well inside its range, and from the tank's start at 42 ns it fell by a factor of 2.2 every 4 ns, a time constant of about 5 ns, and stayed within 1 mV of its final 0.653 V from 80 ns. The code steps moved it by less than 1 mV. The same run at ss_cold (step_ss_cold) held trim at 0.65 V with no tank, rang for two cycles of about 12 ns after the start and stayed within 1 mV of 0.564 V from 80 ns, and codes 0 and 31 moved it by -5.0 and +4.2 mV, about 0.1 point of duty cycle. The search's first count starts 1 us after reset, so the loop has settled long before it. The driver bench starts from the operating point and reads its duty cycle after 60 ns, and it fails its figures when trim moves by more than 2 mV between 48 to 60 ns and 60 to 72 ns, when trim is within 0.15 V of a rail, or when the loop's tail carries less than 4 uA.
 
-**Planted offset.** A copy of the driver bench with 4 uA more into gate_p, which skews the first inverter on the in_p side (plain decks p_plant_open and p_plant_closed in /work/runs/driver/d1, schematic, tt), gave 52.44% with the loop opened (XMJN's gate on XMLR's diode) and 51.39% with the loop closed, against 50.14% unplanted. trim moved 45 mV for the 1.05 points it recovered, 0.023 points a millivolt, and the rest stays because the integrator's gain is about 23 and a correction on one side only leaves both first inverters skewed the same way, which the output pair's overlap does not turn into an equal average. The loop recovers less than half of a large offset, so mismatch that it sees in the chain and the sense is only partly removed.
+**Planted offset.** A copy of the driver bench with 4 uA more into gate_p, which skews the first inverter on the in_p side (plain copies of the driver deck on 7e69962, schematic, tt), gave 52.44% with the loop opened (XMJN's gate on XMLR's diode) and 51.39% with the loop closed, against 50.14% unplanted. trim moved 45 mV for the 1.05 points it recovered, 0.023 points a millivolt, and the rest stays because the integrator's gain is about 23 and a correction on one side only leaves both first inverters skewed the same way, which the output pair's overlap does not turn into an equal average. The loop recovers less than half of a large offset, so mismatch that it sees in the chain and the sense is only partly removed.
 
-**Planted faults.** driver_bias_divider now draws the output tail's units 1 um long instead of 0.5 um, which left 284.4 mVppd at tt and 294.2 mVppd at ss_cold (driver bench on a patched copy, /work/runs/driver/fault_bias_divider, schematic), so output_swing catches it at both. driver_offset_sign swaps the gates of XMJP and XMJN, which reverses the loop. At tt the bench failed with trim still moving 3.1 mV between its windows, and at ss_cold the duty cycle ran to 87.4% with 209.4 mVppd (fault_offset_sign), so output_swing catches it at both corners without mismatch samples.
+**Planted faults.** driver_bias_divider now draws the output tail's units 1 um long instead of 0.5 um, which left 284.4 mVppd at tt and 294.2 mVppd at ss_cold (driver bench on a patched copy of 3111e7b, schematic), so output_swing catches it at both. driver_offset_sign swaps the gates of XMJP and XMJN, which reverses the loop. At tt the bench failed with trim still moving 3.1 mV between its windows, and at ss_cold the duty cycle ran to 87.4% with 209.4 mVppd (fault_offset_sign), so output_swing catches it at both corners without mismatch samples.
 
-**Buffer outputs too small for an inverter chain.** The buffer's AC-coupled path gave 0.47 Vpp at drv_p at ss_cold, and self-biased inverters there sit near both thresholds, so each stage of a chain from drv_p had a gain of about 1 at 4 GHz and the output pair never switched (design runs c6 to c8 in /work/runs/driver/d1, schematic). The driver inputs now come from one inverter on each tap, the divider tap on tank_p and the dummy tap on tank_n, which swing rail to rail at every corner. The buffer's AC-coupled path and its second inverters are gone. The tank loses the path's input, its 20 fF MIM in series with the 1.5u/2.25u inverter, about 5 fF a side, and each tap carries one more 1.5u/2.25u gate. The dco bench on this buffer (`signoff sim signoff/fuslo.toml dco`, runs r5_dco_tt and r6_dco_ss_cold, extracted core) gave 3.722 to 4.313 GHz at tt and 3.908 to 4.465 GHz at ss_cold, 10 to 15 MHz above the CI run of 26465c1, so range_low keeps 12 MHz at ss_cold, and the divide ratio held 32 at both ends. The extra gate on the divider tap delays clk4g by about 2 ps at ss_cold, and in the divider bench's 5 GHz run, which the divider already failed before (review row Y5), clk4g's low level rose from -0.04 to 0.19 V.
+**Buffer outputs too small for an inverter chain.** The buffer's AC-coupled path gave 0.47 Vpp at drv_p at ss_cold, and self-biased inverters there sit near both thresholds, so each stage of a chain from drv_p had a gain of about 1 at 4 GHz and the output pair never switched (design runs on copies of the driver deck, schematic). The driver inputs now come from one inverter on each tap, the divider tap on tank_p and the dummy tap on tank_n, which swing rail to rail at every corner. The buffer's AC-coupled path and its second inverters are gone. The tank loses the path's input, its 20 fF MIM in series with the 1.5u/2.25u inverter, about 5 fF a side, and each tap carries one more 1.5u/2.25u gate. The dco bench on this buffer (`signoff sim signoff/fuslo.toml dco`, runs r5_dco_tt and r6_dco_ss_cold, extracted core) gave 3.722 to 4.313 GHz at tt and 3.908 to 4.465 GHz at ss_cold, 10 to 15 MHz above the CI run of 26465c1, so range_low keeps 12 MHz at ss_cold, and the divide ratio held 32 at both ends. The extra gate on the divider tap delays clk4g by about 2 ps at ss_cold, and in the divider bench's 5 GHz run, which the divider already failed before (review row Y5), clk4g's low level rose from -0.04 to 0.19 V.
 
 **Offset loop in a limit cycle.** With the loop's reference taken from the integrator's own diode and the chain not limiting at ss, the loop ran in a limit cycle of about 5 ns with trim swinging 0.3 V (runs c4 and c5). The common mode of the sense moved the diode, which moved the injection on both sides, and the DC-coupled inverters after the self-biased one turned that into a large shift of the pair's gates. The fixed side now runs from its own diode (XMLR), sinks take back the injected current, and the chain limits at every corner.
 
@@ -270,11 +272,11 @@ The schematic column is the clean-clone CI run of commit b034293, with 20 fF a s
 
 **Bias kicked at the tank's start.** With 1 um long mirror units the tail's gate area tripled, and the tail's drain stepping from about 0.05 V at the operating point to 0.3 V once the pair switched pushed the bias output from 100 to 122 uA, which took 20 ns to settle (run t2). An RC filter between the diode and the tail held the bias but left the tail 20% high for the whole run (run t3a). The units are 4u/0.5u, and the driver bench reads its windows after 48 ns, by when the driver current holds within 2%.
 
-**Duty cycle for the link at ss.** With the loop closed (attempt 1) the ten mismatch samples spanned 49.22 to 50.64% at tt, 48.62 to 50.49% at ss, 49.54 to 50.65% at ff, 48.81 to 50.23% at ss_cold and 49.58 to 50.58% at ff_hot (driver bench, schematic, runs r1_all and r3_ff_hot), so one sample at ss misses the link's 48.75%. The nominal runs sit 0.3 to 0.5 points low at ss and ss_cold. The integrator's input pair has only about 0.05 V over its saturation voltage at tt and ss_cold (operating points, design runs opq), so its gain is about 23, and trim sat 5 to 17 mV from the mirror's diode in the design runs. A wider mirror with twice the injection (attempt 2, the same samples as plain decks in /work/runs/driver/g2) moved a tt sample from 50.64 to 51.00% and left 36 mVppd at ss_cold in the sample that had 48.81%, because the larger injected current upset the self-bias there. A wider mirror alone (attempt 3, /work/runs/driver/g3) moved the samples to 48.90 and 50.58% at tt, 49.26% at ss_cold and 48.38% at ss, so the gain is not what sets the spread. The design is left at attempt 1, and the row is open at ss.
+**Duty cycle for the link at ss.** With the loop closed (attempt 1) the ten mismatch samples spanned 49.22 to 50.64% at tt, 48.62 to 50.49% at ss, 49.54 to 50.65% at ff, 48.81 to 50.23% at ss_cold and 49.58 to 50.58% at ff_hot (driver bench, schematic, runs r1_all and r3_ff_hot), so one sample at ss misses the link's 48.75%. The nominal runs sit 0.3 to 0.5 points low at ss and ss_cold. The integrator's input pair has only about 0.05 V over its saturation voltage at tt and ss_cold (operating points, design runs opq), so its gain is about 23, and trim sat 5 to 17 mV from the mirror's diode in the design runs. A wider mirror with twice the injection (attempt 2, the same samples as plain copies of the driver deck) moved a tt sample from 50.64 to 51.00% and left 36 mVppd at ss_cold in the sample that had 48.81%, because the larger injected current upset the self-bias there. A wider mirror alone (attempt 3, plain copies of the driver deck) moved the samples to 48.90 and 50.58% at tt, 49.26% at ss_cold and 48.38% at ss, so the gain is not what sets the spread. The design is left at attempt 1, and the row is open at ss.
 
 **A larger self-bias resistor stalled the chain at ss_cold.** The first attempt at a stronger offset loop raised the self-bias resistors to 60 kOhm, drove the correction into both self-bias nodes in opposite senses (a second PMOS on trim feeds an NMOS mirror that sinks from gate_p), lengthened the integrator's loads to 8u/4u and put a 294 fF MIM on trim. At tt the duty cycle settled at 46.49% with 11 mV between the sense nodes, because the longer loads held load at 0.55 V, 0.09 V above the pair's sources, and the pair left saturation, and at ss_cold the swing fell to 177.4 mVppd (run d1). With 16u/4u loads and a 10u/6u pair at 40 and 60 kOhm, with and without the MIM, and at 40 kOhm with the old integrator (second attempt, runs d2 to d5), tt settled at 50.02 to 50.36%, but at ss_cold every variant failed the bench's settled check with trim moving 10 to 82 mV between the windows, and in three of them a drive node averaged 0.9 to 1.1 V of the 1.14 V supply. The net injected current flows through the resistor into the first inverter's output, so a larger resistor shifts that output's DC level, and at ss_cold, where the first inverter's swing is small, the DC-coupled second inverter then stops limiting.
 
-**Wide injection devices stalled the chain at ss_cold.** The third attempt kept 20 kOhm and the two-sided injection, with a 10u/6u pair, 48u/4u loads that hold load and trim near 0.75 V at tt, and 24u/4u injection devices (run d8). A 4 uA skew planted at gate_p then gave 53.82% with the loop open and 50.62% closed against 50.27% unplanted at tt (200 ns copies), a loop gain of about 9, but the swing at ss_cold fell to 218.7 mVppd, because the injection devices' drains load the AC-coupled gates and cut their swing. With 6u/1u injection devices and a 150 fF MIM (run d11) the swing at ss_cold was 323.0 mVppd, and the planted skew gave 53.16% open and 50.48% closed at tt against 49.95% unplanted (run d9), a loop gain of about 5, and 49.95% closed against 49.72% at ss_cold (run d9, the same loop with the 294 fF MIM). All runs named here and below are plain copies of the driver bench in /work/runs/driver2/w on the schematic with the extracted core.
+**Wide injection devices stalled the chain at ss_cold.** The third attempt kept 20 kOhm and the two-sided injection, with a 10u/6u pair, 48u/4u loads that hold load and trim near 0.75 V at tt, and 24u/4u injection devices (run d8). A 4 uA skew planted at gate_p then gave 53.82% with the loop open and 50.62% closed against 50.27% unplanted at tt (200 ns copies), a loop gain of about 9, but the swing at ss_cold fell to 218.7 mVppd, because the injection devices' drains load the AC-coupled gates and cut their swing. With 6u/1u injection devices and a 150 fF MIM (run d11) the swing at ss_cold was 323.0 mVppd, and the planted skew gave 53.16% open and 50.48% closed at tt against 49.95% unplanted (run d9), a loop gain of about 5, and 49.95% closed against 49.72% at ss_cold (run d9, the same loop with the 294 fF MIM). All runs named here and below are plain copies of the driver deck on 4c27bb0, on the schematic with the extracted core.
 
 **The stronger loop settles too slowly for the driver bench.** On that circuit (commit 4c27bb0, `signoff sim signoff/fuslo.toml driver --corner tt,ss,ff,ss_cold,ff_hot --samples 10 -j 4`, run f2_all, schematic) the ten tt samples passed the settled check with 1.5 to 2.0 mV of drift and spanned 49.43 to 51.09%, and the ss_cold samples settled within 0.62 mV and spanned 49.07 to 50.63%, but every ss sample and the nominal ss run failed it with 2.0 to 3.8 mV, as did four ff samples and one ff_hot sample with 2.0 to 2.8 mV. In the planted copy at tt trim rang with a period of about 120 ns and fell about tenfold each half period, a decay time constant of about 26 ns against about 5 ns for the old loop, and the loads' 384 um2 of gate area add a pole of about 10 ns to the mirror. Loads of 24u/2u (run d12) settled tt within 150 ns but left ss_cold unsettled with trim moving 36 mV between the windows. The driver is back on the loop of commit 7e69962, so the loop gain (about 1), the duty_cycle_link row at ss and a bench window long enough for a slower loop stay open.
 
