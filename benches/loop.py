@@ -54,8 +54,8 @@ START_UP = 20e-9
 WINDOW_MARGIN = 2e-9
 
 # A coarse change kicks the coupled varactor gates, and vbias's follower takes about 20 ns to refill
-# them, so the tank is read, or released, only after three more reference cycles.
-COARSE_SETTLE_CYCLES = 3
+# them, and a slower tail follows, so the tank is read, or released, only after eight more reference cycles.
+COARSE_SETTLE_CYCLES = 8
 SETTLED_AMPLITUDE = 0.2
 
 # Keep the truncation tolerance at its default of 7, since ngspice lowers it to 1 for any XSPICE device, and

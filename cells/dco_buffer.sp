@@ -18,10 +18,10 @@ XCBD dummy vss cap_cmim w=2.6u l=2.6u $ stands in for the second stage's gate, s
 * driver outputs
 * Each output inverter sits on its tank side, apart from the divider tap, since its load on the tap
 * slowed clk4g until the divider missed 4.61 GHz at ss and -40 C.
-XMRN_P drv_p tank_p vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMRP_P drv_p tank_p vdd vdd sg13_lv_pmos w=2.25u l=0.13u
-XMRN_N drv_n tank_n vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMRP_N drv_n tank_n vdd vdd sg13_lv_pmos w=2.25u l=0.13u
+XMRN_P drv_p tank_p vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ on the slow tank edge, 1.5u put one ss sample at 51.7% duty
+XMRP_P drv_p tank_p vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
+XMRN_N drv_n tank_n vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMRP_N drv_n tank_n vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
 
 * wire loads
 Cwire_tap tap vss 1f

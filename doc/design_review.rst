@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it by reading and arithmetic: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Only faults shown by a failing case were kept. Rows R1 to R11 were fixed in the plan before any circuit was drawn, and no requirement was eased. Cases S1 to S4 came from a second reading of the plan and the specification. Rows V1 to V6 came from a review of the first transistor loop, which read the cells, the benches and the loop bench and ran short single-block decks at tt, ss and ff. Row V7 was found by the model at the fast corner. Row W8 came from a clean-clone CI run on a machine whose cores other runs shared. Rows W1 to W7 and W9 came from a review of the built design, and rows X1 to X5 from a review of the supply plan. Where a fix or its test belongs to a part that is not built yet, the row says so and names its entry in ``signoff/pending``.
+Before design work the plan was checked against the requirements by working concrete cases through it by reading and arithmetic: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Only faults shown by a failing case were kept. Rows R1 to R11 were fixed in the plan before any circuit was drawn, and no requirement was eased. Cases S1 to S4 came from a second reading of the plan and the specification. Rows V1 to V6 came from a review of the first transistor loop, which read the cells, the benches and the loop bench and ran short single-block decks at tt, ss and ff. Row V7 was found by the model at the fast corner. Row W8 came from a clean-clone CI run on a machine whose cores other runs shared. Rows W1 to W7 and W9 came from a review of the built design, and rows X1 to X5 from a review of the supply plan. Rows Y1 to Y5 and Y10 came from a review of the built design after the five corners, and rows Z2 to Z4 from a review of the plan beyond the specification. Where a fix or its test belongs to a part that is not built yet, the row says so and names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,48 @@ Before design work the plan was checked against the requirements by working conc
      - A 2 us supply transient of the whole deck costs about 220 CPU-minutes.
      - Pushing comes from short settled runs in the ``dco`` bench (25 ns) and the ``model`` bench (steps and a 128 ns tone run).
      - In the clean-clone CI run of eb07a08 the ``dco`` bench took 348 to 419 s of analysis a corner and the ``model`` bench 614 to 669 s a corner.
+   * - Y1
+     - high
+     - The coarse varactors' gates sat on the tank's common mode, on the knee of their C-V curve, and the common mode moves 0.587 V per volt of supply, so the units that are on carried a large share of the pushing (780 MHz/V at ss_cold).
+     - Each gate is coupled to the tank through a cap_cmim about 0.9 of the on varactor and biased through a 30 kOhm rhigh from vbias, a PMOS follower of the bias block's gate-source reference, filtered by 300 kOhm and 2.4 pF. The coil is 2.53 nH.
+     - ``dco`` bench at five corners, row ``supply_pushing`` (stretch) and the coarse unit's step printed beside it; ``model`` bench, row ``supply_jitter``. See the design notes, "Coarse varactors off the common mode" and "What is left of the pushing".
+   * - Y2
+     - high
+     - The driver's tails ran in triode, so the swing followed process and temperature and tt ran 43% above its floor.
+     - A 150-unit 4u/0.5u tail with 200 ohm loads, set from the swing that ss_cold needs; every tail has saturation headroom at every corner.
+     - ``driver`` bench at five corners, row ``output_swing``; the bench prints each tail's current, drain voltage and saturation voltage.
+   * - Y3
+     - medium
+     - Neither driver stage limited at 4 GHz, so an offset of about 10 mV put the worst mismatch sample on the duty-cycle limit.
+     - A limiting pre-driver of three inverters (the first AC-coupled and self-biased) drives the output pair rail to rail, and an offset loop (a 10u/3u pair on the low-passed outputs) injects a correction into the first inverter's self-bias node.
+     - ``driver`` bench, row ``duty_cycle_link`` with ten samples at five corners, and a copy of the deck with a planted input offset. The loop's gain is about 1, so one sample at ss stays outside the link's limit (``signoff/pending``).
+   * - Y4
+     - medium
+     - The pre-driver spent 1.36 mW for a gain of about 1, and the 175 ohm loads reflected +0.56 of a wave from the line.
+     - The pass-through stage is gone. The datasheet states the 200 ohm source impedance, its reflection of +0.6 and the channel the output is meant for.
+     - ``loop`` bench, row ``analog_power`` (``signoff/pending`` with its figure and attempts).
+   * - Y5
+     - low
+     - The crossings ran the divider at a fixed 5 GHz, above the DCO's top, and no row judged the ratio at the range's ends.
+     - Rows ``divide_ratio_lowest`` and ``divide_ratio_highest`` judge the ratio that the ``dco`` bench prints at both ends. ``make crossings`` runs the divider at the corner's range top plus 5%.
+     - ``dco`` bench at five corners; the divider bench at ss_cold counted 32 at 4.606 GHz, the range top of 4.386 GHz plus 5% (``benches/crossings.sh``).
+   * - Y10
+     - low
+     - The README labelled the centre code's tank impedance as the (0, 0, 0) figure.
+     - The README prints the (0, 0, 0) figure under its label.
+     - README, "Block figures".
+   * - Z2
+     - high
+     - A limiting output costs gate drive as well as its tail, and the analog budget did not close at one pair width.
+     - The output stage was closed by arithmetic and an ss_cold operating point before it was built: 3.9 mA into 200 ohm loads and a 48 um pair, which keeps 0.23 V on the tail against 0.21 V of saturation voltage at ss.
+     - ``driver`` bench, rows ``output_swing`` and ``duty_cycle``; ``loop`` bench, row ``analog_power``. See the design notes, "Output stage closed at one pair width".
+   * - Z3
+     - high
+     - An AC-coupled varactor can't hold both states on the flat ends with a large coupling MIM.
+     - The coupling, vbias, the unit and the coil were chosen together from VDD >= (V_on - V_off) + (k_on + k_off) a at five corners, with the off knee raised by the body effect (0.21 to 0.36 V above vdd). The on trough reaches the top of the knee at tt, ff and ff_hot.
+     - ``dco`` bench at five corners, rows ``range_low``, ``range_high``, ``coarse_overlap``, ``fine_span`` and ``supply_pushing``; ``model`` bench, row ``supply_jitter``. A copy of the supply steps with the bank replaced by linear capacitors at ss_cold moved -428 MHz/V against -421 MHz/V with the bank.
+   * - Z4
+     - medium
+     - With the offset loop closed, the duty error is the loop's residual over twice the differential amplitude, so the loop's offset with its sense network needs 1.25 mV sigma.
+     - The loop's pair is 30 um2 a device, 1.0 mV sigma from the kit's threshold mismatch. The driver bench checks that the loop has settled between two windows before it reads the duty cycle.
+     - ``driver`` bench, rows ``duty_cycle`` and ``duty_cycle_link``; the bench fails its figures while the loop still moves.
