@@ -45,7 +45,7 @@ def test_presets_take_the_coarse_step_below():
 
 def divider_waves(centre, preset, change, stop, buffer_delay=40e-12, phase=11.3):
     """ref_clk and divider outputs of a tank at centre that moves to preset at change."""
-    time = np.arange(0.0, stop, 1e-12)
+    time = np.arange(0.0, stop, 0.1e-12)
     cycles = phase + np.where(time < change, centre * time, centre * change + preset * (time - change))
     divider = np.where((cycles % loop.RATIO) < loop.RATIO / 2, 1.0, -1.0)
     since = time - loop.REF_DELAY - buffer_delay
@@ -120,10 +120,20 @@ def test_schedule_releases_after_the_hold():
     schedule = loop.Schedule((17, 3, 149), hold_cycles=2)
     edges = [edge for edge, _, _ in schedule.writes]
     assert edges == [loop.FIRST_WRITE + index for index in range(4)]
-    assert schedule.codes_from == edges[-1] + 1 and schedule.release == schedule.shift_from + 2
+    settle = loop.COARSE_SETTLE_CYCLES
+    assert schedule.codes_from == edges[-1] + 1 and schedule.release == schedule.shift_from + 2 + settle
     assert schedule.codes() == (17, 3, 149 / 8)
     start, stop = schedule.hold_window(2e-9)
-    assert start > loop.edge_time(schedule.codes_from) and stop == pytest.approx(loop.edge_time(schedule.release) + 2e-9)
+    assert start > loop.edge_time(schedule.codes_from + settle)
+    assert stop == pytest.approx(loop.edge_time(schedule.release) + 2e-9)
+
+
+def test_schedule_waits_only_for_a_coarse_change():
+    print("holding the presets with and without a coarse change from the centre code")
+    same = loop.Schedule((loop.CENTRE[0], 3, 149), hold_cycles=2)
+    moved = loop.Schedule((loop.CENTRE[0] - 1, 3, 149), hold_cycles=2)
+    assert same.release == same.shift_from + 2
+    assert moved.release == same.release + loop.COARSE_SETTLE_CYCLES
 
 
 # Reference
@@ -278,7 +288,10 @@ def test_failed_simulation_fails(tmp_path):
 
 def open_loop_waves(frequencies, amplitudes=None):
     """Tank and code readouts of an open-loop run with one frequency for each setting."""
-    writes = [loop.FIRST_WRITE + 4 + index for index in range(len(loop.SETTINGS) - 1)]
+    writes, edge = [], loop.FIRST_WRITE + 4
+    for before, after in zip(loop.SETTINGS, loop.SETTINGS[1:]):
+        writes.append(edge)
+        edge += 1 + (loop.COARSE_SETTLE_CYCLES if before[0] != after[0] else 0)
     changes = [0.0] + [loop.edge_time(edge + loop.CODE_LATENCY) + 0.3e-9 for edge in writes]
     stop = loop.edge_time(writes[-1] + loop.CODE_LATENCY + 1) + 0.5e-9
     time = np.arange(0.0, stop, 5e-12)
