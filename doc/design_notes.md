@@ -32,6 +32,8 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **The settling run ended before the coarse step's measurement.** The settling run released the loop from its presets for 840 reference cycles, enough for the acquisition and middle gears, the inter ratio's step and both gears again. The coarse step's measurement adds one more round of those gears, so at tt and ss the loop had not reached the tracking gear when the run ended, and lock_corners gave its failing 999 ps there (settle bench in a clean-clone CI rehearsal of commit 26465c1, lock at 6.26 us at ff only). The run now lasts 1500 cycles.
 
+**A coarse change kept moving the tank after the loop bench read it.** On the coupled coarse bank the loop bench at tt gave 25.45 ps peak to peak against 10 (loop bench on b9d1d20). Its open-loop windows started 2 ns after each coarse change, while vbias's follower was still refilling the coupled gates, so the inter step read 2.40 MHz, the presets missed 4.000 GHz by 1.15 MHz and the acquisition gear was still pulling the phase in at the end of the run. The ten-cycle bench at ss missed the same way (model agreement 89.75%, a preset error of -1.19 MHz), and its first run showed the frequency still falling by about 20 kHz a ns 40 ns after a change from coarse 16 to 12. The loop and ten-cycle benches now read the tank, and release the loop, eight reference cycles after a coarse change. With three cycles the loop bench gave 4.49 ps at tt.
+
 ## DCO
 
 **Intermediate switch never turned on.** One NMOS switch between the two MIM plates had no DC path at its source and drain, which floated up through junction rectification. The bank moved only 3.6 MHz over codes 0 to 7, and code 0 read above code 1. Each side now has its own switch to ground, so the plate is held at 0 V while the switch is on.
@@ -203,7 +205,7 @@ The schematic column is the clean-clone CI run of commit b034293, with 20 fF a s
 
 **A larger dummy load made tank_n lighter.** A heavier load on the dummy tap's output cuts its swing and with it the Miller part of its input capacitance. The dummy's MIM load was sized from the fundamental admittance of each tank side (2.6 x 2.6 um).
 
-**The driver's feed slowed clk4g at the cold crossing.** With the driver's inverters fed from the divider tap and the dummy tap, the tap carried one more 1.5u/2.25u gate, clk4g's low level rose to +52 mV at 4.61 GHz at ss_cold, and the divider gave no ratio there, the range top of 4.386 GHz plus 5% (divider bench at ss_cold on b9d1d20 with `--at ftop=4.6057e9`). The old buffer counted to 4.85 GHz there and failed from 4.90 GHz. The driver's inverters now sit on the tank nodes themselves, and the same run counts 32 with clk4g down to -58 mV.
+**The driver's feed slowed clk4g at the cold crossing.** With the driver's inverters fed from the divider tap and the dummy tap, the tap carried one more 1.5u/2.25u gate, clk4g's low level rose to +52 mV at 4.61 GHz at ss_cold, and the divider gave no ratio there, the range top of 4.386 GHz plus 5% (divider bench at ss_cold on b9d1d20 with `--at ftop=4.6057e9`). The old buffer counted to 4.85 GHz there and failed from 4.90 GHz. The driver's inverters now sit on the tank nodes themselves, and the same run counts 32 with clk4g down to -58 mV. At 1.5u/2.25u there, on the tank's slow edge, one mismatch sample at ss gave 51.72% (driver bench), so they are 3u/4.5u in two fingers, which gave 48.76 to 51.15% over the ten samples at ss and 49.14 to 51.03% at ss_cold, and 334 to 362 mVppd (driver bench at ss and ss_cold with ten samples on 42a8708); the divider still counts 32 at 4.606 GHz at ss_cold with clk4g down to -55 mV.
 
 **A divider reset to all zeros would start about 0.4 ns late.** div would rise on the first clk4g rise, one clk4g-to-div delay after the next reference edge. The reset state now puts the first div rise on the 31st clk4g rise after release.
 
