@@ -58,7 +58,7 @@ Preset mode loads coarse, intermediate and fine codes from the preset registers 
 
 ## Output
 
-out_p and out_n come from a CML stage: a 48 um NMOS pair with 200 ohm rppd loads to vdd and a 3.6 mA tail at tt, mirrored 150 to 4 from the bias output. A chain of three inverters drives the pair's gates rail to rail, so the stage switches fully and the clock leaves the block limited, with edges set by the loads and the pads rather than by the tank's sine. The chain is fed from the two tank taps of the DCO buffer, and its first inverters are AC-coupled and self-biased.
+out_p and out_n come from a CML stage: a 48 um NMOS pair with 200 ohm rppd loads to vdd and a 3.6 mA tail at tt, mirrored 150 to 4 from the bias output. A chain of three inverters drives the pair's gates rail to rail, so the stage switches fully and the clock leaves the block limited, with edges set by the loads and the pads rather than by the tank's sine. The chain is fed from two 3u/4.5u inverters in the DCO buffer, one on each tank node, and its first inverters are AC-coupled and self-biased.
 
 The source impedance is the load, 200 ohm a side (400 ohm differential), because the pair's tail is a current source. A 100 ohm differential line (50 ohm a side) sees a source reflection coefficient of (200 - 50)/(200 + 50) = +0.6, so the output is not a back-termination. It is meant for a short die-to-die channel in the same package, terminated in 100 ohm differential at the receiver, as in a Bunch of Wires link. A wave that the receiver reflects with a coefficient r returns to it 0.6 r as large one round trip later, so the receiver's termination sets the channel's ringing. Do not drive an unterminated or long line.
 
