@@ -189,6 +189,15 @@ def run(env, blocks, top=loop.ROOT / "cells/fuslo.sp"):
 
     # choose presets and the reference shift
     presets, predicted = choose_presets(first, (guess[0], guess[1], guess[2] / 8), dco, dco.fine_step_hz)
+    if presets[:2] != guess[:2]:
+        # The tables are taken at the centre coarse code, and a step of the inter bank away from it can
+        # miss by a fifth (0.57 MHz at ss, moving inter 2 to 1 at coarse 13), which the loop then spends
+        # the ten cycles following. Measure the new coarse and inter codes and move only the fine code
+        # from there, on the fine table.
+        guess = presets
+        first, change, divider_edge, buffer_delay = first_run(env, top, loop.Schedule(guess, HOLD_CYCLES))
+        print(f"codes {guess[0]}, {guess[1]}, {guess[2] / 8:.0f}: {first / 1e9:.6f} GHz", flush=True)
+        presets, predicted = choose_presets(first, (guess[0], guess[1], guess[2] / 8), dco, dco.fine_step_hz)
     schedule = loop.Schedule(presets, HOLD_CYCLES)
     target = threshold + PHASE_STEP
     shift = reference_shift(schedule, change, divider_edge, first, predicted, buffer_delay, target)

@@ -4,7 +4,7 @@
 
 * Tail mirror
 XMND ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=4
-XMTO otail ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=150 $ 3.6 mA at tt, 309 mVppd at ss_cold with 4% to spare
+XMTO otail ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=150 $ 3.6 mA at tt, 339 mVppd at ss_cold with 13% to spare
 XMTA atail ibias vss vss sg13_lv_nmos w=2.6u l=0.5u ng=1 m=1 $ integrator tail, about 16 uA
 XMKR fixed ibias vss vss sg13_lv_nmos w=1.3u l=0.5u ng=1 m=1 $ about 8 uA into XMLR
 XMKP gate_p ibias vss vss sg13_lv_nmos w=1.3u l=1u ng=1 m=1 $ takes back about the 4 uA that XMJP injects

@@ -205,8 +205,8 @@ Before design work the plan was checked against the requirements by working conc
    * - Y3
      - medium
      - Neither driver stage limited at 4 GHz, so an offset of about 10 mV put the worst mismatch sample on the duty-cycle limit.
-     - A limiting pre-driver of three inverters (the first AC-coupled and self-biased) drives the output pair rail to rail, and an offset loop (a 10u/3u pair on the low-passed outputs) injects a correction into the first inverter's self-bias node.
-     - ``driver`` bench, row ``duty_cycle_link`` with ten samples at five corners, and a copy of the deck with a planted input offset. The loop's gain is about 1, so one sample at ss stays outside the link's limit (``signoff/pending``).
+     - A limiting pre-driver of three inverters (the first AC-coupled and self-biased) drives the output pair rail to rail, fed from two 3u/4.5u inverters on the tank nodes, and an offset loop (a 10u/3u pair on the low-passed outputs) injects a correction into the first inverter's self-bias node.
+     - ``driver`` bench, row ``duty_cycle_link`` with ten samples at five corners, and a copy of the deck with a planted input offset. The loop's gain is about 1 (a planted 4 uA moved the duty from 52.44% open to 51.39% closed); the duty comes mostly from the full-swing feed, and the ten samples sit inside the link's limit at every corner. The planted fault ``driver_offset_sign`` (feedback of the wrong sign) fails ``output_swing``.
    * - Y4
      - medium
      - The pre-driver spent 1.36 mW for a gain of about 1, and the 175 ohm loads reflected +0.56 of a wave from the line.
