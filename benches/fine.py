@@ -21,7 +21,7 @@ KICK = 0.1
 CENTRE = (16, 1)
 SEARCH_SETTINGS = [CENTRE, (0, 1), (17, 1), (18, 1), (20, 1), (24, 1), (16, 0), (16, 3), (16, 5)]
 START_UP = 3e-9
-# A coarse change kicks the varactor gates, which settle through their rhigh in about 2.5 ns.
+# Each coarse code starts fresh (bank_windows), so a hold follows only intermediate changes.
 SEARCH_HOLD = 8e-9
 SEARCH_SETTLE_CYCLES = 24
 SEARCH_CYCLES = 5
@@ -308,17 +308,38 @@ def report_window(label, result, settled):
 
 
 def bank_windows(env, name, settings):
-    """Frequency and settling of each (coarse, inter, fine) setting, held in turn in one transient."""
-    schedule = [(0.0 if index == 0 else START_UP + index * SEARCH_HOLD, *setting)
-                for index, setting in enumerate(settings)]
-    stop = START_UP + len(settings) * SEARCH_HOLD
-    time, tank, seconds = simulate(deck(env, name, schedule, stop), stop)
-    starts = [START_UP] + [row[0] for row in schedule[1:]]
-    stops = [row[0] for row in schedule[1:]] + [stop]
-    windows, swing, settled = measure_windows(time, tank, starts, stops, SEARCH_SETTLE_CYCLES, SEARCH_CYCLES)
-    for setting, result, ok in zip(settings, windows, settled):
+    """Frequency and settling of each (coarse, inter, fine) setting.
+
+    Each coarse code runs in a transient of its own from the operating point, its settings held in
+    turn. A coarse change kicks every coupled varactor gate, and the bank's gates then settle into
+    vbias with a time constant of about 13 ns, so a window 8 ns after a change from coarse 16 to 0
+    read 3.818 GHz at ss where the same code read 3.810 GHz 40 ns after it, and the picked codes
+    missed 4.000 GHz by 9.3 MHz. A fresh start at each coarse code needs no such wait.
+    """
+    groups = {}
+    for index, setting in enumerate(settings):
+        groups.setdefault(setting[0], []).append(index)
+    results = [(None, np.zeros(0))] * len(settings)
+    settled = [False] * len(settings)
+    total = 0.0
+    for coarse, indices in groups.items():
+        part = [settings[index] for index in indices]
+        part_name = name if len(groups) == 1 else f"{name}_c{coarse}"
+        schedule = [(0.0 if index == 0 else START_UP + index * SEARCH_HOLD, *setting)
+                    for index, setting in enumerate(part)]
+        stop = START_UP + len(part) * SEARCH_HOLD
+        time, tank, seconds = simulate(deck(env, part_name, schedule, stop), stop)
+        total += seconds
+        starts = [START_UP] + [row[0] for row in schedule[1:]]
+        stops = [row[0] for row in schedule[1:]] + [stop]
+        windows, swing, part_settled = measure_windows(time, tank, starts, stops, SEARCH_SETTLE_CYCLES,
+                                                       SEARCH_CYCLES)
+        for index, result, ok in zip(indices, windows, part_settled):
+            results[index] = result
+            settled[index] = ok
+    for setting, result, ok in zip(settings, results, settled):
         report_window(f"{name} coarse {setting[0]:2d} inter {setting[1]} fine {setting[2]:2d}", result, ok)
-    return [frequency for frequency, _ in windows], settled, seconds
+    return [frequency for frequency, _ in results], settled, total
 
 
 def search(env):

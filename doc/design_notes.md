@@ -34,6 +34,8 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **A coarse change kept moving the tank after the loop bench read it.** On the coupled coarse bank the loop bench at tt gave 25.45 ps peak to peak against 10 (loop bench on b9d1d20). Its open-loop windows started 2 ns after each coarse change, while vbias's follower was still refilling the coupled gates, so the inter step read 2.40 MHz, the presets missed 4.000 GHz by 1.15 MHz and the acquisition gear was still pulling the phase in at the end of the run. The ten-cycle bench at ss missed the same way (model agreement 89.75%, a preset error of -1.19 MHz), and its first run showed the frequency still falling by about 20 kHz a ns 40 ns after a change from coarse 16 to 12. The loop and ten-cycle benches now read the tank, and release the loop, eight reference cycles after a coarse change. With three cycles the loop bench gave 4.49 ps at tt.
 
+**The fine and settling benches read the coarse bits too soon after a change.** Their search held each code for 8 ns in one transient, and on the coupled coarse bank a change of coarse code moves the tank for tens of nanoseconds while the bank's gates settle into vbias (a time constant of about 13 ns in the ten-cycle bench's first run at ss). The window at coarse 0, 8 ns after coarse 16, read 3.818 GHz at ss, the fit put coarse 12 and inter 1 at 3.998 GHz where they ran at 3.989, and the fine codes could not reach 4.000 GHz at ss and ss_cold, so fine_step, fine_monotonic and fine_dnl failed there; the settling run at ss took the same fit and lost its tracking gear (clean-clone CI rehearsal of a5349b5). The search now runs each coarse code in a transient of its own from the operating point, with only the intermediate changes held in turn, for 89 s of CPU against 74. Coarse 0 then read 3.808 GHz at ss, the fine bench picked coarse 12 and inter 4 at ss and ss_cold, 0.302 and 0.406 MHz from the fit, and met its rows there: 0.405 and 0.447 MHz steps, 0.227 and 0.128 LSB of DNL (fine bench on the next commit, extracted core).
+
 **The ten-cycle bench's presets leaned on the inter table away from its coarse code.** With eight cycles of settling the ten-cycle bench at ss still missed: its presets moved the inter code from 2 to 1 at coarse 13 on the tables taken at coarse 16, and the tank ran 0.572 MHz above 4.000 GHz, so the acquisition gear spent the ten cycles following that drift: a correction of 0.767 ps against 1 and a model gap of 19.2% (cycles bench on bb614a1, extracted core). The frequency had settled within 0.03 MHz by the hold window, so settling was not the cause. When the presets move the coarse or inter code, the bench now measures those codes in a second open-loop run and moves only the fine code from there. At ss the second run read 4.000569 GHz at (13, 1, 15), the presets became (13, 1, 14), and the run corrected 9.742 ps with a model gap of 5.11%; at ff, where the presets kept the first run's codes, it gave 10.932 ps and 6.42% (the same bench on the next commit).
 
 ## DCO
