@@ -108,34 +108,35 @@ let trim_drift_mv = 1000 * (trim_b - trim_a)
 
 * Check the oscillator, the bias and the offset loop
 * A dying tank or a dead bias still gives crossings, so all three are checked before any edge is timed.
+* A failed check prints a failing figure, a swing and duty cycle of 0, with no ngspice error, which would void the run.
 * A 1 mV drift of trim moves the duty cycle by about 0.02 points.
 let alive = 1
 if tank_b < 0.2
-  echo "error: tank amplitude $&tank_mvppd mVppd, the oscillator did not start"
+  echo "not working: tank amplitude $&tank_mvppd mVppd, the oscillator did not start"
   let alive = 0
 end
 if abs(tank_b - tank_a) > 0.02 * tank_b
-  echo "error: tank amplitude moved from $&tank_a to $&tank_b Vppd between the windows"
+  echo "not working: tank amplitude moved from $&tank_a to $&tank_b Vppd between the windows"
   let alive = 0
 end
 if idrv_b < 1m
-  echo "error: driver draws $&driver_ma mA, the bias did not start"
+  echo "not working: driver draws $&driver_ma mA, the bias did not start"
   let alive = 0
 end
 if abs(idrv_b - idrv_a) > 0.02 * idrv_b
-  echo "error: driver current moved from $&idrv_a to $&idrv_b A between the windows"
+  echo "not working: driver current moved from $&idrv_a to $&idrv_b A between the windows"
   let alive = 0
 end
 if loop_tail_a < 4u
-  echo "error: offset loop tail carries $&loop_tail_ua uA, the loop is dead"
+  echo "not working: offset loop tail carries $&loop_tail_ua uA, the loop is dead"
   let alive = 0
 end
 if (trim_b < 0.15) or (trim_b > supply - 0.15)
-  echo "error: offset loop node at $&trim_b V, the loop is at the end of its range"
+  echo "not working: offset loop node at $&trim_b V, the loop is at the end of its range"
   let alive = 0
 end
 if abs(trim_drift_mv) > 2
-  echo "error: offset loop node moved $&trim_drift_mv mV between the windows, the loop has not settled"
+  echo "not working: offset loop node moved $&trim_drift_mv mV between the windows, the loop has not settled"
   let alive = 0
 end
 
@@ -164,7 +165,7 @@ if alive
     let k = k + 1
   end
   if (first < 0) or (last < 0) or (missing > 0)
-    echo "error: fewer than $&closing_edge output cycles in window B"
+    echo "not working: fewer than $&closing_edge output cycles in window B"
   else
     let duty = 100 * high / (last - first)
     let period_ps = 1e12 * (last - first) / cycles

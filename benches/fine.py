@@ -21,8 +21,9 @@ KICK = 0.1
 CENTRE = (16, 1)
 SEARCH_SETTINGS = [CENTRE, (0, 1), (17, 1), (18, 1), (20, 1), (24, 1), (16, 0), (16, 3), (16, 5)]
 START_UP = 3e-9
-# Each coarse code starts fresh (bank_windows), so a hold follows only intermediate changes.
-SEARCH_HOLD = 8e-9
+# Each coarse code starts fresh (bank_windows), so a hold follows only intermediate changes. A window
+# takes 29 cycles, 8.3 ns at 3.5 GHz, below the lowest code of any corner.
+SEARCH_HOLD = 10e-9
 SEARCH_SETTLE_CYCLES = 24
 SEARCH_CYCLES = 5
 

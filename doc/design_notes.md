@@ -34,7 +34,7 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **A coarse change kept moving the tank after the loop bench read it.** On the coupled coarse bank the loop bench at tt gave 25.45 ps peak to peak against 10 (loop bench on b9d1d20). Its open-loop windows started 2 ns after each coarse change, while vbias's follower was still refilling the coupled gates, so the inter step read 2.40 MHz, the presets missed 4.000 GHz by 1.15 MHz and the acquisition gear was still pulling the phase in at the end of the run. The ten-cycle bench at ss missed the same way (model agreement 89.75%, a preset error of -1.19 MHz), and its first run showed the frequency still falling by about 20 kHz a ns 40 ns after a change from coarse 16 to 12. The loop and ten-cycle benches now read the tank, and release the loop, eight reference cycles after a coarse change. With three cycles the loop bench gave 4.49 ps at tt.
 
-**The fine and settling benches read the coarse bits too soon after a change.** Their search held each code for 8 ns in one transient, and on the coupled coarse bank a change of coarse code moves the tank for tens of nanoseconds while the bank's gates settle into vbias (a time constant of about 13 ns in the ten-cycle bench's first run at ss). The window at coarse 0, 8 ns after coarse 16, read 3.818 GHz at ss, the fit put coarse 12 and inter 1 at 3.998 GHz where they ran at 3.989, and the fine codes could not reach 4.000 GHz at ss and ss_cold, so fine_step, fine_monotonic and fine_dnl failed there; the settling run at ss took the same fit and lost its tracking gear (clean-clone CI rehearsal of a5349b5). The search now runs each coarse code in a transient of its own from the operating point, with only the intermediate changes held in turn, for 89 s of CPU against 74. Coarse 0 then read 3.808 GHz at ss, the fine bench picked coarse 12 and inter 4 at ss and ss_cold, 0.302 and 0.406 MHz from the fit, and met its rows there: 0.405 and 0.447 MHz steps, 0.227 and 0.128 LSB of DNL (fine bench on 00cd575, extracted core). The same fix showed that the planted fault tank_line_width is no longer caught: with the lines drawn 13 um wide the fine step is 0.717, 0.611 and 0.744 MHz at tt, ss and ff (fine bench on a patched copy of 00cd575, extracted core) and 0.686 and 0.687 MHz at ss_cold and ff_hot (its run in the clean-clone CI rehearsal of a5349b5), under the row's 0.8 MHz since the coil went from 3 to 2.53 nH, while the rehearsal counted it caught only because the fine bench's pick at ss failed. It stays in the fault list as a miss in `signoff/pending`.
+**The fine and settling benches read the coarse bits too soon after a change.** Their search held each code for 8 ns in one transient, and on the coupled coarse bank a change of coarse code moves the tank for tens of nanoseconds while the bank's gates settle into vbias (a time constant of about 13 ns in the ten-cycle bench's first run at ss). The window at coarse 0, 8 ns after coarse 16, read 3.818 GHz at ss, the fit put coarse 12 and inter 1 at 3.998 GHz where they ran at 3.989, and the fine codes could not reach 4.000 GHz at ss and ss_cold, so fine_step, fine_monotonic and fine_dnl failed there; the settling run at ss took the same fit and lost its tracking gear (clean-clone CI rehearsal of a5349b5). The search now runs each coarse code in a transient of its own from the operating point, with only the intermediate changes held in turn, and holds each setting 10 ns rather than 8, since a window's 29 cycles took 7.84 ns at ff's lowest code; it takes about 107 s of CPU against 74. Coarse 0 then read 3.808 GHz at ss, the fine bench picked coarse 12 and inter 4 at ss and ss_cold, 0.302 and 0.406 MHz from the fit, and met its rows there: 0.405 and 0.447 MHz steps, 0.227 and 0.128 LSB of DNL (fine bench on 00cd575, extracted core). The same fix showed that the planted fault tank_line_width is no longer caught: with the lines drawn 13 um wide the fine step is 0.717, 0.611 and 0.744 MHz at tt, ss and ff (fine bench on a patched copy of 00cd575, extracted core) and 0.686 and 0.687 MHz at ss_cold and ff_hot (its run in the clean-clone CI rehearsal of a5349b5), under the row's 0.8 MHz since the coil went from 3 to 2.53 nH, while the rehearsal counted it caught only because the fine bench's pick at ss failed. It stays in the fault list as a miss in `signoff/pending`.
 
 **The ten-cycle bench's presets leaned on the inter table away from its coarse code.** With eight cycles of settling the ten-cycle bench at ss still missed: its presets moved the inter code from 2 to 1 at coarse 13 on the tables taken at coarse 16, and the tank ran 0.572 MHz above 4.000 GHz, so the acquisition gear spent the ten cycles following that drift: a correction of 0.767 ps against 1 and a model gap of 19.2% (cycles bench on bb614a1, extracted core). The frequency had settled within 0.03 MHz by the hold window, so settling was not the cause. When the presets move the coarse or inter code, the bench now measures those codes in a second open-loop run and moves only the fine code from there. At ss the second run read 4.000569 GHz at (13, 1, 15), the presets became (13, 1, 14), and the run corrected 9.742 ps with a model gap of 5.11%; at ff, where the presets kept the first run's codes, it gave 10.932 ps and 6.42% (the same bench on a5349b5).
 
@@ -266,7 +266,7 @@ The schematic column is the clean-clone CI run of commit b034293, with 20 fF a s
 
 **Planted offset.** A copy of the driver bench with 4 uA more into gate_p, which skews the first inverter on the in_p side (plain copies of the driver deck on 7e69962, schematic, tt), gave 52.44% with the loop opened (XMJN's gate on XMLR's diode) and 51.39% with the loop closed, against 50.14% unplanted. trim moved 45 mV for the 1.05 points it recovered, 0.023 points a millivolt, and the rest stays because the integrator's gain is about 23 and a correction on one side only leaves both first inverters skewed the same way, which the output pair's overlap does not turn into an equal average. The loop recovers less than half of a large offset, so mismatch that it sees in the chain and the sense is only partly removed.
 
-**Planted faults.** driver_bias_divider draws the output tail's units 1 um long instead of 0.5 um, which left 284.4 mVppd at tt and 294.2 mVppd at ss_cold (driver bench on a patched copy of 3111e7b, schematic). Once the pre-driver was fed from the tank nodes, the same patch left 287.4, 280.3, 309.2, 316.7 and 270.0 mVppd at tt, ss, ff, ss_cold and ff_hot (driver bench on a patched copy of 00cd575, schematic, nominal devices), so output_swing still catches it at tt, ss and ff_hot; at ss_cold the tail loses only 7%. driver_offset_sign swaps the gates of XMJP and XMJN, which reverses the loop. At tt the bench failed with trim still moving 3.1 mV between its windows, and at ss_cold the duty cycle ran to 87.4% with 209.4 mVppd (driver bench on a patched copy of 3111e7b, schematic), so output_swing catches it at both corners without mismatch samples.
+**Planted faults.** driver_bias_divider draws the output tail's units 1 um long instead of 0.5 um, which left 284.4 mVppd at tt and 294.2 mVppd at ss_cold (driver bench on a patched copy of 3111e7b, schematic). Once the pre-driver was fed from the tank nodes, the same patch left 287.4, 280.3, 309.2, 316.7 and 270.0 mVppd at tt, ss, ff, ss_cold and ff_hot (driver bench on a patched copy of 00cd575, schematic, nominal devices), so output_swing still catches it at tt, ss and ff_hot; at ss_cold the tail loses only 7%. driver_offset_sign swaps the gates of XMJP and XMJN, which reverses the loop. At tt the bench failed with trim still moving 3.1 mV between its windows, and at ss_cold the duty cycle ran to 87.4% with 209.4 mVppd (driver bench on a patched copy of 3111e7b, schematic), so output_swing catches it at both corners without mismatch samples. With the tank-fed pre-driver the patch leaves 358.6, 352.8 and 349.9 mVppd at tt, ss and ss_cold, and at ff and ff_hot the loop does not settle. There the bench echoed an ngspice error, which voids a run, so the fault run of the clean-clone CI rehearsal of a5349b5 counted no catch. The driver bench now prints a swing and duty cycle of 0 when a check of the tank, the bias or the loop fails, and the patched copy gave 0 mVppd at ff and ff_hot (driver bench, nominal devices, on the commit that made that change).
 
 **Buffer outputs too small for an inverter chain.** The buffer's AC-coupled path gave 0.47 Vpp at drv_p at ss_cold, and self-biased inverters there sit near both thresholds, so each stage of a chain from drv_p had a gain of about 1 at 4 GHz and the output pair never switched (design runs on copies of the driver deck, schematic). The driver inputs now come from one inverter on each tap, the divider tap on tank_p and the dummy tap on tank_n, which swing rail to rail at every corner. The buffer's AC-coupled path and its second inverters are gone. The tank loses the path's input, its 20 fF MIM in series with the 1.5u/2.25u inverter, about 5 fF a side, and each tap carries one more 1.5u/2.25u gate. The dco bench on this buffer (`signoff sim signoff/fuslo.toml dco`, runs r5_dco_tt and r6_dco_ss_cold, extracted core) gave 3.722 to 4.313 GHz at tt and 3.908 to 4.465 GHz at ss_cold, 10 to 15 MHz above the CI run of 26465c1, so range_low keeps 12 MHz at ss_cold, and the divide ratio held 32 at both ends. The extra gate on the divider tap delays clk4g by about 2 ps at ss_cold, and in the divider bench's 5 GHz run, which the divider already failed before (review row Y5), clk4g's low level rose from -0.04 to 0.19 V.
 
@@ -467,6 +467,8 @@ The figures of the clean-clone CI run of commit 1160915 against those of commit 
 | model_agreement (% of step) | 11.66 / 2.69 / 18.84 | 5.85 / 3.04 / 8.89 | new presets and trtol 7 |
 
 **Five corners and five faults.** With ss_cold and ff_hot in the limits, the clean-clone CI run of eb07a08 took 78 minutes (4675 s) on 8 cores, against 43 before: the IP's rows 1780 s, the drawn core's 118 s beside them, and the planted faults 2808 s. The faults run after the rows; coil_inductance alone runs the model bench at five corners (about 11 minutes each) and took until 46 minutes into the faults, while the other four ended within 20 minutes. The loop bench (1121 s), the flow (847 s) and the ten-cycle runs (668 to 734 s) start first and end inside the model and dco runs. Each bench's time-out was not changed and stays above twice its measured CPU.
+
+**The coil fault outgrew the CI run.** With the supply tones at 2.5 ps the model bench takes about 12.5 minutes a corner, and coil_inductance, caught by lock_time, ran it at five corners one after another: 63 minutes of the faults, which began 46 minutes into the sign-off, so the whole run passed 110 minutes (clean-clone CI rehearsal of a5349b5). The same slip moves the range 8% down, so the fine bench can't find 4.000 GHz: with the fault it picked coarse 31 and inter 7 and reached 3.8917 GHz at tt and 3.9938 GHz at ss at fine code 31 (fine bench on a patched copy of 55ffdf2 with the 10 ns search windows). The fault now fails fine_step, whose runs take about 3.6 minutes a corner.
 
 ## Crossings
 
