@@ -19,38 +19,38 @@ ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
 
 ## Results
 
-The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner, with the logic itself (Verilated) in the loop. Jitter, supply jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise, the supply's measured pushing) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by the clean-clone CI run of commit 26465c1 with an empty HOME (8 cores), `signoff run signoff/fuslo.toml`. Only this README, the datasheet, the plots, the design notes, the design review and the pending list changed after it.
+The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner, with the logic itself (Verilated) in the loop. Jitter, supply jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise, the supply's measured pushing) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by the clean-clone CI run of commit 546140b with an empty HOME (8 cores), `signoff run signoff/fuslo.toml`. Only this README, the datasheet, the plots, the design notes, the design review and the pending list changed after it.
 
 The rows run at five corners: tt, ss (1.14 V, 125 C), ff (1.26 V, -40 C), and the crossings ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 125 C). Rows with fewer corners say so in the limit column; "(printed)" marks a figure that the bench printed at a corner where its row does not run.
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|---|---|
-| startup_gain, startup_gain_crossings (gm over the tank's loss at (0, 0, 0)) | 2.5 at least at tt, ss, ff; 2.0 at the crossings | 3.93 | 3.05 | 5.17 | 2.15 | 5.10 | dco | extracted core |
-| range_low (GHz) | 3.92 at most | 3.712 | 3.840 | 3.549 | 3.898 | 3.520 | dco | extracted core |
-| range_high (GHz) | 4.08 at least | 4.299 | 4.429 | 4.135 | 4.450 | 4.130 | dco | extracted core |
-| coarse_overlap (MHz) | 0 at least | 16.1 | 19.1 | 10.8 | 22.7 | 8.6 | dco | extracted core |
-| fine_span (intermediate steps) | 1 at least | 4.57 | 3.95 | 4.90 | 4.27 | 4.58 | dco | extracted core |
+| startup_gain, startup_gain_crossings (gm over the tank's loss at (0, 0, 0)) | 2.5 at least at tt, ss, ff; 2.0 at the crossings | 3.79 | 2.89 | 5.19 | 2.08 | 5.08 | dco | extracted core |
+| range_low (GHz) | 3.92 at most | 3.771 | 3.828 | 3.700 | 3.819 | 3.709 | dco | extracted core |
+| range_high (GHz) | 4.08 at least | 4.248 | 4.355 | 4.114 | 4.366 | 4.114 | dco | extracted core |
+| coarse_overlap (MHz) | 0 at least | 12.9 | 14.1 | 7.2 | 15.3 | 9.3 | dco | extracted core |
+| fine_span (intermediate steps) | 1 at least | 2.97 | 2.15 | 2.30 | 2.09 | 2.60 | dco | extracted core |
 | divide_ratio_lowest, divide_ratio_highest (divider counts at the range's ends) | 32 | 32 | 32 | 32 | 32 | 32 | dco | extracted core |
-| supply_pushing (MHz/V, stretch) | 200 at most (goal) | 617 (missed) | 624 (missed) | 599 (missed) | 780 (missed) | 474 (missed) | dco | extracted core |
-| fine_step (MHz) | 0.3 to 0.8 | 0.513 | 0.485 | 0.497 | 0.521 | 0.467 | fine | extracted core |
-| fine_monotonic (smallest step, MHz) | above 0 | 0.423 | 0.446 | 0.416 | 0.469 | 0.385 | fine | extracted core |
-| fine_dnl (LSB) | 0.5 at most | 0.175 | 0.105 | 0.285 | 0.099 | 0.224 | fine | extracted core |
-| fine_dnl_mismatch (LSB, 10 samples at tt) | 0.5 at most | 0.127 to 0.251 |  |  |  |  | fine | extracted core |
-| duty_cycle (%, 10 samples a corner) | 48 to 52 | 49.52 to 50.41 | 48.58 to 50.84 | 49.67 to 50.30 | 48.00 to 51.20 | 49.66 to 50.29 | driver | extracted core |
-| duty_cycle_link (%, the same samples) | 48.75 to 51.25 | 49.52 to 50.41 | 48.58 to 50.84 (missed, open) | 49.67 to 50.30 | 48.00 to 51.20 (missed, open) | 49.66 to 50.29 | driver | extracted core |
-| output_swing (mVppd) | 300 at least | 429 | 335 | 461 | 332 | 471 | driver | extracted core |
-| lock_time (us, worst of 8 divider phases) | 60 at most | 38.8 | 35.7 | 35.7 | 35.2 | 43.2 | model | model |
-| supply_jitter (ps rms for 100 uV rms of white supply noise, estimate) | 0.5 at most | 0.335 | 0.359 | 0.331 | 0.481 | 0.249 | model | model |
-| jitter (ps rms, 10 kHz to 62.5 MHz, with the supply noise, estimate) | 2.0 at most at tt | 0.479 | 0.486 (printed) | 0.473 (printed) | 0.589 (printed) | 0.418 (printed) | model | model |
-| bandwidth (MHz, measured on the time-domain loop with the supply noise) | 0.8 to 3.2 | 1.95 | 1.69 | 2.02 | 1.43 | 1.96 | model | model |
-| phase_noise (dBc/Hz at 1 MHz with flicker, estimate, stretch) | -110 at most at ss | -110.5 (printed) | -110.6 | -110.0 (printed) | -112.7 (printed) | -108.1 (printed) | model | model |
-| lock_typical (ps peak-to-peak, last 32 cycles) | 10 at most at tt | 5.91 |  |  |  |  | loop | extracted core, other blocks schematic, and logic |
-| power, analog_power (mW, every analog block) | 50 at most; 10 at most at tt | 11.22 (analog_power missed, open) |  |  |  |  | loop | extracted core, other blocks schematic |
-| lock_corners (ps peak-to-peak, last 32 cycles) | 10 at most at tt, ss, ff | 1.009 | 0.771 | 0.970 |  |  | settle | behavioural oscillator and dividers fitted to the extracted core, other blocks schematic |
+| supply_pushing (MHz/V, stretch) | 200 at most (goal) | 429 (missed) | 383 (missed) | 498 (missed) | 441 (missed) | 400 (missed) | dco | extracted core |
+| fine_step (MHz) | 0.3 to 0.8 | 0.444 | 0.405 | 0.437 | 0.447 | 0.410 | fine | extracted core |
+| fine_monotonic (smallest step, MHz) | above 0 | 0.349 | 0.313 | 0.332 | 0.390 | 0.351 | fine | extracted core |
+| fine_dnl (LSB) | 0.5 at most | 0.213 | 0.227 | 0.302 | 0.128 | 0.144 | fine | extracted core |
+| fine_dnl_mismatch (LSB, 10 samples at tt) | 0.5 at most | 0.121 to 0.223 |  |  |  |  | fine | extracted core |
+| duty_cycle (%, 10 samples a corner) | 48 to 52 | 49.23 to 50.82 | 48.76 to 51.15 | 49.46 to 50.66 | 49.14 to 51.03 | 49.41 to 50.63 | driver | extracted core |
+| duty_cycle_link (%, the same samples) | 48.75 to 51.25 | 49.23 to 50.82 | 48.76 to 51.15 | 49.46 to 50.66 | 49.14 to 51.03 | 49.41 to 50.63 | driver | extracted core |
+| output_swing (mVppd) | 300 at least | 358 | 352 | 377 | 339 | 388 | driver | extracted core |
+| lock_time (us, worst of 8 divider phases) | 60 at most | 35.2 | 38.8 | 35.7 | 35.2 | 35.7 | model | model |
+| supply_jitter (ps rms for 100 uV rms of white supply noise, estimate) | 0.5 at most | 0.234 | 0.207 | 0.272 | 0.226 | 0.221 | model | model |
+| jitter (ps rms, 10 kHz to 62.5 MHz, with the supply noise, estimate) | 2.0 at most at tt | 0.386 |  |  |  |  | model | model |
+| bandwidth (MHz, measured on the time-domain loop with the supply noise) | 0.8 to 3.2 | 1.98 | 1.83 | 1.84 | 2.03 | 1.92 | model | model |
+| phase_noise (dBc/Hz at 1 MHz with flicker, estimate, stretch) | -110 at most at ss |  | -111.2 |  |  |  | model | model |
+| lock_typical (ps peak-to-peak, last 32 cycles) | 10 at most at tt | 4.80 |  |  |  |  | loop | extracted core, other blocks schematic, and logic |
+| power, analog_power (mW, every analog block) | 50 at most; 10 at most at tt | 10.31 (analog_power missed, open) |  |  |  |  | loop | extracted core, other blocks schematic |
+| lock_corners (ps peak-to-peak, last 32 cycles) | 10 at most at tt, ss, ff | 0.849 | 0.617 | 0.908 |  |  | settle | behavioural oscillator and dividers fitted to the extracted core, other blocks schematic |
 | cycles_count (cycles) | 0 at tt, ss, ff | 0 | 0 | 0 |  |  | cycles | extracted core, other blocks schematic, and logic |
-| cycles_correction (ps) | 1 at least at tt, ss, ff | 18.60 | 19.14 | 9.23 |  |  | cycles | extracted core, other blocks schematic, and logic |
-| model_agreement (% of a 40 ps step) | 20 at most at tt, ss, ff | 8.22 | 13.09 | 14.44 |  |  | cycles | model against extracted core and schematic blocks |
-| monitor_flag (us, worst of 6 errors at 32 phases) | 20 at most | 9.86 | 9.98 | 9.92 | 9.86 | 9.86 | model | model with the logic |
+| cycles_correction (ps) | 1 at least at tt, ss, ff | 17.38 | 9.74 | 10.93 |  |  | cycles | extracted core, other blocks schematic, and logic |
+| model_agreement (% of a 40 ps step) | 20 at most at tt, ss, ff | 10.19 | 5.11 | 6.42 |  |  | cycles | model against extracted core and schematic blocks |
+| monitor_flag (us, worst of 6 errors at 32 phases) | 20 at most | 9.86 | 9.86 | 9.86 | 9.86 | 9.86 | model | model with the logic |
 | monitor_false_flags (flags over 200 us locked) | 0 | 0 | 0 | 0 | 0 | 0 | model | model with the logic |
 | logic_failures, logic_cases | 0 failures, 6 cases at least | 0 of 16 |  |  |  |  | logic | model |
 | logic_reset (unknown outputs) | 0 | 0 |  |  |  |  | logic | RTL in Icarus |
@@ -59,11 +59,11 @@ The rows run at five corners: tt, ss (1.14 V, 125 C), ff (1.26 V, -40 C), and th
 | flow_violations | 0 | 0 |  |  |  |  | flow | routed logic |
 | logic_power (mW) | 1.5 at most | 12.94 (missed, open) |  |  |  |  | flow | routed logic, flow estimate |
 
-Every row of the specification holds at every corner where it runs. Four rows added for the die-to-die link and the power budget stay open in `signoff/pending`, each with its figure: analog_power (11.22 mW against 10), logic_power (12.94 mW against 1.5), duty_cycle_link (48.00 to 51.20% over the samples against 48.75 to 51.25) and the stretch goal supply_pushing, which no attempt reached (design notes, "Start-up and supply pushing"). The bandwidth row is the -3 dB point of the time-domain loop's measured jitter transfer, with the supply noise in the loop, and the jitter budget takes the gain fitted to it. With the tracking Kp at the architecture's 3/64 the loop runs at 1.43 to 2.02 MHz, and the supply adds 0.481 ps at worst (ss_cold). The ten-cycle model takes only the model bench's figures at its corner and follows a 40 ps step within 14.4% of the step. The phase noise is taken by device and now carries flicker: the PMOS pair gives about two thirds of the white part and its flicker a corner near 1 MHz. After calibration the loop follows drifts of temperature and supply across several coarse codes by hand-offs between the banks, and a 30 mV supply step by a retune from a div8 count, with no search (logic bench). Outside CI, the dco bench at the three other crossings of the ranges met every range and start-up row, and the divider's void run at 5 GHz and ss_cold stays open (design notes, "Crossings").
+Every row of the specification holds at every corner where it runs, except two of the power budget, which stay open in `signoff/pending` with their figures: analog_power (10.31 mW against 10) and logic_power (12.94 mW against 1.5), the low-power logic's work. The stretch goal supply_pushing is still missed: with each coarse varactor coupled to the tank through a MIM and biased from vbias, the pushing fell from 617, 624, 599, 780 and 474 MHz/V to 429, 383, 498, 441 and 400 MHz/V at tt, ss, ff, ss_cold and ff_hot, and the supply jitter at ss_cold from 0.481 to 0.226 ps; the pair carries what is left (design notes, "What is left of the pushing"). The limiting driver, fed from the tank nodes and centred by its offset loop, keeps every mismatch sample inside the link's 48.75 to 51.25% (48.76 to 51.15% at ss, the widest). The bandwidth row is the -3 dB point of the time-domain loop's measured jitter transfer, with the supply noise in the loop. The ten-cycle model follows a 40 ps step within 10.2% of the step. After calibration the loop follows drifts of temperature and supply across several coarse codes by hand-offs between the banks, and a 30 mV supply step by a retune from a div8 count, with no search (logic bench).
 
-The whole transistor loop at tt runs on the extracted core with the logic through d_cosim. It starts from presets that a short open-loop run of the same deck chooses, with the divider aimed at the reference edge about 15 ps early of the detector's threshold, settles within about 22 cycles into a limit cycle of 7 to 8 cycles, and its last 32 of 62 cycles span 5.91 ps at 11.22 mW on the resized core. The settling run and the ten-cycle run stand in for it at ss and ff.
+The whole transistor loop at tt runs on the extracted core with the logic through d_cosim. It starts from presets that a short open-loop run of the same deck chooses, with the divider aimed at the reference edge about 15 ps early of the detector's threshold, settles within about 22 cycles into a limit cycle of 7 to 8 cycles, and its last 32 of 62 cycles span 4.80 ps at 10.31 mW. The settling run and the ten-cycle run stand in for it at ss and ff.
 
-The clean-clone CI rehearsal of 26465c1 (empty HOME, 8 cores) ran its rows in 37 minutes (2205 s), with the loop bench and the flow started first. Every row of the specification held except lock_corners at tt and ss, where the settling run of 840 cycles ended before the loop reached its tracking gear once the logic had added the coarse step's measurement (design notes, "Loop bench"). The run now lasts 1500 cycles, and the lock_corners figures above come from `signoff sim signoff/fuslo.toml settle` at tt, ss and ff on commit 1c895a9, which changed only that run's length and the docs. The rehearsal's other figures are those of the table. All five planted faults were caught: logic_monitor_limit by logic_failures (4 failures), driver_bias_divider by output_swing at ss_cold (18.7 mVppd), tank_line_width by fine_step at ff (0.830 MHz), pair_tail_length by startup_gain (a void run at ss) and coil_inductance by lock_time at ff (120 us). The drawn core's sign-off ended SIGNOFF PASS.
+The clean-clone CI rehearsal of 546140b (empty HOME, 8 cores) took 79 minutes (4764 s): the IP's rows 3021 s, the drawn core's sign-off 113 s beside them, and the planted faults 1631 s after the rows. Every row of the specification held except the two open power rows. Five of the six planted faults were caught: logic_monitor_limit by logic_failures, driver_bias_divider and driver_offset_sign by output_swing, pair_tail_length by startup_gain and coil_inductance by fine_step. tank_line_width is no longer caught on the 2.53 nH coil (its fine step stays under 0.8 MHz) and stands in `signoff/pending` as a miss. The drawn core's sign-off ended SIGNOFF PASS.
 
 The datasheet (doc/datasheet.md) gives the electrical table, the register map, the start-up sequence and the plots, and the design notes (doc/design_notes.md) give each failure on the way with its cause and fix.
 
@@ -146,17 +146,19 @@ The schematic column is the clean-clone CI run of commit b034293, with 20 fF a s
 
 ## Block figures
 
-These figures come from the block testbenches and are not rows of the specification. The DCO rows from the `dco` bench are on the extracted resized core, in the same sign-off run as the results above. The divider, bbpd and refbuf rows are on the schematic, from the runs of earlier revisions, since none of those blocks changed.
+These figures come from the block testbenches and are not rows of the specification. The DCO rows from the `dco` bench are on the extracted core, in the same sign-off run as the results above; the start-up row is the figure at the largest-capacitance code (0, 0, 0), where start-up is hardest. The divider, bbpd and refbuf rows are on the schematic, from the runs of earlier revisions, since none of those blocks changed.
 
 | block | figure | tt | ss | ff | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| DCO | start-up: real part of the tank impedance at resonance at (0, 0, 0), ohm | -113 | -173 | -73 | -333 | -69 | dco (.op and .ac) |
-| DCO | pairs' negative conductance and tank's loss conductance at (0, 0, 0), mS | 11.33, 2.89 | 8.06, 2.64 | 16.44, 3.18 | 4.94, 2.30 | 17.68, 3.47 | dco (.op and .ac) |
-| DCO | centre code (16, 1, 16), GHz | 3.979 | 4.108 | 3.815 | 4.151 | 3.796 | dco |
-| DCO | coarse code that holds 4.000 GHz | 17 | 10 | 26 | 7 | 26 | dco |
-| DCO | tank swing at the centre code, Vppd | 2.49 | 2.29 | 2.68 | 2.28 | 2.67 | dco |
-| DCO | core power at the centre code, mW | 2.68 | 2.11 | 3.61 | 1.82 | 3.95 | dco |
-| bias | current into the driver, uA | 100.4 | 96.8 | 105.4 | 96.3 | 111.9 | driver |
+| DCO | start-up: real part of the tank impedance at resonance at (0, 0, 0), ohm (startup_largest_ohm) | -120 | -190 | -75 | -389 | -70 | dco (.op and .ac) |
+| DCO | pairs' negative conductance and tank's loss conductance at (0, 0, 0), mS | 11.33, 2.99 | 8.06, 2.79 | 16.44, 3.17 | 4.94, 2.37 | 17.68, 3.48 | dco (.op and .ac) |
+| DCO | centre code (16, 1, 16), GHz | 3.978 | 4.056 | 3.878 | 4.058 | 3.884 | dco |
+| DCO | coarse code that holds 4.000 GHz | 17 | 13 | 25 | 13 | 24 | dco |
+| DCO | coarse unit's step at the codes that hold 4.000 GHz, MHz | 15.23 | 16.26 | 14.57 | 16.71 | 14.16 | dco |
+| DCO | vbias, V | 0.865 | 0.885 | 0.814 | 0.963 | 0.754 | dco |
+| DCO | tank swing at the centre code, Vppd | 2.42 | 2.20 | 2.61 | 2.21 | 2.59 | dco |
+| DCO | core power at the centre code, mW | 2.91 | 2.28 | 3.77 | 2.02 | 4.20 | dco |
+| bias | current into the driver, uA | 100.8 | 97.3 | 105.8 | 96.8 | 112.3 | driver (nominal devices, `signoff sim` on 546140b) |
 | divider | ratio at 3, 4 and 5 GHz, clocked through dco_buffer at 0.35 V a side | 32 | 32 | 32 | | | divider |
 | divider | clk4g rises from the release of div_rst to the first div rise | 31 | 31 | 31 | | | divider |
 | bbpd | threshold with 30 ps input edges, ps | 25.0 | 36.0 | 17.8 | | | bbpd |

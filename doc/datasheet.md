@@ -64,17 +64,18 @@ The source impedance is the load, 200 ohm a side (400 ohm differential), because
 
 An offset loop holds the output's duty cycle at 50%. It low-passes out_p and out_n, compares them in an integrator whose input pair has 1.12 mV of input offset (sigma, from the kit's mismatch data), and moves the self-bias point of one first inverter with a small PMOS current. A 1 mV offset at its input is 0.31% of duty cycle at 320 mVppd. The loop settles in about 40 ns after the tank starts and needs no register or trim. Its integrator's gain is about 23, so it removes about half of a large offset: a 4 uA skew planted at one first inverter moved the duty cycle to 52.44% with the loop open and to 51.39% with it closed (plain copies of the driver bench at tt).
 
-| parameter | ss_cold | tt | ff_hot | unit | limit | run |
-|---|---|---|---|---|---|---|
-| output swing into 100 ohm and 0.3 pF a side | 315.1 | 354.9 | 390.2 | mVppd | 300 at least | r2_nominal |
-| duty cycle, nominal | 49.69 | 50.14 | 50.31 | % | | r2_nominal |
-| duty cycle, 10 mismatch samples | 48.81 to 50.23 | 49.22 to 50.64 | 49.58 to 50.58 | % | 48.75 to 51.25 (link) | r1_all, r3_ff_hot |
-| output tail current | 3.20 | 3.62 | 4.36 | mA | | r2_nominal |
-| output tail drain voltage, saturation voltage | 0.278, 0.133 | 0.326, 0.165 | 0.401, 0.217 | V | | r2_nominal |
-| driver supply current, power | 4.32, 4.93 | 5.23, 6.28 | 6.12, 7.71 | mA, mW | | r2_nominal |
-| DCO buffer supply current, power | 0.511, 0.582 | 0.555, 0.666 | 0.592, 0.746 | mA, mW | | r2_nominal |
+| parameter | tt | ss | ff | ss_cold | ff_hot | unit | limit |
+|---|---|---|---|---|---|---|---|
+| output swing into 100 ohm and 0.3 pF a side | 358.3 | 352.1 | 376.7 | 339.5 | 388.3 | mVppd | 300 at least |
+| duty cycle, nominal devices | 50.03 | 49.92 | 50.05 | 49.97 | 50.07 | % | |
+| duty cycle, 10 mismatch samples | 49.23 to 50.82 | 48.76 to 51.15 | 49.46 to 50.66 | 49.14 to 51.03 | 49.41 to 50.63 | % | 48.75 to 51.25 (link) |
+| output tail current | 3.61 | 3.26 | 4.04 | 3.10 | 4.38 | mA | |
+| output tail drain voltage, saturation voltage | 0.322, 0.165 | 0.229, 0.208 | 0.412, 0.138 | 0.234, 0.133 | 0.409, 0.217 | V | |
+| driver supply current, power | 5.24, 6.28 | 4.64, 5.29 | 5.80, 7.31 | 4.50, 5.13 | 6.16, 7.77 | mA, mW | |
+| DCO buffer supply current, power | 0.507, 0.609 | 0.481, 0.548 | 0.538, 0.677 | 0.480, 0.547 | 0.571, 0.719 | mA, mW | |
+| bias output into the driver | 100.8 | 97.3 | 105.8 | 96.8 | 112.3 | uA | |
 
-At ss (1.14 V, 125 C) the swing is 341.0 mVppd, the tail has 0.247 V against a saturation voltage of 0.208 V, and the ten samples span 48.62 to 50.49%, one of them below the link's 48.75%. At ff the swing is 371.6 mVppd and the samples span 49.54 to 50.65%. Every figure in this section is from the driver bench on the schematic (the oscillator, buffer, bias and driver as transistors), `signoff sim signoff/fuslo.toml driver` on commit 8e90606, whose circuit this is, with the run folders named in the table. The electrical characteristics below still give the output figures of the earlier driver from the CI run.
+The mismatch rows are the driver bench's ten samples a corner in the clean-clone CI run of commit 546140b (`signoff run signoff/fuslo.toml`), and the other rows its runs with nominal devices on the same commit (`signoff sim signoff/fuslo.toml driver --samples 0`), all on the schematic: the oscillator, buffer, bias and driver as transistors. At every corner the ten samples lie inside the link's 48.75 to 51.25%, and the output tail keeps its drain above its saturation voltage, by 21 mV at ss, where the bias is hottest and the supply lowest.
 
 ## Registers
 
@@ -107,29 +108,29 @@ The monitor counts div8, the divider's 500 MHz tap, in 256-cycle sub-windows and
 
 ## Electrical characteristics
 
-Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resistors, capacitors and bipolars at their worst case, and the fast corner ff is 1.26 V and -40 C at their best case. The minimum and maximum are taken over tt, ss and ff; the crossings have their own section below. Every figure below comes from the clean-clone CI run of commit 26465c1 (`signoff run signoff/fuslo.toml`) unless the row says otherwise. In the source column, "extracted" means transistor runs with the drawn core as its Magic extraction and every other block as its schematic, and "model" means the phase-domain model fitted to such block runs at the same corner, with the logic itself in the loop. Jitter, supply jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise, the measured supply pushing) and device noise, not measurements of a noisy transient.
+Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resistors, capacitors and bipolars at their worst case, and the fast corner ff is 1.26 V and -40 C at their best case. The minimum and maximum are taken over tt, ss and ff; the crossings have their own section below. Every figure below comes from the clean-clone CI run of commit 546140b (`signoff run signoff/fuslo.toml`) unless the row or section says otherwise; the crossings and supply sections below still name the earlier runs they came from. In the source column, "extracted" means transistor runs with the drawn core as its Magic extraction and every other block as its schematic, and "model" means the phase-domain model fitted to such block runs at the same corner, with the logic itself in the loop. Jitter, supply jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise, the measured supply pushing) and device noise, not measurements of a noisy transient.
 
 | parameter | min | typ | max | unit | limit | run | source |
 |---|---|---|---|---|---|---|---|
 | reference frequency | | 125.000 | | MHz | | | |
 | output frequency | | 4.000 | | GHz | | | |
-| tuning range, low end | 3.708 | 3.778 | 3.834 | GHz | 3.92 at most | dco (f898c56) | extracted |
-| tuning range, high end | 4.125 | 4.258 | 4.363 | GHz | 4.08 at least | dco (f898c56) | extracted |
-| overlap of adjacent coarse codes, least | 7.2 | 12.9 | 14.4 | MHz | above 0 | dco (f898c56) | extracted |
-| start-up gain at code (0, 0, 0) | 2.94 | 3.90 | 5.27 | | 2.5 at least | dco (f898c56) | extracted |
-| supply pushing at the codes that hold 4.000 GHz | -493 | -423 | -367 | MHz/V | 200 at most in magnitude (goal, missed) | dco (f898c56) | extracted |
-| fine step at 4.000 GHz | 0.485 | 0.513 | 0.513 | MHz | 0.3 to 0.8 | fine | extracted |
-| fine DNL, untrimmed | 0.105 | 0.175 | 0.285 | LSB | 0.5 at most | fine | extracted |
-| fine DNL, 10 mismatch samples at tt | | 0.251 (worst) | | LSB | 0.5 at most | fine | extracted |
-| lock time from reset, worst of 8 phases | 35.7 | 38.8 | 38.8 | us | 60 at most | model | model |
-| tracking bandwidth, measured on the time-domain loop with 100 uV rms of supply noise | 1.69 | 1.95 | 2.02 | MHz | 0.8 to 3.2 | model | model |
-| integrated jitter, 10 kHz to 62.5 MHz, with the supply noise, estimate | 0.473 | 0.479 | 0.486 | ps rms | 2.0 at most at tt | model | model |
-| jitter from 100 uV rms of white supply noise, estimate | 0.331 | 0.335 | 0.359 | ps rms | 0.5 at most | model | model |
-| DCO phase noise at 1 MHz with its flicker, estimate | -110.62 | -110.53 | -109.97 | dBc/Hz | -110 at most at ss (goal) | model | model |
-| output swing into 100 ohm and 0.3 pF a side | 335 | 429 | 461 | mVppd | 300 at least | driver | extracted |
-| duty cycle, 10 mismatch samples a corner | 48.58 | | 50.84 | % | 48 to 52 (48.75 to 51.25 for the link, open) | driver | extracted |
-| power, every analog block, locked | | 11.22 | | mW | 50 at most (10 at most for the analog budget, open) | loop (tt) | extracted |
-| monitor flag time, worst of 6 errors at 32 phases | 9.86 | 9.86 | 9.98 | us | 20 at most | model | model |
+| tuning range, low end | 3.700 | 3.771 | 3.828 | GHz | 3.92 at most | dco | extracted |
+| tuning range, high end | 4.114 | 4.248 | 4.355 | GHz | 4.08 at least | dco | extracted |
+| overlap of adjacent coarse codes, least | 7.2 | 12.9 | 14.1 | MHz | above 0 | dco | extracted |
+| start-up gain at code (0, 0, 0) | 2.89 | 3.79 | 5.19 | | 2.5 at least | dco | extracted |
+| supply pushing at the codes that hold 4.000 GHz | -498 | -429 | -383 | MHz/V | 200 at most in magnitude (goal, missed) | dco | extracted |
+| fine step at 4.000 GHz | 0.405 | 0.444 | 0.444 | MHz | 0.3 to 0.8 | fine | extracted |
+| fine DNL, untrimmed | 0.213 | 0.213 | 0.302 | LSB | 0.5 at most | fine | extracted |
+| fine DNL, 10 mismatch samples at tt | | 0.223 (worst) | | LSB | 0.5 at most | fine | extracted |
+| lock time from reset, worst of 8 phases | 35.2 | 35.2 | 38.8 | us | 60 at most | model | model |
+| tracking bandwidth, measured on the time-domain loop with 100 uV rms of supply noise | 1.83 | 1.98 | 1.98 | MHz | 0.8 to 3.2 | model | model |
+| integrated jitter, 10 kHz to 62.5 MHz, with the supply noise, estimate | | 0.386 | | ps rms | 2.0 at most at tt | model | model |
+| jitter from 100 uV rms of white supply noise, estimate | 0.207 | 0.234 | 0.272 | ps rms | 0.5 at most | model | model |
+| DCO phase noise at 1 MHz with its flicker, estimate | | | -111.16 (ss) | dBc/Hz | -110 at most at ss (goal) | model | model |
+| output swing into 100 ohm and 0.3 pF a side | 352 | 358 | 377 | mVppd | 300 at least | driver | extracted |
+| duty cycle, 10 mismatch samples a corner | 48.76 | | 51.15 | % | 48 to 52 (48.75 to 51.25 for the link) | driver | extracted |
+| power, every analog block, locked | | 10.31 | | mW | 50 at most (10 at most for the analog budget, open) | loop (tt) | extracted |
+| monitor flag time, worst of 6 errors at 32 phases | 9.86 | 9.86 | 9.86 | us | 20 at most | model | model |
 | monitor false flags over 200 us locked, at every corner | | 0 | | flags | 0 | model | model |
 | logic power, locked loop's activity, the higher of the slow and fast Liberty corners | | 12.94 | | mW | 1.5 at most (open) | flow | routed logic, OpenSTA estimate |
 | drawn core area | | 7244 | | um2 | | dco_core | layout |
