@@ -690,17 +690,22 @@ class Bench:
 
 
 def reset_test():
-    """Run the Icarus reset test and return its unknown output count."""
+    """Run the Icarus reset test and return its unknown output and unsafe code counts."""
     result = subprocess.run(RESET_COMMAND, cwd=ROOT, capture_output=True, text=True)
 
     # Echo the test without its figure lines, which this bench prints once itself
     for line in result.stdout.splitlines():
         print("reset test: " + line.replace(" = ", " "), flush=True)
-    found = re.findall(r"^unknown_outputs\s*=\s*(\d+)\s*$", result.stdout, re.MULTILINE)
-    if result.returncode != 0 or len(found) != 1:
+    figures = {}
+    for name in ("unknown_outputs", "unsafe_codes"):
+        found = re.findall(rf"^{name}\s*=\s*(\d+)\s*$", result.stdout, re.MULTILINE)
+        if len(found) != 1:
+            break
+        figures[name] = int(found[0])
+    if result.returncode != 0 or len(figures) != 2:
         sys.stderr.write(result.stderr)
-        raise RuntimeError(f"{' '.join(RESET_COMMAND)} failed or printed no unknown_outputs line")
-    return int(found[0])
+        raise RuntimeError(f"{' '.join(RESET_COMMAND)} failed or printed no unknown_outputs and unsafe_codes lines")
+    return figures["unknown_outputs"], figures["unsafe_codes"]
 
 
 def main():
@@ -719,10 +724,14 @@ def main():
         run()
 
     try:
-        unknown = reset_test()
+        unknown, unsafe = reset_test()
     except RuntimeError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
+    bench.case("unused register codes restart the search",
+               [(f"every unused code put on a register returns to start-up and the search ({unsafe} misses)",
+                 unsafe == 0)],
+               "five unused codes of state, phase, plan and retune (reset test)")
     print(f"cpu {time.process_time() - started:.1f} s", flush=True)
     print(f"listed misses: {bench.misses} of {len(bench.listed)} listed cases")
     print(f"failures = {bench.failures}")

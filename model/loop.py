@@ -329,6 +329,9 @@ class Loop:
         release = self.reset_pulse()
         locked_since = None
         while (self.time - release) * 1e6 < limit_us + confirm_us:
+            # End a run with no lock by the bound, whose figure is then the bound
+            if locked_since is None and (self.time - release) * 1e6 >= limit_us:
+                break
             self.step()
             if self.outputs.cal_fail:
                 self.outcome = "cal_fail"
@@ -374,6 +377,10 @@ def lock_time(dco, detector, phases=8, seed=1, **options):
         loop = Loop(dco, detector, dco_phase=phase / phases,
                     divider_phase=RATIO * phase / phases, seed=seed + phase, **options)
         times.append(loop.lock_from_reset(limit_us, confirm_us))
+
+        # Stop at the first phase that misses, since the worst is then the bound
+        if times[-1] >= limit_us:
+            break
     return max(times), times
 
 

@@ -9,30 +9,33 @@ module div8_counter (
 
   logic [1:0] div8_reset_sync;
   logic div8_reset_n;
-  logic [3:0] binary, gray;
+  logic [3:0] gray, gray_binary, gray_next;
   logic [3:0] gray_meta, gray_sampled;
   logic [3:0] sampled, sampled_last;
 
   // Synchronise reset release into div8
-  always_ff @(posedge div8 or negedge rst_n) begin
-    if (!rst_n)
-      div8_reset_sync <= '0;
-    else
-      div8_reset_sync <= {div8_reset_sync[0], 1'b1};
-  end
+  // The synchroniser is clocked only until it has released, since div8 runs at four times ref_clk.
+  gated_register #(
+    .WIDTH (2)
+  ) div8_reset_sync_register (
+    .clk   (div8),
+    .rst_n (rst_n),
+    .next  ({div8_reset_sync[0], 1'b1}),
+    .value (div8_reset_sync)
+  );
   assign div8_reset_n = div8_reset_sync[1];
 
   // Count div8 in Gray code
-  // The Gray word is a register of its own, so exactly one bit changes on each
-  // div8 edge and the ref_clk samples never see a binary carry in flight.
+  // Only the Gray word is kept on div8, and its next value comes through binary, so exactly one
+  // bit changes on each div8 edge and the ref_clk samples never see a binary carry in flight.
+  assign gray_binary = gray ^ (gray >> 1) ^ (gray >> 2) ^ (gray >> 3);
+  assign gray_next = (gray_binary + 4'd1) ^ ((gray_binary + 4'd1) >> 1);
+
   always_ff @(posedge div8 or negedge div8_reset_n) begin
-    if (!div8_reset_n) begin
-      binary <= '0;
-      gray   <= '0;
-    end else begin
-      binary <= binary + 4'd1;
-      gray   <= (binary + 4'd1) ^ ((binary + 4'd1) >> 1);
-    end
+    if (!div8_reset_n)
+      gray <= '0;
+    else
+      gray <= gray_next;
   end
 
   // Bring into ref_clk through two flip-flops

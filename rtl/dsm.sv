@@ -28,14 +28,24 @@ module dsm
                                            : held_value + LEVEL_WIDTH'(residue);
   assign sum = hold ? held_sum : bb_up ? up_sum : down_sum;
 
+  // Clock every edge only the bits that the tracking gear's levels reach
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      residue <= '0;
-      code    <= 5'd16;
+      residue[FRACTION-1:TRACKING_BIT] <= '0;
+      code                              <= 5'd16;
     end else begin
-      residue <= sum[FRACTION-1:0];
-      code    <= sum[LEVEL_WIDTH-1:FRACTION];
+      residue[FRACTION-1:TRACKING_BIT] <= sum[FRACTION-1:TRACKING_BIT];
+      code                              <= sum[LEVEL_WIDTH-1:FRACTION];
     end
   end
+
+  gated_register #(
+    .WIDTH (TRACKING_BIT)
+  ) residue_fraction (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .next  (sum[TRACKING_BIT-1:0]),
+    .value (residue[TRACKING_BIT-1:0])
+  );
 
 endmodule

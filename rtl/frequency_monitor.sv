@@ -6,6 +6,7 @@ module frequency_monitor
   input  logic                     rst_n,
   input  logic [3:0]               count_step,
   output logic [MONITOR_WIDTH-1:0] count,
+  output logic [MONITOR_WIDTH-1:0] total,
   output logic                     valid,
   output logic                     flag,
   output logic                     window_end
@@ -13,12 +14,16 @@ module frequency_monitor
 
   localparam int SUB_WIDTH = MONITOR_WIDTH - 2;
   localparam int TARGET = COUNTS_PER_CYCLE * MONITOR_SUBWINDOW * MONITOR_SUBWINDOWS;
+  // The sub-window's count moves four a cycle, so its bits from 4 up load on one edge in four.
+  localparam int SUB_SPLIT = 4;
+  localparam int CYCLE_SPLIT = 2;
 
-  logic [7:0] cycles;
-  logic [SUB_WIDTH-1:0] sub_count, sub_total;
-  logic [MONITOR_SUBWINDOWS-2:0][SUB_WIDTH-1:0] history;
-  logic [1:0] filled;
-  logic [MONITOR_WIDTH-1:0] total;
+  logic [7:0] cycles, cycles_next;
+  logic [SUB_WIDTH-1:0] sub_count, sub_count_next, sub_total;
+  logic [MONITOR_SUBWINDOWS-2:0][SUB_WIDTH-1:0] history, history_next;
+  logic [1:0] filled, filled_next;
+  logic [MONITOR_WIDTH-1:0] count_next;
+  logic valid_next, flag_next;
 
   // Sum the open sub-window with the three before it
   assign window_end = cycles == 8'(MONITOR_SUBWINDOW - 1);
@@ -31,32 +36,64 @@ module frequency_monitor
 
   // Judge the sum at each sub-window end
   // The flag waits for four whole sub-windows after reset, so a part-filled sum never flags.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      cycles    <= '0;
-      sub_count <= '0;
-      history   <= '0;
-      filled    <= '0;
-      count     <= '0;
-      valid     <= 1'b0;
-      flag      <= 1'b0;
-    end else begin
-      cycles <= cycles + 8'd1;
-      if (window_end) begin
-        sub_count <= '0;
-        history   <= {history[MONITOR_SUBWINDOWS-3:0], sub_total};
-        if (int'(filled) == MONITOR_SUBWINDOWS - 1) begin
-          count <= total;
-          valid <= 1'b1;
-          flag  <= total >= MONITOR_WIDTH'(TARGET + MONITOR_LIMIT)
-                   || total <= MONITOR_WIDTH'(TARGET - MONITOR_LIMIT);
-        end else begin
-          filled <= filled + 2'd1;
-        end
+  always_comb begin
+    cycles_next = cycles + 8'd1;
+    sub_count_next = window_end ? '0 : sub_total;
+    history_next = history;
+    filled_next = filled;
+    count_next = count;
+    valid_next = valid;
+    flag_next = flag;
+    if (window_end) begin
+      history_next = {history[MONITOR_SUBWINDOWS-3:0], sub_total};
+      if (int'(filled) == MONITOR_SUBWINDOWS - 1) begin
+        count_next = total;
+        valid_next = 1'b1;
+        flag_next = total >= MONITOR_WIDTH'(TARGET + MONITOR_LIMIT)
+                    || total <= MONITOR_WIDTH'(TARGET - MONITOR_LIMIT);
       end else begin
-        sub_count <= sub_total;
+        filled_next = filled + 2'd1;
       end
     end
   end
+
+  // Clock the low bits of both counts every edge
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cycles[CYCLE_SPLIT-1:0]  <= '0;
+      sub_count[SUB_SPLIT-1:0] <= '0;
+    end else begin
+      cycles[CYCLE_SPLIT-1:0]  <= cycles_next[CYCLE_SPLIT-1:0];
+      sub_count[SUB_SPLIT-1:0] <= sub_count_next[SUB_SPLIT-1:0];
+    end
+  end
+
+  // Gate the high bits and the judged sum
+  gated_register #(
+    .WIDTH (8 - CYCLE_SPLIT)
+  ) cycles_upper (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .next  (cycles_next[7:CYCLE_SPLIT]),
+    .value (cycles[7:CYCLE_SPLIT])
+  );
+
+  gated_register #(
+    .WIDTH (SUB_WIDTH - SUB_SPLIT)
+  ) sub_count_upper (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .next  (sub_count_next[SUB_WIDTH-1:SUB_SPLIT]),
+    .value (sub_count[SUB_WIDTH-1:SUB_SPLIT])
+  );
+
+  gated_register #(
+    .WIDTH ($bits(history) + 2 + MONITOR_WIDTH + 2)
+  ) judged (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .next  ({history_next, filled_next, count_next, valid_next, flag_next}),
+    .value ({history, filled, count, valid, flag})
+  );
 
 endmodule

@@ -34,16 +34,18 @@ module fuslo_logic
   logic [LEVEL_WIDTH-1:0] filter_value, integrator, up_level, down_level, held_value;
   logic filter_hold;
   logic [4:0] fine;
-  logic [MONITOR_WIDTH-1:0] monitor_count;
+  logic [MONITOR_WIDTH-1:0] monitor_count, monitor_total;
   logic monitor_valid, monitor_flag, monitor_window_end;
 
   // Synchronise reset release
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n)
-      reset_sync <= '0;
-    else
-      reset_sync <= {reset_sync[0], 1'b1};
-  end
+  gated_register #(
+    .WIDTH (2)
+  ) reset_sync_register (
+    .clk   (ref_clk),
+    .rst_n (rst_n),
+    .next  ({reset_sync[0], 1'b1}),
+    .value (reset_sync)
+  );
   assign reset_n = reset_sync[1];
 
   div8_counter counter (
@@ -59,6 +61,7 @@ module fuslo_logic
     .rst_n      (reset_n),
     .count_step (count_step),
     .count      (monitor_count),
+    .total      (monitor_total),
     .valid      (monitor_valid),
     .flag       (monitor_flag),
     .window_end (monitor_window_end)
@@ -101,6 +104,7 @@ module fuslo_logic
     .count_step    (count_step),
     .monitor_flag  (monitor_flag),
     .monitor_end   (monitor_window_end),
+    .monitor_total (monitor_total),
     .enable        (enable),
     .preset_mode   (preset_mode),
     .hold          (hold),

@@ -23,6 +23,7 @@ package fuslo_pkg;
   localparam int SEARCH_SETTLE_CYCLES = 4;
   localparam int COARSE_WINDOW = 256;
   localparam int INTER_WINDOW = 512;
+  // The frequency window in track is the monitor's sum of four sub-windows
   localparam int FREQUENCY_WINDOW = 1024;
   localparam int FREQUENCY_LIMIT = 3;
 
@@ -94,6 +95,10 @@ package fuslo_pkg;
   localparam logic [11:0] GAIN_ACQUISITION = {4'd0, 4'd15, 4'd3};
   localparam logic [11:0] GAIN_MIDDLE      = {4'd2, 4'd15, 4'd6};
   localparam logic [11:0] GAIN_TRACKING    = {4'd5, 4'd6, 4'd11};
+
+  // Integrator and residue bit of the tracking gear's integral step
+  // In tracking every level is a whole number of it, so the bits below it stay zero and are gated.
+  localparam int TRACKING_BIT = FRACTION - int'(GAIN_TRACKING[3:0]);
 
   // Register addresses
   localparam logic [3:0] ADDR_CONTROL        = 4'd0;

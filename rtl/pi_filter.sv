@@ -24,6 +24,7 @@ module pi_filter
   localparam logic [WIDE-1:0] INTEGRATOR_MAX = 31 << FRACTION;
   localparam logic [WIDE-1:0] LEVEL_MAX = (31 << FRACTION) - 1;
   localparam logic [LEVEL_WIDTH-1:0] INTEGRATOR_RESET = 16 << FRACTION;
+  localparam int WALK_TOP = TRACKING_BIT + 2;
 
   // Integral step and the sum of both steps of one gear
   typedef struct packed {
@@ -31,48 +32,44 @@ module pi_filter
     logic [FRACTION+2:0] both;
   } steps_t;
 
-  function automatic steps_t steps_of(input gain_t gain);
+  // Take the gain as a plain word, since Icarus evaluates no member select in a constant function
+  function automatic steps_t steps_of(input logic [11:0] gain);
     logic [FRACTION+1:0] kp;
-    kp = (FRACTION + 2)'(ONE >> gain.kp_major) + (FRACTION + 2)'(ONE >> gain.kp_minor);
-    steps_of.ki = ONE >> gain.ki;
-    steps_of.both = (FRACTION + 3)'(kp) + (FRACTION + 3)'(steps_of.ki);
+    logic [FRACTION:0] ki;
+    kp = (FRACTION + 2)'(ONE >> gain[11:8]) + (FRACTION + 2)'(ONE >> gain[7:4]);
+    ki = ONE >> gain[3:0];
+    return {ki, (FRACTION + 3)'(kp) + (FRACTION + 3)'(ki)};
   endfunction
 
   logic [LEVEL_WIDTH-1:0] integrator_next;
-  steps_t acquisition_steps, middle_steps, tracking_steps, steps;
+  gain_t gain;
+  steps_t steps;
   logic [FRACTION:0] ki;
   logic [FRACTION+2:0] step;
   logic [WIDE-1:0] up_integrator_sum, up_level_sum, down_level_difference;
   logic [LEVEL_WIDTH-1:0] up_integrator, down_integrator;
 
-  // Register each gear's steps
-  // A gain write then acts two edges later, and the shifts and their adders stay off the path
-  // from the integrator to the code.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      acquisition_steps <= steps_of(GAIN_ACQUISITION);
-      middle_steps      <= steps_of(GAIN_MIDDLE);
-      tracking_steps    <= steps_of(GAIN_TRACKING);
-    end else begin
-      acquisition_steps <= steps_of(gain_acquisition);
-      middle_steps      <= steps_of(gain_middle);
-      tracking_steps    <= steps_of(gain_tracking);
-    end
+  // Select the gear's gains
+  always_comb begin
+    case (gear)
+      GEAR_MIDDLE:   gain = gain_middle;
+      GEAR_TRACKING: gain = gain_tracking;
+      default:       gain = gain_acquisition;
+    endcase
   end
 
-  // Select gear steps
-  // The selection is registered, so a gear change acts one edge later and the gear select stays
-  // off the path from the integrator to the code, which missed setup at the slow corner.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      steps <= steps_of(GAIN_ACQUISITION);
-    else
-      case (gear)
-        GEAR_MIDDLE:   steps <= middle_steps;
-        GEAR_TRACKING: steps <= tracking_steps;
-        default:       steps <= acquisition_steps;
-      endcase
-  end
+  // Register the gear's steps
+  // A gear change or a gain write acts one edge later, and the shifts and their adders stay off the
+  // path from the integrator to the code. The register is clocked only when a step changes.
+  gated_register #(
+    .WIDTH ($bits(steps_t)),
+    .RESET (steps_of(GAIN_ACQUISITION))
+  ) step_register (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .next  (steps_of(gain)),
+    .value (steps)
+  );
 
   assign ki = steps.ki;
   assign step = steps.both;
@@ -106,11 +103,33 @@ module pi_filter
   // so the loop keeps one cycle of latency.
   assign integrator_next = hold ? held_value : bb_up ? up_integrator : down_integrator;
 
+  // Clock every edge only the bits that the tracking gear moves
+  // The bits from three above the tracking gear's step move only on a carry.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
-      integrator <= INTEGRATOR_RESET;
+      integrator[WALK_TOP:TRACKING_BIT] <= INTEGRATOR_RESET[WALK_TOP:TRACKING_BIT];
     else
-      integrator <= integrator_next;
+      integrator[WALK_TOP:TRACKING_BIT] <= integrator_next[WALK_TOP:TRACKING_BIT];
   end
+
+  gated_register #(
+    .WIDTH (TRACKING_BIT),
+    .RESET (INTEGRATOR_RESET[TRACKING_BIT-1:0])
+  ) integrator_fraction (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .next  (integrator_next[TRACKING_BIT-1:0]),
+    .value (integrator[TRACKING_BIT-1:0])
+  );
+
+  gated_register #(
+    .WIDTH (LEVEL_WIDTH - WALK_TOP - 1),
+    .RESET (INTEGRATOR_RESET[LEVEL_WIDTH-1:WALK_TOP+1])
+  ) integrator_upper (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .next  (integrator_next[LEVEL_WIDTH-1:WALK_TOP+1]),
+    .value (integrator[LEVEL_WIDTH-1:WALK_TOP+1])
+  );
 
 endmodule

@@ -33,8 +33,17 @@ module registers
   input  logic       monitor_flag
 );
 
+  logic write_clk;
+
+  // Clock the registers only on a write, and in reset
+  clock_gate write_gate (
+    .clk       (clk),
+    .enable    (wr || !rst_n),
+    .gated_clk (write_clk)
+  );
+
   // Write on ref_clk
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge write_clk or negedge rst_n) begin
     if (!rst_n) begin
       enable           <= 1'b1;
       preset_mode      <= 1'b0;
@@ -46,7 +55,7 @@ module registers
       gain_acquisition <= GAIN_ACQUISITION;
       gain_middle      <= GAIN_MIDDLE;
       gain_tracking    <= GAIN_TRACKING;
-    end else if (wr) begin
+    end else begin
       case (addr)
         ADDR_CONTROL:        {gear_override, hold, preset_mode, enable} <= wdata[4:0];
         ADDR_PRESET_COARSE:  preset_coarse <= wdata[4:0];

@@ -4,7 +4,7 @@ rtl_default_goal := $(.DEFAULT_GOAL)
 
 RTL_DIR ?= rtl
 RTL_BUILD ?= build
-RTL_SOURCES = $(addprefix $(RTL_DIR)/,fuslo_pkg.sv pi_filter.sv dsm.sv thermometer.sv div8_counter.sv frequency_monitor.sv registers.sv sequencer.sv fuslo_logic.sv fuslo_cosim.sv)
+RTL_SOURCES = $(addprefix $(RTL_DIR)/,fuslo_pkg.sv clock_gate.sv gated_register.sv enabled_register.sv pi_filter.sv dsm.sv thermometer.sv div8_counter.sv frequency_monitor.sv registers.sv sequencer.sv fuslo_logic.sv fuslo_cosim.sv)
 COSIM_DIR = $(RTL_BUILD)/cosim
 COSIM_LIBRARY = $(COSIM_DIR)/fuslo_cosim.so
 BENCH_DIR = $(RTL_BUILD)/bench

@@ -8,6 +8,7 @@ module sequencer
   input  logic [3:0]             count_step,
   input  logic                   monitor_flag,
   input  logic                   monitor_end,
+  input  logic [MONITOR_WIDTH-1:0] monitor_total,
   input  logic                   enable,
   input  logic                   preset_mode,
   input  logic                   hold,
@@ -125,7 +126,8 @@ module sequencer
   logic search_fast;
   logic window_end, lock_window_start, lock_window_end, balanced, lock_detected, timeout, middle_done;
   logic loss_window_end, one_sided, frequency_end, off_frequency;
-  logic frequency_judge, frequency_wide;
+  logic frequency_judge, frequency_wide, frequency_wide_next;
+  logic lock_next, cal_fail_next;
   logic high, low, saturated, step_possible, range_exhausted, handoff;
   logic handoff_ready, coarse_handoff, plan_short, plan_room;
   logic signed [PLAN_WIDTH-1:0] plan_half, plan_ratio, plan_coarse, plan_integrator, measured_difference;
@@ -185,9 +187,11 @@ module sequencer
   assign one_sided = loss_window_end && loss_armed && (ups_twice > 10'(LOSS_WINDOW + LOSS_LIMIT)
                                                        || ups_twice < 10'(LOSS_WINDOW - LOSS_LIMIT));
 
-  // Judge the 1024-cycle div8 count in track, one edge after the window closes
-  // The count is compared into a register, which keeps its adder off the events that load the filter.
-  assign frequency_end = state == STATE_TRACK && !restart && cycles == 10'(FREQUENCY_WINDOW - 1);
+  // Judge the monitor's 1024-cycle div8 sum in track, one edge after each sub-window closes
+  // The monitor's four sub-windows must all lie in track. The judgement is registered, which keeps
+  // the monitor's adders off the events that load the filter.
+  assign frequency_end = state == STATE_TRACK && !restart && monitor_end
+                         && int'(monitor_windows) >= MONITOR_SUBWINDOWS;
   assign off_frequency = frequency_judge && frequency_wide && state == STATE_TRACK && !restart;
 
   // Take the monitor flag once its four sub-windows all lie in track
@@ -307,6 +311,13 @@ module sequencer
     cycles_next = cycles + 10'd1;
     count_sum_next = count_total;
     gear_cycles_next = gear_cycles + 11'd1;
+
+    // Hold the counts that nothing reads
+    // In acquire and track the div8 window runs only for a retune.
+    if ((state == STATE_ACQUIRE || state == STATE_TRACK) && retune == RETUNE_IDLE) begin
+      cycles_next = cycles;
+      count_sum_next = count_sum;
+    end
     ups_next = ups_total;
     good_windows_next = good_windows;
     loss_armed_next = loss_armed;
@@ -332,7 +343,15 @@ module sequencer
     timeout_valid_next = timeout_valid;
     timeout_coarse_next = timeout_coarse;
     timeout_inter_next = timeout_inter;
-    sustain_cycles_next = sustain_cycles;
+
+    // Count the cycles locked in track, up to the history's clear
+    // The count restarts on every entry to track, so it is held at zero outside it.
+    if (state != STATE_TRACK || restart)
+      sustain_cycles_next = '0;
+    else if (sustain_cycles != 12'(HISTORY_CLEAR_CYCLES - 1))
+      sustain_cycles_next = sustain_cycles + 12'd1;
+    else
+      sustain_cycles_next = sustain_cycles;
     retune_next = retune;
     retune_error_next = retune_error;
     retune_level_next = retune_level;
@@ -434,20 +453,10 @@ module sequencer
           default: ;
         endcase
 
-        // Restart the div8 window and count lock time in track
-        if (state == STATE_TRACK) begin
-          if (cycles == 10'(FREQUENCY_WINDOW - 1)) begin
-            cycles_next = '0;
-            count_sum_next = '0;
-          end
-          if (restart) begin
-            sustain_cycles_next = '0;
-          end else if (sustain_cycles == 12'(HISTORY_CLEAR_CYCLES - 1)) begin
-            loss_valid_next = 1'b0;
-            timeout_valid_next = 1'b0;
-          end else begin
-            sustain_cycles_next = sustain_cycles + 12'd1;
-          end
+        // Clear the loss history after a long enough lock
+        if (state == STATE_TRACK && !restart && sustain_cycles == 12'(HISTORY_CLEAR_CYCLES - 1)) begin
+          loss_valid_next = 1'b0;
+          timeout_valid_next = 1'b0;
         end
 
         // Close bb_up windows
@@ -579,11 +588,9 @@ module sequencer
           count_sum_next = '0;
           gear_cycles_next = '0;
           plan_next = PLAN_IDLE;
-          sustain_cycles_next = '0;
           loss_seen_next = 1'b1;
         end else if (loss_relock || loss_search) begin
           plan_next = PLAN_IDLE;
-          sustain_cycles_next = '0;
           loss_seen_next = 1'b1;
           loss_valid_next = 1'b1;
           loss_coarse_next = coarse;
@@ -616,7 +623,6 @@ module sequencer
           loss_armed_next = 1'b0;
           cycles_next = '0;
           count_sum_next = '0;
-          sustain_cycles_next = '0;
         end else if (plan == PLAN_APPLY) begin
           if (plan_measure)
             coarse_state_next = RATIO_MEASURING;
@@ -674,7 +680,6 @@ module sequencer
           loss_armed_next = 1'b0;
           cycles_next = '0;
           count_sum_next = '0;
-          sustain_cycles_next = '0;
         end else if (handoff) begin
           inter_next = high ? inter + 3'd1 : inter - 3'd1;
           filter_load = 1'b1;
@@ -698,11 +703,13 @@ module sequencer
       end
 
       // Hold codes after a failed calibration
-      default: begin
+      STATE_CAL_FAIL: begin
         filter_freeze = 1'b1;
         cycles_next = cycles;
         count_sum_next = count_sum;
       end
+
+      default: ;
 
     endcase
 
@@ -715,6 +722,23 @@ module sequencer
       coarse_next = 5'(START_COARSE);
       inter_next = 3'(START_INTER);
       restart_next = 1'b0;
+    end
+
+    // Leave unused codes through a new search
+    // An upset that leaves a register on an unused code would otherwise hold the loop with neither
+    // lock nor cal_fail raised.
+    if (state > STATE_CAL_FAIL || phase > PHASE_TRACKING || plan > PLAN_APPLY || retune > RETUNE_LOAD
+        || ratio_state > RATIO_MEASURED || coarse_state > RATIO_MEASURED) begin
+      state_next = STATE_STARTUP;
+      phase_next = PHASE_PULL;
+      coarse_next = 5'(START_COARSE);
+      inter_next = 3'(START_INTER);
+      cycles_next = 10'(STARTUP_CYCLES - 1);
+      restart_next = 1'b0;
+      ratio_state_next = RATIO_NONE;
+      coarse_state_next = RATIO_NONE;
+      plan_next = PLAN_IDLE;
+      retune_next = RETUNE_IDLE;
     end
 
     // Load presets
@@ -760,127 +784,158 @@ module sequencer
 
   // Count div8 in each lock window
   assign lock_window_start = gear_cycles_next[5:0] == 6'd0;
-  assign lock_count_next = lock_window_start ? 10'd0 : lock_count + 10'(count_step);
+  assign lock_count_next = lock_window_start ? 10'd0 : pull ? lock_count + 10'(count_step) : lock_count;
   assign last_lock_count_next = lock_window_end ? lock_count + 10'(count_step) : last_lock_count;
   assign pair_count_next = 12'(last_lock_count_next) + 12'(lock_count_next);
 
+  // Register the status outputs
+  // They come from flip-flops, so they can't glitch as the state changes.
+  assign lock_next = state_next == STATE_TRACK && !restart_next;
+  assign cal_fail_next = state_next == STATE_CAL_FAIL;
+
+  // Judge the frequency once a sub-window
+  assign frequency_wide_next = monitor_end ? monitor_total >= MONITOR_WIDTH'(COUNTS_PER_CYCLE * FREQUENCY_WINDOW + FREQUENCY_LIMIT)
+                                             || monitor_total <= MONITOR_WIDTH'(COUNTS_PER_CYCLE * FREQUENCY_WINDOW - FREQUENCY_LIMIT)
+                                           : frequency_wide;
+
+  // Clock every edge what moves every edge in tracking
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state            <= STATE_STARTUP;
-      phase            <= PHASE_PULL;
-      coarse           <= 5'(START_COARSE);
-      inter            <= 3'(START_INTER);
-      search_bit       <= 3'd4;
-      cycles           <= '0;
-      count_sum        <= '0;
-      gear_cycles      <= '0;
-      ups              <= '0;
-      good_windows     <= '0;
-      lock_count       <= '0;
-      last_lock_count  <= '0;
-      pair_count       <= '0;
-      loss_armed       <= 1'b0;
-      restart          <= 1'b0;
-      restart_cycles   <= '0;
-      saturated_cycles <= '0;
-      saturated_side   <= 1'b0;
-      ratio_state      <= RATIO_NONE;
-      ratio            <= RATIO_FIRST;
-      ratio_origin     <= FINE_START;
-      ratio_up         <= 1'b0;
-      plan             <= PLAN_IDLE;
-      plan_measure     <= 1'b0;
-      plan_up          <= 1'b0;
-      plan_second      <= 1'b0;
-      plan_fit         <= 1'b0;
-      plan_level       <= '0;
-      plan_inter       <= '0;
-      coarse_state     <= RATIO_NONE;
-      coarse_ratio     <= '0;
-      loss_valid       <= 1'b0;
-      loss_coarse      <= '0;
-      timeout_valid    <= 1'b0;
-      timeout_coarse   <= '0;
-      timeout_inter    <= '0;
-      sustain_cycles   <= '0;
-      monitor_windows  <= '0;
-      retune           <= RETUNE_IDLE;
-      retune_error     <= '0;
-      retune_level     <= '0;
-      retune_scale     <= '0;
-      retune_upper     <= '0;
-      retune_lower     <= '0;
-      retune_moves     <= '0;
-      retune_coarse    <= 1'b0;
+      ups[1:0]         <= '0;
+      gear_cycles[1:0] <= '0;
       slip             <= '0;
-      preset_mode_last <= 1'b0;
-      loss_seen        <= 1'b0;
       bb_up_last       <= 1'b0;
-      frequency_judge  <= 1'b0;
-      frequency_wide   <= 1'b0;
     end else begin
-      state            <= state_next;
-      phase            <= phase_next;
-      coarse           <= coarse_next;
-      inter            <= inter_next;
-      search_bit       <= search_bit_next;
-      cycles           <= cycles_next;
-      count_sum        <= count_sum_next;
-      gear_cycles      <= gear_cycles_next;
-      ups              <= ups_next;
-      good_windows     <= good_windows_next;
-      lock_count       <= lock_count_next;
-      last_lock_count  <= last_lock_count_next;
-      pair_count       <= pair_count_next;
-      loss_armed       <= loss_armed_next;
-      restart          <= restart_next;
-      restart_cycles   <= restart_cycles_next;
-      saturated_cycles <= saturated_cycles_next;
-      saturated_side   <= saturated_side_next;
-      ratio_state      <= ratio_state_next;
-      ratio            <= ratio_next;
-      ratio_origin     <= ratio_origin_next;
-      ratio_up         <= ratio_up_next;
-      plan             <= plan_next;
-      plan_measure     <= plan_measure_next;
-      plan_up          <= plan_up_next;
-      plan_second      <= plan_second_next;
-      plan_fit         <= plan_fit_next;
-      plan_level       <= plan_level_next;
-      plan_inter       <= plan_inter_next;
-      coarse_state     <= coarse_state_next;
-      coarse_ratio     <= coarse_ratio_next;
-      loss_valid       <= loss_valid_next;
-      loss_coarse      <= loss_coarse_next;
-      timeout_valid    <= timeout_valid_next;
-      timeout_coarse   <= timeout_coarse_next;
-      timeout_inter    <= timeout_inter_next;
-      sustain_cycles   <= sustain_cycles_next;
-      monitor_windows  <= monitor_windows_next;
-      retune           <= retune_next;
-      retune_error     <= retune_error_next;
-      retune_level     <= retune_level_next;
-
-      // Keep the retune's scale and bounds in registers
-      // They follow the ratio, which holds still once measured, and their adders missed setup at
-      // the slow corner.
-      retune_scale     <= plan_ratio + (plan_ratio >>> 3);
-      retune_upper     <= PLAN_MIDDLE + plan_half;
-      retune_lower     <= PLAN_MIDDLE - plan_half;
-      retune_moves     <= retune_moves_next;
-      retune_coarse    <= retune_coarse_next;
+      ups[1:0]         <= ups_next[1:0];
+      gear_cycles[1:0] <= gear_cycles_next[1:0];
       slip             <= slip_next;
-      preset_mode_last <= preset_mode;
-      loss_seen        <= loss_seen_next;
       bb_up_last       <= bb_up;
-      frequency_judge  <= frequency_end;
-      frequency_wide   <= count_total >= 14'(COUNTS_PER_CYCLE * FREQUENCY_WINDOW + FREQUENCY_LIMIT)
-                          || count_total <= 14'(COUNTS_PER_CYCLE * FREQUENCY_WINDOW - FREQUENCY_LIMIT);
     end
   end
 
+  // Gate every other register on a change
+  gated_register #(
+    .WIDTH (7)
+  ) ups_upper (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .next  (ups_next[8:2]),
+    .value (ups[8:2])
+  );
+
+  gated_register #(
+    .WIDTH (29),
+    .RESET ({STATE_STARTUP, PHASE_PULL, 5'(START_COARSE), 3'(START_INTER), 3'd4, 2'd0, 1'b0, 1'b0, 2'd0,
+             3'd0, 1'b0, 1'b0, 1'b0, 1'b0})
+  ) mode_register (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .next  ({state_next, phase_next, coarse_next, inter_next, search_bit_next, good_windows_next,
+             loss_armed_next, restart_next, restart_cycles_next, monitor_windows_next, preset_mode,
+             loss_seen_next, lock_next, cal_fail_next}),
+    .value ({state, phase, coarse, inter, search_bit, good_windows, loss_armed, restart, restart_cycles,
+             monitor_windows, preset_mode_last, loss_seen, lock, cal_fail})
+  );
+
+  gated_register #(
+    .WIDTH (44),
+    .RESET ({RATIO_NONE, 1'b0, PLAN_IDLE, 1'b0, 1'b0, 1'b0, 1'b0, 3'd0, RATIO_NONE, 1'b0, 5'd0, 1'b0, 5'd0,
+             3'd0, RETUNE_IDLE, 6'd0, 4'd0, 1'b0})
+  ) calibration_register (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .next  ({ratio_state_next, ratio_up_next, plan_next, plan_measure_next, plan_up_next, plan_second_next,
+             plan_fit_next, plan_inter_next, coarse_state_next, loss_valid_next, loss_coarse_next,
+             timeout_valid_next, timeout_coarse_next, timeout_inter_next, retune_next, retune_error_next,
+             retune_moves_next, retune_coarse_next}),
+    .value ({ratio_state, ratio_up, plan, plan_measure, plan_up, plan_second, plan_fit, plan_inter,
+             coarse_state, loss_valid, loss_coarse, timeout_valid, timeout_coarse, timeout_inter, retune,
+             retune_error, retune_moves, retune_coarse})
+  );
+
+  gated_register #(
+    .WIDTH (24)
+  ) search_count_register (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .next  ({cycles_next, count_sum_next}),
+    .value ({cycles, count_sum})
+  );
+
+  gated_register #(
+    .WIDTH (9)
+  ) gear_count_upper (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .next  (gear_cycles_next[10:2]),
+    .value (gear_cycles[10:2])
+  );
+
+  gated_register #(
+    .WIDTH (32)
+  ) lock_count_register (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .next  ({lock_count_next, last_lock_count_next, pair_count_next}),
+    .value ({lock_count, last_lock_count, pair_count})
+  );
+
+  // Enable the ratios, levels and saturation count from short decodes
+  // Their next values come through the event chain, and a change compare after it missed setup
+  // into the clock gates by up to 0.31 ns at the slow corner. Each enable covers every edge on
+  // which the group can change.
+  enabled_register #(
+    .WIDTH (2 * LEVEL_WIDTH + COARSE_WIDTH),
+    .RESET ({RATIO_FIRST, FINE_START, COARSE_WIDTH'(0)})
+  ) ratio_register (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .enable (middle_done || plan == PLAN_NOMINAL),
+    .next   ({ratio_next, ratio_origin_next, coarse_ratio_next}),
+    .value  ({ratio, ratio_origin, coarse_ratio})
+  );
+
+  // Keep the retune's scale and bounds in registers
+  // They follow the ratio, which holds still once measured, and their adders missed setup at the
+  // slow corner.
+  gated_register #(
+    .WIDTH (3 * PLAN_WIDTH)
+  ) retune_bound_register (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .next  ({plan_ratio + (plan_ratio >>> 3), PLAN_MIDDLE + plan_half, PLAN_MIDDLE - plan_half}),
+    .value ({retune_scale, retune_upper, retune_lower})
+  );
+
+  enabled_register #(
+    .WIDTH (2 * PLAN_WIDTH)
+  ) level_register (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .enable (plan != PLAN_IDLE || retune != RETUNE_IDLE || coarse_state == RATIO_MEASURING),
+    .next   ({plan_level_next, retune_level_next}),
+    .value  ({plan_level, retune_level})
+  );
+
+  enabled_register #(
+    .WIDTH (6)
+  ) saturation_register (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .enable (high || low || saturated_cycles != '0 || saturated_side != high),
+    .next   ({saturated_cycles_next, saturated_side_next}),
+    .value  ({saturated_cycles, saturated_side})
+  );
+
+  gated_register #(
+    .WIDTH (14)
+  ) status_register (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .next  ({sustain_cycles_next, frequency_end, frequency_wide_next}),
+    .value ({sustain_cycles, frequency_judge, frequency_wide})
+  );
+
   assign div_rst = restart;
-  assign lock = state == STATE_TRACK && !restart;
-  assign cal_fail = state == STATE_CAL_FAIL;
 
 endmodule

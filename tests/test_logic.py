@@ -90,8 +90,8 @@ def test_listed_misses_read_from_the_pending_list(tmp_path):
 
 
 @pytest.mark.parametrize("script, expected", [
-    ("print('unknown_outputs = 0')", 0),
-    ("print('checked outputs = 25'); print('unknown_outputs = 3')", 3),
+    ("print('unknown_outputs = 0'); print('unsafe_codes = 0')", (0, 0)),
+    ("print('checked outputs = 25'); print('unsafe_codes = 2'); print('unknown_outputs = 3')", (3, 2)),
 ])
 def test_reset_test_reads_count(monkeypatch, script, expected):
     monkeypatch.setattr(logic, "RESET_COMMAND", [sys.executable, "-c", script])
@@ -100,8 +100,10 @@ def test_reset_test_reads_count(monkeypatch, script, expected):
 
 @pytest.mark.parametrize("script", [
     "print('checked outputs = 25')",
-    "print('unknown_outputs = many')",
-    "import sys; print('unknown_outputs = 0'); sys.exit(2)",
+    "print('unknown_outputs = many'); print('unsafe_codes = 0')",
+    "print('unknown_outputs = 0')",
+    "print('unknown_outputs = 0'); print('unsafe_codes = 0'); print('unsafe_codes = 1')",
+    "import sys; print('unknown_outputs = 0'); print('unsafe_codes = 0'); sys.exit(2)",
 ])
 def test_reset_test_fails_without_count(monkeypatch, script):
     monkeypatch.setattr(logic, "RESET_COMMAND", [sys.executable, "-c", script])

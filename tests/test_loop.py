@@ -179,9 +179,29 @@ def test_lock_time_fails(harness, offset_hz, limit_us, outcomes):
     figure = held.lock_from_reset(limit_us=limit_us, confirm_us=5.0)
     report(f"{offset_hz / 1e6:.0f} MHz off, {limit_us} us limit: {figure} us, {held.outcome}")
     assert figure == limit_us and held.outcome in outcomes
+    if held.outcome == "no lock":
+        bound = round(limit_us * 1e-6 / loop.T_REF) + loop.RESET_EDGES + loop.SYNCHRONISER_EDGES + 1
+        report(f"ran {held.edge} edges, bound {bound}")
+        assert held.edge <= bound
     worst, times = loop.lock_time(dco, Detector(0.0, 0.0), phases=2, limit_us=limit_us,
                                   confirm_us=5.0, harness=harness)
-    assert worst == limit_us and times == [limit_us, limit_us]
+    assert worst == limit_us and times == [limit_us]
+
+
+def test_lock_time_stops_at_first_miss(monkeypatch):
+    remaining = [12.5, 120.0, 30.0]
+
+    class StubLoop:
+        def __init__(self, dco, detector, **options):
+            pass
+
+        def lock_from_reset(self, limit_us, confirm_us):
+            return remaining.pop(0)
+
+    monkeypatch.setattr(loop, "Loop", StubLoop)
+    worst, times = loop.lock_time(linear_dco(), Detector(0.0, 0.0), phases=3, limit_us=120.0)
+    report(f"phases run: {times}")
+    assert worst == 120.0 and times == [12.5, 120.0] and remaining == [30.0]
 
 
 @pytest.mark.parametrize("figures", [[12.5, 47.0, 30.0], [47.0, 30.0, 12.5]])

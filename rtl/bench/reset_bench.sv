@@ -15,7 +15,7 @@ module reset_bench;
   logic [30:0] fine_th, fine_vector;
   logic [14:0] code_vector;
   logic div_rst, lock, cal_fail;
-  int unknown;
+  int unknown, unsafe;
 
   fuslo_logic core (
     .ref_clk      (ref_clk),
@@ -83,6 +83,34 @@ module reset_bench;
     end
 
     $display("checked outputs = %0d", 9 + 16);
+
+    // Put registers on unused codes and check that the search restarts
+    // The deposits reach into the register groups, whose packing follows the sequencer's order.
+    unsafe = 0;
+    for (int trial = 0; trial < 5; trial++) begin
+      @(negedge ref_clk);
+      case (trial)
+        0: core.control.mode_register.value[28:26] = 3'd6;
+        1: core.control.mode_register.value[28:26] = 3'd7;
+        2: core.control.mode_register.value[25:24] = 2'd3;
+        3: core.control.calibration_register.value[40:38] = 3'd7;
+        default: core.control.calibration_register.value[13:11] = 3'd7;
+      endcase
+      @(posedge ref_clk);
+      #1;
+      if (core.control.state != fuslo_pkg::STATE_STARTUP || lock || cal_fail) begin
+        unsafe++;
+        $display("unused code %0d: state %0d after one edge", trial, core.control.state);
+      end
+      repeat (2) @(posedge ref_clk);
+      #1;
+      if (core.control.state != fuslo_pkg::STATE_COARSE || core.control.plan != 0 || core.control.retune != 0) begin
+        unsafe++;
+        $display("unused code %0d: no search after three edges", trial);
+      end
+    end
+    $display("unused codes tried = 5, unsafe = %0d", unsafe);
+    $display("unsafe_codes = %0d", unsafe);
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end
