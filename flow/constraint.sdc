@@ -3,8 +3,10 @@
 source /opt/signoff/sdc.tcl
 
 # Clocks
+# div8 is timed at the range top plus margin, since the coarse search runs the DCO to 4.450 GHz,
+# where div8 has a period of 1.80 ns.
 create_clock -name ref_clk -period 8.0 [get_ports ref_clk]
-create_clock -name div8 -period 2.0 [get_ports div8]
+create_clock -name div8 -period 1.75 [get_ports div8]
 
 # Allow for reference jitter and for the flow's parasitics against extraction
 set_clock_uncertainty -setup 0.1 [all_clocks]
@@ -48,7 +50,7 @@ set_false_path -hold -from [get_ports rst_n]
 # Bound the Gray crossing to one div8 period
 # The clocks get no clock groups, since OpenSTA then drops the bound. No other path crosses from div8.
 # The Gray word changes one bit a div8 edge, so a bound of one div8 period keeps every sample within one count.
-set_max_delay 2.0 -ignore_clock_latency -from [get_clocks div8] -to [get_pins {counter.gray_meta*/D}]
+set_max_delay 1.75 -ignore_clock_latency -from [get_clocks div8] -to [get_pins {counter.gray_meta*/D}]
 set_false_path -hold -from [get_clocks div8] -to [get_pins {counter.gray_meta*/D}]
 
 # Bound the reset into the div8 synchroniser to one reference period
