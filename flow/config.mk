@@ -42,6 +42,17 @@ export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 # Liberty's fanout limit of 8 binds the tree, so leaf clusters stay at 8 sinks and the root gets buffers.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# Build the tree of small buffers, since the platform's inference picks sg13g2_buf_16 alone.
+# CTS takes the largest listed buffer for the root and the sinks. On the RTL of ff23a79 a list up to
+# sg13g2_buf_8 gave a 3.19 mW tree at typical and this one 1.96 mW, both with every slack met.
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
+
+# Clock gates
+# The platform's DONT_USE_CELLS holds sg13g2_lgcp_1 and sg13g2_slgcp_1, which keeps synthesis and the
+# resizer from choosing them but leaves an instantiated one alone. A test module's sg13g2_lgcp_1 came
+# through the slang front end and every step to the final database under its own name and cell. CTS
+# took it as a sink of the root clock and built a tree on its output, and the resizer has no
+# equivalent cell to resize it to and removes only buffers.
 
 # Port budgets follow the built tree, so timing is repaired in the hook once the SDC is read again.
 export SKIP_CTS_REPAIR_TIMING = 1
