@@ -154,6 +154,7 @@ class Loop:
 
         self.edge = 0
         self.time = 0.0
+        self.event_time = 0.0
         self.phase = float(dco_phase)
         self.divider_anchor = float(divider_phase)
         self.phase_anchor = self.phase
@@ -278,7 +279,8 @@ class Loop:
                 crossing = self.phase_anchor + max(0.0, 4 * n - self.divider_anchor)
                 events.append((start + (crossing - self.phase) / self.rate, n % 2 == 0))
         events.sort(key=lambda event: event[0])
-        for _, level in events:
+        for time, level in events:
+            self.event_time = time
             if level is None:
                 self.logic.ref_clk(0, self.bb_up)
             else:
@@ -286,6 +288,7 @@ class Loop:
 
         self.phase = phase_stop
         self.time = stop
+        self.event_time = stop
         self.edge += 1
 
         # Decide at the reference edge
