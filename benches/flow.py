@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -12,12 +13,19 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import loop  # noqa: E402
+from model.dco import Dco  # noqa: E402
+from model.detector import Detector  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM = "ihp-sg13g2"
 DESIGN = "fuslo_logic"
 VARIANT = "base"
 CORNERS = {"slow": "1.08 V, 125 C", "fast": "1.32 V, -40 C"}
+POWER_CORNERS = {"typ": "1.20 V, 25 C", **CORNERS}
 SLACK_LIMIT_NS = 1e3
 AGREEMENT_NS = 2e-3
 LOG_TAIL = 30
@@ -27,6 +35,42 @@ LOG_TAIL = 30
 ROUTE_KEYS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
 FINAL_KEYS = ("finish__design__instance__count__stdcell", "finish__design__instance__area__stdcell",
               "finish__design__instance__utilization", "finish__timing__setup__ws", "finish__timing__hold__ws")
+POWER_GROUPS = ("total_w", "clock_w", "sequential_w", "combinational_w")
+
+# Locked run
+# The oscillator's banks are stated here, evenly stepped with 4.000 GHz at codes (16, 1, 16).
+TARGET_HZ = loop.RATIO * loop.F_REF
+BANK_STEPS_HZ = (17.86e6, 3.6e6, 0.52e6)
+THRESHOLD_S = 11e-12
+NOISE_S = 1e-12
+WALK_DBC = -110.0
+WALK_OFFSET_HZ = 1e6
+SEED = 7
+LOCK_LIMIT_US = 100.0
+
+# Activity window
+# The dump starts once lock has held SETTLE_US, well into the tracking gear, and lasts WINDOW_CYCLES
+# reference cycles, four of the tracking gear's 1024-cycle frequency windows.
+SETTLE_US = 4.0
+WINDOW_CYCLES = 4096
+GAIN_REGISTERS = range(loop.PRESET_FINE + 1, loop.STATUS)
+INPUTS = ("rst_n", "ref_clk", "bb_up", "div8", "wr", "addr", "wdata")
+OUTPUTS = ("coarse", "inter", "fine_th", "fine_integer", "div_rst", "lock", "cal_fail")
+
+# Gate-level replay
+# The replay runs LEAD_FS behind the record, so that the reset's fall comes after the inputs' first values.
+FS = 1e15
+LEAD_FS = 10_000_000
+CHECK_AHEAD_FS = 10_000
+EDGE_SHIFT = loop.T_REF / 4
+MIN_ANNOTATED = 0.99
+NETLIST_SCRIPT = ROOT / "flow" / "netlist.tcl"
+POWER_SCRIPT = ROOT / "flow" / "power.tcl"
+REPLAY_BENCH = ROOT / "flow" / "replay_bench.v"
+CELL_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
+NUMBER = r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"
+TRIPLE = re.compile(f"({NUMBER})::({NUMBER})")
+IOPATH = re.compile(r"\(IOPATH (\(\w+ \S+\)|\S+) (\S+)")
 
 
 class ReportError(Exception):
@@ -69,7 +113,7 @@ def read_metrics(path, keys):
 
 
 def read_corners(path):
-    """Slack and power at each Liberty corner, and the activity the power assumes."""
+    """Worst setup and hold slack at each Liberty corner."""
     report = load_json(path)
     if not isinstance(report, dict):
         raise ReportError(f"{path} holds no corner table")
@@ -79,24 +123,55 @@ def read_corners(path):
         if not isinstance(entry, dict):
             raise ReportError(f"{path} has no {corner} corner")
         figures = {}
-        for key in ("setup_slack_ns", "hold_slack_ns", "power_w"):
+        for key in ("setup_slack_ns", "hold_slack_ns"):
             if key not in entry:
                 raise ReportError(f"{path} lacks {key} at the {corner} corner")
             figures[key] = number(entry[key], f"{key} at the {corner} corner in {path}")
-        for key in ("setup_slack_ns", "hold_slack_ns"):
             if abs(figures[key]) > SLACK_LIMIT_NS:
                 raise ReportError(f"{key} at the {corner} corner is {figures[key]}, so no path is timed")
-        if figures["power_w"] <= 0:
-            raise ReportError(f"power at the {corner} corner is {figures['power_w']}")
         corners[corner] = figures
+    return corners
 
+
+def read_power(path, vcd=None):
+    """Power by group at each Liberty corner, and the pins that the VCD annotated."""
+    report = load_json(path)
+    if not isinstance(report, dict):
+        raise ReportError(f"{path} holds no power table")
     activity = report.get("activity")
-    if not isinstance(activity, dict) or not isinstance(activity.get("port"), str):
+    if not isinstance(activity, dict):
         raise ReportError(f"{path} has no activity entry")
-    rate = number(activity.get("transitions_per_s"), f"activity in {path}")
-    duty = number(activity.get("duty"), f"duty in {path}")
-    return corners, {"port": activity["port"], "rate": rate, "duty": duty,
-                     "origin": str(activity.get("origin", ""))}
+    if not isinstance(activity.get("vcd"), str):
+        raise ReportError(f"{path} names no VCD")
+    read = (Path(path).parent / activity["vcd"]).resolve()
+    if vcd is not None and read != Path(vcd).resolve():
+        raise ReportError(f"{path} read {read}, not {vcd}")
+    if not read.is_file():
+        raise ReportError(f"the VCD {read} is missing")
+    annotated = number(activity.get("annotated_pins"), f"annotated_pins in {path}")
+    pins = number(activity.get("pins"), f"pins in {path}")
+    if pins <= 0 or annotated < MIN_ANNOTATED * pins:
+        raise ReportError(f"the VCD annotated {annotated:.0f} of {pins:.0f} pins, "
+                          f"fewer than {MIN_ANNOTATED:.0%}")
+
+    corners = {}
+    for corner in POWER_CORNERS:
+        entry = report.get(corner)
+        if not isinstance(entry, dict):
+            raise ReportError(f"{path} has no {corner} corner")
+        figures = {}
+        for key in POWER_GROUPS:
+            if key not in entry:
+                raise ReportError(f"{path} lacks {key} at the {corner} corner")
+            figures[key] = number(entry[key], f"{key} at the {corner} corner in {path}")
+        if figures["total_w"] <= 0:
+            raise ReportError(f"power at the {corner} corner is {figures['total_w']}")
+        parts = figures["clock_w"] + figures["sequential_w"] + figures["combinational_w"]
+        if abs(parts - figures["total_w"]) > 1e-3 * figures["total_w"]:
+            raise ReportError(f"the groups at the {corner} corner add up to {parts:.4e} W, "
+                              f"not the total {figures['total_w']:.4e} W")
+        corners[corner] = figures
+    return corners, {"vcd": str(read), "annotated": int(annotated), "pins": int(pins)}
 
 
 def worst(corners, key):
@@ -110,25 +185,24 @@ def figures(work):
     reports = work / "reports" / PLATFORM / DESIGN / VARIANT
     route = read_metrics(logs / "5_2_route.json", ROUTE_KEYS)
     final = read_metrics(logs / "6_report.json", FINAL_KEYS)
-    corners, activity = read_corners(reports / "6_corners.json")
+    corners = read_corners(reports / "6_corners.json")
 
     # Check the corner report against the flow's own worst slack
     for key, metric in (("setup_slack_ns", "finish__timing__setup__ws"), ("hold_slack_ns", "finish__timing__hold__ws")):
         _, value = worst(corners, key)
         if abs(value - final[metric]) > AGREEMENT_NS:
             raise ReportError(f"{key} {value:.4f} ns disagrees with the flow's {metric} {final[metric]:.4f} ns")
-    return route, final, corners, activity
+    return route, final, corners
 
 
-def summary(route, final, corners, activity):
-    """The printed lines, figures first."""
+def summary(route, final, corners):
+    """The printed slack and routing lines, figures first."""
     lines = []
     for key, label in (("setup_slack_ns", "setup"), ("hold_slack_ns", "hold")):
         each = ", ".join(f"{corner} {values[key]:.4f} ns" for corner, values in corners.items())
         lines.append(f"{label} slack with the 5% derate: {each}")
     setup_corner, setup = worst(corners, "setup_slack_ns")
     hold_corner, hold = worst(corners, "hold_slack_ns")
-    power_corner = max(corners, key=lambda name: corners[name]["power_w"])
     drc = int(route["detailedroute__route__drc_errors"])
     antenna = int(route["detailedroute__antenna__violating__nets"])
     lines.append(f"routing: {drc} DRC violations and {antenna} antenna nets left after detailed routing")
@@ -136,11 +210,6 @@ def summary(route, final, corners, activity):
     lines.append(f"setup_slack_ns = {setup:.4f}")
     lines.append(f"hold_slack_ns = {hold:.4f}")
     lines.append(f"route_violations = {drc + antenna}")
-    lines.append(f"power_mw = {corners[power_corner]['power_w'] * 1e3:.3f}")
-    lines.append(f"power at the {power_corner} corner ({CORNERS[power_corner]}), the higher of the two, "
-                 f"with a locked loop's activity: {activity['port']} at {activity['rate']:.3g} transitions/s "
-                 f"and duty {activity['duty']:.2f} (origin {activity['origin']}), every other input still, "
-                 f"clocks at their own rate, propagated through the logic")
     lines.append(f"worst setup at the {setup_corner} corner, worst hold at the {hold_corner} corner")
     lines.append(f"cells {int(final['finish__design__instance__count__stdcell'])}, "
                  f"area {final['finish__design__instance__area__stdcell']:.0f} um2, "
@@ -148,19 +217,50 @@ def summary(route, final, corners, activity):
     return lines
 
 
+def power_summary(power, activity, window):
+    """The printed power lines, figures first."""
+    typical = power["typ"]
+    lines = [f"power_mw = {typical['total_w'] * 1e3:.4f}"]
+    for corner in CORNERS:
+        lines.append(f"power_{corner}_mw = {power[corner]['total_w'] * 1e3:.4f}")
+    for group in ("clock", "sequential", "combinational"):
+        lines.append(f"power_{group}_mw = {typical[group + '_w'] * 1e3:.4f}")
+    for corner, values in power.items():
+        lines.append(f"power at the {corner} corner ({POWER_CORNERS[corner]}): total "
+                     f"{values['total_w'] * 1e3:.4f} mW, clock tree {values['clock_w'] * 1e3:.4f} mW, "
+                     f"sequential {values['sequential_w'] * 1e3:.4f} mW, "
+                     f"combinational {values['combinational_w'] * 1e3:.4f} mW")
+    lines.append(f"activity: the gate-level replay of the locked run from {window['start_us']:.3f} us to "
+                 f"{window['stop_us']:.3f} us ({window['cycles']} reference cycles, lock held "
+                 f"{window['held_us']:.1f} us before), {activity['annotated']} of {activity['pins']} pins "
+                 f"annotated from the VCD")
+    return lines
+
+
 def sources(environment):
     """The RTL files that the flow's configuration takes from rtl/rtl.mk."""
-    command = ["make", "--no-print-directory", "-s", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={CONFIG}",
-               "print-VERILOG_FILES"]
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
-    lines = [line for line in result.stdout.splitlines() if line.startswith("VERILOG_FILES:")]
-    files = lines[0].split(":", 1)[1].split() if lines else []
-    if result.returncode != 0 or not files:
-        raise ReportError(f"the flow's configuration gave no sources: {result.stderr.strip()}")
+    files = flow_variables(environment, ["VERILOG_FILES"])["VERILOG_FILES"]
     missing = [name for name in files if not Path(name).is_file()]
     if missing:
         raise ReportError(f"missing sources: {', '.join(missing)}")
     return [str(Path(name).resolve().relative_to(ROOT)) for name in files]
+
+
+def flow_variables(environment, names):
+    """Words of the flow's variables, as its make sees them."""
+    command = ["make", "--no-print-directory", "-s", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={CONFIG}"]
+    command += [f"print-{name}" for name in names]
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    values = {}
+    for line in result.stdout.splitlines():
+        name, separator, words = line.partition(":")
+        if separator and name in names:
+            values[name] = words.split()
+    empty = [name for name in names if not values.get(name)]
+    if result.returncode != 0 or empty:
+        raise ReportError(f"the flow's configuration gave no {', '.join(empty) or 'variables'}: "
+                          f"{result.stderr.strip()}")
+    return values
 
 
 def flow_command(work, cores):
@@ -186,20 +286,353 @@ def flow_environment():
             if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
 
 
-def run_flow(work, cores, environment):
-    """Run the stock flow to the final report, logging to work/flow.log."""
-    log_path = work / "flow.log"
+def run_logged(command, log_path, environment, label, shown=None, cwd=ROOT):
+    """Run a command with its output in a log, passing the lines that shown picks on as progress."""
     started = time.monotonic()
     with open(log_path, "w") as log:
-        process = subprocess.Popen(flow_command(work, cores), cwd=ROOT, env=environment, text=True,
+        process = subprocess.Popen(command, cwd=cwd, env=environment, text=True,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
         for line in process.stdout:
             log.write(line)
-            shown = progress(line, started)
-            if shown:
-                print(shown, flush=True)
+            text = shown(line, started) if shown else None
+            if text:
+                print(text, flush=True)
         status = process.wait()
-    return status, time.monotonic() - started
+    if status != 0:
+        tail = Path(log_path).read_text(errors="replace").splitlines()[-LOG_TAIL:]
+        raise ReportError(f"{label} failed with status {status}; the end of {log_path}:\n" + "\n".join(tail))
+
+
+def tagged(tag):
+    """A progress filter that passes the lines starting with tag, with the seconds since the start."""
+    def shown(line, started):
+        if line.startswith(tag):
+            return f"{line.strip()} ({time.monotonic() - started:.0f} s)"
+        return None
+    return shown
+
+
+def run_flow(work, cores, environment):
+    """Run the stock flow to the final report, logging to work/flow.log."""
+    run_logged(flow_command(work, cores), work / "flow.log", environment, "flow", progress)
+
+
+# Locked run
+def oscillator():
+    return Dco.linear(TARGET_HZ, *BANK_STEPS_HZ)
+
+
+class Recorder:
+    """Stands in for the loop's logic, keeping each input change and the outputs after each reference rise.
+
+    Changes are (time, {input: level}) in the order the harness saw them. Inputs start at the
+    harness's levels, with div8 where the loop has put it.
+    """
+
+    def __init__(self, running):
+        self.running = running
+        self.logic = running.logic
+        self.levels = {name: 0 for name in INPUTS}
+        self.levels["rst_n"] = 1
+        self.levels["div8"] = running.div8_level
+        self.start = dict(self.levels)
+        self.changes = []
+        self.edges = []
+        running.logic = self
+
+    def change(self, **levels):
+        moved = {name: int(level) for name, level in levels.items() if self.levels[name] != int(level)}
+        if moved:
+            self.levels.update(moved)
+            self.changes.append((self.running.event_time, moved))
+
+    def reset(self, rst_n):
+        self.logic.reset(rst_n)
+        self.change(rst_n=rst_n)
+
+    def bus(self, wr, addr, wdata):
+        self.logic.bus(wr, addr, wdata)
+        self.change(wr=wr, addr=addr & 0xF, wdata=wdata & 0xFF)
+
+    def ref_clk(self, level, bb_up=0):
+        self.logic.ref_clk(level, bb_up)
+        self.change(bb_up=bb_up, ref_clk=level)
+        if level:
+            outputs = self.logic.read()
+            self.edges.append((self.running.event_time, tuple(getattr(outputs, name) for name in OUTPUTS)))
+
+    def div8(self, level):
+        self.logic.div8(level)
+        self.change(div8=level)
+
+    def read(self):
+        return self.logic.read()
+
+
+def locked_run(harness=None):
+    """Run the logic around the loop model from reset through lock and the activity window.
+
+    Returns the recorder and the window's (start, stop) times and edge indices. Raises ReportError
+    where the loop doesn't lock or loses lock.
+    """
+    detector = Detector(THRESHOLD_S, NOISE_S)
+    walk = loop.walk_coefficient(WALK_DBC, WALK_OFFSET_HZ)
+    running = loop.Loop(oscillator(), detector, seed=SEED, walk_s=walk, harness=harness)
+    recorder = Recorder(running)
+    release = running.reset_pulse()
+
+    # Write the gains back at their reset values, so that the replay checks the bus too
+    gains = {addr: running.read(addr) for addr in GAIN_REGISTERS}
+    running.logic.bus(0, 0, 0)
+    for addr, value in gains.items():
+        running.write(addr, value)
+
+    # Step to a lock held for the settling time
+    locked_since = None
+    while locked_since is None or running.time - locked_since < SETTLE_US * 1e-6:
+        running.step()
+        if running.outputs.cal_fail:
+            raise ReportError(f"the locked run ended in cal_fail at {running.time * 1e6:.2f} us")
+        if not running.outputs.lock:
+            locked_since = None
+        elif locked_since is None:
+            locked_since = running.time
+        if (running.time - release) * 1e6 > LOCK_LIMIT_US + SETTLE_US:
+            raise ReportError(f"the locked run held no lock for {SETTLE_US} us within {LOCK_LIMIT_US} us of reset")
+
+    # Run the activity window
+    start, first = running.time, running.edge
+    phase, losses = running.phase, running.lock_losses
+    for _ in range(WINDOW_CYCLES):
+        running.step()
+        if not running.outputs.lock or running.outputs.cal_fail:
+            raise ReportError(f"the locked run lost lock at {running.time * 1e6:.2f} us")
+    if running.lock_losses != losses or not running.frequency_held(phase, first):
+        raise ReportError(f"the locked run slipped {running.slip_cycles:.1f} DCO cycles in the window")
+    window = {"start": start, "stop": running.time, "release": release, "locked": locked_since,
+              "slip": running.slip_cycles}
+    return recorder, window
+
+
+def shift_edge_changes(changes, shift=EDGE_SHIFT):
+    """Move each change that the harness made at a reference rise off the rise.
+
+    The harness sets wr, addr and wdata at the rise, just before it, and clears them, releases
+    rst_n and holds div8 just after it, all at the rise's own time, which a netlist with delays
+    would race. A change made before the rise moves shift earlier and one made after moves shift
+    later. Fails where a move would pass another change of the same input.
+    """
+    rises = {}
+    for index, (when, levels) in enumerate(changes):
+        if levels.get("ref_clk") == 1:
+            rises[when] = index
+    shifted = []
+    for index, (when, levels) in enumerate(changes):
+        rise = rises.get(when)
+        if rise is None or rise == index:
+            shifted.append((when, levels))
+        elif "ref_clk" in levels:
+            raise ReportError(f"ref_clk changes twice at {when * 1e6:.4f} us")
+        else:
+            shifted.append((when - shift if index < rise else when + shift, levels))
+
+    # Check that no input's changes change order
+    moved = sorted(range(len(shifted)), key=lambda index: shifted[index][0])
+    for name in INPUTS:
+        order = [index for index in moved if name in shifted[index][1]]
+        if order != sorted(order):
+            first = next(index for position, index in enumerate(order) if index != sorted(order)[position])
+            raise ReportError(f"moving {name} off the rise at {changes[first][0] * 1e6:.4f} us passes "
+                              f"another of its changes")
+    return [shifted[index] for index in moved]
+
+
+def femtoseconds(seconds):
+    return LEAD_FS + round(seconds * FS)
+
+
+def replay_lines(recorder, window):
+    """The replay's event lines in time order.
+
+    i sets the inputs, c checks the outputs of one edge just before the next edge, d starts the
+    dump and s stops the replay at the window's end.
+    """
+    stop = femtoseconds(window["stop"])
+    entries = []
+    levels = dict(recorder.start)
+    entries.append((0, 2, "i 0 " + " ".join(str(levels[name]) for name in INPUTS)))
+    by_time = {}
+    for when, changed in shift_edge_changes(recorder.changes):
+        by_time.setdefault(femtoseconds(when), []).append(changed)
+    for moment in sorted(by_time):
+        for changed in by_time[moment]:
+            levels.update(changed)
+        if moment < stop:
+            entries.append((moment, 2, f"i {moment} " + " ".join(str(levels[name]) for name in INPUTS)))
+    for index, (when, outputs) in enumerate(recorder.edges[:-1]):
+        moment = femtoseconds(recorder.edges[index + 1][0]) - CHECK_AHEAD_FS
+        if moment < stop:
+            entries.append((moment, 0, f"c {moment} {index} " + " ".join(str(value) for value in outputs)))
+    entries.append((femtoseconds(window["start"]), 3, f"d {femtoseconds(window['start'])}"))
+    entries.append((stop, 1, f"s {stop}"))
+    entries.sort(key=lambda entry: (entry[0], entry[1]))
+    return [text for _, _, text in entries]
+
+
+def vcd_span(path):
+    """The first and last time of a VCD, in its own unit."""
+    times = []
+    with open(path, "rb") as vcd:
+        for line in vcd:
+            if line.startswith(b"#"):
+                times.append(int(line[1:]))
+                break
+        vcd.seek(0, os.SEEK_END)
+        vcd.seek(max(0, vcd.tell() - 4096))
+        last = [line for line in vcd.read().splitlines() if line.startswith(b"#")]
+    if not times or not last:
+        raise ReportError(f"{path} holds no time")
+    return times[0], int(last[-1][1:])
+
+
+# Gate-level replay
+def rewrite_sdf(text):
+    """The SDF as Icarus reads it.
+
+    Icarus takes the middle value of a triple, which OpenSTA leaves empty, so each (min::max)
+    becomes (min:min:max). Icarus ignores conditional delays and rejects a condition written with
+    a single &, so each COND entry is left out. An arc with conditional delays alone would then
+    have none, so it fails.
+    """
+    lines = iter(text.splitlines())
+    kept = []
+    plain, conditional = {}, {}
+    instance = None
+    for line in lines:
+        stripped = line.strip()
+        if stripped.startswith("(INSTANCE"):
+            instance = stripped
+        elif stripped.startswith("(COND"):
+            path = next(lines, "").strip()
+            arc = IOPATH.match(path)
+            if not arc or not path.endswith("))"):
+                raise ReportError(f"a condition in {instance} has no path on the line after it")
+            conditional.setdefault(instance, set()).add(arc.groups())
+            continue
+        elif stripped.startswith("(IOPATH"):
+            plain.setdefault(instance, set()).add(IOPATH.match(stripped).groups())
+        kept.append(line)
+
+    # Check that every conditional arc keeps a plain delay
+    for instance, arcs in conditional.items():
+        missing = sorted(arcs - plain.get(instance, set()))
+        if missing:
+            raise ReportError(f"{instance} has only conditional delays from {missing[0][0]} to {missing[0][1]}")
+    return TRIPLE.sub(lambda match: f"{match.group(1)}:{match.group(1)}:{match.group(2)}", "\n".join(kept) + "\n")
+
+
+def read_replay(text):
+    """Edges checked and mismatches from the replay's output."""
+    mismatches = [line for line in text.splitlines() if line.startswith("replay: mismatch")]
+    done = re.findall(r"^replay: checked (\d+) edges, (\d+) mismatches$", text, re.MULTILINE)
+    if not done:
+        raise ReportError("the replay did not finish")
+    checked, failed = (int(value) for value in done[-1])
+    if failed or mismatches:
+        first = mismatches[0] if mismatches else f"{failed} mismatches"
+        raise ReportError(f"the netlist disagrees with the RTL over {failed} of {checked} edges, first {first}")
+    if checked == 0:
+        raise ReportError("the replay checked no edge")
+    return checked
+
+
+class Steps:
+    """CPU and wall time of each step, printed as it ends."""
+
+    def __init__(self):
+        self.times = []
+
+    def run(self, name, action, *arguments):
+        wall = time.monotonic()
+        before = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+        try:
+            return action(*arguments)
+        finally:
+            after = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+            cpu = sum(end.ru_utime - begin.ru_utime + end.ru_stime - begin.ru_stime
+                      for begin, end in zip(before, after))
+            wall = time.monotonic() - wall
+            self.times.append((name, cpu, wall))
+            print(f"{name}: cpu {cpu:.0f} s, wall {wall:.0f} s", flush=True)
+
+
+def build_harness(work, environment):
+    """Verilate the current RTL into a harness of the bench's own."""
+    command = ["make", "--no-print-directory", "harness", f"HARNESS_BUILD={work}"]
+    run_logged(command, work / "harness.log", environment, "harness build")
+    return work / "harness" / "libfuslo_harness.so"
+
+
+def record(harness, folder):
+    recorder, window = locked_run(harness)
+    lines = replay_lines(recorder, window)
+    (folder / "replay_events.txt").write_text("\n".join(lines) + "\n")
+    print(f"locked run: released at {window['release'] * 1e6:.3f} us, lock from {window['locked'] * 1e6:.3f} us, "
+          f"window {window['start'] * 1e6:.3f} to {window['stop'] * 1e6:.3f} us, slip "
+          f"{window['slip']:+.3f} DCO cycles, {len(recorder.changes)} input changes, "
+          f"{len(recorder.edges)} edges", flush=True)
+    return window
+
+
+def write_netlist(work, folder, variables, environment):
+    """Rename, then write the simulation netlist, the SDF at typical and the pins to dump."""
+    results = work / "results" / PLATFORM / DESIGN / VARIANT
+    environment = dict(environment, FUSLO_RESULTS=str(results), FUSLO_OUT=str(folder),
+                       FUSLO_TYP_LIB=" ".join(variables["TYP_LIB_FILES"]))
+    run_logged(["openroad", "-no_init", "-exit", str(NETLIST_SCRIPT)], folder / "netlist.log", environment,
+               "netlist", tagged("netlist:"))
+    sdf = folder / "fuslo_logic.sdf"
+    if not sdf.is_file():
+        raise ReportError(f"{sdf} is missing")
+    sdf.write_text(rewrite_sdf(sdf.read_text()))
+
+
+def replay(folder, environment, window):
+    """Compile the replay bench with the netlist and the kit's cells, then run it."""
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    compiled = folder / "replay.vvp"
+    command = ["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-o", str(compiled), f"-I{folder}",
+               f'-DEVENTS="{folder / "replay_events.txt"}"', f'-DSDF="{folder / "fuslo_logic.sdf"}"',
+               f'-DVCD="{folder / "activity.vcd"}"', str(REPLAY_BENCH), str(folder / "fuslo_logic.v")]
+    command += [str(models / name) for name in CELL_MODELS]
+    run_logged(command, folder / "compile.log", environment, "replay compile")
+
+    run_logged(["vvp", "-n", str(compiled)], folder / "replay.log", environment, "replay", tagged("replay:"))
+    text = (folder / "replay.log").read_text(errors="replace")
+    warnings = [line for line in text.splitlines() if "SDF WARNING" in line or "SDF ERROR" in line]
+    other = [line for line in warnings if "TIMINGCHECK" not in line]
+    if other:
+        raise ReportError(f"the SDF annotation gave {len(other)} warnings beyond timing checks, first: {other[0]}")
+    checked = read_replay(text)
+
+    # Check that the dump spans the window
+    span = vcd_span(folder / "activity.vcd")
+    wanted = (femtoseconds(window["start"]), femtoseconds(window["stop"]))
+    if span != wanted:
+        raise ReportError(f"the VCD spans {span[0]} to {span[1]} fs, not the window's {wanted[0]} to {wanted[1]} fs")
+    return checked
+
+
+def estimate_power(work, folder, variables, environment):
+    """Power at each Liberty corner with the replay's activity."""
+    results = work / "results" / PLATFORM / DESIGN / VARIANT
+    environment = dict(environment, FUSLO_RESULTS=str(results), FUSLO_OUT=str(folder),
+                       FUSLO_VCD=str(folder / "activity.vcd"))
+    for corner in POWER_CORNERS:
+        environment[f"FUSLO_{corner.upper()}_LIB"] = " ".join(variables[f"{corner.upper()}_LIB_FILES"])
+    run_logged(["openroad", "-no_init", "-exit", str(POWER_SCRIPT)], folder / "power.log", environment, "power",
+               tagged("power:"))
+    return read_power(folder / "power.json", folder / "activity.vcd")
 
 
 def main(arguments=None):
@@ -215,31 +648,40 @@ def main(arguments=None):
     work.mkdir(parents=True)
     print(f"flow: {PLATFORM}, {DESIGN}, {cores} cores, work folder {work}", flush=True)
     environment = flow_environment()
+    steps = Steps()
     try:
         files = sources(environment)
-    except ReportError as error:
-        print(f"flow: {error}", file=sys.stderr)
-        return 1
-    print(f"flow: sources from rtl/rtl.mk: {' '.join(files)}", flush=True)
-
-    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    status, wall = run_flow(work, cores, environment)
-    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (cpu_after.ru_utime - cpu_before.ru_utime) + (cpu_after.ru_stime - cpu_before.ru_stime)
-    print(f"flow: cpu {cpu:.0f} s, wall {wall:.0f} s", flush=True)
-    if status != 0:
-        print(f"flow failed with status {status}; the end of {work / 'flow.log'}:", file=sys.stderr)
-        tail = (work / "flow.log").read_text(errors="replace").splitlines()[-LOG_TAIL:]
-        sys.stderr.write("\n".join(tail) + "\n")
-        return 1
-
-    try:
+        print(f"flow: sources from rtl/rtl.mk: {' '.join(files)}", flush=True)
+        steps.run("flow", run_flow, work, cores, environment)
         results = figures(work)
     except ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
     for line in summary(*results):
         print(line, flush=True)
+
+    # Power with the activity of a locked run
+    folder = work / "power"
+    folder.mkdir()
+    try:
+        variables = flow_variables(environment, [f"{corner.upper()}_LIB_FILES" for corner in POWER_CORNERS])
+        harness = steps.run("harness", build_harness, work, environment)
+        window = steps.run("locked run", record, harness, folder)
+        steps.run("netlist", write_netlist, work, folder, variables, environment)
+        checked = steps.run("replay", replay, folder, environment, window)
+        print(f"replay: the netlist matched the RTL's outputs at {checked} edges", flush=True)
+        power, activity = steps.run("power", estimate_power, work, folder, variables, environment)
+    except (ReportError, loop.HarnessMissing, loop.LogicError) as error:
+        print(f"power: {error}", file=sys.stderr)
+        return 1
+
+    window = {"start_us": window["start"] * 1e6, "stop_us": window["stop"] * 1e6, "cycles": WINDOW_CYCLES,
+              "held_us": (window["start"] - window["locked"]) * 1e6}
+    for line in power_summary(power, activity, window):
+        print(line, flush=True)
+    cpu = sum(step[1] for step in steps.times)
+    wall = sum(step[2] for step in steps.times)
+    print(f"steps: cpu {cpu:.0f} s, wall {wall:.0f} s in all", flush=True)
     return 0
 
 

@@ -1,7 +1,9 @@
 """Logic flow bench tests"""
 
 import json
+import os
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import flow  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+PLATFORM_DIR = flow.FLOW_HOME / "platforms" / flow.PLATFORM
 
 
 def report(message):
@@ -34,13 +37,12 @@ def work_tree(tmp_path, corners="flow_corners.json", route="flow_route.json", fi
     return tmp_path
 
 
+# Slack and routing
 def test_corners_known_answer():
-    corners, activity = flow.read_corners(CASES / "flow_corners.json")
+    corners = flow.read_corners(CASES / "flow_corners.json")
     report(f"corners {corners}")
     assert corners["slow"]["setup_slack_ns"] == pytest.approx(-0.25)
     assert corners["fast"]["hold_slack_ns"] == pytest.approx(0.045)
-    assert corners["fast"]["power_w"] == pytest.approx(13.54e-3)
-    assert activity["rate"] == pytest.approx(5e7) and activity["port"] == "addr[0]"
 
 
 @pytest.mark.parametrize("case, setup_corner, hold_corner", [
@@ -48,7 +50,7 @@ def test_corners_known_answer():
     ("flow_corners_swapped.json", "fast", "slow"),
 ])
 def test_worst_of_unequal_corners(case, setup_corner, hold_corner):
-    corners, _ = flow.read_corners(CASES / case)
+    corners = flow.read_corners(CASES / case)
     assert flow.worst(corners, "setup_slack_ns") == (setup_corner, pytest.approx(-0.25))
     assert flow.worst(corners, "hold_slack_ns") == (hold_corner, pytest.approx(0.045))
 
@@ -70,17 +72,14 @@ def test_summary_lines(tmp_path):
         name, separator, value = line.partition(" = ")
         if separator:
             figures[name] = float(value)
-    assert figures == {"setup_slack_ns": -0.25, "hold_slack_ns": 0.045, "route_violations": 4,
-                       "power_mw": pytest.approx(13.54)}
-    power_note = next(line for line in lines if line.startswith("power at"))
-    assert "fast corner (1.32 V, -40 C)" in power_note
+    assert figures == {"setup_slack_ns": -0.25, "hold_slack_ns": 0.045, "route_violations": 4}
     assert any(line.startswith("cells 6551, area 79518 um2") for line in lines)
 
 
 def test_swapped_corners_give_the_same_figures(tmp_path):
     lines = flow.summary(*flow.figures(work_tree(tmp_path, corners="flow_corners_swapped.json")))
     assert "setup_slack_ns = -0.2500" in lines and "hold_slack_ns = 0.0450" in lines
-    assert any("slow corner (1.08 V, 125 C)" in line for line in lines if line.startswith("power at"))
+    assert "worst setup at the fast corner, worst hold at the slow corner" in lines
 
 
 @pytest.mark.parametrize("case", ["flow_corners_garbled.json", "flow_corners_untimed.json", "missing.json"])
@@ -111,6 +110,220 @@ def test_disagreeing_slack_fails(tmp_path):
         flow.figures(folder)
 
 
+# Power report
+def test_power_known_answer():
+    power, activity = flow.read_power(CASES / "flow_power.json", CASES / "flow_activity.vcd")
+    report(f"typical power {power['typ']}, {activity['annotated']} of {activity['pins']} pins")
+    assert power["typ"]["total_w"] == pytest.approx(9.261017e-3)
+    assert power["typ"]["clock_w"] == pytest.approx(3.189326e-3)
+    assert power["slow"]["sequential_w"] == pytest.approx(4.226485e-3)
+    assert power["fast"]["combinational_w"] == pytest.approx(1.116544e-3)
+    assert activity == {"vcd": str(CASES / "flow_activity.vcd"), "annotated": 34253, "pins": 34253}
+
+
+@pytest.mark.parametrize("case", ["flow_power_garbled.json", "flow_power_missing.json", "flow_power_few_pins.json",
+                                  "flow_power_no_vcd.json", "flow_corners.json", "missing.json"])
+def test_bad_power_report_fails(case):
+    with pytest.raises(flow.ReportError) as error:
+        flow.read_power(CASES / case)
+    report(f"{case}: {error.value}")
+
+
+def test_power_of_another_vcd_fails(tmp_path):
+    with pytest.raises(flow.ReportError):
+        flow.read_power(CASES / "flow_power.json", tmp_path / "activity.vcd")
+
+
+def test_power_groups_must_add_up(tmp_path):
+    power = json.loads((CASES / "flow_power.json").read_text())
+    power["typ"]["clock_w"] *= 2
+    power["activity"]["vcd"] = str(CASES / "flow_activity.vcd")
+    (tmp_path / "power.json").write_text(json.dumps(power))
+    with pytest.raises(flow.ReportError):
+        flow.read_power(tmp_path / "power.json")
+
+
+def test_power_lines():
+    power, activity = flow.read_power(CASES / "flow_power.json")
+    window = {"start_us": 41.768, "stop_us": 74.536, "cycles": 4096, "held_us": 4.0}
+    lines = flow.power_summary(power, activity, window)
+    for line in lines:
+        report(line)
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert figures == {"power_mw": "9.2610", "power_slow_mw": "7.4947", "power_fast_mw": "11.3514",
+                       "power_clock_mw": "3.1893", "power_sequential_mw": "5.1651",
+                       "power_combinational_mw": "0.9066"}
+    assert any("34253 of 34253 pins" in line and "4096 reference cycles" in line for line in lines)
+
+
+def test_vcd_span():
+    assert flow.vcd_span(CASES / "flow_activity.vcd") == (41778000000, 41786000000)
+
+
+# Replay
+def test_changes_at_a_rise_move_off_it():
+    t = flow.loop.T_REF
+    changes = [
+        (0.0, {"rst_n": 0}),
+        (t, {"ref_clk": 1}),
+        (t, {"rst_n": 1}),
+        (1.5 * t, {"ref_clk": 0, "bb_up": 1}),
+        (2 * t, {"wr": 1, "addr": 4, "wdata": 61}),
+        (2 * t, {"ref_clk": 1}),
+        (2 * t, {"wr": 0, "addr": 0, "wdata": 0}),
+        (2 * t, {"addr": 10}),
+        (2.2 * t, {"div8": 1}),
+    ]
+    shifted = flow.shift_edge_changes(changes)
+    times = [round(when / t, 3) for when, _ in shifted]
+    report(f"shifted to {times} reference periods")
+    assert times == [0.0, 1.0, 1.25, 1.5, 1.75, 2.0, 2.2, 2.25, 2.25]
+    assert shifted[4][1] == {"wr": 1, "addr": 4, "wdata": 61}
+    assert [levels for _, levels in shifted[7:]] == [{"wr": 0, "addr": 0, "wdata": 0}, {"addr": 10}]
+
+
+def test_a_move_past_another_change_fails():
+    t = flow.loop.T_REF
+    changes = [(t, {"ref_clk": 1}), (t, {"div8": 1}), (1.1 * t, {"div8": 0})]
+    with pytest.raises(flow.ReportError):
+        flow.shift_edge_changes(changes)
+
+
+def test_replay_lines():
+    t = flow.loop.T_REF
+    recorder = type("Record", (), {})()
+    recorder.start = {name: 0 for name in flow.INPUTS} | {"rst_n": 1}
+    recorder.changes = [(0.0, {"rst_n": 0}), (t, {"ref_clk": 1}), (t, {"rst_n": 1}), (1.5 * t, {"ref_clk": 0}),
+                        (2 * t, {"ref_clk": 1}), (2.5 * t, {"ref_clk": 0}), (3 * t, {"ref_clk": 1})]
+    recorder.edges = [(t, (16, 1, 65535, 16, 0, 0, 0)), (2 * t, (16, 1, 65535, 16, 1, 0, 0)),
+                      (3 * t, (16, 1, 65535, 16, 1, 0, 0))]
+    lines = flow.replay_lines(recorder, {"start": 2 * t, "stop": 3 * t})
+    for line in lines:
+        report(line)
+    lead = flow.LEAD_FS
+    assert lines == [
+        "i 0 1 0 0 0 0 0 0",
+        f"i {lead} 0 0 0 0 0 0 0",
+        f"i {lead + 8_000_000} 0 1 0 0 0 0 0",
+        f"i {lead + 10_000_000} 1 1 0 0 0 0 0",
+        f"i {lead + 12_000_000} 1 0 0 0 0 0 0",
+        f"c {lead + 15_990_000} 0 16 1 65535 16 0 0 0",
+        f"i {lead + 16_000_000} 1 1 0 0 0 0 0",
+        f"d {lead + 16_000_000}",
+        f"i {lead + 20_000_000} 1 0 0 0 0 0 0",
+        f"c {lead + 23_990_000} 1 16 1 65535 16 1 0 0",
+        f"s {lead + 24_000_000}",
+    ]
+
+
+@pytest.mark.parametrize("text, edges", [
+    ("replay: dump from 41778 ns\nreplay: checked 9316 edges, 0 mismatches\n", 9316),
+    ("replay: mismatch at edge 132 (1081990000 fs): coarse 16 inter 0, RTL 16 1\n"
+     "replay: checked 9316 edges, 1 mismatches\n", None),
+    ("replay: 2048 edges checked at 16401 ns\n", None),
+    ("replay: checked 0 edges, 0 mismatches\n", None),
+])
+def test_replay_outcome(text, edges):
+    if edges is None:
+        with pytest.raises(flow.ReportError):
+            flow.read_replay(text)
+    else:
+        assert flow.read_replay(text) == edges
+
+
+def test_sdf_rewriting():
+    text = (CASES / "flow_rewrite.sdf").read_text()
+    rewritten = flow.rewrite_sdf(text)
+    report(f"rewritten SDF:\n{rewritten}")
+    assert "::" not in rewritten and "COND" not in rewritten
+    assert "(VOLTAGE 1.200:1.200:1.200)" in rewritten
+    assert "(IOPATH A0 X (0.149:0.149:0.153) (0.187:0.187:0.188))" in rewritten
+    assert "(IOPATH (posedge CLK) Q (0.310:0.310:0.312) (0.290:0.290:0.291))" in rewritten
+    assert "(IOPATH S X (0.143:0.143:0.143) (0.183:0.183:0.183))" in rewritten
+    assert "(SETUPHOLD (posedge D) (posedge CLK) (0.100:0.100:0.100) (-0.050:-0.050:-0.050))" in rewritten
+    assert rewritten.count("(CELL") == text.count("(CELL")
+
+
+def test_sdf_with_only_conditional_delays_fails():
+    text = (CASES / "flow_rewrite.sdf").read_text()
+    text = text.replace("    (IOPATH S X (0.143::0.143) (0.183::0.183))\n", "")
+    with pytest.raises(flow.ReportError):
+        flow.rewrite_sdf(text)
+
+
+def test_renaming_and_annotation(tmp_path):
+    """Rename a made-up netlist in OpenROAD, write its SDF and annotate it in Icarus."""
+    script = tmp_path / "rename.tcl"
+    script.write_text(f"""
+source {ROOT / "flow" / "routed.tcl"}
+read_lef {PLATFORM_DIR / "lef" / "sg13g2_tech.lef"}
+read_lef {PLATFORM_DIR / "lef" / "sg13g2_stdcell.lef"}
+read_liberty {PLATFORM_DIR / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"}
+read_verilog {CASES / "flow_rename.v"}
+link_design snippet
+create_clock -name clk -period 8 [get_ports clk]
+puts "renamed [rename_instances]"
+write_verilog {tmp_path / "snippet.v"}
+write_sdf {tmp_path / "snippet.sdf"}
+""")
+    result = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    report(f"openroad: {[line for line in result.stdout.splitlines() if line.startswith('renamed')]}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "renamed 3" in result.stdout
+    netlist = (tmp_path / "snippet.v").read_text()
+    instances = {line.split()[1] for line in netlist.splitlines() if line.strip().startswith("sg13g2_")}
+    report(f"instances {sorted(instances)}")
+    assert instances == {"control_invert__NOT_", "state_q_0___DFF_PN0_", "state_q_0___DFF_PN0__1",
+                         "select_mux", "_17_"}
+
+    # Annotate the rewritten SDF
+    sdf = tmp_path / "snippet.sdf"
+    sdf.write_text(flow.rewrite_sdf(sdf.read_text()))
+    bench = tmp_path / "bench.v"
+    bench.write_text(f"""`timescale 1ns/1ps
+module tb;
+  reg a = 0, b = 0, clk = 0, rst_n = 0;
+  wire y;
+  snippet dut (.a(a), .b(b), .clk(clk), .rst_n(rst_n), .y(y));
+  initial begin
+    $sdf_annotate("{sdf}", dut);
+    #10 rst_n = 1;
+    #10 a = 0;
+    #10 clk = 1;
+    #0.05 $display("early %b", y);
+    #5 $display("late %b", y);
+    $finish;
+  end
+endmodule
+""")
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    compiled = tmp_path / "bench.vvp"
+    command = ["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-o", str(compiled), str(bench),
+               str(tmp_path / "snippet.v")] + [str(models / name) for name in flow.CELL_MODELS]
+    subprocess.run(command, check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True)
+    sdf_lines = [line for line in result.stdout.splitlines() if line.startswith("SDF")]
+    report(f"vvp: {result.stdout.splitlines()[-3:]}, SDF lines {sdf_lines}")
+    assert all("TIMINGCHECK" in line for line in sdf_lines)
+    assert "early 0" in result.stdout and "late 1" in result.stdout
+
+
+# Locked run
+def test_locked_run(tmp_path):
+    recorder, window = flow.locked_run()
+    report(f"lock from {window['locked'] * 1e6:.2f} us, window {window['start'] * 1e6:.2f} "
+           f"to {window['stop'] * 1e6:.2f} us, slip {window['slip']:+.3f} cycles")
+    assert window["stop"] - window["start"] == pytest.approx(flow.WINDOW_CYCLES * flow.loop.T_REF)
+    assert window["start"] - window["locked"] >= flow.SETTLE_US * 1e-6
+    assert all(outputs[flow.OUTPUTS.index("lock")] for when, outputs in recorder.edges if when > window["start"])
+    writes = [when for when, levels in flow.shift_edge_changes(recorder.changes) if levels.get("wr") == 1]
+    assert len(writes) == len(flow.GAIN_REGISTERS)
+    assert all(round(when / flow.loop.T_REF % 1, 6) == 0.75 for when in writes)
+    lines = flow.replay_lines(recorder, window)
+    assert lines[-1].startswith("s ") and sum(line.startswith("d ") for line in lines) == 1
+
+
+# Bench
 def test_progress_lines():
     assert "stage 2_1_floorplan" in flow.progress("Running floorplan.tcl, stage 2_1_floorplan\n", 0.0)
     assert "with 212 violations" in flow.progress("    Completing 100% with 212 violations.\n", 0.0)
@@ -135,6 +348,22 @@ def test_flow_without_reports_prints_no_figures(tmp_path, monkeypatch, capsys):
     status = flow.main(["--work", str(tmp_path / "work")])
     printed = capsys.readouterr()
     assert status == 1 and " = " not in printed.out and "missing" in printed.err
+
+
+def test_failed_power_step_fails_the_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(flow, "sources", lambda environment: ["rtl/fuslo_logic.sv"])
+    monkeypatch.setattr(flow, "run_flow", lambda work, cores, environment: work_tree(work))
+    monkeypatch.setattr(flow, "build_harness", lambda work, environment: None)
+
+    def no_lock(harness=None):
+        raise flow.ReportError("the locked run held no lock")
+
+    monkeypatch.setattr(flow, "locked_run", no_lock)
+    status = flow.main(["--work", str(tmp_path / "work")])
+    printed = capsys.readouterr()
+    report(f"power step without lock exits {status}")
+    assert status == 1
+    assert "power_mw" not in printed.out and "held no lock" in printed.err
 
 
 def test_sources_come_from_the_logic_build():
