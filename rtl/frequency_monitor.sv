@@ -19,17 +19,20 @@ module frequency_monitor
   localparam int CYCLE_SPLIT = 2;
 
   logic [7:0] cycles, cycles_next;
-  logic [SUB_WIDTH-1:0] sub_count, sub_count_next, sub_total;
+  logic [SUB_WIDTH-1:0] sub_count, sub_count_next, sub_total, sub_summed;
   logic [MONITOR_SUBWINDOWS-2:0][SUB_WIDTH-1:0] history, history_next;
   logic [1:0] filled, filled_next;
   logic [MONITOR_WIDTH-1:0] count_next;
   logic valid_next, flag_next;
 
   // Sum the open sub-window with the three before it
+  // The sum is read only at a sub-window end, so the open count enters it only there and the adders
+  // hold still in between.
   assign window_end = cycles == 8'(MONITOR_SUBWINDOW - 1);
   assign sub_total = sub_count + SUB_WIDTH'(count_step);
+  assign sub_summed = window_end ? sub_total : '0;
   always_comb begin
-    total = MONITOR_WIDTH'(sub_total);
+    total = MONITOR_WIDTH'(sub_summed);
     for (int index = 0; index < MONITOR_SUBWINDOWS - 1; index++)
       total += MONITOR_WIDTH'(history[index]);
   end

@@ -121,6 +121,9 @@ module sequencer
 
   // Events
   logic automatic_gears, searching, running, pull;
+  logic integrator_used;
+  logic [LEVEL_WIDTH-1:0] integrator_seen;
+  logic [3:0] count_counted, count_locked;
   logic [9:0] search_last;
   logic [13:0] count_total, search_target;
   logic search_fast;
@@ -143,6 +146,17 @@ module sequencer
   logic [3:0] retune_moves, retune_moves_next;
   logic [LEVEL_WIDTH-1:0] retune_value;
 
+  // Pass the integrator on only where the sequencer reads it
+  // It moves every cycle in tracking, and its adders and compares here would switch with it. Every
+  // read lies in the middle gear's last cycle, a saturated fine code, the plan's load or a retune's
+  // count.
+  assign integrator_used = middle_done || saturated || plan == PLAN_LOAD || retune == RETUNE_MEASURE;
+  assign integrator_seen = integrator_used ? integrator : '0;
+
+  // Pass the div8 count on only to the counts that run
+  assign count_counted = searching || retune == RETUNE_MEASURE ? count_step : '0;
+  assign count_locked = pull ? count_step : '0;
+
   // Decode common conditions
   assign automatic_gears = gear_override == 2'd0;
   assign searching = state == STATE_COARSE || state == STATE_INTER;
@@ -156,7 +170,7 @@ module sequencer
                                              : 10'(SEARCH_SETTLE_CYCLES + INTER_WINDOW - 1);
   assign search_target = state == STATE_COARSE ? 14'(COUNTS_PER_CYCLE * COARSE_WINDOW)
                                                : 14'(COUNTS_PER_CYCLE * INTER_WINDOW);
-  assign count_total = count_sum + 14'(count_step);
+  assign count_total = count_sum + 14'(count_counted);
   assign window_end = searching && !restart && cycles == search_last;
   assign search_fast = count_total >= search_target;
   assign inter_bit = search_bit[1:0];
@@ -177,7 +191,7 @@ module sequencer
   // but it is at least three counts off 512 over them, and a locked loop at
   // most one. The two windows' sum so far is kept in a register, so the check
   // adds only this cycle's count.
-  assign lock_count_total = pair_count + 12'(count_step);
+  assign lock_count_total = pair_count + 12'(count_locked);
   assign lock_detected = lock_window_end && balanced && int'(good_windows) == LOCK_WINDOWS - 1
                          && lock_count_total >= 12'(2 * COUNTS_PER_CYCLE * LOCK_WINDOW - LOCK_COUNT_LIMIT)
                          && lock_count_total <= 12'(2 * COUNTS_PER_CYCLE * LOCK_WINDOW + LOCK_COUNT_LIMIT);
@@ -228,7 +242,7 @@ module sequencer
   // inter steps, or is uneven across a carry, still lands inside the fine range.
   assign plan_ratio = PLAN_WIDTH'(ratio);
   assign plan_coarse = PLAN_WIDTH'(coarse_ratio);
-  assign plan_integrator = PLAN_WIDTH'(integrator);
+  assign plan_integrator = PLAN_WIDTH'(integrator_seen);
   assign plan_half = PLAN_WIDTH'(ratio >> 1);
   assign plan_short = plan_up ? plan_level < PLAN_MIDDLE - plan_half : plan_level > PLAN_MIDDLE + plan_half;
   assign plan_room = plan_up ? plan_inter != 3'd0 : plan_inter != 3'd7;
@@ -284,9 +298,9 @@ module sequencer
   // nominal ratio is kept instead.
   always_comb begin
     if (ratio_up)
-      measured_ratio = integrator < ratio_origin ? ratio_origin - integrator : RATIO_FIRST;
+      measured_ratio = integrator_seen < ratio_origin ? ratio_origin - integrator_seen : RATIO_FIRST;
     else
-      measured_ratio = integrator > ratio_origin ? integrator - ratio_origin : RATIO_FIRST;
+      measured_ratio = integrator_seen > ratio_origin ? integrator_seen - ratio_origin : RATIO_FIRST;
   end
 
   // Select gear
@@ -647,11 +661,11 @@ module sequencer
           loss_armed_next = 1'b0;
         end else if (middle_done && automatic_gears && ratio_state == RATIO_NONE) begin
           ratio_state_next = RATIO_MEASURING;
-          ratio_origin_next = integrator;
-          ratio_up_next = inter == 3'd0 || (inter != 3'd7 && integrator >= FINE_START);
+          ratio_origin_next = integrator_seen;
+          ratio_up_next = inter == 3'd0 || (inter != 3'd7 && integrator_seen >= FINE_START);
           inter_next = ratio_up_next ? inter + 3'd1 : inter - 3'd1;
           filter_load = 1'b1;
-          filter_value = move(integrator, RATIO_FIRST, ratio_up_next);
+          filter_value = move(integrator_seen, RATIO_FIRST, ratio_up_next);
           phase_next = PHASE_PULL;
           gear_cycles_next = '0;
           ups_next = '0;
@@ -683,7 +697,7 @@ module sequencer
         end else if (handoff) begin
           inter_next = high ? inter + 3'd1 : inter - 3'd1;
           filter_load = 1'b1;
-          filter_value = move(integrator, ratio, high);
+          filter_value = move(integrator_seen, ratio, high);
 
           // Move the coarse measurement's reference with the integrator
           // A coarse step far from the nominal one runs the fine code to an end while it is
@@ -784,8 +798,8 @@ module sequencer
 
   // Count div8 in each lock window
   assign lock_window_start = gear_cycles_next[5:0] == 6'd0;
-  assign lock_count_next = lock_window_start ? 10'd0 : pull ? lock_count + 10'(count_step) : lock_count;
-  assign last_lock_count_next = lock_window_end ? lock_count + 10'(count_step) : last_lock_count;
+  assign lock_count_next = lock_window_start ? 10'd0 : lock_count + 10'(count_locked);
+  assign last_lock_count_next = lock_window_end ? lock_count + 10'(count_locked) : last_lock_count;
   assign pair_count_next = 12'(last_lock_count_next) + 12'(lock_count_next);
 
   // Register the status outputs
