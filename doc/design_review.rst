@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it by reading and arithmetic: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Only faults shown by a failing case were kept. Rows R1 to R11 were fixed in the plan before any circuit was drawn, and no requirement was eased. Cases S1 to S4 came from a second reading of the plan and the specification. Rows V1 to V6 came from a review of the first transistor loop, which read the cells, the benches and the loop bench and ran short single-block decks at tt, ss and ff. Row V7 was found by the model at the fast corner. Row W8 came from a clean-clone CI run on a machine whose cores other runs shared. Rows W1 to W7 and W9 came from a review of the built design, and rows X1 to X5 from a review of the supply plan. Rows Y1 to Y5 and Y10 came from a review of the built design after the five corners, and rows Z2 to Z4 from a review of the plan beyond the specification. Where a fix or its test belongs to a part that is not built yet, the row says so and names its entry in ``signoff/pending``.
+Before design work the plan was checked against the requirements by working concrete cases through it by reading and arithmetic: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Only faults shown by a failing case were kept. Rows R1 to R11 were fixed in the plan before any circuit was drawn, and no requirement was eased. Cases S1 to S4 came from a second reading of the plan and the specification. Rows V1 to V6 came from a review of the first transistor loop, which read the cells, the benches and the loop bench and ran short single-block decks at tt, ss and ff. Row V7 was found by the model at the fast corner. Row W8 came from a clean-clone CI run on a machine whose cores other runs shared. Rows W1 to W7 and W9 came from a review of the built design, and rows X1 to X5 from a review of the supply plan. Rows Y1 to Y8 and Y10 came from a review of the built design after the five corners, and rows Z1 to Z4 from a review of the plan beyond the specification. Row Z5 belongs to the duty-cycle monitor, which is not built yet, and stands in ``signoff/pending``. Where a fix or its test belongs to a part that is not built yet, the row says so and names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -217,11 +217,31 @@ Before design work the plan was checked against the requirements by working conc
      - The crossings ran the divider at a fixed 5 GHz, above the DCO's top, and no row judged the ratio at the range's ends.
      - Rows ``divide_ratio_lowest`` and ``divide_ratio_highest`` judge the ratio that the ``dco`` bench prints at both ends. ``make crossings`` runs the divider at the corner's range top plus 5%.
      - ``dco`` bench at five corners; the divider bench at ss_cold counted 32 at 4.606 GHz, the range top of 4.386 GHz plus 5% (``benches/crossings.sh``).
+   * - Y6
+     - high
+     - The logic took as much power as the DCO core, buffers and divider together: a clock tree of sg13g2_buf_16, every flip-flop clocked on every edge (the three gears' step registers refilled each cycle from the gain registers), and a second 1024-cycle div8 count in the sequencer beside the monitor's.
+     - The clock tree is built of sg13g2_buf_2 and sg13g2_buf_4 without the clock gates' insertion delay. Every register that loads less than once a cycle sits behind an sg13g2_lgcp_1 gate, enabled by a change compare or by a short decode. Only the selected gear's steps are held. The sequencer's frequency check reads the monitor's sum, and its adders see the integrator and the div8 count only where it reads them. The power figure is the flow bench's own gate-level replay of a locked run at the typical Liberty corner.
+     - ``flow`` bench, row ``logic_power`` (@POWER@); ``logic`` bench, every case unchanged from the logic before gating.
+   * - Y7
+     - medium
+     - The constraints timed div8 at 2.0 ns, while the coarse search runs the DCO to 4.450 GHz (div8 at 1.80 ns).
+     - div8 and its Gray bound are constrained at 1.75 ns.
+     - ``flow`` bench, rows ``flow_setup_slack`` and ``flow_hold_slack`` (@SLACK@).
+   * - Y8
+     - low
+     - lock and cal_fail were decoded after the state register, so they could glitch, and the unused state codes held the loop with neither raised.
+     - lock and cal_fail come from flip-flops loaded with the next state's decode, so they change on the same edge as before. An unused code of the state, gear phase, plan or retune register restarts the search. The fine thermometer stays decoded from the modulator's 5-bit register, because 31 flip-flops clocked every edge would cost about a fifth of the logic's budget, while a decode glitch of all 31 fine cells for 1 ns moves the DCO's phase by about 5 fs (31 x 0.7 MHz x 1 ns / 4 GHz).
+     - Reset test, which puts each of five unused codes on its register and checks that the search restarts within three edges; ``logic`` bench case "unused register codes restart the search".
    * - Y10
      - low
      - The README labelled the centre code's tank impedance as the (0, 0, 0) figure.
      - The README prints the (0, 0, 0) figure under its label.
      - README, "Block figures".
+   * - Z1
+     - high
+     - A flip-flop clocked every reference edge costs about 11.6 uW at the typical corner with its share of the tree and logic, so the 1.5 mW budget holds about 125 of them in tracking, and a div8 flip-flop counts four.
+     - In tracking only the integrator's three moving bits, the modulator's residue and code, the bang-bang and slip counts' low bits, the monitor's low count bits and the div8 crossing are clocked every edge, @FLOPS@ flip-flops in all, with the 3-bit Gray word and its synchroniser on div8. The split by group is printed.
+     - ``flow`` bench: ``power_clock_mw``, ``power_sequential_mw`` and ``power_combinational_mw`` (@SPLIT@).
    * - Z2
      - high
      - A limiting output costs gate drive as well as its tail, and the analog budget did not close at one pair width.

@@ -46,11 +46,9 @@ export CTS_BUF_DISTANCE = 100
 # CTS takes the largest listed buffer for the root and the sinks. On the RTL of ff23a79 a list up to
 # sg13g2_buf_8 gave a 3.19 mW tree at typical and this one 1.96 mW, both with every slack met.
 export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
-# Skip the clock gates' insertion delay, which CTS balances with chains of delay buffers on the
-# root (14 sg13g2_buf_4 on ref_clk and 2 on div8, 0.18 mW at typical), and let repair close hold.
-# CTS_ARGS replaces the flow's argument list, so it repeats the settings above.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
-  -sink_clustering_size $(CTS_CLUSTER_SIZE) -buf_list {$(CTS_BUF_LIST)} -no_insertion_delay
+# The clock gates' insertion delay stays balanced. Without it (-no_insertion_delay) the tree lost
+# its 14 delay buffers on ref_clk and 2 on div8 and the typical power fell to 2.16 mW, but setup
+# from the gated state register into the modulator's code missed by 0.50 ns at the slow corner.
 
 # Clock gates
 # The platform's DONT_USE_CELLS holds sg13g2_lgcp_1 and sg13g2_slgcp_1, which keeps synthesis and the

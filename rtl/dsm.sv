@@ -15,6 +15,8 @@ module dsm
   localparam logic [LEVEL_WIDTH-1:0] LEVEL_MAX = (31 << FRACTION) - 1;
 
   logic [FRACTION-1:0] residue;
+  logic [FRACTION-1:TRACKING_BIT] residue_dither;
+  logic [TRACKING_BIT-1:0] residue_fraction_value;
   logic [LEVEL_WIDTH-1:0] up_sum, down_sum, held_sum, sum;
 
   // Add the residue to each level
@@ -29,12 +31,15 @@ module dsm
   assign sum = hold ? held_sum : bb_up ? up_sum : down_sum;
 
   // Clock every edge only the bits that the tracking gear's levels reach
+  // The parts are variables of their own, since Icarus leaves a variable unknown where a process
+  // and a port drive different bits of it.
+  assign residue = {residue_dither, residue_fraction_value};
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      residue[FRACTION-1:TRACKING_BIT] <= '0;
+      residue_dither <= '0;
       code                              <= 5'd16;
     end else begin
-      residue[FRACTION-1:TRACKING_BIT] <= sum[FRACTION-1:TRACKING_BIT];
+      residue_dither <= sum[FRACTION-1:TRACKING_BIT];
       code                              <= sum[LEVEL_WIDTH-1:FRACTION];
     end
   end
@@ -45,7 +50,7 @@ module dsm
     .clk   (clk),
     .rst_n (rst_n),
     .next  (sum[TRACKING_BIT-1:0]),
-    .value (residue[TRACKING_BIT-1:0])
+    .value (residue_fraction_value)
   );
 
 endmodule

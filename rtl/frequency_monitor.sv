@@ -22,6 +22,10 @@ module frequency_monitor
   logic [SUB_WIDTH-1:0] sub_count, sub_count_next, sub_total, sub_summed;
   logic [MONITOR_SUBWINDOWS-2:0][SUB_WIDTH-1:0] history, history_next;
   logic [1:0] filled, filled_next;
+  logic [CYCLE_SPLIT-1:0] cycles_low;
+  logic [7:CYCLE_SPLIT] cycles_high;
+  logic [SUB_SPLIT-1:0] sub_count_low;
+  logic [SUB_WIDTH-1:SUB_SPLIT] sub_count_high;
   logic [MONITOR_WIDTH-1:0] count_next;
   logic valid_next, flag_next;
 
@@ -61,13 +65,17 @@ module frequency_monitor
   end
 
   // Clock the low bits of both counts every edge
+  // Each count is two variables, since Icarus leaves a variable unknown where a process and a port
+  // drive different bits of it.
+  assign cycles = {cycles_high, cycles_low};
+  assign sub_count = {sub_count_high, sub_count_low};
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cycles[CYCLE_SPLIT-1:0]  <= '0;
-      sub_count[SUB_SPLIT-1:0] <= '0;
+      cycles_low    <= '0;
+      sub_count_low <= '0;
     end else begin
-      cycles[CYCLE_SPLIT-1:0]  <= cycles_next[CYCLE_SPLIT-1:0];
-      sub_count[SUB_SPLIT-1:0] <= sub_count_next[SUB_SPLIT-1:0];
+      cycles_low    <= cycles_next[CYCLE_SPLIT-1:0];
+      sub_count_low <= sub_count_next[SUB_SPLIT-1:0];
     end
   end
 
@@ -78,7 +86,7 @@ module frequency_monitor
     .clk   (clk),
     .rst_n (rst_n),
     .next  (cycles_next[7:CYCLE_SPLIT]),
-    .value (cycles[7:CYCLE_SPLIT])
+    .value (cycles_high)
   );
 
   gated_register #(
@@ -87,7 +95,7 @@ module frequency_monitor
     .clk   (clk),
     .rst_n (rst_n),
     .next  (sub_count_next[SUB_WIDTH-1:SUB_SPLIT]),
-    .value (sub_count[SUB_WIDTH-1:SUB_SPLIT])
+    .value (sub_count_high)
   );
 
   gated_register #(

@@ -42,6 +42,9 @@ module pi_filter
   endfunction
 
   logic [LEVEL_WIDTH-1:0] integrator_next;
+  logic [TRACKING_BIT-1:0] integrator_fraction_value;
+  logic [WALK_TOP:TRACKING_BIT] integrator_walk;
+  logic [LEVEL_WIDTH-1:WALK_TOP+1] integrator_upper_value;
   gain_t gain;
   steps_t steps;
   logic [FRACTION:0] ki;
@@ -104,12 +107,15 @@ module pi_filter
   assign integrator_next = hold ? held_value : bb_up ? up_integrator : down_integrator;
 
   // Clock every edge only the bits that the tracking gear moves
+  // The parts are variables of their own, since Icarus leaves a variable unknown where a process
+  // and a port drive different bits of it.
+  assign integrator = {integrator_upper_value, integrator_walk, integrator_fraction_value};
   // The bits from three above the tracking gear's step move only on a carry.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
-      integrator[WALK_TOP:TRACKING_BIT] <= INTEGRATOR_RESET[WALK_TOP:TRACKING_BIT];
+      integrator_walk <= INTEGRATOR_RESET[WALK_TOP:TRACKING_BIT];
     else
-      integrator[WALK_TOP:TRACKING_BIT] <= integrator_next[WALK_TOP:TRACKING_BIT];
+      integrator_walk <= integrator_next[WALK_TOP:TRACKING_BIT];
   end
 
   gated_register #(
@@ -119,7 +125,7 @@ module pi_filter
     .clk   (clk),
     .rst_n (rst_n),
     .next  (integrator_next[TRACKING_BIT-1:0]),
-    .value (integrator[TRACKING_BIT-1:0])
+    .value (integrator_fraction_value)
   );
 
   gated_register #(
@@ -129,7 +135,7 @@ module pi_filter
     .clk   (clk),
     .rst_n (rst_n),
     .next  (integrator_next[LEVEL_WIDTH-1:WALK_TOP+1]),
-    .value (integrator[LEVEL_WIDTH-1:WALK_TOP+1])
+    .value (integrator_upper_value)
   );
 
 endmodule

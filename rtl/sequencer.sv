@@ -82,6 +82,9 @@ module sequencer
   logic [13:0] count_sum, count_sum_next;
   logic [10:0] gear_cycles, gear_cycles_next;
   logic [8:0] ups, ups_next;
+  logic [1:0] ups_low, gear_cycles_low;
+  logic [6:0] ups_high;
+  logic [8:0] gear_cycles_high;
   logic [1:0] good_windows, good_windows_next;
   logic [9:0] lock_count, lock_count_next, last_lock_count, last_lock_count_next;
   logic loss_armed, loss_armed_next;
@@ -813,15 +816,19 @@ module sequencer
                                            : frequency_wide;
 
   // Clock every edge what moves every edge in tracking
+  // Each split register is two variables, since Icarus leaves a variable unknown where a process
+  // and a port drive different bits of it.
+  assign ups = {ups_high, ups_low};
+  assign gear_cycles = {gear_cycles_high, gear_cycles_low};
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      ups[1:0]         <= '0;
-      gear_cycles[1:0] <= '0;
+      ups_low          <= '0;
+      gear_cycles_low  <= '0;
       slip             <= '0;
       bb_up_last       <= 1'b0;
     end else begin
-      ups[1:0]         <= ups_next[1:0];
-      gear_cycles[1:0] <= gear_cycles_next[1:0];
+      ups_low          <= ups_next[1:0];
+      gear_cycles_low  <= gear_cycles_next[1:0];
       slip             <= slip_next;
       bb_up_last       <= bb_up;
     end
@@ -834,7 +841,7 @@ module sequencer
     .clk   (clk),
     .rst_n (rst_n),
     .next  (ups_next[8:2]),
-    .value (ups[8:2])
+    .value (ups_high)
   );
 
   gated_register #(
@@ -882,7 +889,7 @@ module sequencer
     .clk   (clk),
     .rst_n (rst_n),
     .next  (gear_cycles_next[10:2]),
-    .value (gear_cycles[10:2])
+    .value (gear_cycles_high)
   );
 
   gated_register #(

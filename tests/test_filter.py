@@ -364,9 +364,9 @@ def test_reset_test_finds_unreset_register(tmp_path):
     shutil.copytree(ROOT / "rtl", rtl_copy)
     source = rtl_copy / "sequencer.sv"
     text = source.read_text()
-    line = "      inter            <= 3'(START_INTER);\n"
+    line = "5'(START_COARSE), 3'(START_INTER), 3'd4,"
     assert text.count(line) == 1
-    source.write_text(text.replace(line, ""))
+    source.write_text(text.replace(line, "5'(START_COARSE), 3'bxxx, 3'd4,"))
     report("reset test with inter left out of reset")
     assert reset_test(rtl_copy, tmp_path / "build") >= 3
 

@@ -9,6 +9,9 @@ Every count and limit below is a localparam in rtl/fuslo_pkg.sv, and the model r
 | file | module | content |
 |---|---|---|
 | rtl/fuslo_pkg.sv | fuslo_pkg | counts and limits, fixed-point widths, state and gear codes, gain shifts, register addresses |
+| rtl/clock_gate.sv | clock_gate | the kit's latch clock gate sg13g2_lgcp_1 in synthesis, its latch and AND in simulation |
+| rtl/gated_register.sv | gated_register | register whose clock runs only on an edge that changes it |
+| rtl/enabled_register.sv | enabled_register | register whose clock runs only where a decode enables it |
 | rtl/div8_counter.sv | div8_counter | Gray counter on div8, its reset synchroniser, crossing into ref_clk, counts a cycle |
 | rtl/frequency_monitor.sv | frequency_monitor | sliding 1024-cycle sum of the div8 counts and the monitor flag |
 | rtl/registers.sv | registers | register block on the parallel bus |
@@ -32,8 +35,8 @@ Every count and limit below is a localparam in rtl/fuslo_pkg.sv, and the model r
 | coarse, inter | out | 5, 3 | binary bank codes |
 | fine_th | out | 31 | fine thermometer code, bit i drives fine cell i |
 | div_rst | out | 1 | divider reset, active high |
-| lock | out | 1 | high in the track state |
-| cal_fail | out | 1 | high in the cal_fail state |
+| lock | out | 1 | high in the track state, from a flip-flop |
+| cal_fail | out | 1 | high in the cal_fail state, from a flip-flop |
 | fine_integer | out | 5 | integer part of the integrator, a probe |
 
 ## Registers
@@ -79,11 +82,11 @@ In track, loss of lock is declared on any of these:
 |---|---|---|
 | one-sided count | up and down counts of a 256-cycle window differ by more than 128 | retune, or relock at the present codes before the inter ratio is measured |
 | div8 slip | the div8 counts less 4 a cycle, summed from the start of the tracking gear, reach 3 either way | retune |
-| frequency | a 1024-cycle count of div8 differs from 4096 by 3 or more | retune, or search before the inter ratio is measured |
+| frequency | the frequency monitor's 1024-cycle sum of div8 differs from 4096 by 3 or more | retune, or search before the inter ratio is measured |
 | monitor flag | the frequency monitor's flag, once its four sub-windows all lie in track | search |
 | hand-off failed | the acquisition gear of a hand-off times out | relock at the present codes |
 
-The one-sided count ignores the first 256-cycle window after the tracking gear starts, which masks one window after each gear change and hand-off. The frequency windows run back to back from the entry to track, so the first check comes after one full window. A loop locked 0.4% off frequency (16 counts) is caught there, although its bang-bang counts look balanced.
+The one-sided count ignores the first 256-cycle window after the tracking gear starts, which masks one window after each gear change and hand-off. The frequency check uses the monitor's sliding sum, judged at each sub-window end once all four sub-windows lie in track, so the first check comes between 1024 and 1280 cycles after the entry to track and the next ones every 256 cycles. A loop locked 0.4% off frequency (16 counts) is caught there, although its bang-bang counts look balanced.
 
 A relock returns to the acquisition gear at the present codes, with the integrator kept, after a divider reset. It searches only if that acquire times out.
 
@@ -135,7 +138,7 @@ The frequency monitor counts div8 in 256-cycle sub-windows from the release of r
 
 An error that starts just after a sub-window end is first summed whole four sub-windows later, so the flag rises at most 1024 + 256 cycles and four cycles of crossing and registers (10.27 us) after the error starts. A larger error flags sooner, since fewer whole sub-windows carry it past the limit.
 
-In track the flag is a cause of loss of lock once the sum that raised it lies wholly in track, which is from the fifth sub-window end after entering track. The 3-count frequency check above usually declares such an error first, so the flag acts there as a second check.
+In track the flag is a cause of loss of lock once the sum that raised it lies wholly in track, which is from the fifth sub-window end after entering track. The sequencer's 3-count frequency check reads the same sum at the same sub-window ends and usually declares such an error first, so the flag acts there as a second check. The monitor's count is the only 1024-cycle div8 count in track.
 
 The count changes only at a sub-window end, every 2.048 us. To read a consistent count, read the high byte, the low byte and the high byte again, and repeat if the two high bytes differ.
 
