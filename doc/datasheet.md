@@ -31,7 +31,7 @@ ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
 | rst_n | in | reset, active low, asserted asynchronously and released through two flip-flops in each clock domain |
 | addr[3:0], wdata[7:0], wr | in | register bus, written on the rising edge of the internal ref_clk with wr high |
 | rdata[7:0] | out | register read-back, combinational from addr |
-| lock | out | high while the loop tracks |
+| lock | out | high while the loop tracks, from a flip-flop |
 | cal_fail | out | high when calibration could not succeed |
 | vdd | supply | 1.2 V plus or minus 5% |
 | vss | supply | ground |
@@ -100,7 +100,7 @@ A register is written on the rising ref_clk edge with wr high and takes effect f
 | 14 | monitor count low | [7:0] of the last 1024-cycle div8 count | 0 | read |
 | 15 | monitor count high | [5:0] count bits [13:8] | 0 | read |
 
-The gains are right shifts of one fine LSB. Kp is the sum of two shifted terms, and a shift of 15 drops a term. A gain write acts on the filter one edge after it is written. The states read in status[2:0] are 0 start-up, 1 coarse search, 2 intermediate search, 3 acquire, 4 track and 5 cal_fail.
+The gains are right shifts of one fine LSB. Kp is the sum of two shifted terms, and a shift of 15 drops a term. A gain write acts on the filter one edge after it is written. The states read in status[2:0] are 0 start-up, 1 coarse search, 2 intermediate search, 3 acquire, 4 track and 5 cal_fail. Codes 6 and 7 are never held: an upset to either restarts the search.
 
 ### Frequency monitor
 

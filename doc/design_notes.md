@@ -340,6 +340,20 @@ The bus budgets were set at 40% of the period on each side of the combinational 
 
 **A bound read from the package let the planted fault pass.** The 0.43% offset case took its loss-of-lock bound from the logic's own frequency limit, so with the planted monitor-limit fault (a limit of 20 counts in place of 3) the bound grew with the bug and the case passed at 8.9 and 9.3 us. The fault was still caught, by the 30 mV supply-step case's monitor flag (logic bench on the patched logic). The bound is now stated in the bench, 349 cycles, twice the time in which a 0.43% error slips the div8 count by 3.
 
+**Logic power.** The first flow estimate put the logic at 5.87 to 12.94 mW, as much as the analog blocks, because every flip-flop ran on every edge from a tree of sg13g2_buf_16 and the flow's activity came from one port. The flow bench now replays a locked run of the logic around the model on the routed netlist with its SDF, and OpenSTA reads the replay's VCD (all pins annotated). Each row below is one `flow` bench run on the change and those above it, typical Liberty corner, with the slow and fast figures beside it (estimates of the routed logic).
+
+| change | typical, mW | slow / fast, mW | clock tree / flip-flops / gates at typical, mW | setup / hold slack, ns | run |
+|---|---|---|---|---|---|
+| tree of sg13g2_buf_2 and sg13g2_buf_4, no gating (661 flip-flops on every edge) | 8.03 | 6.50 / 9.84 | 1.96 / 5.14 / 0.92 | +0.369 / +0.088 | RTL of ff23a79 |
+| clock gates on every register that loads less than once a cycle, the selected gear's steps only, the monitor's sum shared, lock and cal_fail registered | 2.50 | 2.01 / 3.08 | 0.73 / 0.89 / 0.88 | +0.108 / +0.106 | d0a50b3 |
+| integrator and div8 count passed to the sequencer's adders only where read, monitor sum formed at sub-window ends, 3-bit Gray word, tree without the gates' insertion delay | 2.16 | 1.74 / 2.65 | 0.55 / 0.88 / 0.73 | -0.500 / +0.099 | dc38ef3 |
+
+The last row missed setup by 0.50 ns from the gated state register into the modulator's code, because the gated groups' clocks arrived late without the insertion delay, so the delay buffers are back and logic_power stays open with three attempts. In tracking 54 flip-flops and the 20 clock gates still run on every edge (dc38ef3, from the replay's clock pin activity). The div8 domain is the largest single part: its three Gray bits, the two synchroniser flip-flops and its tree take about 0.41 mW at 500 MHz. The next steps are a Gray counter reset straight from rst_n without the div8 synchroniser, since any 3-bit word is a valid start, and fewer gates between the integrator and the modulator.
+
+**Gated registers read as unknown in Icarus.** With the low bits of a counter clocked every edge in a process and its high bits from a gated register's port, Icarus left the whole variable unknown, so the behavioural loop bench never locked while the Verilated logic bench passed. Each split register is now two variables joined by an assignment.
+
+**An early loss window after the gear shift.** Taking the tracking gear's loss windows from the monitor's free-running sub-windows judged a window that began as soon as one cycle after the shift. Two of 20 seeds of the gear-shift case then lost lock while the tracking gear still settled, and with the first window skipped as well, the locked-run case's one-sided window came 150 cycles later than before and fell after the bench's 5 us lock confirmation. The loss windows stay on the gear's own count, whose low two bits run every edge and the rest behind a gate.
+
 ## Loop model
 
 **Impulse-sensitivity run ended short of its last window.** The deck printed its stop time to five digits, so at some frequencies ngspice stopped a fraction of a femtosecond before the end of the window that checks the tank after the kicks. The model bench then stopped at tt under the fixed-MIM fault (centre 3.735 GHz) in the clean-clone CI run, and the fault was not counted as caught. The deck now runs one period past that window.

@@ -173,6 +173,26 @@ The div8 count crosses into ref_clk through two flip-flops on the Gray word, and
 | lock detected | 128 cycles at the earliest after the acquisition gear starts (192 after a divider reset) |
 | ratios measured, lock asserted | 1220 cycles at the earliest after acquire is entered from the search (192 + 256 for the first lock, 128 + 256 after the inter step, the plan, 128 + 256 after the coarse step), 1156 in preset mode, and 7 cycles more than 832 (768 in preset mode) where no coarse step fits |
 
+## Power
+
+Every register that loads less than once a reference cycle sits behind its own clock gate, the kit's latch gate sg13g2_lgcp_1 (`clock_gate`). A `gated_register` runs its clock only on an edge where its next value differs from its value, and an `enabled_register` only where a short decode of other registers allows it, which is used where a compare after the sequencer's event chain missed setup into the gate (the ratios, the plan and retune levels, the saturation count). Both also run their clock in reset, so a reset held from power-up still sets them in simulation. The sequencer's adders see the integrator and the div8 count only in the cycles where it reads them, and the monitor forms its 1024-cycle sum only at a sub-window end.
+
+In tracking these flip-flops run on every edge:
+
+| group | flip-flops |
+|---|---|
+| integrator, the three bits of the tracking step and the two above it | 3 |
+| modulator residue above the tracking step, and the code | 16 |
+| bang-bang count and gear count, low two bits each | 4 |
+| div8 slip count, and the last decision | 8 |
+| monitor's cycle and sub-window counts, low bits | 6 |
+| div8 crossing on ref_clk | 12 |
+| 3-bit Gray word and its reset synchroniser, on div8 | 5 |
+
+The bits of the integrator and residue below the tracking gear's step stay zero unless a gain register is written below it, and the count bits above the low ones load about one edge in four. The fine thermometer is decoded from the modulator's 5-bit code rather than registered: a glitch of all 31 cells for 1 ns moves the DCO's phase by about 5 fs, while 31 more flip-flops on every edge would take about a fifth of the budget.
+
+The stock flow keeps an instantiated sg13g2_lgcp_1. The platform lists it in DONT_USE_CELLS, which only stops synthesis and the resizer from choosing it. The instance passes the slang front end and every step under its own name, clock-tree synthesis takes it as a sink of the root and builds a tree on its output, and the resizer has no equivalent cell to swap it for. The tree is built of sg13g2_buf_2 and sg13g2_buf_4 (`CTS_BUF_LIST` in flow/config.mk). The flow bench's power figure and its history are in the README ("Power") and the design notes ("Logic power").
+
 ## Preset mode
 
 Preset mode is how transistor runs start near lock. Setting preset_mode loads the preset codes and enters acquire without a search and without a divider reset, on the edge after the write (or at once, if preset_mode is already set when the sequencer reaches startup). While hold is also set, coarse and inter follow their preset registers, the integrator is loaded with the fine preset on every edge, the proportional term is off and the sequence is frozen at the start of acquire. A written preset therefore reaches the codes on the edge after its write. A fractional fine preset dithers (16.5 alternates 16 and 17). Clearing hold starts the PI loop from the preset fine value in the gear that the override or the sequence selects, with the first bb_up decision taken on the edge after the write.
@@ -262,7 +282,7 @@ Note that Verilator starts every register at 0 and an input that starts low give
 | lock and ratio | alternating bb_up detects lock after two windows, steps inter after the middle gear, finds that no coarse step fits, and asserts lock 14 cycles after the second pass |
 | coarse step | from inter 1 and fine 20 the coarse step is planned down to coarse 11, inter 7 and fine 14, and lock is asserted after the third pass |
 | enable | clearing enable in the coarse search holds startup and its codes, and setting it again restarts the search 128 cycles later |
-| reset test | no unknown output after reset, at least three with inter left out of reset, and a build failure on a garbled source |
+| reset test | no unknown output after reset, at least three with inter's reset value unknown, each of five unused state, phase, plan and retune codes returns to start-up and the search, and a build failure on a garbled source |
 | search and lock | the loop bench locks from reset with the DCO centre at -8.6, -8.4, 0, 8.4, 8.6 and 150 MHz, within 1 MHz of 4.000 GHz and with a ratio of 6 to 8 LSB |
 | short range | the range 20 MHz short at either end asserts cal_fail without lock |
 | offset in track | a 17.2 MHz (0.43%) step in track is declared by the div8 count within 2304 cycles and starts a search |
