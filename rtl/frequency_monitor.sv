@@ -98,17 +98,13 @@ module frequency_monitor
     .value (sub_count_high)
   );
 
-  // Enable the judged sum at the sub-window end alone
-  // A change compare after the four-count adder missed setup into the clock gate by 0.51 ns at the
-  // slow corner, and nothing in the group loads at any other edge.
-  enabled_register #(
+  gated_register #(
     .WIDTH ($bits(history) + 2 + MONITOR_WIDTH + 2)
   ) judged (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .enable (window_end),
-    .next   ({history_next, filled_next, count_next, valid_next, flag_next}),
-    .value  ({history, filled, count, valid, flag})
+    .clk   (clk),
+    .rst_n (rst_n),
+    .next  ({history_next, filled_next, count_next, valid_next, flag_next}),
+    .value ({history, filled, count, valid, flag})
   );
 
 endmodule

@@ -949,24 +949,12 @@ module sequencer
   );
 
   gated_register #(
-    .WIDTH (12)
-  ) sustain_register (
+    .WIDTH (14)
+  ) status_register (
     .clk   (clk),
     .rst_n (rst_n),
-    .next  (sustain_cycles_next),
-    .value (sustain_cycles)
-  );
-
-  // Enable the frequency judgement at each sub-window end and one edge after it
-  // Its next value comes from the monitor's four-count sum, too late for a change compare.
-  enabled_register #(
-    .WIDTH (2)
-  ) frequency_register (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .enable (monitor_end || frequency_judge),
-    .next   ({frequency_end, frequency_wide_next}),
-    .value  ({frequency_judge, frequency_wide})
+    .next  ({sustain_cycles_next, frequency_end, frequency_wide_next}),
+    .value ({sustain_cycles, frequency_judge, frequency_wide})
   );
 
   assign div_rst = restart;
