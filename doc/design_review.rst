@@ -221,12 +221,12 @@ Before design work the plan was checked against the requirements by working conc
      - high
      - The logic took as much power as the DCO core, buffers and divider together: a clock tree of sg13g2_buf_16, every flip-flop clocked on every edge (the three gears' step registers refilled each cycle from the gain registers), and a second 1024-cycle div8 count in the sequencer beside the monitor's.
      - The clock tree is built of sg13g2_buf_2 and sg13g2_buf_4 without the clock gates' insertion delay. Every register that loads less than once a cycle sits behind an sg13g2_lgcp_1 gate, enabled by a change compare or by a short decode. Only the selected gear's steps are held. The sequencer's frequency check reads the monitor's sum, and its adders see the integrator and the div8 count only where it reads them. The power figure is the flow bench's own gate-level replay of a locked run at the typical Liberty corner.
-     - ``flow`` bench, row ``logic_power`` (2.50 mW against 1.5 on 13557fa, open in ``signoff/pending``); ``logic`` bench, every case unchanged from the logic before gating.
+     - ``flow`` bench, row ``logic_power`` (2.15 mW against 1.5 in the clean-clone CI rehearsal of fde6cbd, open in ``signoff/pending``); ``logic`` bench, every case unchanged from the logic before gating.
    * - Y7
      - medium
      - The constraints timed div8 at 2.0 ns, while the coarse search runs the DCO to 4.450 GHz (div8 at 1.80 ns).
      - div8 and its Gray bound are constrained at 1.75 ns.
-     - ``flow`` bench, rows ``flow_setup_slack`` and ``flow_hold_slack`` (setup +0.108 ns at the slow corner and hold +0.106 ns at the fast corner on 13557fa).
+     - ``flow`` bench, rows ``flow_setup_slack`` and ``flow_hold_slack`` (hold +0.090 ns at the fast corner and setup -0.510 ns at the slow corner in the clean-clone CI rehearsal of fde6cbd, on the monitor's judged-sum clock gate, open in ``signoff/pending``; div8 itself meets its 1.75 ns).
    * - Y8
      - low
      - lock and cal_fail were decoded after the state register, so they could glitch, and the unused state codes held the loop with neither raised.
@@ -240,8 +240,8 @@ Before design work the plan was checked against the requirements by working conc
    * - Z1
      - high
      - A flip-flop clocked every reference edge costs about 11.6 uW at the typical corner with its share of the tree and logic, so the 1.5 mW budget holds about 125 of them in tracking, and a div8 flip-flop counts four.
-     - In tracking only the integrator's three moving bits, the modulator's residue and code, the bang-bang and slip counts' low bits, the monitor's low count bits and the div8 crossing are clocked every edge, about 75 flip-flops in all, with the 3-bit Gray word and its synchroniser on div8. The split by group is printed.
-     - ``flow`` bench: ``power_clock_mw``, ``power_sequential_mw`` and ``power_combinational_mw`` (clock tree 0.73, flip-flops 0.89 and gates 0.88 mW at typical on 13557fa).
+     - In tracking only the integrator's three moving bits, the modulator's residue and code, the bang-bang and slip counts' low bits, the monitor's low count bits and the div8 crossing are clocked every edge, 54 flip-flops in all, with the 3-bit Gray word and its synchroniser on div8. The split by group is printed.
+     - ``flow`` bench: ``power_clock_mw``, ``power_sequential_mw`` and ``power_combinational_mw`` (clock tree 0.58, flip-flops 0.88 and gates 0.69 mW at typical in the clean-clone CI rehearsal of fde6cbd).
    * - Z2
      - high
      - A limiting output costs gate drive as well as its tail, and the analog budget did not close at one pair width.

@@ -54,12 +54,12 @@ The rows run at five corners: tt, ss (1.14 V, 125 C), ff (1.26 V, -40 C), and th
 | monitor_false_flags (flags over 200 us locked) | 0 | 0 | 0 | 0 | 0 | 0 | model | model with the logic |
 | logic_failures, logic_cases | 0 failures, 6 cases at least | 0 of 16 |  |  |  |  | logic | model |
 | logic_reset (unknown outputs) | 0 | 0 |  |  |  |  | logic | RTL in Icarus |
-| flow_setup_slack (ns, slow and fast Liberty, 5% derate) | 0 at least | +0.126 (slow) |  |  |  |  | flow | routed logic |
-| flow_hold_slack (ns) | 0 at least | +0.097 (fast) |  |  |  |  | flow | routed logic |
+| flow_setup_slack (ns, slow and fast Liberty, 5% derate) | 0 at least | -0.510 (slow) |  |  |  |  | flow | routed logic |
+| flow_hold_slack (ns) | 0 at least | +0.090 (fast) |  |  |  |  | flow | routed logic |
 | flow_violations | 0 | 0 |  |  |  |  | flow | routed logic |
-| logic_power (mW) | 1.5 at most | 12.94 (missed, open) |  |  |  |  | flow | routed logic, flow estimate |
+| logic_power (mW, typical Liberty) | 1.5 at most | 2.15 (missed, open) |  |  |  |  | flow | routed logic, replay of a locked run, flow estimate |
 
-Every row of the specification holds at every corner where it runs, except two of the power budget, which stay open in `signoff/pending` with their figures: analog_power (10.31 mW against 10) and logic_power (12.94 mW against 1.5), the low-power logic's work. The stretch goal supply_pushing is still missed: with each coarse varactor coupled to the tank through a MIM and biased from vbias, the pushing fell from 617, 624, 599, 780 and 474 MHz/V to 429, 383, 498, 441 and 400 MHz/V at tt, ss, ff, ss_cold and ff_hot, and the supply jitter at ss_cold from 0.481 to 0.226 ps; the pair carries what is left (design notes, "What is left of the pushing"). The limiting driver, fed from the tank nodes and centred by its offset loop, keeps every mismatch sample inside the link's 48.75 to 51.25% (48.76 to 51.15% at ss, the widest). The bandwidth row is the -3 dB point of the time-domain loop's measured jitter transfer, with the supply noise in the loop. The ten-cycle model follows a 40 ps step within 10.2% of the step. After calibration the loop follows drifts of temperature and supply across several coarse codes by hand-offs between the banks, and a 30 mV supply step by a retune from a div8 count, with no search (logic bench).
+Every row of the specification holds at every corner where it runs, except the logic's setup slack (-0.510 ns at the slow corner, on the clock gate of the frequency monitor's judged sum) and two of the power budget, which stay open in `signoff/pending` with their figures: analog_power (10.31 mW against 10) and logic_power (2.15 mW against 1.5 at the typical Liberty corner, down from 8.03 mW before clock gating; design notes, "Logic power"). The stretch goal supply_pushing is still missed: with each coarse varactor coupled to the tank through a MIM and biased from vbias, the pushing fell from 617, 624, 599, 780 and 474 MHz/V to 429, 383, 498, 441 and 400 MHz/V at tt, ss, ff, ss_cold and ff_hot, and the supply jitter at ss_cold from 0.481 to 0.226 ps; the pair carries what is left (design notes, "What is left of the pushing"). The limiting driver, fed from the tank nodes and centred by its offset loop, keeps every mismatch sample inside the link's 48.75 to 51.25% (48.76 to 51.15% at ss, the widest). The bandwidth row is the -3 dB point of the time-domain loop's measured jitter transfer, with the supply noise in the loop. The ten-cycle model follows a 40 ps step within 10.2% of the step. After calibration the loop follows drifts of temperature and supply across several coarse codes by hand-offs between the banks, and a 30 mV supply step by a retune from a div8 count, with no search (logic bench).
 
 The whole transistor loop at tt runs on the extracted core with the logic through d_cosim. It starts from presets that a short open-loop run of the same deck chooses, with the divider aimed at the reference edge about 15 ps early of the detector's threshold, settles within about 22 cycles into a limit cycle of 7 to 8 cycles, and its last 32 of 62 cycles span 4.80 ps at 10.31 mW. The settling run and the ten-cycle run stand in for it at ss and ff.
 
@@ -86,7 +86,7 @@ Both install the Python packages of `requirements.txt` first and build the drawn
 | command | what it runs | time on one core |
 |---|---|---|
 | `make loop` | the locked transistor loop at typical, with its figures | 15 to 25 minutes |
-| `make flow` | the logic through the stock OpenROAD flow, slow and fast corners | 19 minutes of CPU, 15 on two cores |
+| `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners, with its power from a gate-level replay of a locked run | about 45 minutes of CPU, 14 on four cores |
 | `make bench-NAME CORNER=ss` | one bench of `signoff/fuslo.toml` at one corner through `signoff sim`, runs in `build/runs/` | |
 | `make signoff` | the whole sign-off, the drawn core first | |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, outside CI | 37 minutes of CPU, 20 on two cores |
@@ -109,9 +109,10 @@ At tt (1.20 V, 25 C), locked at 4.000 GHz:
 | reference buffer | 0.03 | `refbuf` bench |
 | detector | 0.03 | `bbpd` bench |
 | every analog block, locked | 11.22 | `loop` bench, extracted core, other blocks schematic |
-| logic | 12.94 (the higher of the slow and fast corners) | `flow` bench, OpenSTA estimate at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a locked loop's activity |
+| logic, typical Liberty corner | 2.15 (slow 1.74, fast 2.65) | `flow` bench, OpenSTA estimate from a gate-level replay of 4096 locked reference cycles: clock tree 0.58, flip-flops 0.88, gates 0.69 |
+| IP at tt, locked | 12.46 | every analog block from the `loop` bench and the logic at typical |
 
-The DCO core, buffer, driver and bias figures come from the `dco` and `driver` benches at tt in the clean-clone CI run of eb07a08, and the divider, reference buffer and detector figures from an earlier `signoff sim signoff/fuslo.toml divider refbuf bbpd --corner tt` (those blocks have not changed since); together they make 11.22 mW, and the loop bench measured 11.22 mW. The flow estimates the logic at its slow and fast Liberty corners only, with bb_up changing on half the reference edges and the bus still. That is far above the 1.5 mW of the logic_power row, which stays open, because its flip-flops and their clock tree run on every edge without clock gating (design notes, "Logic"). With the logic, the IP stays under the specification's 50 mW.
+The DCO core, buffer, driver and bias figures come from the `dco` and `driver` benches at tt in the clean-clone CI run of eb07a08, and the divider, reference buffer and detector figures from an earlier `signoff sim signoff/fuslo.toml divider refbuf bbpd --corner tt` (those blocks have not changed since); together they make 11.22 mW, and the loop bench measured 11.22 mW. The logic's figure is the clean-clone CI rehearsal of fde6cbd (flow bench). The flow bench runs the logic around the loop model from reset through lock, replays 4096 reference cycles of tracking on the routed netlist with its SDF in Icarus, and OpenSTA reads the replay's activity for every pin. The figure is over the 1.5 mW of the logic_power row, which stays open: with every register that loads less than once a cycle behind a clock gate, 54 flip-flops and 20 gates still run on every edge in tracking, and the div8 domain alone takes about 0.4 mW (design notes, "Logic power"). With the logic, the IP stays under the specification's 50 mW.
 
 ## Drawn core
 

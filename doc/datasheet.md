@@ -132,11 +132,11 @@ Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resist
 | power, every analog block, locked | | 10.31 | | mW | 50 at most (10 at most for the analog budget, open) | loop (tt) | extracted |
 | monitor flag time, worst of 6 errors at 32 phases | 9.86 | 9.86 | 9.86 | us | 20 at most | model | model |
 | monitor false flags over 200 us locked, at every corner | | 0 | | flags | 0 | model | model |
-| logic power, locked loop's activity, the higher of the slow and fast Liberty corners | | 12.94 | | mW | 1.5 at most (open) | flow | routed logic, OpenSTA estimate |
+| logic power at the typical Liberty corner, replay of a locked run | 1.74 (slow) | 2.15 | 2.65 (fast) | mW | 1.5 at most at typical (open) | flow | routed logic, OpenSTA estimate |
 | drawn core area | | 7244 | | um2 | | dco_core | layout |
-| logic, standard-cell area | | 128409 (9964 cells) | | um2 | | flow | routed logic |
-| logic setup slack at 8 ns, slow and fast Liberty, 5% derate | +0.126 (worst) | | | ns | 0 at least | flow | routed logic |
-| logic hold slack, same corners | +0.097 (worst) | | | ns | 0 at least | flow | routed logic |
+| logic, standard-cell area | | 123751 (10417 cells) | | um2 | | flow | routed logic |
+| logic setup slack at 8 ns on ref_clk and 1.75 ns on div8, slow and fast Liberty, 5% derate | -0.510 (worst) | | | ns | 0 at least | flow | routed logic |
+| logic hold slack, same corners | +0.090 (worst) | | | ns | 0 at least | flow | routed logic |
 
 The tuning range is the lowest and highest frequency that the coarse and intermediate banks reach. The fine step is the mean step of the fine bank at the codes that hold 4.000 GHz, and the DNL is the largest deviation of a step from that mean.
 

@@ -348,7 +348,7 @@ The bus budgets were set at 40% of the period on each side of the combinational 
 | clock gates on every register that loads less than once a cycle, the selected gear's steps only, the monitor's sum shared, lock and cal_fail registered | 2.50 | 2.01 / 3.08 | 0.73 / 0.89 / 0.88 | +0.108 / +0.106 | d0a50b3 |
 | integrator and div8 count passed to the sequencer's adders only where read, monitor sum formed at sub-window ends, 3-bit Gray word, tree without the gates' insertion delay | 2.16 | 1.74 / 2.65 | 0.55 / 0.88 / 0.73 | -0.500 / +0.099 | dc38ef3 |
 
-The last row missed setup by 0.50 ns from the gated state register into the modulator's code, because the gated groups' clocks arrived late without the insertion delay, so the delay buffers are back and logic_power stays open with three attempts. In tracking 54 flip-flops and the 20 clock gates still run on every edge (dc38ef3, from the replay's clock pin activity). The div8 domain is the largest single part: its three Gray bits, the two synchroniser flip-flops and its tree take about 0.41 mW at 500 MHz. The next steps are a Gray counter reset straight from rst_n without the div8 synchroniser, since any 3-bit word is a valid start, and fewer gates between the integrator and the modulator.
+The last row missed setup by 0.50 ns from the gated state register into the modulator's code, because the gated groups' clocks arrived late without the insertion delay, so the delay buffers are back. With them (fde6cbd, clean-clone CI rehearsal) the logic gave 2.15 mW at typical (1.74 slow, 2.65 fast), but setup still missed by 0.51 ns into the clock gate of the monitor's judged sum, whose change compare followed the four-count adder, and by 0.006 ns into the sequencer's frequency judgement. Enabling both groups from the sub-window end met setup (+0.070 ns, hold +0.122 ns, flow bench on 465d373), but the replay of that netlist disagreed with the RTL from the first coarse search decision (coarse 8 against 24 at edge 393, 8923 of 9316 edges), while the logic bench and the Icarus tests on its RTL were unchanged. The cause is not found yet, so the change is reverted, and flow_setup_slack (-0.510 ns) stands in signoff/pending beside logic_power, which stays open with three attempts. In tracking 54 flip-flops and the 20 clock gates still run on every edge (dc38ef3, from the replay's clock pin activity). The div8 domain is the largest single part: its three Gray bits, the two synchroniser flip-flops and its tree take about 0.41 mW at 500 MHz. The next steps are a Gray counter reset straight from rst_n without the div8 synchroniser, since any 3-bit word is a valid start, and fewer gates between the integrator and the modulator.
 
 **Gated registers read as unknown in Icarus.** With the low bits of a counter clocked every edge in a process and its high bits from a gated register's port, Icarus left the whole variable unknown, so the behavioural loop bench never locked while the Verilated logic bench passed. Each split register is now two variables joined by an assignment.
 
