@@ -12,7 +12,9 @@ module enabled_register #(
 
   logic gated_clk;
 
-  // Run the clock in reset too, as the change-gated register does
+  // Run the clock in reset too
+  // A reset that is low from power-up then still sets the value in simulation, where the reset acts
+  // only on its falling edge.
   clock_gate gate (
     .clk       (clk),
     .enable    (enable || !rst_n),

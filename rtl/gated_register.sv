@@ -9,22 +9,16 @@ module gated_register #(
   output logic [WIDTH-1:0] value
 );
 
-  logic gated_clk;
-
-  // Gate the clock on edges that would load the same value
-  // The clock also runs in reset, so that a reset that is low from power-up still sets the value
-  // in simulation, where the reset acts only on its falling edge.
-  clock_gate gate (
-    .clk       (clk),
-    .enable    (next != value || !rst_n),
-    .gated_clk (gated_clk)
+  // Enable the clock on edges that would load a new value
+  enabled_register #(
+    .WIDTH (WIDTH),
+    .RESET (RESET)
+  ) register (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .enable (next != value),
+    .next   (next),
+    .value  (value)
   );
-
-  always_ff @(posedge gated_clk or negedge rst_n) begin
-    if (!rst_n)
-      value <= RESET;
-    else
-      value <= next;
-  end
 
 endmodule

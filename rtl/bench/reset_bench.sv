@@ -90,11 +90,11 @@ module reset_bench;
     for (int trial = 0; trial < 5; trial++) begin
       @(negedge ref_clk);
       case (trial)
-        0: core.control.mode_register.value[28:26] = 3'd6;
-        1: core.control.mode_register.value[28:26] = 3'd7;
-        2: core.control.mode_register.value[25:24] = 2'd3;
-        3: core.control.calibration_register.value[40:38] = 3'd7;
-        default: core.control.calibration_register.value[13:11] = 3'd7;
+        0: core.control.mode_register.register.value[28:26] = 3'd6;
+        1: core.control.mode_register.register.value[28:26] = 3'd7;
+        2: core.control.mode_register.register.value[25:24] = 2'd3;
+        3: core.control.calibration_register.register.value[40:38] = 3'd7;
+        default: core.control.calibration_register.register.value[13:11] = 3'd7;
       endcase
       @(posedge ref_clk);
       #1;
