@@ -17,13 +17,13 @@ if [ -z "$top" ] || ! awk -v top="$top" 'BEGIN { exit !(top > 3.0 && top < 6.0) 
     exit 1
 fi
 
-# Run the divider at the range top plus the margin, then the other block benches
+# Run the divider at the range top plus the margin, then the start-up and other block benches
 ftop=$(awk -v top="$top" -v margin="$margin" 'BEGIN { printf "%.4e", top * margin * 1e9 }')
 echo "crossings: $corner range top $top GHz, divider top $ftop Hz"
 $signoff sim benches/crossings.toml divider --corner "$corner" -j 1 --at ftop="$ftop" \
     --out "$out/divider" > "$out/divider.log" 2>&1
 divider_status=$?
-$signoff sim benches/crossings.toml driver refbuf bbpd --corner "$corner" -j 1 \
+$signoff sim benches/crossings.toml startup driver refbuf bbpd --corner "$corner" -j 1 \
     --out "$out/blocks" > "$out/blocks.log" 2>&1
 blocks_status=$?
 echo "crossings: $corner finished, dco exit $dco_status, divider exit $divider_status, blocks exit $blocks_status"

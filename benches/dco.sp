@@ -145,7 +145,6 @@ set noaskquit
 save v(tank_p) v(tank_n) v(div) v(vdd_core) i(vcore) v(vbias)
 
 * row figures, failing until measured
-set startup_gain = 0
 set f_lowest_ghz = 99
 set f_highest_ghz = 0
 set coarse_overlap_mhz = -1000
@@ -166,7 +165,7 @@ repeat 1
   let op_points = 0
   let op_points = length(v(tank_p))
   if op_points = 0
-    echo "no operating point: no start-up gain and no transient runs"
+    echo "no operating point: no transient runs"
     goto report
   end
   let supply = v(vdd_core)
@@ -174,8 +173,10 @@ repeat 1
   let value = v(vbias)
   echo "vbias_v = $&value"
 
-  * pair conductance at the operating point
-  * A pair device missing from the netlist leaves its gm at 0, and the gain reads 0.
+  * start-up check at code (0, 0, 0)
+  * The startup bench prints the start-up gain. This check takes the same loop gain only to keep
+  * the transients off a core that can't start: a gm that can't be read or a missing resonance
+  * leaves it at 0.
   let gm_n1 = 0
   let gm_n2 = 0
   let gm_p1 = 0
@@ -185,80 +186,29 @@ repeat 1
   let gm_p1 = @n.xcore.xmp1.nsg13_lv_pmos[gm]
   let gm_p2 = @n.xcore.xmp2.nsg13_lv_pmos[gm]
   let pair_read = (gm_n1 gt 0) * (gm_n2 gt 0) * (gm_p1 gt 0) * (gm_p2 gt 0)
-  let gm_nmos = (gm_n1 + gm_n2) / 2
-  let gm_pmos = (gm_p1 + gm_p2) / 2
-  let g_negative = (gm_nmos + gm_pmos) / 2
+  let g_negative = (gm_n1 + gm_n2 + gm_p1 + gm_p2) / 4
   set pair_read = $&pair_read
   set g_negative = $&g_negative
-  let value = gm_nmos * 1e3
-  echo "startup_gm_nmos_ms = $&value"
-  let value = gm_pmos * 1e3
-  echo "startup_gm_pmos_ms = $&value"
-
-  * impedance at resonance for the centre, largest and smallest capacitance
-  * A negative real part at resonance means the pair overcomes every tank loss at that code.
-  foreach code 160116 0 310731
-    let c = floor($code / 10000)
-    let i = floor($code / 100) - 100 * c
-    let f = $code - 10000 * c - 100 * i
-    let bit = 0
-    let weight = 1
-    while bit lt 5
-      let level = $supply * (floor(c / weight) - 2 * floor(c / weight / 2))
-      alter vcode_c$&bit dc = $&level
-      let weight = weight * 2
-      let bit = bit + 1
-    end
-    let bit = 0
-    let weight = 1
-    while bit lt 3
-      let level = $supply * (floor(i / weight) - 2 * floor(i / weight / 2))
-      alter vcode_i$&bit dc = $&level
-      let weight = weight * 2
-      let bit = bit + 1
-    end
-    let bit = 0
-    while bit lt 31
-      let level = $supply * (bit lt f)
-      alter vcode_f$&bit dc = $&level
-      let bit = bit + 1
-    end
-    ac lin 501 3.0g 5.5g
-    let z = v(tank_p) - v(tank_n)
-    let zi = imag(z)
-    let zr = real(z)
-    let f_resonance = 0
-    let r_resonance = 0
-    meas ac f_resonance when zi = 0 fall = 1
-    if f_resonance gt 0
-      meas ac r_resonance find zr at = f_resonance
-    end
-    set r_$code = $&r_resonance
-    set f_$code = $&f_resonance
+  ac lin 501 3.0g 5.5g
+  let z = v(tank_p) - v(tank_n)
+  let zi = imag(z)
+  let zr = real(z)
+  let f_resonance = 0
+  let r_resonance = 0
+  meas ac f_resonance when zi = 0 fall = 1
+  if f_resonance gt 0
+    meas ac r_resonance find zr at = f_resonance
   end
-  echo "startup_centre_ohm = $r_160116"
-  echo "startup_largest_ohm = $r_0"
-  echo "startup_smallest_ohm = $r_310731"
-  echo "resonance_centre_ghz = $f_160116"
-
-  * loop gain at resonance at code (0, 0, 0)
-  * The admittance 1/Z is real at resonance and holds the pairs' -G_neg beside every loss, the
-  * pairs' own output conductance included, so G_loss = Re(Y) + G_neg.
-  let r_largest = $r_0
   let g_negative = $g_negative
   let g_loss = 0
-  if r_largest ne 0
-    let g_loss = 1 / r_largest + g_negative
+  if r_resonance ne 0
+    let g_loss = 1 / r_resonance + g_negative
   end
   let gain = 0
   if $pair_read * (g_loss gt 0)
     let gain = g_negative / g_loss
   end
-  set startup_gain = $&gain
-  let value = g_negative * 1e3
-  echo "startup_gneg_ms = $&value"
-  let value = g_loss * 1e3
-  echo "startup_gloss_ms = $&value"
+  echo "start-up check at code (0, 0, 0): loop gain $&gain"
   if gain lt 1
     echo "the core does not start at code (0, 0, 0): no transient runs"
     goto report
@@ -726,7 +676,6 @@ repeat 1
 end
 
 * row figures
-echo "startup_gain = $startup_gain"
 echo "f_lowest_ghz = $f_lowest_ghz"
 echo "f_highest_ghz = $f_highest_ghz"
 echo "coarse_overlap_mhz = $coarse_overlap_mhz"

@@ -1,4 +1,4 @@
-"""DCO bench start-up and pushing paths"""
+"""DCO and start-up bench paths"""
 import os
 import re
 import shutil
@@ -17,9 +17,13 @@ KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 PAIR = ("XMN1", "XMN2", "XMP1", "XMP2")
 
-# rows that the dco bench feeds
-ROWS = [row for row in tomllib.loads((ROOT / "signoff/fuslo.limits.toml").read_text())["spec"]
-        if row["figure"].startswith("dco.")]
+# rows that each bench feeds
+# A row on the pending list may have no figure yet (handoff_phase), so those rows are left out.
+SPEC = tomllib.loads((ROOT / "signoff/fuslo.limits.toml").read_text())["spec"]
+PENDING = {line.split()[0].removeprefix("fuslo:spec:")
+           for line in (ROOT / "signoff/pending").read_text().splitlines() if line.startswith("fuslo:spec:")}
+ROWS = [row for row in SPEC if row["figure"].startswith("dco.") and row["name"] not in PENDING]
+STARTUP_ROWS = [row for row in SPEC if row["figure"].startswith("startup.")]
 
 HEADER = f"""* run at tt, 1.2 V, 27 C
 .lib {MODELS}/cornerMOSlv.lib mos_tt
@@ -114,6 +118,27 @@ def project_cells(core):
     return "\n".join(parts)
 
 
+def long_coil(cells):
+    """The cells with each coil half five times longer, which puts resonance near 1.7 GHz."""
+    longer, count = re.subn(r"^(Lhalf_[pn] \S+ \S+) 1\.265n", r"\1 6.325n", cells, flags=re.M)
+    assert count == 2, "the coil's halves are no longer 1.265 nH"
+    return longer
+
+
+def unreadable_pair_core():
+    """The core's schematic with its pair under other names, so no gm can be read."""
+    core = (ROOT / "cells/dco_core.sp").read_text()
+    for name in PAIR:
+        core = re.sub(rf"^{name}\b", f"{name}A", core, flags=re.M | re.I)
+    return core
+
+
+def failing_core():
+    """The core's schematic with a branch that has no operating point."""
+    core = (ROOT / "cells/dco_core.sp").read_text()
+    return core.replace(".ends dco_core", "Rfault tank_p fault 1k\nBfault fault 0 I = ln(v(fault) - 5)\n.ends dco_core")
+
+
 def weak_pair_core():
     """The core's schematic with each pair device cut down to one 2 um finger."""
     lines = []
@@ -125,16 +150,16 @@ def weak_pair_core():
     return "\n".join(lines)
 
 
-def run_bench(folder, cells):
-    """Run the dco bench on the cells given, as signoff does, and return its figures."""
+def run_bench(folder, cells, deck="dco"):
+    """Run a bench deck on the cells given, as signoff does, and return its figures."""
     assert shutil.which("ngspice"), "ngspice is not on the PATH"
     spiceinit = KIT / "libs.tech/ngspice/.spiceinit"
     assert spiceinit.exists(), f"{spiceinit} is missing: set PDK_ROOT"
     shutil.copy(spiceinit, folder / ".spiceinit")
     (folder / "cells.spice").write_text(cells)
-    bench = (ROOT / "benches/dco.sp").read_text().split("\n", 1)[1]
+    bench = (ROOT / f"benches/{deck}.sp").read_text().split("\n", 1)[1]
     (folder / "run.sp").write_text(HEADER + "\n".join(line.lstrip() for line in bench.splitlines()) + "\n")
-    print(f"running the dco bench in {folder}", flush=True)
+    print(f"running the {deck} bench in {folder}", flush=True)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
                           env=dict(os.environ, PDK="ihp-sg13g2"))
     log = done.stdout + done.stderr
@@ -146,9 +171,17 @@ def run_bench(folder, cells):
     return figures, log
 
 
-def assert_rows_fail(figures):
+def check_gain(log):
+    """The loop gain of the dco bench's start-up check, from its log."""
+    found = re.findall(r"^start-up check at code \(0, 0, 0\): loop gain (\S+)\s*$", log, re.M)
+    assert len(found) == 1, "the dco bench printed no start-up check"
+    return float(found[0])
+
+
+def assert_rows_fail(figures, rows=ROWS):
     assert len(ROWS) >= 6, "the limits file lists fewer dco rows than the bench feeds"
-    for row in ROWS:
+    assert len(STARTUP_ROWS) == 2, "the limits file lists other start-up rows than the bench feeds"
+    for row in rows:
         name = row["figure"].split(".", 1)[1]
         assert name in figures, f"{name} was not printed"
         assert len(figures[name]) == 1, f"{name} was printed {len(figures[name])} times"
@@ -161,8 +194,8 @@ def test_weak_pair_fails_every_row(tmp_path):
     print("core schematic with its pair cut to one finger a device")
     figures, log = run_bench(tmp_path, project_cells(weak_pair_core()))
     assert_rows_fail(figures)
-    assert 0 < figures["startup_gain"][0] < 1
-    assert figures["startup_largest_ohm"][0] > 0
+    assert 0 < check_gain(log) < 1
+    assert "startup_gain" not in figures
     assert figures["coarse_step_mean_mhz"] == [0]
     assert "no transient runs" in log
     assert "run 1:" not in log
@@ -170,30 +203,33 @@ def test_weak_pair_fails_every_row(tmp_path):
 
 def test_unreadable_pair_fails_every_row(tmp_path):
     print("core schematic with its pair under other names, so no gm can be read")
-    core = (ROOT / "cells/dco_core.sp").read_text()
-    for name in PAIR:
-        core = re.sub(rf"^{name}\b", f"{name}A", core, flags=re.M | re.I)
-    figures, log = run_bench(tmp_path, project_cells(core))
+    figures, log = run_bench(tmp_path, project_cells(unreadable_pair_core()))
     assert_rows_fail(figures)
-    assert figures["startup_gain"] == [0]
+    assert check_gain(log) == 0
+    assert "run 1:" not in log
+
+
+def test_missing_resonance_fails_every_row(tmp_path):
+    print("project cells on a coil five times longer, which resonates below the .ac sweep")
+    figures, log = run_bench(tmp_path, long_coil(project_cells((ROOT / "cells/dco_core.sp").read_text())))
+    assert_rows_fail(figures)
+    assert check_gain(log) == 0
     assert "run 1:" not in log
 
 
 def test_failed_operating_point_fails_every_row(tmp_path):
     print("core schematic with a branch that has no operating point")
-    core = (ROOT / "cells/dco_core.sp").read_text()
-    core = core.replace(".ends dco_core", "Rfault tank_p fault 1k\nBfault fault 0 I = ln(v(fault) - 5)\n.ends dco_core")
-    figures, log = run_bench(tmp_path, project_cells(core))
+    figures, log = run_bench(tmp_path, project_cells(failing_core()))
     assert_rows_fail(figures)
-    assert figures["startup_gain"] == [0]
     assert "no operating point" in log
-    assert "startup_largest_ohm" not in figures
+    assert "start-up check" not in log
+    assert "run 1:" not in log
 
 
 def test_dying_tank_fails_pushing(tmp_path):
     print("stand-in core whose pair loses its supply 15 mV under nominal")
     figures, log = run_bench(tmp_path, stand_in(DYING_FEED))
-    assert figures["startup_gain"][0] > 1
+    assert check_gain(log) > 1
     assert "supply steps:" in log
     assert figures["swing_supply_high_v"][0] > 0.8 * figures["swing_centre_v"][0]
     assert figures["swing_supply_nominal_v"][0] > 0.8 * figures["swing_centre_v"][0]
@@ -218,3 +254,55 @@ def test_steady_tank_gives_pushing(tmp_path):
     print("reading the log as the tuning plot does")
     found = tuning_curves.parse_dco_log(log, (tmp_path / "run.sp").read_text())
     assert len(found["coarse_hz"]) == 32 and len(found["inter_hz"]) == 8
+
+
+def test_startup_gain_of_the_schematic_core(tmp_path):
+    print("start-up bench on the project's schematics at tt")
+    figures, log = run_bench(tmp_path, project_cells((ROOT / "cells/dco_core.sp").read_text()), "startup")
+    for name in ("startup_gain", "startup_gneg_ms", "startup_gloss_ms", "startup_largest_ohm",
+                 "startup_centre_ohm", "startup_smallest_ohm", "startup_gm_nmos_ms", "startup_gm_pmos_ms"):
+        assert len(figures.get(name, [])) == 1, f"{name} was not printed once"
+    gain = figures["startup_gain"][0]
+    g_negative = figures["startup_gneg_ms"][0]
+    g_loss = figures["startup_gloss_ms"][0]
+    print(f"gain {gain:g}, G_neg {g_negative:g} mS, G_loss {g_loss:g} mS")
+    assert gain > 2.5
+    assert gain == pytest.approx(g_negative / g_loss, rel=1e-4)
+    assert g_loss == pytest.approx(1e3 / figures["startup_largest_ohm"][0] + g_negative, rel=1e-4)
+    assert g_negative == pytest.approx((figures["startup_gm_nmos_ms"][0] + figures["startup_gm_pmos_ms"][0]) / 2,
+                                       rel=1e-4)
+    for name in ("startup_centre_ohm", "startup_largest_ohm", "startup_smallest_ohm"):
+        assert figures[name][0] < 0, f"{name} is not negative"
+    assert 3.0 < figures["resonance_centre_ghz"][0] < 5.5
+
+
+def test_startup_weak_pair_fails(tmp_path):
+    print("start-up bench on the core schematic with its pair cut to one finger a device")
+    figures, log = run_bench(tmp_path, project_cells(weak_pair_core()), "startup")
+    assert_rows_fail(figures, STARTUP_ROWS)
+    assert 0 < figures["startup_gain"][0] < 1
+    assert figures["startup_largest_ohm"][0] > 0
+
+
+def test_startup_unreadable_pair_gives_zero(tmp_path):
+    print("start-up bench on the core schematic with its pair under other names")
+    figures, log = run_bench(tmp_path, project_cells(unreadable_pair_core()), "startup")
+    assert_rows_fail(figures, STARTUP_ROWS)
+    assert figures["startup_gain"] == [0]
+
+
+def test_startup_missing_resonance_gives_zero(tmp_path):
+    print("start-up bench on a coil five times longer, which resonates below the .ac sweep")
+    figures, log = run_bench(tmp_path, long_coil(project_cells((ROOT / "cells/dco_core.sp").read_text())), "startup")
+    assert_rows_fail(figures, STARTUP_ROWS)
+    assert figures["startup_gain"] == [0]
+    assert figures["startup_largest_ohm"] == [0]
+
+
+def test_startup_failed_operating_point_gives_zero(tmp_path):
+    print("start-up bench on the core schematic with a branch that has no operating point")
+    figures, log = run_bench(tmp_path, project_cells(failing_core()), "startup")
+    assert_rows_fail(figures, STARTUP_ROWS)
+    assert figures["startup_gain"] == [0]
+    assert "no operating point" in log
+    assert "startup_largest_ohm" not in figures
