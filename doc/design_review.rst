@@ -171,7 +171,7 @@ Before design work the plan was checked against the requirements by working conc
      - high
      - No headroom for a series regulator from the 1.14 V pin at the cold crossing.
      - No regulator. The core stays on the pin and is sized for the cold crossing.
-     - Rows ``startup_gain``, ``startup_gain_crossings`` and the range rows at five corners (``dco`` bench).
+     - Rows ``startup_gain`` and ``startup_gain_crossings`` (``startup`` bench) and the range rows (``dco`` bench) at five corners.
    * - X2
      - medium
      - A supply rejection stated only at DC and up to 20 MHz misses part of the jitter band.

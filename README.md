@@ -19,13 +19,13 @@ ref_in -> refbuf -> ref_clk -+-> bbpd <-- div, div_b <-- divider <-- clk4g ----+
 
 ## Results
 
-The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner, with the logic itself (Verilated) in the loop. Jitter, supply jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise, the supply's measured pushing) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by the clean-clone CI run of commit 546140b with an empty HOME (8 cores), `signoff run signoff/fuslo.toml`. Only this README, the datasheet, the plots, the design notes, the design review and the pending list changed after it.
+The core (dco_core) is drawn, and every circuit figure comes from transistor runs in which the core is its Magic extraction (capacitance only) and the other blocks are hand-written transistor netlists. The loop figures come from the phase-domain model fitted to such block runs at the same corner, with the logic itself (Verilated) in the loop. Jitter, supply jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise, the supply's measured pushing) and device noise, not from a noisy transient. Each row names the bench that made it. Every figure was printed by the clean-clone CI run of commit 546140b with an empty HOME (8 cores), `signoff run signoff/fuslo.toml`. Only this README, the datasheet, the plots, the design notes, the design review and the pending list changed after it. In that run the dco bench printed the start-up figures. Its .op and .ac are now the startup bench, which gives the same start-up gain, 3.79 at tt and 2.08 at ss_cold (`signoff sim`, extracted core, on 021ac0b).
 
 The rows run at five corners: tt, ss (1.14 V, 125 C), ff (1.26 V, -40 C), and the crossings ss_cold (ss, 1.14 V, -40 C) and ff_hot (ff, 1.26 V, 125 C). Rows with fewer corners say so in the limit column; "(printed)" marks a figure that the bench printed at a corner where its row does not run.
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|---|---|
-| startup_gain, startup_gain_crossings (gm over the tank's loss at (0, 0, 0)) | 2.5 at least at tt, ss, ff; 2.0 at the crossings | 3.79 | 2.89 | 5.19 | 2.08 | 5.08 | dco | extracted core |
+| startup_gain, startup_gain_crossings (gm over the tank's loss at (0, 0, 0)) | 2.5 at least at tt, ss, ff; 2.0 at the crossings | 3.79 | 2.89 | 5.19 | 2.08 | 5.08 | startup | extracted core |
 | range_low (GHz) | 3.92 at most | 3.771 | 3.828 | 3.700 | 3.819 | 3.709 | dco | extracted core |
 | range_high (GHz) | 4.08 at least | 4.248 | 4.355 | 4.114 | 4.366 | 4.114 | dco | extracted core |
 | coarse_overlap (MHz) | 0 at least | 12.9 | 14.1 | 7.2 | 15.3 | 9.3 | dco | extracted core |
@@ -93,7 +93,7 @@ Both install the Python packages of `requirements.txt` first and build the drawn
 | `make plots` | fresh runs for the datasheet's plots, then the plots | 53 minutes of CPU, 27 on two cores |
 | `make reset-test` | the Icarus reset test of the logic | seconds |
 
-The benches are dco, fine, driver, model, cycles, settle, logic, flow, loop, divider, refbuf and bbpd, and the corners tt, ss, ff, ss_cold and ff_hot.
+The benches are dco, startup, fine, driver, model, cycles, settle, logic, flow, loop, divider, refbuf and bbpd, and the corners tt, ss, ff, ss_cold and ff_hot.
 
 ## Power
 
@@ -147,12 +147,12 @@ The schematic column is the clean-clone CI run of commit b034293, with 20 fF a s
 
 ## Block figures
 
-These figures come from the block testbenches and are not rows of the specification. The DCO rows from the `dco` bench are on the extracted core, in the same sign-off run as the results above; the start-up row is the figure at the largest-capacitance code (0, 0, 0), where start-up is hardest. The divider, bbpd and refbuf rows are on the schematic, from the runs of earlier revisions, since none of those blocks changed.
+These figures come from the block testbenches and are not rows of the specification. The DCO rows from the `dco` and `startup` benches are on the extracted core, in the same sign-off run as the results above, where the dco bench still printed the start-up figures; the start-up row is the figure at the largest-capacitance code (0, 0, 0), where start-up is hardest. The divider, bbpd and refbuf rows are on the schematic, from the runs of earlier revisions, since none of those blocks changed.
 
 | block | figure | tt | ss | ff | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| DCO | start-up: real part of the tank impedance at resonance at (0, 0, 0), ohm (startup_largest_ohm) | -120 | -190 | -75 | -389 | -70 | dco (.op and .ac) |
-| DCO | pairs' negative conductance and tank's loss conductance at (0, 0, 0), mS | 11.33, 2.99 | 8.06, 2.79 | 16.44, 3.17 | 4.94, 2.37 | 17.68, 3.48 | dco (.op and .ac) |
+| DCO | start-up: real part of the tank impedance at resonance at (0, 0, 0), ohm (startup_largest_ohm) | -120 | -190 | -75 | -389 | -70 | startup (.op and .ac) |
+| DCO | pairs' negative conductance and tank's loss conductance at (0, 0, 0), mS | 11.33, 2.99 | 8.06, 2.79 | 16.44, 3.17 | 4.94, 2.37 | 17.68, 3.48 | startup (.op and .ac) |
 | DCO | centre code (16, 1, 16), GHz | 3.978 | 4.056 | 3.878 | 4.058 | 3.884 | dco |
 | DCO | coarse code that holds 4.000 GHz | 17 | 13 | 25 | 13 | 24 | dco |
 | DCO | coarse unit's step at the codes that hold 4.000 GHz, MHz | 15.23 | 16.26 | 14.57 | 16.71 | 14.16 | dco |
@@ -178,7 +178,7 @@ The project needs these tools on the PATH: ngspice 45 with XSPICE `d_cosim`, Ver
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top netlist `fuslo.sp` |
 | layout/ | the gdstk script that draws dco_core, the merge of its extracted fingers, and the script that draws its picture |
-| benches/ | the testbenches: plain ngspice decks (dco, driver, divider, refbuf, bbpd) and command benches in Python (loop, cycles, settle, fine, model, logic, flow), with the waveform measurements in `measure.py`, and the crossings' configuration |
+| benches/ | the testbenches: plain ngspice decks (dco, startup, driver, divider, refbuf, bbpd) and command benches in Python (loop, cycles, settle, fine, model, logic, flow), with the waveform measurements in `measure.py`, and the crossings' configuration |
 | rtl/ | loop logic in SystemVerilog, its d_cosim wrapper, its Icarus benches and its build (`rtl.mk`) |
 | flow/ | the logic's OpenROAD flow: configuration, constraints and hooks |
 | model/ | the phase-domain model: bank tables, detector, filter equations, noise and loop response, the time-domain loop around the logic (with its Verilator harness), and the behavioural oscillator and divider of the settling run |

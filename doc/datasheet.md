@@ -108,7 +108,7 @@ The monitor counts div8, the divider's 500 MHz tap, in 256-cycle sub-windows and
 
 ## Electrical characteristics
 
-Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resistors, capacitors and bipolars at their worst case, and the fast corner ff is 1.26 V and -40 C at their best case. The minimum and maximum are taken over tt, ss and ff; the crossings have their own section below. Every figure below comes from the clean-clone CI run of commit 546140b (`signoff run signoff/fuslo.toml`) unless the row or section says otherwise; the crossings and supply sections below still name the earlier runs they came from. In the source column, "extracted" means transistor runs with the drawn core as its Magic extraction and every other block as its schematic, and "model" means the phase-domain model fitted to such block runs at the same corner, with the logic itself in the loop. Jitter, supply jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise, the measured supply pushing) and device noise, not measurements of a noisy transient.
+Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resistors, capacitors and bipolars at their worst case, and the fast corner ff is 1.26 V and -40 C at their best case. The minimum and maximum are taken over tt, ss and ff; the crossings have their own section below. Every figure below comes from the clean-clone CI run of commit 546140b (`signoff run signoff/fuslo.toml`) unless the row or section says otherwise; the crossings and supply sections below still name the earlier runs they came from. In that run the dco bench printed the start-up gain. The startup bench now holds the same .op and .ac and gives the same 3.79 at tt (`signoff sim` on 021ac0b). In the source column, "extracted" means transistor runs with the drawn core as its Magic extraction and every other block as its schematic, and "model" means the phase-domain model fitted to such block runs at the same corner, with the logic itself in the loop. Jitter, supply jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise, the measured supply pushing) and device noise, not measurements of a noisy transient.
 
 | parameter | min | typ | max | unit | limit | run | source |
 |---|---|---|---|---|---|---|---|
@@ -117,7 +117,7 @@ Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resist
 | tuning range, low end | 3.700 | 3.771 | 3.828 | GHz | 3.92 at most | dco | extracted |
 | tuning range, high end | 4.114 | 4.248 | 4.355 | GHz | 4.08 at least | dco | extracted |
 | overlap of adjacent coarse codes, least | 7.2 | 12.9 | 14.1 | MHz | above 0 | dco | extracted |
-| start-up gain at code (0, 0, 0) | 2.89 | 3.79 | 5.19 | | 2.5 at least | dco | extracted |
+| start-up gain at code (0, 0, 0) | 2.89 | 3.79 | 5.19 | | 2.5 at least | startup | extracted |
 | supply pushing at the codes that hold 4.000 GHz | -498 | -429 | -383 | MHz/V | 200 at most in magnitude (goal, missed) | dco | extracted |
 | fine step at 4.000 GHz | 0.405 | 0.444 | 0.444 | MHz | 0.3 to 0.8 | fine | extracted |
 | fine DNL, untrimmed | 0.213 | 0.213 | 0.302 | LSB | 0.5 at most | fine | extracted |

@@ -64,7 +64,7 @@ Each entry is a failure that cost a run, with its cause and its fix.
 
 **Operating point failed at ss_cold.** The dco bench's operating point failed at ss, 1.14 V and -40 C: gmin stepping, source stepping and the transient op stopped on a singular matrix, and every node read NaN. ngspice named the internal node of an rhigh bias resistor, but the resistor was not the cause. With res_typ and cap_typ the op still failed, mos_tt at -40 C and mos_ss at -30 C and above converged, and it failed with the core removed and converged with the divider removed. The divider alone, with its clock held low, failed at ss and -40 C and converged at tt -40 C, ss -20 C, ss 27 C and ff -40 C. With the clock stopped, its TSPC stages hold nodes that only leakage defines, and an off 0.3 um NMOS leaks 4.4 fA at ss and -40 C against 135 fA at 27 C, while the kit's transistor models add no gmin. The bench now sets rshunt=1e10, a 10 Gohm shunt on every node (1e12 was enough on the divider alone and 1e13 was not). It adds 0.1 nS to a tank loss of 2 to 3 mS and moved no tt figure by more than 0.04 MHz.
 
-**Start-up gain.** The bench prints startup_gain = G_neg / G_loss at code (0, 0, 0). G_neg is (gm_n + gm_p) / 2 from the .op, each gm the mean of its two devices, and G_loss is Re(1/Z) + G_neg at the Im Z = 0 crossing of the .ac with a 1 A probe across the tank, so it holds the coil, the banks and the pair's own output conductance. layout/merge_fingers.py names each merged device after the one schematic instance with the same model, nets, width and length, so both netlists call the pair XMN1, XMN2, XMP1 and XMP2. A gm that can't be read gives a gain of 0.
+**Start-up gain.** The startup bench prints startup_gain = G_neg / G_loss at code (0, 0, 0). G_neg is (gm_n + gm_p) / 2 from the .op, each gm the mean of its two devices, and G_loss is Re(1/Z) + G_neg at the Im Z = 0 crossing of the .ac with a 1 A probe across the tank, so it holds the coil, the banks and the pair's own output conductance. layout/merge_fingers.py names each merged device after the one schematic instance with the same model, nets, width and length, so both netlists call the pair XMN1, XMN2, XMP1 and XMP2. A gm that can't be read gives a gain of 0, and so does a sweep with no resonance. The dco bench takes the same gain at (0, 0, 0) and runs no transient below 1.
 
 **Pushing run.** A third transient holds the codes that give 4.000 GHz (the coarse code from the range run, the intermediate code nearest 4.000 GHz at fine 16, and the fine code that the mean fine step puts on 4.000 GHz) and moves all three supply pins and the code levels to +30 mV, nominal and -30 mV. Each window measures 10 cycles after 8 ns for the first window and 3.5 ns for the others, and fails if its swing is under 80% of the centre swing or its two halves differ by more than 5%. A scratch run at tt showed the frequency flat to 10 kHz within 0.5 ns of each step.
 
@@ -191,7 +191,7 @@ The schematic column is the clean-clone CI run of commit b034293, with 20 fF a s
 
 **Via cuts off the grid on the 2.5 um pair.** With 2.5 um fingers the strap via rows fell on half-grid centres (0.6125 and 1.8875 um), so snapping each cut's edges gave 0.185 and 0.195 um cuts and 0.215 um spaces (DRC V1.a, V2.b, V3.b, V4.b). The via-row centres are now snapped to the 5 nm grid before the cuts are drawn.
 
-**Planted faults of the resized core.** The fixed MIMs are gone, so their digit-slip fault went with them. In its place the coil keeps the 1.5 nH of the earlier tank (coil_inductance, caught by the model's lock time). A new fault types the tail resistors 24 um long for 2.4 um in the schematic and the layout script (pair_tail_length): each resistor is then about 790 ohm, and at tt the start-up gain fell to 2.09 against 2.5, the swing to 1.57 V and the core power to 1.15 mW (dco bench at tt on a patched copy, extracted core).
+**Planted faults of the resized core.** The fixed MIMs are gone, so their digit-slip fault went with them. In its place the coil keeps the 1.5 nH of the earlier tank (coil_inductance, caught by the model's lock time). A new fault types the tail resistors 24 um long for 2.4 um in the schematic and the layout script (pair_tail_length): each resistor is then about 790 ohm, and at tt the start-up gain fell to 2.09 against 2.5, the swing to 1.57 V and the core power to 1.15 mW (dco bench at tt on a patched copy, extracted core). The fault now reruns the startup bench, which gives 2.12 at tt with it against 3.79 without it, in 5 to 8 s of CPU a corner (`signoff sim` on a patched copy of 021ac0b, extracted core).
 
 ## Divider
 
@@ -501,7 +501,8 @@ The configuration `benches/crossings.toml` includes the IP's sign-off configurat
 
 | block | bench | why this one |
 |---|---|---|
-| coil, dco_core, coarse_bank, bank_driver, dco_buffer | dco (about 4 minutes a corner) | It is the only short bench that steps bank_driver and all three banks over the whole code range, and it holds the start-up impedance and the range rows. The driver bench holds the oscillator at one code with static levels in place of bank_driver, and the fine bench covers the fine codes at one coarse code. |
+| coil, dco_core, coarse_bank, bank_driver, dco_buffer | dco (about 4 minutes a corner) | It is the only short bench that steps bank_driver and all three banks over the whole code range, and it holds the range rows. The driver bench holds the oscillator at one code with static levels in place of bank_driver, and the fine bench covers the fine codes at one coarse code. |
+| coil, dco_core, coarse_bank, bank_driver, dco_buffer, bias | startup (seconds a corner) | Its .op and .ac at code (0, 0, 0) give the start-up gain and the tank impedance at resonance. |
 | bias, driver | driver (about 20 s a run) | No other bench short of the whole loop holds these blocks. It is run at the nominal point and at the 10 mismatch samples that the duty-cycle row asks for. |
 | divider | divider | The divider behind dco_buffer at 3, 4 and 5 GHz and released at eight clock phases. |
 | refbuf | refbuf | The reference buffer into the detector's clock input. |
