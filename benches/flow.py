@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic flow bench"""
 import argparse
+import bisect
 import json
 import math
 import os
@@ -64,6 +65,8 @@ LEAD_FS = 10_000_000
 CHECK_AHEAD_FS = 10_000
 EDGE_SHIFT = loop.T_REF / 4
 MIN_ANNOTATED = 0.99
+CROSSING = {"ref_clk": "the Gray synchroniser", "div8": "the Gray flip-flops"}
+ROUNDING_NS = 1e-5
 NETLIST_SCRIPT = ROOT / "flow" / "netlist.tcl"
 POWER_SCRIPT = ROOT / "flow" / "power.tcl"
 REPLAY_BENCH = ROOT / "flow" / "replay_bench.v"
@@ -172,6 +175,41 @@ def read_power(path, vcd=None):
                               f"not the total {figures['total_w']:.4e} W")
         corners[corner] = figures
     return corners, {"vcd": str(read), "annotated": int(annotated), "pins": int(pins)}
+
+
+def read_latency(path):
+    """Clock latencies at the Gray crossing, in seconds, as the netlist script measured them.
+
+    Gives each clock's mean latency over its pins, the difference of ref_clk's less div8's, and the
+    spread: how far the difference of any pair of pins lies from that of the means.
+    """
+    report = load_json(path)
+    if not isinstance(report, dict):
+        raise ReportError(f"{path} holds no latency table")
+    latencies, arrivals = {}, {}
+    for clock, place in CROSSING.items():
+        entry = report.get(clock)
+        if not isinstance(entry, dict):
+            raise ReportError(f"{path} has no {clock} entry")
+        pins = entry.get("pins")
+        if not isinstance(pins, dict) or not pins:
+            raise ReportError(f"{path} lists no {clock} pin at {place}")
+        arrivals[clock] = [number(value, f"the {clock} latency at {pin} in {path}") for pin, value in pins.items()]
+        if min(arrivals[clock]) <= 0 or max(arrivals[clock]) >= loop.T_REF * 1e9:
+            raise ReportError(f"the {clock} latency at {place} runs from {min(arrivals[clock])} to "
+                              f"{max(arrivals[clock])} ns, so its clock is not propagated")
+        latencies[clock] = number(entry.get("latency_ns"), f"latency_ns of {clock} in {path}")
+        mean = sum(arrivals[clock]) / len(arrivals[clock])
+        if abs(latencies[clock] - mean) > ROUNDING_NS:
+            raise ReportError(f"the {clock} latency {latencies[clock]} ns is not the mean {mean:.6f} ns of its pins")
+
+    # Check the difference and find the spread of the pairs
+    difference = number(report.get("difference_ns"), f"difference_ns in {path}")
+    if abs(difference - (latencies["ref_clk"] - latencies["div8"])) > ROUNDING_NS:
+        raise ReportError(f"the latency difference {difference} ns is not ref_clk's less div8's")
+    spread = max(abs(late - early - difference) for late in arrivals["ref_clk"] for early in arrivals["div8"])
+    return {"ref_clk": latencies["ref_clk"] * 1e-9, "div8": latencies["div8"] * 1e-9,
+            "difference": difference * 1e-9, "spread": spread * 1e-9}
 
 
 def worst(corners, key):
@@ -447,12 +485,46 @@ def shift_edge_changes(changes, shift=EDGE_SHIFT):
     return [shifted[index] for index in moved]
 
 
+def delay_div8(changes, shift):
+    """The changes in time order, with each change of div8 moved shift later."""
+    moved = []
+    for when, levels in changes:
+        others = {name: level for name, level in levels.items() if name != "div8"}
+        if others:
+            moved.append((when, others))
+        if "div8" in levels:
+            moved.append((when + shift, {"div8": levels["div8"]}))
+    return sorted(moved, key=lambda change: change[0])
+
+
+def closest_approach(recorder, stop, shift=0.0, difference=0.0):
+    """The replayed div8 rise nearest a reference rise at the Gray crossing, as (seconds, edge index).
+
+    A div8 rise replayed shift late reaches the Gray flip-flops shift less the latency difference
+    after it did in the RTL, measured against the reference rise at the synchroniser. The seconds
+    are signed, positive for a div8 rise after the reference rise, and the edge index is that rise's.
+    """
+    rises = [when for when, _ in recorder.edges]
+    nearest = None
+    for when, levels in shift_edge_changes(recorder.changes):
+        if levels.get("div8") != 1 or when + shift >= stop:
+            continue
+        arrival = when + shift - difference
+        index = bisect.bisect_left(rises, arrival)
+        for edge in (index - 1, index):
+            if 0 <= edge < len(rises) and (nearest is None or abs(arrival - rises[edge]) < abs(nearest[0])):
+                nearest = (arrival - rises[edge], edge)
+    if nearest is None:
+        raise ReportError("the record holds no div8 rise before its stop")
+    return nearest
+
+
 def femtoseconds(seconds):
     return LEAD_FS + round(seconds * FS)
 
 
-def replay_lines(recorder, window):
-    """The replay's event lines in time order.
+def replay_lines(recorder, window, div8_shift=0.0):
+    """The replay's event lines in time order, with div8 div8_shift late.
 
     i sets the inputs, c checks the outputs of one edge just before the next edge, d starts the
     dump and s stops the replay at the window's end.
@@ -462,7 +534,9 @@ def replay_lines(recorder, window):
     levels = dict(recorder.start)
     entries.append((0, 2, "i 0 " + " ".join(str(levels[name]) for name in INPUTS)))
     by_time = {}
-    for when, changed in shift_edge_changes(recorder.changes):
+    for when, changed in delay_div8(shift_edge_changes(recorder.changes), div8_shift):
+        if femtoseconds(when) < 0:
+            raise ReportError(f"div8 moved {div8_shift * 1e9:+.3f} ns falls before the replay's start")
         by_time.setdefault(femtoseconds(when), []).append(changed)
     for moment in sorted(by_time):
         for changed in by_time[moment]:
@@ -573,15 +647,13 @@ def build_harness(work, environment):
     return work / "harness" / "libfuslo_harness.so"
 
 
-def record(harness, folder):
+def record(harness):
     recorder, window = locked_run(harness)
-    lines = replay_lines(recorder, window)
-    (folder / "replay_events.txt").write_text("\n".join(lines) + "\n")
     print(f"locked run: released at {window['release'] * 1e6:.3f} us, lock from {window['locked'] * 1e6:.3f} us, "
           f"window {window['start'] * 1e6:.3f} to {window['stop'] * 1e6:.3f} us, slip "
           f"{window['slip']:+.3f} DCO cycles, {len(recorder.changes)} input changes, "
           f"{len(recorder.edges)} edges", flush=True)
-    return window
+    return recorder, window
 
 
 def write_netlist(work, folder, variables, environment):
@@ -595,6 +667,23 @@ def write_netlist(work, folder, variables, environment):
     if not sdf.is_file():
         raise ReportError(f"{sdf} is missing")
     sdf.write_text(rewrite_sdf(sdf.read_text()))
+
+
+def write_events(folder, recorder, window):
+    """Write the replay's events with div8 moved by the netlist's latency difference at the Gray crossing.
+
+    Returns the replay's margin, the closest approach of a div8 rise to a reference rise.
+    """
+    latency = read_latency(folder / "latency.json")
+    shift = latency["difference"]
+    lines = replay_lines(recorder, window, shift)
+    (folder / "replay_events.txt").write_text("\n".join(lines) + "\n")
+    approach, edge = closest_approach(recorder, window["stop"], shift, latency["difference"])
+    print(f"replay: div8 shifted by {shift * 1e9:+.3f} ns (ref_clk {latency['ref_clk'] * 1e9:.3f} ns at "
+          f"{CROSSING['ref_clk']}, div8 {latency['div8'] * 1e9:.3f} ns at {CROSSING['div8']}, pins within "
+          f"{latency['spread'] * 1e9:.3f} ns), closest div8 rise {abs(approach) * 1e9:.4f} ns "
+          f"{'after' if approach > 0 else 'before'} a reference rise at edge {edge}", flush=True)
+    return abs(approach)
 
 
 def replay(folder, environment, window):
@@ -638,21 +727,36 @@ def estimate_power(work, folder, variables, environment):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Run the logic through the stock OpenROAD flow.")
     parser.add_argument("--work", help="work folder (default: $SIGNOFF_DIR/orfs, else build/flow)")
+    parser.add_argument("--reuse", action="store_true",
+                        help="for design work only, never in a sign-off run: keep the finished flow in --work "
+                             "and go straight to the harness, locked run, netlist, replay and power. The "
+                             "harness is built from this checkout's RTL, which must be the RTL of that flow.")
     options = parser.parse_args(arguments)
+    if options.reuse and (not options.work or os.environ.get("SIGNOFF_DIR")):
+        parser.error("--reuse needs --work and is not for a sign-off run")
     cores = os.environ.get("NUM_CORES", "2")
     work = work_folder(options.work)
 
-    # Start from an empty work folder
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
+    # Start from an empty work folder, or from the finished flow's
+    # A reused flow keeps its results but loses its harness and replay, since a harness from another
+    # RTL could look newer than this checkout's sources.
+    if options.reuse:
+        for step in ("harness", "power"):
+            shutil.rmtree(work / step, ignore_errors=True)
+    else:
+        if work.exists():
+            shutil.rmtree(work)
+        work.mkdir(parents=True)
     print(f"flow: {PLATFORM}, {DESIGN}, {cores} cores, work folder {work}", flush=True)
     environment = flow_environment()
     steps = Steps()
     try:
         files = sources(environment)
         print(f"flow: sources from rtl/rtl.mk: {' '.join(files)}", flush=True)
-        steps.run("flow", run_flow, work, cores, environment)
+        if options.reuse:
+            print(f"flow: reusing the finished flow in {work}; the harness takes the RTL of {ROOT}", flush=True)
+        else:
+            steps.run("flow", run_flow, work, cores, environment)
         results = figures(work)
     except ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
@@ -666,10 +770,12 @@ def main(arguments=None):
     try:
         variables = flow_variables(environment, [f"{corner.upper()}_LIB_FILES" for corner in POWER_CORNERS])
         harness = steps.run("harness", build_harness, work, environment)
-        window = steps.run("locked run", record, harness, folder)
+        recorder, window = steps.run("locked run", record, harness)
         steps.run("netlist", write_netlist, work, folder, variables, environment)
+        margin = write_events(folder, recorder, window)
         checked = steps.run("replay", replay, folder, environment, window)
         print(f"replay: the netlist matched the RTL's outputs at {checked} edges", flush=True)
+        print(f"replay_margin_ns = {margin * 1e9:.4f}", flush=True)
         power, activity = steps.run("power", estimate_power, work, folder, variables, environment)
     except (ReportError, loop.HarnessMissing, loop.LogicError) as error:
         print(f"power: {error}", file=sys.stderr)

@@ -6,7 +6,49 @@ source [file join [file dirname [info script]] routed.tcl]
 foreach library $::env(FUSLO_TYP_LIB) {
   read_liberty $library
 }
-set renamed [read_routed $::env(FUSLO_RESULTS)]
+load_routed $::env(FUSLO_RESULTS)
+
+# Measure the clock latencies at the Gray crossing
+# The replay annotates the SDF's early delays, which carry no derate, so the latencies are the early
+# rise arrivals with the SDC's derate removed. They are taken before the renaming, under the flow's names.
+unset_timing_derate
+sta::find_timing
+set latencies {}
+set pins {}
+foreach {clock pattern place} {
+  ref_clk {^counter\.gray_meta\\?\[[0-9]+\\?\]} "the Gray synchroniser"
+  div8 {^counter\.gray\\?\[[0-9]+\\?\]} "the Gray flip-flops"
+} {
+  set entries {}
+  set sum 0.0
+  foreach pin [get_pins counter.gray*/CLK] {
+    set name [get_full_name $pin]
+    if {![regexp $pattern $name]} continue
+    set arrival [get_property $pin arrival_min_rise]
+    lappend entries [format {"%s": %.6f} [string map {\\ \\\\ \" \\\"} $name] $arrival]
+    set sum [expr {$sum + $arrival}]
+  }
+  if {$entries eq {}} {
+    error "no clock pin of $place matches $pattern"
+  }
+  dict set latencies $clock [expr {$sum / [llength $entries]}]
+  dict set pins $clock $entries
+  puts [format "netlist: %s latency %.4f ns at %s, %d pins" $clock [dict get $latencies $clock] $place \
+    [llength $entries]]
+}
+set difference [expr {[dict get $latencies ref_clk] - [dict get $latencies div8]}]
+set report [open $::env(FUSLO_OUT)/latency.json w]
+puts $report "\{"
+foreach clock {ref_clk div8} {
+  puts $report [format "  \"%s\": {\"latency_ns\": %.6f, \"pins\": {%s}}," $clock [dict get $latencies $clock] \
+    [join [dict get $pins $clock] {, }]]
+}
+puts $report [format "  \"difference_ns\": %.6f\n\}" $difference]
+close $report
+puts [format "netlist: latency difference %.4f ns, written to %s" $difference $::env(FUSLO_OUT)/latency.json]
+
+# Rename for the simulation
+set renamed [rename_instances]
 puts "netlist: renamed $renamed instances"
 
 # Leave out the cells without signal pins

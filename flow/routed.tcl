@@ -35,12 +35,17 @@ proc rename_instances {} {
   return $renamed
 }
 
-# Read the routed logic with its parasitics, then rename
-# The SPEF names the instances as the flow left them, so it is read before the renaming.
-proc read_routed {results} {
+# Read the routed logic with its parasitics
+proc load_routed {results} {
   read_db $results/6_final.odb
   read_sdc $results/6_final.sdc
   set_propagated_clock [all_clocks]
   read_spef $results/6_final.spef
+}
+
+# Read the routed logic, then rename
+# The SPEF names the instances as the flow left them, so it is read before the renaming.
+proc read_routed {results} {
+  load_routed $results
   return [rename_instances]
 }

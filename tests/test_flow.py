@@ -216,6 +216,134 @@ def test_replay_lines():
     ]
 
 
+# Gray crossing
+def test_latency_known_answer():
+    latency = flow.read_latency(CASES / "flow_latency.json")
+    report(f"latencies {latency}")
+    assert latency["ref_clk"] == pytest.approx(0.97e-9)
+    assert latency["div8"] == pytest.approx(0.19e-9)
+    assert latency["difference"] == pytest.approx(0.78e-9)
+    assert latency["spread"] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_latency_spread_over_pins():
+    latency = flow.read_latency(CASES / "flow_latency_spread.json")
+    report(f"spread {latency['spread'] * 1e12:.1f} ps")
+    assert latency["difference"] == pytest.approx(0.78e-9)
+    assert latency["spread"] == pytest.approx(3e-12)
+
+
+@pytest.mark.parametrize("case", ["flow_latency_garbled.json", "flow_power.json", "missing.json"])
+def test_bad_latency_report_fails(case):
+    with pytest.raises(flow.ReportError) as error:
+        flow.read_latency(CASES / case)
+    report(f"{case}: {error.value}")
+
+
+@pytest.mark.parametrize("change", [
+    lambda table: table.pop("difference_ns"),
+    lambda table: table.update(difference_ns=0.8),
+    lambda table: table["div8"].update(latency_ns=0.2),
+    lambda table: table["div8"].update(pins={}),
+    lambda table: table["ref_clk"]["pins"].update({"counter.gray_meta[0]$_DFF_PN0_/CLK": "0.97"}),
+    lambda table: table.update(ref_clk={"latency_ns": 0.0, "pins": {"counter.gray_meta[0]$_DFF_PN0_/CLK": 0.0}},
+                               difference_ns=-0.19),
+])
+def test_inconsistent_latency_fails(tmp_path, change):
+    table = json.loads((CASES / "flow_latency.json").read_text())
+    change(table)
+    (tmp_path / "latency.json").write_text(json.dumps(table))
+    with pytest.raises(flow.ReportError) as error:
+        flow.read_latency(tmp_path / "latency.json")
+    report(str(error.value))
+
+
+def test_div8_moves_by_the_shift():
+    changes = [(1e-9, {"ref_clk": 1}), (1.5e-9, {"div8": 1}), (2e-9, {"bb_up": 1, "div8": 0}), (2.5e-9, {"rst_n": 1})]
+    moved = flow.delay_div8(changes, 0.78e-9)
+    report(f"moved to {[(round(when * 1e12), levels) for when, levels in moved]}")
+    assert [(round(when * 1e12), levels) for when, levels in moved] == [
+        (1000, {"ref_clk": 1}), (2000, {"bb_up": 1}), (2280, {"div8": 1}), (2500, {"rst_n": 1}), (2780, {"div8": 0})]
+    assert flow.delay_div8(changes, 0.0) == [(1e-9, {"ref_clk": 1}), (1.5e-9, {"div8": 1}), (2e-9, {"bb_up": 1}),
+                                             (2e-9, {"div8": 0}), (2.5e-9, {"rst_n": 1})]
+
+
+def crossing_record():
+    """A record of six reference rises with one div8 rise inside the crossing's aperture and one outside it.
+
+    The aperture runs from a reference rise to 0.78 ns after it, the latency difference of
+    flow_latency.json. The first div8 rise comes 0.30 ns after the second reference rise, which the
+    RTL takes at the third, and the second comes 1.00 ns before the fifth, which takes it. The
+    outputs are the RTL's, with the Gray bit sampled as coarse[0].
+    """
+    t = flow.loop.T_REF
+    recorder = type("Record", (), {})()
+    recorder.start = {name: 0 for name in flow.INPUTS} | {"rst_n": 1}
+    recorder.changes = [(0.0, {"rst_n": 0})]
+    div8 = [(2 * t + 0.3e-9, 1), (2 * t + 1.3e-9, 0), (4 * t - 1.0e-9, 1), (4 * t + 1.0e-9, 0)]
+    for k in range(1, 7):
+        recorder.changes.append((k * t, {"ref_clk": 1}))
+        if k == 1:
+            recorder.changes.append((t, {"rst_n": 1}))
+        recorder.changes.append(((k + 0.5) * t, {"ref_clk": 0}))
+    recorder.changes += [(when, {"div8": level}) for when, level in div8]
+    recorder.changes.sort(key=lambda change: change[0])
+    recorder.edges = []
+    for k in range(1, 7):
+        count = sum(1 for when, level in div8 if level and when < k * t) % 2
+        recorder.edges.append((k * t, (count, 0, 0, 0, 0, 0, 0)))
+    return recorder, {"start": t, "stop": 6.5 * t}
+
+
+def test_closest_approach():
+    recorder, window = crossing_record()
+    shifted = flow.closest_approach(recorder, window["stop"], 0.78e-9, 0.78e-9)
+    fixed = flow.closest_approach(recorder, window["stop"], 0.0, 0.78e-9)
+    report(f"closest approach {shifted[0] * 1e9:+.3f} ns at edge {shifted[1]} shifted, "
+           f"{fixed[0] * 1e9:+.3f} ns at edge {fixed[1]} unshifted")
+    assert shifted == (pytest.approx(0.30e-9), 1)
+    assert fixed == (pytest.approx(-0.48e-9), 1)
+    assert flow.closest_approach(recorder, 2 * flow.loop.T_REF + 1.2e-9, 0.78e-9, 0.78e-9) == (pytest.approx(0.30e-9), 1)
+    assert flow.closest_approach(recorder, 2 * flow.loop.T_REF + 1.0e-9, 0.0, 0.78e-9) == (pytest.approx(-0.48e-9), 1)
+    with pytest.raises(flow.ReportError):
+        flow.closest_approach(recorder, 2 * flow.loop.T_REF + 1.0e-9, 0.78e-9, 0.78e-9)
+
+
+def test_replay_lines_move_div8():
+    recorder, window = crossing_record()
+    plain = flow.replay_lines(recorder, window)
+    shifted = flow.replay_lines(recorder, window, 0.78e-9)
+    high = [int(line.split()[1]) for line in shifted if line.startswith("i ") and line.split()[5] == "1"]
+    report(f"div8 high at {high} fs")
+    lead = flow.LEAD_FS
+    assert high[0] == lead + 16_300_000 + 780_000
+    assert [line for line in plain if not line.startswith("i ")] == [line for line in shifted
+                                                                     if not line.startswith("i ")]
+
+
+@pytest.mark.parametrize("shifted", [True, False])
+def test_gate_level_replay_takes_div8_with_the_latency_difference(tmp_path, shifted):
+    """Replay the crossing record on two kit flip-flops with the latencies of flow_latency.json."""
+    recorder, window = crossing_record()
+    shutil.copy(CASES / "flow_crossing.v", tmp_path / "fuslo_logic.v")
+    (tmp_path / "fuslo_logic.sdf").write_text(flow.rewrite_sdf((CASES / "flow_crossing.sdf").read_text()))
+    (tmp_path / "dump_pins.vh").write_text("$dumpvars(0, dut);\n")
+    shutil.copy(CASES / "flow_latency.json", tmp_path / "latency.json")
+    if shifted:
+        margin = flow.write_events(tmp_path, recorder, window)
+        assert margin == pytest.approx(0.30e-9)
+        checked = flow.replay(tmp_path, flow.flow_environment(), window)
+        report(f"shifted replay matched at {checked} edges, margin {margin * 1e9:.3f} ns")
+        assert checked == 5
+    else:
+        lines = flow.replay_lines(recorder, window)
+        (tmp_path / "replay_events.txt").write_text("\n".join(lines) + "\n")
+        with pytest.raises(flow.ReportError) as error:
+            flow.replay(tmp_path, flow.flow_environment(), window)
+        report(f"unshifted replay: {error.value}")
+        assert "over 1 of 5 edges" in str(error.value) and "mismatch at edge 1 " in str(error.value)
+
+
 @pytest.mark.parametrize("text, edges", [
     ("replay: dump from 41778 ns\nreplay: checked 9316 edges, 0 mismatches\n", 9316),
     ("replay: mismatch at edge 132 (1081990000 fs): coarse 16 inter 0, RTL 16 1\n"
@@ -364,6 +492,51 @@ def test_failed_power_step_fails_the_bench(tmp_path, monkeypatch, capsys):
     report(f"power step without lock exits {status}")
     assert status == 1
     assert "power_mw" not in printed.out and "held no lock" in printed.err
+
+
+def test_reuse_keeps_the_finished_flow(tmp_path, monkeypatch, capsys):
+    work = work_tree(tmp_path / "work")
+    for step in ("harness", "power"):
+        (work / step).mkdir()
+        (work / step / "old").write_text("from an earlier run\n")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(flow, "sources", lambda environment: ["rtl/fuslo_logic.sv"])
+    monkeypatch.setattr(flow, "build_harness", lambda work, environment: None)
+
+    def no_flow(work, cores, environment):
+        raise AssertionError("the flow ran")
+
+    def no_lock(harness=None):
+        raise flow.ReportError("the locked run held no lock")
+
+    monkeypatch.setattr(flow, "run_flow", no_flow)
+    monkeypatch.setattr(flow, "locked_run", no_lock)
+    status = flow.main(["--work", str(work), "--reuse"])
+    printed = capsys.readouterr()
+    report(f"reused flow exits {status}")
+    assert status == 1 and "held no lock" in printed.err
+    assert "setup_slack_ns = -0.2500" in printed.out and "reusing the finished flow" in printed.out
+    assert (work / "logs").is_dir()
+    assert not (work / "harness" / "old").exists() and not (work / "power" / "old").exists()
+
+
+def test_reuse_without_a_finished_flow_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(flow, "sources", lambda environment: ["rtl/fuslo_logic.sv"])
+    status = flow.main(["--work", str(tmp_path / "work"), "--reuse"])
+    printed = capsys.readouterr()
+    assert status == 1 and " = " not in printed.out and "missing" in printed.err
+
+
+@pytest.mark.parametrize("arguments, signoff", [(["--reuse"], False), (["--reuse", "--work", "work"], True)])
+def test_reuse_is_for_design_work(tmp_path, monkeypatch, arguments, signoff):
+    if signoff:
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    else:
+        monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as error:
+        flow.main(arguments)
+    assert error.value.code == 2
 
 
 def test_sources_come_from_the_logic_build():
