@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import mmap
 import os
 import re
 import resource
@@ -71,6 +72,22 @@ CELL_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 NUMBER = r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"
 TRIPLE = re.compile(f"({NUMBER})::({NUMBER})")
 IOPATH = re.compile(r"\(IOPATH (\(\w+ \S+\)|\S+) (\S+)")
+
+# Power by group
+# Flip-flops and clock gates keep the name of the module instance that holds them, as renamed for
+# Icarus. A combinational cell goes to the modules of the flip-flops, clock gate enables and output
+# ports that it feeds, and an output port goes to the module that drives it.
+VCD_SCOPE = ("tb", "dut")
+CLOCK_PORTS = ("ref_clk", "div8")
+MODULES = {"control": "sequencer", "filter": "filter", "modulator": "modulator", "monitor": "frequency monitor",
+           "bus": "registers", "counter": "div8 counter", "reset_sync": "reset synchroniser"}
+PORT_MODULES = {"rdata": "registers", "coarse": "sequencer", "inter": "sequencer", "div_rst": "sequencer",
+                "lock": "sequencer", "cal_fail": "sequencer", "fine_integer": "filter",
+                "fine_th": "thermometer encoder"}
+GATE_SUFFIX = "_gate_integrated_gate"
+OTHER_CELLS = "cells without outputs"
+TOTAL_TOLERANCE = 1e-3
+VCD_BLOCK = 1 << 26
 
 
 class ReportError(Exception):
@@ -172,6 +189,60 @@ def read_power(path, vcd=None):
                               f"not the total {figures['total_w']:.4e} W")
         corners[corner] = figures
     return corners, {"vcd": str(read), "annotated": int(annotated), "pins": int(pins)}
+
+
+def read_clock_activity(path):
+    """The design's power with the SDC's clocks, and the activity of the clock pins before and after."""
+    report = load_json(path)
+    totals = report.get("sdc_clocks")
+    if not isinstance(totals, dict):
+        raise ReportError(f"{path} has no power with the SDC's clocks")
+    before = {corner: number((totals.get(corner) or {}).get("total_w"), f"total_w with the SDC's clocks at {corner}")
+              for corner in POWER_CORNERS}
+    activity = {}
+    for key in ("sdc_clock_activity", "clock_activity"):
+        entry = report.get(key)
+        if not isinstance(entry, dict) or not isinstance(entry.get("gates"), dict):
+            raise ReportError(f"{path} has no {key}")
+        pins = [(f"{clock} load", entry.get(clock, {}).get("load")) for clock in CLOCK_PORTS]
+        for clock in CLOCK_PORTS:
+            number(entry.get(clock, {}).get("period_ns"), f"the {clock} period in {key}")
+        for gate, branch in entry["gates"].items():
+            pins += [(f"{gate} {role}", (branch or {}).get(role)) for role in ("clock", "gated", "sink")]
+        for label, pin in pins:
+            if not isinstance(pin, dict) or not isinstance(pin.get("origin"), str):
+                raise ReportError(f"{path} has no activity for the {label} in {key}")
+            number(pin.get("frequency_mhz"), f"the {label} frequency in {key}")
+            number(pin.get("duty"), f"the {label} duty in {key}")
+        activity[key] = entry
+    return before, activity["sdc_clock_activity"], activity["clock_activity"]
+
+
+def clock_lines(power, before, sdc_activity, activity, shown=5):
+    """The printed clock activity, before and after the replay's periods, and the power it gives."""
+    lines = []
+    for clock in CLOCK_PORTS:
+        old, new = sdc_activity[clock], activity[clock]
+        lines.append(f"clock activity: {clock} with the SDC's {old['period_ns']:.4f} ns runs its tree at "
+                     f"{old['load']['frequency_mhz']:.3f} MHz ({old['load']['origin']}), with the replay's "
+                     f"{new['period_ns']:.4f} ns at {new['load']['frequency_mhz']:.3f} MHz "
+                     f"({new['load']['origin']}, {new['load']['pin']})")
+
+    # Show the busiest and the quietest gated branches
+    gates = sorted(activity["gates"], key=lambda gate: -activity["gates"][gate]["gated"]["frequency_mhz"])
+    picked = gates[:shown - shown // 2] + gates[len(gates) - shown // 2:] if len(gates) > shown else gates
+    for gate in picked:
+        old, new = sdc_activity["gates"][gate], activity["gates"][gate]
+        lines.append(f"gated branch {gate.removesuffix(GATE_SUFFIX)}: clock pin {old['clock']['frequency_mhz']:.3f} "
+                     f"then {new['clock']['frequency_mhz']:.3f} MHz ({new['clock']['origin']}), gated clock "
+                     f"{old['gated']['frequency_mhz']:.3f} then {new['gated']['frequency_mhz']:.3f} MHz, duty "
+                     f"{new['gated']['duty']:.4f} ({new['gated']['origin']}), flip-flop {new['sink']['pin']} "
+                     f"{new['sink']['frequency_mhz']:.3f} MHz ({new['sink']['origin']})")
+    for corner in POWER_CORNERS:
+        after = power[corner]["total_w"]
+        lines.append(f"power at the {corner} corner with the SDC's clock periods {before[corner] * 1e3:.4f} mW, "
+                     f"with the replay's {after * 1e3:.4f} mW ({(after - before[corner]) * 1e3:+.4f} mW)")
+    return lines
 
 
 def worst(corners, key):
@@ -495,6 +566,487 @@ def vcd_span(path):
     return times[0], int(last[-1][1:])
 
 
+def vcd_clock_edges(path, names=CLOCK_PORTS, scope=VCD_SCOPE):
+    """Rises and falls of each clock port over the dump, and the dump's span in seconds."""
+    codes = {}
+    stack = []
+    timescale = []
+    with open(path, "rb") as vcd:
+        header = []
+        for line in vcd:
+            header.append(line.decode(errors="replace"))
+            if line.startswith(b"$enddefinitions"):
+                break
+        else:
+            raise ReportError(f"{path} has no end of definitions")
+        start = vcd.tell()
+    words = " ".join(header).split()
+    for index, word in enumerate(words):
+        if word == "$scope":
+            stack.append(words[index + 2])
+        elif word == "$upscope":
+            stack.pop()
+        elif word == "$var" and tuple(stack) == scope and words[index + 4] in names:
+            codes.setdefault(words[index + 4], set()).add(words[index + 3].encode())
+        elif word == "$timescale":
+            timescale = words[index + 1:words.index("$end", index)]
+    missing = [name for name in names if name not in codes]
+    if missing:
+        raise ReportError(f"{path} dumps no {', '.join(missing)} in {'.'.join(scope)}")
+    match = re.fullmatch(r"(\d+)\s*(s|ms|us|ns|ps|fs)", "".join(timescale))
+    if not match:
+        raise ReportError(f"{path} has no timescale it can read: {' '.join(timescale)!r}")
+    unit = int(match.group(1)) * {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[match.group(2)]
+
+    # Skip the first values, which are no edges
+    with open(path, "rb") as vcd, mmap.mmap(vcd.fileno(), 0, access=mmap.ACCESS_READ) as data:
+        opening = data.find(b"$dumpvars", start)
+        closing = data.find(b"$end", opening)
+    if opening < 0 or closing < 0:
+        raise ReportError(f"{path} has no first values")
+    start = closing + len(b"$end")
+
+    # Count each code's value lines in blocks, less those counted in the overlap before
+    patterns = {(name, level): [b"\n" + level + code + b"\n" for code in codes[name]]
+                for name in names for level in (b"0", b"1", b"x", b"z")}
+    counts = dict.fromkeys(patterns, 0)
+    overlap = max(len(pattern) for group in patterns.values() for pattern in group)
+    with open(path, "rb") as vcd:
+        vcd.seek(start)
+        tail = b""
+        while block := vcd.read(VCD_BLOCK):
+            data = tail + block
+            for key, group in patterns.items():
+                counts[key] += sum(data.count(pattern) - tail.count(pattern) for pattern in group)
+            tail = data[-overlap:]
+
+    first, last = vcd_span(path)
+    edges = {}
+    for name in names:
+        rises, falls = counts[(name, b"1")], counts[(name, b"0")]
+        unknown = counts[(name, b"x")] + counts[(name, b"z")]
+        if unknown or abs(rises - falls) > 1 or rises + falls < 2:
+            raise ReportError(f"{name} in {path} has {rises} rises, {falls} falls and {unknown} unknown values")
+        edges[name] = {"rises": rises, "falls": falls}
+    return edges, (last - first) * unit
+
+
+def replay_periods(edges, span):
+    """Each clock's period from its edges, as OpenSTA takes a VCD pin's activity."""
+    return {name: 2 * span / (count["rises"] + count["falls"]) for name, count in edges.items()}
+
+
+# Power by group
+def tokens(text):
+    """Verilog tokens, escaped names without their backslash."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
+    text = re.sub(r"//[^\n]*", " ", text)
+    return re.findall(r"\\\S+|[A-Za-z_][\w$]*|\d+'[bBdDhHoO][0-9a-fA-FxXzZ_]+|\d+|\S", text)
+
+
+def net_name(words, index):
+    """The net that starts at words[index], and the index after it."""
+    word = words[index]
+    name = word[1:] if word.startswith("\\") else word
+    if index + 3 < len(words) and words[index + 1] == "[" and words[index + 3] == "]":
+        return f"{name}[{words[index + 2]}]", index + 4
+    return name, index + 1
+
+
+def read_statement(statement, ports, instances, assigned):
+    """Add one statement's ports, instance or assignment, or raise IndexError or ValueError."""
+    if not statement or statement[0] in ("module", "wire"):
+        return
+    if statement[0] in ("input", "output", "inout"):
+        bits = [None]
+        index = 1
+        if statement[1] == "[":
+            high, low = int(statement[2]), int(statement[4])
+            bits = range(min(high, low), max(high, low) + 1)
+            index = 6
+        for name in statement[index:]:
+            if name != ",":
+                for bit in bits:
+                    ports[name.lstrip("\\") + ("" if bit is None else f"[{bit}]")] = statement[0]
+        return
+    if statement[0] == "assign":
+        target, index = net_name(statement, 1)
+        if statement[index] != "=":
+            raise ValueError
+        assigned[target], index = net_name(statement, index + 1)
+        if index != len(statement):
+            raise ValueError
+        return
+
+    # Read an instance's connections, leaving out constants and empty ones
+    cell, name = statement[0], statement[1].lstrip("\\")
+    pins = {}
+    if statement[2] != "(":
+        raise ValueError
+    index = 3
+    while statement[index] != ")":
+        if statement[index] == ",":
+            index += 1
+            continue
+        if statement[index] != "." or statement[index + 2] != "(":
+            raise ValueError
+        pin = statement[index + 1]
+        index += 3
+        if statement[index][0].isdigit():
+            index += 1
+        elif statement[index] != ")":
+            pins[pin], index = net_name(statement, index)
+        if statement[index] != ")":
+            raise ValueError
+        index += 1
+    if index != len(statement) - 1 or name in instances:
+        raise ValueError
+    instances[name] = (cell, pins)
+
+
+def read_netlist(path):
+    """Port bits and instances of a flat structural netlist.
+
+    Returns ({port bit: direction}, {instance: (cell, {pin: net})}, {net: net it is assigned from}).
+    Constants and empty connections are left out.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} is missing")
+    words = tokens(path.read_text())
+    ports, instances, assigned = {}, {}, {}
+    statement = []
+    for word in words:
+        if word != ";":
+            statement.append(word)
+            continue
+        while statement and statement[0] == "endmodule":
+            statement.pop(0)
+        try:
+            read_statement(statement, ports, instances, assigned)
+        except (IndexError, ValueError):
+            raise ReportError(f"{path}: cannot read the statement {' '.join(statement[:8])}") from None
+        statement = []
+    if statement and statement != ["endmodule"]:
+        raise ReportError(f"{path} ends inside a statement")
+    if not instances:
+        raise ReportError(f"{path} holds no instances")
+    return ports, instances, assigned
+
+
+def read_instance_power(path):
+    """Corners, design totals, cells and each instance's power from the power script."""
+    report = load_json(path)
+    for key in ("corners", "design", "cells", "instances"):
+        if key not in report:
+            raise ReportError(f"{path} lacks {key}")
+    corners = report["corners"]
+    for name, entry in report["instances"].items():
+        if entry.get("cell") not in report["cells"]:
+            raise ReportError(f"{path} gives {name} the unlisted cell {entry.get('cell')!r}")
+        for corner in corners:
+            values = entry.get("power_w", {}).get(corner)
+            if not isinstance(values, list) or len(values) != 3:
+                raise ReportError(f"{path} has no power for {name} at the {corner} corner")
+            entry["power_w"][corner] = [number(value, f"power of {name} at {corner}") for value in values]
+    for corner in corners:
+        entry = report["design"].get(corner)
+        if not isinstance(entry, dict):
+            raise ReportError(f"{path} has no design power at the {corner} corner")
+        for key in POWER_GROUPS:
+            number(entry.get(key), f"{key} at the {corner} corner in {path}")
+    return report
+
+
+def module_of(name):
+    """The module that an instance's name places it in, or None."""
+    for prefix, module in MODULES.items():
+        if name.startswith(prefix + "_"):
+            return module
+    return None
+
+
+class Connectivity:
+    """Drivers and loads of a netlist's nets, with each instance's role."""
+
+    def __init__(self, netlist, table):
+        ports, self.instances, assigned = netlist
+        cells = table["cells"]
+        self.cells = cells
+
+        # Join each assigned net to its source
+        def root(net):
+            seen = set()
+            while net in assigned:
+                if net in seen:
+                    raise ReportError(f"the netlist's assignments loop through {net}")
+                seen.add(net)
+                net = assigned[net]
+            return net
+
+        self.driver, self.loads, self.port_loads = {}, {}, {}
+        for port, direction in ports.items():
+            net = root(port)
+            if direction == "input":
+                self.driver[net] = ("port", port)
+            else:
+                self.port_loads.setdefault(net, []).append(port)
+        self.role = {}
+        for name, (cell, pins) in self.instances.items():
+            if cell not in cells:
+                raise ReportError(f"the netlist's instance {name} is a {cell}, which the power table does not list")
+            outputs = cells[cell]["outputs"]
+            for pin, net in pins.items():
+                net = root(net)
+                pins[pin] = net
+                if pin in outputs:
+                    if net in self.driver:
+                        raise ReportError(f"the net {net} has two drivers")
+                    self.driver[net] = (name, pin)
+                else:
+                    self.loads.setdefault(net, []).append((name, pin))
+            kind = cells[cell]["kind"]
+            if kind == "sequential":
+                self.role[name] = "flip-flop"
+            elif kind == "clock_gate":
+                self.role[name] = "clock gate"
+            elif not outputs:
+                self.role[name] = "other"
+            elif table["instances"][name]["clock"]:
+                self.role[name] = "clock buffer"
+            else:
+                self.role[name] = "gate"
+
+    def outputs(self, name):
+        cell, pins = self.instances[name]
+        return [pins[pin] for pin in self.cells[cell]["outputs"] if pin in pins]
+
+    def inputs(self, name):
+        cell, pins = self.instances[name]
+        return [net for pin, net in pins.items() if pin not in self.cells[cell]["outputs"]]
+
+    def clock_source(self, name):
+        """The clock port or clock tree instance that drives an instance's clock."""
+        sources = set()
+        for net in self.inputs(name):
+            driver, pin = self.driver.get(net, (None, None))
+            if driver == "port" and pin in CLOCK_PORTS:
+                sources.add(pin)
+            elif driver not in (None, "port") and self.role[driver] in ("clock gate", "clock buffer"):
+                sources.add(driver)
+        if len(sources) != 1:
+            raise ReportError(f"{name} has {len(sources)} clock sources, not one")
+        return sources.pop()
+
+    def clock_root(self, name, roots):
+        """The clock port or clock gate at the head of the branch that clocks an instance."""
+        chain = []
+        while True:
+            source = self.clock_source(name)
+            if source in CLOCK_PORTS or self.role[source] == "clock gate":
+                root = source
+                break
+            if source in roots:
+                root = roots[source]
+                break
+            if source in chain:
+                raise ReportError(f"the clock tree loops through {source}")
+            chain.append(source)
+            name = source
+        for buffer in chain:
+            roots[buffer] = root
+        return root
+
+    def endpoints(self, name):
+        """Modules of the flip-flops, clock gates and output ports that a gate's outputs reach."""
+        direct, following = set(), set()
+        for net in self.outputs(name):
+            for port in self.port_loads.get(net, []):
+                base = port.split("[")[0]
+                if base not in PORT_MODULES:
+                    raise ReportError(f"the output port {port} belongs to no module")
+                direct.add(PORT_MODULES[base])
+            for load, _ in self.loads.get(net, []):
+                role = self.role[load]
+                if role in ("flip-flop", "clock gate"):
+                    direct.add(self.module(load))
+                elif role == "gate":
+                    following.add(load)
+                elif role == "clock buffer":
+                    raise ReportError(f"the gate {name} drives the clock buffer {load}")
+        return direct, following
+
+    def module(self, name):
+        module = module_of(name)
+        if module is None:
+            raise ReportError(f"the {self.role[name]} {name} belongs to no module")
+        return module
+
+
+def fanout_modules(connectivity):
+    """The modules that each gate's fan-out reaches, walked through the gates after it."""
+    reached = {}
+    gates = [name for name, role in connectivity.role.items() if role == "gate"]
+    for start in gates:
+        if start in reached:
+            continue
+        stack, open_gates, found = [start], set(), {}
+        while stack:
+            name = stack[-1]
+            if name in reached:
+                stack.pop()
+                continue
+            if name not in found:
+                found[name] = connectivity.endpoints(name)
+                open_gates.add(name)
+                for following in found[name][1]:
+                    if following in open_gates:
+                        raise ReportError(f"the gates loop through {following}")
+                    if following not in reached:
+                        stack.append(following)
+                continue
+            direct, following = found.pop(name)
+            modules = set(direct)
+            for after in following:
+                modules |= reached[after]
+            reached[name] = frozenset(modules)
+            open_gates.discard(name)
+            stack.pop()
+    unloaded = sorted(name for name in gates if not reached[name])
+    if unloaded:
+        raise ReportError(f"{len(unloaded)} gates reach no flip-flop, clock gate or output port, first {unloaded[0]}")
+    return reached
+
+
+def group_power(netlist, table):
+    """Power by group at each corner, checked against the design's total.
+
+    Flip-flops go to their modules, gates to the modules their fan-out reaches, in equal shares
+    where it reaches several, and clock buffers to the branch of the clock port or clock gate that
+    drives them. Instances that the netlist leaves out must be cells without signal pins.
+    """
+    instances = table["instances"]
+    cells = table["cells"]
+    listed = netlist[1]
+    missing = sorted(name for name in instances if name not in listed
+                     and (cells[instances[name]["cell"]]["inputs"] or cells[instances[name]["cell"]]["outputs"]))
+    if missing:
+        raise ReportError(f"{len(missing)} instances with signal pins are missing from the netlist, first {missing[0]}")
+    unpowered = sorted(name for name in listed if name not in instances)
+    if unpowered:
+        raise ReportError(f"{len(unpowered)} instances of the netlist have no power, first {unpowered[0]}")
+    connectivity = Connectivity(netlist, table)
+    reached = fanout_modules(connectivity)
+
+    # Place each instance in its groups with its share
+    roots = {}
+    shares = {}
+    branches = {}
+    for name, entry in instances.items():
+        role = connectivity.role.get(name, "other")
+        if role == "flip-flop":
+            shares[name] = [(connectivity.module(name), "flip_flops", 1.0)]
+            root = connectivity.clock_root(name, roots)
+            branches.setdefault(root, []).append(name)
+        elif role == "clock gate":
+            shares[name] = [("clock gates", "clock", 1.0)]
+            connectivity.clock_source(name)
+        elif role == "clock buffer":
+            root = connectivity.clock_root(name, roots)
+            shares[name] = [(root, "clock", 1.0)]
+        elif role == "gate":
+            modules = sorted(reached[name])
+            shares[name] = [(module, "gates", 1.0 / len(modules)) for module in modules]
+        else:
+            shares[name] = [(OTHER_CELLS, "other", 1.0)]
+
+    # Order the groups: modules, clock gates, then the trees by clock port and gate
+    gates = sorted(name for name, role in connectivity.role.items() if role == "clock gate")
+    order = list(MODULES.values()) + [module for module in PORT_MODULES.values() if module not in MODULES.values()]
+    order = list(dict.fromkeys(order)) + ["clock gates", "ref_clk"] + gates + ["div8", OTHER_CELLS]
+
+    # Label the trees with the flip-flops they clock
+    def sinks(root):
+        count = len(branches.get(root, []))
+        return f"{count} flip-flop{'' if count == 1 else 's'}"
+
+    labels = {name: f"{name.removesuffix(GATE_SUFFIX)} branch, {sinks(name)}" for name in gates}
+    labels.update({"ref_clk": f"ref_clk root tree, {sinks('ref_clk')}", "div8": f"div8 tree, {sinks('div8')}",
+                   OTHER_CELLS: f"{OTHER_CELLS}, {sum(1 for placed in shares.values() if placed[0][1] == 'other')}"})
+    modules = {name: connectivity.module(name) for name in gates}
+
+    groups = {}
+    for corner in table["corners"]:
+        rows = {group: {"group": labels.get(group, group), "flip_flops": 0, "gates": 0.0, "buffers": 0,
+                        "flip_flops_w": 0.0, "gates_w": 0.0, "clock_w": 0.0} for group in order}
+        for name, placed in shares.items():
+            power = sum(instances[name]["power_w"][corner])
+            for group, column, share in placed:
+                row = rows[group]
+                row[("gates" if column == "other" else column) + "_w"] += share * power
+                if column == "flip_flops":
+                    row["flip_flops"] += 1
+                elif column == "gates":
+                    row["gates"] += share
+                elif column == "clock":
+                    row["buffers"] += 1
+        for row in rows.values():
+            row["total_w"] = row["flip_flops_w"] + row["gates_w"] + row["clock_w"]
+        kept = [row for group, row in rows.items()
+                if row["total_w"] or row["flip_flops"] or row["gates"] or row["buffers"] or group in MODULES.values()]
+
+        # Check the groups against the design's total and OpenSTA's own groups
+        design = table["design"][corner]
+        total = sum(row["total_w"] for row in kept)
+        if abs(total - design["total_w"]) > TOTAL_TOLERANCE * design["total_w"]:
+            raise ReportError(f"the groups at the {corner} corner add up to {total:.6e} W, "
+                              f"not the design's {design['total_w']:.6e} W")
+        by_kind = {"clock_w": 0.0, "sequential_w": 0.0, "combinational_w": 0.0}
+        for name, entry in instances.items():
+            kind = cells[entry["cell"]]["kind"]
+            key = "clock_w" if entry["clock"] else "sequential_w" if kind != "combinational" else "combinational_w"
+            by_kind[key] += sum(entry["power_w"][corner])
+        for key, value in by_kind.items():
+            if abs(value - design[key]) > TOTAL_TOLERANCE * design["total_w"]:
+                raise ReportError(f"the instances' {key} at the {corner} corner add up to {value:.6e} W, "
+                                  f"not OpenSTA's {design[key]:.6e} W")
+
+        # Total each module's clock gates with their branches
+        clock = {}
+        for gate in gates:
+            entry = clock.setdefault(modules[gate], {"clock_gates": 0, "clock_w": 0.0})
+            entry["clock_gates"] += 1
+            entry["clock_w"] += sum(instances[gate]["power_w"][corner]) + rows[gate]["clock_w"]
+        groups[corner] = {"rows": kept, "total_w": total, "design_total_w": design["total_w"], "module_clock": clock}
+
+    shared = sum(1 for name, reach in reached.items() if len(reach) > 1)
+    return {"corners": groups, "shared_gates": shared, "gates": len(reached)}
+
+
+def group_lines(groups):
+    """The printed table of power by group at each corner."""
+    lines = [f"power by group: {groups['shared_gates']} of {groups['gates']} gates feed more than one module, "
+             f"each module taking an equal share"]
+    columns = ("flip_flops_w", "gates_w", "clock_w", "total_w")
+    for corner, entry in groups["corners"].items():
+        rows = entry["rows"]
+        lines.append(f"power by group at the {corner} corner ({POWER_CORNERS[corner]}), counts and mW:")
+        lines.append(f"  {'group':<62} {'flip-flops':>10} {'gates':>7} {'clock':>5}   "
+                     f"{'flip-flops':>10} {'gates':>7} {'clock':>7} {'total':>7}")
+        total = {"group": f"total, against {entry['design_total_w'] * 1e3:.4f} mW for the design",
+                 "flip_flops": sum(row["flip_flops"] for row in rows), "gates": sum(row["gates"] for row in rows),
+                 "buffers": sum(row["buffers"] for row in rows)}
+        total.update({key: sum(row[key] for row in rows) for key in columns})
+        for row in rows + [total]:
+            lines.append(f"  {row['group']:<62} {row['flip_flops']:>10} {row['gates']:>7.1f} {row['buffers']:>5}   "
+                         f"{row['flip_flops_w'] * 1e3:>10.4f} {row['gates_w'] * 1e3:>7.4f} "
+                         f"{row['clock_w'] * 1e3:>7.4f} {row['total_w'] * 1e3:>7.4f}")
+        each = ", ".join(f"{module} {entry['clock_w'] * 1e3:.4f} mW ({entry['clock_gates']})"
+                         for module, entry in entry["module_clock"].items())
+        lines.append(f"clock gates with their branches by module at the {corner} corner: {each}")
+    return lines
+
+
 # Gate-level replay
 def rewrite_sdf(text):
     """The SDF as Icarus reads it.
@@ -623,16 +1175,34 @@ def replay(folder, environment, window):
     return checked
 
 
-def estimate_power(work, folder, variables, environment):
-    """Power at each Liberty corner with the replay's activity."""
+def clock_periods(folder):
+    """Each clock's period from its edges in the replay's dump."""
+    edges, span = vcd_clock_edges(folder / "activity.vcd")
+    periods = replay_periods(edges, span)
+    for name, count in edges.items():
+        print(f"clock edges: {name} rises {count['rises']} and falls {count['falls']} times in "
+              f"{span * 1e6:.3f} us, a period of {periods[name] * 1e9:.5f} ns", flush=True)
+    return periods
+
+
+def estimate_power(work, folder, variables, environment, periods):
+    """Power at each Liberty corner with the replay's activity and clock periods."""
     results = work / "results" / PLATFORM / DESIGN / VARIANT
     environment = dict(environment, FUSLO_RESULTS=str(results), FUSLO_OUT=str(folder),
-                       FUSLO_VCD=str(folder / "activity.vcd"))
+                       FUSLO_VCD=str(folder / "activity.vcd"),
+                       FUSLO_CLOCK_PERIODS=" ".join(f"{name} {period * 1e9:.6f}" for name, period in periods.items()))
     for corner in POWER_CORNERS:
         environment[f"FUSLO_{corner.upper()}_LIB"] = " ".join(variables[f"{corner.upper()}_LIB_FILES"])
     run_logged(["openroad", "-no_init", "-exit", str(POWER_SCRIPT)], folder / "power.log", environment, "power",
                tagged("power:"))
     return read_power(folder / "power.json", folder / "activity.vcd")
+
+
+def power_groups(folder):
+    """Power by group from the netlist and each instance's power, written to power_groups.json."""
+    groups = group_power(read_netlist(folder / "fuslo_logic.v"), read_instance_power(folder / "instance_power.json"))
+    (folder / "power_groups.json").write_text(json.dumps(groups, indent=1) + "\n")
+    return groups
 
 
 def main(arguments=None):
@@ -670,7 +1240,10 @@ def main(arguments=None):
         steps.run("netlist", write_netlist, work, folder, variables, environment)
         checked = steps.run("replay", replay, folder, environment, window)
         print(f"replay: the netlist matched the RTL's outputs at {checked} edges", flush=True)
-        power, activity = steps.run("power", estimate_power, work, folder, variables, environment)
+        periods = steps.run("clock edges", clock_periods, folder)
+        power, activity = steps.run("power", estimate_power, work, folder, variables, environment, periods)
+        before, sdc_activity, clock_activity = read_clock_activity(folder / "power.json")
+        groups = steps.run("power groups", power_groups, folder)
     except (ReportError, loop.HarnessMissing, loop.LogicError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
@@ -678,6 +1251,8 @@ def main(arguments=None):
     window = {"start_us": window["start"] * 1e6, "stop_us": window["stop"] * 1e6, "cycles": WINDOW_CYCLES,
               "held_us": (window["start"] - window["locked"]) * 1e6}
     for line in power_summary(power, activity, window):
+        print(line, flush=True)
+    for line in clock_lines(power, before, sdc_activity, clock_activity) + group_lines(groups):
         print(line, flush=True)
     cpu = sum(step[1] for step in steps.times)
     wall = sum(step[2] for step in steps.times)

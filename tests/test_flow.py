@@ -160,6 +160,133 @@ def test_vcd_span():
     assert flow.vcd_span(CASES / "flow_activity.vcd") == (41778000000, 41786000000)
 
 
+# Clock activity
+def test_clock_edges_known_answer():
+    edges, span = flow.vcd_clock_edges(CASES / "flow_clocks.vcd")
+    periods = flow.replay_periods(edges, span)
+    report(f"edges {edges} over {span * 1e12:.0f} ps, periods {periods}")
+    assert edges == {"ref_clk": {"rises": 3, "falls": 4}, "div8": {"rises": 16, "falls": 15}}
+    assert span == pytest.approx(32e-12)
+    assert periods["ref_clk"] == pytest.approx(2 * 32e-12 / 7)
+    assert periods["div8"] == pytest.approx(2 * 32e-12 / 31)
+
+
+def test_clock_edges_in_small_blocks(monkeypatch):
+    monkeypatch.setattr(flow, "VCD_BLOCK", 5)
+    edges, _ = flow.vcd_clock_edges(CASES / "flow_clocks.vcd")
+    assert edges == {"ref_clk": {"rises": 3, "falls": 4}, "div8": {"rises": 16, "falls": 15}}
+
+
+def test_clock_missing_from_the_dump_fails():
+    with pytest.raises(flow.ReportError) as error:
+        flow.vcd_clock_edges(CASES / "flow_activity.vcd")
+    report(str(error.value))
+    assert "div8" in str(error.value)
+
+
+def test_clock_activity_lines():
+    power, _ = flow.read_power(CASES / "flow_power_clocks.json")
+    before, sdc_activity, activity = flow.read_clock_activity(CASES / "flow_power_clocks.json")
+    lines = flow.clock_lines(power, before, sdc_activity, activity, shown=2)
+    for line in lines:
+        report(line)
+    assert before == {"typ": 9.0e-3, "slow": 7.3e-3, "fast": 1.1e-2}
+    assert any(line.startswith("clock activity: div8 with the SDC's 1.7500 ns") and "500.015 MHz" in line
+               for line in lines)
+    branches = [line.split(":")[0] for line in lines if line.startswith("gated branch")]
+    assert branches == ["gated branch filter_step_register_register", "gated branch monitor_judged"]
+    assert "with the replay's 9.2610 mW (+0.2610 mW)" in lines[-3]
+
+
+def test_power_without_clock_activity_fails():
+    with pytest.raises(flow.ReportError):
+        flow.read_clock_activity(CASES / "flow_power.json")
+
+
+# Power by group
+def instance_power():
+    return flow.read_instance_power(CASES / "flow_instance_power.json")
+
+
+def test_netlist_reading():
+    ports, instances, assigned = flow.read_netlist(CASES / "flow_groups.v")
+    assert ports["rdata[1]"] == "output" and ports["ref_clk"] == "input" and len(ports) == 6
+    assert instances["_106_"] == ("sg13g2_tiehi", {"L_HI": "bus.read[1]"})
+    assert instances["reset_sync_1___DFF_PN0_"][1] == {"CLK": "root_clock", "D": "high", "Q": "reset"}
+    assert instances["clkload0"] == ("sg13g2_buf_2", {"A": "leaf_clock"})
+    assert assigned == {"rdata[1]": "bus.read[1]"}
+
+
+def test_power_groups_known_answer():
+    groups = flow.group_power(flow.read_netlist(CASES / "flow_groups.v"), instance_power())
+    for line in flow.group_lines(groups):
+        report(line)
+    rows = {row["group"]: row for row in groups["corners"]["typ"]["rows"]}
+    sequencer = rows["sequencer"]
+    assert (sequencer["flip_flops"], sequencer["gates"], sequencer["buffers"]) == (1, 3.5, 0)
+    assert sequencer["flip_flops_w"] == pytest.approx(5.2e-6)
+    assert sequencer["gates_w"] == pytest.approx(2.05e-6 + 5.05e-6 + 5.05e-6 + 8.05e-6 / 2)
+    assert rows["registers"]["gates"] == 2.5
+    assert rows["registers"]["gates_w"] == pytest.approx(3.05e-6 + 0.05e-6 + 8.05e-6 / 2)
+    assert rows["div8 counter"]["total_w"] == pytest.approx(59.2e-6 + 9.05e-6)
+    assert rows["reset synchroniser"]["total_w"] == pytest.approx(12.25e-6)
+    assert rows["clock gates"]["clock_w"] == pytest.approx(10.1e-6)
+    assert rows["ref_clk root tree, 1 flip-flop"]["clock_w"] == pytest.approx(60.1e-6)
+    branch = rows["control_lock_register branch, 1 flip-flop"]
+    assert (branch["buffers"], branch["clock_w"]) == (2, pytest.approx(5.2e-6))
+    assert rows["div8 tree, 1 flip-flop"]["clock_w"] == pytest.approx(40.1e-6)
+    other = rows[f"{flow.OTHER_CELLS}, 2"]
+    assert (other["gates"], other["gates_w"]) == (0, pytest.approx(0.55e-6))
+    assert groups["shared_gates"] == 1
+    clock = groups["corners"]["typ"]["module_clock"]
+    assert clock == {"sequencer": {"clock_gates": 1, "clock_w": pytest.approx(10.1e-6 + 5.2e-6)}}
+    assert groups["corners"]["slow"]["total_w"] == pytest.approx(groups["corners"]["typ"]["total_w"] / 2)
+
+
+def test_power_groups_add_up():
+    table = instance_power()
+    groups = flow.group_power(flow.read_netlist(CASES / "flow_groups.v"), table)
+    for corner, entry in groups["corners"].items():
+        total = sum(row["total_w"] for row in entry["rows"])
+        columns = sum(row["flip_flops_w"] + row["gates_w"] + row["clock_w"] for row in entry["rows"])
+        each = sum(sum(instance["power_w"][corner]) for instance in table["instances"].values())
+        report(f"{corner}: groups {total:.6e} W, columns {columns:.6e} W, instances {each:.6e} W")
+        assert total == pytest.approx(each) and columns == pytest.approx(each)
+        assert total == pytest.approx(table["design"][corner]["total_w"], rel=1e-6)
+        assert sum(row["flip_flops"] for row in entry["rows"]) == 3
+        assert sum(row["gates"] for row in entry["rows"]) == pytest.approx(8)
+
+
+@pytest.mark.parametrize("change", ["instance without power", "instance missing from the netlist",
+                                    "design total", "clock group", "flip-flop of no module"])
+def test_power_groups_that_do_not_add_up_fail(change):
+    table = instance_power()
+    netlist = flow.read_netlist(CASES / "flow_groups.v")
+    if change == "instance without power":
+        del table["instances"]["_104_"]
+    elif change == "instance missing from the netlist":
+        del netlist[1]["_103_"]
+    elif change == "design total":
+        table["design"]["slow"]["total_w"] *= 1.002
+    elif change == "clock group":
+        table["instances"]["clkload0"]["clock"] = False
+    else:
+        netlist[1]["latch_value"] = netlist[1].pop("reset_sync_1___DFF_PN0_")
+        table["instances"]["latch_value"] = table["instances"].pop("reset_sync_1___DFF_PN0_")
+    with pytest.raises(flow.ReportError) as error:
+        flow.group_power(netlist, table)
+    report(f"{change}: {error.value}")
+
+
+def test_garbled_netlist_fails(tmp_path):
+    text = (CASES / "flow_groups.v").read_text().replace(".X(rdata[0]));", ".X(rdata[0]);")
+    (tmp_path / "garbled.v").write_text(text)
+    with pytest.raises(flow.ReportError):
+        flow.read_netlist(tmp_path / "garbled.v")
+    with pytest.raises(flow.ReportError):
+        flow.read_netlist(tmp_path / "missing.v")
+
+
 # Replay
 def test_changes_at_a_rise_move_off_it():
     t = flow.loop.T_REF
