@@ -44,7 +44,8 @@ set_output_delay {*}$outside -min 0.0 $bus_outputs
 # Time the asynchronous reset
 set_input_delay {*}$outside -max 2.0 [get_ports rst_n]
 set_input_delay {*}$outside -min 0.0 [get_ports rst_n]
-# rst_n only asserts reset and both synchronisers take its release, so its removal check is left out.
+# rst_n only asserts reset, and the reference synchroniser and the Gray word take its release, so its
+# removal check is left out.
 set_false_path -hold -from [get_ports rst_n]
 
 # Bound the Gray crossing to one div8 period
@@ -53,5 +54,5 @@ set_false_path -hold -from [get_ports rst_n]
 set_max_delay 1.75 -ignore_clock_latency -from [get_clocks div8] -to [get_pins {counter.gray_meta*/D}]
 set_false_path -hold -from [get_clocks div8] -to [get_pins {counter.gray_meta*/D}]
 
-# Bound the reset into the div8 synchroniser to one reference period
+# Bound the reset into the Gray flip-flops on div8 to one reference period
 set_max_delay 8.0 -ignore_clock_latency -from [get_ports rst_n] -to [get_clocks div8]

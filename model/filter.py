@@ -8,6 +8,8 @@ INTEGRATOR_MAX = 31 * ONE
 LEVEL_MAX = 31 * ONE - 1
 INTEGRATOR_RESET = 16 * ONE
 PRESET_SHIFT = FRACTION - 3
+RESIDUE_WIDTH = 6
+RESIDUE_LSB = FRACTION - RESIDUE_WIDTH
 
 # Gear shifts as kp_major, kp_minor, ki; a shift of 15 drops the term
 GEARS = {
@@ -69,10 +71,10 @@ def run(bb_up, load, hold, gear, preset, freeze=None):
         # Clamp modulator input
         level = int(np.clip(level, 0, LEVEL_MAX))
 
-        # Accumulate fraction, carry into integer
-        total = residue + (level & (ONE - 1))
-        carry = total >> FRACTION
-        residue = total & (ONE - 1)
+        # Accumulate the fraction's top bits, carry into integer
+        total = residue + ((level & (ONE - 1)) >> RESIDUE_LSB)
+        carry = total >> RESIDUE_WIDTH
+        residue = total & ((1 << RESIDUE_WIDTH) - 1)
 
         integrator_trace[n] = integrator
         level_trace[n] = level

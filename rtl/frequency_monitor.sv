@@ -12,6 +12,8 @@ module frequency_monitor
   output logic                     window_end
 );
 
+  logic every_edge_clk;
+
   localparam int SUB_WIDTH = MONITOR_WIDTH - 2;
   localparam int TARGET = COUNTS_PER_CYCLE * MONITOR_SUBWINDOW * MONITOR_SUBWINDOWS;
   // The sub-window's count moves four a cycle, so its bits from 4 up load on one edge in four.
@@ -64,12 +66,15 @@ module frequency_monitor
     end
   end
 
+  // Clock the every-edge flip-flops through an always-on gate, level with the gated groups
+  clock_gate every_edge_gate (.clk (clk), .enable (1'b1), .gated_clk (every_edge_clk));
+
   // Clock the low bits of both counts every edge
   // Each count is two variables, since Icarus leaves a variable unknown where a process and a port
   // drive different bits of it.
   assign cycles = {cycles_high, cycles_low};
   assign sub_count = {sub_count_high, sub_count_low};
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge every_edge_clk or negedge rst_n) begin
     if (!rst_n) begin
       cycles_low    <= '0;
       sub_count_low <= '0;
@@ -98,13 +103,17 @@ module frequency_monitor
     .value (sub_count_high)
   );
 
-  gated_register #(
+  // Enable the judged sum at the sub-window end alone
+  // A change compare after the four-count adder missed setup into the clock gate by 0.51 ns at the
+  // slow corner, and nothing in the group loads at any other edge.
+  enabled_register #(
     .WIDTH ($bits(history) + 2 + MONITOR_WIDTH + 2)
   ) judged (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .next  ({history_next, filled_next, count_next, valid_next, flag_next}),
-    .value ({history, filled, count, valid, flag})
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .enable (window_end),
+    .next   ({history_next, filled_next, count_next, valid_next, flag_next}),
+    .value  ({history, filled, count, valid, flag})
   );
 
 endmodule

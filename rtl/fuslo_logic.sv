@@ -31,21 +31,22 @@ module fuslo_logic
   state_t state;
   gear_t gear;
   logic filter_load, filter_freeze;
-  logic [LEVEL_WIDTH-1:0] filter_value, integrator, up_level, down_level, held_value;
+  logic [LEVEL_WIDTH-1:0] filter_value, integrator;
+  logic [LEVEL_WIDTH-1:RESIDUE_LSB] up_level, down_level, held_level;
   logic filter_hold;
   logic [4:0] fine;
   logic [MONITOR_WIDTH-1:0] monitor_count, monitor_total;
   logic monitor_valid, monitor_flag, monitor_window_end;
 
   // Synchronise reset release
-  gated_register #(
-    .WIDTH (2)
-  ) reset_sync_register (
-    .clk   (ref_clk),
-    .rst_n (rst_n),
-    .next  ({reset_sync[0], 1'b1}),
-    .value (reset_sync)
-  );
+  // Two plain flip-flops on ref_clk: the first may go metastable as rst_n releases, so it feeds
+  // nothing but the second, and no change compare or clock gate.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= '0;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
   assign reset_n = reset_sync[1];
 
   div8_counter counter (
@@ -146,7 +147,7 @@ module fuslo_logic
     .integrator       (integrator),
     .up_level         (up_level),
     .down_level       (down_level),
-    .held_value       (held_value),
+    .held_level       (held_level),
     .hold             (filter_hold)
   );
 
@@ -157,7 +158,7 @@ module fuslo_logic
     .hold       (filter_hold),
     .up_level   (up_level),
     .down_level (down_level),
-    .held_value (held_value),
+    .held_level (held_level),
     .code       (fine)
   );
 

@@ -96,9 +96,15 @@ package fuslo_pkg;
   localparam logic [11:0] GAIN_MIDDLE      = {4'd2, 4'd15, 4'd6};
   localparam logic [11:0] GAIN_TRACKING    = {4'd5, 4'd6, 4'd11};
 
-  // Integrator and residue bit of the tracking gear's integral step
+  // Integrator bit of the tracking gear's integral step
   // In tracking every level is a whole number of it, so the bits below it stay zero and are gated.
   localparam int TRACKING_BIT = FRACTION - int'(GAIN_TRACKING[3:0]);
+
+  // Modulator residue bits
+  // The levels' bits below RESIDUE_LSB are dropped there, and the integrator keeps its full width.
+  // A proportional shift of up to six is a whole number of residue steps.
+  localparam int RESIDUE_WIDTH = 6;
+  localparam int RESIDUE_LSB = FRACTION - RESIDUE_WIDTH;
 
   // Register addresses
   localparam logic [3:0] ADDR_CONTROL        = 4'd0;

@@ -13,11 +13,13 @@ module pi_filter
   input  gain_t                  gain_middle,
   input  gain_t                  gain_tracking,
   output logic [LEVEL_WIDTH-1:0] integrator,
-  output logic [LEVEL_WIDTH-1:0] up_level,
-  output logic [LEVEL_WIDTH-1:0] down_level,
-  output logic [LEVEL_WIDTH-1:0] held_value,
+  output logic [LEVEL_WIDTH-1:RESIDUE_LSB] up_level,
+  output logic [LEVEL_WIDTH-1:RESIDUE_LSB] down_level,
+  output logic [LEVEL_WIDTH-1:RESIDUE_LSB] held_level,
   output logic                   hold
 );
+
+  logic every_edge_clk;
 
   localparam int WIDE = LEVEL_WIDTH + 1;
   localparam logic [FRACTION:0] ONE = 1 << FRACTION;
@@ -51,6 +53,8 @@ module pi_filter
   logic [FRACTION+2:0] step;
   logic [WIDE-1:0] up_integrator_sum, up_level_sum, down_level_difference;
   logic [LEVEL_WIDTH-1:0] up_integrator, down_integrator;
+  logic [LEVEL_WIDTH-1:0] held_value, stepped;
+  logic fraction_load, upper_load;
 
   // Select the gear's gains
   always_comb begin
@@ -85,57 +89,72 @@ module pi_filter
   assign up_integrator = up_integrator_sum > INTEGRATOR_MAX ? LEVEL_WIDTH'(INTEGRATOR_MAX)
                                                              : up_integrator_sum[LEVEL_WIDTH-1:0];
   assign up_level_sum = WIDE'(integrator) + WIDE'(step);
-  assign up_level = up_level_sum > LEVEL_MAX ? LEVEL_WIDTH'(LEVEL_MAX) : up_level_sum[LEVEL_WIDTH-1:0];
+  assign up_level = up_level_sum > LEVEL_MAX ? LEVEL_MAX[LEVEL_WIDTH-1:RESIDUE_LSB]
+                                             : up_level_sum[LEVEL_WIDTH-1:RESIDUE_LSB];
   assign down_integrator = integrator > LEVEL_WIDTH'(ki) ? integrator - LEVEL_WIDTH'(ki) : '0;
   assign down_level_difference = WIDE'(integrator) - WIDE'(step);
   always_comb begin
     if (integrator <= LEVEL_WIDTH'(step))
       down_level = '0;
     else if (down_level_difference > LEVEL_MAX)
-      down_level = LEVEL_WIDTH'(LEVEL_MAX);
+      down_level = LEVEL_MAX[LEVEL_WIDTH-1:RESIDUE_LSB];
     else
-      down_level = down_level_difference[LEVEL_WIDTH-1:0];
+      down_level = down_level_difference[LEVEL_WIDTH-1:RESIDUE_LSB];
   end
 
   // Hold on a load or a freeze, without the proportional term
+  // The held value is zero otherwise, so that the modulator's held adder stays still in tracking.
   assign hold = load || freeze;
-  assign held_value = load ? load_value : integrator;
+  assign held_value = load ? load_value : freeze ? integrator : '0;
+  assign held_level = held_value[LEVEL_WIDTH-1:RESIDUE_LSB];
 
   // Select by the decision
   // The modulator selects its level the same way, from bb_up on the same edge as the integrator,
   // so the loop keeps one cycle of latency.
-  assign integrator_next = hold ? held_value : bb_up ? up_integrator : down_integrator;
+  assign stepped = bb_up ? up_integrator : down_integrator;
+  assign integrator_next = hold ? held_value : stepped;
+
+  // Clock the every-edge flip-flops through an always-on gate, level with the gated groups
+  clock_gate every_edge_gate (.clk (clk), .enable (1'b1), .gated_clk (every_edge_clk));
 
   // Clock every edge only the bits that the tracking gear moves
   // The parts are variables of their own, since Icarus leaves a variable unknown where a process
   // and a port drive different bits of it.
   assign integrator = {integrator_upper_value, integrator_walk, integrator_fraction_value};
   // The bits from three above the tracking gear's step move only on a carry.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge every_edge_clk or negedge rst_n) begin
     if (!rst_n)
       integrator_walk <= INTEGRATOR_RESET[WALK_TOP:TRACKING_BIT];
     else
       integrator_walk <= integrator_next[WALK_TOP:TRACKING_BIT];
   end
 
-  gated_register #(
+  // Enable the gated parts on a hold, or where the step moves them
+  // A change compare after the held value followed the sequencer's events and missed setup into
+  // the clock gate at the slow corner, so the compare looks only at the stepped integrator.
+  assign fraction_load = hold || stepped[TRACKING_BIT-1:0] != integrator[TRACKING_BIT-1:0];
+  assign upper_load = hold || stepped[LEVEL_WIDTH-1:WALK_TOP+1] != integrator[LEVEL_WIDTH-1:WALK_TOP+1];
+
+  enabled_register #(
     .WIDTH (TRACKING_BIT),
     .RESET (INTEGRATOR_RESET[TRACKING_BIT-1:0])
   ) integrator_fraction (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .next  (integrator_next[TRACKING_BIT-1:0]),
-    .value (integrator_fraction_value)
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .enable (fraction_load),
+    .next   (integrator_next[TRACKING_BIT-1:0]),
+    .value  (integrator_fraction_value)
   );
 
-  gated_register #(
+  enabled_register #(
     .WIDTH (LEVEL_WIDTH - WALK_TOP - 1),
     .RESET (INTEGRATOR_RESET[LEVEL_WIDTH-1:WALK_TOP+1])
   ) integrator_upper (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .next  (integrator_next[LEVEL_WIDTH-1:WALK_TOP+1]),
-    .value (integrator_upper_value)
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .enable (upper_load),
+    .next   (integrator_next[LEVEL_WIDTH-1:WALK_TOP+1]),
+    .value  (integrator_upper_value)
   );
 
 endmodule

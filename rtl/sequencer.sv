@@ -32,6 +32,8 @@ module sequencer
   output logic                   cal_fail
 );
 
+  logic every_edge_clk;
+
   typedef enum logic [1:0] {
     PHASE_PULL,
     PHASE_MIDDLE,
@@ -118,6 +120,8 @@ module sequencer
   logic signed [PLAN_WIDTH-1:0] retune_level, retune_level_next;
   logic retune_coarse, retune_coarse_next;
   logic signed [6:0] slip, slip_next;
+  logic slip_tracking, slip_load;
+  logic enter_track;
   logic preset_mode_last;
   logic loss_seen_next;
   logic bb_up_last;
@@ -136,7 +140,7 @@ module sequencer
   logic lock_next, cal_fail_next;
   logic high, low, saturated, step_possible, range_exhausted, handoff;
   logic handoff_ready, coarse_handoff, plan_short, plan_room;
-  logic signed [PLAN_WIDTH-1:0] plan_half, plan_ratio, plan_coarse, plan_integrator, measured_difference;
+  logic signed [PLAN_WIDTH-1:0] plan_ratio, plan_coarse, plan_integrator, measured_difference;
   logic [LEVEL_WIDTH-1:0] plan_value;
   logic [PLAN_WIDTH+2:0] nominal_step;
   logic monitor_loss, loss_relock, loss_search, repeat_loss, repeat_timeout;
@@ -145,7 +149,7 @@ module sequencer
   logic [11:0] lock_count_total, pair_count, pair_count_next;
   logic retune_start, retune_window_end, retune_wide;
   logic signed [14:0] retune_count;
-  logic signed [PLAN_WIDTH-1:0] retune_scale, retune_upper, retune_lower;
+  logic signed [PLAN_WIDTH-1:0] retune_scale, middle_upper, middle_lower;
   logic [3:0] retune_moves, retune_moves_next;
   logic [LEVEL_WIDTH-1:0] retune_value;
 
@@ -246,8 +250,7 @@ module sequencer
   assign plan_ratio = PLAN_WIDTH'(ratio);
   assign plan_coarse = PLAN_WIDTH'(coarse_ratio);
   assign plan_integrator = PLAN_WIDTH'(integrator_seen);
-  assign plan_half = PLAN_WIDTH'(ratio >> 1);
-  assign plan_short = plan_up ? plan_level < PLAN_MIDDLE - plan_half : plan_level > PLAN_MIDDLE + plan_half;
+  assign plan_short = plan_up ? plan_level < middle_lower : plan_level > middle_upper;
   assign plan_room = plan_up ? plan_inter != 3'd0 : plan_inter != 3'd7;
   assign plan_value = plan_level < 0 ? '0 : plan_level > PLAN_TOP ? FINE_MAX : LEVEL_WIDTH'(plan_level);
 
@@ -264,11 +267,9 @@ module sequencer
   // Track the div8 phase slip in the tracking gear
   // A locked loop keeps the slip within one count. A step the tracking gear can't follow
   // slips while the bang-bang counts stay balanced, so only the div8 count sees it.
-  always_comb begin
-    slip_next = '0;
-    if (state == STATE_TRACK && !restart && phase == PHASE_TRACKING && !retune_start)
-      slip_next = slip + 7'(count_step) - 7'(COUNTS_PER_CYCLE);
-  end
+  assign slip_tracking = state == STATE_TRACK && !restart && phase == PHASE_TRACKING && !retune_start;
+  assign slip_next = slip_tracking ? slip + 7'(count_step) - 7'(COUNTS_PER_CYCLE) : '0;
+  assign slip_load = slip_tracking ? count_step != 4'(COUNTS_PER_CYCLE) : slip != '0;
 
   // Retune from a div8 count in place of a search
   // The codes move by the counted error in measured inter and coarse steps, and the loop
@@ -296,6 +297,14 @@ module sequencer
     return FINE_MAX - level > amount ? level + amount : FINE_MAX;
   endfunction
 
+  // Scale a ratio for the retune, and bound the fine middle by half of it
+  function automatic logic [3*PLAN_WIDTH-1:0] bounds_of(input logic [LEVEL_WIDTH-1:0] step);
+    logic signed [PLAN_WIDTH-1:0] wide, half;
+    wide = PLAN_WIDTH'(step);
+    half = PLAN_WIDTH'(step >> 1);
+    return {wide + (wide >>> 3), PLAN_MIDDLE + half, PLAN_MIDDLE - half};
+  endfunction
+
   // Take the ratio from the integrator's move
   // A move against the step's sign means the measurement failed, and the
   // nominal ratio is kept instead.
@@ -320,6 +329,7 @@ module sequencer
 
   // Next state
   always_comb begin
+    enter_track = 1'b0;
     state_next = state;
     phase_next = phase;
     coarse_next = coarse;
@@ -362,10 +372,11 @@ module sequencer
     timeout_inter_next = timeout_inter;
 
     // Count the cycles locked in track, up to the history's clear
-    // The count restarts on every entry to track, so it is held at zero outside it.
+    // The count restarts on every entry to track, so it is held at zero outside it. It stands still
+    // while the history is empty, since a loss or a timeout is recorded only on leaving track.
     if (state != STATE_TRACK || restart)
       sustain_cycles_next = '0;
-    else if (sustain_cycles != 12'(HISTORY_CLEAR_CYCLES - 1))
+    else if (sustain_cycles != 12'(HISTORY_CLEAR_CYCLES - 1) && (loss_valid || timeout_valid))
       sustain_cycles_next = sustain_cycles + 12'd1;
     else
       sustain_cycles_next = sustain_cycles;
@@ -537,8 +548,8 @@ module sequencer
             // The compares and the adds of one step missed setup at the slow corner on one edge.
             RETUNE_JUDGE: begin
               retune_moves_next = {
-                retune_level > retune_upper && inter != 3'd7,
-                retune_level < retune_lower && inter != 3'd0,
+                retune_level > middle_upper && inter != 3'd7,
+                retune_level < middle_lower && inter != 3'd0,
                 retune_level > PLAN_TOP && coarse != 5'd31 && !retune_coarse && coarse_state == RATIO_MEASURED,
                 retune_level < 0 && coarse != 5'd0 && !retune_coarse && coarse_state == RATIO_MEASURED
               };
@@ -633,13 +644,7 @@ module sequencer
         end else if (plan == PLAN_APPLY && plan_measure && !plan_fit) begin
           coarse_state_next = RATIO_MEASURED;
           plan_next = PLAN_IDLE;
-          state_next = STATE_TRACK;
-          phase_next = PHASE_TRACKING;
-          gear_cycles_next = '0;
-          ups_next = '0;
-          loss_armed_next = 1'b0;
-          cycles_next = '0;
-          count_sum_next = '0;
+          enter_track = 1'b1;
         end else if (plan == PLAN_APPLY) begin
           if (plan_measure)
             coarse_state_next = RATIO_MEASURING;
@@ -690,13 +695,7 @@ module sequencer
             coarse_state_next = RATIO_MEASURED;
             coarse_ratio_next = measured_coarse;
           end
-          state_next = STATE_TRACK;
-          phase_next = PHASE_TRACKING;
-          gear_cycles_next = '0;
-          ups_next = '0;
-          loss_armed_next = 1'b0;
-          cycles_next = '0;
-          count_sum_next = '0;
+          enter_track = 1'b1;
         end else if (handoff) begin
           inter_next = high ? inter + 3'd1 : inter - 3'd1;
           filter_load = 1'b1;
@@ -716,6 +715,17 @@ module sequencer
           plan_measure_next = 1'b0;
           plan_up_next = high;
           plan_next = PLAN_LOAD;
+        end
+
+        // Enter the tracking gear
+        if (enter_track) begin
+          state_next = STATE_TRACK;
+          phase_next = PHASE_TRACKING;
+          gear_cycles_next = '0;
+          ups_next = '0;
+          loss_armed_next = 1'b0;
+          cycles_next = '0;
+          count_sum_next = '0;
         end
       end
 
@@ -815,24 +825,36 @@ module sequencer
                                              || monitor_total <= MONITOR_WIDTH'(COUNTS_PER_CYCLE * FREQUENCY_WINDOW - FREQUENCY_LIMIT)
                                            : frequency_wide;
 
+  // Clock the every-edge flip-flops through an always-on gate, level with the gated groups
+  clock_gate every_edge_gate (.clk (clk), .enable (1'b1), .gated_clk (every_edge_clk));
+
   // Clock every edge what moves every edge in tracking
   // Each split register is two variables, since Icarus leaves a variable unknown where a process
   // and a port drive different bits of it.
   assign ups = {ups_high, ups_low};
   assign gear_cycles = {gear_cycles_high, gear_cycles_low};
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge every_edge_clk or negedge rst_n) begin
     if (!rst_n) begin
       ups_low          <= '0;
       gear_cycles_low  <= '0;
-      slip             <= '0;
       bb_up_last       <= 1'b0;
     end else begin
       ups_low          <= ups_next[1:0];
       gear_cycles_low  <= gear_cycles_next[1:0];
-      slip             <= slip_next;
       bb_up_last       <= bb_up;
     end
   end
+
+  // Load the slip only on a div8 step other than four, or to clear it
+  enabled_register #(
+    .WIDTH (7)
+  ) slip_register (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .enable (slip_load),
+    .next   (slip_next),
+    .value  (slip)
+  );
 
   // Gate every other register on a change
   gated_register #(
@@ -916,16 +938,18 @@ module sequencer
     .value  ({ratio, ratio_origin, coarse_ratio})
   );
 
-  // Keep the retune's scale and bounds in registers
-  // They follow the ratio, which holds still once measured, and their adders missed setup at the
-  // slow corner.
+  // Keep the retune's scale and the fine middle's bounds in registers
+  // They follow the ratio one edge later, which holds still once measured, so that no adder lies
+  // between the ratio and the plan's and retune's compares. The plan's first step comes two edges
+  // after a new ratio.
   gated_register #(
-    .WIDTH (3 * PLAN_WIDTH)
-  ) retune_bound_register (
+    .WIDTH (3 * PLAN_WIDTH),
+    .RESET (bounds_of(RATIO_FIRST))
+  ) bound_register (
     .clk   (clk),
     .rst_n (rst_n),
-    .next  ({plan_ratio + (plan_ratio >>> 3), PLAN_MIDDLE + plan_half, PLAN_MIDDLE - plan_half}),
-    .value ({retune_scale, retune_upper, retune_lower})
+    .next  (bounds_of(ratio)),
+    .value ({retune_scale, middle_upper, middle_lower})
   );
 
   enabled_register #(
@@ -949,12 +973,24 @@ module sequencer
   );
 
   gated_register #(
-    .WIDTH (14)
-  ) status_register (
+    .WIDTH (12)
+  ) sustain_register (
     .clk   (clk),
     .rst_n (rst_n),
-    .next  ({sustain_cycles_next, frequency_end, frequency_wide_next}),
-    .value ({sustain_cycles, frequency_judge, frequency_wide})
+    .next  (sustain_cycles_next),
+    .value (sustain_cycles)
+  );
+
+  // Enable the frequency judgement at each sub-window end and one edge after it
+  // Its next value comes from the monitor's four-count sum, too late for a change compare.
+  enabled_register #(
+    .WIDTH (2)
+  ) frequency_register (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .enable (monitor_end || frequency_judge),
+    .next   ({frequency_end, frequency_wide_next}),
+    .value  ({frequency_judge, frequency_wide})
   );
 
   assign div_rst = restart;

@@ -74,8 +74,8 @@ def run_filter(benches, tmp_path, bb_up, load=None, hold=None, gear=None, preset
     table = simulate(benches["filter_bench"], list(rows), tmp_path, columns=5)
     integrator, level, code = model.run(bb_up, load, hold, gear, preset, freeze)
 
-    # Compare every cycle with the model
-    for name, column, expected in (("integrator", 1, integrator), ("level", 2, level),
+    # Compare every cycle with the model, the level in the modulator's residue steps
+    for name, column, expected in (("integrator", 1, integrator), ("level", 2, level >> model.RESIDUE_LSB),
                                    ("code", 3, code)):
         mismatch = np.flatnonzero(table[:, column] != expected)
         assert mismatch.size == 0, (
@@ -127,7 +127,7 @@ def test_rails_saturate_without_wrapping(benches, tmp_path, gear, high, low):
         steps = np.diff(table[:, 1])
         assert np.all(steps >= 0) if direction else np.all(steps <= 0)
         assert table[-1, 1] == rail
-        assert np.all((table[:, 2] >= 0) & (table[:, 2] <= model.LEVEL_MAX))
+        assert np.all((table[:, 2] >= 0) & (table[:, 2] <= model.LEVEL_MAX >> model.RESIDUE_LSB))
         assert np.all((table[:, 3] >= 0) & (table[:, 3] <= 31))
 
 
@@ -167,7 +167,7 @@ def test_freeze_holds_integrator(benches, tmp_path):
     table = run_filter(benches, tmp_path, bb_up, load=load, freeze=freeze,
                        preset=np.full(cycles, 133))
     assert np.all(table[50:80, 1] == table[49, 1])
-    assert np.all(table[50:80, 2] == table[49, 1])
+    assert np.all(table[50:80, 2] == table[49, 1] >> model.RESIDUE_LSB)
 
 
 def test_model_rejects_unequal_sequences():

@@ -11,7 +11,8 @@ module filter_bench;
   logic freeze = 1'b0;
   logic [7:0] preset = '0;
   logic [1:0] gear_select = '0;
-  logic [LEVEL_WIDTH-1:0] integrator, up_level, down_level, held_value, level, level_sampled;
+  logic [LEVEL_WIDTH-1:0] integrator;
+  logic [LEVEL_WIDTH-1:RESIDUE_LSB] up_level, down_level, held_level, level, level_sampled;
   logic filter_hold;
   logic [4:0] code;
   logic [30:0] thermometer_code;
@@ -39,13 +40,13 @@ module filter_bench;
     .integrator       (integrator),
     .up_level         (up_level),
     .down_level       (down_level),
-    .held_value       (held_value),
+    .held_level       (held_level),
     .hold             (filter_hold)
   );
 
-  // Select the level as the modulator does
-  localparam logic [LEVEL_WIDTH-1:0] LEVEL_MAX = (31 << FRACTION) - 1;
-  assign level = filter_hold ? (held_value > LEVEL_MAX ? LEVEL_MAX : held_value)
+  // Select the level's top bits as the modulator does
+  localparam logic [LEVEL_WIDTH-1:RESIDUE_LSB] LEVEL_MAX = (31 << RESIDUE_WIDTH) - 1;
+  assign level = filter_hold ? (held_level > LEVEL_MAX ? LEVEL_MAX : held_level)
                              : bb_up ? up_level : down_level;
 
   dsm modulator (
@@ -55,7 +56,7 @@ module filter_bench;
     .hold       (filter_hold),
     .up_level   (up_level),
     .down_level (down_level),
-    .held_value (held_value),
+    .held_level (held_level),
     .code       (code)
   );
 

@@ -100,7 +100,7 @@ A register is written on the rising ref_clk edge with wr high and takes effect f
 | 14 | monitor count low | [7:0] of the last 1024-cycle div8 count | 0 | read |
 | 15 | monitor count high | [5:0] count bits [13:8] | 0 | read |
 
-The gains are right shifts of one fine LSB. Kp is the sum of two shifted terms, and a shift of 15 drops a term. A gain write acts on the filter one edge after it is written. The states read in status[2:0] are 0 start-up, 1 coarse search, 2 intermediate search, 3 acquire, 4 track and 5 cal_fail. Codes 6 and 7 are never held: an upset to either restarts the search.
+The gains are right shifts of one fine LSB. Kp is the sum of two shifted terms, and a shift of 15 drops a term. The modulator takes the level to 1/64 LSB, so a Kp term below that (a shift above 6) reaches the code only through carries from the integrator's lower bits, while Ki keeps the integrator's 2^-14 LSB. A gain write acts on the filter one edge after it is written. The states read in status[2:0] are 0 start-up, 1 coarse search, 2 intermediate search, 3 acquire, 4 track and 5 cal_fail. Codes 6 and 7 are never held: an upset to either restarts the search.
 
 ### Frequency monitor
 

@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic runs on ref_clk, apart from a 4-bit Gray counter on div8. After reset it holds the start-up codes, searches the coarse and intermediate codes by counting div8, resets the divider, and closes a proportional-integral loop on the fine bank in three gears. Once locked it measures one intermediate step and one coarse step in fine LSB, and from then on it hands the fine code over to the intermediate bank when the fine code runs to either end, and the intermediate code over to the coarse bank when both run to the same end. A drift after calibration is followed across the whole coarse range without a search. The filter integrates bb_up into a 5.14 fixed-point integrator, adds the proportional term and passes the clamped sum to a first-order delta-sigma modulator, whose integer output drives the fine bank as a 31-bit thermometer code. A register block on a parallel bus sets the presets, the gains and the test modes and reads back the status and the codes.
+The loop logic runs on ref_clk, apart from a 3-bit Gray counter on div8. After reset it holds the start-up codes, searches the coarse and intermediate codes by counting div8, resets the divider, and closes a proportional-integral loop on the fine bank in three gears. Once locked it measures one intermediate step and one coarse step in fine LSB, and from then on it hands the fine code over to the intermediate bank when the fine code runs to either end, and the intermediate code over to the coarse bank when both run to the same end. A drift after calibration is followed across the whole coarse range without a search. The filter integrates bb_up into a 5.14 fixed-point integrator, adds the proportional term and passes the clamped sum to a first-order delta-sigma modulator, whose integer output drives the fine bank as a 31-bit thermometer code. A register block on a parallel bus sets the presets, the gains and the test modes and reads back the status and the codes.
 
 Every count and limit below is a localparam in rtl/fuslo_pkg.sv, and the model reads them from there.
 
@@ -12,7 +12,7 @@ Every count and limit below is a localparam in rtl/fuslo_pkg.sv, and the model r
 | rtl/clock_gate.sv | clock_gate | the kit's latch clock gate sg13g2_lgcp_1 in synthesis, its latch and AND in simulation |
 | rtl/gated_register.sv | gated_register | register whose clock runs only on an edge that changes it |
 | rtl/enabled_register.sv | enabled_register | register whose clock runs only where a decode enables it |
-| rtl/div8_counter.sv | div8_counter | Gray counter on div8, its reset synchroniser, crossing into ref_clk, counts a cycle |
+| rtl/div8_counter.sv | div8_counter | Gray counter on div8, crossing into ref_clk, counts a cycle |
 | rtl/frequency_monitor.sv | frequency_monitor | sliding 1024-cycle sum of the div8 counts and the monitor flag |
 | rtl/registers.sv | registers | register block on the parallel bus |
 | rtl/sequencer.sv | sequencer | states, searches, gears, lock and loss of lock, ratios, hand-offs, divider reset |
@@ -27,7 +27,7 @@ Every count and limit below is a localparam in rtl/fuslo_pkg.sv, and the model r
 | port | direction | width | function |
 |---|---|---|---|
 | ref_clk | in | 1 | reference clock, 125 MHz |
-| rst_n | in | 1 | reset, asserted low asynchronously, released through two flip-flops in each clock domain |
+| rst_n | in | 1 | reset, asserted low asynchronously, released through two flip-flops on ref_clk and directly to the Gray word on div8 |
 | bb_up | in | 1 | detector decision, 1 when the divider edge is late |
 | div8 | in | 1 | divide-by-8 tap of the divider, 500 MHz at lock |
 | addr, wdata, wr | in | 4, 8, 1 | register bus, written on a rising ref_clk edge with wr high |
@@ -151,9 +151,9 @@ Every value is in units of one fine LSB with 14 fraction bits. On each rising ed
 | sign | s = +1 if bb_up else -1 |
 | integrator | I = min(max(I + s Ki, 0), 31) |
 | level | y = min(max(I + s Kp, 0), 31 - 2^-14) |
-| modulator | A + frac(y) = carry 2^14 + A', code = floor(y) + carry |
+| modulator | A + floor(2^6 frac(y)) = carry 2^6 + A', code = floor(y) + carry |
 
-The integrator never wraps. The level is clamped to 0 to 30.99994, so the code stays within 0 to 31. Since the integrator's rail lies above the level's clamp, the level of each sign is the registered integrator plus both steps, clamped once. The filter works out both signs every cycle and the modulator adds its residue to each, so bb_up only selects after the adders. The proportional term uses the integrator after its update. A load sets the integrator and the level to the loaded value, and a freeze keeps the integrator and drops the proportional term. The modulator keeps running in both.
+The integrator never wraps. The level is clamped to 0 to 30.99994, so the code stays within 0 to 31. Since the integrator's rail lies above the level's clamp, the level of each sign is the registered integrator plus both steps, clamped once. The filter works out both signs every cycle, so bb_up only selects after its adders, and the modulator adds its residue to the selected level. The modulator takes the level's top six fraction bits: every gear's proportional step is a whole number of 2^-6 LSB, and the integrator keeps all 14 bits, so its slow walk in tracking reaches the code once it crosses a 2^-6 step. A proportional shift above 6 written through the gain registers is below the modulator's resolution. The proportional term uses the integrator after its update. A load sets the integrator and the level to the loaded value, and a freeze keeps the integrator and drops the proportional term. The modulator keeps running in both.
 
 The tracking Ki of 2^-11 LSB is 8 units of the 14-bit fraction, so it is never lost to truncation.
 
@@ -161,7 +161,7 @@ The tracking Ki of 2^-11 LSB is 8 units of the 14-bit fraction, so it is never l
 
 The detector decides at edge k and its latch holds bb_up for the cycle. The logic takes bb_up at edge k+1 straight into the integrator and the modulator's code register, so the codes move one reference cycle after the decision and change only on register outputs.
 
-The div8 count crosses into ref_clk through two flip-flops on the Gray word, and the difference of successive samples, modulo 16, is registered as the count of that cycle. A count therefore reaches the sequencer and the monitor about four cycles after its div8 edges. The 4 settling cycles of each search window start the window's count with the div8 edges of the first full cycle after the code changes.
+The div8 count crosses into ref_clk through two flip-flops on the Gray word, and the difference of successive samples, modulo 8, is registered as the count of that cycle. A reference cycle holds at most five div8 edges at the range top, so the difference is exact. rst_n releases the Gray word directly: a div8 edge at the release can leave only the bit that was about to change undecided, and either reading is a valid start. A count therefore reaches the sequencer and the monitor about four cycles after its div8 edges. The 4 settling cycles of each search window start the window's count with the div8 edges of the first full cycle after the code changes.
 
 | event | edge |
 |---|---|
@@ -175,23 +175,25 @@ The div8 count crosses into ref_clk through two flip-flops on the Gray word, and
 
 ## Power
 
-Every register that loads less than once a reference cycle sits behind its own clock gate, the kit's latch gate sg13g2_lgcp_1 (`clock_gate`). A `gated_register` runs its clock only on an edge where its next value differs from its value, and an `enabled_register` only where a short decode of other registers allows it, which is used where a compare after the sequencer's event chain missed setup into the gate (the ratios, the plan and retune levels, the saturation count). Both also run their clock in reset, so a reset held from power-up still sets them in simulation. The sequencer's adders see the integrator and the div8 count only in the cycles where it reads them, and the monitor forms its 1024-cycle sum only at a sub-window end.
+Every register that loads less than once a reference cycle sits behind its own clock gate, the kit's latch gate sg13g2_lgcp_1 (`clock_gate`). A `gated_register` runs its clock only on an edge where its next value differs from its value, and an `enabled_register` only where a short decode of other registers allows it. The decode is used wherever a compare after the sequencer's event chain missed setup into the gate: the ratios, the plan and retune levels, the saturation count, the slip count, the monitor's judged sum and the sequencer's frequency judgement. The integrator's gated bits load on a hold or where the stepped integrator differs from them, a compare that lies before the load's select. Both also run their clock in reset, so a reset held from power-up still sets them in simulation. The sequencer's adders see the integrator and the div8 count only in the cycles where it reads them, the monitor forms its 1024-cycle sum only at a sub-window end, the modulator's held input is zero except under hold, and the count that clears the loss history stands still while the history is empty.
+
+The flip-flops that load on every edge in tracking sit behind an always-on gate in each block, so every flip-flop but the reset synchroniser's two sits one gate deep in the clock tree. The tree then balances the groups without delay buffers, which had taken about 0.15 mW, and the root drives only gates.
 
 In tracking these flip-flops run on every edge:
 
 | group | flip-flops |
 |---|---|
 | integrator, the three bits of the tracking step and the two above it | 3 |
-| modulator residue above the tracking step, and the code | 16 |
-| bang-bang count and gear count, low two bits each | 4 |
-| div8 slip count, and the last decision | 8 |
+| modulator residue, six bits, and the code | 11 |
+| bang-bang count and gear count, low two bits each, and the last decision | 5 |
 | monitor's cycle and sub-window counts, low bits | 6 |
 | div8 crossing on ref_clk | 12 |
-| 3-bit Gray word and its reset synchroniser, on div8 | 5 |
+| reset synchroniser | 2 |
+| 3-bit Gray word, on div8 | 3 |
 
-The bits of the integrator and residue below the tracking gear's step stay zero unless a gain register is written below it, and the count bits above the low ones load about one edge in four. The fine thermometer is decoded from the modulator's 5-bit code rather than registered: a glitch of all 31 cells for 1 ns moves the DCO's phase by about 5 fs, while 31 more flip-flops on every edge would take about a fifth of the budget.
+The slip count loads only on a div8 step other than four. The bits of the integrator below the tracking gear's step stay zero unless a gain register is written below it, and the count bits above the low ones load about one edge in four. The fine thermometer is decoded from the modulator's 5-bit code rather than registered: a glitch of all 31 cells for 1 ns moves the DCO's phase by about 5 fs, while 31 more flip-flops on every edge would take about a fifth of the budget.
 
-The stock flow keeps an instantiated sg13g2_lgcp_1. The platform lists it in DONT_USE_CELLS, which only stops synthesis and the resizer from choosing it. The instance passes the slang front end and every step under its own name, clock-tree synthesis takes it as a sink of the root and builds a tree on its output, and the resizer has no equivalent cell to swap it for. The tree is built of sg13g2_buf_2 and sg13g2_buf_4 (`CTS_BUF_LIST` in flow/config.mk). The flow bench's power figure and its history are in the README ("Power") and the design notes ("Logic power").
+The stock flow keeps an instantiated sg13g2_lgcp_1. The platform lists it in DONT_USE_CELLS, which only stops synthesis and the resizer from choosing it. The instance passes the slang front end and every step under its own name, clock-tree synthesis takes it as a sink of the root and builds a tree on its output, and the resizer has no equivalent cell to swap it for. The tree is built of sg13g2_buf_2 alone, without dummy loads or insertion delay (`CTS_ARGS` in flow/config.mk). The flow bench's power figure and its history are in the README ("Power") and the design notes ("Logic power").
 
 ## Preset mode
 
@@ -262,7 +264,7 @@ alogic [rst_d ref_d bb_d div8_d wr_d a3 a2 a1 a0 w7 w6 w5 w4 w3 w2 w1 w0]
 
 Here FINE_NODES stands for `f30 f29 ... f1 f0`, bit 30 first. An adc_bridge adds up to one time step of jitter to ref_clk and bb_up. bb_up must therefore settle well before the next ref_clk edge, which the detector's latch ensures.
 
-Note that Verilator starts every register at 0 and an input that starts low gives no negedge, so the asynchronous reset does not act at time 0. Keep rst_n low for at least two ref_clk edges, so that the synchroniser and every register are reset through the clock. div8 must toggle for the div8 counter's own reset to release.
+Note that Verilator starts every register at 0 and an input that starts low gives no negedge, so the asynchronous reset does not act at time 0. Keep rst_n low for at least two ref_clk edges, so that the synchroniser and every register are reset through the clock.
 
 ## Tests
 
