@@ -34,21 +34,26 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_MOVE_SEQUENCE = unbuffer,sizedown,sizeup,swap,clone,split
 
 # Floorplan and placement
+# A site of padding each side leaves room for the Metal2 pin access that took detailed routing most
+# of its time. The whole flow then took 797 s on two cores, where without padding it took 1401 s on
+# an RTL with 3% more cells.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
 # Clock tree
 # Liberty's fanout limit of 8 binds the tree, so leaf clusters stay at 8 sinks and the root gets buffers.
+# Every flip-flop but the reset synchroniser sits behind a clock gate, those that load on every edge
+# behind one that is always on, so the root drives only gates and no delay buffers balance the gates'
+# insertion delay. The tree is built of sg13g2_buf_2 alone, since CTS takes the largest listed buffer
+# for the root and the sinks, and it is left without dummy loads.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-# Build the tree of small buffers, since the platform's inference picks sg13g2_buf_16 alone.
-# CTS takes the largest listed buffer for the root and the sinks. On the RTL of ff23a79 a list up to
-# sg13g2_buf_8 gave a 3.19 mW tree at typical and this one 1.96 mW, both with every slack met.
-export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
-# The clock gates' insertion delay stays balanced. Without it (-no_insertion_delay) the tree lost
-# its 14 delay buffers on ref_clk and 2 on div8 and the typical power fell to 2.16 mW, but setup
-# from the gated state register into the modulator's code missed by 0.50 ns at the slow corner.
+export CTS_BUF_LIST = sg13g2_buf_2
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+  -sink_clustering_size $(CTS_CLUSTER_SIZE) -buf_list {$(CTS_BUF_LIST)} -dont_use_dummy_load -no_insertion_delay
 
 # Clock gates
 # The platform's DONT_USE_CELLS holds sg13g2_lgcp_1 and sg13g2_slgcp_1, which keeps synthesis and the
