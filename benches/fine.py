@@ -26,6 +26,10 @@ START_UP = 3e-9
 SEARCH_HOLD = 10e-9
 SEARCH_SETTLE_CYCLES = 24
 SEARCH_CYCLES = 5
+# The search only picks the codes, so it runs at twice the sweep's step, 50 steps a cycle, and each
+# window is taken to the sweep's step by trap's shifts before the fit. It took half of the bench's CPU
+# at 2.5 ps.
+SEARCH_STEP = 5e-12
 
 # Sweep holds, with the history step after the sweep
 SWEEP_START_UP = 8e-9
@@ -308,7 +312,7 @@ def report_window(label, result, settled):
     print(f"{label}: {frequency / 1e9:.6f} GHz, swing {peaks.min():.3f} to {peaks.max():.3f} V, {state}", flush=True)
 
 
-def bank_windows(env, name, settings):
+def bank_windows(env, name, settings, step=STEP):
     """Frequency and settling of each (coarse, inter, fine) setting.
 
     Each coarse code runs in a transient of its own from the operating point, its settings held in
@@ -329,7 +333,7 @@ def bank_windows(env, name, settings):
         schedule = [(0.0 if index == 0 else START_UP + index * SEARCH_HOLD, *setting)
                     for index, setting in enumerate(part)]
         stop = START_UP + len(part) * SEARCH_HOLD
-        time, tank, seconds = simulate(deck(env, part_name, schedule, stop), stop)
+        time, tank, seconds = simulate(deck(env, part_name, schedule, stop, step=step), stop)
         total += seconds
         starts = [START_UP] + [row[0] for row in schedule[1:]]
         stops = [row[0] for row in schedule[1:]] + [stop]
@@ -343,12 +347,22 @@ def bank_windows(env, name, settings):
     return [frequency for frequency, _ in results], settled, total
 
 
+def at_step(frequency, measured_step, step):
+    """A frequency measured at one trap step, as the tank would run at another.
+
+    Trap runs an LC tank of frequency f at atan(pi f h) / (pi h).
+    """
+    unwarped = math.tan(math.pi * frequency * measured_step) / (math.pi * measured_step)
+    return math.atan(math.pi * unwarped * step) / (math.pi * step)
+
+
 def search(env):
     """Measure the bank bits around the centre codes and fit the banks, None for a tank that is not settled."""
     settings = [(coarse, inter, 16) for coarse, inter in SEARCH_SETTINGS]
-    frequencies, settled, seconds = bank_windows(env, "search", settings)
+    frequencies, settled, seconds = bank_windows(env, "search", settings, SEARCH_STEP)
     if not all(settled):
         return None, seconds
+    frequencies = [at_step(frequency, SEARCH_STEP, STEP) for frequency in frequencies]
     return fit_banks(SEARCH_SETTINGS, frequencies), seconds
 
 

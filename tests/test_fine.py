@@ -191,3 +191,13 @@ def test_sweep_schedule_ends_with_a_fresh_step():
     assert rows[-3][3] == 1 and rows[-3][0] >= fine.LONG_OFF
     assert all(row[1:3] == (16, 1) for row in rows)
     assert stop == pytest.approx(rows[-1][0] + fine.SWEEP_HOLD)
+
+
+def test_search_windows_taken_to_the_sweep_step():
+    # Trap runs an ideal tank at atan(pi f h) / (pi h); a 5 ps window lands within 10 kHz of the 2.5 ps one
+    def warped(frequency, step):
+        return math.atan(math.pi * frequency * step) / (math.pi * step)
+
+    for true in (3.5e9, 4.0e9, 4.5e9):
+        assert fine.at_step(warped(true, 5e-12), 5e-12, 2.5e-12) == pytest.approx(warped(true, 2.5e-12), abs=10e3)
+    assert fine.at_step(4e9, 2.5e-12, 2.5e-12) == pytest.approx(4e9, abs=1.0)
