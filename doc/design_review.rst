@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it by reading and arithmetic: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Only faults shown by a failing case were kept. Rows R1 to R11 were fixed in the plan before any circuit was drawn, and no requirement was eased. Cases S1 to S4 came from a second reading of the plan and the specification. Rows V1 to V6 came from a review of the first transistor loop, which read the cells, the benches and the loop bench and ran short single-block decks at tt, ss and ff. Row V7 was found by the model at the fast corner. Row W8 came from a clean-clone CI run on a machine whose cores other runs shared. Rows W1 to W7 and W9 came from a review of the built design, and rows X1 to X5 from a review of the supply plan. Rows Y1 to Y8 and Y10 came from a review of the built design after the five corners, and rows Z1 to Z4 from a review of the plan beyond the specification. Row Z5 belongs to the duty-cycle monitor, which is not built yet, and stands in ``signoff/pending``. Where a fix or its test belongs to a part that is not built yet, the row says so and names its entry in ``signoff/pending``.
+Before design work the plan was checked against the requirements by working concrete cases through it by reading and arithmetic: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Only faults shown by a failing case were kept. Rows R1 to R11 were fixed in the plan before any circuit was drawn, and no requirement was eased. Cases S1 to S4 came from a second reading of the plan and the specification. Rows V1 to V6 came from a review of the first transistor loop, which read the cells, the benches and the loop bench and ran short single-block decks at tt, ss and ff. Row V7 was found by the model at the fast corner. Row W8 came from a clean-clone CI run on a machine whose cores other runs shared. Rows W1 to W7 and W9 came from a review of the built design, and rows X1 to X5 from a review of the supply plan. Rows Y1 to Y8 and Y10 came from a review of the built design after the five corners, and rows Z1 to Z4 from a review of the plan beyond the specification. Rows AA6 to AA8 came from a review of the logic after its clock gates, and row BB5 from a review of the plan's logic budget. Row Z5 belongs to the duty-cycle monitor, which is not built yet, and stands in ``signoff/pending``. Where a fix or its test belongs to a part that is not built yet, the row says so and names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +257,23 @@ Before design work the plan was checked against the requirements by working conc
      - With the offset loop closed, the duty error is the loop's residual over twice the differential amplitude, so the loop's offset with its sense network needs 1.25 mV sigma.
      - The loop's pair is 30 um2 a device, 1.0 mV sigma from the kit's threshold mismatch. The driver bench checks that the loop has settled between two windows before it reads the duty cycle.
      - ``driver`` bench, rows ``duty_cycle`` and ``duty_cycle_link``; the bench fails its figures while the loop still moves.
+   * - AA6
+     - high
+     - A met row went on the pending list: flow_setup_slack read -0.510 ns at the slow corner on the monitor's judged-sum clock gate, and the change that met it was reverted because its gate-level replay disagreed with the RTL. The replay was at fault: it fed the netlist the div8 edges at the RTL's times, while the routed netlist takes a div8 edge until about 0.73 ns after the reference pin, so a count that lies between 1023 and 1024 was read differently.
+     - The replay moves each div8 edge by the netlist's own latency difference at the Gray crossing (ref_clk at the synchroniser less div8 at the Gray flip-flops, from OpenSTA at the typical corner) and prints the shift and the closest approach of a div8 rise to a reference rise. The judged sum and the frequency judgement load at the sub-window end, the plan's and retune's bounds follow the ratio one edge later, the integrator's gated bits load from the stepped value, and the every-edge flip-flops sit behind an always-on gate, so every group is one gate deep. See the design notes, "The replay, not the netlist, disagreed" and "Setup missed at the clock gates, one path at a time".
+     - ``flow`` bench, rows ``flow_setup_slack``, ``flow_hold_slack`` and ``route_violations``, and its replay (0 mismatches); a test that replays a short record on kit cells with one div8 edge inside the aperture and one outside.
+   * - AA7
+     - medium
+     - The listed steps did not reach logic_power, the reset synchroniser was a change-gated register whose possibly metastable first stage fed a compare and a clock gate, and the power script timed div8 at the constraint's 571 MHz against the 500 MHz of lock.
+     - The flow bench splits the power by instance group and takes each clock's period from the replay. The reset synchroniser is two plain flip-flops on ref_clk. Each step aimed at a measured part: the modulator's six residue bits and one adder, the tree without delay buffers or dummy loads and of sg13g2_buf_2 alone, the Gray word released from rst_n, the slip count and the loss-history count loaded only when they can move.
+     - ``flow`` bench, row ``logic_power`` and its table by group; reset test; ``logic`` bench, every case.
+   * - AA8
+     - low
+     - The logic guide described a 4-bit Gray counter and a difference modulo 16.
+     - The guide describes the 3-bit counter and its difference modulo 8.
+     - Logic guide, "Timing".
+   * - BB5
+     - high
+     - A rule of so much a flip-flop clocked every edge predicted about 0.8 mW for the logic where 2.15 mW was measured, because the tree with its gates and the logic that toggles in tracking run whatever the flip-flop count.
+     - The budget is kept in three lines, the tree with its gates 0.4 mW, the flip-flops on every edge 0.6 mW and the logic 0.5 mW, and each is read from the flow bench's split by group. The delay buffers that balanced the gates' insertion delay were removed instead of gathering the idle groups behind one gate at the root: the 25 gates' clock pins take 0.075 mW and the root tree 0.10 mW, so such a gate could save part of that, and the budget closed without it.
+     - ``flow`` bench, row ``logic_power`` with ``power_clock_mw``, ``power_sequential_mw`` and ``power_combinational_mw``.

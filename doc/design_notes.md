@@ -348,7 +348,29 @@ The bus budgets were set at 40% of the period on each side of the combinational 
 | clock gates on every register that loads less than once a cycle, the selected gear's steps only, the monitor's sum shared, lock and cal_fail registered | 2.50 | 2.01 / 3.08 | 0.73 / 0.89 / 0.88 | +0.108 / +0.106 | d0a50b3 |
 | integrator and div8 count passed to the sequencer's adders only where read, monitor sum formed at sub-window ends, 3-bit Gray word, tree without the gates' insertion delay | 2.16 | 1.74 / 2.65 | 0.55 / 0.88 / 0.73 | -0.500 / +0.099 | dc38ef3 |
 
-The last row missed setup by 0.50 ns from the gated state register into the modulator's code, because the gated groups' clocks arrived late without the insertion delay, so the delay buffers are back. With them (fde6cbd, clean-clone CI rehearsal) the logic gave 2.15 mW at typical (1.74 slow, 2.65 fast), but setup still missed by 0.51 ns into the clock gate of the monitor's judged sum, whose change compare followed the four-count adder, and by 0.006 ns into the sequencer's frequency judgement. Enabling both groups from the sub-window end met setup (+0.070 ns, hold +0.122 ns, flow bench on 465d373), but the replay of that netlist disagreed with the RTL from the first coarse search decision (coarse 8 against 24 at edge 393, 8923 of 9316 edges), while the logic bench and the Icarus tests on its RTL were unchanged. The cause is not found yet, so the change is reverted, and flow_setup_slack (-0.510 ns) stands in signoff/pending beside logic_power, which stays open with three attempts. In tracking 54 flip-flops and the 20 clock gates still run on every edge (dc38ef3, from the replay's clock pin activity). The div8 domain is the largest single part: its three Gray bits, the two synchroniser flip-flops and its tree take about 0.41 mW at 500 MHz. The next steps are a Gray counter reset straight from rst_n without the div8 synchroniser, since any 3-bit word is a valid start, and fewer gates between the integrator and the modulator.
+The last row missed setup by 0.50 ns from the gated state register into the modulator's code, because the gated groups' clocks arrived late without the insertion delay, so the delay buffers are back. With them (fde6cbd, clean-clone CI rehearsal) the logic gave 2.15 mW at typical (1.74 slow, 2.65 fast), but setup still missed by 0.51 ns into the clock gate of the monitor's judged sum, whose change compare followed the four-count adder, and by 0.006 ns into the sequencer's frequency judgement. Enabling both groups from the sub-window end met setup (+0.070 ns, hold +0.122 ns, flow bench on 465d373), but the replay of that netlist disagreed with the RTL from the first coarse search decision (coarse 8 against 24 at edge 393, 8923 of 9316 edges), while the logic bench and the Icarus tests on its RTL were unchanged. The change was reverted until the mismatch was explained ("The replay, not the netlist, disagreed" below), and flow_setup_slack (-0.510 ns) stood in signoff/pending beside logic_power. In tracking 54 flip-flops and the 20 clock gates still run on every edge (dc38ef3, from the replay's clock pin activity). The div8 domain is the largest single part: its three Gray bits, the two synchroniser flip-flops and its tree take about 0.41 mW at 500 MHz. The next steps are a Gray counter reset straight from rst_n without the div8 synchroniser, since any 3-bit word is a valid start, and fewer gates between the integrator and the modulator.
+
+**The replay, not the netlist, disagreed.** The flow bench's locked run starts at exactly 4.000 GHz, so the div8 edges that close the first coarse window lie 450 to 459 ps after a reference edge, where the true count is 1023.08 and 1023 and 1024 are both right readings. The routed netlist of 465d373 took a div8 edge until about 0.73 ns after the reference pin at typical (0.905 ns of ref_clk latency to the Gray synchroniser against 0.179 ns of div8 latency to the Gray flip-flops), while the zero-delay RTL took it only before the edge, so the two split one window's count differently and went on apart. The replay now moves every div8 change by the netlist's own latency difference, which netlist.tcl takes from OpenSTA on the routed database at the typical corner, and prints the shift and the div8 rise closest to a reference rise. On that netlist the replay then matched the RTL at all 9316 edges, and without the shift it still mismatched at 8923 of them from edge 393 (flow bench reusing the flow of the RTL of 465d373 on 0d0000c with the plain reset synchroniser). The closest rise stays within a picosecond of a reference rise, since the search sweeps div8 across every phase and the locked loop holds the divider edge at the reference edge. After the shift a netlist still reads a rise that comes up to the Gray flip-flops' clock-to-Q (about 0.19 ns) before a reference rise one cycle later than the RTL, and on that netlist 879 of 37331 rises fell there, all before lock, with no output changed.
+
+**Logic power by group.** The flow bench now splits the routed logic's power by instance group at each corner (flip-flops by their hierarchical names, each gate by the modules of the flip-flops that its fan-out reaches, each gate's branch of the tree apart), and takes each clock's period from the replay's own edges, so div8 runs at 500 MHz rather than the constraint's 571 MHz. On the logic of 465d373 this gave 2.07 mW at typical, with the modulator's adders and the div8 domain the largest parts. Each row below is one run of the flow bench on a development build with the change and those above it, estimates of the routed logic at the typical Liberty corner with the slow and fast figures beside it. The last row is the logic as committed in bbdb0d6 and 47f1f2e.
+
+| change | typical, mW | slow / fast, mW | clock tree / flip-flops / gates at typical, mW | setup / hold slack, ns |
+|---|---|---|---|---|
+| enables of 465d373, plain reset synchroniser, the replay's clocks | 2.07 | 1.68 / 2.55 | 0.54 / 0.87 / 0.67 | -0.069 / +0.114 |
+| six modulator residue bits, held input zero outside hold, slip loaded on a div8 step other than four, Gray word released from rst_n, one placement site of padding and Metal2 half free in global routing | 1.71 | 1.38 / 2.10 | 0.56 / 0.69 / 0.46 | -0.229 / +0.088 |
+| integrator's gated bits enabled from the stepped value | 1.75 | 1.42 / 2.15 | 0.56 / 0.69 / 0.50 | -0.158 / +0.105 |
+| one modulator adder after the select, retune bounds one edge after the ratio, no dummy loads | 1.71 | 1.38 / 2.11 | 0.60 / 0.69 / 0.43 | -0.069 / +0.099 |
+| every-edge flip-flops behind an always-on gate in each block, tree without insertion delay | 1.53 | 1.24 / 1.89 | 0.44 / 0.68 / 0.41 | +0.202 / +0.098 |
+| tree of sg13g2_buf_2 alone | 1.45 | 1.18 / 1.78 | 0.35 / 0.68 / 0.42 | +0.338 / +0.092 |
+| loss-history count still while the history is empty | 1.35 | 1.10 / 1.66 | 0.31 / 0.59 / 0.45 | +0.195 / +0.099 |
+
+The split of the last row at typical, in mW: sequencer 0.136, filter 0.222, modulator 0.258, frequency monitor 0.115, registers 0.005, div8 counter 0.243, reset synchroniser 0.016, thermometer 0.044, the 25 clock gates 0.075, the root tree 0.101, the every-edge branches 0.075 together, the div8 tree 0.045 and every other branch under 0.005. Against the plan's lines, the tree with its gates takes 0.31 of 0.4, the flip-flops 0.59 of 0.6 and the logic 0.45 of 0.5. In tracking 39 flip-flops on ref_clk and the three Gray bits on div8 run on every edge, with the 25 gates' clock pins. The three Gray flip-flops alone take about 0.11 mW and the div8 tree 0.045 mW, the largest part left.
+
+The rows moved by up to 0.04 mW and 0.3 ns of setup between runs whose change should not have moved them, because each change moves the placement, the resizer's repairs and the routes. The modulator's six residue bits are the only change that moves the loop: the logic bench's lock times moved by up to 0.5 us (coarse 21, 41.6 to 42.1 us), the drift cases' phase by 1 ps, and at tt the model bench's bandwidth from 1.98 to 2.02 MHz and its jitter from 0.386 to 0.384 ps, with the lock time unchanged (model bench at tt on a1e336e and on the logic of bbdb0d6). Every other change gave the same figures in every logic bench case.
+
+**Setup missed at the clock gates, one path at a time.** The gated groups' flip-flops sit behind a gate and two or three levels of their branch, so a path from them into another gate's enable has 0.6 to 0.8 ns less than a reference period, and each flow run's worst path fell on whichever change compare followed the sequencer's longest events. With the enables of 465d373 the worst was the calibration group's compare after the plan's short check, which added half the ratio to the fine middle on its way (-0.069 ns). The plan's and the retune's bounds then came from the ratio's register, loaded from the ratio's next value, and the worst path became the integrator's upper bits, whose compare followed the sequencer's load and the held value (-0.229 ns), and next the bounds' adders after the ratio's next value into that register (-0.158 ns). The bounds now follow the ratio one edge later in a register of their own, which the plan reads two edges after a new ratio, and the integrator's gated bits load on a hold or where the stepped value differs from them. With the every-edge flip-flops behind gates as well, every group sits at the same depth and the worst setup is +0.195 ns at the slow corner.
+
+**Routing took three quarters of the flow.** At 40% utilisation the flow of the logic of 465d373 took 1899 s on two cores, of which detailed routing took 1560 s: its first pass left 4987 violations, 3671 of them Metal2 shorts and spacing, and each pass took about 7 minutes. The tracks are the LEF's own pitches and sit on the cells' pin grid, which the platform's 0.42 um Metal2 pitch misses, so they stay. Keeping half of Metal2 free in global routing, with 0.3 on Metal3 and 0.15 on Metal4 and Metal5, moved long wires up and took the flow to 1401 s, and a site of padding on each side of every cell gave the pins room and took it to 797 s on the next logic, with 77 s of global and 537 s of detailed routing. A utilisation of 55% took longer (1885 s) and left a few Metal2 violations through several passes. The clock tree was the same in these runs, so its share of the router's work was not measured apart.
 
 **Gated registers read as unknown in Icarus.** With the low bits of a counter clocked every edge in a process and its high bits from a gated register's port, Icarus left the whole variable unknown, so the behavioural loop bench never locked while the Verilated logic bench passed. Each split register is now two variables joined by an assignment.
 
