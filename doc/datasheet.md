@@ -108,7 +108,7 @@ The monitor counts div8, the divider's 500 MHz tap, in 256-cycle sub-windows and
 
 ## Electrical characteristics
 
-Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resistors, capacitors and bipolars at their worst case, and the fast corner ff is 1.26 V and -40 C at their best case. The minimum and maximum are taken over tt, ss and ff; the crossings have their own section below. Every figure below comes from the clean-clone CI run of commit 546140b (`signoff run signoff/fuslo.toml`) unless the row or section says otherwise; the crossings and supply sections below still name the earlier runs they came from. In that run the dco bench printed the start-up gain. The startup bench now holds the same .op and .ac and gives the same 3.79 at tt (`signoff sim` on 021ac0b). In the source column, "extracted" means transistor runs with the drawn core as its Magic extraction and every other block as its schematic, and "model" means the phase-domain model fitted to such block runs at the same corner, with the logic itself in the loop. Jitter, supply jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise, the measured supply pushing) and device noise, not measurements of a noisy transient.
+Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resistors, capacitors and bipolars at their worst case, and the fast corner ff is 1.26 V and -40 C at their best case. The minimum and maximum are taken over tt, ss and ff; the crossings have their own section below. Every figure below comes from the clean-clone CI run of commit 9a88e25 (`signoff run signoff/fuslo.toml`) unless the row or section says otherwise; the crossings and supply sections below still name the earlier runs they came from. In the source column, "extracted" means transistor runs with the drawn core as its Magic extraction and every other block as its schematic, and "model" means the phase-domain model fitted to such block runs at the same corner, with the logic itself in the loop. Jitter, supply jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function, .noise, the measured supply pushing) and device noise, not measurements of a noisy transient.
 
 | parameter | min | typ | max | unit | limit | run | source |
 |---|---|---|---|---|---|---|---|
@@ -121,22 +121,22 @@ Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resist
 | supply pushing at the codes that hold 4.000 GHz | -498 | -429 | -383 | MHz/V | 200 at most in magnitude (goal, missed) | dco | extracted |
 | fine step at 4.000 GHz | 0.405 | 0.444 | 0.444 | MHz | 0.3 to 0.8 | fine | extracted |
 | fine DNL, untrimmed | 0.213 | 0.213 | 0.302 | LSB | 0.5 at most | fine | extracted |
-| fine DNL, 10 mismatch samples at tt | | 0.223 (worst) | | LSB | 0.5 at most | fine | extracted |
+| fine DNL, 10 mismatch samples at tt | | 0.236 (worst) | | LSB | 0.5 at most | fine | extracted |
 | lock time from reset, worst of 8 phases | 35.2 | 35.2 | 38.8 | us | 60 at most | model | model |
-| tracking bandwidth, measured on the time-domain loop with 100 uV rms of supply noise | 1.83 | 1.98 | 1.98 | MHz | 0.8 to 3.2 | model | model |
-| integrated jitter, 10 kHz to 62.5 MHz, with the supply noise, estimate | | 0.386 | | ps rms | 2.0 at most at tt | model | model |
-| jitter from 100 uV rms of white supply noise, estimate | 0.207 | 0.234 | 0.272 | ps rms | 0.5 at most | model | model |
+| tracking bandwidth, measured on the time-domain loop with 100 uV rms of supply noise | 1.90 | 2.02 | 2.02 | MHz | 0.8 to 3.2 | model | model |
+| integrated jitter, 10 kHz to 62.5 MHz, with the supply noise, estimate | | 0.384 | | ps rms | 2.0 at most at tt | model | model |
+| jitter from 100 uV rms of white supply noise, estimate | 0.205 | 0.232 | 0.272 | ps rms | 0.5 at most | model | model |
 | DCO phase noise at 1 MHz with its flicker, estimate | | | -111.16 (ss) | dBc/Hz | -110 at most at ss (goal) | model | model |
 | output swing into 100 ohm and 0.3 pF a side | 352 | 358 | 377 | mVppd | 300 at least | driver | extracted |
 | duty cycle, 10 mismatch samples a corner | 48.76 | | 51.15 | % | 48 to 52 (48.75 to 51.25 for the link) | driver | extracted |
 | power, every analog block, locked | | 10.31 | | mW | 50 at most (10 at most for the analog budget, open) | loop (tt) | extracted |
 | monitor flag time, worst of 6 errors at 32 phases | 9.86 | 9.86 | 9.86 | us | 20 at most | model | model |
 | monitor false flags over 200 us locked, at every corner | | 0 | | flags | 0 | model | model |
-| logic power at the typical Liberty corner, replay of a locked run | 1.74 (slow) | 2.15 | 2.65 (fast) | mW | 1.5 at most at typical (open) | flow | routed logic, OpenSTA estimate |
+| logic power at the typical Liberty corner, replay of a locked run | 1.10 (slow) | 1.35 | 1.66 (fast) | mW | 1.5 at most at typical | flow | routed logic, OpenSTA estimate |
 | drawn core area | | 7244 | | um2 | | dco_core | layout |
-| logic, standard-cell area | | 123751 (10417 cells) | | um2 | | flow | routed logic |
-| logic setup slack at 8 ns on ref_clk and 1.75 ns on div8, slow and fast Liberty, 5% derate | -0.510 (worst) | | | ns | 0 at least | flow | routed logic |
-| logic hold slack, same corners | +0.090 (worst) | | | ns | 0 at least | flow | routed logic |
+| logic, standard-cell area | | 113208 (9510 cells) | | um2 | | flow | routed logic |
+| logic setup slack at 8 ns on ref_clk and 1.75 ns on div8, slow and fast Liberty, 5% derate | +0.195 (worst) | | | ns | 0 at least | flow | routed logic |
+| logic hold slack, same corners | +0.099 (worst) | | | ns | 0 at least | flow | routed logic |
 
 The tuning range is the lowest and highest frequency that the coarse and intermediate banks reach. The fine step is the mean step of the fine bank at the codes that hold 4.000 GHz, and the DNL is the largest deviation of a step from that mean.
 

@@ -370,7 +370,7 @@ The rows moved by up to 0.04 mW and 0.3 ns of setup between runs whose change sh
 
 **Setup missed at the clock gates, one path at a time.** The gated groups' flip-flops sit behind a gate and two or three levels of their branch, so a path from them into another gate's enable has 0.6 to 0.8 ns less than a reference period, and each flow run's worst path fell on whichever change compare followed the sequencer's longest events. With the enables of 465d373 the worst was the calibration group's compare after the plan's short check, which added half the ratio to the fine middle on its way (-0.069 ns). The plan's and the retune's bounds then came from the ratio's register, loaded from the ratio's next value, and the worst path became the integrator's upper bits, whose compare followed the sequencer's load and the held value (-0.229 ns), and next the bounds' adders after the ratio's next value into that register (-0.158 ns). The bounds now follow the ratio one edge later in a register of their own, which the plan reads two edges after a new ratio, and the integrator's gated bits load on a hold or where the stepped value differs from them. With the every-edge flip-flops behind gates as well, every group sits at the same depth and the worst setup is +0.195 ns at the slow corner.
 
-**Routing took three quarters of the flow.** At 40% utilisation the flow of the logic of 465d373 took 1899 s on two cores, of which detailed routing took 1560 s: its first pass left 4987 violations, 3671 of them Metal2 shorts and spacing, and each pass took about 7 minutes. The tracks are the LEF's own pitches and sit on the cells' pin grid, which the platform's 0.42 um Metal2 pitch misses, so they stay. Keeping half of Metal2 free in global routing, with 0.3 on Metal3 and 0.15 on Metal4 and Metal5, moved long wires up and took the flow to 1401 s, and a site of padding on each side of every cell gave the pins room and took it to 797 s on the next logic, with 77 s of global and 537 s of detailed routing. A utilisation of 55% took longer (1885 s) and left a few Metal2 violations through several passes. The clock tree was the same in these runs, so its share of the router's work was not measured apart.
+**Routing took three quarters of the flow.** At 40% utilisation the flow of the logic of 465d373 took 1899 s on two cores, of which detailed routing took 1560 s: its first pass left 4987 violations, 3671 of them Metal2 shorts and spacing, and each pass took about 7 minutes. The tracks are the LEF's own pitches and sit on the cells' pin grid, which the platform's 0.42 um Metal2 pitch misses, so they stay. Keeping half of Metal2 free in global routing, with 0.3 on Metal3 and 0.15 on Metal4 and Metal5, moved long wires up and took the flow to 1401 s, and a site of padding on each side of every cell gave the pins room and took it to 797 s on the next logic, with 77 s of global and 537 s of detailed routing. A utilisation of 55% took longer (1885 s) and left a few Metal2 violations through several passes. The clock tree was the same in these runs, so its share of the router's work was not measured apart. The flow bench as committed took 957 s on two threads with a few other runs on the machine and 1205 s in the clean-clone CI run of 9a88e25 beside eight others. On four threads the same flow took 783 s, with the same slack, but 2311 s of CPU against 1600 s, so the bench keeps two.
 
 **Gated registers read as unknown in Icarus.** With the low bits of a counter clocked every edge in a process and its high bits from a gated register's port, Icarus left the whole variable unknown, so the behavioural loop bench never locked while the Verilated logic bench passed. Each split register is now two variables joined by an assignment.
 
@@ -505,6 +505,23 @@ The figures of the clean-clone CI run of commit 1160915 against those of commit 
 **Five corners and five faults.** With ss_cold and ff_hot in the limits, the clean-clone CI run of eb07a08 took 78 minutes (4675 s) on 8 cores, against 43 before: the IP's rows 1780 s, the drawn core's 118 s beside them, and the planted faults 2808 s. The faults run after the rows; coil_inductance alone runs the model bench at five corners (about 11 minutes each) and took until 46 minutes into the faults, while the other four ended within 20 minutes. The loop bench (1121 s), the flow (847 s) and the ten-cycle runs (668 to 734 s) start first and end inside the model and dco runs. Each bench's time-out was not changed and stays above twice its measured CPU.
 
 **The coil fault outgrew the CI run.** With the supply tones at 2.5 ps the model bench takes about 12.5 minutes a corner, and coil_inductance, caught by lock_time, ran it at five corners one after another: 63 minutes of the faults, which began 46 minutes into the sign-off, so the whole run passed 110 minutes (clean-clone CI rehearsal of a5349b5). The same slip moves the range 8% down, so the fine bench can't find 4.000 GHz: with the fault it picked coarse 31 and inter 7 and reached 3.8917 GHz at tt and 3.9938 GHz at ss at fine code 31 (fine bench on a patched copy of 55ffdf2 with the 10 ns search windows). The fault now fails fine_step, whose runs take about 3.6 minutes a corner.
+
+**The sign-off packed its runs well and still took 79 minutes.** In the clean-clone CI run of 14a0110 the build and tests took 163 s, the IP's rows 3298 s and the planted faults 1277 s after them (4738 s in all, 482 minutes of CPU). The rows start in the locked order, eight at a time, and the runs' time on a core added up to about 25600 s, 97% of what eight cores give in 3298 s, so only less work shortens the rows. The faults run side by side with one core each, and a fault's sub-run holds two of its corners on that core at once, so coil_inductance and tank_line_width, which rerun the fine bench at five corners, took five times the fine bench's CPU each (1250 s) while the four others ended within six minutes. The fine bench's search of the coarse and intermediate bits took half its CPU at the sweep's 2.5 ps step and only picks the codes, so it now runs at 5 ps, 50 steps a cycle, and each window is taken to the 2.5 ps step by trap's shift of an LC tank before the fit. At every corner it picked the same codes as before and gave the same step, monotonicity and DNL figures, for 201 s of CPU at tt against 254 s (fine bench at five corners and ten samples on 0fd1dec against the CI run of 14a0110). The windows at 5 ps read 3.2 MHz under those at 2.5 ps where an ideal tank's shift gives 3.9 MHz, so the fit reads about 1 MHz high and the pick error grew from 0.02 to 0.67 MHz to 0.00 to 1.44 MHz, well inside the fine bank's 13 MHz. Five of the ten mismatch samples picked a neighbouring intermediate code, and their DNL moved by up to 0.10 LSB either way (worst of ten 0.236 against 0.223 LSB). The tests now run beside the sign-off. The DCO tables of the model and ten-cycle benches (about 420 s a run, of which the 30 ns waits after six coarse changes take two thirds) are the next part to shorten.
+
+The clean-clone CI run of 9a88e25 then took 4383 s (73 minutes, 455 minutes of CPU): the build 29 s, the tests 166 s beside the sign-off, the rows 3166 s and the faults 1186 s. Each run holds one core, so its time is close to its CPU; the flow runs two threads of OpenROAD. Each bench's time-out stays at least twice its longest run.
+
+| bench | runs | time a run, s | time in all, s | CPU at tt, s | time-out, minutes |
+|---|---|---|---|---|---|
+| model | 5 | 859 to 922 | 4458 | 840 (decks) | 40 |
+| driver | 55 | 72 to 91 | 4409 | | 20 |
+| cycles | 3 | 1173 to 1280 | 3652 | 1034 (decks) | 40 |
+| dco | 5 | 657 to 723 | 3450 | 663 (analysis) | 30 |
+| fine | 15 | 196 to 247 | 3406 | 214 | 20 |
+| settle | 3 | 674 to 707 | 2070 | 593 (decks) | 30 |
+| loop | 1 | 1349 | 1349 | 1215 (decks) | 60 |
+| flow | 1 | 1207 | 1207 | 1754 (two threads) | 60 |
+| logic | 1 | 184 | 184 | 184 | 30 |
+| startup | 5 | 3 to 13 | 27 | 3 (analysis) | 5 |
 
 ## Crossings
 
