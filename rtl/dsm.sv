@@ -23,8 +23,8 @@ module dsm
   // Select the level, then add the residue
   // The integer part of level plus residue is the integer part plus the fraction's carry. The
   // level never exceeds 30.99, so it fits in five bits. A held value is clamped to the level's
-  // range, and is zero except under hold. One adder after the select toggles less than one for
-  // each level, and bb_up still reaches the code within the slow corner's period.
+  // range, and is zero except under hold. One adder after the select switches less than an adder
+  // for each level would, and the path from bb_up through it still fits the slow corner's period.
   assign level = hold ? (held_level > LEVEL_MAX ? LEVEL_MAX : held_level) : bb_up ? up_level : down_level;
   assign sum = level + TOP_WIDTH'(residue);
 

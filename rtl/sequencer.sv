@@ -939,7 +939,7 @@ module sequencer
   );
 
   // Keep the retune's scale and the fine middle's bounds in registers
-  // They follow the ratio one edge later, which holds still once measured, so that no adder lies
+  // They follow the ratio, which holds still once measured, one edge later, so that no adder lies
   // between the ratio and the plan's and retune's compares. The plan's first step comes two edges
   // after a new ratio.
   gated_register #(
