@@ -277,3 +277,8 @@ Before design work the plan was checked against the requirements by working conc
      - A rule of so much a flip-flop clocked every edge predicted about 0.8 mW for the logic where 2.15 mW was measured, because the tree with its gates and the logic that toggles in tracking run whatever the flip-flop count.
      - The budget is kept in three lines, the tree with its gates 0.4 mW, the flip-flops on every edge 0.6 mW and the logic 0.5 mW, and each is read from the flow bench's split by group. The delay buffers that balanced the gates' insertion delay were removed instead of gathering the idle groups behind one gate at the root: the 25 gates' clock pins take 0.075 mW and the root tree 0.10 mW, so such a gate could save part of that, and the budget closed without it.
      - ``flow`` bench, row ``logic_power`` with ``power_clock_mw``, ``power_sequential_mw`` and ``power_combinational_mw``.
+   * - CC1
+     - low
+     - The monitor's 10.27 us flag bound holds only with codes held, and drift keeps lock only below half the tracking integrator's largest rate; neither was stated.
+     - The logic guide and datasheet state both.
+     - Loop model runs at tt and ss.

@@ -53,7 +53,7 @@ The rows run at five corners: tt, ss (1.14 V, 125 C), ff (1.26 V, -40 C), and th
 | cycles_count (cycles) | 0 at tt, ss, ff | 0 | 0 | 0 |  |  | cycles | extracted core, other blocks schematic, and logic |
 | cycles_correction (ps) | 1 at least at tt, ss, ff | 17.38 | 9.74 | 10.93 |  |  | cycles | extracted core, other blocks schematic, and logic |
 | model_agreement (% of a 40 ps step) | 20 at most at tt, ss, ff | 10.19 | 5.11 | 6.42 |  |  | cycles | model against extracted core and schematic blocks |
-| monitor_flag (us, worst of 6 errors at 32 phases) | 20 at most | 9.86 | 9.86 | 9.86 | 9.86 | 9.86 | model | model with the logic |
+| monitor_flag (us, worst of 6 errors at 32 phases, measured with the codes held) | 20 at most | 9.86 | 9.86 | 9.86 | 9.86 | 9.86 | model | model with the logic |
 | monitor_false_flags (flags over 200 us locked) | 0 | 0 | 0 | 0 | 0 | 0 | model | model with the logic |
 | logic_failures, logic_cases | 0 failures, 6 cases at least | 0 of 17 |  |  |  |  | logic | model |
 | logic_reset (unknown outputs) | 0 | 0 |  |  |  |  | logic | RTL in Icarus |

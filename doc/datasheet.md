@@ -50,7 +50,7 @@ Release rst_n with the reference running. The logic starts by itself, because en
 | acquire | acquisition gear until lock is detected, middle gear, then one measurement each of the intermediate and the coarse step in fine LSB | 1220 cycles (9.8 us) at the least |
 | track | tracking gear, lock high | while locked |
 
-One cycle is 8 ns. Lock from reset took 35.2 to 43.2 us, worst of 8 divider phases at each corner, over the five corners (model, `model` bench, clean-clone CI run of 26465c1). Once locked, the loop hands the fine code over to the intermediate bank when the fine code runs to either end, and the intermediate code over to the coarse bank when both run to the same end, so a drift of temperature or supply after calibration does not drop lock and never starts a search. If lock is lost in track, the logic holds the codes, counts div8 over 256 cycles, moves the intermediate and coarse codes by the count and relocks in the acquisition gear, so a supply step of 30 mV at the largest measured pushing (14.8 MHz) drops lock once and starts no search. It searches again only when the count is more than 15 off (about 59 MHz) or a relock fails. cal_fail is asserted when the range is exhausted or the same failure repeats at the same codes, and the codes are then held until you clear enable or reset the block.
+One cycle is 8 ns. Lock from reset took 35.2 to 43.2 us, worst of 8 divider phases at each corner, over the five corners (model, `model` bench, clean-clone CI run of 26465c1). Once locked, the loop hands the fine code over to the intermediate bank when the fine code runs to either end, and the intermediate code over to the coarse bank when both run to the same end, so a drift of temperature or supply after calibration slower than about 0.015 MHz/us at a 0.5 MHz fine step (half the tracking integrator's largest rate, 0.03 fine steps a microsecond) does not drop lock and never starts a search; near that rate the loop drops lock and retunes without a search. At ss (fine step 0.41 MHz, half the largest rate 0.0125 MHz/us) a steady drift of 0.012 MHz/us after lock dropped lock 54 times in 1000 us and left it low for 57% of the cycles, relocking each time without a search, and a drift of 0.006 MHz/us held lock throughout (loop model with the logic on the block tables measured at ss, runs outside the sign-off on commit 85fe3d3). If lock is lost in track, the logic holds the codes, counts div8 over 256 cycles, moves the intermediate and coarse codes by the count and relocks in the acquisition gear, so a supply step of 30 mV at the largest measured pushing (14.8 MHz) drops lock once and starts no search. It searches again only when the count is more than 15 off (about 59 MHz) or a relock fails. cal_fail is asserted when the range is exhausted or the same failure repeats at the same codes, and the codes are then held until you clear enable or reset the block.
 
 The frequency monitor starts with reset. Its count is valid 4 sub-windows (8.2 us) after reset, and it becomes meaningful once the loop has tracked for 1280 cycles (10.3 us). In track, a monitor flag counts as a loss of lock.
 
@@ -130,7 +130,7 @@ Typical is tt (1.20 V, 25 C). The slow corner ss is 1.14 V and 125 C with resist
 | output swing into 100 ohm and 0.3 pF a side | 352 | 358 | 377 | mVppd | 300 at least | driver | extracted |
 | duty cycle, 10 mismatch samples a corner | 48.76 | | 51.15 | % | 48 to 52 (48.75 to 51.25 for the link) | driver | extracted |
 | power, every analog block, locked | | 10.31 | | mW | 50 at most (10 at most for the analog budget, open) | loop (tt) | extracted |
-| monitor flag time, worst of 6 errors at 32 phases | 9.86 | 9.86 | 9.86 | us | 20 at most | model | model |
+| monitor flag time, worst of 6 errors at 32 phases, measured with the codes held | 9.86 | 9.86 | 9.86 | us | 20 at most | model | model |
 | monitor false flags over 200 us locked, at every corner | | 0 | | flags | 0 | model | model |
 | logic power at the typical Liberty corner, replay of a locked run | 1.10 (slow) | 1.35 | 1.66 (fast) | mW | 1.5 at most at typical | flow | routed logic, OpenSTA estimate |
 | drawn core area | | 7244 | | um2 | | dco_core | layout |

@@ -136,7 +136,7 @@ In cal_fail the codes are held and the filter is frozen.
 
 The frequency monitor counts div8 in 256-cycle sub-windows from the release of reset, in every state. At each sub-window end it adds the last four counts and compares the sum with 4096 (4 counts a cycle over 1024 cycles). The flag is raised when the sum differs from 4096 by 20 or more, an error beyond 0.49%, and falls at the first sub-window end whose sum is within 19 again. The flag and the valid bit wait for four whole sub-windows after reset, and the count register holds the last whole sum. While locked the sum varies by at most one count.
 
-An error that starts just after a sub-window end is first summed whole four sub-windows later, so the flag rises at most 1024 + 256 cycles and four cycles of crossing and registers (10.27 us) after the error starts. A larger error flags sooner, since fewer whole sub-windows carry it past the limit.
+With the codes held, as in preset mode, an error that starts just after a sub-window end is first summed whole four sub-windows later, so the flag rises at most 1024 + 256 cycles and four cycles of crossing and registers (10.27 us) after the error starts. A larger error flags sooner, since fewer whole sub-windows carry it past the limit. In track, an error that the loop can't remove makes the sequencer relock and search again, and each divider reset drops div8 counts from the sum, so the flag can come later than this bound. With the DCO held 0.51% above 4.000 GHz whatever its codes, from 60.5 to 62.3 us after the release of reset (eight starts 32 cycles apart, locked in track), the loop retuned, timed out in acquire and went back through startup into the coarse search, and the flag rose 11.44 to 13.23 us after the error started; the same error with the codes held flags after 7.68 to 9.66 us over 32 phases, and 0.51% below, held in track from the same starts, flagged after 4.78 to 6.58 us, all within the specification's 20 us (loop model with the logic on the block tables measured at tt, runs outside the sign-off on commit 85fe3d3).
 
 In track the flag is a cause of loss of lock once the sum that raised it lies wholly in track, which is from the fifth sub-window end after entering track. The sequencer's 3-count frequency check reads the same sum at the same sub-window ends and usually declares such an error first, so the flag acts there as a second check. The monitor's count is the only 1024-cycle div8 count in track.
 
